@@ -1,0 +1,1 @@
+"""Phase-domain model and measurement code of the scud-lock PLL."""

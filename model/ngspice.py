@@ -1,0 +1,91 @@
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings that signoff exports to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run under signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": os.environ.get("SIGNOFF_SEED") or "",
+    }
+
+
+def root():
+    return Path(__file__).resolve().parent.parent
+
+
+def deck_head(title, settings, includes=()):
+    """Title, corner header, leaf cells and the parent netlists a deck needs."""
+    lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
+    lines += [f".include {root() / 'circuits' / name}.spice" for name in includes]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, workdir, name, timeout_s=None):
+    """Run one ngspice batch job; return the text of its log.
+
+    A deck that ends with errors, a failed measure or a non-zero exit raises."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", "-o", str(log_path), str(deck_path)],
+        cwd=workdir, capture_output=True, text=True, timeout=timeout_s)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}\n{log[-3000:]}{result.stderr[-2000:]}")
+    for marker in ("Error:", "error:", "failed", "Timestep too small", "singular matrix"):
+        if marker in log:
+            bad = [line for line in log.splitlines() if marker in line]
+            raise SimulationError(f"{deck_path}: {bad[0].strip()}")
+    return log
+
+
+def measures(log):
+    """Values printed by .meas or echo as 'name = number'."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) < 2:
+            continue
+        key = parts[0].strip().lower()
+        if not key or " " in key:
+            continue
+        token = parts[1].split()[0] if parts[1].split() else ""
+        try:
+            values[key] = float(token)
+        except ValueError:
+            continue
+    return values
+
+
+def read_wrdata(path, names):
+    """Read a file written by 'wrdata' with wr_singlescale set: time, then one column per vector."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(names) + 1:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {len(names) + 1}")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = data[:, index + 1]
+    return table
