@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := $(wildcard rtl/*.sv)
+SIM := build/signoff
+
+.PHONY: all rtl test signoff check lock tuning clean
+
+all: rtl
+
+# LOGIC
+rtl: build/rtl/pll_logic.vvp
+
+build/rtl/pll_logic.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s pll_logic $(RTL)
+
+# CHECKS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
+
+# RECORDED RUNS
+lock: all
+	signoff sim signoff/pll.toml loop --corner tt | tee runs/lock_tt.log
+	$(PYTHON) -m model.plots lock $(SIM)/pll.sim.loop/spec/loop/tt doc/lock_transient.png
+
+tuning:
+	for corner in tt ss ff; do signoff sim signoff/pll.toml dco --corner $$corner | tee runs/dco_$$corner.log || exit 1; \
+	  cp $(SIM)/pll.sim.dco/spec/dco/$$corner/bands.csv build/bands_$$corner.csv || exit 1; done
+	$(PYTHON) -m model.plots tuning build doc/tuning_curves.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+.subckt div32 vdd vss clk hold div
+
+* HOLD INPUT
+xhold hold vss vss vdd vdd held sky130_fd_sc_hd__buf_2
+
+* RELEASE RETIMING
+* The retimed reset changes just after a rising clock edge and acts only on the first stage's
+* input node, which is not driven while the clock is high. The first stage therefore sees its
+* reset before the next falling edge and starts on a whole clock pulse.
+xsync1 vdd vss clk held sample1 vss div32_flop wn=0.5 wp=1 wno=0.5 wpo=1
+xsync2 vdd vss clk sample1 reset vss div32_flop wn=0.5 wp=1 wno=1 wpo=2
+
+* FIRST STAGE
+* A TSPC flip-flop whose input node x is pulled low and cut from the supply during reset, so
+* that q1 is driven low on every clock pulse and nothing fights.
+xm1 x1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ three-high stack charges x within half a period at ss
+xm2 x2 reset x1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ reset cut, same width as the stack
+xm3 x clk x2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ clock device next to x
+xm4 x q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ input pull-down
+xm5 x reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset pull-down, not timed
+xm6 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ precharge
+xm7 y x y1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ evaluate, series pair
+xm8 y1 clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58     $ evaluate, series pair
+xm9 q1 y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ q1 must rise within the clock's high phase
+xm10 q1 clk y2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ output pull-down, series pair
+xm11 y2 y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ output pull-down, series pair
+cw_x x vss 0.5f
+cw_y y vss 0.5f
+
+* DIVIDE BY 32
+xs2 vdd vss q1 q2 q2 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84
+xs3 vdd vss q2 q3 q3 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84
+xs4 vdd vss q3 q4 q4 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84
+xs5 vdd vss q4 q5 q5 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84
+
+* OUTPUT DRIVER
+xmd1 q5b q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ light load on the last stage
+xmd2 q5b q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ balanced edges
+xmd3 div q5b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 10 fF of wire and a flip-flop clock pin
+xmd4 div q5b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ balanced edges
+
+* WIRE LOADS
+cw_reset reset vss 4f
+cw_q1 q1 vss 1.5f
+cw_q2 q2 vss 1.5f
+cw_q3 q3 vss 1.5f
+cw_q4 q4 vss 1.5f
+cw_q5 q5 vss 1.5f
+.ends div32
+
+* TSPC flip-flop with inverted output and an output reset
+* Output qb takes the inverse of d at the rising clock edge. A toggle stage feeds qb back to d.
+* The reset pulls qb low. It must only be asserted while clk is low, when qb is not driven.
+.subckt div32_flop vdd vss clk d qb rst wn=1 wp=2 wno=1 wpo=2
+xm1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}   $ input stage, series pair
+xm2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}    $ input stage, series pair
+xm3 x d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}     $ input stage pull-down
+xm4 y clk vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}   $ precharge while clk is low
+xm5 y x y1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}      $ evaluate, series pair
+xm6 y1 clk vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}  $ evaluate, series pair
+xm7 qb y vdd vdd sky130_fd_pr__pfet_01v8 w={wpo} l=0.15 ad={0.29*wpo} as={0.29*wpo} pd={2*wpo+0.58} ps={2*wpo+0.58}    $ output pull-up, sized for the load
+xm8 qb clk q1 vss sky130_fd_pr__nfet_01v8 w={wno} l=0.15 ad={0.29*wno} as={0.29*wno} pd={2*wno+0.58} ps={2*wno+0.58}   $ output pull-down, series pair
+xm9 q1 y vss vss sky130_fd_pr__nfet_01v8 w={wno} l=0.15 ad={0.29*wno} as={0.29*wno} pd={2*wno+0.58} ps={2*wno+0.58}    $ output pull-down, series pair
+xmr qb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ minimum size, only holds a floating node
+cw_x x vss 0.5f
+cw_y y vss 0.5f
+.ends div32_flop

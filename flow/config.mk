@@ -1,0 +1,30 @@
+export DESIGN_NAME     = pll_logic
+export DESIGN_NICKNAME = pll_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/pll_logic.sv \
+                       $(PROJECT_ROOT)/rtl/pll_dcf.sv \
+                       $(PROJECT_ROOT)/rtl/pll_filter.sv \
+                       $(PROJECT_ROOT)/rtl/pll_fine.sv \
+                       $(PROJECT_ROOT)/rtl/pll_preset_reg.sv
+export SDC_FILE      = $(PROJECT_ROOT)/flow/pll_logic.sdc
+
+# CORNERS
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# SYNTHESIS
+# Without -noabc the adders on sky130hd come out as slow ripple chains.
+export SYNTH_ARGS = -noabc
+
+# FLOORPLAN AND REPAIR
+export CORE_UTILIZATION  = 35
+export PLACE_DENSITY     = 0.60
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN  = 0.1
+export NUM_CORES         = 2
+
+# Repair only the worst endpoints while the datapath misses the period by far.
+export TNS_END_PERCENT   = 5
+export SKIP_LAST_GASP    = 1

@@ -1,0 +1,254 @@
+import numpy as np
+from scipy import optimize
+
+from model import dcf
+from model.logic import LoopLogic
+
+STATES = dcf.STATES
+DIVIDE = 32
+
+
+# CONVERTER WORDS
+
+def ring_register(index):
+    """Nine-phase register p2[8:0] that dcf.ring_phase decodes as index 0..17."""
+    index = int(index) % STATES
+    if index <= 9:
+        word = (1 << index) - 1
+    else:
+        word = 0x1FF & ~((1 << (index - 9)) - 1)
+    return word ^ dcf.ODD_NODES
+
+
+def stage2_words(states):
+    """Counter c2 and register p2 after the ring has advanced by 'states' (1/18 periods).
+
+    The counter steps on the rising edge of node 0, between index 0 and 1."""
+    states = int(states)
+    count = (states + STATES - 1) // STATES
+    return count % 8, ring_register(states % STATES)
+
+
+class Converter:
+    """Switched ring and gated switched ring of the 1-1 MASH converter.
+
+    Phases are in ring periods. Ring 1 runs without a break. Ring 2 runs only
+    inside the QE window and holds its phase in between."""
+
+    def __init__(self, f_low, f_high, phase1=0.3125, phase2=0.5):
+        if not 0 < f_low < f_high:
+            raise ValueError("need 0 < fL < fH")
+        self.f_low = float(f_low)
+        self.f_high = float(f_high)
+        self.phase1 = float(phase1)
+        self.phase2 = float(phase2)
+
+    def advance(self, start_s, stop_s, tin_s):
+        """Ring phase gained from start_s to stop_s after REF, with TIN high until tin_s."""
+        high = max(0.0, min(stop_s, tin_s) - start_s)
+        return self.f_high * high + self.f_low * (stop_s - start_s - high)
+
+    def time_to_advance(self, phase, tin_s):
+        """Time after REF at which a ring gains 'phase' periods."""
+        if phase <= self.f_high * tin_s:
+            return phase / self.f_high
+        return tin_s + (phase - self.f_high * tin_s) / self.f_low
+
+    def convert(self, tin_s):
+        """Words d1, c2, p2 of the conversion started by this REF edge."""
+        first_edge = np.floor(self.phase1) + 1
+        d1 = int(first_edge) % dcf.STAGE1_MODULUS
+
+        # QE window ends on the second phase-0 edge after REF
+        window_s = self.time_to_advance(first_edge + 1 - self.phase1, tin_s)
+        self.phase2 = (self.phase2 + self.advance(0.0, window_s, tin_s)) % 8
+        c2, p2 = stage2_words(np.floor(STATES * self.phase2))
+        return d1, c2, p2
+
+    def run(self, tin_s, period_s):
+        # Wrapping at the counter moduli keeps the words and the precision of long runs
+        self.phase1 = (self.phase1 + self.advance(0.0, period_s, tin_s)) % dcf.STAGE1_MODULUS
+
+
+# PHASE-DOMAIN LOOP
+
+def set_code16(f_low, f_high, period_s):
+    """Set code 9(NL + NH) in 1/16 converter codes, for the 5 ns lock point."""
+    return int(round(16 * 9 * (f_low + f_high) * period_s))
+
+
+def lock_point(set16, f_low, f_high, period_s):
+    """TIN length at which DOUT equals the set code."""
+    return (set16 / (16 * STATES) - f_low * period_s) / (f_high - f_low)
+
+
+def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6, kp, ki, iir_k,
+             initial_error_s, cycles, period_s=10e-9, bands_hz=None, set16=None, logic=None,
+             ring_phases=(0.3125, 0.5)):
+    """Phase-domain run of the closed loop, one step per REF cycle.
+
+    The DCO runs at bands_hz[coarse] at the preset fine code (f_preset in the
+    preset band, and 0.52 of the fine range lower a band up when bands_hz is not
+    given) and falls by fine_step_hz for each fine unit switched on.
+    Returns arrays per REF cycle n: 'error_s' (DIV(n) - REF(n) - lock point),
+    'tin_s', 'frequency_hz', the converter words and 'dout' of the conversion
+    started by REF(n), and the logic's codes in force during cycle n."""
+    if cycles < 8:
+        raise ValueError("run at least 8 cycles")
+    if set16 is None:
+        set16 = set_code16(f_low, f_high, period_s)
+    if bands_hz is None:
+        bands_hz = f_preset - 0.52 * 64 * fine_step_hz * (np.arange(32) - preset_coarse)
+    bands_hz = np.asarray(bands_hz, dtype=float)
+    if bands_hz.shape != (32,) or bands_hz[preset_coarse] != f_preset:
+        raise ValueError("need 32 band frequencies with f_preset in the preset band")
+    target = lock_point(set16, f_low, f_high, period_s)
+    if not 0 < target < period_s:
+        raise ValueError("set code puts the lock point outside the reference period")
+    converter = Converter(f_low, f_high, *ring_phases)
+    logic = logic or LoopLogic(set16, kp, ki, iir_k, preset_coarse, preset_fine6)
+    codes = logic.reset(preset_coarse, preset_fine6)
+    preset_units = preset_fine6 / 64
+
+    def dco_frequency(coarse, units):
+        return bands_hz[coarse] - fine_step_hz * (units - preset_units)
+
+    # DCO phase in cycles at each REF edge; DIV(n) rises where it reaches 32 n
+    dco_phase = np.empty(cycles + 1)
+    dco_phase[0] = -f_preset * (target + initial_error_s)
+    record = {name: np.zeros(cycles, dtype=np.int64) for name in ("coarse", "fine_count", "lock", "d1", "c2", "p2")}
+    record.update(frequency_hz=np.empty(cycles), tin_s=np.empty(cycles))
+    words = None
+    for n in range(cycles):
+        if words is not None:
+            codes = logic.step(*words)
+        record["coarse"][n], record["fine_count"][n], record["lock"][n] = codes.coarse, codes.units, codes.lock
+        frequency = dco_frequency(codes.coarse, codes.units)
+
+        # TIN is set by REF and reset by DIV; the pulse saturates outside the cycle
+        tin = min(max((DIVIDE * n - dco_phase[n]) / frequency, 0.0), period_s)
+        words = converter.convert(tin)
+        converter.run(tin, period_s)
+        dco_phase[n + 1] = dco_phase[n] + frequency * period_s
+        record["frequency_hz"][n], record["tin_s"][n] = frequency, tin
+        record["d1"][n], record["c2"][n], record["p2"][n] = words
+
+    edges = np.arange(cycles + 1) * period_s
+    div = np.interp(DIVIDE * np.arange(cycles), dco_phase, edges, left=np.nan, right=np.nan)
+    record["error_s"] = div - edges[:-1] - target
+    record["dout"] = np.concatenate([[np.nan, np.nan], dcf.dout(record["d1"], record["c2"], record["p2"])])
+    record["lock_point_s"] = target
+    return record
+
+
+# GEARS
+# At the real timing (conversion of the pulse that ended at DIV(n-1), code in force from REF(n+2))
+# the plan's acquisition gear (alpha 0.23, rho alpha^2/4, k 6) peaks by 7.1 dB. A third of that
+# integral gain with a faster IIR gives 7.4 MHz and 2.0 dB.
+GEARS = {
+    "acquisition": {"alpha": 0.20, "rho": 0.20 ** 2 / 12, "iir_k": 7},
+    "tracking": {"alpha": 0.0678, "rho": 0.0678 ** 2 / 12, "iir_k": 3},
+}
+
+
+# COEFFICIENTS
+
+def coefficients(alpha, rho, lsb_s, fine_step_hz, f_out_hz, period_s):
+    """RTL gains kp (1/256 fine code per converter code) and ki (1/4096) for alpha and rho.
+
+    alpha is the share of the phase error corrected per cycle by the
+    proportional path and rho the same for the integral path."""
+    if min(lsb_s, fine_step_hz, f_out_hz, period_s) <= 0 or alpha < 0 or rho < 0:
+        raise ValueError("gains and block figures must be positive")
+    codes_per_alpha = lsb_s * f_out_hz / (period_s * fine_step_hz)
+    kp = int(round(256 * alpha * codes_per_alpha))
+    ki = int(round(4096 * rho * codes_per_alpha))
+    if kp >= 1 << 14 or ki >= 1 << 14:
+        raise ValueError(f"kp {kp} or ki {ki} does not fit in 14 bits")
+    return kp, ki
+
+
+# LINEAR ANALYSIS
+
+def open_loop(frequency_hz, alpha, rho, iir_k, period_s=10e-9, latency=2):
+    """Open-loop gain of the sampled loop at the DIV edges.
+
+    The conversion started by REF(n) measures the pulse that ended at DIV(n-1),
+    half a cycle earlier, and its code takes effect at REF(n + latency). A code
+    change at a REF edge moves the DIV edge after it by half its effect, because
+    DIV sits mid-cycle, and the next one fully."""
+    z = np.exp(2j * np.pi * np.asarray(frequency_hz, dtype=float) * period_s)
+    pole = iir_k / 8
+    smoothing = (pole / (1 - (1 - pole) / z)) ** 2
+    controller = alpha + rho / (1 - 1 / z)
+    delay = z ** -(latency + 1) * (1 + 1 / z) / 2
+    return controller * smoothing * delay / (1 - 1 / z)
+
+
+def closed_loop(frequency_hz, alpha, rho, iir_k, period_s=10e-9, latency=2):
+    gain = open_loop(frequency_hz, alpha, rho, iir_k, period_s, latency)
+    return gain / (1 + gain)
+
+
+def bandwidth(alpha, rho, iir_k, period_s=10e-9, latency=2, points=20001):
+    """Closed-loop -3 dB bandwidth in Hz and peaking in dB.
+
+    Raises when the loop is unstable or never falls 3 dB below Nyquist."""
+    if not stable(alpha, rho, iir_k, latency):
+        raise ValueError("closed loop is unstable")
+    frequency = np.linspace(0, 0.5 / period_s, points)[1:]
+    response = 20 * np.log10(np.abs(closed_loop(frequency, alpha, rho, iir_k, period_s, latency)))
+    peak = int(np.argmax(response))
+    below = np.nonzero(response[peak:] < -3)[0]
+    if below.size == 0:
+        raise ValueError("response does not fall 3 dB below Nyquist")
+    index = peak + below[0]
+    f0, f1, r0, r1 = frequency[index - 1], frequency[index], response[index - 1], response[index]
+    return float(f0 + (-3 - r0) * (f1 - f0) / (r1 - r0)), float(max(response[peak], 0.0))
+
+
+def characteristic(alpha, rho, iir_k, latency=2):
+    """Coefficients of 1 + G as a polynomial in 1/z, lowest power first.
+
+    Read highest power of z first, the same list gives the closed-loop poles."""
+    pole = iir_k / 8
+    if rho:
+        controller, integrator = [alpha + rho, -alpha], [1, -1]
+    else:
+        controller, integrator = [alpha], [1]
+    plant = np.convolve(np.convolve([1, -1], integrator), np.convolve([1, -(1 - pole)], [1, -(1 - pole)]))
+    feedback = pole ** 2 / 2 * np.convolve(np.convolve([0] * (latency + 1) + [1], [1, 1]), controller)
+    size = max(plant.size, feedback.size)
+    return np.pad(plant, (0, size - plant.size)) + np.pad(feedback, (0, size - feedback.size))
+
+
+def stable(alpha, rho, iir_k, latency=2):
+    return bool(np.all(np.abs(np.roots(characteristic(alpha, rho, iir_k, latency))) < 1))
+
+
+def alpha_for_bandwidth(target_hz, rho_ratio, iir_k, period_s=10e-9, latency=2):
+    """alpha that gives target_hz of -3 dB bandwidth with rho = alpha^2 / rho_ratio."""
+    def miss(alpha):
+        return bandwidth(alpha, alpha ** 2 / rho_ratio, iir_k, period_s, latency)[0] - target_hz
+    return float(optimize.brentq(miss, 0.005, 0.3, xtol=1e-6))
+
+
+def linear_response(alpha, rho, iir_k, initial_error_s, cycles, latency=2, first_update=4):
+    """DIV phase error of the linear loop after a step, per REF cycle.
+
+    The same difference equations as open_loop, started like simulate(): the
+    filter first moves at REF(first_update)."""
+    pole = iir_k / 8
+    error = np.empty(cycles)
+    error[0] = initial_error_s
+    y1 = y2 = integral = 0.0
+    correction = np.zeros(cycles)
+    for m in range(1, cycles):
+        if m >= first_update:
+            measured = error[m - latency - 1]
+            y1 += pole * (measured - y1)
+            y2 += pole * (y1 - y2)
+            integral += rho * y2
+            correction[m] = alpha * y2 + integral
+        error[m] = error[m - 1] - (correction[m - 1] + correction[m]) / 2
+    return error

@@ -1,0 +1,66 @@
+// Digital cancellation filter of the two-stage ring converter.
+module pll_dcf (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               standby,
+    input  logic        [4:0]  d1,
+    input  logic        [2:0]  c2,
+    input  logic        [8:0]  p2,
+    output logic signed [11:0] dout,
+    output logic               dout_valid
+);
+
+    // RING PHASE
+    logic [8:0] thermometer;
+    logic [3:0] ones;
+    logic [4:0] index;
+    logic [7:0] total_phase;
+
+    assign thermometer = p2 ^ 9'b010101010;
+
+    always_comb begin
+        ones = 4'd0;
+        for (int i = 0; i < 9; i++)
+            ones = ones + {3'd0, thermometer[i]};
+    end
+
+    assign index = thermometer[0] ? {1'b0, ones} : (ones == 4'd0 ? 5'd0 : 5'd18 - {1'b0, ones});
+
+    // The counter steps between index 0 and 1, so index 0 closes the previous count.
+    assign total_phase = 8'd18 * {5'd0, c2} + (index == 5'd0 ? 8'd17 : {3'd0, index} - 8'd1);
+
+    // HISTORY
+    logic       [4:0] count_last;
+    logic       [7:0] phase_last;
+    logic       [7:0] second_last;  // D2 of the previous sample, 0..143
+    logic       [1:0] depth;        // earlier samples held, up to two
+
+    logic       [4:0] first;
+    logic signed [9:0] phase_step;
+    logic       [7:0] second;
+
+    assign first      = d1 - count_last;
+    assign phase_step = $signed({2'b00, total_phase}) - $signed({2'b00, phase_last});
+    assign second     = phase_step < 0 ? 8'(phase_step + 10'sd144) : 8'(phase_step);
+
+    assign dout = 12'sd18 * $signed({7'd0, first}) - $signed({4'd0, second}) + $signed({4'd0, second_last});
+    assign dout_valid = !standby && depth == 2'd2;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count_last  <= 5'd0;
+            phase_last  <= 8'd0;
+            second_last <= 8'd0;
+            depth       <= 2'd0;
+        end else if (standby) begin
+            depth <= 2'd0;
+        end else begin
+            count_last  <= d1;
+            phase_last  <= total_phase;
+            second_last <= second;
+            if (depth != 2'd2)
+                depth <= depth + 2'd1;
+        end
+    end
+
+endmodule

@@ -1,0 +1,29 @@
+// Co-simulation shell of pll_logic for ngspice d_cosim, with one input and one output vector.
+`timescale 1ns / 1ps
+module pll_logic_cosim #(
+    parameter int PRESET_COARSE = 16,
+    parameter int PRESET_FINE   = 2048,
+    parameter int SET_CODE      = 2880,
+    parameter int KP            = 2600,
+    parameter int KI            = 700,
+    parameter int IIR_K         = 6
+) (
+    input  logic [19:0] in,   // clk rst_n standby d1[4:0] c2[2:0] p2[8:0]
+    output logic [74:0] out   // coarse[4:0] fine[63:0] dco_en tdc_en force_hi force_lo div_hold lock
+);
+
+    logic [4:0]  coarse;
+    logic [63:0] fine;
+    logic        dco_en, tdc_en, force_hi, force_lo, div_hold, lock;
+
+    pll_logic logic_core (
+        .clk(in[19]), .rst_n(in[18]), .standby(in[17]),
+        .d1(in[16:12]), .c2(in[11:9]), .p2(in[8:0]),
+        .preset_coarse(5'(PRESET_COARSE)), .preset_fine(12'(PRESET_FINE)),
+        .set_code(14'(SET_CODE)), .kp(14'(KP)), .ki(14'(KI)), .iir_k(3'(IIR_K)),
+        .coarse, .fine, .dco_en, .tdc_en, .force_hi, .force_lo, .div_hold, .lock
+    );
+
+    assign out = {coarse, fine, dco_en, tdc_en, force_hi, force_lo, div_hold, lock};
+
+endmodule

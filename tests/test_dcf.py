@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from model.dcf import dout, ring_phase, stage2_total
+from model.loop import Converter, ring_register, stage2_words
+from model.spectrum import inband_rms, shaping_slope
+
+F_LOW, F_HIGH, T = 0.7e9, 1.4e9, 10e-9
+
+# RING PHASE
+
+@pytest.mark.parametrize("register, index", [(0b010101010, 0), (0b010101011, 1), (0b010101001, 2),
+                                             (0b101010101, 9), (0b101010100, 10), (0b110101010, 17)])
+def test_ring_phase_of_known_registers(register, index):
+    assert ring_phase(register) == index
+
+
+def test_ring_phase_walks_all_eighteen_states_in_order():
+    registers = [ring_register(index) for index in range(18)]
+    assert list(ring_phase(registers)) == list(range(18))
+    assert len(set(registers)) == 18
+
+
+def test_each_state_flips_one_node():
+    registers = [ring_register(index) for index in range(19)]
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(registers, registers[1:]))
+
+
+@pytest.mark.parametrize("bad", [512, -1, [3, 600]])
+def test_ring_phase_rejects_words_out_of_range(bad):
+    with pytest.raises(ValueError):
+        ring_phase(bad)
+
+
+# STAGE-2 TOTAL
+
+@pytest.mark.parametrize("count, index, total", [(0, 1, 0), (0, 0, 17), (1, 1, 18), (1, 0, 35),
+                                                 (7, 17, 142), (7, 0, 143), (0, 17, 16)])
+def test_stage2_total_of_known_words(count, index, total):
+    assert stage2_total(count, ring_register(index)) == total
+
+
+def test_stage2_total_advances_one_state_at_a_time_through_the_counter_step():
+    totals = [int(stage2_total(*stage2_words(states))) for states in range(300)]
+    assert np.all(np.diff(totals) % 144 == 1)
+
+
+# DOUT
+
+def words_for(first_steps, second_steps, start=(29, 100)):
+    """Raw words whose stage-1 count and stage-2 phase advance by the given steps."""
+    count = np.concatenate([[start[0]], start[0] + np.cumsum(first_steps)])
+    states = np.concatenate([[start[1]], start[1] + np.cumsum(second_steps)])
+    c2, p2 = zip(*(stage2_words(s) for s in states))
+    return count % 32, np.array(c2), np.array(p2)
+
+
+def test_dout_of_steady_words_through_counter_wraps():
+    d1, c2, p2 = words_for([10] * 6, [27] * 6)
+    assert list(dout(d1, c2, p2)) == [180] * 5
+
+
+def test_dout_signs_of_each_difference():
+    # One more stage-1 period adds 18; one more stage-2 state subtracts 1 now and adds 1 next
+    d1, c2, p2 = words_for([10, 10, 11, 10, 10], [27, 27, 27, 28, 27])
+    assert list(dout(d1, c2, p2)) == [180, 198, 179, 181]
+
+
+def test_dout_needs_three_equal_samples():
+    with pytest.raises(ValueError):
+        dout([1, 2], [0, 0], [170, 170])
+    with pytest.raises(ValueError):
+        dout([1, 2, 3], [0, 0], [170, 170, 170])
+    with pytest.raises(ValueError):
+        dout([], [], [])
+    with pytest.raises(ValueError):
+        dout([1, 2, 3], [0, 0, 0], [170, 170, 999])
+
+
+# CONVERTER TRANSFER AND SHAPING
+
+def convert(tin, phases=(0.3125, 0.5)):
+    converter = Converter(F_LOW, F_HIGH, *phases)
+    words = []
+    for pulse in tin:
+        words.append(converter.convert(pulse))
+        converter.run(pulse, T)
+    return dout(*np.array(words).T)
+
+
+def ideal(tin):
+    """DOUT(n) in codes for the TIN pulse that ended before REF(n)."""
+    return 18 * (F_LOW * T + (F_HIGH - F_LOW) * np.asarray(tin))
+
+
+@pytest.mark.parametrize("pulse, expected", [(5.0e-9, 189.0), (5.4e-9, 194.04), (4.6e-9, 183.96)])
+def test_mean_dout_of_a_constant_pulse(pulse, expected):
+    words = convert(np.full(258, pulse))
+    assert np.mean(words) == pytest.approx(expected, abs=0.05)
+    assert np.ptp(words) <= 4
+
+
+def sinusoidal_tin(count=1026, cycles=37):
+    n = np.arange(count)
+    return 5e-9 + 2e-9 * np.sin(2 * np.pi * cycles * n / (count - 2))
+
+
+def test_dout_follows_a_sinusoidal_pulse_with_second_order_shaped_error():
+    tin = sinusoidal_tin()
+    error = convert(tin) - ideal(tin[1:-1])
+    assert abs(np.mean(error)) < 0.05
+    assert np.max(np.abs(error)) <= 2
+    assert np.std(error) == pytest.approx(np.sqrt(6 / 12), rel=0.05)
+    assert shaping_slope(error, 1 / T, 0.5e6, 5e6) == pytest.approx(40, abs=6)
+
+
+def test_dropping_stage2_leaves_first_order_shaping():
+    tin = sinusoidal_tin(4098, 149)
+    converter = Converter(F_LOW, F_HIGH)
+    counts = []
+    for pulse in tin:
+        counts.append(converter.convert(pulse)[0])
+        converter.run(pulse, T)
+    error = 18 * (np.diff(counts) % 32) - ideal(tin[:-1])
+    assert shaping_slope(error, 1 / T, 0.5e6, 5e6) == pytest.approx(20, abs=6)
+
+
+def test_inband_quantization_of_the_converter_model():
+    # Uniform quantization of one code, shaped by (1 - 1/z)^2, below 2 MHz
+    tin = sinusoidal_tin()
+    error = convert(tin) - ideal(tin[1:-1])
+    expected = np.sqrt(2 / 12 * T * (2 * np.pi * T) ** 4 * 2e6 ** 5 / 5)
+    assert inband_rms(error, 1 / T, 2e6) == pytest.approx(expected, rel=0.3)

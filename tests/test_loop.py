@@ -1,0 +1,169 @@
+import numpy as np
+import pytest
+
+from model.loop import (alpha_for_bandwidth, bandwidth, characteristic, closed_loop, coefficients,
+                        linear_response, lock_point, open_loop, set_code16, simulate, stable)
+from model.measure import rms
+
+F_LOW, F_HIGH, F_OUT, FINE_STEP, T = 0.7e9, 1.4e9, 3.2e9, 290e3, 10e-9
+LSB = 1 / (18 * (F_HIGH - F_LOW))
+ACQUISITION = dict(alpha=0.23, rho=0.23 ** 2 / 4, iir_k=6)
+TRACKING = dict(alpha=0.07, rho=0.07 ** 2 / 12, iir_k=3)
+
+
+def run(gear, initial_error_s=100e-12, cycles=60, fine_step_hz=FINE_STEP, **extra):
+    kp, ki = coefficients(gear["alpha"], gear["rho"], LSB, FINE_STEP, F_OUT, T)
+    return simulate(F_LOW, F_HIGH, F_OUT, fine_step_hz, 16, 32 << 6, kp, ki, gear["iir_k"],
+                    initial_error_s, cycles, **extra)
+
+
+# COEFFICIENTS
+
+def test_coefficients_of_the_acquisition_gear():
+    # 79.4 ps LSB, 290 kHz step: one converter code is 87.6 fine codes at alpha = 1
+    assert coefficients(0.23, 0.23 ** 2 / 4, LSB, FINE_STEP, F_OUT, T) == (5156, 4744)
+
+
+def test_coefficients_scale_with_lsb_and_fine_step():
+    kp, ki = coefficients(0.07, 0.07 ** 2 / 12, LSB, FINE_STEP, F_OUT, T)
+    kp2, ki2 = coefficients(0.07, 0.07 ** 2 / 12, 2 * LSB, FINE_STEP, F_OUT, T)
+    kp3, ki3 = coefficients(0.07, 0.07 ** 2 / 12, LSB, 2 * FINE_STEP, F_OUT, T)
+    assert (kp2, ki2) == pytest.approx((2 * kp, 2 * ki), abs=1)
+    assert (kp3, ki3) == pytest.approx((kp / 2, ki / 2), abs=1)
+
+
+def test_coefficients_reject_overflow_and_negative_gains():
+    with pytest.raises(ValueError):
+        coefficients(1.0, 0.1, LSB, FINE_STEP, F_OUT, T)
+    with pytest.raises(ValueError):
+        coefficients(-0.1, 0.01, LSB, FINE_STEP, F_OUT, T)
+    with pytest.raises(ValueError):
+        coefficients(0.1, 0.01, LSB, 0.0, F_OUT, T)
+
+
+def test_set_code_puts_the_lock_point_mid_cycle():
+    set16 = set_code16(F_LOW, F_HIGH, T)
+    assert set16 == 16 * 189
+    assert lock_point(set16, F_LOW, F_HIGH, T) == pytest.approx(5e-9)
+    assert lock_point(set16 + 16, F_LOW, F_HIGH, T) == pytest.approx(5e-9 + LSB)
+
+
+# LINEAR ANALYSIS
+
+def test_slow_proportional_loop_has_bandwidth_alpha_over_two_pi_t():
+    # Delay and poles do not matter far below the reference rate
+    bw, peaking = bandwidth(0.01, 0.0, 8)
+    assert bw == pytest.approx(0.01 / (2 * np.pi * T), rel=0.03)
+    assert peaking < 0.1
+
+
+def test_closed_loop_passes_low_frequencies():
+    assert abs(closed_loop(1e3, **ACQUISITION)) == pytest.approx(1, abs=1e-3)
+    assert abs(closed_loop(1e3, **TRACKING)) == pytest.approx(1, abs=1e-3)
+
+
+def test_characteristic_roots_close_the_loop():
+    for gear in (ACQUISITION, TRACKING, dict(alpha=0.1, rho=0.0, iir_k=5)):
+        pole = gear["iir_k"] / 8
+        for z in np.roots(characteristic(**gear)):
+            direct = ((gear["alpha"] + gear["rho"] / (1 - 1 / z)) * (pole / (1 - (1 - pole) / z)) ** 2
+                      * z ** -3 * (1 + 1 / z) / 2 / (1 - 1 / z))
+            assert abs(1 + direct) < 1e-9
+
+
+def test_open_loop_gain_vanishes_at_nyquist():
+    # DIV sits mid-cycle, so a code that alternates every cycle moves it by nothing
+    assert abs(open_loop(0.5 / T, **ACQUISITION)) < 1e-12
+    assert abs(open_loop(0.25 / T, **ACQUISITION)) > 0.01
+
+
+def test_gears_with_the_exact_latency():
+    bw, peaking = bandwidth(**TRACKING)
+    assert bw == pytest.approx(2.09e6, rel=0.02)
+    assert peaking == pytest.approx(0.67, abs=0.05)
+    bw, peaking = bandwidth(**ACQUISITION)
+    assert bw == pytest.approx(7.8e6, rel=0.02)
+    assert peaking == pytest.approx(7.1, abs=0.2)
+
+
+@pytest.mark.xfail(reason="with the exact latency the acquisition gear at alpha 0.23 peaks by 7.1 dB, not about 2 dB",
+                   strict=True)
+def test_acquisition_gear_peaks_about_2_db():
+    assert bandwidth(**ACQUISITION)[1] < 3.0
+
+
+def test_alpha_for_two_megahertz_tracking():
+    alpha = alpha_for_bandwidth(2e6, 12, 3)
+    assert 0.06 < alpha < 0.07
+    assert bandwidth(alpha, alpha ** 2 / 12, 3)[0] == pytest.approx(2e6, rel=1e-4)
+
+
+def test_unstable_gain_is_flagged():
+    assert stable(**ACQUISITION)
+    assert not stable(0.5, 0.5 ** 2 / 4, 6)
+    with pytest.raises(ValueError):
+        bandwidth(0.5, 0.5 ** 2 / 4, 6)
+    assert np.max(np.abs(linear_response(0.5, 0.5 ** 2 / 4, 6, 100e-12, 200)[-20:])) > 1e-9
+
+
+def test_more_latency_lowers_the_margin():
+    assert bandwidth(**TRACKING, latency=3)[1] > bandwidth(**TRACKING)[1] > bandwidth(**TRACKING, latency=1)[1]
+
+
+# PHASE-DOMAIN LOOP
+
+def test_loop_settles_from_100_ps_in_the_acquisition_gear():
+    result = run(ACQUISITION)
+    assert result["error_s"][0] == pytest.approx(100e-12, abs=1e-15)
+    assert rms(result["error_s"][-16:]) < 10e-12
+
+
+def test_swapped_loop_sign_diverges():
+    result = run(ACQUISITION, fine_step_hz=-FINE_STEP)
+    assert rms(result["error_s"][-16:]) > 200e-12
+
+
+def test_open_loop_holds_the_error_and_converter_reads_it():
+    result = run(dict(alpha=0.0, rho=0.0, iir_k=6), initial_error_s=400e-12, cycles=40)
+    assert result["error_s"] == pytest.approx(np.full(40, 400e-12), abs=1e-15)
+    assert np.nanmean(result["dout"]) == pytest.approx(18 * (F_LOW * T + (F_HIGH - F_LOW) * 5.4e-9), abs=0.1)
+
+
+def test_a_late_div_lowers_the_fine_code():
+    result = run(TRACKING, initial_error_s=300e-12, cycles=12)
+    assert np.all(result["fine_count"][:4] == 32)
+    assert result["fine_count"][6] < 32
+    early = run(TRACKING, initial_error_s=-300e-12, cycles=12)
+    assert early["fine_count"][6] > 32
+
+
+def test_loop_follows_the_linear_model_with_the_exact_latency():
+    result = run(TRACKING, initial_error_s=300e-12)
+    exact = linear_response(**TRACKING, initial_error_s=300e-12, cycles=60)
+    shorter = linear_response(**TRACKING, initial_error_s=300e-12, cycles=60, latency=1)
+    assert np.max(np.abs(result["error_s"] - exact)) < 6e-12
+    assert np.max(np.abs(result["error_s"] - shorter)) > 8e-12
+
+
+def test_first_code_change_lands_four_edges_after_start():
+    # Three samples are registered at REF(1) to REF(3); the code moves at REF(4) and DIV(4) follows it
+    result = run(TRACKING, initial_error_s=300e-12, cycles=8)
+    assert list(result["fine_count"][:4]) == [32] * 4
+    assert result["fine_count"][4] != 32
+    assert result["error_s"][3] == pytest.approx(300e-12, abs=1e-15)
+    assert result["error_s"][4] < 300e-12
+
+
+def test_simulate_rejects_short_runs_and_bad_set_codes():
+    with pytest.raises(ValueError):
+        run(TRACKING, cycles=4)
+    with pytest.raises(ValueError):
+        run(TRACKING, set16=0)
+
+
+def test_gears_meet_their_bandwidth_and_peaking():
+    from model.loop import GEARS
+    acquisition = bandwidth(**GEARS["acquisition"])
+    tracking = bandwidth(**GEARS["tracking"])
+    assert 7.0e6 < acquisition[0] < 8.5e6 and acquisition[1] < 2.2
+    assert 1.9e6 < tracking[0] < 2.1e6 and tracking[1] < 1.0
