@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 SIM := build/signoff
 
-.PHONY: all rtl test signoff check lock tuning clean
+.PHONY: all rtl logic flow test signoff check lock tuning clean
 
 all: rtl
 
@@ -13,6 +13,13 @@ rtl: build/rtl/pll_logic.vvp
 build/rtl/pll_logic.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s pll_logic $(RTL)
+
+logic: rtl
+	$(PYTHON) -m pytest -q tests/test_logic_rtl.py tests/test_logic_cosim.py
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
 
 # CHECKS
 test: all
@@ -26,12 +33,14 @@ check: test signoff
 # RECORDED RUNS
 lock: all
 	signoff sim signoff/pll.toml loop --corner tt | tee runs/lock_tt.log
-	$(PYTHON) -m model.plots lock $(SIM)/pll.sim.loop/spec/loop/tt doc/lock_transient.png
+	$(PYTHON) -m model.plots lock $(SIM)/pll.sim.loop/spec/loop/tt doc/lock_transient.png \
+	  "lock transient at tt, schematic, make lock"
 
 tuning:
 	for corner in tt ss ff; do signoff sim signoff/pll.toml dco --corner $$corner | tee runs/dco_$$corner.log || exit 1; \
 	  cp $(SIM)/pll.sim.dco/spec/dco/$$corner/bands.csv build/bands_$$corner.csv || exit 1; done
-	$(PYTHON) -m model.plots tuning build doc/tuning_curves.png
+	$(PYTHON) -m model.plots tuning build doc/tuning_curves.png \
+	  "coarse bands at fine codes 0 and 64, schematic, make tuning"
 
 clean:
 	rm -rf build

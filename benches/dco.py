@@ -2,7 +2,6 @@
 import os
 import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,13 +12,15 @@ from model import measure, ngspice  # noqa: E402
 
 BANDS = 32
 UNITS = 64
-SETTLE_S = 3e-9           # the .ic kick starts near the final swing
+SETTLE_S = 3e-9
 WINDOW_S = 4e-9           # about 13 cycles
 STEP_S = 5e-12            # 50 steps a cycle at 4 GHz
-LOAD_F = 30e-15           # dco_buffer input and the two CML latch clock pairs, a side
+LOAD_F = 20e-15           # next stages, a side
+STANDBY_S = 2e-9
+WAKE_S = 40e-9
 
 
-def deck(settings, coarse, units, name):
+def deck(settings, coarse, units, name, wake_s=None):
     vdd = settings["vdd"]
     coarse_pins = " ".join(f"c{k}" for k in range(5))
     fine_pins = " ".join(f"f{k}" for k in range(UNITS))
@@ -33,22 +34,38 @@ def deck(settings, coarse, units, name):
         "cl_cml nb_cml 0 0.5p      ; divider tail gates",
         "",
         "* CODES",
-        f"ven en 0 {vdd}",
     ]
+    if wake_s is None:
+        lines.append(f"ven en 0 {vdd}")
+    else:
+        lines += [f"ven en_source 0 pulse(0 {vdd} {wake_s} 40p 40p 1 2)",
+                  "ren en_source en 200"]
     lines += [f"vc{k} c{k} 0 {vdd if coarse >> k & 1 else 0}" for k in range(5)]
     lines += [f"vf{k} f{k} 0 {vdd if k < units else 0}" for k in range(UNITS)]
     lines += [
         "",
         "* OSCILLATOR AND NEXT STAGES",
         f"xdco vdco 0 en nb_dco {coarse_pins} {fine_pins} p n dco",
-        "* The dco_buffer and the CML divider are not built yet, so their inputs are",
-        "* estimated: an inverter input of about 8 fF and two latch clock pairs of about 22 fF.",
+        "* The dco_buffer and the CML divider inputs are estimated, not instantiated: about 4 fF",
+        "* through the buffer coupling capacitor, 12 fF of latch clock gates and 4 fF of routing.",
         f"cl_p p 0 {LOAD_F}",
         f"cl_n n 0 {LOAD_F}",
         "",
-        f".ic v(p)={vdd / 2 + 0.6:.3f} v(n)={vdd / 2 - 0.6:.3f}",
+    ]
+    if wake_s is None:
+        # The operating point treats the coil as its 3.43 ohm winding, so this small offset
+        # starts the tank at a voltage zero with about 40 mA in the coil, close to its
+        # steady swing. A large offset would start it with some amperes.
+        lines.append(f".ic v(p)={vdd / 2 + 0.067:.3f} v(n)={vdd / 2 - 0.067:.3f}")
+        stop = SETTLE_S + WINDOW_S
+    else:
+        # A noiseless transient never leaves the balanced standby point, so a 2 fC kick
+        # (about 1 mV on the tank, some 20 times its thermal noise) stands in for the noise.
+        lines.append(f"ikick 0 p pulse(0 20u {wake_s} 10p 10p 80p 1)")
+        stop = wake_s + WAKE_S
+    lines += [
         ".options method=trap",
-        f".tran {STEP_S} {SETTLE_S + WINDOW_S} 0 {STEP_S}",
+        f".tran {STEP_S} {stop} 0 {STEP_S}",
         ".control",
         "set num_threads=1",
         "run",
@@ -72,12 +89,35 @@ def simulate(settings, workdir, coarse, units, name):
     diff = wave["p"][keep] - wave["n"][keep]
     if diff.max() < 0.1 or diff.min() > -0.1:
         raise ngspice.SimulationError(f"{name}: no oscillation")
+    half = time_s < (time_s[0] + time_s[-1]) / 2
+    if abs(np.ptp(diff[half]) / np.ptp(diff[~half]) - 1) > 0.05:
+        raise ngspice.SimulationError(f"{name}: swing still moving in the measurement window")
     # Time-weighted mean, because the step is not uniform.
     current = np.trapezoid(wave["i"][keep], time_s) / (time_s[-1] - time_s[0])
     return {
         "frequency": measure.frequency(time_s, diff, 0.0, skip=1),
         "swing": (diff.max() - diff.min()) / 2,
         "power": -current * settings["vdd"],
+    }
+
+
+def wake(settings, workdir, coarse=15, units=32, name="dco_wake"):
+    """Standby supply power, then the time from en rising to 90 % of the final swing."""
+    workdir = Path(workdir)
+    ngspice.run(deck(settings, coarse, units, name, wake_s=STANDBY_S), workdir, name)
+    wave = ngspice.read_wrdata(workdir / f"{name}.txt", ["p", "n", "i"])
+    time_s = wave["time"]
+    diff = np.abs(wave["p"] - wave["n"])
+    asleep = (time_s > STANDBY_S / 2) & (time_s < STANDBY_S)
+    final = diff[time_s > time_s[-1] - 1e-9].max()
+    if final < 0.1:
+        raise ngspice.SimulationError(f"{name}: no oscillation after en rises")
+    if diff[(time_s > time_s[-1] - 3e-9) & (time_s < time_s[-1] - 2e-9)].max() < 0.95 * final:
+        raise ngspice.SimulationError(f"{name}: swing still growing at the end of the run")
+    started = time_s[(time_s > STANDBY_S) & (diff > 0.9 * final)]
+    return {
+        "standby_nw": -np.mean(wave["i"][asleep]) * settings["vdd"] * 1e9,
+        "wake_ns": (started[0] - STANDBY_S) * 1e9,
     }
 
 
@@ -91,7 +131,9 @@ def sweep(settings, workdir):
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {point: pool.submit(simulate, settings, workdir, point[0], point[1], f"dco_b{point[0]}_u{point[1]}")
                 for point in points}
-        return {point: job.result() for point, job in jobs.items()}
+        woken = pool.submit(wake, settings, workdir)
+        results = {point: job.result() for point, job in jobs.items()}
+        return results, woken.result()
 
 
 def figures(results):
@@ -120,15 +162,21 @@ def figures(results):
     }
 
 
+def write_bands(results, path):
+    rows = ["band,f_units_off_hz,f_units_on_hz"]
+    rows += [f"{band},{results[(band, 0)]['frequency']:.6e},{results[(band, UNITS)]['frequency']:.6e}"
+             for band in range(BANDS)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
 def main():
     settings = ngspice.corner()
-    start = time.time()
-    results = sweep(settings, settings["dir"])
-    for name, value in figures(results).items():
+    results, woken = sweep(settings, settings["dir"])
+    write_bands(results, settings["dir"] / "bands.csv")
+    for name, value in {**figures(results), **woken}.items():
         print(f"{name} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"wall_s = {time.time() - start:.1f}")
 
 
 if __name__ == "__main__":

@@ -15,9 +15,9 @@ from model.measure import crossings  # noqa: E402
 SWING_VPP = 1.2          # differential tank swing of the stand-in
 SOURCE_OHM = 300         # series resistance of each stand-in tank node
 RATIO = 32
-START_GHZ = 2.5
+START_GHZ = 3.0
 STEP_GHZ = 0.25
-STOP_GHZ = 8.0
+STOP_GHZ = 12.0
 DIV_PERIODS = 3          # whole DIV periods checked at each frequency
 RELEASES = 8             # hold releases spread over one DCO period
 PARALLEL = 2
@@ -91,10 +91,8 @@ def release_run(settings, ghz):
     period_ns = 1 / ghz
     segment_ns = (20 + 1 / RELEASES) * period_ns
     points = [f"0 {vdd}"]
-    releases = []
     for index in range(RELEASES):
         start = 2.0 + index * segment_ns
-        releases.append(start)
         points += [f"{start}n {vdd}", f"{start + 0.04}n 0",
                    f"{start + 12 * period_ns}n 0", f"{start + 12 * period_ns + 0.04}n {vdd}"]
     stop_ns = 2.0 + RELEASES * segment_ns
@@ -124,7 +122,6 @@ def main():
     begin = time.process_time()
     frequencies = np.arange(START_GHZ, STOP_GHZ + 1e-9, STEP_GHZ)
     passed = []
-    supply_a = None
     failed_at = None
     with ThreadPoolExecutor(PARALLEL) as pool:
         for index in range(0, frequencies.size, PARALLEL):

@@ -5,6 +5,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,46 +26,57 @@ TARGET = 3.2e9
 
 INITIAL_ERROR = 100e-12
 CYCLES = 60
-FIRST_REF = 20e-9          # the oscillator settles its amplitude before the first REF edge
+FIRST_REF = 15e-9          # the oscillator settles its amplitude before the first REF edge
 SETTLED = 16               # cycles averaged for phase_error_ps
-PRESIM_END = 60e-9
+PRESIM_END = 40e-9
+STEP = 5e-12              # matches the oscillator bench, so the preset code lands on 3.2 GHz
+LOGIC_ALLOWANCE_MW = 2.0  # the logic runs in Icarus, so its budget is added to the transistors' supply
 
 FINE_UNITS = 64
-RTL_FILES = ["rtl/pll_logic_pkg.sv", "rtl/dcf.sv", "rtl/loop_filter.sv", "rtl/sigma_delta.sv",
-             "rtl/pll_logic.sv", "rtl/pll_logic_cosim.sv"]
 
 
 # BLOCK MEASUREMENTS
 def measure_blocks(settings, workdir):
-    """Converter ring frequencies, the band and fine code for 3.2 GHz, and the fine step."""
+    """Converter ring frequencies, the band and fine code for 3.2 GHz, and the fine step.
+
+    Oscillator runs go two at a time: the bands are close to linear in the coarse code, so two
+    bands give a first estimate, its neighbour settles the choice, and two fine codes the step."""
+    def frequency(point):
+        coarse, units = point
+        return dco_bench.frequency(settings, workdir / "dco", coarse, units, f"dco_c{coarse}_u{units}")
+
+    def pair(points):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            return dict(zip(points, pool.map(frequency, points)))
+
     blocks = {}
     blocks["fl_hz"], blocks["fh_hz"] = tdc_bench.ring_frequencies(settings, workdir / "rings")
 
-    def frequency(coarse, units):
-        return dco_bench.frequency(settings, workdir / "dco", coarse, units, f"dco_c{coarse}_u{units}")
-
     # Higher coarse codes switch more capacitance in, so frequency falls with the code.
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high) // 2
-        if frequency(middle, 32) > TARGET:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = {code: frequency(code, 32) for code in {max(low - 1, 0), low}}
-    coarse = min(candidates, key=lambda code: abs(candidates[code] - TARGET))
+    found = pair([(8, 32), (24, 32)])
+    slope = (found[(24, 32)] - found[(8, 32)]) / 16
+    if slope >= 0:
+        raise ngspice.SimulationError("the oscillator does not slow down with the coarse code")
+    estimate = int(np.clip(round(8 + (TARGET - found[(8, 32)]) / slope), 0, 31))
+    neighbour = int(np.clip(estimate + (1 if frequency_above(found, estimate, slope) else -1), 0, 31))
+    found.update(pair([(estimate, 32), (neighbour, 32)]))
+    coarse = min((estimate, neighbour), key=lambda code: abs(found[(code, 32)] - TARGET))
 
-    f_low_code = frequency(coarse, 16)
-    f_high_code = frequency(coarse, 48)
-    step = (f_low_code - f_high_code) / 32
+    found.update(pair([(coarse, 16), (coarse, 48)]))
+    step = (found[(coarse, 16)] - found[(coarse, 48)]) / 32
     if step <= 0:
         raise ngspice.SimulationError(f"fine step {step:.3g} Hz is not positive at band {coarse}")
-    fine = 32 + (candidates[coarse] - TARGET) / step
+    fine = 32 + (found[(coarse, 32)] - TARGET) / step
     if not 4 <= fine <= 60:
         raise ngspice.SimulationError(f"band {coarse} needs fine code {fine:.1f} for 3.2 GHz")
 
-    blocks.update(coarse=coarse, fine=fine, fine_step_hz=step, f_mid_hz=candidates[coarse])
+    blocks.update(coarse=coarse, fine=fine, fine_step_hz=step, f_mid_hz=found[(coarse, 32)])
     return blocks
+
+
+def frequency_above(found, estimate, slope):
+    """Whether band estimate, by the linear fit, still runs above the target."""
+    return found[(8, 32)] + slope * (estimate - 8) > TARGET
 
 
 def logic_settings(blocks):
@@ -84,13 +96,6 @@ def logic_settings(blocks):
     }
 
 
-# MODEL
-def model_run(blocks, logic, initial_error, cycles=CYCLES):
-    return loop_model.simulate(
-        fl=blocks["fl_hz"], fh=blocks["fh_hz"], f_preset=TARGET + (blocks["fine"] - round(blocks["fine"])) * 0,
-        fine_step=blocks["fine_step_hz"], logic=logic, initial_error=initial_error, cycles=cycles)
-
-
 # DECKS
 def vector(prefix, width):
     """Bit nodes of a bus, most significant first as d_cosim orders a port."""
@@ -106,30 +111,46 @@ def pll_ports():
     return ports
 
 
-def deck(settings, logic, ref_delay, end, cosim, waves):
+def word(name, prefix, width, vdd):
+    """Bench probe: the value of a converter word as one voltage, read at REF edges."""
+    terms = " + ".join(f"{1 << bit}*u(v({prefix}{bit})-{vdd / 2:.4f})" for bit in range(width))
+    return f"b{name} {name} 0 v = {terms}"
+
+
+WAVES = ["v(ref)", "v(div)", "i(vsupply)", "v(units)", "v(word_d1)", "v(word_c2)", "v(word_p2)", "v(xpll.xtdc.tin)"]
+WAVE_NAMES = ["ref", "div", "supply", "units", "d1", "c2", "p2", "tin"]
+
+
+def deck(settings, logic, ref_delay, end, cosim):
     vdd = settings["vdd"]
     lines = [ngspice.deck_head("scud-lock loop on transistors", settings, includes=["dco", "tdc", "pll"])]
 
-    # SUPPLY AND REFERENCE
+    # SUPPLIES AND REFERENCE
     lines.append(f"vsupply vdd 0 {vdd}")
-    lines.append(f"vref_source ref_source 0 pulse(0 {vdd} {ref_delay} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})")
+    lines.append(f"vref_supply vref_supply 0 {vdd}")
+    lines.append(f"vref_source ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 40p 40p {PERIOD / 2 - 40e-12:.6e} {PERIOD})")
     lines.append("rref_source ref_source ref_in 100")
-    lines.append("xref_driver ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4")
-    lines.append("cw_ref ref 0 10f")
+    lines.append("xref_driver ref_in 0 0 vref_supply vref_supply ref sky130_fd_sc_hd__buf_4")
 
-    # IP
+    # IP AND ITS LOADS
     lines.append("xpll " + " ".join(pll_ports()) + " pll")
     for phase in ("ck0", "ck90", "ck180", "ck270"):
         lines.append(f"cload_{phase} {phase} 0 30f")
+
+    # PROBES
+    lines.append("bunits units 0 v = (" + " + ".join(f"v(fine{unit})" for unit in range(FINE_UNITS)) + f") / {vdd}")
+    lines.append(word("word_d1", "d1_", 5, vdd))
+    lines.append(word("word_c2", "c2_", 3, vdd))
+    lines.append(word("word_p2", "p2_", 9, vdd))
 
     if cosim:
         # logic through one input and one output vector
         inputs = ["ref", "rst_n", "standby"] + vector("d1_", 5) + vector("c2_", 3) + vector("p2_", 9)
         outputs = (vector("coarse", 5) + vector("fine", FINE_UNITS)
                    + ["dco_en", "tdc_en", "force_hi", "force_lo", "div_hold", "lock"])
-        lines.append(f"vrst rst_n 0 pwl(0 0 {ref_delay - 2e-9} 0 {ref_delay - 1.9e-9} {vdd})")
+        lines.append(f"vrst rst_n 0 pwl(0 0 {ref_delay - 2e-9:.6e} 0 {ref_delay - 1.9e-9:.6e} {vdd})")
         lines.append("vstandby standby 0 0")
-        lines.append(f".model to_logic adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} "
+        lines.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
                      "rise_delay=1e-12 fall_delay=1e-12)")
         lines.append(f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
                      "t_rise=30e-12 t_fall=30e-12)")
@@ -140,7 +161,7 @@ def deck(settings, logic, ref_delay, end, cosim, waves):
                      + " ".join(f"{node}_d" for node in outputs) + "] logic")
         lines.append("abridge_out [" + " ".join(f"{node}_d" for node in outputs) + "] ["
                      + " ".join(outputs) + "] from_logic")
-        lines.append("clock_lock lock 0 5f")
+        lines.append("cw_lock lock 0 5f")
     else:
         # codes held at their presets
         count = logic["preset_fine"] // 64
@@ -153,14 +174,15 @@ def deck(settings, logic, ref_delay, end, cosim, waves):
             lines.append(f"v{name} {name} 0 {level}")
 
     # START AND ANALYSIS
-    lines.append(".ic v(xpll.p)={:.3f} v(xpll.n)={:.3f}".format(vdd / 2 + 0.3, vdd / 2 - 0.3))
-    lines.append(".option method=trap")
+    # The tank starts from a kick near its final swing, and the divider from its power-up state.
+    lines.append(".ic v(xpll.p)={:.3f} v(xpll.n)={:.3f}".format(vdd / 2 + 0.6, vdd / 2 - 0.6))
+    lines.append(".option method=trap bypass=1")
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append(f"tran 2p {end:.4g} 0 5p")
-    lines.append("wrdata waves.txt " + " ".join(waves))
+    lines.append(f"tran {STEP / 2:.3e} {end:.6e} 0 {STEP:.3e}")
+    lines.append("wrdata waves.txt " + " ".join(WAVES))
+    lines.append("rusage all")
     lines.append("quit")
     lines.append(".endc")
     lines.append(".end")
@@ -174,16 +196,79 @@ def build_logic(workdir, logic):
     }
     command = ["iverilog", "-g2012", "-o", str(workdir / "logic.vvp"), "-s", "pll_logic_cosim"]
     command += [f"-Ppll_logic_cosim.{name}={value}" for name, value in params.items()]
-    command += [str(ROOT / path) for path in RTL_FILES]
+    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     subprocess.run(command, check=True, cwd=workdir)
 
 
 # MEASUREMENTS
-def edges(workdir, vdd):
-    table = ngspice.read_wrdata(workdir / "waves.txt", ["ref", "div", "supply"])
+def waves(workdir):
+    return ngspice.read_wrdata(workdir / "waves.txt", WAVE_NAMES)
+
+
+def pair_edges(ref, div):
+    """DIV rising minus the REF rising edge before it, one value a REF edge that has one."""
+    delays = []
+    for edge in ref:
+        later = div[(div > edge) & (div <= edge + PERIOD)]
+        delays.append(later[0] - edge if later.size else np.nan)
+    return np.array(delays)
+
+
+def sample(table, name, times):
+    """A probe's value just before each time, rounded to its integer code."""
+    index = np.searchsorted(table["time"], times) - 1
+    if np.any(index < 0):
+        raise ngspice.SimulationError(f"{name} sampled before the run starts")
+    return np.rint(table[name][index]).astype(int)
+
+
+def presim(settings, workdir, logic):
+    """Divider edges and converter offset with the codes held, for the start of the loop run."""
+    guess = FIRST_REF
+    text = deck(settings, logic, guess, PRESIM_END, cosim=False)
+    ngspice.run(text, workdir, "presim")
+    table = waves(workdir)
+    vdd = settings["vdd"]
     ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
     div = measure.crossings(table["time"], table["div"], vdd / 2, "rise")
-    return table, ref, div
+    div = div[div > FIRST_REF - PERIOD]
+    if div.size < 3:
+        raise ngspice.SimulationError("the divider gave fewer than three edges before the loop run")
+    frequency = RATIO * (div.size - 1) / (div[-1] - div[0])
+
+    # TIN against DIV - REF gives the pulse generator's offset
+    tin_rise = measure.crossings(table["time"], table["tin"], vdd / 2, "rise")
+    tin_fall = measure.crossings(table["time"], table["tin"], vdd / 2, "fall")
+    delays = pair_edges(ref, div)
+    widths = []
+    for edge, delay in zip(ref, delays):
+        rise = tin_rise[(tin_rise > edge) & (tin_rise < edge + PERIOD)]
+        if rise.size and np.isfinite(delay):
+            fall = tin_fall[tin_fall > rise[0]]
+            if fall.size:
+                widths.append(fall[0] - rise[0] - delay)
+    if not widths:
+        raise ngspice.SimulationError("no TIN pulse paired with a REF and DIV edge")
+    return {"div_edges": div, "dco_hz": frequency, "tin_offset_s": float(np.median(widths))}
+
+
+def lock_point_from_words(delays, douts, set_code, lsb, settled):
+    """DIV - REF at which the converter reads the set code, from the settled cycles.
+
+    The word registered at REF(n+2) measured the pulse of cycle n."""
+    lag = 2
+    pairs = [(delays[n], douts[n + lag]) for n in range(len(delays) - lag)
+             if np.isfinite(delays[n]) and np.isfinite(douts[n + lag])]
+    pairs = pairs[-settled:]
+    if len(pairs) < settled // 2:
+        raise ngspice.SimulationError("too few settled cycles to place the lock point")
+    delay, code = np.array(pairs).T
+    return float(np.mean(delay - (code - set_code) * lsb))
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -194,7 +279,9 @@ def main():
     start = time.process_time()
     settings = ngspice.corner()
     workdir = settings["dir"]
+    vdd = settings["vdd"]
 
+    # BLOCKS AT THIS CORNER
     blocks = measure_blocks(settings, workdir)
     logic = logic_settings(blocks)
     print(f"fl_ghz = {blocks['fl_hz'] / 1e9:.4f}")
@@ -203,18 +290,91 @@ def main():
     print(f"coarse_code = {blocks['coarse']}")
     print(f"fine_code = {blocks['fine']:.3f}")
     print(f"fine_step_khz = {blocks['fine_step_hz'] / 1e3:.2f}")
-    (workdir / "presets.json").write_text(json.dumps({"blocks": blocks, "logic": logic}, indent=1))
+    print(f"kp = {logic['kp']}")
+    print(f"ki = {logic['ki']}")
 
     if args.model_only:
+        response = loop_model.simulate(
+            blocks["fl_hz"], blocks["fh_hz"], TARGET, blocks["fine_step_hz"], logic["preset_coarse"],
+            logic["preset_fine"], logic["kp"], logic["ki"], logic["iir_k"], INITIAL_ERROR, CYCLES,
+            set16=logic["set_code"])
+        print(f"acquisition_error_ps = {np.sqrt(np.mean(response['error_s'][-SETTLED:] ** 2)) * 1e12:.3f}")
         print(f"cpu_min = {(time.process_time() - start + children_cpu()) / 60:.2f}")
         return 0
 
-    raise SystemExit("transistor loop not wired yet")
+    # DIVIDER EDGES WITH THE CODES HELD
+    # The oscillator bench loads the tank with estimates, so the preset is corrected by the
+    # frequency measured here with the real next stages, and the divider edge is moved by the
+    # same ratio of DCO cycles counted from the start.
+    held = presim(settings, workdir, logic)
+    count = logic["preset_fine"] // 64
+    correction = (held["dco_hz"] - TARGET) / blocks["fine_step_hz"]
+    logic["preset_fine"] = int(round((blocks["fine"] + correction) * 64))
+    if not 4 * 64 <= logic["preset_fine"] <= 60 * 64:
+        raise ngspice.SimulationError(f"corrected preset {logic['preset_fine'] / 64:.2f} is too near a rail")
+    f_held = held["dco_hz"] + blocks["fine_step_hz"] * (count - logic["preset_fine"] // 64)
+    lock_guess = PERIOD / 2 - held["tin_offset_s"]
+    target_div = held["div_edges"][held["div_edges"] > FIRST_REF][0] * held["dco_hz"] / f_held
+    ref_delay = target_div - lock_guess - INITIAL_ERROR
+    while ref_delay - PERIOD > FIRST_REF - PERIOD / 2:
+        ref_delay -= PERIOD
+    print(f"presim_dco_ghz = {held['dco_hz'] / 1e9:.5f}")
+    print(f"preset_fine_code = {logic['preset_fine'] / 64:.3f}")
+    print(f"tin_offset_ps = {held['tin_offset_s'] * 1e12:.1f}")
 
+    # WHOLE LOOP
+    build_logic(workdir, logic)
+    end = ref_delay + (CYCLES + 0.5) * PERIOD
+    ngspice.run(deck(settings, logic, ref_delay, end, cosim=True), workdir, "loop")
+    table = waves(workdir)
+    ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
+    div = measure.crossings(table["time"], table["div"], vdd / 2, "rise")
+    ref = ref[ref > ref_delay]
+    if ref.size < CYCLES:
+        raise ngspice.SimulationError(f"{ref.size} REF edges, expected {CYCLES}")
+    delays = pair_edges(ref, div)
+    d1 = sample(table, "d1", ref)
+    c2 = sample(table, "c2", ref)
+    p2 = sample(table, "p2", ref)
+    douts = np.concatenate([[np.nan, np.nan], converter_words(d1, c2, p2).astype(float)])
+    lock_point = lock_point_from_words(delays, douts, logic["set_code"] / 16, logic["lsb_s"], 2 * SETTLED)
+    error = delays - lock_point
+    if not np.all(np.isfinite(error[-SETTLED:])):
+        raise ngspice.SimulationError("a settled cycle has no DIV edge after its REF edge")
+    settled = error[-SETTLED:]
+    units = sample(table, "units", ref)
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    # POWER IN LOCK
+    window = (table["time"] > ref[-SETTLED]) & (table["time"] < ref[-1])
+    supply_w = -np.trapezoid(table["supply"][window], table["time"][window]) * vdd / (ref[-1] - ref[-SETTLED])
+    power_mw = supply_w * 1e3 + LOGIC_ALLOWANCE_MW
+
+    # MODEL FROM THE SAME START
+    f_preset = f_held - blocks["fine_step_hz"] * (logic["preset_fine"] / 64 - logic["preset_fine"] // 64)
+    response = loop_model.simulate(
+        blocks["fl_hz"], blocks["fh_hz"], f_preset, blocks["fine_step_hz"], logic["preset_coarse"],
+        logic["preset_fine"], logic["kp"], logic["ki"], logic["iir_k"], error[0], CYCLES,
+        set16=logic["set_code"])
+    model_error = response["error_s"][:CYCLES]
+    difference = np.abs(model_error - error[:CYCLES])
+    agreement = 100 * np.nanmax(difference) / abs(error[0])
+
+    with open(workdir / "cycles.csv", "w") as table_file:
+        table_file.write("cycle,ref_ns,error_ps,model_error_ps,units,dout\n")
+        for n in range(CYCLES):
+            table_file.write(f"{n},{ref[n] * 1e9:.4f},{error[n] * 1e12:.3f},{model_error[n] * 1e12:.3f},"
+                             f"{units[n]},{douts[n]:.0f}\n")
+
+    print(f"initial_error_ps = {error[0] * 1e12:.2f}")
+    print(f"lock_point_ns = {lock_point * 1e9:.4f}")
+    print(f"phase_error_ps = {np.sqrt(np.mean(settled ** 2)) * 1e12:.3f}")
+    print(f"phase_mean_ps = {np.mean(settled) * 1e12:.3f}")
+    print(f"supply_mw = {supply_w * 1e3:.3f}")
+    print(f"logic_allowance_mw = {LOGIC_ALLOWANCE_MW:.1f}")
+    print(f"power_mw = {power_mw:.3f}")
+    print(f"agreement_pct = {agreement:.2f}")
+    print(f"cpu_min = {(time.process_time() - start + children_cpu()) / 60:.2f}")
+    return 0
 
 
 if __name__ == "__main__":

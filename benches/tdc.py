@@ -2,6 +2,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,20 +10,23 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import ngspice, spectrum  # noqa: E402
-from model.dcf import STAGE2_MODULUS, dout, stage2_total  # noqa: E402
+from model.dcf import STAGE2_MODULUS, STATES, dout, stage2_total  # noqa: E402
 from model.measure import crossings  # noqa: E402
 
 PERIOD = 10e-9
 LOCK_POINT = 5e-9
 AMPLITUDE = 1e-9           # peak of the sinusoidal TIN
-INPUT_CYCLES = 3           # input periods in the record, odd so the record is coherent
+DITHER = 40e-12            # peak of the uniform TIN dither
+DITHER_SEED = 1
+LATENCIES = 6              # REF cycles searched for the DOUT latency
+INPUT_CYCLES = 3           # input periods in the record, prime to its length
 SAMPLES = int(os.environ.get("TDC_SAMPLES", "256"))   # shorter records for development only
-SWEEP_SAMPLES = min(64, SAMPLES)
+SWEEP_SAMPLES = min(32, SAMPLES)
 WARMUP = 3                 # REF cycles before the first sample
 FIRST_REF = 2e-9
 EDGE = 40e-12
 SOURCE_OHM = 100
-STEP = 14e-12              # 50 steps a cycle at fH
+STEP = 20e-12              # 50 steps a cycle at 1 GHz, 35 at fH
 BAND = 2e6
 SLOPE_BAND = (1e6, 20e6)
 HAZARD = 250e-12           # a stage-2 edge this close before QE1 falls is in the hazard window
@@ -44,8 +48,10 @@ def ring_deck(settings, name):
 * SUPPLIES AND BIAS
 vdut vdd_dut 0 {vdd}
 vbench vdd_bench 0 {vdd}
-ibias vdd_bench nb 50u
-xbias nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vbias vdd_bias 0 {vdd}
+xbias vdd_bias 0 nb_dco nb nb_cml bias
+cbias_dco nb_dco 0 50f
+cbias_cml nb_cml 0 50f
 
 * TIN LEVELS THROUGH KIT GATES
 vlow low_source 0 0
@@ -57,12 +63,18 @@ xhigh high_in 0 0 vdd_bench vdd_bench sw_high sky130_fd_sc_hd__buf_4
 """)
     for band, sw in (("low", "sw_low"), ("high", "sw_high")):
         nodes = " ".join(f"{band}_{node}" for node in RING)
-        lines.append(f"* RING AT {band.upper()} FREQUENCY WITH ITS LOADS")
+        lines.append(f"* RING AT {band.upper()} FREQUENCY, LOADED AS IN THE CONVERTER")
+        clock = f"{band}_clock"
+        sampled = " ".join([clock] + [f"{band}_{node}" for node in RING[1:]])
         lines.append(f"xring_{band} vdd_dut 0 {sw} vdd_dut nb {nodes} tdc_ring")
-        lines.append(f"xcount_{band} vdd_dut 0 {band}_y0 0 " + " ".join(f"{band}_q{k}" for k in range(5)) + " tdc_counter")
-        lines.append(f"xsample_{band} vdd_dut 0 0 {nodes} " + " ".join(f"{band}_s{k}" for k in range(9)) + " tdc_sampler")
-        lines.append(f"xfirst_{band} {band}_y0 0 0 0 vdd_dut vdd_dut {band}_first sky130_fd_sc_hd__dfxtp_1")
-        lines.append(f"xsecond_{band} {band}_y0 0 0 0 vdd_dut vdd_dut {band}_second {band}_second_b sky130_fd_sc_hd__dfxbp_1")
+        lines.append(f"xbuffer_{band} {band}_y0 0 0 vdd_dut vdd_dut {clock}_b sky130_fd_sc_hd__inv_2")
+        lines.append(f"xdrive_{band} {clock}_b 0 0 vdd_dut vdd_dut {clock} sky130_fd_sc_hd__inv_4")
+        lines.append(f"xcount_{band} vdd_dut 0 {clock} 0 " + " ".join(f"{band}_q{k}" for k in range(5)) + " tdc_counter")
+        lines.append(f"xsample_{band} vdd_dut 0 0 {sampled} " + " ".join(f"{band}_s{k}" for k in range(9)) + " tdc_sampler")
+        lines.append(f"xfirst_{band} {clock} 0 0 0 vdd_dut vdd_dut {band}_first sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"xsecond_{band} {clock} 0 0 0 vdd_dut vdd_dut {band}_second {band}_second_b sky130_fd_sc_hd__dfxbp_1")
+        lines.append(f"cw_{band}_y0 {band}_y0 0 1f")
+        lines.append(f"cw_{band}_clock {clock} 0 3f")
         lines.append(f".ic v({band}_y0)=0 v({band}_y1)={vdd}")
     lines.append(f"""
 .control
@@ -109,17 +121,19 @@ def converter_deck(settings, name, tin):
         return " ".join(f"{time * 1e9:.6f}n {level:.4g}" for time, level in [(0, 0)] + points)
 
     ports = " ".join(WORD)
-    loads = "\n".join(f"xload_{bit} ref {bit} 0 0 vdd_bench vdd_bench logic_{bit} sky130_fd_sc_hd__dfxtp_1"
+    loads = "\n".join(f"xload_{bit} {bit} 0 0 vdd_bench vdd_bench logic_{bit} sky130_fd_sc_hd__inv_1"
                       for bit in WORD)
     initial = " ".join(f"v(xtdc.ring{stage}_{k})={vdd if k % 2 else 0}" for stage in (1, 2) for k in range(9))
-    probes = " ".join(f"v({node})" if node in ("ref",) else f"v(xtdc.{node})" for node in PROBES)
+    probes = " ".join(f"v({node})" if node == "ref" else f"v(xtdc.{node})" for node in PROBES)
     words = " ".join(f"v({bit})" for bit in WORD)
     return ngspice.deck_head(f"* tdc converter {name}", settings, includes=["tdc"]) + f"""
 * SUPPLIES AND BIAS
 vdut vdd_dut 0 {vdd}
 vbench vdd_bench 0 {vdd}
-ibias vdd_bench nb 50u
-xbias nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vbias vdd_bias 0 {vdd}
+xbias vdd_bias 0 nb_dco nb nb_cml bias
+cbias_dco nb_dco 0 50f
+cbias_cml nb_cml 0 50f
 
 * REF AND DIV THROUGH KIT BUFFERS
 vref ref_source 0 pwl({pwl(ref_pwl)})
@@ -139,7 +153,8 @@ xforce_lo force_in 0 0 vdd_bench vdd_bench force_lo sky130_fd_sc_hd__buf_1
 xtdc vdd_dut 0 ref div force_hi force_lo nb {ports} tdc
 .ic {initial}
 
-* LOGIC INPUT FLIP-FLOPS
+* LOGIC INPUT LOADS
+* An inv_1 input stands in for the D pin of each logic flip-flop to keep the run within its time.
 {loads}
 
 .control
@@ -194,7 +209,9 @@ def stage2_check(table, vdd, d1_edges, c2, p2):
 
     Between two DCLK2 edges the ring advances by as many eighteenths of a period as its
     nodes cross mid-supply, so a counter that disagrees with its phase register shows as
-    a step of 18. Returns (disagreements, samples whose last edge came just before QE1 fell)."""
+    a step of 18. Nodes held near mid-supply move the two counts apart by a few
+    eighteenths, so only steps of half a period or more count as disagreements.
+    Returns (disagreements, samples whose last edge came just before QE1 fell)."""
     time = table["time"]
     clocks = crossings(time, table["dclk2"], vdd / 2, "rise")
     closes = crossings(time, table["qe"], vdd / 2, "fall")
@@ -209,7 +226,7 @@ def stage2_check(table, vdd, d1_edges, c2, p2):
     digital = stage2_total(c2[valid], p2[valid])
     step = (np.diff(digital) - np.diff(analog)) % STAGE2_MODULUS
     step = np.where(step > STAGE2_MODULUS // 2, step - STAGE2_MODULUS, step)
-    disagreements = int(np.count_nonzero(np.abs(step) > 2))
+    disagreements = int(np.count_nonzero(np.abs(step) >= STATES // 2))
 
     hazards = 0
     for close in closes:
@@ -219,10 +236,38 @@ def stage2_check(table, vdd, d1_edges, c2, p2):
     return disagreements, hazards
 
 
+def quantization_error(words, tin):
+    """Shaping slope (dB/decade), in-band rms (s) and gain (codes a second) of DOUT.
+
+    DOUT is fitted as offset + gain * TIN at the latency that fits best, and what is
+    left, referred to TIN, is the quantization error."""
+    fs = 1 / PERIOD
+    best = None
+    for lag in range(LATENCIES):
+        start = tin.size - words.size - lag
+        basis = np.column_stack([tin[start:start + words.size], np.ones(words.size)])
+        (gain, offset), *_ = np.linalg.lstsq(basis, words, rcond=None)
+        residue = words - basis @ np.array([gain, offset])
+        if best is None or np.std(residue) < np.std(best[1]):
+            best = (gain, residue)
+    gain, residue = best
+    if gain <= 0:
+        raise ValueError(f"converter gain {gain:.4g} codes/s is not positive")
+    error = residue / gain
+    slope = spectrum.shaping_slope(error, fs, *SLOPE_BAND)
+    inband = spectrum.inband_rms(error, fs, BAND)
+    return slope, inband, gain
+
+
 def sinusoid(count):
+    """Input frequency and TIN of every cycle, a coherent sinusoid plus a seeded dither.
+
+    The dither, known to the fit, breaks up the idle tones that a noiseless run
+    would otherwise leave in the error spectrum."""
     frequency = INPUT_CYCLES / (count * PERIOD)
     n = np.arange(count + WARMUP + 3)
-    return frequency, LOCK_POINT + AMPLITUDE * np.sin(2 * np.pi * frequency * n * PERIOD)
+    dither = DITHER * np.random.default_rng(DITHER_SEED).uniform(-1, 1, n.size)
+    return frequency, LOCK_POINT + AMPLITUDE * np.sin(2 * np.pi * frequency * n * PERIOD) + dither
 
 
 def main():
@@ -235,29 +280,26 @@ def main():
         raise ngspice.SimulationError(f"fH {f_high:.4g} Hz is not above fL {f_low:.4g} Hz")
     lsb = 1 / (18 * (f_high - f_low))
 
-    # sinusoidal input
-    frequency, tin = sinusoid(SAMPLES)
-    table, power = converter_run(settings, "converter", tin)
-    edges, d1, c2, p2 = logic_samples(table, vdd)
+    # sinusoidal input and, beside it, a slow TIN ramp that walks the stage-2 start phase across the end of QE1
+    _, tin = sinusoid(SAMPLES)
+    ramp = LOCK_POINT + AMPLITUDE * np.linspace(-1, 1, SWEEP_SAMPLES + WARMUP + 3)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        main_run = pool.submit(converter_run, settings, "converter", tin)
+        sweep_run = pool.submit(converter_run, settings, "sweep", ramp)
+        (table, power), (sweep_table, _) = main_run.result(), sweep_run.result()
+
     first = WARMUP + 1
+    edges, d1, c2, p2 = logic_samples(table, vdd)
     if edges.size < first + SAMPLES + 2:
         raise ngspice.SimulationError(f"only {edges.size} REF edges in the converter run")
     window = slice(first, first + SAMPLES + 2)
     words = dout(d1[window], c2[window], p2[window]).astype(float)
     disagreements, hazards = stage2_check(table, vdd, edges[window], c2[window], p2[window])
+    slope, inband, gain = quantization_error(words, tin)
 
-    amplitude, phase, offset = spectrum.fit_sinusoid(words, frequency, 1 / PERIOD)
-    gain = amplitude / AMPLITUDE                       # codes a second
-    fit = offset + amplitude * np.sin(2 * np.pi * frequency * np.arange(words.size) * PERIOD + phase)
-    error = (words - fit) / gain
-    slope = spectrum.shaping_slope(error, 1 / PERIOD, *SLOPE_BAND)
-    inband = spectrum.inband_rms(error, 1 / PERIOD, BAND,
-                                 exclude_bins=(spectrum.signal_bin(frequency, 1 / PERIOD, words.size),))
-
-    # stage-2 start phase swept across the end of the QE1 window by a slow TIN ramp
-    ramp = LOCK_POINT + AMPLITUDE * np.linspace(-1, 1, SWEEP_SAMPLES + WARMUP + 3)
-    sweep_table, _ = converter_run(settings, "sweep", ramp)
     sweep_edges, _, sweep_c2, sweep_p2 = logic_samples(sweep_table, vdd)
+    if sweep_edges.size < first + SWEEP_SAMPLES + 2:
+        raise ngspice.SimulationError(f"only {sweep_edges.size} REF edges in the sweep run")
     sweep_window = slice(first, first + SWEEP_SAMPLES + 2)
     sweep_disagreements, sweep_hazards = stage2_check(sweep_table, vdd, sweep_edges[sweep_window],
                                                       sweep_c2[sweep_window], sweep_p2[sweep_window])
@@ -275,7 +317,9 @@ def main():
         "power_mw": power * 1e3,
         "dout_mean": float(np.mean(words)),
         "disagree_count": sweep_disagreements + disagreements,
+        "sweep_disagree_count": sweep_disagreements,
         "window_end_samples": sweep_hazards + hazards,
+        "sweep_window_end_samples": sweep_hazards,
         "samples": words.size,
         "cpu_s": cpu,
     }

@@ -7,7 +7,7 @@ xcn n an sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1       $ matches xcp
 
 * SELF-BIASED FIRST STAGE
 * The feedback resistor holds each inverter at its own trip point, so the tank common mode does not matter.
-xrp ap bp vss sky130_fd_pr__res_xhigh_po_0p35 l=10 mult=1   $ about 60 kOhm, high-pass corner well below 1 GHz
+xrp ap bp vss sky130_fd_pr__res_xhigh_po_0p35 l=10 mult=1   $ about 70 kOhm, high-pass corner well below 1 GHz
 xrn an bn vss sky130_fd_pr__res_xhigh_po_0p35 l=10 mult=1   $ matches xrp
 xm1p bp ap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ gain at 3.2 GHz against about 0.15 mA standing current
 xm2p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04  $ twice the nfet for a mid-supply trip point
@@ -19,7 +19,7 @@ xm2n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 * otherwise leave this stage with a duty cycle far from 50 %.
 xc2p bp bp2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1       $ 20 fF, about 5 times the inverter input
 xc2n bn bn2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1       $ matches xc2p
-xr2p bp2 cp vss sky130_fd_pr__res_xhigh_po_0p35 l=10 mult=1  $ about 60 kOhm
+xr2p bp2 cp vss sky130_fd_pr__res_xhigh_po_0p35 l=10 mult=1  $ about 70 kOhm
 xr2n bn2 cn vss sky130_fd_pr__res_xhigh_po_0p35 l=10 mult=1  $ matches xr2p
 xm3p cp bp2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ fan-out of 2 into the third stage
 xm4p cp bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ mid-supply trip point

@@ -7,8 +7,8 @@ xhold hold vss vss vdd vdd held sky130_fd_sc_hd__buf_2
 * The retimed reset changes just after a rising clock edge and acts only on the first stage's
 * input node, which is not driven while the clock is high. The first stage therefore sees its
 * reset before the next falling edge and starts on a whole clock pulse.
-xsync1 vdd vss clk held sample1 vss div32_flop wn=0.5 wp=1 wno=0.5 wpo=1
-xsync2 vdd vss clk sample1 reset vss div32_flop wn=0.5 wp=1 wno=1 wpo=2
+xsync1 vdd vss clk held sample1 vss div32_flop wn=0.5 wp=1 wno=0.5 wpo=1   $ small, resolves within a clock period
+xsync2 vdd vss clk sample1 reset vss div32_flop wn=0.5 wp=1 wno=1 wpo=2     $ stronger output drives all the reset gates
 
 * FIRST STAGE
 * A TSPC flip-flop whose input node x is pulled low and cut from the supply during reset, so
@@ -28,10 +28,10 @@ cw_x x vss 0.5f
 cw_y y vss 0.5f
 
 * DIVIDE BY 32
-xs2 vdd vss q1 q2 q2 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84
-xs3 vdd vss q2 q3 q3 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84
-xs4 vdd vss q3 q4 q4 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84
-xs5 vdd vss q4 q5 q5 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84
+xs2 vdd vss q1 q2 q2 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, keeps the load on q1 light
+xs3 vdd vss q2 q3 q3 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, 0.8 GHz and below
+xs4 vdd vss q3 q4 q4 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
+xs5 vdd vss q4 q5 q5 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
 
 * OUTPUT DRIVER
 xmd1 q5b q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ light load on the last stage
@@ -50,7 +50,8 @@ cw_q5 q5 vss 1.5f
 
 * TSPC flip-flop with inverted output and an output reset
 * Output qb takes the inverse of d at the rising clock edge. A toggle stage feeds qb back to d.
-* The reset pulls qb low. It must only be asserted while clk is low, when qb is not driven.
+* The reset pulls qb low. It fights the output stage only if it arrives while clk is high,
+* and then only until the clock falls.
 .subckt div32_flop vdd vss clk d qb rst wn=1 wp=2 wno=1 wpo=2
 xm1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}   $ input stage, series pair
 xm2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}    $ input stage, series pair
@@ -59,8 +60,8 @@ xm4 y clk vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xm5 y x y1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}      $ evaluate, series pair
 xm6 y1 clk vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}  $ evaluate, series pair
 xm7 qb y vdd vdd sky130_fd_pr__pfet_01v8 w={wpo} l=0.15 ad={0.29*wpo} as={0.29*wpo} pd={2*wpo+0.58} ps={2*wpo+0.58}    $ output pull-up, sized for the load
-xm8 qb clk q1 vss sky130_fd_pr__nfet_01v8 w={wno} l=0.15 ad={0.29*wno} as={0.29*wno} pd={2*wno+0.58} ps={2*wno+0.58}   $ output pull-down, series pair
-xm9 q1 y vss vss sky130_fd_pr__nfet_01v8 w={wno} l=0.15 ad={0.29*wno} as={0.29*wno} pd={2*wno+0.58} ps={2*wno+0.58}    $ output pull-down, series pair
+xm8 qb clk pulldown vss sky130_fd_pr__nfet_01v8 w={wno} l=0.15 ad={0.29*wno} as={0.29*wno} pd={2*wno+0.58} ps={2*wno+0.58}   $ output pull-down, series pair
+xm9 pulldown y vss vss sky130_fd_pr__nfet_01v8 w={wno} l=0.15 ad={0.29*wno} as={0.29*wno} pd={2*wno+0.58} ps={2*wno+0.58}    $ output pull-down, series pair
 xmr qb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ minimum size, only holds a floating node
 cw_x x vss 0.5f
 cw_y y vss 0.5f

@@ -7,125 +7,125 @@ xsw_b sw vss vss vdd vdd sw_b sky130_fd_sc_hd__inv_4
 xsw_on sw_b vss vss vdd vdd sw_on sky130_fd_sc_hd__inv_4
 
 * GATED RAILS
-xmhead top gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gate header, drop under 50 mV at fH
-xmfoot bot gate_on tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; footer switch, small drop
-xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nb_tdc mirror at 600 uA, starves fH by about 10 %
+xmhead top gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gate header, wide so the rail barely drops
+xmfoot bot gate_on tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gate footer, wide so the rail barely rises
+xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=27 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nb_tdc mirror, 27 x 50 uA, starves lightly
 
 * STAGE 0
-xmpa0 y0 y8 top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
-xmna0 y0 y8 bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-band drive, half the pfet width
-xmpx0 y0 y6 top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feed-forward from y[k-3], half the main drive
-xmnx0 y0 y6 bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feed-forward path, minimum width
-xmps0 hp0 sw_b top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN switch, twice the width it feeds
-xmpb0 y0 y8 hp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high-band drive, twice the low band for fH = 2 fL
-xmpbx0 y0 y6 hp0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band feed-forward
-xmnb0 y0 y8 hn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band drive, twice the low band for fH = 2 fL
-xmnbx0 y0 y6 hn0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high-band feed-forward
-xmns0 hn0 sw_on bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TIN switch, twice the width it feeds
+xmpa0 y0 y8 top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
+xmna0 y0 y8 bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
+xmpx0 y0 y6 top vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; feed-forward from y[k-3], half the main drive
+xmnx0 y0 y6 bot vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.18 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; feed-forward from y[k-3], near the main nfet width
+xmps0 hp0 sw_b top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; TIN switch, twice the width it feeds
+xmpb0 y0 y8 hp0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high-band drive, twice the low band for fH = 2 fL
+xmpbx0 y0 y6 hp0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band feed-forward
+xmnb0 y0 y8 hn0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band drive, twice the low band for fH = 2 fL
+xmnbx0 y0 y6 hn0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; high-band feed-forward
+xmns0 hn0 sw_on bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 cw_y0 y0 vss 1.5f
 
 * STAGE 1
-xmpa1 y1 y0 top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
-xmna1 y1 y0 bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-band drive, half the pfet width
-xmpx1 y1 y7 top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feed-forward from y[k-3], half the main drive
-xmnx1 y1 y7 bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feed-forward path, minimum width
-xmps1 hp1 sw_b top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN switch, twice the width it feeds
-xmpb1 y1 y0 hp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high-band drive, twice the low band for fH = 2 fL
-xmpbx1 y1 y7 hp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band feed-forward
-xmnb1 y1 y0 hn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band drive, twice the low band for fH = 2 fL
-xmnbx1 y1 y7 hn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high-band feed-forward
-xmns1 hn1 sw_on bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TIN switch, twice the width it feeds
+xmpa1 y1 y0 top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
+xmna1 y1 y0 bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
+xmpx1 y1 y7 top vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; feed-forward from y[k-3], half the main drive
+xmnx1 y1 y7 bot vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.18 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; feed-forward from y[k-3], near the main nfet width
+xmps1 hp1 sw_b top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; TIN switch, twice the width it feeds
+xmpb1 y1 y0 hp1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high-band drive, twice the low band for fH = 2 fL
+xmpbx1 y1 y7 hp1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band feed-forward
+xmnb1 y1 y0 hn1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band drive, twice the low band for fH = 2 fL
+xmnbx1 y1 y7 hn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; high-band feed-forward
+xmns1 hn1 sw_on bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 cw_y1 y1 vss 1.5f
 
 * STAGE 2
-xmpa2 y2 y1 top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
-xmna2 y2 y1 bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-band drive, half the pfet width
-xmpx2 y2 y8 top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feed-forward from y[k-3], half the main drive
-xmnx2 y2 y8 bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feed-forward path, minimum width
-xmps2 hp2 sw_b top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN switch, twice the width it feeds
-xmpb2 y2 y1 hp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high-band drive, twice the low band for fH = 2 fL
-xmpbx2 y2 y8 hp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band feed-forward
-xmnb2 y2 y1 hn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band drive, twice the low band for fH = 2 fL
-xmnbx2 y2 y8 hn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high-band feed-forward
-xmns2 hn2 sw_on bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TIN switch, twice the width it feeds
+xmpa2 y2 y1 top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
+xmna2 y2 y1 bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
+xmpx2 y2 y8 top vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; feed-forward from y[k-3], half the main drive
+xmnx2 y2 y8 bot vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.18 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; feed-forward from y[k-3], near the main nfet width
+xmps2 hp2 sw_b top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; TIN switch, twice the width it feeds
+xmpb2 y2 y1 hp2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high-band drive, twice the low band for fH = 2 fL
+xmpbx2 y2 y8 hp2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band feed-forward
+xmnb2 y2 y1 hn2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band drive, twice the low band for fH = 2 fL
+xmnbx2 y2 y8 hn2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; high-band feed-forward
+xmns2 hn2 sw_on bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 cw_y2 y2 vss 1.5f
 
 * STAGE 3
-xmpa3 y3 y2 top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
-xmna3 y3 y2 bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-band drive, half the pfet width
-xmpx3 y3 y0 top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feed-forward from y[k-3], half the main drive
-xmnx3 y3 y0 bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feed-forward path, minimum width
-xmps3 hp3 sw_b top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN switch, twice the width it feeds
-xmpb3 y3 y2 hp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high-band drive, twice the low band for fH = 2 fL
-xmpbx3 y3 y0 hp3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band feed-forward
-xmnb3 y3 y2 hn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band drive, twice the low band for fH = 2 fL
-xmnbx3 y3 y0 hn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high-band feed-forward
-xmns3 hn3 sw_on bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TIN switch, twice the width it feeds
+xmpa3 y3 y2 top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
+xmna3 y3 y2 bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
+xmpx3 y3 y0 top vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; feed-forward from y[k-3], half the main drive
+xmnx3 y3 y0 bot vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.18 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; feed-forward from y[k-3], near the main nfet width
+xmps3 hp3 sw_b top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; TIN switch, twice the width it feeds
+xmpb3 y3 y2 hp3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high-band drive, twice the low band for fH = 2 fL
+xmpbx3 y3 y0 hp3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band feed-forward
+xmnb3 y3 y2 hn3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band drive, twice the low band for fH = 2 fL
+xmnbx3 y3 y0 hn3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; high-band feed-forward
+xmns3 hn3 sw_on bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 cw_y3 y3 vss 1.5f
 
 * STAGE 4
-xmpa4 y4 y3 top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
-xmna4 y4 y3 bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-band drive, half the pfet width
-xmpx4 y4 y1 top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feed-forward from y[k-3], half the main drive
-xmnx4 y4 y1 bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feed-forward path, minimum width
-xmps4 hp4 sw_b top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN switch, twice the width it feeds
-xmpb4 y4 y3 hp4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high-band drive, twice the low band for fH = 2 fL
-xmpbx4 y4 y1 hp4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band feed-forward
-xmnb4 y4 y3 hn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band drive, twice the low band for fH = 2 fL
-xmnbx4 y4 y1 hn4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high-band feed-forward
-xmns4 hn4 sw_on bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TIN switch, twice the width it feeds
+xmpa4 y4 y3 top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
+xmna4 y4 y3 bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
+xmpx4 y4 y1 top vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; feed-forward from y[k-3], half the main drive
+xmnx4 y4 y1 bot vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.18 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; feed-forward from y[k-3], near the main nfet width
+xmps4 hp4 sw_b top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; TIN switch, twice the width it feeds
+xmpb4 y4 y3 hp4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high-band drive, twice the low band for fH = 2 fL
+xmpbx4 y4 y1 hp4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band feed-forward
+xmnb4 y4 y3 hn4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band drive, twice the low band for fH = 2 fL
+xmnbx4 y4 y1 hn4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; high-band feed-forward
+xmns4 hn4 sw_on bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 cw_y4 y4 vss 1.5f
 
 * STAGE 5
-xmpa5 y5 y4 top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
-xmna5 y5 y4 bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-band drive, half the pfet width
-xmpx5 y5 y2 top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feed-forward from y[k-3], half the main drive
-xmnx5 y5 y2 bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feed-forward path, minimum width
-xmps5 hp5 sw_b top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN switch, twice the width it feeds
-xmpb5 y5 y4 hp5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high-band drive, twice the low band for fH = 2 fL
-xmpbx5 y5 y2 hp5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band feed-forward
-xmnb5 y5 y4 hn5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band drive, twice the low band for fH = 2 fL
-xmnbx5 y5 y2 hn5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high-band feed-forward
-xmns5 hn5 sw_on bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TIN switch, twice the width it feeds
+xmpa5 y5 y4 top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
+xmna5 y5 y4 bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
+xmpx5 y5 y2 top vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; feed-forward from y[k-3], half the main drive
+xmnx5 y5 y2 bot vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.18 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; feed-forward from y[k-3], near the main nfet width
+xmps5 hp5 sw_b top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; TIN switch, twice the width it feeds
+xmpb5 y5 y4 hp5 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high-band drive, twice the low band for fH = 2 fL
+xmpbx5 y5 y2 hp5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band feed-forward
+xmnb5 y5 y4 hn5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band drive, twice the low band for fH = 2 fL
+xmnbx5 y5 y2 hn5 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; high-band feed-forward
+xmns5 hn5 sw_on bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 cw_y5 y5 vss 1.5f
 
 * STAGE 6
-xmpa6 y6 y5 top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
-xmna6 y6 y5 bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-band drive, half the pfet width
-xmpx6 y6 y3 top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feed-forward from y[k-3], half the main drive
-xmnx6 y6 y3 bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feed-forward path, minimum width
-xmps6 hp6 sw_b top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN switch, twice the width it feeds
-xmpb6 y6 y5 hp6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high-band drive, twice the low band for fH = 2 fL
-xmpbx6 y6 y3 hp6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band feed-forward
-xmnb6 y6 y5 hn6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band drive, twice the low band for fH = 2 fL
-xmnbx6 y6 y3 hn6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high-band feed-forward
-xmns6 hn6 sw_on bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TIN switch, twice the width it feeds
+xmpa6 y6 y5 top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
+xmna6 y6 y5 bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
+xmpx6 y6 y3 top vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; feed-forward from y[k-3], half the main drive
+xmnx6 y6 y3 bot vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.18 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; feed-forward from y[k-3], near the main nfet width
+xmps6 hp6 sw_b top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; TIN switch, twice the width it feeds
+xmpb6 y6 y5 hp6 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high-band drive, twice the low band for fH = 2 fL
+xmpbx6 y6 y3 hp6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band feed-forward
+xmnb6 y6 y5 hn6 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band drive, twice the low band for fH = 2 fL
+xmnbx6 y6 y3 hn6 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; high-band feed-forward
+xmns6 hn6 sw_on bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 cw_y6 y6 vss 1.5f
 
 * STAGE 7
-xmpa7 y7 y6 top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
-xmna7 y7 y6 bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-band drive, half the pfet width
-xmpx7 y7 y4 top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feed-forward from y[k-3], half the main drive
-xmnx7 y7 y4 bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feed-forward path, minimum width
-xmps7 hp7 sw_b top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN switch, twice the width it feeds
-xmpb7 y7 y6 hp7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high-band drive, twice the low band for fH = 2 fL
-xmpbx7 y7 y4 hp7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band feed-forward
-xmnb7 y7 y6 hn7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band drive, twice the low band for fH = 2 fL
-xmnbx7 y7 y4 hn7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high-band feed-forward
-xmns7 hn7 sw_on bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TIN switch, twice the width it feeds
+xmpa7 y7 y6 top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
+xmna7 y7 y6 bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
+xmpx7 y7 y4 top vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; feed-forward from y[k-3], half the main drive
+xmnx7 y7 y4 bot vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.18 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; feed-forward from y[k-3], near the main nfet width
+xmps7 hp7 sw_b top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; TIN switch, twice the width it feeds
+xmpb7 y7 y6 hp7 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high-band drive, twice the low band for fH = 2 fL
+xmpbx7 y7 y4 hp7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band feed-forward
+xmnb7 y7 y6 hn7 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band drive, twice the low band for fH = 2 fL
+xmnbx7 y7 y4 hn7 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; high-band feed-forward
+xmns7 hn7 sw_on bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 cw_y7 y7 vss 1.5f
 
 * STAGE 8
-xmpa8 y8 y7 top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
-xmna8 y8 y7 bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-band drive, half the pfet width
-xmpx8 y8 y5 top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; feed-forward from y[k-3], half the main drive
-xmnx8 y8 y5 bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feed-forward path, minimum width
-xmps8 hp8 sw_b top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN switch, twice the width it feeds
-xmpb8 y8 y7 hp8 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high-band drive, twice the low band for fH = 2 fL
-xmpbx8 y8 y5 hp8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band feed-forward
-xmnb8 y8 y7 hn8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high-band drive, twice the low band for fH = 2 fL
-xmnbx8 y8 y5 hn8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high-band feed-forward
-xmns8 hn8 sw_on bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TIN switch, twice the width it feeds
+xmpa8 y8 y7 top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
+xmna8 y8 y7 bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
+xmpx8 y8 y5 top vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; feed-forward from y[k-3], half the main drive
+xmnx8 y8 y5 bot vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.18 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; feed-forward from y[k-3], near the main nfet width
+xmps8 hp8 sw_b top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; TIN switch, twice the width it feeds
+xmpb8 y8 y7 hp8 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; high-band drive, twice the low band for fH = 2 fL
+xmpbx8 y8 y5 hp8 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band feed-forward
+xmnb8 y8 y7 hn8 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; high-band drive, twice the low band for fH = 2 fL
+xmnbx8 y8 y5 hn8 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; high-band feed-forward
+xmns8 hn8 sw_on bot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 cw_y8 y8 vss 1.5f
 
 * WIRES

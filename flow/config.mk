@@ -18,6 +18,10 @@ export FAST_LIB_FILES  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130
 # Without -noabc the adders on sky130hd come out as slow ripple chains.
 export SYNTH_ARGS = -noabc
 
+# The kit's full-adder cell takes about 1.1 ns at the slow corner, so the
+# carry-save trees are left to abc instead of being mapped to it.
+export ADDER_MAP_FILE :=
+
 # FLOORPLAN AND REPAIR
 export CORE_UTILIZATION  = 35
 export PLACE_DENSITY     = 0.60

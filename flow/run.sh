@@ -20,6 +20,7 @@ for corner in slow fast; do
         slow) liberty="$lib/sky130_fd_sc_hd__ss_100C_1v60.lib" ;;
         fast) liberty="$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib" ;;
     esac
-    CORNER_LIBERTY="$liberty" RESULTS="$results" REPORT="$reports/corner_$corner.rpt" \
+    CORNER_LIBERTY="$liberty" RESULTS="$results" CONSTRAINTS="$root/flow/pll_logic.sdc" \
+        REPORT="$reports/corner_$corner.rpt" \
         openroad -no_init -exit "$root/flow/corner_timing.tcl" > "$work/corner_$corner.log" 2>&1
 done

@@ -24,7 +24,12 @@ def thermometer(count):
 
 
 class LoopLogic:
-    """Bit-exact mirror of rtl/pll_logic.sv, one call of step() per REF rising edge."""
+    """Bit-exact mirror of rtl/pll_logic.sv, one call of step() per REF rising edge.
+
+    The coefficients are plain attributes (set_code in 1/16 codes, kp, ki, iir_k) and
+    may be changed between steps. A conversion sampled while standby is high is
+    dropped, the codes hold from the next edge, and three new samples are needed
+    after standby or reset before the filter moves again."""
 
     def __init__(self, set_code, kp, ki, iir_k, preset_coarse=16, preset_fine=32 << 6):
         self.set_code = set_code
@@ -37,7 +42,6 @@ class LoopLogic:
         """Asynchronous reset with the preset band and 6.6 fine code."""
         if not 0 <= preset_coarse < 32 or not 0 <= preset_fine < 4096:
             raise ValueError("preset out of range")
-        self.preset_fine = preset_fine
 
         # converter history
         self.count_last = 0

@@ -5,6 +5,9 @@ from pathlib import Path
 import numpy as np
 
 
+FATAL = ("Error", "error:", "failed", "Timestep too small", "singular matrix", "aborted")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -52,10 +55,12 @@ def run(deck, workdir, name, timeout_s=None):
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}\n{log[-3000:]}{result.stderr[-2000:]}")
-    for marker in ("Error:", "error:", "failed", "Timestep too small", "singular matrix"):
-        if marker in log:
-            bad = [line for line in log.splitlines() if marker in line]
-            raise SimulationError(f"{deck_path}: {bad[0].strip()}")
+    for line in log.splitlines():
+        # Warnings such as a failed gmin step, after which ngspice goes on, are not errors.
+        if line.lstrip().startswith("Warning"):
+            continue
+        if any(marker in line for marker in FATAL):
+            raise SimulationError(f"{deck_path}: {line.strip()}")
     return log
 
 

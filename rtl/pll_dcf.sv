@@ -1,4 +1,4 @@
-// Digital cancellation filter of the two-stage ring converter.
+// Stage differences of the two-stage ring converter for its cancellation filter.
 module pll_dcf (
     input  logic               clk,
     input  logic               rst_n,
@@ -6,7 +6,9 @@ module pll_dcf (
     input  logic        [4:0]  d1,
     input  logic        [2:0]  c2,
     input  logic        [8:0]  p2,
-    output logic signed [11:0] dout,
+    output logic        [4:0]  first,         // D1, 0..31
+    output logic        [7:0]  second,        // D2, 0..143
+    output logic        [7:0]  second_last,   // D2 of the previous sample
     output logic               dout_valid
 );
 
@@ -18,11 +20,9 @@ module pll_dcf (
 
     assign thermometer = p2 ^ 9'b010101010;
 
-    always_comb begin
-        ones = 4'd0;
-        for (int i = 0; i < 9; i++)
-            ones = ones + {3'd0, thermometer[i]};
-    end
+    assign ones = 4'(thermometer[0]) + 4'(thermometer[1]) + 4'(thermometer[2]) + 4'(thermometer[3])
+                + 4'(thermometer[4]) + 4'(thermometer[5]) + 4'(thermometer[6]) + 4'(thermometer[7])
+                + 4'(thermometer[8]);
 
     assign index = thermometer[0] ? {1'b0, ones} : (ones == 4'd0 ? 5'd0 : 5'd18 - {1'b0, ones});
 
@@ -32,18 +32,13 @@ module pll_dcf (
     // HISTORY
     logic       [4:0] count_last;
     logic       [7:0] phase_last;
-    logic       [7:0] second_last;  // D2 of the previous sample, 0..143
     logic       [1:0] depth;        // earlier samples held, up to two
-
-    logic       [4:0] first;
     logic signed [9:0] phase_step;
-    logic       [7:0] second;
 
     assign first      = d1 - count_last;
     assign phase_step = $signed({2'b00, total_phase}) - $signed({2'b00, phase_last});
     assign second     = phase_step < 0 ? 8'(phase_step + 10'sd144) : 8'(phase_step);
 
-    assign dout = 12'sd18 * $signed({7'd0, first}) - $signed({4'd0, second}) + $signed({4'd0, second_last});
     assign dout_valid = !standby && depth == 2'd2;
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -2,7 +2,9 @@
 module pll_filter (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic signed [11:0] dout,
+    input  logic        [4:0]  first,
+    input  logic        [7:0]  second,
+    input  logic        [7:0]  second_last,
     input  logic               dout_valid,
     input  logic        [13:0] set_code,
     input  logic        [13:0] kp,
@@ -15,26 +17,34 @@ module pll_filter (
 
     // SMOOTHING POLES
     // Both poles close on the converter's own edge, so the pole state is one
-    // register stage ahead of the integrator and the codes.
-    logic signed [15:0] error;
-    logic signed [18:0] error_scaled;
+    // register stage ahead of the integrator and the codes. Each update
+    // y + ((t - y) * k >>> 3) is summed as ((8 - k) * y + k * t) >>> 3, which is
+    // the same number. The first pole takes 8 * k * x with the cancellation sum
+    // DOUT = 18 * D1 - D2 + D2(n-1) and the set code spread into its own
+    // product terms, so that one carry chain closes the whole first pole.
     logic signed [18:0] pole1, pole2;
-    logic signed [19:0] gap1, gap2;
-    logic signed [23:0] scaled1, scaled2;
+    logic signed [24:0] sum1, sum2;
     logic signed [18:0] pole1_next, pole2_next;
-    logic signed [3:0]  gain;
+    logic signed [4:0]  gain, keep;
+    logic        [14:0] gain_first;   // 128 * 18 * k
+    logic        [9:0]  gain_second;  // 128 * k
+    logic        [5:0]  gain_set;     // 8 * k
     logic               update;
 
-    assign gain         = $signed({1'b0, iir_k});
-    assign error        = 16'sd16 * $signed({{4{dout[11]}}, dout}) - $signed({2'b00, set_code});
-    assign error_scaled = {error, 3'b000};
+    assign gain        = $signed({2'b00, iir_k});
+    assign keep        = 5'sd8 - gain;
+    assign gain_first  = {iir_k, 11'd0} + {3'd0, iir_k, 8'd0};
+    assign gain_second = {iir_k, 7'd0};
+    assign gain_set    = {iir_k, 3'd0};
 
-    assign gap1       = error_scaled - pole1;
-    assign scaled1    = gap1 * gain;
-    assign pole1_next = pole1 + 19'(scaled1 >>> 3);
-    assign gap2       = pole1_next - pole2;
-    assign scaled2    = gap2 * gain;
-    assign pole2_next = pole2 + 19'(scaled2 >>> 3);
+    assign sum1 = pole1 * keep
+                + $signed({1'b0, first}) * $signed({1'b0, gain_first})
+                - $signed({1'b0, second}) * $signed({1'b0, gain_second})
+                + $signed({1'b0, second_last}) * $signed({1'b0, gain_second})
+                - $signed({1'b0, set_code}) * $signed({1'b0, gain_set});
+    assign pole1_next = 19'(sum1 >>> 3);
+    assign sum2       = pole2 * keep + pole1_next * gain;
+    assign pole2_next = 19'(sum2 >>> 3);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -51,18 +61,34 @@ module pll_filter (
     end
 
     // PROPORTIONAL AND INTEGRAL PATHS
+    // total = integ - (y2 * ki >>> 7) - (y2 * kp >>> 3) is formed as one sum at
+    // 128 times its size: the floors are replaced by the low bits of the two
+    // products, which come from small multipliers, so the whole sum needs a
+    // single carry chain and the shift by 7 is exact.
     logic signed [29:0] integ;
-    logic signed [32:0] prop_product, step_product;
+    logic        [18:0] gain_total;     // 16 * kp + ki
+    logic        [2:0]  prop_residue;   // y2 * kp mod 8
+    logic        [6:0]  step_residue;   // y2 * ki mod 128
+    logic signed [37:0] scaled_total, scaled_integ;
     logic signed [29:0] integ_next;
     logic signed [30:0] total;
     logic signed [24:0] coarse_code;
     logic               high, low;
     logic        [11:0] code_next;
 
-    assign prop_product = pole2 * $signed({1'b0, kp});
-    assign step_product = pole2 * $signed({1'b0, ki});
-    assign integ_next   = integ - 30'(step_product >>> 7);
-    assign total        = integ_next - 31'(prop_product >>> 3);
+    assign gain_total   = {1'b0, kp, 4'd0} + {5'd0, ki};
+    assign prop_residue = 3'(pole2[2:0] * kp[2:0]);
+    assign step_residue = 7'(pole2[6:0] * ki[6:0]);
+
+    assign scaled_total = $signed({integ, 7'd0})
+                        - pole2 * $signed({1'b0, gain_total})
+                        + $signed({31'd0, prop_residue, 4'd0})
+                        + $signed({31'd0, step_residue});
+    assign scaled_integ = $signed({integ, 7'd0})
+                        - pole2 * $signed({1'b0, ki})
+                        + $signed({31'd0, step_residue});
+    assign total        = 31'(scaled_total >>> 7);
+    assign integ_next   = 30'(scaled_integ >>> 7);
     assign coarse_code  = 25'(total >>> 6);
     assign low          = coarse_code < 0;
     assign high         = coarse_code > 25'sd4095;

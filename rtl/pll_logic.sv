@@ -46,19 +46,20 @@ module pll_logic (
     );
 
     // CONVERTER
-    logic signed [11:0] dout;
-    logic               dout_valid;
+    logic [4:0] first;
+    logic [7:0] second, second_last;
+    logic       dout_valid;
 
     pll_dcf converter (
         .clk, .rst_n, .standby, .d1, .c2, .p2,
-        .dout, .dout_valid
+        .first, .second, .second_last, .dout_valid
     );
 
     // LOOP FILTER
     logic [11:0] code;
 
     pll_filter filter (
-        .clk, .rst_n, .dout, .dout_valid,
+        .clk, .rst_n, .first, .second, .second_last, .dout_valid,
         .set_code, .kp, .ki, .iir_k, .preset_fine,
         .code, .lock
     );

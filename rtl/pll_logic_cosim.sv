@@ -8,9 +8,18 @@ module pll_logic_cosim #(
     parameter int KI            = 700,
     parameter int IIR_K         = 6
 ) (
-    input  logic [19:0] in,   // clk rst_n standby d1[4:0] c2[2:0] p2[8:0]
-    output logic [74:0] out   // coarse[4:0] fine[63:0] dco_en tdc_en force_hi force_lo div_hold lock
+    input  logic [19:0] in,         // clk rst_n standby d1[4:0] c2[2:0] p2[8:0]
+    output logic [31:0] out_high,   // out[74:43]
+    output logic [31:0] out_middle, // out[42:11]
+    output logic [10:0] out_low     // out[10:0]
 );
+
+    // The Icarus shim of d_cosim carries one 32-bit word a port, so the output
+    // vector is cut into three ports. Their nodes follow each other in ngspice,
+    // which still sees one vector, most significant bit first.
+    logic [74:0] out;
+
+    assign {out_high, out_middle, out_low} = out;
 
     logic [4:0]  coarse;
     logic [63:0] fine;

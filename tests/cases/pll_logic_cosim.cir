@@ -3,7 +3,7 @@ pll_logic co-simulation through d_cosim and Icarus
 
 * STIMULUS
 vclk clk_a 0 pulse(0 1.8 5n 40p 40p 4.96n 10n)
-vrst rst_a 0 pwl(0 0 24.98n 0 25.02n 1.8)
+vrst rst_a 0 pwl(0 0 21.98n 0 22.02n 1.8)
 vlow low_a 0 0
 
 * BRIDGES
@@ -90,6 +90,6 @@ let units = units + v(fa61) / 1.8
 let units = units + v(fa62) / 1.8
 let units = units + v(fa63) / 1.8
 let band = v(ca4) * 16 / 1.8 + v(ca3) * 8 / 1.8 + v(ca2) * 4 / 1.8 + v(ca1) * 2 / 1.8 + v(ca0) / 1.8
-wrdata pll_logic_cosim.txt units band v(dco_en_a) v(div_hold_a) v(lock_a)
+wrdata pll_logic_cosim.txt units band v(fa0) v(fa40) v(dco_en_a) v(div_hold_a) v(lock_a)
 .endc
 .end

@@ -1,0 +1,66 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def read_csv(path):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no result file {path}")
+    data = np.genfromtxt(path, delimiter=",", names=True)
+    if data.size == 0:
+        raise ValueError(f"{path} holds no rows")
+    return data
+
+
+def lock_transient(run_dir, output, label):
+    cycles = read_csv(Path(run_dir) / "cycles.csv")
+    figure, (phase, code) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    phase.plot(cycles["ref_ns"], cycles["error_ps"], "o-", ms=3, label="transistors")
+    phase.plot(cycles["ref_ns"], cycles["model_error_ps"], "--", label="phase-domain model")
+    phase.axhline(0, color="grey", lw=0.5)
+    phase.set_ylabel("DIV - REF - lock point (ps)")
+    phase.legend(fontsize=8)
+    phase.set_title(label, fontsize=9)
+    code.step(cycles["ref_ns"], cycles["units"], where="post")
+    code.set_ylabel("fine units on")
+    code.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+def tuning_curves(folder, output, label):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner, style in (("tt", "-"), ("ss", "--"), ("ff", ":")):
+        bands = read_csv(Path(folder) / f"bands_{corner}.csv")
+        for band in bands:
+            axis.plot([band["band"]] * 2, [band["f_units_on_hz"] / 1e9, band["f_units_off_hz"] / 1e9],
+                      style, color={"tt": "C0", "ss": "C3", "ff": "C2"}[corner], lw=2)
+        axis.plot([], [], style, color={"tt": "C0", "ss": "C3", "ff": "C2"}[corner], label=corner)
+    axis.axhspan(3.12, 3.28, color="grey", alpha=0.15, label="3.12 to 3.28 GHz")
+    axis.set_xlabel("coarse code")
+    axis.set_ylabel("frequency (GHz), fine code 64 to 0")
+    axis.set_title(label, fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+def main(argv):
+    if len(argv) != 4 or argv[0] not in ("lock", "tuning"):
+        raise SystemExit("usage: python3 -m model.plots lock|tuning INPUT OUTPUT.png LABEL")
+    kind, source, output, label = argv
+    if kind == "lock":
+        lock_transient(source, output, label)
+    else:
+        tuning_curves(source, output, label)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
