@@ -176,7 +176,7 @@ def deck(settings, logic, ref_delay, end, cosim):
     # START AND ANALYSIS
     # The tank starts from a kick near its final swing, and the divider from its power-up state.
     lines.append(".ic v(xpll.p)={:.3f} v(xpll.n)={:.3f}".format(vdd / 2 + 0.6, vdd / 2 - 0.6))
-    lines.append(".option method=trap bypass=1")
+    lines.append(".option method=trap")
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("set wr_singlescale")

@@ -71,8 +71,7 @@ xhigh high_in 0 0 vdd_bench vdd_bench sw_high sky130_fd_sc_hd__buf_4
         lines.append(f"xdrive_{band} {clock}_b 0 0 vdd_dut vdd_dut {clock} sky130_fd_sc_hd__inv_4")
         lines.append(f"xcount_{band} vdd_dut 0 {clock} 0 " + " ".join(f"{band}_q{k}" for k in range(5)) + " tdc_counter")
         lines.append(f"xsample_{band} vdd_dut 0 0 {sampled} " + " ".join(f"{band}_s{k}" for k in range(9)) + " tdc_sampler")
-        lines.append(f"xfirst_{band} {clock} 0 0 0 vdd_dut vdd_dut {band}_first sky130_fd_sc_hd__dfxtp_1")
-        lines.append(f"xsecond_{band} {clock} 0 0 0 vdd_dut vdd_dut {band}_second {band}_second_b sky130_fd_sc_hd__dfxbp_1")
+        lines.append(f"cload_{band}_clock {clock} 0 6f")
         lines.append(f"cw_{band}_y0 {band}_y0 0 1f")
         lines.append(f"cw_{band}_clock {clock} 0 3f")
         lines.append(f".ic v({band}_y0)=0 v({band}_y1)={vdd}")
@@ -321,7 +320,7 @@ def main():
         "window_end_samples": sweep_hazards + hazards,
         "sweep_window_end_samples": sweep_hazards,
         "samples": words.size,
-        "cpu_s": cpu,
+        "cpu_min": cpu / 60,
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -2,8 +2,27 @@
 
 * WINDOW
 xarm ref vdd stop_b vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
-xfirst y0 armed vss vss vdd vdd first sky130_fd_sc_hd__dfxtp_1
-xsecond y0 first vss vss vdd vdd second stop_b sky130_fd_sc_hd__dfxbp_1
+* The second flip-flop keeps its inverted, dynamic output, which the ring refreshes every period.
+xmpd_first a_first armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input stage, stacked pfet
+xmpc_first x_first y0 a_first vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input clock, open while clk low
+xmnd_first x_first armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x falls when d is high
+xmpp_first z_first y0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; precharge while clk low
+xmne_first z_first x_first b_first vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; evaluate stack
+xmnc_first b_first y0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; evaluate foot
+xmpo_first qb_first z_first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; second stage, pulls up when z evaluates low
+xmno_first qb_first y0 c_first vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage clock stack
+xmnz_first c_first z_first vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage pull-down
+xmpq_first first qb_first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output inverter, static drive off the held node
+xmnq_first first qb_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; output inverter, n half the p
+xmpd_second a_second first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input stage, stacked pfet
+xmpc_second x_second y0 a_second vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input clock, open while clk low
+xmnd_second x_second first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x falls when d is high
+xmpp_second z_second y0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; precharge while clk low
+xmne_second z_second x_second b_second vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; evaluate stack
+xmnc_second b_second y0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; evaluate foot
+xmpo_second stop_b z_second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; second stage, pulls up when z evaluates low
+xmno_second stop_b y0 c_second vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage clock stack
+xmnz_second c_second z_second vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage pull-down
 xqe armed stop_b vss vss vdd vdd qe sky130_fd_sc_hd__and2_2
 
 * SAMPLING CLOCKS
@@ -20,6 +39,7 @@ xdclk2 settle vss vss vdd vdd dclk2 sky130_fd_sc_hd__buf_2
 
 * WIRES
 cw_armed armed vss 1f
+cw_first first vss 1f
 cw_stop stop_b vss 1.5f
 cw_qe qe vss 2f
 .ends tdc_qegen

@@ -11,3 +11,5 @@ At that step the held ring-2 levels and the point where QE1 freezes the ring are
 ## Fix
 
 The bench keeps a 20 ps maximum step (50 steps a cycle at 1 GHz). Relaxed tolerances (abstol 1e-9, vntol 1e-4, reltol 2e-3) gave no speed-up, so the defaults stay.
+
+Ring 1 switches throughout the REF period, so the step count is set by the maximum step rather than by truncation error. A three-cycle converter run at tt (33 ns, slimmed converter) took 1747 time points and 31 s of analysis at 20 ps, and 1211 points and 25 s at 30 ps. Raising trtol to 20 gave no speed-up. The cost of a reference cycle therefore scales with the device count, about 9.4 s at 20 ps for the slimmed converter.

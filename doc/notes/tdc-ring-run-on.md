@@ -6,8 +6,8 @@ A 64-sample converter run at tt, after the ring tail mirror went from 18 to 27 u
 
 ## Cause
 
-QE1 cuts the ring from its rails, but the floating rails still hold charge, so ring 2 kept switching for up to 600 ps after QE1 fell (median 440 ps). DCLK2 landed 600 ps after QE1 fell and sampled a counter that was still rippling.
+QE1 cut the ring from two shared rails, but the floating rails still held charge, so ring 2 kept switching for up to 600 ps after QE1 fell (median 440 ps). DCLK2 landed 600 ps after QE1 fell and sampled a counter that was still rippling. With the register and load changes of the slimmed converter, a 4-sample run at tt still showed ring-2 nodes crossing mid-supply 0.6 to 1.8 ns after QE1 fell, as held nodes drifted.
 
 ## Fix
 
-DCLK2 now passes two clkdlybuf4s50 cells and lands about 1 ns after QE1 falls. The run-on itself remains, and its phase is added to the stage-2 word, so it also costs accuracy. Gating each stage at its own inverter, which leaves no shared rail charge, is the way to remove it.
+DCLK2 passes two clkdlybuf4s50 cells and lands about 1.07 ns after QE1 falls. The shared rails were then replaced by a header and footer on every stage (see the note on ring 2 gated at each stage), which cut the last mid-supply crossing to 370 to 670 ps after QE1 in a three-cycle run at tt. Held nodes still rest at 0.7 to 1.0 V in that run, because each stage keeps the charge of its own internal rail. A gate directly at the output node stops the ring at once but cost a third of the ring frequency, so the residue is still added to the stage-2 word.
