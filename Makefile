@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
@@ -31,9 +33,18 @@ signoff: all
 check: test signoff
 
 # RECORDED RUNS
+# The loop bench runs here outside signoff, with the corner header and cells that signoff writes
+# for the model bench (the same cells), so that a run longer than the bench's 60 minutes still
+# records its figures.
+LOCK := build/lock
 lock: all
-	signoff sim signoff/pll.toml loop --corner tt | tee runs/lock_tt.log
-	$(PYTHON) -m model.plots lock $(SIM)/pll.sim.loop/spec/loop/tt doc/lock_transient.png \
+	signoff sim signoff/pll.toml model --corner tt > /dev/null
+	rm -rf $(LOCK) && mkdir -p $(LOCK)
+	SIGNOFF_HEADER=$(abspath $(SIM)/pll.sim.model/spec/model/tt/header.spice) \
+	SIGNOFF_NETLIST=$(abspath $(SIM)/pll.sim.model/spec/model/tt/cells.spice) \
+	SIGNOFF_DIR=$(abspath $(LOCK)) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
+	  $(PYTHON) benches/loop.py 2>&1 | tee runs/lock_tt.log
+	$(PYTHON) -m model.plots lock $(LOCK) doc/lock_transient.png \
 	  "lock transient at tt, schematic, make lock"
 
 tuning:

@@ -15,7 +15,6 @@ UNITS = 64
 SETTLE_S = 3e-9
 WINDOW_S = 4e-9           # about 13 cycles
 STEP_S = 5e-12            # 50 steps a cycle at 4 GHz
-LOAD_F = 20e-15           # next stages, a side
 STANDBY_S = 2e-9
 WAKE_S = 40e-9
 
@@ -45,11 +44,20 @@ def deck(settings, coarse, units, name, wake_s=None):
     lines += [
         "",
         "* OSCILLATOR AND NEXT STAGES",
+        "* The next stages sit on their own supply so that the core power is the core's alone.",
         f"xdco vdco 0 en nb_dco {coarse_pins} {fine_pins} p n dco",
-        "* The dco_buffer and the CML divider inputs are estimated, not instantiated: about 4 fF",
-        "* through the buffer coupling capacitor, 12 fF of latch clock gates and 4 fF of routing.",
-        f"cl_p p 0 {LOAD_F}",
-        f"cl_n n 0 {LOAD_F}",
+        f"vnext vnext 0 {vdd}",
+        "xbuffer vnext 0 p n dco_clk dco_buffer",
+        "cl_clock dco_clk 0 5f    ; div32 first stage and wire",
+        "xphase vnext 0 p n nb_cml i_p i_n q_p q_n cml_div2",
+        "xck0 vnext 0 i_p i_n ck0 cml2cmos",
+        "xck90 vnext 0 q_p q_n ck90 cml2cmos",
+        "xck180 vnext 0 i_n i_p ck180 cml2cmos",
+        "xck270 vnext 0 q_n q_p ck270 cml2cmos",
+        "cl_ck0 ck0 0 30f",
+        "cl_ck90 ck90 0 30f",
+        "cl_ck180 ck180 0 30f",
+        "cl_ck270 ck270 0 30f",
         "",
     ]
     if wake_s is None:

@@ -28,8 +28,8 @@ INITIAL_ERROR = 100e-12
 CYCLES = 60
 FIRST_REF = 15e-9          # the oscillator settles its amplitude before the first REF edge
 SETTLED = 16               # cycles averaged for phase_error_ps
-PRESIM_END = 40e-9
-STEP = 5e-12              # matches the oscillator bench, so the preset code lands on 3.2 GHz
+PRESIM_END = 50e-9
+STEP = 6.25e-12           # 50 steps a DCO cycle; the presim measures the frequency at this step
 LOGIC_ALLOWANCE_MW = 2.0  # the logic runs in Icarus, so its budget is added to the transistors' supply
 
 FINE_UNITS = 64
@@ -70,7 +70,8 @@ def measure_blocks(settings, workdir):
     if not 4 <= fine <= 60:
         raise ngspice.SimulationError(f"band {coarse} needs fine code {fine:.1f} for 3.2 GHz")
 
-    blocks.update(coarse=coarse, fine=fine, fine_step_hz=step, f_mid_hz=found[(coarse, 32)])
+    blocks.update(coarse=coarse, fine=fine, fine_step_hz=step, f_mid_hz=found[(coarse, 32)],
+                  band_step_hz=-slope)
     return blocks
 
 
@@ -180,6 +181,7 @@ def deck(settings, logic, ref_delay, end, cosim):
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("set wr_singlescale")
+    lines.append("save " + " ".join(WAVES))
     lines.append(f"tran {STEP / 2:.3e} {end:.6e} 0 {STEP:.3e}")
     lines.append("wrdata waves.txt " + " ".join(WAVES))
     lines.append("rusage all")
@@ -232,9 +234,10 @@ def presim(settings, workdir, logic):
     ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
     div = measure.crossings(table["time"], table["div"], vdd / 2, "rise")
     div = div[div > FIRST_REF - PERIOD]
-    if div.size < 3:
-        raise ngspice.SimulationError("the divider gave fewer than three edges before the loop run")
-    frequency = RATIO * (div.size - 1) / (div[-1] - div[0])
+    settled = div[div > 2 * FIRST_REF - PERIOD]
+    if settled.size < 3:
+        raise ngspice.SimulationError("the divider gave fewer than three edges after the swing settled")
+    frequency = RATIO * (settled.size - 1) / (settled[-1] - settled[0])
 
     # TIN against DIV - REF gives the pulse generator's offset
     tin_rise = measure.crossings(table["time"], table["tin"], vdd / 2, "rise")
@@ -304,14 +307,22 @@ def main():
 
     # DIVIDER EDGES WITH THE CODES HELD
     # The oscillator bench loads the tank with estimates, so the preset is corrected by the
-    # frequency measured here with the real next stages, and the divider edge is moved by the
-    # same ratio of DCO cycles counted from the start.
-    held = presim(settings, workdir, logic)
-    count = logic["preset_fine"] // 64
-    correction = (held["dco_hz"] - TARGET) / blocks["fine_step_hz"]
-    logic["preset_fine"] = int(round((blocks["fine"] + correction) * 64))
-    if not 4 * 64 <= logic["preset_fine"] <= 60 * 64:
-        raise ngspice.SimulationError(f"corrected preset {logic['preset_fine'] / 64:.2f} is too near a rail")
+    # frequency measured here with the real next stages, moving to the next band when the
+    # correction nears a rail, and the divider edge is moved by the same ratio of DCO cycles
+    # counted from the start.
+    for attempt in range(2):
+        held = presim(settings, workdir, logic)
+        count = logic["preset_fine"] // 64
+        fine = logic["preset_fine"] / 64 + (held["dco_hz"] - TARGET) / blocks["fine_step_hz"]
+        if 12 <= fine <= 52:
+            break
+        shift = int(round((fine - 32) * blocks["fine_step_hz"] / blocks["band_step_hz"]))
+        logic["preset_coarse"] = int(np.clip(logic["preset_coarse"] + shift, 0, 31))
+        logic["preset_fine"] = int(round(np.clip(fine - shift * blocks["band_step_hz"] / blocks["fine_step_hz"],
+                                                  4, 60) * 64))
+    else:
+        raise ngspice.SimulationError(f"no band holds 3.2 GHz near mid-code: fine code {fine:.2f}")
+    logic["preset_fine"] = int(round(fine * 64))
     f_held = held["dco_hz"] + blocks["fine_step_hz"] * (count - logic["preset_fine"] // 64)
     lock_guess = PERIOD / 2 - held["tin_offset_s"]
     target_div = held["div_edges"][held["div_edges"] > FIRST_REF][0] * held["dco_hz"] / f_held

@@ -26,7 +26,8 @@ WARMUP = 3                 # REF cycles before the first sample
 FIRST_REF = 2e-9
 EDGE = 40e-12
 SOURCE_OHM = 100
-STEP = 20e-12              # 50 steps a cycle at 1 GHz, 35 at fH
+STEP = 25e-12              # converter runs, 40 steps a cycle at 1 GHz, 29 at fH
+RING_STEP = 10e-12         # ring frequencies, 70 steps a cycle at fH
 BAND = 2e6
 SLOPE_BAND = (1e6, 20e6)
 HAZARD = 250e-12           # a stage-2 edge this close before QE1 falls is in the hazard window
@@ -79,7 +80,7 @@ xhigh high_in 0 0 vdd_bench vdd_bench sw_high sky130_fd_sc_hd__buf_4
 .control
 set num_threads=1
 set wr_singlescale
-tran {STEP / 2:.3e} 14n 0 {STEP / 2:.3e}
+tran {RING_STEP:.3e} 14n 0 {RING_STEP:.3e}
 wrdata {name}.dat v(low_y0) v(high_y0)
 .endc
 .end
@@ -274,18 +275,23 @@ def main():
     vdd = settings["vdd"]
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    f_low, f_high = ring_frequencies(settings, settings["dir"] / "rings")
+    # sinusoidal input and, beside it, the ring frequencies and a slow TIN ramp that walks the stage-2
+    # start phase across the end of QE1
+    _, tin = sinusoid(SAMPLES)
+    ramp = LOCK_POINT + AMPLITUDE * np.linspace(-1, 1, SWEEP_SAMPLES + WARMUP + 3)
+
+    def side_runs():
+        frequencies = ring_frequencies(settings, settings["dir"] / "rings")
+        return frequencies, converter_run(settings, "sweep", ramp)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        main_run = pool.submit(converter_run, settings, "converter", tin)
+        side_run = pool.submit(side_runs)
+        (table, power), ((f_low, f_high), (sweep_table, _)) = main_run.result(), side_run.result()
+
     if f_high <= f_low:
         raise ngspice.SimulationError(f"fH {f_high:.4g} Hz is not above fL {f_low:.4g} Hz")
     lsb = 1 / (18 * (f_high - f_low))
-
-    # sinusoidal input and, beside it, a slow TIN ramp that walks the stage-2 start phase across the end of QE1
-    _, tin = sinusoid(SAMPLES)
-    ramp = LOCK_POINT + AMPLITUDE * np.linspace(-1, 1, SWEEP_SAMPLES + WARMUP + 3)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        main_run = pool.submit(converter_run, settings, "converter", tin)
-        sweep_run = pool.submit(converter_run, settings, "sweep", ramp)
-        (table, power), (sweep_table, _) = main_run.result(), sweep_run.result()
 
     first = WARMUP + 1
     edges, d1, c2, p2 = logic_samples(table, vdd)

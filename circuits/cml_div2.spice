@@ -30,9 +30,11 @@ cw_ckn ckn vss 2f
 .ends cml_div2
 
 * CML D latch: open while ck is high, holding while ckb is high
+* The load resistors set most of the quadrature error under mismatch: a 1 % step in one of
+* them moves two phase spacings by about 0.25 ps.
 .subckt cml_div2_latch vdd vss ck ckb dp dn qp qn nb
-xrp vdd qp sky130_fd_pr__res_generic_po w=1 l=10 mult=1       $ about 500 Ohm: 0.6 V swing at 1.2 mA
-xrn vdd qn sky130_fd_pr__res_generic_po w=1 l=10 mult=1       $ matches xrp
+xrp vdd qp vss sky130_fd_pr__res_high_po_5p73 l=7.5 mult=1      $ about 500 Ohm: 0.6 V swing at 1.2 mA, widest high_po for matching
+xrn vdd qn vss sky130_fd_pr__res_high_po_5p73 l=7.5 mult=1      $ matches xrp
 xm1 qn dp sense vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 50 uA/um, low overdrive for gain and tail headroom
 xm2 qp dn sense vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ matches xm1
 xm3 qn qp hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ loop gain about 2 while holding

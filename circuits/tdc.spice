@@ -5,10 +5,23 @@ xpulse vdd vss ref div force_hi force_lo tin tdc_pulse
 
 * PHASE-0 BUFFERS
 * The counter and the phase register both read node 0 through one buffer, so a node held near mid-supply when QE1 closes is decided once and the two words agree.
-xbuffer1 ring1_0 vss vss vdd vdd clock1_b sky130_fd_sc_hd__inv_2
-xdrive1 clock1_b vss vss vdd vdd clock1 sky130_fd_sc_hd__inv_4
-xbuffer2 ring2_0 vss vss vdd vdd clock2_b sky130_fd_sc_hd__inv_2
-xdrive2 clock2_b vss vss vdd vdd clock2 sky130_fd_sc_hd__inv_4
+* The first stage is a Schmitt trigger, so a held node 0 that moves a little when the ring restarts gives no extra count.
+xmschmitt1p1 up1 ring1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; Schmitt stack, the input load of an inv_2
+xmschmitt1p2 clock1_b ring1_0 up1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; Schmitt stack
+xmschmitt1pf up1 clock1_b vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hysteresis feedback, minimum for about 0.2 V
+xmschmitt1n1 dn1 ring1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; Schmitt stack
+xmschmitt1n2 clock1_b ring1_0 dn1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; Schmitt stack
+xmschmitt1nf dn1 clock1_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hysteresis feedback, minimum for about 0.2 V
+xmdrive1p clock1 clock1_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the counter, phase register and QE clocks
+xmdrive1n clock1 clock1_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; drive, n side
+xmschmitt2p1 up2 ring2_0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; Schmitt stack, the input load of an inv_2
+xmschmitt2p2 clock2_b ring2_0 up2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; Schmitt stack
+xmschmitt2pf up2 clock2_b vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hysteresis feedback, minimum for about 0.2 V
+xmschmitt2n1 dn2 ring2_0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; Schmitt stack
+xmschmitt2n2 clock2_b ring2_0 dn2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; Schmitt stack
+xmschmitt2nf dn2 clock2_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hysteresis feedback, minimum for about 0.2 V
+xmdrive2p clock2 clock2_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the counter, phase register and QE clocks
+xmdrive2n clock2 clock2_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; drive, n side
 
 * STAGE 1
 xring1 vdd vss tin vdd nb ring1_0 ring1_1 ring1_2 ring1_3 ring1_4 ring1_5 ring1_6 ring1_7 ring1_8 tdc_ring

@@ -2,7 +2,6 @@
 
 * WINDOW
 xarm ref vdd stop_b vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
-* The second flip-flop keeps its inverted, dynamic output, which the ring refreshes every period.
 xmpd_first a_first armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input stage, stacked pfet
 xmpc_first x_first y0 a_first vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input clock, open while clk low
 xmnd_first x_first armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x falls when d is high
@@ -14,6 +13,7 @@ xmno_first qb_first y0 c_first vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.18
 xmnz_first c_first z_first vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage pull-down
 xmpq_first first qb_first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output inverter, static drive off the held node
 xmnq_first first qb_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; output inverter, n half the p
+* The second flip-flop keeps its inverted, dynamic output, which the ring refreshes every period.
 xmpd_second a_second first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input stage, stacked pfet
 xmpc_second x_second y0 a_second vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input clock, open while clk low
 xmnd_second x_second first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x falls when d is high

@@ -1,10 +1,14 @@
 .subckt tdc_ring vdd vss sw gate nb y0 y1 y2 y3 y4 y5 y6 y7 y8
 
 * CONTROL BUFFERS
-xgate_b gate vss vss vdd vdd gate_b sky130_fd_sc_hd__inv_4
-xgate_on gate_b vss vss vdd vdd gate_on sky130_fd_sc_hd__inv_4
-xsw_b sw vss vss vdd vdd sw_b sky130_fd_sc_hd__inv_4
-xsw_on sw_b vss vss vdd vdd sw_on sky130_fd_sc_hd__inv_4
+xmgate_bp gate_b gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; gate inverter, turns the nine 12 um headers off within about 150 ps
+xmgate_bn gate_b gate vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; gate inverter, n side
+xmgate_onp gate_on gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gate inverter, drives nine 6 um footers
+xmgate_onn gate_on gate_b vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; gate inverter, n side
+xmsw_bp sw_b sw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN inverter, drives nine 6 um switches
+xmsw_bn sw_b sw vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; TIN inverter, n side
+xmsw_onp sw_on sw_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; TIN inverter, drives nine 3 um switches
+xmsw_onn sw_on sw_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; TIN inverter, n side
 
 * TAIL
 xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=27 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nb_tdc mirror, 27 x 50 uA, starves lightly

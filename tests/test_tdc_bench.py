@@ -117,3 +117,16 @@ def test_missed_stage2_count_is_caught():
     table, vdd, references, c2, p2 = stage2_table(3)
     disagreements, _ = tdc_bench.stage2_check(table, vdd, references, c2, p2)
     assert disagreements == 2
+
+
+# RING-ONLY DECK
+
+
+def test_ring_deck_loads_both_bands_as_the_converter():
+    settings = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "vdd": 1.8}
+    deck = tdc_bench.ring_deck(settings, "rings")
+    for band in ("low", "high"):
+        assert f"xcount_{band} " in deck
+        assert f"xsample_{band} " in deck
+        assert f"cload_{band}_clock " in deck
+    assert "dfxtp" not in deck and "dfxbp" not in deck

@@ -19,3 +19,12 @@ Buffer variants tried with the same six seeds on a sinusoidal stand-in for the t
 A self-biased inverter senses its input single-ended, and longer devices made every stage slower, which raised the spread. The preamplifier switches at the differential crossing and helped. The remaining spread scales with the chain's delay, so closing the row needs either a buffer with a much shorter delay into 30 fF or a correction that couples the four phases, and the power budget of 6 mW for the four buffers is already at 5 mW.
 
 The 20 samples were run as the bench command with the signoff sample header (seeds 1 to 20), two at a time, because `signoff sim ... --samples 20` starts eight simulations at once.
+
+## Later finding and fix
+
+A sensitivity run that stepped one device at a time by its one-sigma mismatch showed that the
+statement above about the load resistors is wrong: a one-sigma step of a single generic-poly load
+resistor moved two of the four spacings by 0.97 ps. The loads are now res_high_po_5p73
+(`cml-div2-load-mismatch.md`), and the buffer is a resistor-loaded preamplifier into one
+self-biased inverter and one driver, with about 103 ps of delay (`cml2cmos-delay-spread.md`).
+Over the same 20 seeds at tt the worst error is then 2.42 ps and the mean 1.45 ps.

@@ -13,3 +13,5 @@ At that step the held ring-2 levels and the point where QE1 freezes the ring are
 The bench keeps a 20 ps maximum step (50 steps a cycle at 1 GHz). Relaxed tolerances (abstol 1e-9, vntol 1e-4, reltol 2e-3) gave no speed-up, so the defaults stay.
 
 Ring 1 switches throughout the REF period, so the step count is set by the maximum step rather than by truncation error. A three-cycle converter run at tt (33 ns, slimmed converter) took 1747 time points and 31 s of analysis at 20 ps, and 1211 points and 25 s at 30 ps. Raising trtol to 20 gave no speed-up. The cost of a reference cycle therefore scales with the device count, about 9.4 s at 20 ps for the slimmed converter.
+
+With the stages gated one by one, ring 2 stops within about 250 ps of QE1 in most windows, which removes the cause above, and a 256-sample record at 20 ps would take about 47 minutes at tt. The converter runs therefore use a 25 ps maximum step (29 steps a cycle at fH), while the ring-only frequency run keeps 10 ps. The 32-sample sweep of the first full run at 25 ps (tt) had no stage-2 disagreement and took 313 s for 41 reference cycles. The 256-sample record of that run, however, had 6 disagreements and a shaping slope of 20.8 dB/decade, so whether 25 ps is fine enough is still open. It has to be separated from the held-node hazard by a rerun of a failing window at 20 ps.

@@ -10,4 +10,4 @@ QE1 cut the ring from two shared rails, but the floating rails still held charge
 
 ## Fix
 
-DCLK2 passes two clkdlybuf4s50 cells and lands about 1.07 ns after QE1 falls. The shared rails were then replaced by a header and footer on every stage (see the note on ring 2 gated at each stage), which cut the last mid-supply crossing to 370 to 670 ps after QE1 in a three-cycle run at tt. Held nodes still rest at 0.7 to 1.0 V in that run, because each stage keeps the charge of its own internal rail. A gate directly at the output node stops the ring at once but cost a third of the ring frequency, so the residue is still added to the stage-2 word.
+DCLK2 passes two clkdlybuf4s50 cells and lands about 1.07 ns after QE1 falls. The shared rails were then replaced by a header and footer on every stage (see the note on ring 2 gated at each stage), which cut the last mid-supply crossing to 370 to 670 ps after QE1 in a three-cycle run at tt, and stronger gate inverters brought it to 104 to 249 ps in an eight-cycle run. Held nodes still rest anywhere between the rails, because any gate freezes the node in flight. A gate directly at the output node cost a third of the ring frequency, so the residue is still added to the stage-2 word.

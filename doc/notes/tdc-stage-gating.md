@@ -10,6 +10,6 @@ With the gate devices beside the output, the drains of every drive device sit on
 
 ## Fix
 
-Each stage now has its own header (pfet, 12 um) from vdd and its own footer (nfet, 6 um) to the shared tail, on the rail side of its drive devices. The ring-only testbench at tt gave fL = 0.665 GHz, fH = 1.369 GHz and an LSB of 79.0 ps. A 6 um and 3 um pair gave only 0.607 and 1.163 GHz (99.9 ps), so the wider pair is kept. The gate buffers were raised from inv_2 to inv_4 to drive the nine headers and footers.
+Each stage now has its own header (pfet, 12 um) from vdd and its own footer (nfet, 6 um) to the shared tail, on the rail side of its drive devices. The ring-only testbench at tt gave fL = 0.665 GHz, fH = 1.369 GHz and an LSB of 79.0 ps. A 6 um and 3 um pair gave only 0.607 and 1.163 GHz (99.9 ps), so the wider pair is kept. The gate inverters drive the nine headers and footers (see the note on the extra stage-2 count for their final widths). They, the TIN inverters and the phase-0 buffers are single devices rather than kit cells, because the simulation cost of the converter grows with its device instances (see the note on the converter bench time step).
 
-The rail charge left behind each stage is now one stage's worth, not the whole ring's. It still lets ring 2 cross mid-supply for 370 to 670 ps after QE1 falls in a three-cycle converter run at tt (see the note on ring run-on), so DCLK2 keeps its delay of about 1.07 ns after QE1.
+The rail charge left behind each stage is now one stage's worth, not the whole ring's. With the final gate inverters, ring 2 makes its last mid-supply crossing 104 to 249 ps after QE1 falls in an eight-cycle run at tt. DCLK2 keeps its delay of about 1.07 ns after QE1.
