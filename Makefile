@@ -35,11 +35,13 @@ check: test signoff
 # RECORDED RUNS
 # The loop bench runs here outside signoff, with the corner header and cells that signoff writes
 # for the model bench (the same cells), so that a run longer than the bench's 60 minutes still
-# records its figures.
+# records its figures. The model bench's own rows are not judged here, so its exit status is not.
 LOCK := build/lock
 lock: all
-	signoff sim signoff/pll.toml model --corner tt > /dev/null
 	rm -rf $(LOCK) && mkdir -p $(LOCK)
+	signoff sim signoff/pll.toml model --corner tt > $(LOCK)/model.log || true
+	test -s $(SIM)/pll.sim.model/spec/model/tt/header.spice
+	test -s $(SIM)/pll.sim.model/spec/model/tt/cells.spice
 	SIGNOFF_HEADER=$(abspath $(SIM)/pll.sim.model/spec/model/tt/header.spice) \
 	SIGNOFF_NETLIST=$(abspath $(SIM)/pll.sim.model/spec/model/tt/cells.spice) \
 	SIGNOFF_DIR=$(abspath $(LOCK)) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
