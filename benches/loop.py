@@ -122,7 +122,7 @@ WAVES = ["v(ref)", "v(div)", "i(vsupply)", "v(units)", "v(word_d1)", "v(word_c2)
 WAVE_NAMES = ["ref", "div", "supply", "units", "d1", "c2", "p2", "tin"]
 
 
-def deck(settings, logic, ref_delay, end, cosim):
+def deck(settings, logic, ref_delay, end, cosim, state):
     vdd = settings["vdd"]
     lines = [ngspice.deck_head("scud-lock loop on transistors", settings, includes=["dco", "tdc", "pll"])]
 
@@ -165,30 +165,80 @@ def deck(settings, logic, ref_delay, end, cosim):
         lines.append("cw_lock lock 0 5f")
     else:
         # codes held at their presets
-        count = logic["preset_fine"] // 64
-        for bit in range(5):
-            level = vdd if (logic["preset_coarse"] >> bit) & 1 else 0
-            lines.append(f"vcoarse{bit} coarse{bit} 0 {level}")
-        for unit in range(FINE_UNITS):
-            lines.append(f"vfine{unit} fine{unit} 0 {vdd if unit < count else 0}")
-        for name, level in (("dco_en", vdd), ("tdc_en", vdd), ("force_hi", 0), ("force_lo", 0), ("div_hold", 0)):
-            lines.append(f"v{name} {name} 0 {level}")
+        lines += held_codes(logic, vdd)
 
     # START AND ANALYSIS
-    # The tank starts from a kick near its final swing, and the divider from its power-up state.
-    lines.append(".ic v(xpll.p)={:.3f} v(xpll.n)={:.3f}".format(vdd / 2 + 0.6, vdd / 2 - 0.6))
+    # The analog part starts from its DC state and the tank from a kick near its final swing.
+    kick = {"xpll.p": state["xpll.p"] + 0.3, "xpll.n": state["xpll.n"] - 0.3}
+    values = [f"v({name})={kick.get(name, value):.5f}" for name, value in sorted(state.items())]
+    for first in range(0, len(values), 8):
+        lines.append(".ic " + " ".join(values[first:first + 8]))
     lines.append(".option method=trap")
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("set wr_singlescale")
     lines.append("save " + " ".join(WAVES))
-    lines.append(f"tran {STEP / 2:.3e} {end:.6e} 0 {STEP:.3e}")
+    lines.append(f"tran {STEP / 2:.3e} {end:.6e} 0 {STEP:.3e} uic")
     lines.append("wrdata waves.txt " + " ".join(WAVES))
     lines.append("rusage all")
     lines.append("quit")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def state_deck(settings, logic, netlist):
+    """The analog part with the codes held and no converter, for its DC state alone."""
+    vdd = settings["vdd"]
+    lines = [ngspice.deck_head("scud-lock analog state without the converter", settings, includes=["dco", "tdc"])]
+    lines.append(f".include {netlist}")
+    lines.append(f"vsupply vdd 0 {vdd}")
+    lines.append("vref ref 0 0")
+    lines.append("xpll " + " ".join(pll_ports()) + " pll")
+    lines += held_codes(logic, vdd)
+    for node in [f"d1_{bit}" for bit in range(5)] + [f"c2_{bit}" for bit in range(3)] + [f"p2_{bit}" for bit in range(9)]:
+        lines.append(f"rtie_{node} {node} 0 1meg")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("op")
+    lines.append("print all")
+    lines.append("quit")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def initial_state(settings, workdir, logic):
+    """Node voltages of everything but the converter, from a DC solution of that part.
+
+    The whole deck has no DC solution that ngspice finds: the rings and the converter's
+    regenerative registers defeat gmin and source stepping. The loop run therefore starts with
+    uic from this state, and the converter starts from zero and resolves in its first cycles."""
+    source = (ROOT / "circuits" / "pll.spice").read_text().splitlines()
+    netlist = workdir / "pll_without_converter.spice"
+    netlist.write_text("\n".join(line for line in source if not line.startswith("xtdc ")) + "\n")
+    log = ngspice.run(state_deck(settings, logic, netlist), workdir, "state")
+    state = {}
+    for line in log.splitlines():
+        parts = line.split(" = ")
+        if len(parts) == 2 and parts[0].startswith("xpll.") and "#" not in parts[0]:
+            state[parts[0].strip()] = float(parts[1])
+    if not any(name.startswith("xpll.xbias.") for name in state):
+        raise ngspice.SimulationError("the DC state has no bias nodes")
+    return state
+
+
+def held_codes(logic, vdd):
+    count = logic["preset_fine"] // 64
+    lines = []
+    for bit in range(5):
+        level = vdd if (logic["preset_coarse"] >> bit) & 1 else 0
+        lines.append(f"vcoarse{bit} coarse{bit} 0 {level}")
+    for unit in range(FINE_UNITS):
+        lines.append(f"vfine{unit} fine{unit} 0 {vdd if unit < count else 0}")
+    for name, level in (("dco_en", vdd), ("tdc_en", vdd), ("force_hi", 0), ("force_lo", 0), ("div_hold", 0)):
+        lines.append(f"v{name} {name} 0 {level}")
+    return lines
 
 
 def build_logic(workdir, logic):
@@ -227,7 +277,7 @@ def sample(table, name, times):
 def presim(settings, workdir, logic):
     """Divider edges and converter offset with the codes held, for the start of the loop run."""
     guess = FIRST_REF
-    text = deck(settings, logic, guess, PRESIM_END, cosim=False)
+    text = deck(settings, logic, guess, PRESIM_END, cosim=False, state=initial_state(settings, workdir, logic))
     ngspice.run(text, workdir, "presim")
     table = waves(workdir)
     vdd = settings["vdd"]
@@ -336,7 +386,8 @@ def main():
     # WHOLE LOOP
     build_logic(workdir, logic)
     end = ref_delay + (CYCLES + 0.5) * PERIOD
-    ngspice.run(deck(settings, logic, ref_delay, end, cosim=True), workdir, "loop")
+    state = initial_state(settings, workdir, logic)
+    ngspice.run(deck(settings, logic, ref_delay, end, cosim=True, state=state), workdir, "loop")
     table = waves(workdir)
     ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
     div = measure.crossings(table["time"], table["div"], vdd / 2, "rise")

@@ -23,7 +23,32 @@ IIR poles and a first-order delta-sigma modulator on the fine code closes the lo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written SPICE with junction areas and estimated
+wire loads, ngspice 45) unless it says model; nothing is drawn or extracted yet. Rows still open
+are listed in `signoff/pending`.
+
+| Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
+| --- | --- | --- | --- | --- | --- |
+| Lowest frequency, all units on | 3.023 GHz | 2.986 GHz | 3.042 GHz | at most 3.12 | `make tuning`, `runs/dco_*.log` |
+| Highest frequency, all units off | 3.336 GHz | 3.354 GHz | 3.308 GHz | at least 3.28 | same |
+| Least overlap of adjacent bands | 48.2 % | 36.6 % | 59.2 % | at least 20 % | same |
+| Fine step at 3.2 GHz | 296 kHz | 291 kHz | 317 kHz | | same |
+| Oscillator core power | 6.45 mW | 5.12 mW | 7.45 mW | | same |
+| Converter time LSB, fL, fH | 79.0 ps, 0.665, 1.369 GHz | 100.3 ps, 0.512, 1.065 GHz | 61.5 ps, 0.877, 1.779 GHz | | `tdc` bench at tt; ring runs of the same bench at ss and ff |
+| Converter shaping slope (256 samples) | 20.8 dB/decade | | | at least 30 (unmet) | `signoff sim signoff/pll.toml tdc --corner tt` |
+| Converter in-band quantization noise | 5.8 ps | | | | same |
+| Converter samples with stage-2 words disagreeing | 6 of 256 | | | 0 (unmet) | same |
+| Quadrature error, worst of 20 mismatch samples | 2.42 ps (mean 1.45) | | | at most 4 ps | `quadrature` bench, seeds 1 to 20 |
+| Phase generator power (CML /2 and four buffers into 30 fF) | 11.5 mW | 9.1 mW | 14.9 mW | | same, without mismatch |
+| Highest clock that div32 still divides | 5.25 GHz | 4.0 GHz | 8.0 GHz | at least 4 GHz | `div32` bench |
+| DCO buffer and div32 power at 3.2 GHz | 1.17 mW | 1.01 mW | 1.31 mW | | same |
+| Bias start-up from a supply ramp | 339 ns | 377 ns | 309 ns | at most 500 ns | `bias` bench |
+| Acquisition gear (alpha 0.20, rho alpha^2/12, k 7), model | 7.4 MHz, 2.0 dB peaking | | | | `model.loop.bandwidth`, `tests/test_loop.py` |
+| Tracking gear (alpha 0.0678, rho alpha^2/12, k 3), model | 2.0 MHz, 0.66 dB peaking | | | | same |
+LOOP_ROWS
+| Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
+| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -15.0 ns, -0.18 ns | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate) |
+
 
 ## Use
 
