@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it with
 arithmetic models of the loop, the tank and the converter. A second reading of the plan added
-cases 10 to 14. Each row gives the failing case, its severity, the fix taken into the plan, and the
-test or run that covers it today. "Not built yet" means that the part or its check does not exist
+cases 10 to 14, and the phase-domain loop model added case 15. Each row gives the failing case,
+its severity, the fix taken into the plan, and the test or run that covers it today. "Not built yet" means that the part or its check does not exist
 in the project yet, and the case stands on the open-items list (``signoff/pending``).
 
 .. list-table::
@@ -121,3 +121,11 @@ in the project yet, and the case stands on the open-items list (``signoff/pendin
      - Take the 100 MHz supply, bias and control waveforms from the transistor converter bench
        with a real supply impedance, and apply the DCO's simulated sensitivities.
      - Not built yet (spur bench).
+   * - 15
+     - Found in the phase-domain model: the conversion read at REF(n) measures the pulse that
+       ended at DIV(n-1), and its code acts from REF(n+2), about 3.5 cycles from the divider
+       edges. The acquisition gear of alpha 0.23, rho alpha^2/4 and poles at 22 MHz then peaks by
+       7.1 dB.
+     - medium
+     - Acquisition gear alpha 0.20, rho alpha^2/12, IIR k = 7: 7.4 MHz and 2.0 dB.
+     - ``tests/test_loop.py``: the chosen gears, and the plan's gear kept as an expected failure.
