@@ -26,6 +26,7 @@ thread:
 | held codes, 50 ns, first slimmed converter, machine lightly loaded | 10,055 | 3.8 | 38.7 ms |
 | held codes, first 8 ns, same netlist, quieter machine | 1,613 | 3.8 | 21.4 ms |
 | held codes from the DC state with `uic`, 14 ns, final netlist, with CI running beside it | 2,282 | | 56 ms |
+| held codes from the DC state with `uic`, 50 ns, final netlist (`make lock`), CI beside it | 8,066 | 3.8 | 26.7 ms |
 
 The device evaluation dominates (the matrix load took about 70 % of the transient time), and the
 cost a point doubles when the machine is busy. The run therefore needs 35 to 90 minutes, and about
