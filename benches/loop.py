@@ -394,6 +394,7 @@ def main():
     ref = ref[ref > ref_delay]
     if ref.size < CYCLES:
         raise ngspice.SimulationError(f"{ref.size} REF edges, expected {CYCLES}")
+    ref = ref[:CYCLES]
     delays = pair_edges(ref, div)
     d1 = sample(table, "d1", ref)
     c2 = sample(table, "c2", ref)
