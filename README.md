@@ -45,7 +45,7 @@ are listed in `signoff/pending`.
 | Bias start-up from a supply ramp | 339 ns | 377 ns | 309 ns | at most 500 ns | `bias` bench |
 | Acquisition gear (alpha 0.20, rho alpha^2/12, k 7), model | 7.4 MHz, 2.0 dB peaking | | | | `model.loop.bandwidth`, `tests/test_loop.py` |
 | Tracking gear (alpha 0.0678, rho alpha^2/12, k 3), model | 2.0 MHz, 0.66 dB peaking | | | | same |
-| Settled phase error of the whole IP on transistors with its logic, and power | not measured yet | | | at most 10 ps, at most 50 mW | `make lock`, loop bench (see below) |
+| Settled phase error of the whole IP on transistors with its logic, and power | not locked in the first run (fine code at its rail, DIV drifting 28.5 ps a cycle) | | | at most 10 ps, at most 50 mW | `make lock`, `runs/lock_tt.log`, `doc/notes/loop-first-run-drift.md` |
 | Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
 | Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -15.0 ns, -0.18 ns | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate) |
 
@@ -61,8 +61,9 @@ preset codes with a 100 ps phase error, for 60 reference cycles. A DCO cycle is 
 run is about 100,000 time points. Bring-up runs cost 21 to 56 ms a point
 (one ngspice thread, the lower figure on a quiet machine), which puts the run at 35 to 90 minutes
 against the bench's 60, so lock_typical, power and model_agreement stay on the open-items list
-until a run has finished. `make lock` runs the same bench outside the time limit and records it in
-`runs/lock_tt.log`.
+until a run has locked. `make lock` runs the same bench outside the time limit and records it in
+`runs/lock_tt.log`. Its first run took 103,039 time points and 51 minutes of transient, and did not
+lock (`doc/notes/loop-first-run-drift.md`).
 
 ## Use
 

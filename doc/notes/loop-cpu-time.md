@@ -2,8 +2,8 @@
 
 ## Symptom
 
-The whole-transistor loop bench did not finish inside its 60 minutes in this development
-round, so lock_typical, power and model_agreement have no figure yet.
+The whole-transistor loop bench did not finish inside its 60 minutes in CI. Outside it
+(`make lock`) the transient alone took 51 minutes and the whole bench about 62.
 
 ## Cause
 
@@ -27,6 +27,7 @@ thread:
 | held codes, first 8 ns, same netlist, quieter machine | 1,613 | 3.8 | 21.4 ms |
 | held codes from the DC state with `uic`, 14 ns, final netlist, with CI running beside it | 2,282 | | 56 ms |
 | held codes from the DC state with `uic`, 50 ns, final netlist (`make lock`), CI beside it | 8,066 | 3.8 | 26.7 ms |
+| the whole loop with the logic, 610 ns (`make lock`), CI beside it for most of the run | 103,039 | 3.9 | 29.6 ms |
 
 The device evaluation dominates (the matrix load took about 70 % of the transient time), and the
 cost a point doubles when the machine is busy. The run therefore needs 35 to 90 minutes, and about
