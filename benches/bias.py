@@ -24,9 +24,10 @@ def deck(settings, name):
         "xbias vdd 0 nb_dco nb_tdc nb_cml bias",
         "",
         "* NEXT STAGES",
-        "* Gate loads of the consumers' mirrors: the DCO tail and its decoupling, the ring",
-        "* tails, and the CML divider and buffer tails.",
-        "cl_dco nb_dco 0 1.6p",
+        "* Gate loads of the consumers' mirrors: the DCO's bias filter capacitor (taken",
+        "* without its resistor, which is the harder load), the ring tails, and the CML",
+        "* divider and buffer tails.",
+        "cl_dco nb_dco 0 2.1p",
         "cl_tdc nb_tdc 0 0.3p",
         "cl_cml nb_cml 0 0.5p",
         "",
@@ -63,6 +64,19 @@ def settling_time(time_s, current, fraction=SETTLED):
     return settled
 
 
+def figures(wave, vdd):
+    """Start-up of the slowest output and the supply power over the last 200 ns.
+
+    The supply current is read into the source's positive node, so a drawn current is negative."""
+    time_s = np.asarray(wave["time"], dtype=float)
+    settled = max(settling_time(time_s, wave[ref]) for ref in REFERENCES)
+    last = time_s >= time_s[-1] - 200e-9
+    if np.count_nonzero(last) < 2:
+        raise ValueError("too few points in the last 200 ns")
+    supply = np.trapezoid(wave["supply"][last], time_s[last]) / (time_s[last][-1] - time_s[last][0])
+    return {"startup_s": settled, "power_w": -supply * vdd}
+
+
 def main():
     settings = ngspice.corner()
     workdir = settings["dir"]
@@ -70,17 +84,13 @@ def main():
     ngspice.run(deck(settings, name), workdir, name)
     wave = ngspice.read_wrdata(workdir / f"{name}.txt", ["supply"] + list(REFERENCES))
 
-    time_s = wave["time"]
-    settled = max(settling_time(time_s, wave[ref]) for ref in REFERENCES)
-    last = time_s >= STOP_S - 200e-9
-    supply = np.trapezoid(wave["supply"][last], time_s[last]) / (time_s[last][-1] - time_s[last][0])
-
-    print(f"startup_ns = {settled * 1e9:.1f}")
+    found = figures(wave, settings["vdd"])
+    print(f"startup_ns = {found['startup_s'] * 1e9:.1f}")
     for ref in REFERENCES:
         print(f"i_{ref}_ua = {wave[ref][-1] * 1e6:.2f}")
-    print(f"power_mw = {-supply * settings['vdd'] * 1e3:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"power_mw = {found['power_w'] * 1e3:.4f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-import os
+import argparse
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,25 +13,40 @@ from model import measure, ngspice  # noqa: E402
 
 BANDS = 32
 UNITS = 64
-SETTLE_S = 3e-9
-WINDOW_S = 4e-9           # about 13 cycles
-STEP_S = 5e-12            # 50 steps a cycle at 4 GHz
+SETTLE_S = 1.5e-9
+WINDOW_S = 2e-9           # about 6 cycles
+STEP_S = 6e-12            # 50 steps a cycle at 3.33 GHz
 STANDBY_S = 2e-9
+KICK_A = 70e-3
+KICK_S = 15e-12
 WAKE_S = 40e-9
 
+PUSHING_BAND = 16
+PUSHING_UNITS = 32
+SUPPLY_STEP_V = 0.05
+BIAS_STEP_A = 5e-6        # into nb_dco, about 5 % of the reference current
 
-def deck(settings, coarse, units, name, wake_s=None):
+DRIFT_BANDS = (0, 31)
+DRIFT_STOP_S = 600e-9
+DRIFT_FROM_S = 100e-9     # the last 500 ns are judged
+DRIFT_WINDOW_S = 50e-9
+
+
+def circuit(settings, title, coarse, units, supply_offset_v=0.0, bias_inject_a=0.0, wake_s=None):
+    """Oscillator with its bias, next stages and loads, codes held by dc sources."""
     vdd = settings["vdd"]
     coarse_pins = " ".join(f"c{k}" for k in range(5))
     fine_pins = " ".join(f"f{k}" for k in range(UNITS))
-    lines = [ngspice.deck_head(f"dco band {coarse} with {units} fine units", settings, includes=["dco"])]
+    lines = [ngspice.deck_head(title, settings, includes=["dco"])]
     lines += [
         "* SUPPLIES AND BIAS",
-        f"vdco vdco 0 {vdd}",
-        f"vbias vbias 0 {vdd}",
+        "* The bias shares the oscillator's supply, as in the IP, behind a 0 V sense source.",
+        f"vdco vdco 0 {vdd + supply_offset_v:.6g}",
+        "vbias_sense vdco vbias 0",
         "xbias vbias 0 nb_dco nb_tdc nb_cml bias",
         "cl_tdc nb_tdc 0 0.3p      ; ring tail gates",
         "cl_cml nb_cml 0 0.5p      ; divider tail gates",
+        f"iinject 0 nb_dco {bias_inject_a:.6g}",
         "",
         "* CODES",
     ]
@@ -44,87 +60,131 @@ def deck(settings, coarse, units, name, wake_s=None):
     lines += [
         "",
         "* OSCILLATOR AND NEXT STAGES",
-        "* The next stages sit on their own supply so that the core power is the core's alone.",
+        "* The next stages sit on their own supply, with their enables on.",
         f"xdco vdco 0 en nb_dco {coarse_pins} {fine_pins} p n dco",
         f"vnext vnext 0 {vdd}",
-        "xbuffer vnext 0 p n dco_clk dco_buffer",
-        "cl_clock dco_clk 0 5f    ; div32 first stage and wire",
-        "xphase vnext 0 p n nb_cml i_p i_n q_p q_n cml_div2",
-        "xck0 vnext 0 i_p i_n ck0 cml2cmos",
-        "xck90 vnext 0 q_p q_n ck90 cml2cmos",
-        "xck180 vnext 0 i_n i_p ck180 cml2cmos",
-        "xck270 vnext 0 q_n q_p ck270 cml2cmos",
+        "xbuffer vnext 0 p n vnext dco_clk dco_buffer",
+        "cl_clock dco_clk 0 25f   ; div32 first stage and its wire",
+        "xphase vnext 0 p n nb_cml vnext i_p i_n q_p q_n cml_div2",
+        "xck0 vnext 0 i_p i_n vnext ck0 cml2cmos",
+        "xck90 vnext 0 q_p q_n vnext ck90 cml2cmos",
+        "xck180 vnext 0 i_n i_p vnext ck180 cml2cmos",
+        "xck270 vnext 0 q_n q_p vnext ck270 cml2cmos",
         "cl_ck0 ck0 0 30f",
         "cl_ck90 ck90 0 30f",
         "cl_ck180 ck180 0 30f",
         "cl_ck270 ck270 0 30f",
         "",
-    ]
-    if wake_s is None:
-        # The operating point treats the coil as its 3.43 ohm winding, so this small offset
-        # starts the tank at a voltage zero with about 40 mA in the coil, close to its
-        # steady swing. A large offset would start it with some amperes.
-        lines.append(f".ic v(p)={vdd / 2 + 0.067:.3f} v(n)={vdd / 2 - 0.067:.3f}")
-        stop = SETTLE_S + WINDOW_S
-    else:
-        # A noiseless transient never leaves the balanced standby point, so a 2 fC kick
-        # (about 1 mV on the tank, some 20 times its thermal noise) stands in for the noise.
-        lines.append(f"ikick 0 p pulse(0 20u {wake_s} 10p 10p 80p 1)")
-        stop = wake_s + WAKE_S
-    lines += [
         ".options method=trap",
-        f".tran {STEP_S} {stop} 0 {STEP_S}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        f"wrdata {name}.txt v(p) v(n) i(vdco)",
-        ".endc",
-        ".end",
     ]
+    return lines
+
+
+PROBES = "v(p) v(n) i(vdco) i(vbias_sense)"
+
+
+def point_deck(settings, points, name):
+    """One ngspice session for several held-code points, so the kit is parsed once.
+
+    points are (label, coarse, units, supply_offset_v, bias_inject_a); each writes LABEL.txt."""
+    vdd = settings["vdd"]
+    first = points[0]
+    lines = circuit(settings, f"dco points {name}", first[1], first[2], first[3], first[4])
+    # Each point starts from its own operating point, whose common mode is already that of
+    # the running tank, with a differential charge of about 1.4 pC, close to the steady
+    # swing. An .ic start at mid-supply left the common mode to settle for some 10 ns.
+    lines += [f"ikick p n pulse(0 {KICK_A} 0 5p 5p {KICK_S} 1)", ".control", "set num_threads=1",
+              "set wr_singlescale", f"save {PROBES}"]
+    for label, coarse, units, offset, inject in points:
+        lines += [f"alter vc{k} dc = {vdd if coarse >> k & 1 else 0}" for k in range(5)]
+        lines += [f"alter vf{k} dc = {vdd if k < units else 0}" for k in range(UNITS)]
+        lines += [f"alter vdco dc = {vdd + offset:.6g}", f"alter iinject dc = {inject:.6g}",
+                  f"tran {STEP_S} {SETTLE_S + WINDOW_S} 0 {STEP_S}", f"wrdata {label}.txt {PROBES}", "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(settings, workdir, coarse, units, name):
-    """Frequency, differential swing and supply power of one band and fine setting."""
-    if not 0 <= coarse < BANDS or not 0 <= units <= UNITS:
-        raise ValueError(f"coarse {coarse} or units {units} out of range")
-    workdir = Path(workdir)
-    ngspice.run(deck(settings, coarse, units, name), workdir, name)
-    wave = ngspice.read_wrdata(workdir / f"{name}.txt", ["p", "n", "i"])
+def wake_deck(settings, coarse, units, name, stop_s):
+    lines = circuit(settings, f"dco wake {name}", coarse, units, wake_s=STANDBY_S)
+    # A noiseless transient never leaves the balanced standby point, so a 2 fC kick
+    # (about 1 mV on the tank, some 20 times its thermal noise) stands in for the noise.
+    lines += [f"ikick 0 p pulse(0 20u {STANDBY_S} 10p 10p 80p 1)",
+              f".tran {STEP_S} {stop_s} 0 {STEP_S}", ".control", "set num_threads=1", f"save {PROBES}", "run",
+              "set wr_singlescale", f"wrdata {name}.txt {PROBES}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def point_result(wave, vdd):
+    """Frequency, differential swing and core supply current of one held-code run."""
     keep = wave["time"] >= SETTLE_S
     time_s = wave["time"][keep]
     diff = wave["p"][keep] - wave["n"][keep]
-    if diff.max() < 0.1 or diff.min() > -0.1:
-        raise ngspice.SimulationError(f"{name}: no oscillation")
+    if diff.size < 2 or diff.max() < 0.1 or diff.min() > -0.1:
+        raise ngspice.SimulationError("no oscillation")
     half = time_s < (time_s[0] + time_s[-1]) / 2
     if abs(np.ptp(diff[half]) / np.ptp(diff[~half]) - 1) > 0.05:
-        raise ngspice.SimulationError(f"{name}: swing still moving in the measurement window")
-    # Time-weighted mean, because the step is not uniform.
-    current = np.trapezoid(wave["i"][keep], time_s) / (time_s[-1] - time_s[0])
+        raise ngspice.SimulationError("swing still moving in the measurement window")
+    # The supply source reports the current it delivers as negative and the sense source
+    # the bias current as positive, so their sum is the core's. Time-weighted, because the
+    # step is not uniform.
+    core = -np.trapezoid(wave["supply"][keep] + wave["bias"][keep], time_s) / (time_s[-1] - time_s[0])
     return {
         "frequency": measure.frequency(time_s, diff, 0.0, skip=1),
         "swing": (diff.max() - diff.min()) / 2,
-        "power": -current * settings["vdd"],
+        "power": core * vdd,
+        "current": core,
     }
+
+
+def simulate_points(settings, workdir, points, name):
+    """Results by label; a point that fails maps to its error instead of a dict."""
+    for _, coarse, units, _, _ in points:
+        if not 0 <= coarse < BANDS or not 0 <= units <= UNITS:
+            raise ValueError(f"coarse {coarse} or units {units} out of range")
+    workdir = Path(workdir)
+    failure = None
+    try:
+        ngspice.run(point_deck(settings, points, name), workdir, name)
+    except ngspice.SimulationError as error:
+        failure = error
+    results = {}
+    for label, _, _, offset, _ in points:
+        try:
+            wave = ngspice.read_wrdata(workdir / f"{label}.txt", ["p", "n", "supply", "bias"])
+            results[label] = point_result(wave, settings["vdd"] + offset)
+        except (ngspice.SimulationError, ValueError) as error:
+            results[label] = ngspice.SimulationError(f"{label}: {failure or error}")
+    return results
+
+
+def simulate(settings, workdir, coarse, units, name, supply_offset_v=0.0, bias_inject_a=0.0):
+    """Frequency, differential swing and core supply power of one band and fine setting."""
+    result = simulate_points(settings, workdir, [(name, coarse, units, supply_offset_v, bias_inject_a)], name)[name]
+    if isinstance(result, Exception):
+        raise result
+    return result
 
 
 def wake(settings, workdir, coarse=15, units=32, name="dco_wake"):
     """Standby supply power, then the time from en rising to 90 % of the final swing."""
     workdir = Path(workdir)
-    ngspice.run(deck(settings, coarse, units, name, wake_s=STANDBY_S), workdir, name)
-    wave = ngspice.read_wrdata(workdir / f"{name}.txt", ["p", "n", "i"])
-    time_s = wave["time"]
-    diff = np.abs(wave["p"] - wave["n"])
+    ngspice.run(wake_deck(settings, coarse, units, name, STANDBY_S + WAKE_S), workdir, name)
+    wave = ngspice.read_wrdata(workdir / f"{name}.txt", ["p", "n", "supply", "bias"])
+    return wake_figures(wave["time"], wave["p"] - wave["n"], wave["supply"] + wave["bias"], settings["vdd"])
+
+
+def wake_figures(time_s, diff, core_current, vdd):
+    time_s = np.asarray(time_s, dtype=float)
+    diff = np.abs(np.asarray(diff, dtype=float))
     asleep = (time_s > STANDBY_S / 2) & (time_s < STANDBY_S)
     final = diff[time_s > time_s[-1] - 1e-9].max()
     if final < 0.1:
-        raise ngspice.SimulationError(f"{name}: no oscillation after en rises")
+        raise ngspice.SimulationError("no oscillation after en rises")
     if diff[(time_s > time_s[-1] - 3e-9) & (time_s < time_s[-1] - 2e-9)].max() < 0.95 * final:
-        raise ngspice.SimulationError(f"{name}: swing still growing at the end of the run")
+        raise ngspice.SimulationError("swing still growing at the end of the run")
     started = time_s[(time_s > STANDBY_S) & (diff > 0.9 * final)]
     return {
-        "standby_nw": -np.mean(wave["i"][asleep]) * settings["vdd"] * 1e9,
+        "standby_nw": -np.mean(np.asarray(core_current)[asleep]) * vdd * 1e9,
         "wake_ns": (started[0] - STANDBY_S) * 1e9,
     }
 
@@ -134,17 +194,86 @@ def frequency(settings, workdir, coarse, units, name):
     return simulate(settings, workdir, coarse, units, name)["frequency"]
 
 
+# PUSHING
+def pushing(f_low, f_nominal, f_high, step_v):
+    """Supply pushing in Hz/V: the one-sided slope of larger magnitude, with its sign.
+
+    f_low and f_high are measured at step_v below and above the nominal supply."""
+    values = np.array([f_low, f_nominal, f_high], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("pushing needs three positive frequencies")
+    if not step_v > 0:
+        raise ValueError("the supply step must be positive")
+    slopes = np.array([f_nominal - f_low, f_high - f_nominal]) / step_v
+    return float(measure.worst(slopes))
+
+
+def current_pushing(f_low, f_high, i_low, i_high):
+    """Frequency change per unit of tail current, from two bias points."""
+    values = np.array([f_low, f_high, i_low, i_high], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values[:2] <= 0):
+        raise ValueError("current pushing needs two positive frequencies and two currents")
+    if abs(i_high - i_low) < 1e-9:
+        raise ValueError("the two bias points carry the same tail current")
+    return float((f_high - f_low) / (i_high - i_low))
+
+
+PUSHING_POINTS = {
+    "nominal": (0.0, 0.0),
+    "supply_low": (-SUPPLY_STEP_V, 0.0),
+    "supply_high": (SUPPLY_STEP_V, 0.0),
+    "bias_low": (0.0, -BIAS_STEP_A),
+    "bias_high": (0.0, BIAS_STEP_A),
+}
+
+
+def pushing_figures(points):
+    supply = pushing(points["supply_low"]["frequency"], points["nominal"]["frequency"],
+                     points["supply_high"]["frequency"], SUPPLY_STEP_V)
+    current = current_pushing(points["bias_low"]["frequency"], points["bias_high"]["frequency"],
+                              points["bias_low"]["current"], points["bias_high"]["current"])
+    return {
+        "pushing_mhz_per_v": abs(supply) / 1e6,
+        "pushing_signed_mhz_per_v": supply / 1e6,
+        "pushing_mhz_per_ma": current / 1e9,
+        "tail_ma": points["nominal"]["current"] * 1e3,
+    }
+
+
+# SWEEP
 def sweep(settings, workdir):
-    points = [(band, units) for band in range(BANDS) for units in (0, UNITS)]
+    """Every band at fine codes 0 and 64, the pushing points and the wake.
+
+    Two sessions of points and the wake share a pool of two workers, sized so that
+    the two workers finish together."""
+    band_points = [(f"dco_b{band}_u{units}", band, units, 0.0, 0.0) for band in range(BANDS) for units in (0, UNITS)]
+    push_points = [(f"dco_push_{key}", PUSHING_BAND, PUSHING_UNITS, offset, inject)
+                   for key, (offset, inject) in PUSHING_POINTS.items()]
+    everything = band_points + push_points
+    split = len(everything) * 9 // 20
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {point: pool.submit(simulate, settings, workdir, point[0], point[1], f"dco_b{point[0]}_u{point[1]}")
-                for point in points}
         woken = pool.submit(wake, settings, workdir)
-        results = {point: job.result() for point, job in jobs.items()}
-        return results, woken.result()
+        sessions = [pool.submit(simulate_points, settings, workdir, everything[split:], "dco_points_b"),
+                    pool.submit(simulate_points, settings, workdir, everything[:split], "dco_points_a")]
+        found = {}
+        for session in sessions:
+            found.update(session.result())
+        try:
+            woken = woken.result()
+        except (ngspice.SimulationError, ValueError) as error:
+            woken = ngspice.SimulationError(f"wake: {error}")
+    results = {(band, units): found[label] for label, band, units, _, _ in band_points}
+    pushed = {key: found[f"dco_push_{key}"] for key in PUSHING_POINTS}
+    return results, pushed, woken
 
 
-def figures(results):
+def failures(results, pushed, woken):
+    found = list(results.values()) + list(pushed.values()) + [woken]
+    return [str(item) for item in found if isinstance(item, Exception)]
+
+
+def tuning_figures(results):
+    """Range, overlap and steps from the band frequencies alone."""
     top = np.array([results[(band, 0)]["frequency"] for band in range(BANDS)])
     bottom = np.array([results[(band, UNITS)]["frequency"] for band in range(BANDS)])
     span = top - bottom
@@ -165,31 +294,137 @@ def figures(results):
         "coarse_step_ratio": float(np.mean(step / mean_span)),
         "coarse_step_ratio_max": float(np.max(step / mean_span)),
         "band_3g2": nearest,
-        "core_power_mw": results[(nearest, 0)]["power"] * 1e3,
-        "swing_v": min(result["swing"] for result in results.values()),
     }
 
 
+def figures(results):
+    found = tuning_figures(results)
+    found["core_power_mw"] = results[(found["band_3g2"], 0)]["power"] * 1e3
+    found["swing_v"] = min(result["swing"] for result in results.values())
+    return found
+
+
 def write_bands(results, path):
+    """Band table; a point that failed is written as nan."""
+    def value(point):
+        result = results.get(point)
+        return result["frequency"] if isinstance(result, dict) else float("nan")
+
     rows = ["band,f_units_off_hz,f_units_on_hz"]
-    rows += [f"{band},{results[(band, 0)]['frequency']:.6e},{results[(band, UNITS)]['frequency']:.6e}"
-             for band in range(BANDS)]
+    rows += [f"{band},{value((band, 0)):.6e},{value((band, UNITS)):.6e}" for band in range(BANDS)]
     Path(path).write_text("\n".join(rows) + "\n")
 
 
+def read_bands(path):
+    """Sweep results as written by write_bands, frequencies only."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"no band table {path}")
+    lines = path.read_text().split()
+    if not lines or lines[0] != "band,f_units_off_hz,f_units_on_hz":
+        raise ValueError(f"{path}: not a band table")
+    results = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != 3:
+            raise ValueError(f"{path}: bad row {line!r}")
+        band = int(fields[0])
+        results[(band, 0)] = {"frequency": float(fields[1])}
+        results[(band, UNITS)] = {"frequency": float(fields[2])}
+    if sorted({band for band, _ in results}) != list(range(BANDS)):
+        raise ValueError(f"{path}: bands missing")
+    return results
+
+
+# DRIFT
+def window_frequencies(time_s, diff, start_s, window_s):
+    """Mean frequency in each whole window of window_s from start_s, from rising zero crossings."""
+    edges = measure.edges(time_s, diff, 0.0, "rise")
+    if not window_s > 0:
+        raise ValueError("the window must be positive")
+    count = int(np.floor((time_s[-1] - start_s) / window_s + 1e-9))
+    if count < 2:
+        raise ValueError("fewer than two windows in the record")
+    frequencies = []
+    for index in range(count):
+        inside = edges[(edges >= start_s + index * window_s) & (edges < start_s + (index + 1) * window_s)]
+        if inside.size < 2:
+            raise ValueError(f"window {index} holds fewer than two edges")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def drift(frequencies):
+    """Largest minus smallest window frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size < 2 or not np.all(np.isfinite(frequencies)):
+        raise ValueError("drift needs two or more finite window frequencies")
+    return float(frequencies.max() - frequencies.min())
+
+
+def worst_drift(runs):
+    """The largest drift over the held runs, each a series of window frequencies."""
+    if not runs:
+        raise ValueError("no held run to judge")
+    return max(drift(frequencies) for frequencies in runs.values())
+
+
+def held_run(settings, workdir, coarse):
+    name = f"dco_drift_b{coarse}"
+    workdir = Path(workdir)
+    ngspice.run(wake_deck(settings, coarse, PUSHING_UNITS, name, DRIFT_STOP_S), workdir, name)
+    wave = ngspice.read_wrdata(workdir / f"{name}.txt", ["p", "n", "supply", "bias"])
+    frequencies = window_frequencies(wave["time"], wave["p"] - wave["n"], DRIFT_FROM_S, DRIFT_WINDOW_S)
+    np.savetxt(workdir / f"{name}_windows.csv", frequencies, header="frequency in Hz of each 50 ns window from 100 ns")
+    return frequencies
+
+
+def drift_main(settings, bands_path):
+    fine_step = tuning_figures(read_bands(bands_path))["fine_step_khz"] * 1e3
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(DRIFT_BANDS, pool.map(lambda band: held_run(settings, settings["dir"], band), DRIFT_BANDS)))
+    for band, frequencies in runs.items():
+        print(f"band {band} windows (GHz): " + " ".join(f"{value / 1e9:.6f}" for value in frequencies))
+        print(f"drift_b{band}_khz = {drift(frequencies) / 1e3:.1f}")
+    worst = worst_drift(runs)
+    print(f"fine_step_khz = {fine_step / 1e3:.1f}")
+    print(f"drift_within_fine_step = {int(worst <= fine_step)}")
+    return worst <= fine_step
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--drift", metavar="BANDS_CSV", help="held-code runs woken from standby, judged against this sweep")
+    arguments = parser.parse_args()
     settings = ngspice.corner()
-    results, woken = sweep(settings, settings["dir"])
+    started = time.time()
+    if arguments.drift:
+        held = drift_main(settings, arguments.drift)
+        print(f"cpu_min = {cpu_minutes():.2f}")
+        print(f"wall_min = {(time.time() - started) / 60:.2f}")
+        return 0 if held else 1
+
+    results, pushed, woken = sweep(settings, settings["dir"])
     write_bands(results, settings["dir"] / "bands.csv")
-    for name, value in {**figures(results), **woken}.items():
+    errors = failures(results, pushed, woken)
+    if errors:
+        print(f"cpu_min = {cpu_minutes():.2f}")
+        raise ngspice.SimulationError("; ".join(errors))
+    for name, value in {**figures(results), **pushing_figures(pushed), **woken}.items():
         print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (ngspice.SimulationError, ValueError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

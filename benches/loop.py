@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import json
+import csv
 import resource
 import subprocess
 import sys
@@ -17,22 +17,37 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dco as dco_bench  # noqa: E402
 import tdc as tdc_bench  # noqa: E402
 from model import loop as loop_model  # noqa: E402
+from model import logic as loop_logic  # noqa: E402
 from model import measure, ngspice  # noqa: E402
 from model.dcf import dout as converter_words  # noqa: E402
 
 PERIOD = 10e-9
 RATIO = 32
 TARGET = 3.2e9
-
-INITIAL_ERROR = 100e-12
-CYCLES = 60
-FIRST_REF = 15e-9          # the oscillator settles its amplitude before the first REF edge
-SETTLED = 16               # cycles averaged for phase_error_ps
-PRESIM_END = 50e-9
-STEP = 6.25e-12           # 50 steps a DCO cycle; the presim measures the frequency at this step
-LOGIC_ALLOWANCE_MW = 2.0  # the logic runs in Icarus, so its budget is added to the transistors' supply
-
 FINE_UNITS = 64
+
+# WAKE AND STEP
+RESET_RELEASE = 0.5e-9
+STANDBY_FALL = 1.0e-9
+FIRST_REF = 3.0e-9            # source edge of the wake edge; the presets are in from 10 ps
+REF_RISE = 40e-12
+INITIAL_ERROR = 100e-12
+STEP_CYCLE = loop_logic.WAKE_LISTEN           # first cycle whose pulse the filter counts
+FIRST_UPDATE = loop_logic.FIRST_UPDATE
+CYCLES_AFTER_UPDATE = 40
+LAST_CYCLE = FIRST_UPDATE + CYCLES_AFTER_UPDATE - 1
+SETTLED = 16                  # cycles of phase_error_ps and power_mw
+HELD_UNITS = 8                # fine units either side of the preset in the sign check
+PRESET_UNITS = (12, 52)       # fine codes a preset may take before the band moves
+HELD_LAST_CYCLE = STEP_CYCLE - 1   # the held runs end a cycle before REF steps
+
+# SIMULATION
+STEP = 6.25e-12               # 50 steps a DCO cycle
+RELTOL = 1e-3
+OPTIONS = "klu"               # same waveforms as the default solver at a quarter less CPU
+PACKAGE_L = 1e-9
+PACKAGE_R = 0.2
+LOGIC_ALLOWANCE_MW = 2.0      # the logic runs in Icarus, so its budget is added to the transistors' supply
 
 
 # BLOCK MEASUREMENTS
@@ -89,7 +104,7 @@ def logic_settings(blocks):
     return {
         "preset_coarse": int(blocks["coarse"]),
         "preset_fine": int(round(blocks["fine"] * 64)),
-        "set_code": int(round(16 * 9 * (nl + nh))),
+        "set_code": loop_model.set_code16(blocks["fl_hz"], blocks["fh_hz"], PERIOD),
         "kp": int(kp),
         "ki": int(ki),
         "iir_k": gear["iir_k"],
@@ -104,11 +119,11 @@ def vector(prefix, width):
 
 
 def pll_ports():
-    ports = ["vdd", "0", "ref", "ck0", "ck90", "ck180", "ck270", "div"]
+    ports = ["vdd_dco", "vdd", "vss", "ref", "ck0", "ck90", "ck180", "ck270", "div"]
     ports += [f"coarse{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(FINE_UNITS)]
     ports += ["dco_en", "tdc_en", "force_hi", "force_lo", "div_hold"]
     ports += [f"d1_{bit}" for bit in range(5)] + [f"c2_{bit}" for bit in range(3)]
-    ports += [f"p2_{bit}" for bit in range(9)]
+    ports += [f"p2_{bit}" for bit in range(9)] + ["t2"]
     return ports
 
 
@@ -118,20 +133,46 @@ def word(name, prefix, width, vdd):
     return f"b{name} {name} 0 v = {terms}"
 
 
-WAVES = ["v(ref)", "v(div)", "i(vsupply)", "v(units)", "v(word_d1)", "v(word_c2)", "v(word_p2)", "v(xpll.xtdc.tin)"]
-WAVE_NAMES = ["ref", "div", "supply", "units", "d1", "c2", "p2", "tin"]
+def ref_edges(ref_step, last_cycle):
+    """Source edges of REF: one a period from the wake edge, moved by ref_step from STEP_CYCLE."""
+    cycles = np.arange(last_cycle + 2)
+    return FIRST_REF + cycles * PERIOD + np.where(cycles >= STEP_CYCLE, ref_step, 0.0)
 
 
-def deck(settings, logic, ref_delay, end, cosim, state):
+def ref_source(edges, vdd):
+    """PWL of REF with REF_RISE edges, high for half a period after each rising edge."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - REF_RISE / 2, 0.0), (edge + REF_RISE / 2, vdd),
+                   (edge + PERIOD / 2 - REF_RISE / 2, vdd), (edge + PERIOD / 2 + REF_RISE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+WAVES = ["v(ref)", "v(div)", "i(vsupply_dco)", "i(vsupply)", "v(units)", "v(word_d1)", "v(word_c2)",
+         "v(word_p2)", "v(t2)", "v(xpll.xtdc.tin)", "v(xpll.p)", "v(xpll.n)"]
+WAVE_NAMES = ["ref", "div", "supply_dco", "supply", "units", "d1", "c2", "p2", "t2", "tin", "tank_p", "tank_n"]
+
+
+def deck(settings, edges, end):
     vdd = settings["vdd"]
-    lines = [ngspice.deck_head("scud-lock loop on transistors", settings, includes=["dco", "tdc", "pll"])]
+    lines = [ngspice.deck_head("scud-lock loop on transistors, woken from standby", settings,
+                               includes=["dco", "tdc", "pll"])]
 
-    # SUPPLIES AND REFERENCE
-    lines.append(f"vsupply vdd 0 {vdd}")
-    lines.append(f"vref_supply vref_supply 0 {vdd}")
-    lines.append(f"vref_source ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 40p 40p {PERIOD / 2 - 40e-12:.6e} {PERIOD})")
+    # SUPPLIES THROUGH THE PACKAGE
+    lines.append(f"vsupply_dco supply_dco 0 {vdd}")
+    lines.append(f"lpackage_dco supply_dco package_dco {PACKAGE_L:g}")
+    lines.append(f"rpackage_dco package_dco vdd_dco {PACKAGE_R:g}")
+    lines.append(f"vsupply supply 0 {vdd}")
+    lines.append(f"lpackage supply package {PACKAGE_L:g}")
+    lines.append(f"rpackage package vdd {PACKAGE_R:g}")
+    lines.append(f"lpackage_vss 0 package_vss {PACKAGE_L:g}")
+    lines.append(f"rpackage_vss package_vss vss {PACKAGE_R:g}")
+
+    # REFERENCE
+    lines.append(f"vref_supply ref_supply 0 {vdd}")
+    lines.append(f"vref_source ref_source 0 {ref_source(edges, vdd)}")
     lines.append("rref_source ref_source ref_in 100")
-    lines.append("xref_driver ref_in 0 0 vref_supply vref_supply ref sky130_fd_sc_hd__buf_4")
+    lines.append("xref_driver ref_in 0 0 ref_supply ref_supply ref sky130_fd_sc_hd__buf_4")
 
     # IP AND ITS LOADS
     lines.append("xpll " + " ".join(pll_ports()) + " pll")
@@ -144,41 +185,35 @@ def deck(settings, logic, ref_delay, end, cosim, state):
     lines.append(word("word_c2", "c2_", 3, vdd))
     lines.append(word("word_p2", "p2_", 9, vdd))
 
-    if cosim:
-        # logic through one input and one output vector
-        inputs = ["ref", "rst_n", "standby"] + vector("d1_", 5) + vector("c2_", 3) + vector("p2_", 9)
-        outputs = (vector("coarse", 5) + vector("fine", FINE_UNITS)
-                   + ["dco_en", "tdc_en", "force_hi", "force_lo", "div_hold", "lock"])
-        lines.append(f"vrst rst_n 0 pwl(0 0 {ref_delay - 2e-9:.6e} 0 {ref_delay - 1.9e-9:.6e} {vdd})")
-        lines.append("vstandby standby 0 0")
-        lines.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
-                     "rise_delay=1e-12 fall_delay=1e-12)")
-        lines.append(f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
-                     "t_rise=30e-12 t_fall=30e-12)")
-        lines.append(".model logic d_cosim simulation=\"ivlng\" sim_args=[\"logic.vvp\"]")
-        lines.append("abridge_in [" + " ".join(inputs) + "] [" + " ".join(f"{node}_d" for node in inputs)
-                     + "] to_logic")
-        lines.append("alogic [" + " ".join(f"{node}_d" for node in inputs) + "] ["
-                     + " ".join(f"{node}_d" for node in outputs) + "] logic")
-        lines.append("abridge_out [" + " ".join(f"{node}_d" for node in outputs) + "] ["
-                     + " ".join(outputs) + "] from_logic")
-        lines.append("cw_lock lock 0 5f")
-    else:
-        # codes held at their presets
-        lines += held_codes(logic, vdd)
+    # LOGIC
+    # Through the operating point d_cosim holds every output low, which is standby with codes
+    # at 0. Reset then loads the presets and the logic sleeps until standby falls.
+    inputs = ["ref", "rst_n", "standby"] + vector("d1_", 5) + vector("c2_", 3) + vector("p2_", 9) + ["t2"]
+    outputs = (vector("coarse", 5) + vector("fine", FINE_UNITS)
+               + ["dco_en", "tdc_en", "force_hi", "force_lo", "div_hold", "lock"])
+    lines.append(f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {vdd})")
+    lines.append(f"vstandby standby 0 pwl(0 {vdd} {STANDBY_FALL:.4e} {vdd} {STANDBY_FALL + 20e-12:.4e} 0)")
+    lines.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+                 "rise_delay=1e-12 fall_delay=1e-12)")
+    lines.append(f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef=0 "
+                 "t_rise=30e-12 t_fall=30e-12)")
+    lines.append(".model logic d_cosim simulation=\"ivlng\" sim_args=[\"logic.vvp\"] delay=10e-12")
+    lines.append("abridge_in [" + " ".join(inputs) + "] [" + " ".join(f"{node}_d" for node in inputs)
+                 + "] to_logic")
+    lines.append("alogic [" + " ".join(f"{node}_d" for node in inputs) + "] ["
+                 + " ".join(f"{node}_d" for node in outputs) + "] logic")
+    lines.append("abridge_out [" + " ".join(f"{node}_d" for node in outputs) + "] ["
+                 + " ".join(outputs) + "] from_logic")
+    lines.append("cw_lock lock 0 5f")
 
-    # START AND ANALYSIS
-    # The analog part starts from its DC state and the tank from a kick near its final swing.
-    kick = {"xpll.p": state["xpll.p"] + 0.3, "xpll.n": state["xpll.n"] - 0.3}
-    values = [f"v({name})={kick.get(name, value):.5f}" for name, value in sorted(state.items())]
-    for first in range(0, len(values), 8):
-        lines.append(".ic " + " ".join(values[first:first + 8]))
-    lines.append(".option method=trap")
+    # ANALYSIS
+    # One transient that finds its own operating point: a separate op would use up the co-simulator.
+    lines.append(f".option method=trap reltol={RELTOL:g} {OPTIONS}".rstrip())
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("set wr_singlescale")
     lines.append("save " + " ".join(WAVES))
-    lines.append(f"tran {STEP / 2:.3e} {end:.6e} 0 {STEP:.3e} uic")
+    lines.append(f"tran {STEP / 2:.3e} {end:.6e} 0 {STEP:.3e}")
     lines.append("wrdata waves.txt " + " ".join(WAVES))
     lines.append("rusage all")
     lines.append("quit")
@@ -187,143 +222,112 @@ def deck(settings, logic, ref_delay, end, cosim, state):
     return "\n".join(lines) + "\n"
 
 
-def state_deck(settings, logic, netlist):
-    """The analog part with the codes held and no converter, for its DC state alone."""
-    vdd = settings["vdd"]
-    lines = [ngspice.deck_head("scud-lock analog state without the converter", settings, includes=["dco", "tdc"])]
-    lines.append(f".include {netlist}")
-    lines.append(f"vsupply vdd 0 {vdd}")
-    lines.append("vref ref 0 0")
-    lines.append("xpll " + " ".join(pll_ports()) + " pll")
-    lines += held_codes(logic, vdd)
-    for node in [f"d1_{bit}" for bit in range(5)] + [f"c2_{bit}" for bit in range(3)] + [f"p2_{bit}" for bit in range(9)]:
-        lines.append(f"rtie_{node} {node} 0 1meg")
-    lines.append(".control")
-    lines.append("set num_threads=1")
-    lines.append("op")
-    lines.append("print all")
-    lines.append("quit")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def initial_state(settings, workdir, logic):
-    """Node voltages of everything but the converter, from a DC solution of that part.
-
-    The whole deck has no DC solution that ngspice finds: the rings and the converter's
-    regenerative registers defeat gmin and source stepping. The loop run therefore starts with
-    uic from this state, and the converter starts from zero and resolves in its first cycles."""
-    source = (ROOT / "circuits" / "pll.spice").read_text().splitlines()
-    netlist = workdir / "pll_without_converter.spice"
-    netlist.write_text("\n".join(line for line in source if not line.startswith("xtdc ")) + "\n")
-    log = ngspice.run(state_deck(settings, logic, netlist), workdir, "state")
-    state = {}
-    for line in log.splitlines():
-        parts = line.split(" = ")
-        if len(parts) == 2 and parts[0].startswith("xpll.") and "#" not in parts[0]:
-            state[parts[0].strip()] = float(parts[1])
-    if not any(name.startswith("xpll.xbias.") for name in state):
-        raise ngspice.SimulationError("the DC state has no bias nodes")
-    return state
-
-
-def held_codes(logic, vdd):
-    count = logic["preset_fine"] // 64
-    lines = []
-    for bit in range(5):
-        level = vdd if (logic["preset_coarse"] >> bit) & 1 else 0
-        lines.append(f"vcoarse{bit} coarse{bit} 0 {level}")
-    for unit in range(FINE_UNITS):
-        lines.append(f"vfine{unit} fine{unit} 0 {vdd if unit < count else 0}")
-    for name, level in (("dco_en", vdd), ("tdc_en", vdd), ("force_hi", 0), ("force_lo", 0), ("div_hold", 0)):
-        lines.append(f"v{name} {name} 0 {level}")
-    return lines
-
-
-def build_logic(workdir, logic):
+def build_logic(workdir, logic, kp, ki):
     params = {
         "PRESET_COARSE": logic["preset_coarse"], "PRESET_FINE": logic["preset_fine"],
-        "SET_CODE": logic["set_code"], "KP": logic["kp"], "KI": logic["ki"], "IIR_K": logic["iir_k"],
+        "SET_CODE": logic["set_code"], "KP": kp, "KI": ki, "IIR_K": logic["iir_k"],
     }
+    workdir.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-o", str(workdir / "logic.vvp"), "-s", "pll_logic_cosim"]
     command += [f"-Ppll_logic_cosim.{name}={value}" for name, value in params.items()]
     command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     subprocess.run(command, check=True, cwd=workdir)
 
 
-# MEASUREMENTS
-def waves(workdir):
-    return ngspice.read_wrdata(workdir / "waves.txt", WAVE_NAMES)
+def run_deck(settings, workdir, logic, kp, ki, edges, end):
+    build_logic(workdir, logic, kp, ki)
+    log = ngspice.run(deck(settings, edges, end), workdir, "run")
+    table = ngspice.read_wrdata(workdir / "waves.txt", WAVE_NAMES)
+    return table, ngspice.usage(log)
 
 
-def pair_edges(ref, div):
-    """DIV rising minus the REF rising edge before it, one value a REF edge that has one."""
-    delays = []
-    for edge in ref:
-        later = div[(div > edge) & (div <= edge + PERIOD)]
-        delays.append(later[0] - edge if later.size else np.nan)
-    return np.array(delays)
-
-
-def sample(table, name, times):
-    """A probe's value just before each time, rounded to its integer code."""
-    index = np.searchsorted(table["time"], times) - 1
-    if np.any(index < 0):
-        raise ngspice.SimulationError(f"{name} sampled before the run starts")
-    return np.rint(table[name][index]).astype(int)
-
-
-def presim(settings, workdir, logic):
-    """Divider edges and converter offset with the codes held, for the start of the loop run."""
-    guess = FIRST_REF
-    text = deck(settings, logic, guess, PRESIM_END, cosim=False, state=initial_state(settings, workdir, logic))
-    ngspice.run(text, workdir, "presim")
-    table = waves(workdir)
-    vdd = settings["vdd"]
+# RECORDS
+def cycle_table(table, vdd, edges_expected):
+    """REF and DIV edges, delays and the logic's inputs and codes a cycle, from the wake edge on."""
     ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
     div = measure.crossings(table["time"], table["div"], vdd / 2, "rise")
-    div = div[div > FIRST_REF - PERIOD]
-    settled = div[div > 2 * FIRST_REF - PERIOD]
-    if settled.size < 3:
-        raise ngspice.SimulationError("the divider gave fewer than three edges after the swing settled")
-    frequency = RATIO * (settled.size - 1) / (settled[-1] - settled[0])
-
-    # TIN against DIV - REF gives the pulse generator's offset
-    tin_rise = measure.crossings(table["time"], table["tin"], vdd / 2, "rise")
-    tin_fall = measure.crossings(table["time"], table["tin"], vdd / 2, "fall")
-    delays = pair_edges(ref, div)
-    widths = []
-    for edge, delay in zip(ref, delays):
-        rise = tin_rise[(tin_rise > edge) & (tin_rise < edge + PERIOD)]
-        if rise.size and np.isfinite(delay):
-            fall = tin_fall[tin_fall > rise[0]]
-            if fall.size:
-                widths.append(fall[0] - rise[0] - delay)
-    if not widths:
-        raise ngspice.SimulationError("no TIN pulse paired with a REF and DIV edge")
-    return {"div_edges": div, "dco_hz": frequency, "tin_offset_s": float(np.median(widths))}
+    ref = ref[ref > FIRST_REF - PERIOD / 2]
+    if ref.size < edges_expected:
+        raise ngspice.SimulationError(f"{ref.size} REF edges after the wake, expected {edges_expected}")
+    ref = ref[:edges_expected]
+    delays = measure.cycle_delays(ref, div[div > ref[0]])
+    cycles = {"ref": ref, "delay": delays}
+    cycles["div"] = ref + delays
+    for name in ("units", "d1", "c2", "p2", "t2"):
+        cycles[name] = measure.values_before(table["time"], table[name], ref)
+    cycles["units"] = np.rint(cycles["units"]).astype(int)
+    for name in ("d1", "c2", "p2"):
+        cycles[name] = np.rint(cycles[name]).astype(int)
+    cycles["t2"] = (cycles["t2"] > vdd / 2).astype(int)
+    return cycles
 
 
-def lock_point_from_words(delays, douts, set_code, lsb, settled):
-    """DIV - REF at which the converter reads the set code, from the settled cycles.
+def write_cycles(path, cycles, extra=()):
+    names = ["cycle", "ref_ns", "div_ns", "delay_ps", "units", "d1", "c2", "p2", "t2"] + [name for name, _ in extra]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(names)
+        for n in range(cycles["ref"].size):
+            row = [n, f"{cycles['ref'][n] * 1e9:.5f}", f"{cycles['div'][n] * 1e9:.5f}",
+                   f"{cycles['delay'][n] * 1e12:.3f}", cycles["units"][n], cycles["d1"][n], cycles["c2"][n],
+                   cycles["p2"][n], cycles["t2"][n]]
+            row += [f"{values[n]:.3f}" for _, values in extra]
+            writer.writerow(row)
 
-    The word registered at REF(n+2) measured the pulse of cycle n."""
-    lag = 2
-    pairs = [(delays[n], douts[n + lag]) for n in range(len(delays) - lag)
-             if np.isfinite(delays[n]) and np.isfinite(douts[n + lag])]
-    pairs = pairs[-settled:]
-    if len(pairs) < settled // 2:
-        raise ngspice.SimulationError("too few settled cycles to place the lock point")
-    delay, code = np.array(pairs).T
-    return float(np.mean(delay - (code - set_code) * lsb))
+
+def tin_offset(table, vdd, cycles):
+    """TIN's width less DIV - REF, the pulse generator's own offset."""
+    rise = measure.crossings(table["time"], table["tin"], vdd / 2, "rise")
+    fall = measure.crossings(table["time"], table["tin"], vdd / 2, "fall")
+    return measure.pulse_offset(cycles["ref"], cycles["delay"], rise, fall, PERIOD / 2)
+
+
+def tank_frequency(table, start, stop):
+    time = table["time"]
+    window = (time >= start) & (time <= stop)
+    swing = table["tank_p"][window] - table["tank_n"][window]
+    return measure.edge_frequency(measure.crossings(time[window], swing, 0.0, "rise"))
 
 
 def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    usage_now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage_now.ru_utime + usage_now.ru_stime
 
 
+def cpu_minutes(start):
+    return (time.process_time() - start + children_cpu()) / 60
+
+
+# HELD CODES AND THE FINE SIGN
+def held_runs(settings, workdir, logic):
+    """Two runs woken like the loop with the codes held HELD_UNITS either side of the preset."""
+    codes = {"fewer": logic["preset_fine"] - 64 * HELD_UNITS, "more": logic["preset_fine"] + 64 * HELD_UNITS}
+    if min(codes.values()) < 0 or max(codes.values()) >= 64 * FINE_UNITS:
+        raise ngspice.SimulationError(f"preset fine code {logic['preset_fine'] / 64:.2f} too near a rail "
+                                      "for the sign check")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(codes, pool.map(lambda name: held_run(settings, workdir, logic, name, codes[name]), codes)))
+
+
+def held_run(settings, workdir, logic, name, code):
+    """One run woken like the loop with the logic's gains at 0, so the code stays at code."""
+    vdd = settings["vdd"]
+    edges = ref_edges(0.0, HELD_LAST_CYCLE)
+    end = edges[HELD_LAST_CYCLE] + 0.7 * PERIOD
+    table, cost = run_deck(settings, workdir / f"held_{name}", dict(logic, preset_fine=code), 0, 0, edges, end)
+    cycles = cycle_table(table, vdd, HELD_LAST_CYCLE + 1)
+    write_cycles(workdir / f"held_{name}.csv", cycles)
+    release = cycles["ref"][loop_logic.WAKE_DIV]
+    dco_hz = tank_frequency(table, release, table["time"][-1])
+    return {
+        "code": code, "cycles": cycles, "cost": cost, "dco_hz": dco_hz,
+        "tin_offset_s": tin_offset(table, vdd, cycles),
+        "step_delay_s": cycles["delay"][HELD_LAST_CYCLE] + RATIO / dco_hz - PERIOD,
+    }
+
+
+# MAIN
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model-only", action="store_true")
@@ -349,94 +353,115 @@ def main():
     if args.model_only:
         response = loop_model.simulate(
             blocks["fl_hz"], blocks["fh_hz"], TARGET, blocks["fine_step_hz"], logic["preset_coarse"],
-            logic["preset_fine"], logic["kp"], logic["ki"], logic["iir_k"], INITIAL_ERROR, CYCLES,
+            logic["preset_fine"], logic["kp"], logic["ki"], logic["iir_k"], INITIAL_ERROR, CYCLES_AFTER_UPDATE + 4,
             set16=logic["set_code"])
-        print(f"acquisition_error_ps = {np.sqrt(np.mean(response['error_s'][-SETTLED:] ** 2)) * 1e12:.3f}")
-        print(f"cpu_min = {(time.process_time() - start + children_cpu()) / 60:.2f}")
+        print(f"acquisition_error_ps = {measure.settled_rms(response['error_s'], SETTLED) * 1e12:.3f}")
+        print(f"cpu_min = {cpu_minutes(start):.2f}")
         return 0
 
-    # DIVIDER EDGES WITH THE CODES HELD
-    # The oscillator bench loads the tank with estimates, so the preset is corrected by the
-    # frequency measured here with the real next stages, moving to the next band when the
-    # correction nears a rail, and the divider edge is moved by the same ratio of DCO cycles
-    # counted from the start.
-    for attempt in range(2):
-        held = presim(settings, workdir, logic)
-        count = logic["preset_fine"] // 64
-        fine = logic["preset_fine"] / 64 + (held["dco_hz"] - TARGET) / blocks["fine_step_hz"]
-        if 12 <= fine <= 52:
-            break
-        shift = int(round((fine - 32) * blocks["fine_step_hz"] / blocks["band_step_hz"]))
+    # FINE SIGN WITH THE CODES HELD
+    runs = held_runs(settings, workdir, logic)
+    fewer, more = runs["fewer"], runs["more"]
+    sign = measure.fine_sign(fewer["dco_hz"], more["dco_hz"])
+    print(f"held_fewer_ghz = {fewer['dco_hz'] / 1e9:.5f}")
+    print(f"held_more_ghz = {more['dco_hz'] / 1e9:.5f}")
+    print(f"fine_sign = {sign}")
+    for name, run in runs.items():
+        print(f"held_{name}_points = {run['cost']['points']:.0f}")
+    if sign != 1:
+        print(f"cpu_min = {cpu_minutes(start):.2f}")
+        print("the oscillator runs faster with more fine units on: the loop cannot lock", file=sys.stderr)
+        return 1
+
+    # PRESET AND REF STEP
+    # The preset moves to the code that the held runs put at 3.2 GHz, and DIV's delay in the
+    # first counted cycle is interpolated to it. REF steps there, so that the first conversion
+    # the filter counts sees the initial error, and the first code update comes four edges later.
+    offset = (fewer["tin_offset_s"] + more["tin_offset_s"]) / 2
+    aim = loop_model.lock_point(logic["set_code"], blocks["fl_hz"], blocks["fh_hz"], PERIOD) - offset
+    start_point = loop_model.held_start(
+        (fewer["code"], fewer["dco_hz"]), (more["code"], more["dco_hz"]), TARGET, aim, INITIAL_ERROR, PERIOD,
+        [run["step_delay_s"] for run in (fewer, more)])
+    logic["preset_fine"] = start_point["preset_fine"]
+    f_preset, step_hz, ref_step = start_point["f_preset_hz"], start_point["fine_step_hz"], start_point["ref_step_s"]
+
+    # A preset near a rail leaves the loop no room, so the band moves by the oscillator bench's
+    # band step. Away from the two held codes the DIV delay is an extrapolation across DCO edges,
+    # so a third held run at the preset gives it, and the frequency, directly.
+    units = logic["preset_fine"] / 64
+    if not PRESET_UNITS[0] <= units <= PRESET_UNITS[1]:
+        shift = int(round((units - FINE_UNITS / 2) * step_hz / blocks["band_step_hz"]))
         logic["preset_coarse"] = int(np.clip(logic["preset_coarse"] + shift, 0, 31))
-        logic["preset_fine"] = int(round(np.clip(fine - shift * blocks["band_step_hz"] / blocks["fine_step_hz"],
-                                                  4, 60) * 64))
-    else:
-        raise ngspice.SimulationError(f"no band holds 3.2 GHz near mid-code: fine code {fine:.2f}")
-    logic["preset_fine"] = int(round(fine * 64))
-    f_held = held["dco_hz"] + blocks["fine_step_hz"] * (count - logic["preset_fine"] // 64)
-    lock_guess = PERIOD / 2 - held["tin_offset_s"]
-    target_div = held["div_edges"][held["div_edges"] > FIRST_REF][0] * held["dco_hz"] / f_held
-    ref_delay = target_div - lock_guess - INITIAL_ERROR
-    while ref_delay - PERIOD > FIRST_REF - PERIOD / 2:
-        ref_delay -= PERIOD
-    print(f"presim_dco_ghz = {held['dco_hz'] / 1e9:.5f}")
+        units -= shift * blocks["band_step_hz"] / step_hz
+        if not 4 <= units <= 60:
+            raise ngspice.SimulationError(f"the held runs put 3.2 GHz at fine code {units:.2f} "
+                                          f"of band {logic['preset_coarse']}")
+        logic["preset_fine"] = int(round(units * 64))
+    if not fewer["code"] <= logic["preset_fine"] <= more["code"] or logic["preset_coarse"] != blocks["coarse"]:
+        preset = held_run(settings, workdir, logic, "preset", logic["preset_fine"])
+        start_point = loop_model.held_start(
+            (fewer["code"], fewer["dco_hz"]), (more["code"], more["dco_hz"]), TARGET, aim, INITIAL_ERROR, PERIOD,
+            [preset["step_delay_s"]] * 2)
+        f_preset, ref_step = preset["dco_hz"], start_point["ref_step_s"]
+        print(f"held_preset_points = {preset['cost']['points']:.0f}")
+    print(f"held_fine_step_khz = {step_hz / 1e3:.2f}")
+    print(f"preset_coarse_code = {logic['preset_coarse']}")
     print(f"preset_fine_code = {logic['preset_fine'] / 64:.3f}")
-    print(f"tin_offset_ps = {held['tin_offset_s'] * 1e12:.1f}")
+    print(f"preset_dco_ghz = {f_preset / 1e9:.5f}")
+    print(f"tin_offset_ps = {offset * 1e12:.1f}")
+    print(f"ref_step_ps = {ref_step * 1e12:.1f}")
 
     # WHOLE LOOP
-    build_logic(workdir, logic)
-    end = ref_delay + (CYCLES + 0.5) * PERIOD
-    state = initial_state(settings, workdir, logic)
-    ngspice.run(deck(settings, logic, ref_delay, end, cosim=True, state=state), workdir, "loop")
-    table = waves(workdir)
-    ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
-    div = measure.crossings(table["time"], table["div"], vdd / 2, "rise")
-    ref = ref[ref > ref_delay]
-    if ref.size < CYCLES:
-        raise ngspice.SimulationError(f"{ref.size} REF edges, expected {CYCLES}")
-    ref = ref[:CYCLES]
-    delays = pair_edges(ref, div)
-    d1 = sample(table, "d1", ref)
-    c2 = sample(table, "c2", ref)
-    p2 = sample(table, "p2", ref)
-    douts = np.concatenate([[np.nan, np.nan], converter_words(d1, c2, p2).astype(float)])
-    lock_point = lock_point_from_words(delays, douts, logic["set_code"] / 16, logic["lsb_s"], 2 * SETTLED)
-    error = delays - lock_point
-    if not np.all(np.isfinite(error[-SETTLED:])):
-        raise ngspice.SimulationError("a settled cycle has no DIV edge after its REF edge")
-    settled = error[-SETTLED:]
-    units = sample(table, "units", ref)
+    edges = ref_edges(ref_step, LAST_CYCLE)
+    end = edges[LAST_CYCLE] + 0.7 * PERIOD
+    table, cost = run_deck(settings, workdir / "loop", logic, logic["kp"], logic["ki"], edges, end)
+    cycles = cycle_table(table, vdd, LAST_CYCLE + 1)
+    words = np.full(cycles["ref"].size, np.nan)
+    counted = slice(STEP_CYCLE + 1, None)
+    words[STEP_CYCLE + 3:] = converter_words(*(cycles[name][counted] for name in ("d1", "c2", "p2", "t2")))
+    record = workdir / "cycles.csv"
+    write_cycles(record, cycles, [("dout", words)])
+    print(f"loop_points = {cost['points']:.0f}")
+    print(f"loop_iterations_per_point = {cost['iterations'] / cost['points']:.2f}")
+    print(f"loop_ms_per_point = {1e3 * cost['seconds'] / cost['points']:.1f}")
 
-    # POWER IN LOCK
-    window = (table["time"] > ref[-SETTLED]) & (table["time"] < ref[-1])
-    supply_w = -np.trapezoid(table["supply"][window], table["time"][window]) * vdd / (ref[-1] - ref[-SETTLED])
-    power_mw = supply_w * 1e3 + LOGIC_ALLOWANCE_MW
+    missing = [n for n in range(STEP_CYCLE, LAST_CYCLE + 1) if not np.isfinite(cycles["delay"][n])]
+    if missing:
+        print(f"cpu_min = {cpu_minutes(start):.2f}")
+        print(f"cycles without a DIV edge after the wake: {missing}", file=sys.stderr)
+        return 1
+
+    # PHASE ERROR
+    lock_point = measure.word_lock_point(cycles["delay"], words, logic["set_code"] / 16, logic["lsb_s"],
+                                         count=SETTLED)
+    error = cycles["delay"] - lock_point
+    initial = error[STEP_CYCLE]
 
     # MODEL FROM THE SAME START
-    f_preset = f_held - blocks["fine_step_hz"] * (logic["preset_fine"] / 64 - logic["preset_fine"] // 64)
     response = loop_model.simulate(
-        blocks["fl_hz"], blocks["fh_hz"], f_preset, blocks["fine_step_hz"], logic["preset_coarse"],
-        logic["preset_fine"], logic["kp"], logic["ki"], logic["iir_k"], error[0], CYCLES,
-        set16=logic["set_code"])
-    model_error = response["error_s"][:CYCLES]
-    difference = np.abs(model_error - error[:CYCLES])
-    agreement = 100 * np.nanmax(difference) / abs(error[0])
+        blocks["fl_hz"], blocks["fh_hz"], f_preset, step_hz, logic["preset_coarse"], logic["preset_fine"],
+        logic["kp"], logic["ki"], logic["iir_k"], initial, LAST_CYCLE + 1 - STEP_CYCLE, set16=logic["set_code"])
+    model_error = np.full(error.size, np.nan)
+    model_error[STEP_CYCLE:] = response["error_s"]
+    write_cycles(record, cycles, [("dout", words), ("error_ps", error * 1e12), ("model_error_ps", model_error * 1e12)])
 
-    with open(workdir / "cycles.csv", "w") as table_file:
-        table_file.write("cycle,ref_ns,error_ps,model_error_ps,units,dout\n")
-        for n in range(CYCLES):
-            table_file.write(f"{n},{ref[n] * 1e9:.4f},{error[n] * 1e12:.3f},{model_error[n] * 1e12:.3f},"
-                             f"{units[n]},{douts[n]:.0f}\n")
+    # POWER IN LOCK
+    window = (cycles["ref"][-SETTLED - 1], cycles["ref"][-1])
+    supply_w = sum(measure.supply_power(table["time"], vdd, table[name], *window)
+                   for name in ("supply_dco", "supply"))
+    dco_w = measure.supply_power(table["time"], vdd, table["supply_dco"], *window)
 
-    print(f"initial_error_ps = {error[0] * 1e12:.2f}")
+    print(f"first_update_cycle = {FIRST_UPDATE}")
     print(f"lock_point_ns = {lock_point * 1e9:.4f}")
-    print(f"phase_error_ps = {np.sqrt(np.mean(settled ** 2)) * 1e12:.3f}")
-    print(f"phase_mean_ps = {np.mean(settled) * 1e12:.3f}")
+    print(f"initial_error_ps = {initial * 1e12:.2f}")
+    print(f"phase_error_ps = {measure.settled_rms(error, SETTLED) * 1e12:.3f}")
+    print(f"model_phase_error_ps = {measure.settled_rms(model_error, SETTLED) * 1e12:.3f}")
+    print(f"agreement_pct = {measure.agreement_pct(model_error[STEP_CYCLE:], error[STEP_CYCLE:], initial):.2f}")
+    print(f"supply_dco_mw = {dco_w * 1e3:.3f}")
     print(f"supply_mw = {supply_w * 1e3:.3f}")
     print(f"logic_allowance_mw = {LOGIC_ALLOWANCE_MW:.1f}")
-    print(f"power_mw = {power_mw:.3f}")
-    print(f"agreement_pct = {agreement:.2f}")
-    print(f"cpu_min = {(time.process_time() - start + children_cpu()) / 60:.2f}")
+    print(f"power_mw = {supply_w * 1e3 + LOGIC_ALLOWANCE_MW:.3f}")
+    print(f"cpu_min = {cpu_minutes(start):.2f}")
     return 0
 
 

@@ -9,6 +9,7 @@ module pll_logic_reset_tb;
     logic [4:0]  d1;
     logic [2:0]  c2;
     logic [8:0]  p2;
+    logic        t2;
     logic [4:0]  preset_coarse = 5'd19;
     logic [11:0] preset_fine = 12'd2093;
     logic [13:0] set_code = 14'd2880;
@@ -43,6 +44,7 @@ module pll_logic_reset_tb;
         d1 = 5'(10 * n);
         c2 = 3'(n);
         p2 = 9'b010101011;
+        t2 = 1'(n);
     endtask
 
     initial begin
@@ -70,6 +72,7 @@ module pll_logic_reset_tb;
         d1 = 'x;
         c2 = 'x;
         p2 = 'x;
+        t2 = 'x;
         repeat (3) @(posedge clk) #1 check("words_x");
         report("words_x");
 

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import ngspice  # noqa: E402
-from model.measure import crossings  # noqa: E402
+from model.measure import crossings, frequency  # noqa: E402
 
 BAND = 16                 # coarse code near the middle of the range
 UNITS = 32                # fine units on
@@ -34,7 +34,7 @@ vbias vbias 0 {vdd}
 xbias vbias 0 nb_dco nb_tdc nb_cml bias
 cl_tdc nb_tdc 0 0.3p
 
-* OSCILLATOR
+* OSCILLATOR AND STANDBY CONTROL, ON
 ven en 0 {vdd}
 {chr(10).join(codes)}
 xdco vdco 0 en nb_dco {coarse_pins} {fine_pins} p n dco
@@ -43,11 +43,11 @@ cl_p p 0 8f
 cl_n n 0 8f
 
 * PHASE GENERATOR
-xdivider vdiv 0 p n nb_cml ip in qp qn cml_div2
-x0 vbuf 0 ip in ck0 cml2cmos
-x90 vbuf 0 qp qn ck90 cml2cmos
-x180 vbuf 0 in ip ck180 cml2cmos
-x270 vbuf 0 qn qp ck270 cml2cmos
+xdivider vdiv 0 p n nb_cml en ip in qp qn cml_div2
+x0 vbuf 0 ip in en ck0 cml2cmos
+x90 vbuf 0 qp qn en ck90 cml2cmos
+x180 vbuf 0 in ip en ck180 cml2cmos
+x270 vbuf 0 qn qp en ck270 cml2cmos
 cl0 ck0 0 30f
 cl90 ck90 0 30f
 cl180 ck180 0 30f
@@ -106,6 +106,13 @@ def quadrature(time_s, waves, vdd):
     return max(errors, key=abs), period, duty
 
 
+def supply_mw(current_a, vdd):
+    """Power drawn from a supply whose source reads current_a; a delivering source reads negative."""
+    if current_a is None or not np.isfinite(current_a):
+        raise ValueError("no supply current")
+    return -current_a * vdd * 1e3
+
+
 def main():
     settings = ngspice.corner()
     begin = time.process_time()
@@ -123,11 +130,11 @@ def main():
     for key in ("divider_a", "buffers_a"):
         if key not in values:
             raise ngspice.SimulationError(f"no supply measure {key}")
-    divider_mw = -values["divider_a"] * settings["vdd"] * 1e3
-    buffers_mw = -values["buffers_a"] * settings["vdd"] * 1e3
+    divider_mw = supply_mw(values["divider_a"], settings["vdd"])
+    buffers_mw = supply_mw(values["buffers_a"], settings["vdd"])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    print(f"dco_ghz = {(tank.size - 1) / (tank[-1] - tank[0]) / 1e9:.4f}")
+    print(f"dco_ghz = {frequency(time_s, waves['p'] - waves['n'], 0.0) / 1e9:.4f}")
     print(f"output_ghz = {1e-9 / period:.4f}")
     print(f"error_ps = {abs(error) * 1e12:.3f}")
     print(f"error_signed_ps = {error * 1e12:.3f}")
@@ -135,7 +142,7 @@ def main():
     print(f"divider_mw = {divider_mw:.3f}")
     print(f"buffers_mw = {buffers_mw:.3f}")
     print(f"power_mw = {divider_mw + buffers_mw:.3f}")
-    print(f"cpu_s = {time.process_time() - begin + usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_min = {(time.process_time() - begin + usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

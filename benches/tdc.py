@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,35 +11,95 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import ngspice, spectrum  # noqa: E402
-from model.dcf import STAGE2_MODULUS, STATES, dout, stage2_total  # noqa: E402
+from model.dcf import STAGE2_MODULUS, STATES, dout, stage2_decode  # noqa: E402
+from model.loop import Converter  # noqa: E402
 from model.measure import crossings  # noqa: E402
 
 PERIOD = 10e-9
 LOCK_POINT = 5e-9
 AMPLITUDE = 1e-9           # peak of the sinusoidal TIN
 DITHER = 40e-12            # peak of the uniform TIN dither
-DITHER_SEED = 1
+SEEDS = (1, 2)             # one record and one ngspice run each
+IDEAL_SEED_SETS = 20       # seed sets for the spread of the shaping estimator
 LATENCIES = 6              # REF cycles searched for the DOUT latency
 INPUT_CYCLES = 3           # input periods in the record, prime to its length
 SAMPLES = int(os.environ.get("TDC_SAMPLES", "256"))   # shorter records for development only
-SWEEP_SAMPLES = min(32, SAMPLES)
+SWEEP_SAMPLES = min(24, SAMPLES)
+LATE_CYCLES = 6            # REF cycles of the TIN-low run at ss
+STEP_SAMPLES = 32          # samples compared between the bench step and the fine step
 WARMUP = 3                 # REF cycles before the first sample
+ENABLE_AT = 1e-9           # tdc_en rises here, after the standby operating point
 FIRST_REF = 2e-9
 EDGE = 40e-12
 SOURCE_OHM = 100
 STEP = 25e-12              # converter runs, 40 steps a cycle at 1 GHz, 29 at fH
+FINE_STEP = 10e-12         # reference step for the comparison of words
 RING_STEP = 10e-12         # ring frequencies, 70 steps a cycle at fH
 BAND = 2e6
 SLOPE_BAND = (1e6, 20e6)
 HAZARD = 250e-12           # a stage-2 edge this close before QE1 falls is in the hazard window
+RUN_SETTLE = 400e-12       # ring 2 has left its restart this long after QE1 rises
+WORKERS = 3
 
 RING = [f"y{k}" for k in range(9)]
-WORD = ([f"d1_{k}" for k in range(5)] + [f"c2_{k}" for k in range(3)] + [f"p2_{k}" for k in range(9)])
-PROBES = ["ref", "qe", "dclk2"] + [f"ring2_{k}" for k in range(9)]
+WORD = ([f"d1_{k}" for k in range(5)] + [f"c2_{k}" for k in range(3)] + [f"p2_{k}" for k in range(9)]
+        + ["t2"])
+STAGE2_WORD = [f"c2_{k}" for k in range(3)] + [f"p2_{k}" for k in range(9)] + ["t2"]
+PROBES = (["ref", "qe", "dclk1", "dclk2"] + [f"ring1_{k}" for k in range(9)] + [f"ring2_{k}" for k in range(9)]
+          + [f"count1_{k}" for k in range(5)])
+PROBE_NODES = {f"count1_{k}": f"xtdc.xcount1.o{k}" for k in range(5)}
+
+# ss as the limits define it, for the run with TIN held low
+SLOW = {"process": "ss", "res_cap": "high", "vdd": 1.71, "temp": 105}
 
 
 def bus_value(bits):
     return sum(int(bit) << k for k, bit in enumerate(bits))
+
+
+# CORNER HEADER
+def corner_header(text, process, res_cap, vdd, temp):
+    """The signoff corner header moved to another process, resistor and capacitor corner.
+
+    Every line that names the corner must be found exactly once, so a header of another
+    form raises instead of leaving part of the old corner in place."""
+    lines = text.splitlines()
+    names = {"fet": None, "res": None, "cap": None, "corner": None, "cells": None, "rescap": None,
+             "rescap_lin": None, "temp": None, "vdd": None}
+    result = []
+    for line in lines:
+        key = None
+        stripped = line.strip()
+        if "continuous/parameters_fet_" in line:
+            key, line = "fet", line.rsplit("parameters_fet_", 1)[0] + f"parameters_fet_{process}.spice"
+        elif "continuous/parameters_res_" in line:
+            key, line = "res", line.rsplit("parameters_res_", 1)[0] + f"parameters_res_{res_cap}.spice"
+        elif "continuous/parameters_cap_" in line:
+            key, line = "cap", line.rsplit("parameters_cap_", 1)[0] + f"parameters_cap_{res_cap}.spice"
+        elif "/corners/" in line and line.endswith("/specialized_cells.spice"):
+            key, line = "cells", line.rsplit("/corners/", 1)[0] + f"/corners/{process}/specialized_cells.spice"
+        elif "/corners/" in line and stripped.endswith(".spice"):
+            key, line = "corner", line.rsplit("/corners/", 1)[0] + f"/corners/{process}.spice"
+        elif "/rescap/" in line and stripped.endswith("__lin.spice"):
+            key, line = "rescap_lin", line.rsplit("/rescap/", 1)[0] + f"/rescap/res_{res_cap}__cap_{res_cap}__lin.spice"
+        elif "/rescap/" in line:
+            key, line = "rescap", line.rsplit("/rescap/", 1)[0] + f"/rescap/res_{res_cap}__cap_{res_cap}.spice"
+        elif stripped.lower().startswith(".temp"):
+            key, line = "temp", f".temp {temp:g}"
+        elif stripped.lower().startswith(".param vdd="):
+            key, line = "vdd", f".param vdd={vdd:g}"
+        if key:
+            if names[key] is not None:
+                raise ValueError(f"corner header names its {key} twice")
+            names[key] = line
+        result.append(line)
+    missing = [key for key, value in names.items() if value is None]
+    if missing:
+        raise ValueError("corner header lacks " + ", ".join(missing))
+    for line in result:
+        if line.startswith(".include ") and not Path(line.split(None, 1)[1].strip('"')).exists():
+            raise ValueError(f"no corner file {line.split(None, 1)[1]}")
+    return "\n".join(result) + "\n"
 
 
 # RING-ONLY RUN
@@ -59,18 +120,19 @@ vlow low_source 0 0
 vhigh high_source 0 {vdd}
 rlow low_source low_in {SOURCE_OHM}
 rhigh high_source high_in {SOURCE_OHM}
-xlow low_in 0 0 vdd_bench vdd_bench sw_low sky130_fd_sc_hd__buf_4
-xhigh high_in 0 0 vdd_bench vdd_bench sw_high sky130_fd_sc_hd__buf_4
+xlow low_in vdd_bench 0 0 vdd_bench vdd_bench sw_low sky130_fd_sc_hd__and2_2
+xhigh high_in vdd_bench 0 0 vdd_bench vdd_bench sw_high sky130_fd_sc_hd__and2_2
 """)
     for band, sw in (("low", "sw_low"), ("high", "sw_high")):
         nodes = " ".join(f"{band}_{node}" for node in RING)
         lines.append(f"* RING AT {band.upper()} FREQUENCY, LOADED AS IN THE CONVERTER")
         clock = f"{band}_clock"
         sampled = " ".join([clock] + [f"{band}_{node}" for node in RING[1:]])
-        lines.append(f"xring_{band} vdd_dut 0 {sw} vdd_dut nb {nodes} tdc_ring")
+        lines.append(f"xring_{band} vdd_dut 0 {sw} vdd_dut 0 vdd_dut nb {nodes} tdc_ring")
         lines.append(f"xbuffer_{band} {band}_y0 0 0 vdd_dut vdd_dut {clock}_b sky130_fd_sc_hd__inv_2")
         lines.append(f"xdrive_{band} {clock}_b 0 0 vdd_dut vdd_dut {clock} sky130_fd_sc_hd__inv_4")
-        lines.append(f"xcount_{band} vdd_dut 0 {clock} 0 " + " ".join(f"{band}_q{k}" for k in range(5)) + " tdc_counter")
+        lines.append(f"xcount_{band} vdd_dut 0 {clock} {clock}_b 0 "
+                     + " ".join(f"{band}_q{k}" for k in range(3)) + f" {band}_t tdc_counter2")
         lines.append(f"xsample_{band} vdd_dut 0 0 {sampled} " + " ".join(f"{band}_s{k}" for k in range(9)) + " tdc_sampler")
         lines.append(f"cload_{band}_clock {clock} 0 6f")
         lines.append(f"cw_{band}_y0 {band}_y0 0 1f")
@@ -104,29 +166,42 @@ def ring_frequencies(settings, workdir):
 
 
 # CONVERTER RUN
-def converter_deck(settings, name, tin):
+def pwl(points):
+    return " ".join(f"{time * 1e9:.6f}n {level:.4g}" for time, level in [(0, 0)] + points)
+
+
+def converter_deck(settings, name, tin, step=STEP, header=None, force=None, period=PERIOD):
+    """Converter woken from its standby operating point, REF and DIV placing the given TIN.
+
+    force "high" or "low" holds TIN there through the logic's forcing inputs."""
+    if force not in (None, "high", "low"):
+        raise ValueError(f"unknown forcing {force!r}")
     vdd = settings["vdd"]
     cycles = len(tin)
-    stop = FIRST_REF + cycles * PERIOD + 1e-9
+    stop = FIRST_REF + cycles * period + 1e-9
 
     ref_pwl = []
     div_pwl = []
     for n, width in enumerate(tin):
-        start = FIRST_REF + n * PERIOD
-        ref_pwl += [(start, 0), (start + EDGE, vdd), (start + PERIOD / 2, vdd), (start + PERIOD / 2 + EDGE, 0)]
+        start = FIRST_REF + n * period
+        ref_pwl += [(start, 0), (start + EDGE, vdd), (start + period / 2, vdd), (start + period / 2 + EDGE, 0)]
         rise = start + width
-        div_pwl += [(rise, 0), (rise + EDGE, vdd), (rise + 2e-9, vdd), (rise + 2e-9 + EDGE, 0)]
-
-    def pwl(points):
-        return " ".join(f"{time * 1e9:.6f}n {level:.4g}" for time, level in [(0, 0)] + points)
+        high = min(2e-9, (period - width) / 2)
+        div_pwl += [(rise, 0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0)]
+    enable_pwl = [(ENABLE_AT, 0), (ENABLE_AT + EDGE, vdd)]
 
     ports = " ".join(WORD)
     loads = "\n".join(f"xload_{bit} {bit} 0 0 vdd_bench vdd_bench logic_{bit} sky130_fd_sc_hd__inv_1"
                       for bit in WORD)
-    initial = " ".join(f"v(xtdc.ring{stage}_{k})={vdd if k % 2 else 0}" for stage in (1, 2) for k in range(9))
-    probes = " ".join(f"v({node})" if node == "ref" else f"v(xtdc.{node})" for node in PROBES)
+    probes = " ".join(f"v({node})" if node == "ref" else f"v({PROBE_NODES.get(node, 'xtdc.' + node)})"
+                      for node in PROBES)
     words = " ".join(f"v({bit})" for bit in WORD)
-    return ngspice.deck_head(f"* tdc converter {name}", settings, includes=["tdc"]) + f"""
+    head = ngspice.deck_head(f"* tdc converter {name}", settings, includes=["tdc"])
+    if header is not None:
+        head = head.replace(f".include {settings['header']}\n", f".include {header}\n", 1)
+    force_hi = vdd if force == "high" else 0
+    force_lo = vdd if force == "low" else 0
+    return head + f"""
 * SUPPLIES AND BIAS
 vdut vdd_dut 0 {vdd}
 vbench vdd_bench 0 {vdd}
@@ -135,33 +210,39 @@ xbias vdd_bias 0 nb_dco nb nb_cml bias
 cbias_dco nb_dco 0 50f
 cbias_cml nb_cml 0 50f
 
-* REF AND DIV THROUGH KIT BUFFERS
+* REF, DIV AND TDC_EN THROUGH KIT BUFFERS
 vref ref_source 0 pwl({pwl(ref_pwl)})
 vdiv div_source 0 pwl({pwl(div_pwl)})
+venable enable_source 0 pwl({pwl(enable_pwl)})
 rref ref_source ref_in {SOURCE_OHM}
 rdiv div_source div_in {SOURCE_OHM}
+renable enable_source enable_in {SOURCE_OHM}
 xref ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__buf_2
 xdiv div_in 0 0 vdd_bench vdd_bench div sky130_fd_sc_hd__buf_2
+xenable enable_in 0 0 vdd_bench vdd_bench tdc_en sky130_fd_sc_hd__buf_2
 
-* FORCING HELD OFF BY THE LOGIC
-vforce force_source 0 0
-rforce force_source force_in {SOURCE_OHM}
-xforce_hi force_in 0 0 vdd_bench vdd_bench force_hi sky130_fd_sc_hd__buf_1
-xforce_lo force_in 0 0 vdd_bench vdd_bench force_lo sky130_fd_sc_hd__buf_1
+* FORCING AS THE LOGIC SETS IT
+vforce_hi force_hi_source 0 {force_hi}
+vforce_lo force_lo_source 0 {force_lo}
+rforce_hi force_hi_source force_hi_in {SOURCE_OHM}
+rforce_lo force_lo_source force_lo_in {SOURCE_OHM}
+xforce_hi force_hi_in 0 0 vdd_bench vdd_bench force_hi sky130_fd_sc_hd__buf_1
+xforce_lo force_lo_in 0 0 vdd_bench vdd_bench force_lo sky130_fd_sc_hd__buf_1
 
 * CONVERTER
-xtdc vdd_dut 0 ref div force_hi force_lo nb {ports} tdc
-.ic {initial}
+xtdc vdd_dut 0 ref div force_hi force_lo tdc_en nb {ports} tdc
 
 * LOGIC INPUT LOADS
 * An inv_1 input stands in for the D pin of each logic flip-flop to keep the run within its time.
 {loads}
 
+* KLU takes about a tenth off a converter run against the default solver.
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
-tran {STEP / 2:.3e} {stop * 1e9:.3f}n 0 {STEP:.3e}
-meas tran supply_a avg i(vdut) from={(FIRST_REF + WARMUP * PERIOD) * 1e9:.3f}n to={(FIRST_REF + cycles * PERIOD) * 1e9:.3f}n
+tran {step / 2:.3e} {stop * 1e9:.3f}n 0 {step:.3e}
+meas tran supply_a avg i(vdut) from={(FIRST_REF + WARMUP * period) * 1e9:.3f}n to={(FIRST_REF + cycles * period) * 1e9:.3f}n
 wrdata {name}.dat {probes} {words}
 .endc
 .end
@@ -182,12 +263,13 @@ def read_table(path, names):
     return table
 
 
-def converter_run(settings, name, tin):
-    log = ngspice.run(converter_deck(settings, name, tin), settings["dir"], name)
+def converter_run(settings, name, tin, workdir=None, **options):
+    workdir = Path(workdir or settings["dir"])
+    log = ngspice.run(converter_deck(settings, name, tin, **options), workdir, name)
     supply = ngspice.measures(log).get("supply_a")
     if supply is None:
         raise ngspice.SimulationError(f"{name}: no supply current")
-    table = read_table(settings["dir"] / f"{name}.dat", PROBES + WORD)
+    table = read_table(workdir / f"{name}.dat", PROBES + WORD)
     return table, -supply * settings["vdd"]
 
 
@@ -195,22 +277,21 @@ def logic_samples(table, vdd):
     """Words read on each REF rising edge, as the logic registers them."""
     time = table["time"]
     edges = crossings(time, table["ref"], vdd / 2, "rise")
-    words = {}
-    for bit in WORD:
-        words[bit] = np.interp(edges, time, table[bit]) > vdd / 2
-    d1 = np.array([bus_value(bits) for bits in zip(*(words[f"d1_{k}"] for k in range(5)))])
-    c2 = np.array([bus_value(bits) for bits in zip(*(words[f"c2_{k}"] for k in range(3)))])
-    p2 = np.array([bus_value(bits) for bits in zip(*(words[f"p2_{k}"] for k in range(9)))])
-    return edges, d1, c2, p2
+    bits = {bit: (np.interp(edges, time, table[bit]) > vdd / 2).astype(int) for bit in WORD}
+    d1 = np.array([bus_value(word) for word in zip(*(bits[f"d1_{k}"] for k in range(5)))], dtype=int)
+    c2 = np.array([bus_value(word) for word in zip(*(bits[f"c2_{k}"] for k in range(3)))], dtype=int)
+    p2 = np.array([bus_value(word) for word in zip(*(bits[f"p2_{k}"] for k in range(9)))], dtype=int)
+    return edges, d1, c2, p2, bits["t2"]
 
 
-def stage2_check(table, vdd, d1_edges, c2, p2):
-    """Compare the stage-2 words with the ring's own node crossings.
+# STAGE-2 CHECKS
+def stage2_check(table, vdd, d1_edges, c2, p2, t2):
+    """Compare the decoded stage-2 words with the ring's own node crossings.
 
     Between two DCLK2 edges the ring advances by as many eighteenths of a period as its
-    nodes cross mid-supply, so a counter that disagrees with its phase register shows as
-    a step of 18. Nodes held near mid-supply move the two counts apart by a few
-    eighteenths, so only steps of half a period or more count as disagreements.
+    nodes cross mid-supply, so a decoded total that is a period off shows as a step of
+    18. Nodes held near mid-supply move the two counts apart by a few eighteenths, so
+    only steps of half a period or more count as disagreements.
     Returns (disagreements, samples whose last edge came just before QE1 fell)."""
     time = table["time"]
     clocks = crossings(time, table["dclk2"], vdd / 2, "rise")
@@ -223,7 +304,7 @@ def stage2_check(table, vdd, d1_edges, c2, p2):
     valid = held >= 0
     sampled = clocks[held[valid]]
     analog = np.searchsorted(transitions, sampled)
-    digital = stage2_total(c2[valid], p2[valid])
+    digital, _ = stage2_decode(c2[valid], p2[valid], t2[valid])
     step = (np.diff(digital) - np.diff(analog)) % STAGE2_MODULUS
     step = np.where(step > STAGE2_MODULUS // 2, step - STAGE2_MODULUS, step)
     disagreements = int(np.count_nonzero(np.abs(step) >= STATES // 2))
@@ -236,12 +317,159 @@ def stage2_check(table, vdd, d1_edges, c2, p2):
     return disagreements, hazards
 
 
+def word_checks(c2, p2, t2):
+    """Samples whose counter the decode moved by one, and samples that it flagged."""
+    c2, p2, t2 = (np.asarray(word, dtype=int) for word in (c2, p2, t2))
+    _, flagged = stage2_decode(c2, p2, t2)
+    mismatch = ((c2 ^ t2) & 1) != (p2 & 1)
+    return int(np.count_nonzero(mismatch & ~flagged)), int(np.count_nonzero(flagged))
+
+
+# RING PHASE FROM THE NODE VOLTAGES
+def ring_phase_track(nodes, vdd):
+    """Continuous phase of a nine-stage ring in eighteenths of a period, unwrapped.
+
+    Odd nodes are inverted, so node k is high from state k + 1 to state k + 10. The
+    first Fourier term over the nine nodes then turns with the ring, and its angle
+    gives the phase between crossings too, also while the ring is held."""
+    nodes = np.asarray(nodes, dtype=float)
+    if nodes.ndim != 2 or nodes.shape[0] != 9 or nodes.shape[1] < 2:
+        raise ValueError("need nine node waveforms of two or more points")
+    if not np.all(np.isfinite(nodes)):
+        raise ValueError("node waveforms hold non-finite values")
+    level = np.clip(nodes / vdd, 0.0, 1.0)
+    level[1::2] = 1.0 - level[1::2]
+    turn = np.exp(2j * np.pi * np.arange(9) / STATES)
+    vector = turn @ (level - 0.5)
+    if np.any(np.abs(vector) < 0.2):
+        raise ValueError("ring nodes do not form a ring state")
+    return np.unwrap(np.angle(vector)) * STATES / (2 * np.pi) + 5.5
+
+
+def stage2_windows(time, ring1, ring2, opens, closes, holds):
+    """Ring-1 and ring-2 phase advances (eighteenths) over each QE1 window.
+
+    Ring 1 is read at the window's edges. Ring 2 is read held, at the window's opening
+    and at the DCLK2 edge after it, so its start, run-on and hold are all included."""
+    opens, closes, holds = (np.asarray(edges, dtype=float) for edges in (opens, closes, holds))
+    first = np.interp(closes, time, ring1) - np.interp(opens, time, ring1)
+    second = np.interp(holds, time, ring2) - np.interp(opens, time, ring2)
+    return first, second
+
+
+def stage2_gain(first, second):
+    """Stage-2 gain error (fraction) and hold error (periods rms) over the windows.
+
+    Ring 2's advance is regressed on ring 1's over the same window. The slope less one
+    is the gain error, and what the line leaves is the hold error."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.size != second.size or first.size < 4:
+        raise ValueError("need four or more windows of both rings")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError("window advances hold non-finite values")
+    if np.ptp(first) < 1:
+        raise ValueError("ring-1 advances span less than one state, so no slope")
+    slope, offset = np.polyfit(first, second, 1)
+    residue = second - (slope * first + offset)
+    return float(slope - 1), float(np.sqrt(np.mean(residue ** 2)) / STATES)
+
+
+def stage2_period_error(table, vdd, opens, closes, settle):
+    """Stage-2 gain error (fraction) from whole ring periods inside the QE1 windows.
+
+    Each node's crossings of one direction between settle after a window opens and its
+    closing give whole periods of either ring. Ring 1's mean period over ring 2's, less
+    one, is how much faster ring 2 runs."""
+    time = table["time"]
+    periods = {1: [], 2: []}
+    for ring in periods:
+        for k in range(9):
+            for direction in ("rise", "fall"):
+                edges = crossings(time, table[f"ring{ring}_{k}"], vdd / 2, direction)
+                for begin, end in zip(opens, closes):
+                    inside = edges[(edges > begin + settle) & (edges < end)]
+                    periods[ring].extend(np.diff(inside))
+    if len(periods[1]) < 9 or len(periods[2]) < 9:
+        raise ValueError("fewer than nine whole ring periods inside the windows")
+    return float(np.mean(periods[1]) / np.mean(periods[2]) - 1)
+
+
+def window_edges(table, vdd, start):
+    """QE1 openings and closings after start, each with the DCLK2 edge that follows it."""
+    time = table["time"]
+    opens = crossings(time, table["qe"], vdd / 2, "rise")
+    closes = crossings(time, table["qe"], vdd / 2, "fall")
+    clocks = crossings(time, table["dclk2"], vdd / 2, "rise")
+    opens = opens[opens > start]
+    rows = []
+    for begin in opens:
+        close = closes[closes > begin]
+        if not close.size:
+            break
+        clock = clocks[clocks > close[0]]
+        following = opens[opens > begin]
+        if not clock.size or (following.size and clock[0] > following[0]):
+            break
+        rows.append((begin, close[0], clock[0]))
+    if not rows:
+        raise ngspice.SimulationError("no complete QE1 window")
+    return np.array(rows).T
+
+
+def ring_tracks(table, vdd):
+    ring1 = ring_phase_track([table[f"ring1_{k}"] for k in range(9)], vdd)
+    ring2 = ring_phase_track([table[f"ring2_{k}"] for k in range(9)], vdd)
+    return ring1, ring2
+
+
+# DCLK1 AND WORD TIMING
+def dclk1_margins(table, vdd, start):
+    """Least setup and hold of the stage-1 registers (s) after start.
+
+    Setup runs from the last transition of any counter bit to DCLK1, hold from DCLK1
+    to the next transition of any bit."""
+    time = table["time"]
+    clocks = crossings(time, table["dclk1"], vdd / 2, "rise")
+    clocks = clocks[clocks > start]
+    transitions = np.sort(np.concatenate([crossings(time, table[f"count1_{k}"], vdd / 2, "both")
+                                          for k in range(5)]))
+    setups, holds = [], []
+    for clock in clocks:
+        before = transitions[transitions < clock]
+        after = transitions[transitions > clock]
+        if before.size and after.size:
+            setups.append(clock - before[-1])
+            holds.append(after[0] - clock)
+    if not setups:
+        raise ngspice.SimulationError("no DCLK1 edge between counter transitions")
+    return min(setups), min(holds)
+
+
+def words_after_ref(time, references, bits, vdd):
+    """Latest settling of the given word bits after each REF edge (s), worst over the edges.
+
+    A bit settles at its last mid-supply crossing before the next REF edge."""
+    references = np.asarray(references, dtype=float)
+    if references.size < 2:
+        raise ValueError("need two or more REF edges")
+    transitions = np.sort(np.concatenate([crossings(time, wave, vdd / 2, "both") for wave in bits]))
+    latest = []
+    for start, stop in zip(references[:-1], references[1:]):
+        inside = transitions[(transitions > start) & (transitions < stop)]
+        if inside.size:
+            latest.append(inside[-1] - start)
+    if not latest:
+        raise ngspice.SimulationError("no word bit moved between REF edges")
+    return max(latest)
+
+
+# QUANTIZATION ERROR
 def quantization_error(words, tin):
-    """Shaping slope (dB/decade), in-band rms (s) and gain (codes a second) of DOUT.
+    """Quantization error of DOUT referred to TIN (s), and the gain (codes a second).
 
     DOUT is fitted as offset + gain * TIN at the latency that fits best, and what is
     left, referred to TIN, is the quantization error."""
-    fs = 1 / PERIOD
+    words = np.asarray(words, dtype=float)
     best = None
     for lag in range(LATENCIES):
         start = tin.size - words.size - lag
@@ -253,88 +481,251 @@ def quantization_error(words, tin):
     gain, residue = best
     if gain <= 0:
         raise ValueError(f"converter gain {gain:.4g} codes/s is not positive")
-    error = residue / gain
-    slope = spectrum.shaping_slope(error, fs, *SLOPE_BAND)
-    inband = spectrum.inband_rms(error, fs, BAND)
-    return slope, inband, gain
+    return residue / gain, gain
 
 
-def sinusoid(count):
+def shaping(errors):
+    """Shaping slope (dB/decade) and in-band rms (s) of the records' averaged spectrum."""
+    fs = 1 / PERIOD
+    return spectrum.shaping_slope(errors, fs, *SLOPE_BAND), spectrum.inband_rms(errors, fs, BAND)
+
+
+def sinusoid(count, seed):
     """Input frequency and TIN of every cycle, a coherent sinusoid plus a seeded dither.
 
     The dither, known to the fit, breaks up the idle tones that a noiseless run
     would otherwise leave in the error spectrum."""
     frequency = INPUT_CYCLES / (count * PERIOD)
     n = np.arange(count + WARMUP + 3)
-    dither = DITHER * np.random.default_rng(DITHER_SEED).uniform(-1, 1, n.size)
+    dither = DITHER * np.random.default_rng(seed).uniform(-1, 1, n.size)
     return frequency, LOCK_POINT + AMPLITUDE * np.sin(2 * np.pi * frequency * n * PERIOD) + dither
+
+
+def ideal_words(tin, f_low, f_high):
+    """Raw words of the ideal converter model for a TIN sequence."""
+    converter = Converter(f_low, f_high)
+    words = []
+    for width in tin:
+        words.append(converter.convert(width))
+        converter.run(width, PERIOD)
+    return [np.array(column) for column in zip(*words)]
+
+
+def ideal_shaping(f_low, f_high, seeds, count=SAMPLES):
+    """Shaping slope and in-band rms of the ideal converter over records of these seeds."""
+    errors = []
+    first = WARMUP + 1
+    for seed in seeds:
+        _, tin = sinusoid(count, seed)
+        d1, c2, p2, t2 = ideal_words(tin, f_low, f_high)
+        window = slice(first, first + count + 2)
+        words = dout(d1[window], c2[window], p2[window], t2[window])
+        error, _ = quantization_error(words, tin)
+        errors.append(error)
+    return shaping(np.array(errors))
+
+
+def ideal_spread(f_low, f_high, sets=IDEAL_SEED_SETS, size=len(SEEDS)):
+    """Mean and spread (dB/decade) of the estimator on the ideal converter over seed sets."""
+    slopes = [ideal_shaping(f_low, f_high, [1000 + size * k + j for j in range(size)])[0] for k in range(sets)]
+    return float(np.mean(slopes)), float(np.std(slopes))
+
+
+# RECORDS
+def write_record(path, edges, tin, d1, c2, p2, t2, words):
+    """Per-sample record: REF edge, TIN, raw words, decoded total, flag and DOUT."""
+    total, flagged = stage2_decode(c2, p2, t2)
+    padded = np.full(edges.size, np.nan)
+    padded[2:2 + len(words)] = words
+    with open(path, "w") as handle:
+        handle.write("ref_ns,tin_ns,d1,c2,p2,t2,stage2_total,flagged,dout\n")
+        for n in range(edges.size):
+            handle.write(f"{edges[n] * 1e9:.4f},{tin[n] * 1e9:.4f},{d1[n]},{c2[n]},{p2[n]},{t2[n]},"
+                         f"{total[n]},{int(flagged[n])},{padded[n]:.0f}\n")
+
+
+def record_figures(settings, name, tin, table):
+    """Samples, decode counts and stage-2 windows of one converter run; writes its record."""
+    vdd = settings["vdd"]
+    first = WARMUP + 1
+    edges, d1, c2, p2, t2 = logic_samples(table, vdd)
+    count = tin.size - WARMUP - 3
+    window = slice(first, first + count + 2)
+    if edges.size < first + count + 2:
+        write_record(settings["dir"] / f"{name}.csv", edges, tin[:edges.size], d1, c2, p2, t2, [])
+        raise ngspice.SimulationError(f"{name}: only {edges.size} REF edges")
+    words = dout(d1[window], c2[window], p2[window], t2[window])
+    write_record(settings["dir"] / f"{name}.csv", edges[window], tin[window], d1[window], c2[window],
+                 p2[window], t2[window], words)
+    slipped, flagged = word_checks(c2[window], p2[window], t2[window])
+    disagreements, hazards = stage2_check(table, vdd, edges[window], c2[window], p2[window], t2[window])
+    ring1, ring2 = ring_tracks(table, vdd)
+    opens, closes, holds = window_edges(table, vdd, edges[first])
+    advances = stage2_windows(table["time"], ring1, ring2, opens, closes, holds)
+    period_error = stage2_period_error(table, vdd, opens, closes, RUN_SETTLE)
+    return {"period_error": period_error, "words": words, "slipped": slipped, "flagged": flagged, "disagreements": disagreements,
+            "hazards": hazards, "advances": advances, "edges": edges}
+
+
+def git_commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True,
+                              cwd=ngspice.root()).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True, cwd=ngspice.root()).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with local changes" if dirty else "")
+
+
+def cpu_minutes(start):
+    end = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(e.ru_utime + e.ru_stime - (s.ru_utime + s.ru_stime) for s, e in zip(start, end)) / 60
+
+
+def print_figures(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+# STEP CHECK
+def step_check(settings):
+    """Words of one short record at the bench step and at the fine step, one run after the other."""
+    cpu_start = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    vdd = settings["vdd"]
+    _, tin = sinusoid(STEP_SAMPLES, SEEDS[0])
+    samples = {}
+    for step in (STEP, FINE_STEP):
+        table, _ = converter_run(settings, f"step_{step * 1e12:.0f}ps", tin, step=step)
+        samples[step] = logic_samples(table, vdd)[1:]
+    first = WARMUP + 1
+    window = slice(first, first + STEP_SAMPLES + 2)
+    coarse = np.column_stack([word[window] for word in samples[STEP]])
+    fine = np.column_stack([word[window] for word in samples[FINE_STEP]])
+    if coarse.shape != fine.shape or coarse.shape[0] < STEP_SAMPLES + 2:
+        raise ngspice.SimulationError("the step runs gave records of unequal length")
+    differ = np.any(coarse != fine, axis=1)
+    for n, (a, b) in enumerate(zip(coarse, fine)):
+        print(f"sample {n}: step {STEP * 1e12:.0f} ps {tuple(int(v) for v in a)}, "
+              f"step {FINE_STEP * 1e12:.0f} ps {tuple(int(v) for v in b)}{' DIFFER' if differ[n] else ''}")
+    dout_coarse = dout(*coarse.T)
+    dout_fine = dout(*fine.T)
+    print(f"commit = {git_commit()}")
+    print_figures({
+        "step_ps": STEP * 1e12,
+        "fine_step_ps": FINE_STEP * 1e12,
+        "step_samples": coarse.shape[0],
+        "step_words_differ": int(np.count_nonzero(differ)),
+        "step_dout_max_difference": float(np.max(np.abs(dout_coarse - dout_fine))),
+        "cpu_min": cpu_minutes(cpu_start),
+    })
+    return 0 if not np.any(differ) else 1
+
+
+# BENCH
+def side_runs(settings, sweep_tin, late_tin):
+    """Ring frequencies, the sweep of the stage-2 start phase, and the TIN-low run at ss."""
+    frequencies = ring_frequencies(settings, settings["dir"] / "rings")
+    sweep = converter_run(settings, "sweep", sweep_tin)[0]
+    slow_dir = settings["dir"] / "slow"
+    slow_dir.mkdir(parents=True, exist_ok=True)
+    header = slow_dir / "header.spice"
+    header.write_text(corner_header(Path(settings["header"]).read_text(), SLOW["process"], SLOW["res_cap"],
+                                    SLOW["vdd"], SLOW["temp"]))
+    slow_settings = dict(settings, vdd=SLOW["vdd"])
+    late = converter_run(slow_settings, "late_ss", late_tin, workdir=slow_dir, header=header, force="low")[0]
+    return frequencies, sweep, late
 
 
 def main():
     settings = ngspice.corner()
+    if os.environ.get("TDC_STEP_CHECK"):
+        return step_check(settings)
     vdd = settings["vdd"]
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_start = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
 
-    # sinusoidal input and, beside it, the ring frequencies and a slow TIN ramp that walks the stage-2
-    # start phase across the end of QE1
-    _, tin = sinusoid(SAMPLES)
+    # seeded records, and beside them the rings, a slow TIN ramp that walks the stage-2 start
+    # phase across the end of QE1, and a TIN-low run at ss
+    inputs = {seed: sinusoid(SAMPLES, seed)[1] for seed in SEEDS}
     ramp = LOCK_POINT + AMPLITUDE * np.linspace(-1, 1, SWEEP_SAMPLES + WARMUP + 3)
-
-    def side_runs():
-        frequencies = ring_frequencies(settings, settings["dir"] / "rings")
-        return frequencies, converter_run(settings, "sweep", ramp)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        main_run = pool.submit(converter_run, settings, "converter", tin)
-        side_run = pool.submit(side_runs)
-        (table, power), ((f_low, f_high), (sweep_table, _)) = main_run.result(), side_run.result()
+    late_tin = np.full(LATE_CYCLES, LOCK_POINT)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        records = {seed: pool.submit(converter_run, settings, f"record_{seed}", tin) for seed, tin in inputs.items()}
+        side = pool.submit(side_runs, settings, ramp, late_tin)
+        runs = {seed: run.result() for seed, run in records.items()}
+        (f_low, f_high), sweep_table, late_table = side.result()
 
     if f_high <= f_low:
         raise ngspice.SimulationError(f"fH {f_high:.4g} Hz is not above fL {f_low:.4g} Hz")
     lsb = 1 / (18 * (f_high - f_low))
 
-    first = WARMUP + 1
-    edges, d1, c2, p2 = logic_samples(table, vdd)
-    if edges.size < first + SAMPLES + 2:
-        raise ngspice.SimulationError(f"only {edges.size} REF edges in the converter run")
-    window = slice(first, first + SAMPLES + 2)
-    words = dout(d1[window], c2[window], p2[window]).astype(float)
-    disagreements, hazards = stage2_check(table, vdd, edges[window], c2[window], p2[window])
-    slope, inband, gain = quantization_error(words, tin)
+    # records
+    results = {seed: record_figures(settings, f"record_{seed}", inputs[seed], runs[seed][0]) for seed in SEEDS}
+    errors, gains = [], []
+    for seed in SEEDS:
+        error, gain = quantization_error(results[seed]["words"], inputs[seed])
+        errors.append(error)
+        gains.append(gain)
+    slope, inband = shaping(np.array(errors))
+    ideal_slope, ideal_inband = ideal_shaping(f_low, f_high, SEEDS)
+    _, spread = ideal_spread(f_low, f_high)
+    first_advance = np.concatenate([results[seed]["advances"][0] for seed in SEEDS])
+    second_advance = np.concatenate([results[seed]["advances"][1] for seed in SEEDS])
+    gain_error, hold_error = stage2_gain(first_advance, second_advance)
+    table = runs[SEEDS[0]][0]
+    setup, hold = dclk1_margins(table, vdd, results[SEEDS[0]]["edges"][WARMUP])
+    references = results[SEEDS[0]]["edges"][WARMUP:]
+    words_tt = words_after_ref(table["time"], references, [table[bit] for bit in STAGE2_WORD], vdd)
 
-    sweep_edges, _, sweep_c2, sweep_p2 = logic_samples(sweep_table, vdd)
-    if sweep_edges.size < first + SWEEP_SAMPLES + 2:
-        raise ngspice.SimulationError(f"only {sweep_edges.size} REF edges in the sweep run")
-    sweep_window = slice(first, first + SWEEP_SAMPLES + 2)
-    sweep_disagreements, sweep_hazards = stage2_check(sweep_table, vdd, sweep_edges[sweep_window],
-                                                      sweep_c2[sweep_window], sweep_p2[sweep_window])
+    # sweep
+    sweep = record_figures(settings, "sweep", ramp, sweep_table)
 
-    cpu_end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (cpu_end.ru_utime + cpu_end.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime)
+    # TIN low at ss
+    slow_vdd = SLOW["vdd"]
+    late_edges = crossings(late_table["time"], late_table["ref"], slow_vdd / 2, "rise")
+    words_ss = words_after_ref(late_table["time"], late_edges[1:], [late_table[bit] for bit in STAGE2_WORD], slow_vdd)
+    setup_ss, hold_ss = dclk1_margins(late_table, slow_vdd, late_edges[1])
 
     figures = {
         "shaping_db_per_decade": slope,
+        "ideal_shaping_db_per_decade": ideal_slope,
+        "ideal_shaping_spread_db": spread,
         "inband_noise_ps": inband * 1e12,
+        "ideal_inband_noise_ps": ideal_inband * 1e12,
+        "records": len(SEEDS),
+        "samples": sum(results[seed]["words"].size for seed in SEEDS),
+        "stage2_gain_error_pct": abs(gain_error) * 100,
+        "stage2_gain_signed_pct": gain_error * 100,
+        "stage2_period_error_pct": np.mean([results[seed]["period_error"] for seed in SEEDS]) * 100,
+        "hold_error_period_rms": hold_error,
+        "flagged_samples": sum(results[seed]["flagged"] for seed in SEEDS),
+        "slipped_samples": sum(results[seed]["slipped"] for seed in SEEDS),
+        "disagree_count": sum(results[seed]["disagreements"] for seed in SEEDS),
+        "window_end_samples": sum(results[seed]["hazards"] for seed in SEEDS),
+        "sweep_flagged_samples": sweep["flagged"],
+        "sweep_slipped_samples": sweep["slipped"],
+        "sweep_disagree_count": sweep["disagreements"],
+        "sweep_window_end_samples": sweep["hazards"],
+        "dclk1_setup_ps": setup * 1e12,
+        "dclk1_hold_ps": hold * 1e12,
+        "words_after_ref_tt_ns": words_tt * 1e9,
+        "words_after_ref_ns": words_ss * 1e9,
+        "dclk1_setup_ss_ps": setup_ss * 1e12,
+        "dclk1_hold_ss_ps": hold_ss * 1e12,
         "lsb_ps": lsb * 1e12,
-        "gain_lsb_ps": 1e12 / gain,
+        "gain_lsb_ps": 1e12 / np.mean(gains),
         "fl_ghz": f_low / 1e9,
         "fh_ghz": f_high / 1e9,
-        "power_mw": power * 1e3,
-        "dout_mean": float(np.mean(words)),
-        "disagree_count": sweep_disagreements + disagreements,
-        "sweep_disagree_count": sweep_disagreements,
-        "window_end_samples": sweep_hazards + hazards,
-        "sweep_window_end_samples": sweep_hazards,
-        "samples": words.size,
-        "cpu_min": cpu / 60,
+        "power_mw": np.mean([runs[seed][1] for seed in SEEDS]) * 1e3,
+        "cpu_min": cpu_minutes(cpu_start),
     }
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(figures)
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (ngspice.SimulationError, ValueError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

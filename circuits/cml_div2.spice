@@ -1,4 +1,13 @@
-.subckt cml_div2 vdd vss inp inn nb ip in qp qn
+.subckt cml_div2 vdd vss inp inn nb en ip in qp qn
+
+* STANDBY CONTROL
+* The tails take their gate through a transmission gate that a pull-down replaces in standby,
+* as in the oscillator core, because a switch in series with a tail would take its headroom.
+xmi_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ local inverter
+xmi_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ half the pfet
+xmg_n nb en tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ carries no dc current
+xmg_p nb enb tail_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xmg_n
+xmoff tail_gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds both tails off
 
 * CLOCK COUPLING
 * The tank sits near mid-supply, which leaves the bias-unit tail no headroom under the clock
@@ -8,7 +17,8 @@ xcp inp ckp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1            $ about 100 fF,
 xcn inn ckn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1            $ matches xcp
 xrp ckp clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=2 mult=1   $ about 13 kOhm: corner near 100 MHz, settles in 8 ns
 xrn ckn clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=2 mult=1   $ matches xrp
-xrt vdd clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=5 mult=1   $ divider top, about 30 kOhm
+xmh vdd enb divider_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cuts the divider in standby, under 1 kOhm beside 100 kOhm
+xrt divider_top clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=5 mult=1   $ divider top, about 30 kOhm
 xrb clock_cm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12 mult=1  $ divider bottom, about 70 kOhm: 1.25 V, 18 uA
 xmd vss clock_cm vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 200 fF of gate, holds clock_cm
 
@@ -16,8 +26,8 @@ xmd vss clock_cm vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.5
 * The master is open while inp is high and gives the 0 and 180 degree phases. The slave is open
 * while inn is high, so its outputs follow a quarter of the output period later. The slave feeds
 * the master inverted, which makes the pair divide by two.
-xmaster vdd vss ckp ckn qn qp ip in nb cml_div2_latch
-xslave vdd vss ckn ckp ip in qp qn nb cml_div2_latch
+xmaster vdd vss ckp ckn qn qp ip in tail_gate cml_div2_latch
+xslave vdd vss ckn ckp ip in qp qn tail_gate cml_div2_latch
 
 * WIRE LOADS
 cw_ip ip vss 3f
@@ -25,6 +35,8 @@ cw_in in vss 3f
 cw_qp qp vss 3f
 cw_qn qn vss 3f
 cw_nb nb vss 2f
+cw_tail_gate tail_gate vss 3f
+cw_enb enb vss 1f
 cw_ckp ckp vss 2f
 cw_ckn ckn vss 2f
 .ends cml_div2

@@ -2,34 +2,48 @@
 
 * CROSS-COUPLED PAIRS
 * Low-threshold pairs, because standard devices stack past the supply and leave the
-* tail mirror nothing. The tail sits near 0.2 V at tt.
-xmp1 p n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 80 um, common mode near vdd/2
-xmp2 n p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xmp1
+* tail mirror nothing. The tail sits near 0.25 V at tt.
+xmp1 p n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=22 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 110 um, lifts the common mode and so the trough of the swing
+xmp2 n p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=22 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xmp1
 xmn1 p n tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 40 um, small vgs at 2 mA
 xmn2 n p tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xmn1
 
 * TAIL
-xmt tail gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=44 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 44 x 100 uA, about 7 mW with the tail near triode
+xmt tail gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=26 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 26 x 100 uA, keeps the swing's trough above the fixed capacitors' knee
+
+* BIAS FILTER
+* The filter capacitor stays charged from nb through standby, so a wake only has to
+* share its charge with the tail gate. The bypass closes for about 30 ns after en rises
+* and lets the bias mirror make up that share at its full current. The pole stays near
+* 13 MHz, because a millivolt on the tail gate moves the tank by about 0.7 MHz, and a
+* slower filter would let the ripple that the tank pumps onto the gate, and the bypass's
+* own charge, drift the frequency for hundreds of nanoseconds after a wake.
+xrf nb nbf vss sky130_fd_pr__res_high_po_0p35 l=4                                     ; about 5 kOhm
+xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1                                   ; about 2 pF, 18 dB at the 100 MHz reference
+xmb1 nb en mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; bypass, open in standby
+xmb2 mid endb nbf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; bypass, opens when the delayed en arrives
+
+* WAKE DELAY
+xrd en end vss sky130_fd_pr__res_xhigh_po_0p35 l=30                                    ; about 220 kOhm
+xcd vss end vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58    ; about 0.3 pF once inverted, about 30 ns to the inverter's trip point
+xmd_p endb end vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; delayed inverse of en
+xmd_n endb end vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; half the pfet
 
 * STANDBY
 * The switch sits in the tail gate line rather than in series with the tail,
 * because the tail has no headroom to spare.
 xmi_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; local inverter for the pull-down
 xmi_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58        ; half the pfet, trip point near mid-supply
-xmg_n nb en gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; transmission gate, carries no dc current
-xmg_p nb enb gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; matches xmg_n, passes nb at any corner
+xmg_n nbf en gate vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     ; transmission gate, low enough in resistance to tie the gate ripple to the filter capacitor
+xmg_p nbf enb gate vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     ; matches xmg_n, passes nb at any corner
 xmoff gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; holds the tail off in standby
 
 * FIXED TANK CAPACITANCE
-* Three kinds share the fixed part, because their capacitance moves in different
-* directions with threshold and temperature: NMOS inverted from vss, PMOS inverted
-* from vdd, and PMOS in accumulation with its well at vss. Short gates keep the
-* channel Q high. The accumulation devices return their charge through the well
-* taps, so the layout must tap their well closely.
-xmfn1 vss p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=108 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; with the coil, centres the range on 3.2 GHz
-xmfn2 vss n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=108 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xmfn1
-xmfp1 vdd p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.2 m=54 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; shorter for the slower holes, rises at ff
-xmfp2 vdd n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.2 m=54 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xmfp1
-xmfa1 vss p vss vss sky130_fd_pr__pfet_01v8 w=5 l=0.2 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; balances xmfp1, rises at ss and cold
-xmfa2 vss n vss vss sky130_fd_pr__pfet_01v8 w=5 l=0.2 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xmfa1
+* Thick-oxide PMOS in accumulation, with source, drain and well at vss. Above 0.7 V its
+* capacitance moves under 2 % with bias and corner, where inversion-mode devices change by
+* half at threshold and follow the supply. Below about 0.5 V (0.7 V at ss) it falls off,
+* so the tail and the wide PMOS pair keep the swing's trough above most of that. The
+* layout must tap the wells closely, because they return the charge.
+xmfa1 vss p vss vss sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=246 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; with the coil, centres the range on 3.2 GHz
+xmfa2 vss n vss vss sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=246 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xmfa1
 .ends dco_core

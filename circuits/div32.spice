@@ -7,8 +7,8 @@ xhold hold vss vss vdd vdd held sky130_fd_sc_hd__buf_2
 * The retimed reset changes just after a rising clock edge and acts only on the first stage's
 * input node, which is not driven while the clock is high. The first stage therefore sees its
 * reset before the next falling edge and starts on a whole clock pulse.
-xsync1 vdd vss clk held sample1 vss div32_flop wn=0.5 wp=1 wno=0.5 wpo=1   $ small, resolves within a clock period
-xsync2 vdd vss clk sample1 reset vss div32_flop wn=0.5 wp=1 wno=1 wpo=2     $ stronger output drives all the reset gates
+xsync1 vdd vss clk held sample1 vss reset_b div32_flop wn=0.5 wp=1 wno=0.5 wpo=1   $ small, resolves within a clock period
+xsync2 vdd vss clk sample1 reset vss vdd div32_flop wn=0.5 wp=1 wno=1 wpo=2     $ stronger output drives all the reset gates
 
 * FIRST STAGE
 * A TSPC flip-flop whose input node x is pulled low and cut from the supply during reset, so
@@ -27,11 +27,21 @@ xm11 y2 y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 cw_x x vss 0.5f
 cw_y y vss 0.5f
 
+* HOLD OF THE EVALUATE NODES
+* In standby the clock stops high, and y of the first stage and of the first retiming flip-flop
+* is then driven by nothing. Left to leakage it settles half way and the output stage behind it
+* conducts (23 uA at ff). These pull-ups hold y high while reset is asserted, which is also the
+* value that y keeps during hold with the clock running, so they fight nothing there.
+xmrb_p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ local inverter
+xmrb_n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ half the pfet
+xmky y reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ off while dividing, only a junction on y
+cw_reset_b reset_b vss 1f
+
 * DIVIDE BY 32
-xs2 vdd vss q1 q2 q2 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, keeps the load on q1 light
-xs3 vdd vss q2 q3 q3 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, 0.8 GHz and below
-xs4 vdd vss q3 q4 q4 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
-xs5 vdd vss q4 q5 q5 reset div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
+xs2 vdd vss q1 q2 q2 reset vdd div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, keeps the load on q1 light
+xs3 vdd vss q2 q3 q3 reset vdd div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, 0.8 GHz and below
+xs4 vdd vss q3 q4 q4 reset vdd div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
+xs5 vdd vss q4 q5 q5 reset vdd div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
 
 * OUTPUT DRIVER
 xmd1 q5b q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ light load on the last stage
@@ -50,9 +60,10 @@ cw_q5 q5 vss 1.5f
 
 * TSPC flip-flop with inverted output and an output reset
 * Output qb takes the inverse of d at the rising clock edge. A toggle stage feeds qb back to d.
+* A low keep holds the evaluate node high through a weak pfet.
 * The reset pulls qb low. It fights the output stage only if it arrives while clk is high,
 * and then only until the clock falls.
-.subckt div32_flop vdd vss clk d qb rst wn=1 wp=2 wno=1 wpo=2
+.subckt div32_flop vdd vss clk d qb rst keep wn=1 wp=2 wno=1 wpo=2
 xm1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}   $ input stage, series pair
 xm2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}    $ input stage, series pair
 xm3 x d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}     $ input stage pull-down
@@ -63,6 +74,7 @@ xm7 qb y vdd vdd sky130_fd_pr__pfet_01v8 w={wpo} l=0.15 ad={0.29*wpo} as={0.29*w
 xm8 qb clk pulldown vss sky130_fd_pr__nfet_01v8 w={wno} l=0.15 ad={0.29*wno} as={0.29*wno} pd={2*wno+0.58} ps={2*wno+0.58}   $ output pull-down, series pair
 xm9 pulldown y vss vss sky130_fd_pr__nfet_01v8 w={wno} l=0.15 ad={0.29*wno} as={0.29*wno} pd={2*wno+0.58} ps={2*wno+0.58}    $ output pull-down, series pair
 xmr qb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ minimum size, only holds a floating node
+xmk y keep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                          $ weak pull-up, outlasted by the evaluate pair at the one edge where both act
 cw_x x vss 0.5f
 cw_y y vss 0.5f
 .ends div32_flop

@@ -1,7 +1,19 @@
-.subckt tdc vdd vss ref div force_hi force_lo nb d1_0 d1_1 d1_2 d1_3 d1_4 c2_0 c2_1 c2_2 p2_0 p2_1 p2_2 p2_3 p2_4 p2_5 p2_6 p2_7 p2_8
+.subckt tdc vdd vss ref div force_hi force_lo en nb d1_0 d1_1 d1_2 d1_3 d1_4 c2_0 c2_1 c2_2
++ p2_0 p2_1 p2_2 p2_3 p2_4 p2_5 p2_6 p2_7 p2_8 t2
+
+* ENABLE
+* With en low both rings are cut from their rails and reset, QE1 and TIN stay low, and the converter is static.
+xenable en vss vss vdd vdd en_on sky130_fd_sc_hd__buf_2
+xreset en_on vss vss vdd vdd reset sky130_fd_sc_hd__inv_2
 
 * INPUT PULSE
-xpulse vdd vss ref div force_hi force_lo tin tdc_pulse
+xpulse vdd vss ref div force_hi force_lo en_on tin tdc_pulse
+
+* FREQUENCY CONTROL
+* Ring 2 follows TIN only inside QE1, so the DIV edge never reaches its switches while it holds.
+* Ring 1 takes TIN through the same gate, so both rings switch band at the same instant.
+xcontrol1 tin en_on vss vss vdd vdd sw1 sky130_fd_sc_hd__and2_2
+xcontrol2 tin qe vss vss vdd vdd sw2 sky130_fd_sc_hd__and2_2
 
 * PHASE-0 BUFFERS
 * The counter and the phase register both read node 0 through one buffer, so a node held near mid-supply when QE1 closes is decided once and the two words agree.
@@ -24,15 +36,15 @@ xmdrive2p clock2 clock2_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=
 xmdrive2n clock2 clock2_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; drive, n side
 
 * STAGE 1
-xring1 vdd vss tin vdd nb ring1_0 ring1_1 ring1_2 ring1_3 ring1_4 ring1_5 ring1_6 ring1_7 ring1_8 tdc_ring
+xring1 vdd vss sw1 en_on reset en_on nb ring1_0 ring1_1 ring1_2 ring1_3 ring1_4 ring1_5 ring1_6 ring1_7 ring1_8 tdc_ring
 xcount1 vdd vss clock1 dclk1 d1_0 d1_1 d1_2 d1_3 d1_4 tdc_counter
 
 * QUANTIZATION ERROR
-xqegen vdd vss ref clock1 qe dclk1 dclk2 tdc_qegen
+xqegen vdd vss ref clock1 en_on qe dclk1 dclk2 tdc_qegen
 
 * STAGE 2
-xring2 vdd vss tin qe nb ring2_0 ring2_1 ring2_2 ring2_3 ring2_4 ring2_5 ring2_6 ring2_7 ring2_8 tdc_ring
-xcount2 vdd vss clock2 dclk2 c2_0 c2_1 c2_2 count2_3 count2_4 tdc_counter
+xring2 vdd vss sw2 qe reset en_on nb ring2_0 ring2_1 ring2_2 ring2_3 ring2_4 ring2_5 ring2_6 ring2_7 ring2_8 tdc_ring
+xcount2 vdd vss clock2 clock2_b dclk2 c2_0 c2_1 c2_2 t2 tdc_counter2
 xsample vdd vss dclk2 clock2 ring2_1 ring2_2 ring2_3 ring2_4 ring2_5 ring2_6 ring2_7 ring2_8 p2_0 p2_1 p2_2 p2_3 p2_4 p2_5 p2_6 p2_7 p2_8 tdc_sampler
 
 * RING LOAD MATCHING
@@ -52,6 +64,10 @@ cload_clock2 clock2 vss 6f
 
 * WIRES
 cw_tin tin vss 8f
+cw_sw1 sw1 vss 4f
+cw_sw2 sw2 vss 4f
+cw_en_on en_on vss 10f
+cw_reset reset vss 8f
 cw_qe qe vss 4f
 cw_dclk1 dclk1 vss 4f
 cw_dclk2 dclk2 vss 6f

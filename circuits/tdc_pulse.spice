@@ -1,4 +1,4 @@
-.subckt tdc_pulse vdd vss ref div force_hi force_lo tin
+.subckt tdc_pulse vdd vss ref div force_hi force_lo en tin
 
 * EDGE FLIP-FLOPS
 * REF sets TIN and a DIV edge clears it. The DIV flip-flop clears itself after a gate delay,
@@ -11,10 +11,10 @@ xup_clear down vss vss vdd vdd up_clear_b sky130_fd_sc_hd__inv_1
 xdown_delay down vss vss vdd vdd down_late sky130_fd_sc_hd__dlygate4sd1_1
 xdown_clear down_late vss vss vdd vdd down_clear_b sky130_fd_sc_hd__inv_1
 
-* OUTPUT AND FORCING
+* OUTPUT, FORCING AND STANDBY
 xopen force_lo vss vss vdd vdd open sky130_fd_sc_hd__inv_1
 xmerge up open force_hi vss vss vdd vdd raw sky130_fd_sc_hd__a21o_1
-xtin raw vss vss vdd vdd tin sky130_fd_sc_hd__buf_4
+xtin raw en vss vss vdd vdd tin sky130_fd_sc_hd__and2_4
 
 * WIRES
 cw_up up vss 1f

@@ -1,7 +1,9 @@
-.subckt tdc_qegen vdd vss ref y0 qe dclk1 dclk2
+.subckt tdc_qegen vdd vss ref y0 en qe dclk1 dclk2
 
 * WINDOW
-xarm ref vdd stop_b vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
+* The arming flip-flop is held clear in standby, so QE1 stays low while ring 1 is stopped.
+xclear stop_b en vss vss vdd vdd clear_b sky130_fd_sc_hd__and2_1
+xarm ref vdd clear_b vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
 xmpd_first a_first armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input stage, stacked pfet
 xmpc_first x_first y0 a_first vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input clock, open while clk low
 xmnd_first x_first armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x falls when d is high
@@ -41,5 +43,6 @@ xdclk2 settle vss vss vdd vdd dclk2 sky130_fd_sc_hd__buf_2
 cw_armed armed vss 1f
 cw_first first vss 1f
 cw_stop stop_b vss 1.5f
+cw_clear clear_b vss 1f
 cw_qe qe vss 2f
 .ends tdc_qegen

@@ -1,4 +1,4 @@
-.subckt tdc_ring vdd vss sw gate nb y0 y1 y2 y3 y4 y5 y6 y7 y8
+.subckt tdc_ring vdd vss sw gate reset reset_b nb y0 y1 y2 y3 y4 y5 y6 y7 y8
 
 * CONTROL BUFFERS
 xmgate_bp gate_b gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; gate inverter, turns the nine 12 um headers off within about 150 ps
@@ -13,6 +13,9 @@ xmsw_onn sw_on sw_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.7
 * TAIL
 xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=27 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nb_tdc mirror, 27 x 50 uA, starves lightly
 
+* In standby every stage is cut from its rails and a reset device holds each node at the level it would have
+* with a single edge about to leave node 0, so the stopped ring has one operating point and restarts cleanly.
+
 * STAGE 0
 xmpa0 y0 y8 up0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low-band drive, l=0.18 for flicker since 0.3 misses fH
 xmna0 y0 y8 dn0 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.18 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; low-band drive, half the pfet width
@@ -26,6 +29,7 @@ xmnbx0 y0 y6 hn0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 p
 xmns0 hn0 sw_on dn0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 xmgp0 up0 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; stage header, own to the stage so no shared rail charge keeps the ring running
 xmgn0 dn0 gate_on tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stage footer, half the header as the tail starves this side
+xmreset0 y0 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, even nodes low
 cw_y0 y0 vss 1.5f
 
 * STAGE 1
@@ -41,6 +45,7 @@ xmnbx1 y1 y7 hn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 p
 xmns1 hn1 sw_on dn1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 xmgp1 up1 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; stage header, own to the stage so no shared rail charge keeps the ring running
 xmgn1 dn1 gate_on tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stage footer, half the header as the tail starves this side
+xmreset1 y1 reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, odd nodes high
 cw_y1 y1 vss 1.5f
 
 * STAGE 2
@@ -56,6 +61,7 @@ xmnbx2 y2 y8 hn2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 p
 xmns2 hn2 sw_on dn2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 xmgp2 up2 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; stage header, own to the stage so no shared rail charge keeps the ring running
 xmgn2 dn2 gate_on tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stage footer, half the header as the tail starves this side
+xmreset2 y2 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, even nodes low
 cw_y2 y2 vss 1.5f
 
 * STAGE 3
@@ -71,6 +77,7 @@ xmnbx3 y3 y0 hn3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 p
 xmns3 hn3 sw_on dn3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 xmgp3 up3 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; stage header, own to the stage so no shared rail charge keeps the ring running
 xmgn3 dn3 gate_on tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stage footer, half the header as the tail starves this side
+xmreset3 y3 reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, odd nodes high
 cw_y3 y3 vss 1.5f
 
 * STAGE 4
@@ -86,6 +93,7 @@ xmnbx4 y4 y1 hn4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 p
 xmns4 hn4 sw_on dn4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 xmgp4 up4 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; stage header, own to the stage so no shared rail charge keeps the ring running
 xmgn4 dn4 gate_on tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stage footer, half the header as the tail starves this side
+xmreset4 y4 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, even nodes low
 cw_y4 y4 vss 1.5f
 
 * STAGE 5
@@ -101,6 +109,7 @@ xmnbx5 y5 y2 hn5 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 p
 xmns5 hn5 sw_on dn5 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 xmgp5 up5 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; stage header, own to the stage so no shared rail charge keeps the ring running
 xmgn5 dn5 gate_on tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stage footer, half the header as the tail starves this side
+xmreset5 y5 reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, odd nodes high
 cw_y5 y5 vss 1.5f
 
 * STAGE 6
@@ -116,6 +125,7 @@ xmnbx6 y6 y3 hn6 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 p
 xmns6 hn6 sw_on dn6 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 xmgp6 up6 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; stage header, own to the stage so no shared rail charge keeps the ring running
 xmgn6 dn6 gate_on tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stage footer, half the header as the tail starves this side
+xmreset6 y6 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, even nodes low
 cw_y6 y6 vss 1.5f
 
 * STAGE 7
@@ -131,6 +141,7 @@ xmnbx7 y7 y4 hn7 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 p
 xmns7 hn7 sw_on dn7 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 xmgp7 up7 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; stage header, own to the stage so no shared rail charge keeps the ring running
 xmgn7 dn7 gate_on tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stage footer, half the header as the tail starves this side
+xmreset7 y7 reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, odd nodes high
 cw_y7 y7 vss 1.5f
 
 * STAGE 8
@@ -146,6 +157,7 @@ xmnbx8 y8 y5 hn8 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 p
 xmns8 hn8 sw_on dn8 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; TIN switch, twice the width it feeds
 xmgp8 up8 gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; stage header, own to the stage so no shared rail charge keeps the ring running
 xmgn8 dn8 gate_on tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stage footer, half the header as the tail starves this side
+xmreset8 y8 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, even nodes low
 cw_y8 y8 vss 1.5f
 
 * WIRES

@@ -129,3 +129,214 @@ in the project yet, and the case stands on the open-items list (``signoff/pendin
      - medium
      - Acquisition gear alpha 0.20, rho alpha^2/12, IIR k = 7: 7.4 MHz and 2.0 dB.
      - ``tests/test_loop.py``: the chosen gears, and the plan's gear kept as an expected failure.
+
+Review of the first build
+-------------------------
+
+The first build on transistors (every block a first cut, the loop closed at tt but not locked) was
+read as netlists, benches, logs and waveforms, block by block, and the start of the loop was run
+again with the codes held. The plan was fixed with the cases below, and the fixed plan was read
+once more for the gear shift, the start from standby and the logic's first stage, and then for
+faults between its parts. Rows 16 to 43 continue the numbering of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The loop bench started the whole IP with ``uic`` from the DC state of the analog part alone.
+       The body nodes of the kit's transistors cannot be set by ``.ic`` and start at 0 V, so the
+       first step drew 15.8 A, the bias took about 300 ns to recover, and the oscillator fell by
+       17 MHz with the codes held. The loop saw a drift that it could not follow.
+     - high
+     - ``tdc_en`` stops the rings, so the IP has a standby operating point. Loop-level benches
+       start there and wake the IP through the logic.
+     - LOOP_START
+   * - 17
+     - The fixed tank capacitance was inversion-mode MOS crossing threshold every cycle, so the
+       oscillator pushed -324 MHz/V. Over the supply range that is 1.5 fine ranges, and 6 mV of
+       100 MHz ripple gives a -40 dBc spur.
+     - high
+     - Linear fixed capacitance, pushing at most 100 MHz/V at every corner (own row), a
+       ``vdd_dco`` domain with on-chip decoupling, package branches in the loop bench.
+     - PUSHING
+   * - 18
+     - An off coarse bit's bottom plates floated, dipped below vss at the swing's trough and were
+       pumped up by the switch junctions, so the frequency crept 0.7 MHz after the oscillator
+       bench had measured it.
+     - medium
+     - Off plates held at the DCO supply through a PMOS driven by the bit.
+     - DRIFT
+   * - 19
+     - ``dco_en`` cut only the DCO tail. The CML divider, the four CML-to-CMOS buffers and the DCO
+       buffer stayed on in standby, and ``nb_dco`` moved the DCO by 3 MHz for 10 uA.
+     - medium
+     - Their tails cut by ``dco_en``, and an RC filter on ``nb_dco`` that is bypassed while the DCO
+       wakes.
+     - STANDBY
+   * - 20
+     - The DCO buffer stopped above 2.5 GHz at ss, -40 C and 1.71 V, so there was no DIV there.
+       The divider bench drove half the real tank swing, and the oscillator bench loaded the
+       buffer with 5 fF against its real 25 fF.
+     - high
+     - A divider clock path that divides at every corner and crossing, driven by the real tank
+       swing, and benches with the real drive and load.
+     - CROSSING
+   * - 21
+     - The logic missed 10 ns at the slow Liberty by 17.4 ns after synthesis, with the decode, the
+       two poles and the products in series.
+     - high
+     - Acquisition without poles at a latency of 2, tracking with its poles as pipeline stages at
+       a latency of 4, a table decode, coefficients of at most three signed powers of two.
+     - Not built yet (the datapath of the logic). flow_slack_slow and flow_slack_fast stay open.
+   * - 22
+     - With the integrator freeze removed from the Python mirror alone, every loop test still
+       passed.
+     - medium
+     - Model and RTL tests of steps of 300 ps and +-4 ns in acquisition, with limits on settling
+       and on cycles at a rail.
+     - Not built yet. The planted RTL fault ``integrator_not_frozen`` is caught.
+   * - 23
+     - Presets loaded only through asynchronous set and clear at reset, the forcing outputs were
+       tied low and ``lock`` never cleared, so a sequencer would have nothing to drive.
+     - medium
+     - Synchronous loads on every state that the sequencer sets, and the sequencer, calibration,
+       lock detection and registers as modules with their own mirrors.
+     - Not built yet (sequencer).
+   * - 24
+     - One 256-sample record cannot decide the shaping row: the ideal converter at the measured
+       fL and fH scores 33.6 +- 3.6 dB/decade over 60 seeds, and 29.0 with the bench's seed.
+     - high
+     - Several seeded records side by side, and the spread of the estimator on the ideal
+       converter at the measured frequencies printed and tested.
+     - SHAPING
+   * - 25
+     - Any error in how far ring 2 advances in a window is shaped to first order only. Ring 2 ran
+       on for 104 to 249 ps after QE1 fell, and its switches saw the DIV edge while it held.
+     - high
+     - Ring 2 switched by TIN and QE1; stage-2 gain and hold error measured as figures.
+     - STAGE2
+   * - 26
+     - The stage-2 decode trusted circuit timing: 6 of 256 samples disagreed, and one real extra
+       count costs 3.7 ps and 25 dB/decade.
+     - high
+     - A toggle on phase 0 sampled with the words, and a decode that adds or drops one count next
+       to the counter's edge and flags any other mismatch.
+     - DECODE
+   * - 27
+     - The converter ran at 25 ps, 29 steps an fH cycle, never compared with a finer step, and its
+       DCLK1 margins were unknown at ss and ff.
+     - medium
+     - Words at 25 ps equal to those of a 10 ps run on 32 samples, or a finer step; setup and
+       hold margins printed.
+     - TDCSTEP
+   * - 28
+     - The measurements behind the loop, quadrature, flow, bias and divider figures had no tests,
+       so planted slips (a best for a worst, a swapped edge pairing, a minimum for a maximum) left
+       the suite green. The in-band noise test accepted 0 to 2 ps against an ideal 0.08 ps.
+     - high
+     - Known-answer tests of every figure a bench prints, with unequal values in both orders and
+       the ideal in-band noise within 20 %.
+     - MEASURE
+   * - 29
+     - The committed lock log did not come from the committed bench, and the bench raised before
+       printing anything when a cycle had no DIV edge.
+     - medium
+     - Benches write their per-cycle record before failing; long runs record their command and
+       commit.
+     - RECORDS
+   * - 30
+     - The loop bench always reached its 60 minutes in CI, which pushed the converter bench past
+       its own limit.
+     - medium
+     - Forty reference cycles after the first code update, and every bench's CPU time recorded.
+     - CPU
+   * - 31
+     - The end state of the first loop run matched the fine bank with every unit on while its log
+       showed the code at 0, and the sign of the fine path through the co-simulation vectors was
+       never checked in the whole IP.
+     - high
+     - The loop bench first checks, with the codes held through the logic's own outputs, that the
+       oscillator slows as units are added.
+     - FINESIGN
+   * - 32
+     - With rho = alpha^2/32 in acquisition, a 300 ps step shifts gear with -8.9 ps left and then
+       decays over 192 cycles, 17 ps rms against 10 ps, and a 200 ps relock needs about 2.2 us.
+     - high
+     - Acquisition rho = alpha^2/256, rho = 0 on relock, 64-cycle oscillator-gain windows.
+     - Not built yet (gear shift and relock in the model and the logic).
+   * - 33
+     - A gear-shift window on the raw error, which leaves one code in 12 % of samples at lock,
+       waited a median of 20 cycles and up to 231 for 16 quiet ones.
+     - high
+     - The window reads the second pole's output in both gears.
+     - Not built yet (gear shift).
+   * - 34
+     - With TIN low, QE1 lasts up to 2/fL, so the words arrive at least 4.8 ns after REF at ss.
+     - medium
+     - The logic's input delay is taken from the TIN-low case at ss.
+     - WORDSLATE
+   * - 35
+     - A ten-cycle run woken from standby cannot start in lock: the DCO needs 15 to 36 ns, and
+       realignment lands within +-0.2 ns, ten times the offset.
+     - medium
+     - Ten cycles counted from the first code update after wake, with REF delayed for the offset.
+     - Not built yet (ten-cycle bench).
+   * - 36
+     - Forty cycles and the wake come to about 435 ns, about 47 minutes at the first build's cost
+       a time point.
+     - medium
+     - The loop bench keeps its 60 minutes and records its CPU time.
+     - CPU
+   * - 37
+     - Ring 2 follows ring 1's control with nothing to calibrate their gains against each other,
+       so their frequency mismatch is a stage-2 gain error with the same first-order leak.
+     - high
+     - Rings sized for matching, and a short fixed-seed mismatch run of the converter.
+     - MISMATCH
+   * - 38
+     - The benches added by the plan came to 565 to 900 CPU minutes against 480 on 8 cores in an
+       hour.
+     - high
+     - A CPU budget for every bench, about 490 minutes, and each bench's CPU time printed.
+     - CPU
+   * - 39
+     - A circuit fault planted in the coarse bank to move a row of the model stops moving it once
+       the bank is drawn and extracted.
+     - high
+     - The model-moving fault goes in a block that stays schematic; the oscillator crossings are
+       run again on the extracted cells.
+     - Not built yet (circuit faults and layout).
+   * - 40
+     - The logic bench was to close its loops around a model that did not have bands, drift,
+       realignment or the fine code's delta-sigma, at parameters it could not read in the same run.
+     - high
+     - The model is extended with the logic as far as its bench needs, and the bench reads three
+       parameter sets from ``tests/cases/``, each naming the run that made it.
+     - Not built yet (logic bench).
+   * - 41
+     - Measuring NL and NH again at every wake over 16 forced cycles each way costs 0.32 us that
+       the relock budget did not have.
+     - high
+     - Four forced cycles each way while the DCO starts.
+     - Not built yet (normalisation and wake).
+   * - 42
+     - A realignment count set for each corner would pass every bench while a real part relocks
+       from 0.45 ns off.
+     - high
+     - The count is learned at cold lock and kept with the codes.
+     - Not built yet (realignment).
+   * - 43
+     - CI passed or failed by load: a clean clone failed after 71 minutes where the landing had
+       passed in 66, with oscillator runs stalled beside the mismatch samples, the loop, the
+       converter and the flow.
+     - high
+     - Every bench's workers and each mismatch sample's cost sized so that all that ``signoff
+       run`` starts side by side fits 8 cores, and each bench's ``minutes`` at least twice its
+       time in a full CI run.
+     - CI

@@ -15,7 +15,7 @@ proc worst {path_delay} {
     sta::redirect_string_begin
     report_worst_slack -$path_delay -digits 4
     set text [sta::redirect_string_end]
-    if {![regexp {worst slack (max|min) (-?[0-9.]+)} $text -> kind value]} {
+    if {![regexp "worst slack $path_delay (-?\[0-9.\]+)" $text -> value]} {
         error "unreadable worst slack: $text"
     }
     return $value

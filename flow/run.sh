@@ -11,15 +11,16 @@ make -C "$work" -f "$FLOW_HOME/Makefile" \
     NUM_CORES=2 finish
 
 # CORNER TIMING
-# Each corner is timed with its own Liberty alone, as sign-off does.
+# Each corner is timed with its own Liberty alone, as sign-off does. The bench passes the
+# Liberty that config.mk names, and an old report is removed first so that it is never read.
 results="$work/results/sky130hd/pll_logic/base"
 reports="$work/reports/sky130hd/pll_logic/base"
-lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 for corner in slow fast; do
     case $corner in
-        slow) liberty="$lib/sky130_fd_sc_hd__ss_100C_1v60.lib" ;;
-        fast) liberty="$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib" ;;
+        slow) liberty="${SLOW_LIBERTY:?no slow Liberty given}" ;;
+        fast) liberty="${FAST_LIBERTY:?no fast Liberty given}" ;;
     esac
+    rm -f "$reports/corner_$corner.rpt"
     CORNER_LIBERTY="$liberty" RESULTS="$results" CONSTRAINTS="$root/flow/pll_logic.sdc" \
         REPORT="$reports/corner_$corner.rpt" \
         openroad -no_init -exit "$root/flow/corner_timing.tcl" > "$work/corner_$corner.log" 2>&1

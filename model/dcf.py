@@ -4,6 +4,8 @@ STATES = 18            # nine-stage ring, two transitions a node per period
 STAGE1_MODULUS = 32    # five-bit stage-1 counter
 STAGE2_MODULUS = 8 * STATES   # three-bit stage-2 counter and phase register
 ODD_NODES = 0b010101010
+ADD_ONE = (1, 2)       # phase indices just after the counter's edge
+DROP_ONE = (17, 0)     # phase indices just before it
 
 
 def ring_phase(register):
@@ -20,7 +22,7 @@ def ring_phase(register):
 
 
 def stage2_total(count, register):
-    """Stage-2 total phase in 1/18 periods, modulo 144.
+    """Stage-2 total phase in 1/18 periods, modulo 144, trusting the counter.
 
     The counter steps on the rising edge of node 0, that is between index 0 and 1,
     so index 0 belongs to the count before it."""
@@ -28,14 +30,44 @@ def stage2_total(count, register):
     return (STATES * count + (ring_phase(register) - 1) % STATES) % STAGE2_MODULUS
 
 
-def dout(d1, c2, p2):
+def stage2_decode(count, register, toggle):
+    """Stage-2 total phase (modulo 144) and flag of each sample, checked by the toggle.
+
+    A consistent word has count[0] XOR toggle equal to the phase-0 bit. On a mismatch
+    just after the counter's edge (indices 1 and 2) the counter is taken as one short,
+    just before it (indices 17 and 0) as one ahead; any other mismatch is flagged and
+    the counter kept."""
+    count = np.asarray(count, dtype=np.int64)
+    register = np.asarray(register, dtype=np.int64)
+    toggle = np.asarray(toggle, dtype=np.int64)
+    if count.shape != register.shape or count.shape != toggle.shape:
+        raise ValueError("counter, register and toggle differ in length")
+    if np.any((count < 0) | (count > 7)):
+        raise ValueError("stage-2 count out of range")
+    if np.any((toggle < 0) | (toggle > 1)):
+        raise ValueError("toggle is not a bit")
+    index = ring_phase(register)
+    mismatch = ((count ^ toggle) & 1) != (register & 1)
+    add = mismatch & np.isin(index, ADD_ONE)
+    drop = mismatch & np.isin(index, DROP_ONE)
+    flagged = mismatch & ~add & ~drop
+    corrected = count + add - drop
+    total = (STATES * corrected + (index - 1) % STATES) % STAGE2_MODULUS
+    return total, flagged
+
+
+def dout(d1, c2, p2, t2):
     """Converter words DOUT(n) = 18*D1(n) - D2(n) + D2(n-1) from the raw samples.
 
-    D1 and D2 are the first differences of the stage-1 count and of the stage-2
-    total phase. The first two samples have no DOUT, so the result is two shorter."""
+    D1 and D2 are the first differences of the stage-1 count and of the decoded
+    stage-2 total phase. The first two samples have no DOUT, so the result is two
+    shorter."""
     d1 = np.asarray(d1, dtype=np.int64)
-    if d1.size < 3 or np.asarray(c2).size != d1.size or np.asarray(p2).size != d1.size:
+    if d1.size < 3 or any(np.asarray(word).size != d1.size for word in (c2, p2, t2)):
         raise ValueError("need three or more samples of equal length")
+    if np.any((d1 < 0) | (d1 >= STAGE1_MODULUS)):
+        raise ValueError("stage-1 count out of range")
+    total, _ = stage2_decode(c2, p2, t2)
     first = np.diff(d1) % STAGE1_MODULUS
-    second = np.diff(stage2_total(c2, p2)) % STAGE2_MODULUS
+    second = np.diff(total) % STAGE2_MODULUS
     return STATES * first[1:] - second[1:] + second[:-1]

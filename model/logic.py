@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .dcf import STAGE1_MODULUS, STAGE2_MODULUS, STATES, ring_phase
+from .dcf import STAGE1_MODULUS, STAGE2_MODULUS, STATES, stage2_decode
 
 
 @dataclass
@@ -19,6 +19,14 @@ class Outputs:
         return bin(self.fine).count("1")
 
 
+# REF edges after the wake edge
+WAKE_TDC = 1
+WAKE_DIV = 4
+WAKE_LISTEN = 6
+FIRST_UPDATE = WAKE_LISTEN + 4
+AWAKE_BITS = 7
+
+
 def thermometer(count):
     return (1 << count) - 1
 
@@ -27,9 +35,12 @@ class LoopLogic:
     """Bit-exact mirror of rtl/pll_logic.sv, one call of step() per REF rising edge.
 
     The coefficients are plain attributes (set_code in 1/16 codes, kp, ki, iir_k) and
-    may be changed between steps. A conversion sampled while standby is high is
-    dropped, the codes hold from the next edge, and three new samples are needed
-    after standby or reset before the filter moves again."""
+    may be changed between steps. Out of reset the logic sleeps with its presets
+    loaded. The first edge that samples standby low is the wake edge: dco_en rises
+    there, tdc_en WAKE_TDC edges later and div_hold falls WAKE_DIV edges later.
+    Converter words are dropped through edge WAKE_LISTEN, three accepted samples
+    fill the converter history, and the first code update lands on edge
+    FIRST_UPDATE after the wake."""
 
     def __init__(self, set_code, kp, ki, iir_k, preset_coarse=16, preset_fine=32 << 6):
         self.set_code = set_code
@@ -38,8 +49,12 @@ class LoopLogic:
         self.iir_k = iir_k
         self.reset(preset_coarse, preset_fine)
 
-    def reset(self, preset_coarse, preset_fine):
-        """Asynchronous reset with the preset band and 6.6 fine code."""
+    def reset(self, preset_coarse, preset_fine, awake=False):
+        """Asynchronous reset with the preset band and 6.6 fine code.
+
+        awake starts the logic as it stands WAKE_LISTEN + 1 edges after a wake,
+        listening to the converter with the codes at their presets and a clear
+        modulator residue."""
         if not 0 <= preset_coarse < 32 or not 0 <= preset_fine < 4096:
             raise ValueError("preset out of range")
 
@@ -63,25 +78,31 @@ class LoopLogic:
 
         self.quiet = 0
         self.lock = 0
-        self.standby_held = 0
+        self.awake = (1 << AWAKE_BITS) - 1 if awake else 0
         return self.outputs()
 
-    def outputs(self):
-        return Outputs(self.coarse, self.fine, 1 - self.standby_held, 1 - self.standby_held,
-                       0, 0, self.standby_held, self.lock)
+    def bit(self, index):
+        return self.awake >> index & 1
 
-    def dout(self, d1, c2, p2):
+    def outputs(self):
+        return Outputs(self.coarse, self.fine, self.bit(0), self.bit(WAKE_TDC), 0, 0,
+                       1 - self.bit(WAKE_DIV), self.lock)
+
+    def dout(self, d1, c2, p2, t2):
         """Converter word from this sample and the history, with the new history."""
-        total_phase = (STATES * c2 + (int(ring_phase(p2)) - 1) % STATES) % STAGE2_MODULUS
+        total_phase = int(stage2_decode(c2, p2, t2)[0])
         first = (d1 - self.count_last) % STAGE1_MODULUS
         second = (total_phase - self.phase_last) % STAGE2_MODULUS
         return STATES * first - second + self.second_last, total_phase, second
 
-    def step(self, d1, c2, p2, standby=0):
+    def step(self, d1, c2, p2, t2=0, standby=0):
         """Clock one REF edge with these converter words; return the outputs after it."""
-        if not (0 <= d1 < 32 and 0 <= c2 < 8 and 0 <= p2 < 512):
+        if not (0 <= d1 < 32 and 0 <= c2 < 8 and 0 <= p2 < 512 and t2 in (0, 1)):
             raise ValueError("converter word out of range")
-        standby = int(bool(standby))
+        if standby not in (0, 1, False, True):
+            raise ValueError("standby must be 0 or 1")
+        standby = int(standby)
+        dropped = not self.bit(WAKE_LISTEN)
 
         # stage B: integrator, clamp, lock and modulator from the registered poles
         code = self.code_held
@@ -103,20 +124,20 @@ class LoopLogic:
             else:
                 quiet = 0
         residue, fine = self.residue, self.fine
-        if not self.standby_held:
+        if self.bit(0):
             carry, residue = divmod(self.residue + (code & 63), 64)
             fine = thermometer((code >> 6) + carry)
 
         # stage A: converter filter and poles
-        valid = not standby and self.depth == 2
+        valid = not dropped and self.depth == 2
         update = int(valid)
         pole1, pole2 = self.pole1, self.pole2
-        word, total_phase, second = self.dout(d1, c2, p2)
+        word, total_phase, second = self.dout(d1, c2, p2, t2)
         if valid:
             error = 16 * word - self.set_code
             pole1 = self.pole1 + ((((error << 3) - self.pole1) * self.iir_k) >> 3)
             pole2 = self.pole2 + (((pole1 - self.pole2) * self.iir_k) >> 3)
-        if standby:
+        if dropped:
             self.depth = 0
         else:
             self.count_last, self.phase_last, self.second_last = d1, total_phase, second
@@ -125,5 +146,5 @@ class LoopLogic:
         self.pole1, self.pole2, self.update = pole1, pole2, update
         self.integ, self.code_held, self.quiet, self.lock = integ, code, quiet, lock
         self.residue, self.fine = residue, fine
-        self.standby_held = standby
+        self.awake = 0 if standby else (self.awake << 1 | 1) & ((1 << AWAKE_BITS) - 1)
         return self.outputs()

@@ -55,7 +55,7 @@ class Converter:
         return tin_s + (phase - self.f_high * tin_s) / self.f_low
 
     def convert(self, tin_s):
-        """Words d1, c2, p2 of the conversion started by this REF edge."""
+        """Words d1, c2, p2 and t2 of the conversion started by this REF edge."""
         first_edge = np.floor(self.phase1) + 1
         d1 = int(first_edge) % dcf.STAGE1_MODULUS
 
@@ -63,7 +63,7 @@ class Converter:
         window_s = self.time_to_advance(first_edge + 1 - self.phase1, tin_s)
         self.phase2 = (self.phase2 + self.advance(0.0, window_s, tin_s)) % 8
         c2, p2 = stage2_words(np.floor(STATES * self.phase2))
-        return d1, c2, p2
+        return d1, c2, p2, (c2 ^ p2) & 1
 
     def run(self, tin_s, period_s):
         # Wrapping at the counter moduli keeps the words and the precision of long runs
@@ -107,7 +107,7 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6,
         raise ValueError("set code puts the lock point outside the reference period")
     converter = Converter(f_low, f_high, *ring_phases)
     logic = logic or LoopLogic(set16, kp, ki, iir_k, preset_coarse, preset_fine6)
-    codes = logic.reset(preset_coarse, preset_fine6)
+    codes = logic.reset(preset_coarse, preset_fine6, awake=True)
     preset_units = preset_fine6 / 64
 
     def dco_frequency(coarse, units):
@@ -116,7 +116,8 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6,
     # DCO phase in cycles at each REF edge; DIV(n) rises where it reaches 32 n
     dco_phase = np.empty(cycles + 1)
     dco_phase[0] = -f_preset * (target + initial_error_s)
-    record = {name: np.zeros(cycles, dtype=np.int64) for name in ("coarse", "fine_count", "lock", "d1", "c2", "p2")}
+    record = {name: np.zeros(cycles, dtype=np.int64)
+              for name in ("coarse", "fine_count", "lock", "d1", "c2", "p2", "t2")}
     record.update(frequency_hz=np.empty(cycles), tin_s=np.empty(cycles))
     words = None
     for n in range(cycles):
@@ -131,14 +132,51 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6,
         converter.run(tin, period_s)
         dco_phase[n + 1] = dco_phase[n] + frequency * period_s
         record["frequency_hz"][n], record["tin_s"][n] = frequency, tin
-        record["d1"][n], record["c2"][n], record["p2"][n] = words
+        record["d1"][n], record["c2"][n], record["p2"][n], record["t2"][n] = words
 
     edges = np.arange(cycles + 1) * period_s
     div = np.interp(DIVIDE * np.arange(cycles), dco_phase, edges, left=np.nan, right=np.nan)
     record["error_s"] = div - edges[:-1] - target
-    record["dout"] = np.concatenate([[np.nan, np.nan], dcf.dout(record["d1"], record["c2"], record["p2"])])
+    samples = (record[name] for name in ("d1", "c2", "p2", "t2"))
+    record["dout"] = np.concatenate([[np.nan, np.nan], dcf.dout(*samples)])
     record["lock_point_s"] = target
     return record
+
+
+# START FROM HELD RUNS
+
+def held_start(fewer, more, target_hz, aim_s, initial_error_s, period_s, step_cycle_delays):
+    """Preset, its frequency and the REF step of a loop run, from two held-code runs.
+
+    fewer and more are (6.6 fine code, DCO frequency) of runs with fewer and more fine
+    units on. The preset is the code that puts the DCO at target_hz on the line through
+    both runs. step_cycle_delays holds each run's DIV - REF in the cycle where REF steps;
+    interpolated to the preset, it gives the step that puts DIV initial_error_s after
+    aim_s, wrapped into -0.4 to 0.6 of a period. The divider's release is retimed by
+    the DCO, so delays that differ by over half a DCO period had a DCO edge between
+    them, and the farther run's delay is moved by whole DCO periods to the nearer one."""
+    (code_fewer, f_fewer), (code_more, f_more) = fewer, more
+    if not code_more > code_fewer:
+        raise ValueError("the second run must hold more fine units")
+    values = np.array([f_fewer, f_more, *step_cycle_delays, aim_s, initial_error_s, period_s], dtype=float)
+    if len(step_cycle_delays) != 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need finite frequencies, two delays, an aim, an error and a period")
+    step_hz = (f_fewer - f_more) / ((code_more - code_fewer) / 64)
+    if not step_hz > 0:
+        raise ValueError("the oscillator does not slow down as fine units are added")
+    preset = int(round(code_fewer + 64 * (f_fewer - target_hz) / step_hz))
+    share = (preset - code_fewer) / (code_more - code_fewer)
+    f_preset = f_fewer + share * (f_more - f_fewer)
+    delay_fewer, delay_more = step_cycle_delays
+    slips = round((delay_more - delay_fewer) * f_preset)
+    if share < 0.5:
+        delay_more -= slips / f_preset
+    else:
+        delay_fewer += slips / f_preset
+    delay = delay_fewer + share * (delay_more - delay_fewer)
+    ref_step = (delay - aim_s - initial_error_s + 0.4 * period_s) % period_s - 0.4 * period_s
+    return {"preset_fine": preset, "f_preset_hz": float(f_preset), "fine_step_hz": float(step_hz),
+            "ref_step_s": float(ref_step)}
 
 
 # GEARS

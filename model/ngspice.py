@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -94,3 +95,17 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         table[name] = data[:, index + 1]
     return table
+
+
+def usage(log):
+    """Time points, Newton iterations and seconds of a transient from ngspice's 'rusage all'."""
+    found = {}
+    for key, name in (("points", "Transient timepoints"), ("iterations", "Transient iterations"),
+                      ("seconds", "Transient analysis time")):
+        match = re.search(rf"^{name}\s*=\s*([0-9.eE+-]+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"no '{name}' in the ngspice log")
+        found[key] = float(match.group(1))
+    if found["points"] <= 0:
+        raise SimulationError("the transient has no time points")
+    return found

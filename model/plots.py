@@ -21,16 +21,23 @@ def read_csv(path):
 
 def lock_transient(run_dir, output, label):
     cycles = read_csv(Path(run_dir) / "cycles.csv")
+    for name in ("cycle", "error_ps", "model_error_ps", "units"):
+        if name not in cycles.dtype.names:
+            raise ValueError(f"cycles.csv has no column {name}")
+    # the step response, from the cycle that the model starts in
+    counted = np.isfinite(cycles["model_error_ps"])
+    if not np.any(counted):
+        raise ValueError("cycles.csv holds no cycle of the step response")
     figure, (phase, code) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    phase.plot(cycles["ref_ns"], cycles["error_ps"], "o-", ms=3, label="transistors")
-    phase.plot(cycles["ref_ns"], cycles["model_error_ps"], "--", label="phase-domain model")
+    phase.plot(cycles["cycle"][counted], cycles["error_ps"][counted], "o-", ms=3, label="transistors")
+    phase.plot(cycles["cycle"][counted], cycles["model_error_ps"][counted], "--", label="phase-domain model")
     phase.axhline(0, color="grey", lw=0.5)
     phase.set_ylabel("DIV - REF - lock point (ps)")
     phase.legend(fontsize=8)
     phase.set_title(label, fontsize=9)
-    code.step(cycles["ref_ns"], cycles["units"], where="post")
+    code.step(cycles["cycle"], cycles["units"], where="post")
     code.set_ylabel("fine units on")
-    code.set_xlabel("time (ns)")
+    code.set_xlabel("REF cycle after the wake edge")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

@@ -5,15 +5,16 @@ from scipy import signal as sps
 MAIN_LOBE = {"hann": 2, "blackman": 3, "boxcar": 0}
 
 
-def _samples(values, minimum=2):
+def _samples(values, minimum=2, records=False):
     try:
         values = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
         raise ValueError(f"samples are not numbers: {error}") from None
-    if values.ndim != 1:
-        raise ValueError("samples must be one-dimensional")
-    if values.size < minimum:
-        raise ValueError(f"{values.size} samples, need {minimum} or more")
+    if values.ndim != 1 and not (records and values.ndim == 2 and values.shape[0] >= 1):
+        raise ValueError("samples must be one record, or records of equal length" if records
+                         else "samples must be one-dimensional")
+    if values.shape[-1] < minimum:
+        raise ValueError(f"{values.shape[-1]} samples, need {minimum} or more")
     if not np.all(np.isfinite(values)):
         raise ValueError("samples hold non-finite values")
     return values
@@ -30,13 +31,16 @@ def spectrum(samples, fs, window="hann"):
     """One-sided power spectral density of samples taken at fs.
 
     The mean is removed first. Returns (frequency in Hz, PSD in units^2/Hz);
-    the PSD integrates to the mean square of the windowed record."""
-    samples = _samples(samples, minimum=8)
+    the PSD integrates to the mean square of the windowed record. Records of equal
+    length, one a row, give the mean of their spectra."""
+    samples = _samples(samples, minimum=8, records=True)
     fs = _rate(fs)
     if window not in MAIN_LOBE:
         raise ValueError(f"unknown window {window!r}")
     frequency, psd = sps.periodogram(samples, fs=fs, window=window, detrend="constant",
-                                     return_onesided=True, scaling="density")
+                                     return_onesided=True, scaling="density", axis=-1)
+    if psd.ndim == 2:
+        psd = np.mean(psd, axis=0)
     return frequency, psd
 
 

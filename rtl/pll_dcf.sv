@@ -6,10 +6,12 @@ module pll_dcf (
     input  logic        [4:0]  d1,
     input  logic        [2:0]  c2,
     input  logic        [8:0]  p2,
+    input  logic               toggle,        // stage-2 toggle, sampled with c2 and p2
     output logic        [4:0]  first,         // D1, 0..31
     output logic        [7:0]  second,        // D2, 0..143
     output logic        [7:0]  second_last,   // D2 of the previous sample
-    output logic               dout_valid
+    output logic               dout_valid,
+    output logic               flagged        // stage-2 words disagree away from the counter's edge
 );
 
     // RING PHASE
@@ -26,8 +28,29 @@ module pll_dcf (
 
     assign index = thermometer[0] ? {1'b0, ones} : (ones == 4'd0 ? 5'd0 : 5'd18 - {1'b0, ones});
 
+    // COUNTER CHECK
+    // A consistent word has c2[0] ^ toggle equal to the phase-0 bit. Next to the
+    // counter's edge a mismatch means the counter is one short (indices 1 and 2)
+    // or one ahead (17 and 0); anywhere else it is flagged and the counter kept.
+    logic       mismatch;
+    logic [2:0] count;
+
+    assign mismatch = (c2[0] ^ toggle) != p2[0];
+
+    always_comb begin
+        count   = c2;
+        flagged = 1'b0;
+        if (mismatch) begin
+            case (index)
+                5'd1, 5'd2:  count = c2 + 3'd1;
+                5'd17, 5'd0: count = c2 - 3'd1;
+                default:     flagged = 1'b1;
+            endcase
+        end
+    end
+
     // The counter steps between index 0 and 1, so index 0 closes the previous count.
-    assign total_phase = 8'd18 * {5'd0, c2} + (index == 5'd0 ? 8'd17 : {3'd0, index} - 8'd1);
+    assign total_phase = 8'd18 * {5'd0, count} + (index == 5'd0 ? 8'd17 : {3'd0, index} - 8'd1);
 
     // HISTORY
     logic       [4:0] count_last;

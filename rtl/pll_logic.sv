@@ -1,4 +1,4 @@
-// Loop logic of the first loop: converter filter, loop filter and fine-code modulator.
+// Loop logic: standby and wake, converter filter, loop filter and fine-code modulator.
 module pll_logic (
     input  logic        clk,
     input  logic        rst_n,
@@ -6,6 +6,7 @@ module pll_logic (
     input  logic [4:0]  d1,
     input  logic [2:0]  c2,
     input  logic [8:0]  p2,
+    input  logic        t2,
     input  logic [4:0]  preset_coarse,
     input  logic [11:0] preset_fine,
     input  logic [13:0] set_code,
@@ -22,19 +23,29 @@ module pll_logic (
     output logic        lock
 );
 
-    // STANDBY AND ENABLES
-    logic standby_held;
+    // STANDBY AND WAKE
+    // A thermometer of REF edges since the wake. Every enable is one of its
+    // flops, so no decode can glitch into the analog controls. The DCO starts
+    // at the wake edge, the rings one edge later, and the divider is released
+    // after four edges, when the DCO has run for 40 ns (it needs up to 36 ns).
+    // Converter words are dropped until the edge after the first DIV edge can
+    // have ended its pulse.
+    logic [6:0] awake;
+    logic       listen;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            standby_held <= 1'b0;
+            awake <= 7'd0;
+        else if (standby)
+            awake <= 7'd0;
         else
-            standby_held <= standby;
+            awake <= {awake[5:0], 1'b1};
     end
 
-    assign dco_en   = !standby_held;
-    assign tdc_en   = !standby_held;
-    assign div_hold = standby_held;
+    assign dco_en   = awake[0];
+    assign tdc_en   = awake[1];
+    assign div_hold = !awake[4];
+    assign listen   = awake[6];
     assign force_hi = 1'b0;
     assign force_lo = 1'b0;
 
@@ -51,7 +62,7 @@ module pll_logic (
     logic       dout_valid;
 
     pll_dcf converter (
-        .clk, .rst_n, .standby, .d1, .c2, .p2,
+        .clk, .rst_n, .standby(!listen), .d1, .c2, .p2, .toggle(t2),
         .first, .second, .second_last, .dout_valid
     );
 
@@ -66,7 +77,7 @@ module pll_logic (
 
     // FINE BANK
     pll_fine modulator (
-        .clk, .rst_n, .active(!standby_held), .code, .preset_fine,
+        .clk, .rst_n, .active(dco_en), .code, .preset_fine,
         .fine
     );
 

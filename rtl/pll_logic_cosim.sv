@@ -8,7 +8,7 @@ module pll_logic_cosim #(
     parameter int KI            = 700,
     parameter int IIR_K         = 6
 ) (
-    input  logic [19:0] in,         // clk rst_n standby d1[4:0] c2[2:0] p2[8:0]
+    input  logic [20:0] in,         // clk rst_n standby d1[4:0] c2[2:0] p2[8:0] t2
     output logic [31:0] out_high,   // out[74:43]
     output logic [31:0] out_middle, // out[42:11]
     output logic [10:0] out_low     // out[10:0]
@@ -26,8 +26,8 @@ module pll_logic_cosim #(
     logic        dco_en, tdc_en, force_hi, force_lo, div_hold, lock;
 
     pll_logic logic_core (
-        .clk(in[19]), .rst_n(in[18]), .standby(in[17]),
-        .d1(in[16:12]), .c2(in[11:9]), .p2(in[8:0]),
+        .clk(in[20]), .rst_n(in[19]), .standby(in[18]),
+        .d1(in[17:13]), .c2(in[12:10]), .p2(in[9:1]), .t2(in[0]),
         .preset_coarse(5'(PRESET_COARSE)), .preset_fine(12'(PRESET_FINE)),
         .set_code(14'(SET_CODE)), .kp(14'(KP)), .ki(14'(KI)), .iir_k(3'(IIR_K)),
         .coarse, .fine, .dco_en, .tdc_en, .force_hi, .force_lo, .div_hold, .lock

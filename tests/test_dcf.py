@@ -1,11 +1,16 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model.dcf import dout, ring_phase, stage2_total
+from model.dcf import dout, ring_phase, stage2_decode, stage2_total
 from model.loop import Converter, ring_register, stage2_words
 from model.spectrum import inband_rms, shaping_slope
 
 F_LOW, F_HIGH, T = 0.7e9, 1.4e9, 10e-9
+STATES_PER_COUNT = 18
+ROOT = Path(__file__).resolve().parent.parent
 
 # RING PHASE
 
@@ -45,36 +50,123 @@ def test_stage2_total_advances_one_state_at_a_time_through_the_counter_step():
     assert np.all(np.diff(totals) % 144 == 1)
 
 
+# STAGE-2 DECODE
+
+def toggle_of(c2, p2):
+    """Toggle of a consistent word: c2[0] xor toggle is the phase-0 bit."""
+    return (np.asarray(c2) ^ np.asarray(p2)) & 1
+
+
+def test_consistent_words_decode_as_the_counter_says():
+    states = np.arange(300)
+    c2, p2 = (np.array(column) for column in zip(*(stage2_words(s) for s in states)))
+    total, flagged = stage2_decode(c2, p2, toggle_of(c2, p2))
+    assert np.array_equal(total, stage2_total(c2, p2))
+    assert not np.any(flagged)
+
+
+@pytest.mark.parametrize("index, slip", [(1, -1), (2, -1), (17, +1), (0, +1)])
+def test_counter_slips_next_to_its_edge_are_mended(index, slip):
+    # Counter one short just after its edge, one ahead just before; the toggle keeps the true parity
+    for count in range(8):
+        true_count, register = stage2_words(STATES_PER_COUNT * count + index)
+        toggle = toggle_of(true_count, register)
+        slipped = (true_count + slip) % 8
+        total, flagged = stage2_decode([slipped], [register], [toggle])
+        assert total[0] == stage2_total(true_count, register)
+        assert not flagged[0]
+        assert stage2_total(slipped, register) != total[0]
+
+
+@pytest.mark.parametrize("index", [3, 5, 8, 9, 10, 12, 16])
+def test_mismatch_away_from_the_edge_is_flagged_and_the_counter_kept(index):
+    count, register = stage2_words(STATES_PER_COUNT * 5 + index)
+    toggle = toggle_of(count, register) ^ 1
+    total, flagged = stage2_decode([count], [register], [toggle])
+    assert flagged[0]
+    assert total[0] == stage2_total(count, register)
+
+
+def test_slip_is_mended_in_the_direction_of_the_edge():
+    # The same lost parity adds a count at index 1 and drops one at index 0
+    count, register_after = stage2_words(STATES_PER_COUNT * 3 + 1)
+    _, register_before = stage2_words(STATES_PER_COUNT * 3)
+    after, _ = stage2_decode([count], [register_after], [toggle_of(count, register_after) ^ 1])
+    before, _ = stage2_decode([count], [register_before], [toggle_of(count, register_before) ^ 1])
+    assert after[0] == (stage2_total(count, register_after) + 18) % 144
+    assert before[0] == (stage2_total(count, register_before) - 18) % 144
+
+
+@pytest.mark.parametrize("c2, p2, t2", [([8], [170], [0]), ([-1], [170], [0]), ([1], [512], [0]),
+                                        ([1], [170], [2]), ([1, 2], [170, 170], [0])])
+def test_decode_rejects_garbled_words(c2, p2, t2):
+    with pytest.raises(ValueError):
+        stage2_decode(c2, p2, t2)
+
+
+def test_rtl_decode_matches_the_mirror_on_every_word(tmp_path):
+    c2, p2, t2 = (column.ravel() for column in np.meshgrid(np.arange(8), np.arange(512), np.arange(2),
+                                                            indexing="ij"))
+    stimulus = tmp_path / "words.hex"
+    stimulus.write_text("".join(f"{c << 10 | p << 1 | t:04x}\n" for c, p, t in zip(c2, p2, t2)))
+    binary = tmp_path / "pll_dcf_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), "-s", "pll_dcf_tb",
+                    str(ROOT / "tests" / "cases" / "pll_dcf_tb.sv"), str(ROOT / "rtl" / "pll_dcf.sv")],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}"],
+                            check=True, capture_output=True, text=True)
+    rows = np.array([[int(value) for value in line.split()] for line in result.stdout.splitlines()
+                     if line and line[0].isdigit()])
+    total, flagged = stage2_decode(c2, p2, t2)
+    assert rows.shape == (c2.size, 2)
+    assert np.array_equal(rows[:, 0], total)
+    assert np.array_equal(rows[:, 1], flagged.astype(int))
+    assert 0 < np.count_nonzero(flagged) < c2.size
+
+
 # DOUT
 
 def words_for(first_steps, second_steps, start=(29, 100)):
     """Raw words whose stage-1 count and stage-2 phase advance by the given steps."""
     count = np.concatenate([[start[0]], start[0] + np.cumsum(first_steps)])
     states = np.concatenate([[start[1]], start[1] + np.cumsum(second_steps)])
-    c2, p2 = zip(*(stage2_words(s) for s in states))
-    return count % 32, np.array(c2), np.array(p2)
+    c2, p2 = (np.array(column) for column in zip(*(stage2_words(s) for s in states)))
+    return count % 32, c2, p2, toggle_of(c2, p2)
 
 
 def test_dout_of_steady_words_through_counter_wraps():
-    d1, c2, p2 = words_for([10] * 6, [27] * 6)
-    assert list(dout(d1, c2, p2)) == [180] * 5
+    assert list(dout(*words_for([10] * 6, [27] * 6))) == [180] * 5
 
 
 def test_dout_signs_of_each_difference():
     # One more stage-1 period adds 18; one more stage-2 state subtracts 1 now and adds 1 next
-    d1, c2, p2 = words_for([10, 10, 11, 10, 10], [27, 27, 27, 28, 27])
-    assert list(dout(d1, c2, p2)) == [180, 198, 179, 181]
+    assert list(dout(*words_for([10, 10, 11, 10, 10], [27, 27, 27, 28, 27]))) == [180, 198, 179, 181]
+
+
+def test_dout_mends_a_late_counter():
+    d1, c2, p2, t2 = words_for([10] * 6, [27] * 6, start=(29, 1))
+    late = np.flatnonzero(np.isin(ring_phase(p2), (1, 2)))
+    assert late.size
+    c2 = c2.copy()
+    c2[late[0]] = (c2[late[0]] - 1) % 8
+    assert list(dout(d1, c2, p2, t2)) == [180] * 5
 
 
 def test_dout_needs_three_equal_samples():
     with pytest.raises(ValueError):
-        dout([1, 2], [0, 0], [170, 170])
+        dout([1, 2], [0, 0], [170, 170], [0, 0])
     with pytest.raises(ValueError):
-        dout([1, 2, 3], [0, 0], [170, 170, 170])
+        dout([1, 2, 3], [0, 0], [170, 170, 170], [0, 0, 0])
     with pytest.raises(ValueError):
-        dout([], [], [])
+        dout([1, 2, 3], [0, 0, 0], [170, 170, 170], [0, 0])
     with pytest.raises(ValueError):
-        dout([1, 2, 3], [0, 0, 0], [170, 170, 999])
+        dout([], [], [], [])
+    with pytest.raises(ValueError):
+        dout([1, 2, 3], [0, 0, 0], [170, 170, 999], [0, 0, 0])
+    with pytest.raises(ValueError):
+        dout([1, 2, 40], [0, 0, 0], [170, 170, 170], [0, 0, 0])
+    with pytest.raises(TypeError):
+        dout([1, 2, 3], [0, 0, 0], [170, 170, 170])
 
 
 # CONVERTER TRANSFER AND SHAPING

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.loop import (alpha_for_bandwidth, bandwidth, characteristic, closed_loop, coefficients,
+from model.loop import (alpha_for_bandwidth, bandwidth, characteristic, closed_loop, coefficients, held_start,
                         linear_response, lock_point, open_loop, set_code16, simulate, stable)
 from model.measure import rms
 
@@ -167,3 +167,64 @@ def test_gears_meet_their_bandwidth_and_peaking():
     tracking = bandwidth(**GEARS["tracking"])
     assert 7.0e6 < acquisition[0] < 8.5e6 and acquisition[1] < 2.2
     assert 1.9e6 < tracking[0] < 2.1e6 and tracking[1] < 1.0
+
+
+# START FROM HELD RUNS
+
+def held_frequency(units):
+    """A DCO at 3.2 GHz with 30 units on, 290 kHz slower for each unit more."""
+    return F_OUT + (30.0 - units) * FINE_STEP
+
+
+def test_held_start_finds_the_preset_and_the_ref_step():
+    start = held_start((22 * 64, held_frequency(22)), (38 * 64, held_frequency(38)), F_OUT, 5.0e-9, 100e-12, T,
+                       (5.62e-9, 5.66e-9))
+    assert start["preset_fine"] == 30 * 64
+    assert start["f_preset_hz"] == pytest.approx(F_OUT, abs=1.0)
+    assert start["fine_step_hz"] == pytest.approx(FINE_STEP, rel=1e-9)
+    assert start["ref_step_s"] == pytest.approx(0.54e-9, abs=1e-15)
+
+
+def test_held_start_interpolates_off_centre_and_wraps_the_step():
+    # 3.2 GHz at 26.5 units, a quarter of the way from 22 to 40 units
+    start = held_start((22 * 64, held_frequency(22) - 3.5 * FINE_STEP), (40 * 64, held_frequency(40) - 3.5 * FINE_STEP),
+                       F_OUT, 5.0e-9, 100e-12, T, (0.20e-9, 0.28e-9))
+    assert start["preset_fine"] == int(26.5 * 64)
+    assert start["ref_step_s"] == pytest.approx(0.22e-9 - 5.1e-9 + T, abs=1e-15)
+    within = held_start((22 * 64, held_frequency(22)), (38 * 64, held_frequency(38)), F_OUT, 5.0e-9, -100e-12, T,
+                        (8.0e-9, 8.0e-9))
+    assert within["ref_step_s"] == pytest.approx(3.1e-9, abs=1e-15)
+    early = held_start((22 * 64, held_frequency(22)), (38 * 64, held_frequency(38)), F_OUT, 1.0e-9, -100e-12, T,
+                       (8.0e-9, 8.0e-9))
+    assert early["ref_step_s"] == pytest.approx(7.1e-9 - T, abs=1e-15)
+
+
+def test_held_start_takes_the_nearer_run_across_a_dco_edge():
+    # A DCO edge fell between the two releases: DIV came one DCO period later in the second run.
+    dco_period = 1 / F_OUT
+    delays = (1.50e-9, 1.50e-9 - 60e-12 + dco_period)
+    near_fewer = held_start((22 * 64, held_frequency(26)), (38 * 64, held_frequency(42)), F_OUT, 5.0e-9, 100e-12, T,
+                            delays)
+    assert near_fewer["preset_fine"] == 26 * 64
+    assert near_fewer["ref_step_s"] == pytest.approx(1.50e-9 - 0.25 * 60e-12 - 5.1e-9, abs=1e-14)
+    near_more = held_start((22 * 64, held_frequency(18)), (38 * 64, held_frequency(34)), F_OUT, 5.0e-9, 100e-12, T,
+                           delays)
+    assert near_more["preset_fine"] == 34 * 64
+    assert near_more["ref_step_s"] == pytest.approx(1.50e-9 + dco_period - 0.75 * 60e-12 - 5.1e-9, abs=1e-14)
+
+
+def test_held_start_rejects_a_swapped_sign_or_order():
+    with pytest.raises(ValueError):
+        held_start((22 * 64, held_frequency(38)), (38 * 64, held_frequency(22)), F_OUT, 5e-9, 100e-12, T, (5e-9, 5e-9))
+    with pytest.raises(ValueError):
+        held_start((38 * 64, held_frequency(38)), (22 * 64, held_frequency(22)), F_OUT, 5e-9, 100e-12, T, (5e-9, 5e-9))
+    with pytest.raises(ValueError):
+        held_start((22 * 64, held_frequency(22)), (38 * 64, held_frequency(38)), F_OUT, 5e-9, 100e-12, T, (5e-9,))
+    with pytest.raises(ValueError):
+        held_start((22 * 64, held_frequency(22)), (38 * 64, np.nan), F_OUT, 5e-9, 100e-12, T, (5e-9, 5e-9))
+
+
+def test_simulate_starts_listening_with_the_first_update_at_edge_four():
+    result = run(TRACKING, initial_error_s=300e-12, cycles=8)
+    assert result["fine_count"][4] != result["fine_count"][3]
+    assert set(result["t2"]) <= {0, 1}

@@ -31,10 +31,32 @@ def test_psd_of_white_noise_is_flat_at_the_variance():
     assert np.mean(psd[1:]) == pytest.approx(2 / 12 / FS, rel=0.03)
 
 
-@pytest.mark.parametrize("bad", [None, [], [1.0, 2.0], [[1.0] * 8] * 2, [1.0] * 7 + [np.nan], ["a"] * 10])
+@pytest.mark.parametrize("bad", [None, [], [1.0, 2.0], [[[1.0] * 8] * 2] * 2, [[1.0] * 7] * 2,
+                                 [1.0] * 7 + [np.nan], ["a"] * 10])
 def test_spectrum_rejects_missing_short_or_garbled_input(bad):
     with pytest.raises(ValueError):
         spectrum(bad, FS)
+
+
+def test_spectrum_of_records_is_the_mean_of_their_spectra():
+    rng = np.random.default_rng(11)
+    quiet = rng.uniform(-1, 1, 512)
+    loud = 3 * rng.uniform(-1, 1, 512)
+    _, psd_quiet = spectrum(quiet, FS)
+    _, psd_loud = spectrum(loud, FS)
+    for records in ([quiet, loud], [loud, quiet]):
+        _, psd = spectrum(np.array(records), FS)
+        assert np.allclose(psd, (psd_quiet + psd_loud) / 2)
+
+
+def test_slope_of_averaged_records_is_closer_to_the_order():
+    # One 256-sample record of second-order noise scatters by a few dB/decade; eight average it out
+    rng = np.random.default_rng(12)
+    records = np.array([np.diff(rng.uniform(-0.5, 0.5, 258), n=2) for _ in range(8)])
+    single = [shaping_slope(record, FS, FS / 100, FS / 5) for record in records]
+    averaged = shaping_slope(records, FS, FS / 100, FS / 5)
+    assert averaged == pytest.approx(40, abs=4)
+    assert abs(averaged - 40) < max(abs(np.array(single) - 40))
 
 
 def test_spectrum_rejects_bad_rate_and_window():

@@ -7,9 +7,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import tdc as tdc_bench  # noqa: E402
 from model.dcf import STATES, dout, ring_phase  # noqa: E402
+from model.spectrum import inband_rms  # noqa: E402
 
-F_LOW, F_HIGH = 0.65e9, 1.35e9
+F_LOW, F_HIGH = 0.665e9, 1.369e9     # the rings at tt
 PERIOD = tdc_bench.PERIOD
+CASES = Path(__file__).resolve().parent / "cases"
 
 # one register word for every phase index
 WORD_OF_PHASE = {}
@@ -23,44 +25,258 @@ def ideal_converter(tin, start=0.123, held=0.37):
     stage2 = held + np.cumsum(np.ceil(stage1) + 1 - stage1)
     index = np.floor((stage2 - np.floor(stage2)) * STATES).astype(int)
     p2 = np.array([WORD_OF_PHASE[(value + 1) % STATES] for value in index])
-    return np.floor(stage1) % 32, np.floor(stage2) % 8, p2
+    c2 = (np.floor(stage2) % 8).astype(int)
+    return (np.floor(stage1) % 32).astype(int), c2, p2, (c2 ^ p2) & 1
 
 
 def bench_words(tin):
-    d1, c2, p2 = ideal_converter(tin)
+    d1, c2, p2, t2 = ideal_converter(tin)
     first = tdc_bench.WARMUP + 1
     window = slice(first, first + tin.size - tdc_bench.WARMUP - 3 + 2)
-    return dout(d1[window], c2[window], p2[window]).astype(float)
+    return dout(d1[window], c2[window], p2[window], t2[window]).astype(float)
 
 
 # QUANTIZATION ERROR
 
-
 def test_ideal_mash_gives_gain_and_second_order_slope():
-    _, tin = tdc_bench.sinusoid(256)
-    slope, inband, gain = tdc_bench.quantization_error(bench_words(tin), tin)
-    assert gain == pytest.approx(18 * (F_HIGH - F_LOW), rel=0.01)
-    assert 30 < slope < 50
-    assert 0 < inband < 2e-12
+    errors = []
+    for seed in tdc_bench.SEEDS:
+        _, tin = tdc_bench.sinusoid(256, seed)
+        error, gain = tdc_bench.quantization_error(bench_words(tin), tin)
+        assert gain == pytest.approx(18 * (F_HIGH - F_LOW), rel=0.01)
+        errors.append(error)
+    slope, _ = tdc_bench.shaping(np.array(errors))
+    assert 28 < slope < 50
 
 
 def test_first_order_error_fails_the_slope():
-    _, tin = tdc_bench.sinusoid(256)
-    words = bench_words(tin)
-    rng = np.random.default_rng(3)
-    words = words + np.diff(rng.uniform(-9, 9, words.size + 1))
-    slope, _, _ = tdc_bench.quantization_error(words, tin)
+    errors = []
+    for seed in tdc_bench.SEEDS:
+        _, tin = tdc_bench.sinusoid(256, seed)
+        words = bench_words(tin)
+        rng = np.random.default_rng(seed + 3)
+        words = words + np.diff(rng.uniform(-9, 9, words.size + 1))
+        errors.append(tdc_bench.quantization_error(words, tin)[0])
+    slope, _ = tdc_bench.shaping(np.array(errors))
     assert slope < 25
 
 
 def test_swapped_sign_fails():
-    _, tin = tdc_bench.sinusoid(256)
+    _, tin = tdc_bench.sinusoid(256, 1)
     with pytest.raises(ValueError):
         tdc_bench.quantization_error(-bench_words(tin), tin)
 
 
-# WAVEFORM FILES
+def shaped_words(tin, lsb_codes, seed):
+    """Words of a converter with gain 18 (fH - fL), one cycle of latency and ideal
+    second-order shaped quantization of lsb_codes."""
+    gain = 18 * (F_HIGH - F_LOW)
+    noise = np.diff(np.random.default_rng(seed).uniform(-0.5, 0.5, tin.size + 2), n=2) * lsb_codes
+    return (190 + gain * np.roll(tin, 1) + noise)[-(tin.size - tdc_bench.WARMUP - 3):], gain
 
+
+def test_inband_noise_of_ideal_shaped_quantization():
+    # One-LSB quantization shaped by (1 - 1/z)^2 has LSB^2/12 * 2T * (2 pi T)^4 * B^5 / 5 below B
+    lsb = 1 / (18 * (F_HIGH - F_LOW))
+    expected = np.sqrt(lsb ** 2 / 12 * 2 * PERIOD * (2 * np.pi * PERIOD) ** 4 * tdc_bench.BAND ** 5 / 5)
+    for scale, answer in ((1, expected), (2, 2 * expected)):
+        errors = []
+        for seed in range(64):
+            _, tin = tdc_bench.sinusoid(256, seed)
+            words, _ = shaped_words(tin, scale, seed + 100)
+            errors.append(tdc_bench.quantization_error(words, tin)[0])
+        _, inband = tdc_bench.shaping(np.array(errors))
+        assert inband == pytest.approx(answer, rel=0.2)
+
+
+def test_estimator_spread_on_the_ideal_converter_at_the_ring_frequencies():
+    # 20 seed sets of the bench's size at the measured fL and fH
+    mean, spread = tdc_bench.ideal_spread(F_LOW, F_HIGH)
+    single_mean, single_spread = tdc_bench.ideal_spread(F_LOW, F_HIGH, size=1)
+    assert 30 < mean < 40
+    assert 1 < spread < 4
+    assert spread < single_spread
+    assert 30 < single_mean < 40
+
+
+def test_ideal_figures_follow_the_ring_frequencies():
+    slope, inband = tdc_bench.ideal_shaping(F_LOW, F_HIGH, tdc_bench.SEEDS)
+    _, inband_narrow = tdc_bench.ideal_shaping(F_LOW, F_LOW + (F_HIGH - F_LOW) / 2, tdc_bench.SEEDS)
+    assert 25 < slope < 50
+    assert 0 < inband < 1e-12
+    assert inband_narrow > inband
+
+
+# STAGE-2 GAIN AND HOLD ERROR
+
+def window_advances(gain, hold_states, count=256, seed=5):
+    rng = np.random.default_rng(seed)
+    first = rng.uniform(18, 36, count)
+    second = 3.0 + gain * first + rng.normal(0, hold_states, count)
+    return first, second
+
+
+@pytest.mark.parametrize("gain", [1.01, 0.99, 1.02, 1.0])
+def test_stage2_gain_error_of_known_slopes(gain):
+    error, hold = tdc_bench.stage2_gain(*window_advances(gain, 0.0))
+    assert error == pytest.approx(gain - 1, abs=1e-9)
+    assert hold == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("hold_period", [0.005, 0.01])
+def test_hold_error_of_known_scatter(hold_period):
+    error, hold = tdc_bench.stage2_gain(*window_advances(1.0, hold_period * STATES, count=4000))
+    assert hold == pytest.approx(hold_period, rel=0.05)
+    assert abs(error) < 0.002
+
+
+def test_stage2_gain_rejects_missing_or_flat_windows():
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_gain([20, 21, 22], [20, 21, 22])
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_gain([20, 21, 22, 23], [20, 21, 22])
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_gain([20, 20.1, 20.2, 20.3], [20, 21, 22, 23])
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_gain([20, 21, np.nan, 23], [20, 21, 22, 23])
+
+
+def ring_waves(phase, vdd=1.8, width=2.0):
+    """Nine node waveforms of a ring at the given phase (eighteenths), edges ramping over width states.
+
+    Node k, odd nodes inverted, is high from state k + 1 to state k + 10."""
+    nodes = []
+    for k in range(9):
+        position = (np.asarray(phase, dtype=float) - (k + 1) + 4.5) % STATES - 4.5
+        high = np.clip(np.minimum(position + width / 2, 9 + width / 2 - position) / width, 0, 1)
+        nodes.append((1 - high if k % 2 else high) * vdd)
+    return np.array(nodes)
+
+
+def test_ring_phase_track_follows_a_running_and_a_held_ring():
+    time = np.linspace(0, 10e-9, 4001)
+    phase = 2.3 + 18 * 0.9e9 * time
+    phase = np.where(time > 6e-9, 2.3 + 18 * 0.9e9 * 6e-9, phase)
+    track = tdc_bench.ring_phase_track(ring_waves(phase), 1.8)
+    offset = np.mean(track - phase)
+    assert abs(offset - np.round(offset / STATES) * STATES) < 0.05
+    assert np.max(np.abs(track - phase - offset)) < 0.05
+
+
+def test_ring_phase_track_turns_the_right_way_and_rejects_garbage():
+    time = np.linspace(0, 5e-9, 2001)
+    forward = tdc_bench.ring_phase_track(ring_waves(18 * 1e9 * time), 1.8)
+    backward = tdc_bench.ring_phase_track(ring_waves(-18 * 1e9 * time), 1.8)
+    assert forward[-1] - forward[0] == pytest.approx(90, abs=0.5)
+    assert backward[-1] - backward[0] == pytest.approx(-90, abs=0.5)
+    with pytest.raises(ValueError):
+        tdc_bench.ring_phase_track(np.full((9, 10), 0.9), 1.8)
+    with pytest.raises(ValueError):
+        tdc_bench.ring_phase_track(np.zeros((8, 10)), 1.8)
+
+
+def test_stage2_windows_read_both_rings_over_the_same_window():
+    time = np.linspace(0, 20e-9, 20001)
+    ring1 = 18 * 1.0e9 * time
+    inside = ((time > 2e-9) & (time < 3.5e-9)) | ((time > 12e-9) & (time < 13.2e-9))
+    ring2 = np.cumsum(inside) * (time[1] - time[0]) * 18 * 1.01e9
+    first, second = tdc_bench.stage2_windows(time, ring1, ring2, [2e-9, 12e-9], [3.5e-9, 13.2e-9],
+                                             [4.5e-9, 14.2e-9])
+    assert np.allclose(first, [27, 21.6], atol=0.05)
+    assert np.allclose(second, 1.01 * first, atol=0.05)
+
+
+# DECODE COUNTS
+
+def test_word_checks_count_slips_and_flags():
+    c2 = np.array([3, 3, 3, 3])
+    p2 = np.array([WORD_OF_PHASE[1], WORD_OF_PHASE[5], WORD_OF_PHASE[0], WORD_OF_PHASE[12]])
+    true = (c2 ^ p2) & 1
+    toggle = true.copy()
+    toggle[0] ^= 1       # next to the edge: mended
+    toggle[1] ^= 1       # mid-period: flagged
+    slipped, flagged = tdc_bench.word_checks(c2, p2, toggle)
+    assert (slipped, flagged) == (1, 1)
+    assert tdc_bench.word_checks(c2, p2, true) == (0, 0)
+
+
+# DCLK1 AND WORD TIMING
+
+def counter_table(vdd=1.8, settle=(0.40e-9, 0.45e-9), clock_at=(0.6e-9, 0.62e-9), next_edge=(0.8e-9, 0.9e-9)):
+    time = np.arange(0, 30e-9, 1e-12)
+    table = {"time": time}
+    dclk1 = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(5)]
+    for n, base in enumerate((5e-9, 15e-9)):
+        dclk1[(time >= base + clock_at[n]) & (time < base + clock_at[n] + 1e-9)] = vdd
+        bits[0][(time >= base) & (time < base + next_edge[n])] = vdd
+        bits[3][(time >= base + 0.1e-9) & (time < base + settle[n])] = vdd
+    table["dclk1"] = dclk1
+    for k in range(5):
+        table[f"count1_{k}"] = bits[k]
+    return table
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_dclk1_margins_take_the_worst_edge(order):
+    settle, clock_at, next_edge = (0.40e-9, 0.45e-9), (0.60e-9, 0.62e-9), (0.90e-9, 0.80e-9)
+    if order:
+        settle, clock_at, next_edge = settle[::-1], clock_at[::-1], next_edge[::-1]
+    setup, hold = tdc_bench.dclk1_margins(counter_table(1.8, settle, clock_at, next_edge), 1.8, 1e-9)
+    setups = [c - s for c, s in zip(clock_at, settle)]
+    holds = [e - c for c, e in zip(clock_at, next_edge)]
+    assert setup == pytest.approx(min(setups), abs=2e-12)
+    assert hold == pytest.approx(min(holds), abs=2e-12)
+
+
+def test_dclk1_margins_need_clock_edges():
+    table = counter_table()
+    table["dclk1"] = np.zeros_like(table["time"])
+    with pytest.raises(tdc_bench.ngspice.SimulationError):
+        tdc_bench.dclk1_margins(table, 1.8, 1e-9)
+
+
+def toggles(time, instants):
+    """A bit that flips at each instant."""
+    return 1.8 * (np.searchsorted(np.sort(instants), time) % 2)
+
+
+@pytest.mark.parametrize("late", [(3.1e-9, 4.6e-9), (4.6e-9, 3.1e-9)])
+def test_words_after_ref_take_the_latest_bit_of_the_worst_edge(late):
+    time = np.arange(0, 30e-9, 1e-12)
+    references = np.array([2e-9, 12e-9, 22e-9])
+    early = toggles(time, [2.5e-9, 12.5e-9])
+    last = toggles(time, [2e-9 + late[0], 12e-9 + late[1]])
+    result = tdc_bench.words_after_ref(time, references, [early, last], 1.8)
+    assert result == pytest.approx(max(late), abs=2e-12)
+    with pytest.raises(ValueError):
+        tdc_bench.words_after_ref(time, references[:1], [early], 1.8)
+
+
+# CORNER HEADER
+
+def test_corner_header_moves_every_corner_line():
+    text = (CASES / "tdc_header_tt.spice").read_text()
+    slow = tdc_bench.corner_header(text, "ss", "high", 1.71, 105)
+    assert "parameters_fet_ss.spice" in slow and "parameters_fet_tt" not in slow
+    assert "parameters_res_high.spice" in slow and "parameters_cap_high.spice" in slow
+    assert "/corners/ss.spice" in slow and "/corners/ss/specialized_cells.spice" in slow
+    assert "res_high__cap_high.spice" in slow and "res_high__cap_high__lin.spice" in slow
+    assert ".temp 105" in slow and ".param vdd=1.71" in slow
+    assert slow.count("\n") == text.count("\n")
+
+
+def test_corner_header_rejects_a_header_of_another_form():
+    text = (CASES / "tdc_header_tt.spice").read_text()
+    with pytest.raises(ValueError):
+        tdc_bench.corner_header(text.replace(".temp 27", ""), "ss", "high", 1.71, 105)
+    with pytest.raises(ValueError):
+        tdc_bench.corner_header(text + ".temp 30\n", "ss", "high", 1.71, 105)
+    with pytest.raises(ValueError):
+        tdc_bench.corner_header(text, "nokit", "high", 1.71, 105)
+
+
+# WAVEFORM FILES
 
 def test_garbled_waveform_file_fails(tmp_path):
     path = tmp_path / "converter.dat"
@@ -73,9 +289,11 @@ def test_garbled_waveform_file_fails(tmp_path):
 
 # STAGE-2 AGREEMENT
 
-
 def stage2_table(skip_count):
-    """Ring-2 waveforms of a few held windows and the words a DCLK2 edge would read."""
+    """Ring-2 waveforms of a few held windows and the words a DCLK2 edge would read.
+
+    A skipped count keeps its toggle consistent with the wrong counter, so only the
+    comparison with the ring's own crossings can see it."""
     vdd = 1.8
     step = 1e-12
     time = np.arange(0, 60e-9, step)
@@ -104,29 +322,74 @@ def stage2_table(skip_count):
     p2 = np.array([WORD_OF_PHASE[(value + 1) % STATES] for value in index])
     if skip_count is not None:
         c2[skip_count] = (c2[skip_count] - 1) % 8
-    return table, vdd, references, c2, p2
+    return table, vdd, references, c2, p2, (c2 ^ p2) & 1
 
 
 def test_consistent_stage2_words_agree():
-    table, vdd, references, c2, p2 = stage2_table(None)
-    disagreements, _ = tdc_bench.stage2_check(table, vdd, references, c2, p2)
+    table, vdd, references, c2, p2, t2 = stage2_table(None)
+    disagreements, _ = tdc_bench.stage2_check(table, vdd, references, c2, p2, t2)
     assert disagreements == 0
 
 
 def test_missed_stage2_count_is_caught():
-    table, vdd, references, c2, p2 = stage2_table(3)
-    disagreements, _ = tdc_bench.stage2_check(table, vdd, references, c2, p2)
+    table, vdd, references, c2, p2, t2 = stage2_table(3)
+    disagreements, _ = tdc_bench.stage2_check(table, vdd, references, c2, p2, t2)
     assert disagreements == 2
 
 
-# RING-ONLY DECK
-
+# DECKS
 
 def test_ring_deck_loads_both_bands_as_the_converter():
     settings = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "vdd": 1.8}
     deck = tdc_bench.ring_deck(settings, "rings")
     for band in ("low", "high"):
-        assert f"xcount_{band} " in deck
+        assert f"xcount_{band} " in deck and "tdc_counter2" in deck
         assert f"xsample_{band} " in deck
         assert f"cload_{band}_clock " in deck
     assert "dfxtp" not in deck and "dfxbp" not in deck
+
+
+def test_converter_deck_starts_in_standby_and_wakes():
+    settings = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "vdd": 1.8}
+    deck = tdc_bench.converter_deck(settings, "record", np.full(8, 5e-9))
+    assert ".ic" not in deck and "uic" not in deck
+    assert "force_hi force_lo tdc_en nb" in deck and " t2 tdc" in deck
+    enable = next(line for line in deck.splitlines() if line.startswith("venable"))
+    assert f"{tdc_bench.ENABLE_AT * 1e9:.6f}n 0" in enable
+    low = tdc_bench.converter_deck(settings, "late", np.full(8, 5e-9), header=Path("slow.spice"), force="low")
+    assert ".include slow.spice" in low and ".include header.spice" not in low
+    assert "vforce_lo force_lo_source 0 1.8" in low
+
+
+# STAGE-2 PERIODS UNDER MISMATCH
+
+def gated_rings(ratio, vdd=1.8):
+    """Ring 1 free at 1.35 GHz and ring 2 at ratio times that inside four 1.6 ns windows."""
+    time = np.arange(0, 20e-9, 0.5e-12)
+    opens = np.array([2e-9, 6e-9, 10e-9, 14e-9])
+    closes = opens + 1.6e-9
+    rate = 18 * 1.35e9
+    inside = np.zeros_like(time, dtype=bool)
+    for begin, end in zip(opens, closes):
+        inside |= (time >= begin) & (time < end)
+    phase1 = rate * time
+    phase2 = np.cumsum(inside) * (time[1] - time[0]) * rate * ratio
+    table = {"time": time}
+    for ring, phase in ((1, phase1), (2, phase2)):
+        nodes = ring_waves(phase, vdd)
+        for k in range(9):
+            table[f"ring{ring}_{k}"] = nodes[k]
+    return table, opens, closes
+
+
+@pytest.mark.parametrize("ratio", [1.01, 0.99, 1.02, 1.0])
+def test_stage2_period_error_of_known_ratios(ratio):
+    table, opens, closes = gated_rings(ratio)
+    error = tdc_bench.stage2_period_error(table, 1.8, opens, closes, tdc_bench.RUN_SETTLE)
+    assert error == pytest.approx(ratio - 1, abs=5e-4)
+
+
+def test_stage2_period_error_needs_whole_periods():
+    table, opens, closes = gated_rings(1.0)
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_period_error(table, 1.8, opens, opens + 0.5e-9, tdc_bench.RUN_SETTLE)

@@ -8,6 +8,7 @@ module pll_logic_tb;
     logic [4:0]  d1 = 5'd0;
     logic [2:0]  c2 = 3'd0;
     logic [8:0]  p2 = 9'd0;
+    logic        t2 = 1'b0;
     logic [4:0]  preset_coarse;
     logic [11:0] preset_fine;
     logic [13:0] set_code, kp, ki;
@@ -20,7 +21,7 @@ module pll_logic_tb;
     pll_logic dut (.*);
 
     integer stimulus, results, status, cycle;
-    logic [18:0] word;
+    logic [19:0] word;
     string stimulus_path, results_path;
 
     always #5 clk = !clk;
@@ -36,13 +37,13 @@ module pll_logic_tb;
         stimulus = $fopen(stimulus_path, "r");
         results = $fopen(results_path, "w");
 
-        // One line a cycle: {rst_n, standby, d1, c2, p2}, applied after the falling edge.
+        // One line a cycle: {rst_n, standby, d1, c2, p2, t2}, applied after the falling edge.
         cycle = 0;
         while (!$feof(stimulus)) begin
             status = $fscanf(stimulus, "%h\n", word);
             if (status == 1) begin
                 @(negedge clk);
-                {rst_n, standby, d1, c2, p2} = word;
+                {rst_n, standby, d1, c2, p2, t2} = word;
                 @(posedge clk);
                 #1 $fdisplay(results, "%0d %h %h %b %b %b %b %b %b", cycle, coarse, fine,
                              dco_en, tdc_en, force_hi, force_lo, div_hold, lock);

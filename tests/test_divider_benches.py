@@ -1,0 +1,254 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import div32 as div32_bench  # noqa: E402
+import quadrature as quadrature_bench  # noqa: E402
+import standby as standby_bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+
+# PIECEWISE-LINEAR CLOCKS
+def square(time, rises, falls, ramp=20e-12):
+    """A clock that crosses VDD / 2 exactly at the given rising and falling edges."""
+    points_t, points_v = [time[0]], [0.0]
+    for rise, fall in zip(rises, falls):
+        points_t += [rise - ramp / 2, rise + ramp / 2, fall - ramp / 2, fall + ramp / 2]
+        points_v += [0.0, VDD, VDD, 0.0]
+    points_t.append(time[-1])
+    points_v.append(0.0)
+    return np.interp(time, points_t, points_v)
+
+
+# DIVIDER: CYCLES PER DIV PERIOD
+def test_divide_by_32_reads_32_cycles_wherever_the_edge_falls():
+    clock = 1e-9 + np.arange(200) / 3.2e9
+    for offset in (0.0, 1e-12, 0.5 / 3.2e9, 0.999 / 3.2e9):
+        div = clock[3:150:32] + offset
+        cycles = div32_bench.cycles_per_period(clock, div)
+        assert cycles == pytest.approx(np.full(4, 32.0))
+        assert div32_bench.divides(cycles)
+
+
+def test_divide_by_16_or_a_lost_cycle_fails():
+    clock = np.arange(200) / 3.2e9
+    assert div32_bench.cycles_per_period(clock, clock[3:150:16]) == pytest.approx(np.full(9, 16.0))
+    assert not div32_bench.divides(div32_bench.cycles_per_period(clock, clock[3:150:16]))
+    uneven = clock[[3, 35, 66, 98]]
+    assert div32_bench.cycles_per_period(clock, uneven) == pytest.approx([32, 31, 32])
+    assert not div32_bench.divides(div32_bench.cycles_per_period(clock, uneven))
+    assert not div32_bench.divides([])
+
+
+def test_cycles_per_period_needs_a_clock_spanning_two_div_edges():
+    clock = np.arange(100) / 3.2e9
+    with pytest.raises(ValueError):
+        div32_bench.cycles_per_period(clock, [clock[10]])
+    with pytest.raises(ValueError):
+        div32_bench.cycles_per_period(clock[20:], [clock[10], clock[42]])
+    with pytest.raises(ValueError):
+        div32_bench.cycles_per_period(clock[::-1], [clock[10], clock[42]])
+
+
+def test_worst_ratio_is_the_period_furthest_from_32_in_either_order():
+    assert div32_bench.worst_ratio([32.0, 31.6, 32.2]) == pytest.approx(31.6)
+    assert div32_bench.worst_ratio([32.2, 32.0, 31.9]) == pytest.approx(32.2)
+    with pytest.raises(ValueError):
+        div32_bench.worst_ratio([])
+
+
+# DIVIDER: HIGHEST TOGGLE
+def test_highest_toggle_is_the_last_pass_before_the_first_failure():
+    sweep = [3.5, 3.75, 4.0, 4.25, 4.5]
+    assert div32_bench.highest_passing(sweep, [True, True, True, False, False]) == (4.0, 4.25)
+    assert div32_bench.highest_passing(sweep, [True, False, True, True, False]) == (3.5, 3.75)
+
+
+def test_highest_toggle_refuses_an_open_or_failed_sweep():
+    with pytest.raises(ValueError):
+        div32_bench.highest_passing([3.5, 3.75], [False, True])
+    with pytest.raises(ValueError):
+        div32_bench.highest_passing([3.5, 3.75], [True, True])
+    with pytest.raises(ValueError):
+        div32_bench.highest_passing([3.75, 3.5], [True, False])
+    with pytest.raises(ValueError):
+        div32_bench.highest_passing([3.5, 3.75], [True])
+
+
+# DIVIDER: RELEASE
+def test_release_counts_clock_rises_up_to_the_first_div_rise():
+    period = 1 / 3.2e9
+    clock_rises = 0.1e-9 + np.arange(100) * period
+    time = np.arange(0, 30e-9, 0.5e-12)
+    clock = square(time, clock_rises, clock_rises + period / 2)
+    release = 2.0e-9
+    launched = clock_rises[clock_rises > release][4]
+    # DIV rises 60 ps after the fifth clock edge and stays high only 3 cycles, so its falling
+    # edges are far from where its rising edges would be.
+    div = square(time, [launched + 60e-12], [launched + 60e-12 + 3 * period])
+    rises = div32_bench.crossings(time, clock, VDD / 2, "rise")
+    div_rises = div32_bench.crossings(time, div, VDD / 2, "rise")
+    counts, delays, offsets = div32_bench.release_edges([release], rises, div_rises, 12 * period)
+    assert counts.tolist() == [5]
+    assert delays[0] == pytest.approx(launched + 60e-12 - release, abs=1e-13)
+    assert offsets[0] == pytest.approx(60e-12, abs=1e-13)
+
+
+def test_release_without_a_div_edge_fails():
+    clock_rises = np.arange(100) / 3.2e9
+    with pytest.raises(ValueError):
+        div32_bench.release_edges([2e-9], clock_rises, [20e-9], 12 / 3.2e9)
+    with pytest.raises(ValueError):
+        div32_bench.release_edges([], clock_rises, [2.5e-9], 12 / 3.2e9)
+
+
+# DIVIDER: TANK, FREQUENCY, POWER, BAND
+def test_tank_swing_takes_the_smaller_side_in_either_order():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 3.2e9 * time)
+    p = 0.9 + 0.6 * wave
+    n = 0.8 - 0.5 * wave
+    for first, second in ((p, n), (n, p)):
+        amplitude, single_pp, common_mode = div32_bench.tank_swing(first, second)
+        assert amplitude == pytest.approx(1.1, rel=1e-4)
+        assert single_pp == pytest.approx(1.0, rel=1e-4)
+        assert common_mode == pytest.approx(0.85, abs=1e-3)
+
+
+def test_tank_swing_refuses_garbled_waves():
+    with pytest.raises(ValueError):
+        div32_bench.tank_swing([0.9, 1.0, np.nan], [0.9, 0.8, 0.7])
+    with pytest.raises(ValueError):
+        div32_bench.tank_swing([0.9, 1.0, 1.1], [0.9, 0.8])
+
+
+def test_frequency_and_power():
+    assert div32_bench.frequency_ghz(np.arange(50) / 3.2e9) == pytest.approx(3.2)
+    with pytest.raises(ValueError):
+        div32_bench.frequency_ghz([1e-9])
+    assert div32_bench.supply_mw(-0.6e-3, 1.8) == pytest.approx(1.08)
+    assert div32_bench.supply_mw(0.6e-3, 1.8) == pytest.approx(-1.08)
+    with pytest.raises(ValueError):
+        div32_bench.supply_mw(None, 1.8)
+
+
+def test_band_for_3g2_between_the_range_ends():
+    top, bottom = {"ghz": 3.36}, {"ghz": 3.02}
+    assert div32_bench.band_for(top, bottom) == 15
+    assert div32_bench.band_for(top, bottom, 3.35) == 1
+    with pytest.raises(div32_bench.ngspice.SimulationError):
+        div32_bench.band_for({"ghz": 3.15}, bottom)
+
+
+# QUADRATURE
+def four_phases(late_ps, duty_pct=(50, 50, 50, 50), periods=6):
+    """ck0, ck90, ck180, ck270 at 1.6 GHz, each late by its own offset."""
+    period = 1 / 1.6e9
+    time = np.arange(0, (periods + 1) * period, 0.25e-12)
+    waves = {}
+    for index, name in enumerate(quadrature_bench.PHASES):
+        rises = 0.1e-9 + index * period / 4 + late_ps[index] * 1e-12 + np.arange(periods) * period
+        waves[name] = square(time, rises, rises + duty_pct[index] / 100 * period)
+    return time, waves, period
+
+
+@pytest.mark.parametrize("late_ps, worst_ps", [((0, 3, 1, 0), 3.0), ((0, -1, -4, 0), 4.0)])
+def test_quadrature_worst_spacing_in_either_order(late_ps, worst_ps):
+    time, waves, period = four_phases(late_ps)
+    error, measured, _ = quadrature_bench.quadrature(time, waves, VDD)
+    assert abs(error) * 1e12 == pytest.approx(worst_ps, abs=0.01)
+    assert measured == pytest.approx(period, rel=1e-6)
+
+
+def test_quadrature_sign_follows_the_late_phase():
+    time, waves, _ = four_phases((0, 3, 0, 0))
+    error, _, _ = quadrature_bench.quadrature(time, waves, VDD)
+    assert error * 1e12 == pytest.approx(3.0, abs=0.01)
+    time, waves, _ = four_phases((0, -3, 0, 0))
+    error, _, _ = quadrature_bench.quadrature(time, waves, VDD)
+    assert error * 1e12 == pytest.approx(-3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("duty, worst", [((50, 45, 52, 50), 45), ((50, 47, 54, 50), 54)])
+def test_quadrature_duty_furthest_from_half(duty, worst):
+    time, waves, _ = four_phases((0, 0, 0, 0), duty)
+    assert quadrature_bench.quadrature(time, waves, VDD)[2] == pytest.approx(worst, abs=0.05)
+
+
+def test_quadrature_needs_edges_on_every_phase():
+    time, waves, _ = four_phases((0, 0, 0, 0))
+    waves["ck180"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        quadrature_bench.quadrature(time, waves, VDD)
+    with pytest.raises(ValueError):
+        quadrature_bench.supply_mw(float("nan"), VDD)
+    assert quadrature_bench.supply_mw(-2e-3, VDD) == pytest.approx(3.6)
+
+
+# STANDBY
+def test_standby_current_adds_both_domains_with_the_source_sign():
+    values = {"i(vsupply_dco)": -250e-6, "i(vsupply)": -12e-6}
+    figures = standby_bench.standby_figures(values)
+    assert figures["standby_ua"] == pytest.approx(262)
+    assert figures["standby_dco_ua"] == pytest.approx(250)
+    assert figures["standby_vdd_ua"] == pytest.approx(12)
+
+
+def test_standby_current_needs_both_supplies():
+    with pytest.raises(ValueError):
+        standby_bench.standby_figures({"i(vsupply_dco)": -250e-6})
+
+
+def test_standby_reads_the_printed_currents_and_levels():
+    log = (CASES / "standby_op.log").read_text()
+    values = standby_bench.print_values(log)
+    assert standby_bench.standby_figures(values)["standby_ua"] == pytest.approx(268.5)
+    assert values["v(ck0)"] == pytest.approx(0.0)
+    garbled = standby_bench.print_values(log.replace("i(vsupply) =", "i(vsupply) :"))
+    with pytest.raises(ValueError):
+        standby_bench.standby_figures(garbled)
+
+
+def test_outputs_between_the_rails_are_undefined():
+    levels = {"ck0": 0.01, "div": 0.9, "t2": 1.79, "ck90": 1.5}
+    assert standby_bench.undefined_outputs(levels, VDD) == ["ck90", "div"]
+    with pytest.raises(ValueError):
+        standby_bench.undefined_outputs({}, VDD)
+
+
+def test_standby_levels_and_ports():
+    levels = standby_bench.logic_levels(VDD)
+    assert levels["dco_en"] == 0 and levels["tdc_en"] == 0 and levels["div_hold"] == VDD
+    assert [levels[f"coarse{bit}"] for bit in range(5)] == [0, 0, 0, 0, VDD]
+    assert sum(levels[f"fine{unit}"] == VDD for unit in range(64)) == 32
+    ports = standby_bench.pll_ports()
+    assert ports[:3] == ["vdd_dco", "vdd", "vss"]
+    assert "dco_en" in ports and "t2" in ports and len(ports) == len(set(ports))
+    with pytest.raises(standby_bench.ngspice.SimulationError):
+        standby_bench.pll_ports(CASES / "standby_not_pll.spice")
+
+
+# RELEASE FIGURES
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_release_figures_take_the_longest_and_latest_either_way(order):
+    counts = np.array([9, 11])[list(order)]
+    delays = np.array([1.5e-9, 2.0e-9])[list(order)]
+    offsets = np.array([10e-12, 40e-12])[list(order)]
+    found = div32_bench.release_figures(counts, delays, offsets)
+    assert found["cycles_max"] == 11
+    assert found["cycles_min"] == 9
+    assert found["delay_max_s"] == pytest.approx(2.0e-9)
+    assert found["offset_mean_s"] == pytest.approx(25e-12)
+    assert found["offset_spread_s"] == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("delays", [[], [1e-9, float("nan")]])
+def test_release_figures_refuse_missing_releases(delays):
+    with pytest.raises(ValueError):
+        div32_bench.release_figures([10] * len(delays), delays, [0.0] * len(delays))

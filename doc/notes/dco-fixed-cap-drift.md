@@ -29,3 +29,7 @@ At these two crossings the least margin is now 47 MHz (fmax at ff and 105 °C) a
 Two more crossings, with the resistors and caps against the transistors, are tighter. At ss, 105 °C and 1.71 V with low resistors and caps the same sweep gave fmin = 3.105 GHz (15 MHz of margin) and 54 % overlap. At ff, −40 °C and 1.89 V with high resistors and caps, point runs gave 3.277 GHz at band 0 with every unit off, 3 MHz under the 3.28 GHz limit, and 2.924 GHz at band 31 with every unit on. There the high resistors cut the bias and so the tail current (5.3 mW against 7.8 mW at ff), the swing falls, and the inversion-mode capacitors probably spend more of each cycle inverted (not checked by a run). This case misses the range_high row and is open.
 
 The crossing sweeps in this note started each point from the earlier, larger kick described in the note on the bench kick, which read about 16 MHz high at the top of the range at tt. Their fmin margins are likely a little larger and their fmax margins a little smaller than the tables show. The point runs at ff with high resistors and caps used the new kick, and a 28 ns run there confirmed 3.2768 GHz at band 0.
+
+## Superseded
+
+The fixed capacitance is no longer inversion-mode MOS. It moved the frequency with the supply as well as with threshold, and it is now thick-oxide PMOS in accumulation (see the note on supply pushing). The crossing figures above belong to the earlier core, and the crossings have to be run again on the new one.

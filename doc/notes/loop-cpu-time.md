@@ -7,35 +7,35 @@ The whole-transistor loop bench did not finish inside its 60 minutes in CI. Outs
 
 ## Cause
 
-The deck holds 1,272 transistors, kit cells counted by their devices:
+The deck holds about 1,300 transistors, and the kit cells add their own. At 50 steps a DCO cycle
+the maximum step is 6.25 ps, and nearly every step is taken at that maximum, so a run costs about
+167 time points a nanosecond. The device evaluation dominates. In a 71 ns held-code run woken
+from standby (11,840 points, 3.5 Newton iterations a point, with four other benches running on
+the machine) the matrix load took 61 % of the transient time and the factorisation 25 %.
 
-| Part | Transistors |
-| --- | --- |
-| oscillator (core, coarse bank, fine bank with its 64 kit inverters, drivers) | 333 |
-| converter (pulse, two rings, two counters, QE generator, phase register) | 753 |
-| div32 and the DCO buffer | 103 |
-| CML divide by 2 and four CML-to-CMOS buffers (with their kit resistors and capacitors) | 69 |
-| bias | 14 |
-
-The run is 60 reference cycles plus the start, about 610 ns. At 50 steps a DCO cycle the maximum
-step is 6.25 ps, so it takes at least 98,000 time points. Measured step costs with one ngspice
-thread:
-
-| Run | Time points | Newton iterations a point | Cost a point |
-| --- | --- | --- | --- |
-| held codes, 50 ns, first slimmed converter, machine lightly loaded | 10,055 | 3.8 | 38.7 ms |
-| held codes, first 8 ns, same netlist, quieter machine | 1,613 | 3.8 | 21.4 ms |
-| held codes from the DC state with `uic`, 14 ns, final netlist, with CI running beside it | 2,282 | | 56 ms |
-| held codes from the DC state with `uic`, 50 ns, final netlist (`make lock`), CI beside it | 8,066 | 3.8 | 26.7 ms |
-| the whole loop with the logic, 610 ns (`make lock`), CI beside it for most of the run | 103,039 | 3.9 | 29.6 ms |
-
-The device evaluation dominates (the matrix load took about 70 % of the transient time), and the
-cost a point doubles when the machine is busy. The run therefore needs 35 to 90 minutes, and about
-60 in CI, where the converter bench and the flow run beside it.
+The first bench also ran 60 reference cycles plus its start, about 610 ns.
 
 ## Fix
 
-Not closed yet. The converter went from 1,314 to 753 transistors and the bench from a 5 ps to a
-6.25 ps step. What is left: fewer converter devices (its registers and QE generator), and ngspice
-options that cut the Newton iterations without moving the oscillator's frequency. `make lock` runs the bench outside
-the time limit.
+The run is now the wake plus 40 reference cycles after the first code update, about 500 ns, and
+the two held-code runs end in the sixth cycle after the wake. We compared ngspice options on the
+same 71 ns held-code deck, at tt, on the busy machine:
+
+| Options | Time points | Newton iterations a point | Cost a point | Tank frequency after the divider release |
+| --- | --- | --- | --- | --- |
+| trap, 6.25 ps, reltol 1e-3, default solver | 11,840 | 3.53 | 46.3 ms | 3.1947480 GHz |
+| same with KLU | 11,841 | 3.53 | 34.7 ms | 3.1947481 GHz |
+| KLU, 8 ps maximum step | 10,618 | 3.63 | 34.5 ms | 3.1928727 GHz |
+| KLU, 6.25 ps, reltol 2e-3 | 11,551 | 3.46 | 36.1 ms | 3.1946906 GHz |
+
+KLU gives the same waveforms at three quarters of the cost, so the bench uses it. A coarser step
+saves only a tenth of the points, because the converter's edges then limit the step, and it moves
+the tank by 1.9 MHz (six fine units), the trapezoidal rule's frequency error growing with the
+step. A looser reltol saves nothing. Each ngspice run also spends about 65 s reading and expanding
+the kit's cell library before it starts.
+
+The whole bench at tt (`runs/lock_tt.log`) took 78.0 CPU minutes with other benches running
+beside it: the model part, three held-code runs of about 9,950 points each, and the loop run of
+83,137 points at 37.6 ms a point and 3.83 Newton iterations a point. That is still over the
+bench's 60 minutes. The third held run (about 8 CPU minutes) is made only when the preset leaves
+the band that the oscillator bench chose, and the loop run alone is about 52 minutes.

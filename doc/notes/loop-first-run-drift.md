@@ -13,14 +13,19 @@ its own check that every settled cycle has a DIV edge.
 
 ## Cause
 
-Not found yet. The slow, steady fall of the frequency points at a node that settles over
-microseconds after the `uic` start from the DC state, such as an AC-coupled input of the DCO buffer
-or of the CML divider on the tank, whose bias in oscillation differs from its DC value. The
-oscillator bench and the 50 ns held-code run both measure within the first tens of nanoseconds
-and would not see it. This has not been checked by a simulation yet.
+The `uic` start. The kit's transistors have internal body nodes (#body, #dbody, #sbody) that `.ic`
+cannot set, so the start from the DC state of the analog part put them at 0 V. A rerun of that
+start with the codes held (the design review, section Review of the first build) drew 15.8 A on the
+first step. The bias node pb jumped to 2.25 V and turned every mirror off, and after the start-up
+device fired the DCO tail overshot to 4.45 mA against 3.54 mA. The beta multiplier needed about
+300 ns to recover, and over that time the oscillator fell from 3.219 to 3.202 GHz, close to the
+whole fine range. The loop saw a drift that it could not follow, and it pinned the fine code at its
+rail. Started from a true operating point, the same deck held 3.199 to 3.201 GHz.
 
 ## Fix
 
-Not done. The next step is a held-code run of 600 ns that records the DCO period and the
-AC-coupled nodes, and then either a start state taken from the oscillating circuit or shorter
-coupling time constants.
+The loop bench no longer sets any node. The IP sleeps through the transient's own operating point
+with `dco_en` and `tdc_en` low and is woken by its logic, so every node, body nodes included,
+starts from a DC solution (see the note on the loop's operating point). Before the loop run the
+bench makes two held-code runs woken the same way, and their oscillator frequency sets the preset
+and the model's start.

@@ -18,8 +18,21 @@ but it sat with the rings at mid-supply and drew 0.6 A.
 
 ## Fix
 
-The loop bench solves the DC state of everything but the converter (bias, oscillator with the
-preset codes, dividers, phase generator), which converges in seconds, and starts the whole deck
-from that state with `uic`. The converter starts from zero and resolves in its first nanosecond,
-and its rings no longer start from the metastable point. A 14 ns run at tt confirmed that TIN,
-DIV and the converter words all toggle.
+The first fix solved the analog part without the converter and started the whole deck from that
+state with `uic`. That start left the kit's internal body nodes at 0 V, which `.ic` cannot set,
+and cost the first loop run its lock (see the note on the first run's drift).
+
+The IP now has a standby state that is static. `tdc_en` low stops both rings and the pulse path,
+`dco_en` low cuts the DCO tail, the DCO buffer and the phase generator, and the logic holds both low
+through the transient's own operating point, because d_cosim drives every output low until it is
+first stepped. The loop bench therefore runs one transient with no `uic` and no initial
+conditions. ngspice finds the standby point by dynamic gmin stepping in about 20 s at tt, the
+logic loads its presets 10 ps later (the d_cosim `delay`), and the IP is woken by its own logic:
+
+| REF edge after the wake | Event |
+| --- | --- |
+| 0 | `standby` sampled low, `dco_en` rises |
+| 1 | `tdc_en` rises |
+| 4 | `div_hold` falls; the DCO has run for 40 ns, and it needs 15 to 36 ns to start |
+| 7 | first converter word that the filter keeps |
+| 10 | first code update |

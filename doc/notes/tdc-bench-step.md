@@ -15,3 +15,5 @@ The bench keeps a 20 ps maximum step (50 steps a cycle at 1 GHz). Relaxed tolera
 Ring 1 switches throughout the REF period, so the step count is set by the maximum step rather than by truncation error. A three-cycle converter run at tt (33 ns, slimmed converter) took 1747 time points and 31 s of analysis at 20 ps, and 1211 points and 25 s at 30 ps. Raising trtol to 20 gave no speed-up. The cost of a reference cycle therefore scales with the device count, about 9.4 s at 20 ps for the slimmed converter.
 
 With the stages gated one by one, ring 2 stops within about 250 ps of QE1 in most windows, which removes the cause above, and a 256-sample record at 20 ps would take about 47 minutes at tt. The converter runs therefore use a 25 ps maximum step (29 steps a cycle at fH), while the ring-only frequency run keeps 10 ps. The 32-sample sweep of the first full run at 25 ps (tt) had no stage-2 disagreement and took 313 s for 41 reference cycles. The 256-sample record of that run, however, had 6 disagreements and a shaping slope of 20.8 dB/decade, so whether 25 ps is fine enough is still open. It has to be separated from the held-node hazard by a rerun of a failing window at 20 ps.
+
+`make tdc-step` (recorded in `runs/tdc_step.log`) runs the same 32-sample record, woken from standby, at 25 ps and at 10 ps one after the other. No word was equal between the two runs, and the decoded DOUT differed by up to 4 codes. Neither run slipped or flagged a stage-2 word. The two runs drift apart in absolute ring phase (ring 1 made 391 and 392 rising edges over the run), because the trapezoidal step shortens a ring period by a share that grows with the step. Mean DOUT was 183.56 at 25 ps and 184.06 at 10 ps, 0.27 % apart, and the fitted converter gain 80.58 and 80.44 ps a code. Equal words would need the two runs to keep their ring phases within a few picoseconds over 400 ns, which no practical step gives, so this comparison cannot decide the step. The converter bench keeps 25 ps, and the step's effect is taken as the 0.2 to 0.3 % shift of gain and mean, which the logic's normalisation removes.

@@ -11,3 +11,5 @@ The gated ring keeps running for up to 250 ps on the charge of its floating rail
 ## Fix
 
 Node 0 of each ring now drives one inv_2 and inv_4 pair, and the counter, the phase register (or its dummy) and the QE flip-flops all take that buffered phase, so the held level is decided once. The next six-sample run (at relaxed tolerances) had no disagreement in 5 samples whose last stage-2 edge fell within 250 ps of the window end. The pair is now drawn as two single-device inverters of the same widths, and the dummy phase register is a load capacitor.
+
+The stage-2 words are now also checked against each other by a toggle sampled with them (see the note on the stage-2 word check), so a disagreement that the shared buffer does not prevent is mended or flagged in the logic.

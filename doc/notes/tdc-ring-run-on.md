@@ -11,3 +11,5 @@ QE1 cut the ring from two shared rails, but the floating rails still held charge
 ## Fix
 
 DCLK2 passes two clkdlybuf4s50 cells and lands about 1.07 ns after QE1 falls. The shared rails were then replaced by a header and footer on every stage (see the note on ring 2 gated at each stage), which cut the last mid-supply crossing to 370 to 670 ps after QE1 in a three-cycle run at tt, and stronger gate inverters brought it to 104 to 249 ps in an eight-cycle run. Held nodes still rest anywhere between the rails, because any gate freezes the node in flight. A gate directly at the output node cost a third of the ring frequency, so the residue is still added to the stage-2 word.
+
+Ring 2's switches also followed TIN directly, so the DIV edge reached them while ring 2 held and during its run-on. Ring 2 now takes TIN AND QE1 (an and2_2, with ring 1 behind an equal gate), so it runs in ring 1's state only inside the window and always runs on in the low band.

@@ -1,0 +1,31 @@
+# Loop woken from standby did not lock: the DCO slows after the wake
+
+## Symptom
+
+The `make lock` run at tt (`runs/lock_tt.log`, schematic) woke the IP from its standby operating
+point, placed REF for an initial error of 99.3 ps, and ran 40 cycles after the first code update.
+It did not lock: `phase_error_ps` was 189.9 over the last 16 cycles, where the phase-domain model
+from the same start gives 5.0. The fine code left its preset of 31.9 units at the first update
+and from cycle 26 sat at 0 units in most cycles, and DIV still drifted later, from 4.926 ns after
+REF at cycle 9 to 5.001 ns at cycle 49. The converter read its set code (183 codes) within three
+codes in every cycle, and its words put the lock point at 4.8043 ns, 0.2 ps from the value the
+bench derived from the converter's ring frequencies and the measured TIN offset.
+
+## Cause
+
+The DCO slows for hundreds of nanoseconds after the wake. The held-code runs of the same bench
+show the tank falling by about 0.11 MHz a nanosecond between 28 and 60 ns (band 15 at 31.9
+units: 3.2021, 3.2012, 3.2003 and 3.1994 GHz in successive 8 ns windows). In the loop run the
+DCO at about 2 units held DIV still at 450 ns, so the band had fallen by about 9 MHz since the
+held run measured it, close to the half of the fine range (about 10 MHz) that lies above the
+preset. The integrator is frozen while the code sits at its rail, so the loop could only hold the
+phase error where the drift left it. The model has no drift, so `agreement_pct` (206.9) measures
+the drift and not the model.
+
+## Fix
+
+Not done. The oscillator must settle within one fine step over its last 500 ns when woken from
+standby (the design review, section Review of the first build), and the loop run is worth
+repeating only once a held-code wake of that length shows it. The proportional path also swings
+the code by 10 to 30 units from cycle to cycle, because the acquisition gear turns one
+converter code into about 17 fine units and the shaped converter noise spans six codes.
