@@ -67,27 +67,46 @@ def measure_blocks(settings, workdir):
     blocks = {}
     blocks["fl_hz"], blocks["fh_hz"] = tdc_bench.ring_frequencies(settings, workdir / "rings")
 
-    # Higher coarse codes switch more capacitance in, so frequency falls with the code.
     found = pair([(8, 32), (24, 32)])
+    slope, estimate, neighbour = band_estimate(found)
+    found.update(pair([(estimate, 32), (neighbour, 32)]))
+    coarse = nearest_band(found, (estimate, neighbour))
+
+    found.update(pair([(coarse, 16), (coarse, 48)]))
+    fine, step = fine_setting(found, coarse)
+
+    blocks.update(coarse=coarse, fine=fine, fine_step_hz=step, f_mid_hz=found[(coarse, 32)],
+                  band_step_hz=-slope)
+    return blocks
+
+
+def band_estimate(found):
+    """Band slope from bands 8 and 24, the band it puts at 3.2 GHz and the neighbour across the target."""
+    # Higher coarse codes switch more capacitance in, so frequency falls with the code.
     slope = (found[(24, 32)] - found[(8, 32)]) / 16
     if slope >= 0:
         raise ngspice.SimulationError("the oscillator does not slow down with the coarse code")
     estimate = int(np.clip(round(8 + (TARGET - found[(8, 32)]) / slope), 0, 31))
     neighbour = int(np.clip(estimate + (1 if frequency_above(found, estimate, slope) else -1), 0, 31))
-    found.update(pair([(estimate, 32), (neighbour, 32)]))
-    coarse = min((estimate, neighbour), key=lambda code: abs(found[(code, 32)] - TARGET))
+    return slope, estimate, neighbour
 
-    found.update(pair([(coarse, 16), (coarse, 48)]))
+
+def nearest_band(found, codes):
+    """The band whose mid fine code runs nearest 3.2 GHz."""
+    if not all(np.isfinite(found[(code, 32)]) for code in codes):
+        raise ngspice.SimulationError(f"no finite frequency for every band of {codes}")
+    return min(codes, key=lambda code: abs(found[(code, 32)] - TARGET))
+
+
+def fine_setting(found, coarse):
+    """Fine code for 3.2 GHz in a band and the fine step, from fine codes 16, 32 and 48."""
     step = (found[(coarse, 16)] - found[(coarse, 48)]) / 32
     if step <= 0:
         raise ngspice.SimulationError(f"fine step {step:.3g} Hz is not positive at band {coarse}")
     fine = 32 + (found[(coarse, 32)] - TARGET) / step
     if not 4 <= fine <= 60:
         raise ngspice.SimulationError(f"band {coarse} needs fine code {fine:.1f} for 3.2 GHz")
-
-    blocks.update(coarse=coarse, fine=fine, fine_step_hz=step, f_mid_hz=found[(coarse, 32)],
-                  band_step_hz=-slope)
-    return blocks
+    return fine, step
 
 
 def frequency_above(found, estimate, slope):
@@ -318,13 +337,43 @@ def held_run(settings, workdir, logic, name, code):
     table, cost = run_deck(settings, workdir / f"held_{name}", dict(logic, preset_fine=code), 0, 0, edges, end)
     cycles = cycle_table(table, vdd, HELD_LAST_CYCLE + 1)
     write_cycles(workdir / f"held_{name}.csv", cycles)
+    return {"code": code, "cycles": cycles, "cost": cost, **held_figures(table, vdd, cycles)}
+
+
+def held_figures(table, vdd, cycles):
+    """DCO frequency from the divider's release on, the pulse offset and DIV - REF where REF steps.
+
+    The record ends a cycle before REF steps, so the delay of the step cycle is the last
+    one moved on by 32 DCO periods less a reference period."""
     release = cycles["ref"][loop_logic.WAKE_DIV]
     dco_hz = tank_frequency(table, release, table["time"][-1])
     return {
-        "code": code, "cycles": cycles, "cost": cost, "dco_hz": dco_hz,
+        "dco_hz": dco_hz,
         "tin_offset_s": tin_offset(table, vdd, cycles),
         "step_delay_s": cycles["delay"][HELD_LAST_CYCLE] + RATIO / dco_hz - PERIOD,
     }
+
+
+# LOOP FIGURES
+def held_sign(runs):
+    """Fine sign from the held runs, +1 when more fine units slow the oscillator."""
+    return measure.fine_sign(runs["fewer"]["dco_hz"], runs["more"]["dco_hz"])
+
+
+def phase_error(cycles, words, logic):
+    """Lock point from the converter words of the last cycles, and DIV - REF less it a cycle."""
+    lock_point = measure.word_lock_point(cycles["delay"], words, logic["set_code"] / 16, logic["lsb_s"],
+                                         count=SETTLED)
+    return lock_point, cycles["delay"] - lock_point
+
+
+def lock_power(table, vdd, cycles):
+    """Supply power of both domains and of the DCO domain alone over the last SETTLED cycles."""
+    window = (cycles["ref"][-SETTLED - 1], cycles["ref"][-1])
+    supply_w = sum(measure.supply_power(table["time"], vdd, table[name], *window)
+                   for name in ("supply_dco", "supply"))
+    dco_w = measure.supply_power(table["time"], vdd, table["supply_dco"], *window)
+    return supply_w, dco_w
 
 
 # MAIN
@@ -362,7 +411,7 @@ def main():
     # FINE SIGN WITH THE CODES HELD
     runs = held_runs(settings, workdir, logic)
     fewer, more = runs["fewer"], runs["more"]
-    sign = measure.fine_sign(fewer["dco_hz"], more["dco_hz"])
+    sign = held_sign(runs)
     print(f"held_fewer_ghz = {fewer['dco_hz'] / 1e9:.5f}")
     print(f"held_more_ghz = {more['dco_hz'] / 1e9:.5f}")
     print(f"fine_sign = {sign}")
@@ -432,9 +481,7 @@ def main():
         return 1
 
     # PHASE ERROR
-    lock_point = measure.word_lock_point(cycles["delay"], words, logic["set_code"] / 16, logic["lsb_s"],
-                                         count=SETTLED)
-    error = cycles["delay"] - lock_point
+    lock_point, error = phase_error(cycles, words, logic)
     initial = error[STEP_CYCLE]
 
     # MODEL FROM THE SAME START
@@ -446,10 +493,7 @@ def main():
     write_cycles(record, cycles, [("dout", words), ("error_ps", error * 1e12), ("model_error_ps", model_error * 1e12)])
 
     # POWER IN LOCK
-    window = (cycles["ref"][-SETTLED - 1], cycles["ref"][-1])
-    supply_w = sum(measure.supply_power(table["time"], vdd, table[name], *window)
-                   for name in ("supply_dco", "supply"))
-    dco_w = measure.supply_power(table["time"], vdd, table["supply_dco"], *window)
+    supply_w, dco_w = lock_power(table, vdd, cycles)
 
     print(f"first_update_cycle = {FIRST_UPDATE}")
     print(f"lock_point_ns = {lock_point * 1e9:.4f}")

@@ -275,6 +275,11 @@ def converter_run(settings, name, tin, workdir=None, **options):
 
 def logic_samples(table, vdd):
     """Words read on each REF rising edge, as the logic registers them."""
+    missing = [name for name in ["time", "ref"] + WORD if name not in table]
+    if missing:
+        raise ValueError("converter table lacks " + ", ".join(missing))
+    if not all(np.all(np.isfinite(table[bit])) for bit in WORD):
+        raise ValueError("word waveforms hold non-finite values")
     time = table["time"]
     edges = crossings(time, table["ref"], vdd / 2, "rise")
     bits = {bit: (np.interp(edges, time, table[bit]) > vdd / 2).astype(int) for bit in WORD}
@@ -302,6 +307,10 @@ def stage2_check(table, vdd, d1_edges, c2, p2, t2):
     # each logic sample holds the stage-2 word of the DCLK2 edge before it
     held = np.searchsorted(clocks, d1_edges) - 1
     valid = held >= 0
+    if np.count_nonzero(valid) < 2:
+        raise ValueError("fewer than two samples follow a DCLK2 edge")
+    if not closes.size:
+        raise ValueError("QE1 never falls")
     sampled = clocks[held[valid]]
     analog = np.searchsorted(transitions, sampled)
     digital, _ = stage2_decode(c2[valid], p2[valid], t2[valid])
@@ -470,6 +479,13 @@ def quantization_error(words, tin):
     DOUT is fitted as offset + gain * TIN at the latency that fits best, and what is
     left, referred to TIN, is the quantization error."""
     words = np.asarray(words, dtype=float)
+    tin = np.asarray(tin, dtype=float)
+    if words.ndim != 1 or words.size < 3:
+        raise ValueError("need three or more words")
+    if tin.size < words.size + LATENCIES - 1:
+        raise ValueError(f"{tin.size} TIN values do not cover {words.size} words at {LATENCIES} latencies")
+    if not (np.all(np.isfinite(words)) and np.all(np.isfinite(tin))):
+        raise ValueError("words or TIN hold non-finite values")
     best = None
     for lag in range(LATENCIES):
         start = tin.size - words.size - lag
@@ -482,6 +498,13 @@ def quantization_error(words, tin):
     if gain <= 0:
         raise ValueError(f"converter gain {gain:.4g} codes/s is not positive")
     return residue / gain, gain
+
+
+def lsb(f_low, f_high):
+    """Converter LSB (s) from the ring's low and high frequencies (Hz)."""
+    if not (np.isfinite(f_low) and np.isfinite(f_high) and 0 < f_low < f_high):
+        raise ValueError(f"fH {f_high:.4g} Hz is not above fL {f_low:.4g} Hz")
+    return 1 / (18 * (f_high - f_low))
 
 
 def shaping(errors):
@@ -655,10 +678,6 @@ def main():
         runs = {seed: run.result() for seed, run in records.items()}
         (f_low, f_high), sweep_table, late_table = side.result()
 
-    if f_high <= f_low:
-        raise ngspice.SimulationError(f"fH {f_high:.4g} Hz is not above fL {f_low:.4g} Hz")
-    lsb = 1 / (18 * (f_high - f_low))
-
     # records
     results = {seed: record_figures(settings, f"record_{seed}", inputs[seed], runs[seed][0]) for seed in SEEDS}
     errors, gains = [], []
@@ -712,7 +731,7 @@ def main():
         "words_after_ref_ns": words_ss * 1e9,
         "dclk1_setup_ss_ps": setup_ss * 1e12,
         "dclk1_hold_ss_ps": hold_ss * 1e12,
-        "lsb_ps": lsb * 1e12,
+        "lsb_ps": lsb(f_low, f_high) * 1e12,
         "gain_lsb_ps": 1e12 / np.mean(gains),
         "fl_ghz": f_low / 1e9,
         "fh_ghz": f_high / 1e9,

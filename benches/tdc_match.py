@@ -19,6 +19,18 @@ WINDOWS = 10
 WARMUP = 2
 
 
+def match_figures(gain_error, windows, cpu_min):
+    """Printed figures of the run from its stage-2 gain error (fraction, positive when ring 2 is fast)."""
+    if not np.isfinite(gain_error):
+        raise ValueError("stage-2 gain error is not finite")
+    return {
+        "stage2_gain_error_pct": abs(gain_error) * 100,
+        "stage2_gain_signed_pct": gain_error * 100,
+        "windows": windows,
+        "cpu_min": cpu_min,
+    }
+
+
 def main():
     settings = tdc.ngspice.corner()
     vdd = settings["vdd"]
@@ -32,13 +44,7 @@ def main():
         raise ngspice.SimulationError(f"only {opens.size} complete QE1 windows")
     gain_error = tdc.stage2_period_error(table, vdd, opens, closes, tdc.RUN_SETTLE)
 
-    figures = {
-        "stage2_gain_error_pct": abs(gain_error) * 100,
-        "stage2_gain_signed_pct": gain_error * 100,
-        "windows": opens.size,
-        "cpu_min": tdc.cpu_minutes(cpu_start),
-    }
-    tdc.print_figures(figures)
+    tdc.print_figures(match_figures(gain_error, opens.size, tdc.cpu_minutes(cpu_start)))
     return 0
 
 

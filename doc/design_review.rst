@@ -156,7 +156,8 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - high
      - ``tdc_en`` stops the rings, so the IP has a standby operating point. Loop-level benches
        start there and wake the IP through the logic.
-     - LOOP_START
+     - Loop bench (``loop``) and ``make lock`` (``runs/lock_tt.log``), both from the standby
+       point. The recorded run still drifted and did not lock, so lock_typical stays open.
    * - 17
      - The fixed tank capacitance was inversion-mode MOS crossing threshold every cycle, so the
        oscillator pushed -324 MHz/V. Over the supply range that is 1.5 fine ranges, and 6 mV of
@@ -164,21 +165,24 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - high
      - Linear fixed capacitance, pushing at most 100 MHz/V at every corner (own row), a
        ``vdd_dco`` domain with on-chip decoupling, package branches in the loop bench.
-     - PUSHING
+     - ``dco.pushing_mhz_per_v`` at tt, ss and ff, own row ``pushing``. The spur bench with the
+       simulated ripple: not built yet.
    * - 18
      - An off coarse bit's bottom plates floated, dipped below vss at the swing's trough and were
        pumped up by the switch junctions, so the frequency crept 0.7 MHz after the oscillator
        bench had measured it.
      - medium
      - Off plates held at the DCO supply through a PMOS driven by the bit.
-     - DRIFT
+     - ``make drift`` (``runs/dco_drift_tt.log``): 27.8 and 31.8 kHz over the last 500 ns at
+       bands 0 and 31, against a 296.7 kHz fine step.
    * - 19
      - ``dco_en`` cut only the DCO tail. The CML divider, the four CML-to-CMOS buffers and the DCO
        buffer stayed on in standby, and ``nb_dco`` moved the DCO by 3 MHz for 10 uA.
      - medium
      - Their tails cut by ``dco_en``, and an RC filter on ``nb_dco`` that is bypassed while the DCO
        wakes.
-     - STANDBY
+     - ``standby`` bench at tt, ss and ff, and the oscillator bench's ``wake_ns`` from the standby
+       point at each corner.
    * - 20
      - The DCO buffer stopped above 2.5 GHz at ss, -40 C and 1.71 V, so there was no DIV there.
        The divider bench drove half the real tank swing, and the oscillator bench loaded the
@@ -186,7 +190,8 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - high
      - A divider clock path that divides at every corner and crossing, driven by the real tank
        swing, and benches with the real drive and load.
-     - CROSSING
+     - ``div32`` bench driven by the oscillator at tt, ss and ff, and the ss and ff cold crossings
+       in ``runs/crossings.md``.
    * - 21
      - The logic missed 10 ns at the slow Liberty by 17.4 ns after synthesis, with the decode, the
        two poles and the products in series.
@@ -214,27 +219,30 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - high
      - Several seeded records side by side, and the spread of the estimator on the ideal
        converter at the measured frequencies printed and tested.
-     - SHAPING
+     - ``tdc`` bench (``shaping_db_per_decade`` and the ideal converter's figure and spread), and
+       the estimator over 20 seeds in ``tests/test_tdc_bench.py``. converter_shaping is unmet.
    * - 25
      - Any error in how far ring 2 advances in a window is shaped to first order only. Ring 2 ran
        on for 104 to 249 ps after QE1 fell, and its switches saw the DIV edge while it held.
      - high
      - Ring 2 switched by TIN and QE1; stage-2 gain and hold error measured as figures.
-     - STAGE2
+     - ``tdc`` bench: ``stage2_gain_error_pct`` and ``hold_error_period_rms`` at tt.
    * - 26
      - The stage-2 decode trusted circuit timing: 6 of 256 samples disagreed, and one real extra
        count costs 3.7 ps and 25 dB/decade.
      - high
      - A toggle on phase 0 sampled with the words, and a decode that adds or drops one count next
        to the counter's edge and flags any other mismatch.
-     - DECODE
+     - The RTL decode against its mirror over every word, and slips at indices 17, 0, 1 and 2, in
+       ``tests/``. ``flagged_samples`` in the ``tdc`` bench (own row, unmet).
    * - 27
      - The converter ran at 25 ps, 29 steps an fH cycle, never compared with a finer step, and its
        DCLK1 margins were unknown at ss and ff.
      - medium
      - Words at 25 ps equal to those of a 10 ps run on 32 samples, or a finer step; setup and
        hold margins printed.
-     - TDCSTEP
+     - ``make tdc-step`` (``runs/tdc_step.log``): the words differ on all 32 samples, so the case
+       is open. DCLK1 margins are printed at tt and ss, not yet at ff.
    * - 28
      - The measurements behind the loop, quadrature, flow, bias and divider figures had no tests,
        so planted slips (a best for a worst, a swapped edge pairing, a minimum for a maximum) left
@@ -242,20 +250,25 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - high
      - Known-answer tests of every figure a bench prints, with unequal values in both orders and
        the ideal in-band noise within 20 %.
-     - MEASURE
+     - Known-answer tests of the bench figures in ``tests/``. A slip check made by hand in a copy
+       of the tree (112 slips) found 27 that no test caught. Tests were added for those in the
+       oscillator, bias, divider and converter benches. Those in the loop bench and in
+       ``pulse_offset`` still have none.
    * - 29
      - The committed lock log did not come from the committed bench, and the bench raised before
        printing anything when a cycle had no DIV edge.
      - medium
      - Benches write their per-cycle record before failing; long runs record their command and
        commit.
-     - RECORDS
+     - ``make lock`` records its command and commit in ``runs/lock_tt.log``, and the loop bench
+       writes ``cycles.csv`` before any check.
    * - 30
      - The loop bench always reached its 60 minutes in CI, which pushed the converter bench past
        its own limit.
      - medium
      - Forty reference cycles after the first code update, and every bench's CPU time recorded.
-     - CPU
+     - Each bench prints ``cpu_min``, and the README keeps the figures beside the budget. The loop
+       bench takes 78 CPU minutes, over its 60 in CI.
    * - 31
      - The end state of the first loop run matched the fine bank with every unit on while its log
        showed the code at 0, and the sign of the fine path through the co-simulation vectors was
@@ -263,7 +276,7 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - high
      - The loop bench first checks, with the codes held through the logic's own outputs, that the
        oscillator slows as units are added.
-     - FINESIGN
+     - ``loop.fine_sign``, +1 in ``runs/lock_tt.log``.
    * - 32
      - With rho = alpha^2/32 in acquisition, a 300 ps step shifts gear with -8.9 ps left and then
        decays over 192 cycles, 17 ps rms against 10 ps, and a 200 ps relock needs about 2.2 us.
@@ -280,7 +293,8 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - With TIN low, QE1 lasts up to 2/fL, so the words arrive at least 4.8 ns after REF at ss.
      - medium
      - The logic's input delay is taken from the TIN-low case at ss.
-     - WORDSLATE
+     - ``words_after_ref_ns`` at ss with TIN low in the ``tdc`` bench. The logic's input delay is
+       not set from it yet.
    * - 35
      - A ten-cycle run woken from standby cannot start in lock: the DCO needs 15 to 36 ns, and
        realignment lands within +-0.2 ns, ten times the offset.
@@ -292,19 +306,21 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
        a time point.
      - medium
      - The loop bench keeps its 60 minutes and records its CPU time.
-     - CPU
+     - Each bench prints ``cpu_min``, and the README keeps the figures beside the budget. The loop
+       bench takes 78 CPU minutes, over its 60 in CI.
    * - 37
      - Ring 2 follows ring 1's control with nothing to calibrate their gains against each other,
        so their frequency mismatch is a stage-2 gain error with the same first-order leak.
      - high
      - Rings sized for matching, and a short fixed-seed mismatch run of the converter.
-     - MISMATCH
+     - ``tdc_match`` bench with 10 fixed seeds, own row ``stage2_mismatch`` (unmet).
    * - 38
      - The benches added by the plan came to 565 to 900 CPU minutes against 480 on 8 cores in an
        hour.
      - high
      - A CPU budget for every bench, about 490 minutes, and each bench's CPU time printed.
-     - CPU
+     - Each bench prints ``cpu_min``, and the README keeps the figures beside the budget. The loop
+       bench takes 78 CPU minutes, over its 60 in CI.
    * - 39
      - A circuit fault planted in the coarse bank to move a row of the model stops moving it once
        the bank is drawn and extracted.

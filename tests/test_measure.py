@@ -380,6 +380,15 @@ def test_pulse_offset_is_the_width_less_the_edge_delay():
     assert pulse_offset(ref, delays, rise, fall - 80e-12, T / 2) == pytest.approx(-40e-12, abs=1e-16)
 
 
+def test_pulse_offset_is_the_median_over_the_cycles():
+    ref = np.arange(3) * T
+    delays = np.array([5.0e-9, 4.0e-9, 4.5e-9])
+    rise = ref + 60e-12
+    offsets = np.array([90e-12, 10e-12, 20e-12])
+    assert pulse_offset(ref, delays, rise, rise + delays + offsets, T / 2) == pytest.approx(20e-12, abs=1e-16)
+    assert pulse_offset(ref, delays, rise, rise + delays + offsets[::-1], T / 2) == pytest.approx(20e-12, abs=1e-16)
+
+
 def test_pulse_offset_raises_without_pairs():
     ref = np.arange(3) * T
     with pytest.raises(ValueError):

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import tdc as tdc_bench  # noqa: E402
+import tdc_match  # noqa: E402
 from model.dcf import STATES, dout, ring_phase  # noqa: E402
 from model.spectrum import inband_rms  # noqa: E402
 
@@ -65,6 +66,43 @@ def test_swapped_sign_fails():
     _, tin = tdc_bench.sinusoid(256, 1)
     with pytest.raises(ValueError):
         tdc_bench.quantization_error(-bench_words(tin), tin)
+
+
+@pytest.mark.parametrize("lag", [0, 2])
+def test_quantization_error_is_the_exact_residue_referred_to_tin(lag):
+    _, tin = tdc_bench.sinusoid(64, 1)
+    count = tin.size - tdc_bench.WARMUP - 3
+    start = tin.size - count - lag
+    basis = np.column_stack([tin[start:start + count], np.ones(count)])
+    pattern = np.resize([0.5, -0.25, 0.375, -0.5, 0.125], count)
+    residue = pattern - basis @ np.linalg.lstsq(basis, pattern, rcond=None)[0]
+    gain = 18 * (F_HIGH - F_LOW)
+    words = 190 + gain * tin[start:start + count] + residue
+    error, fitted = tdc_bench.quantization_error(words, tin)
+    assert fitted == pytest.approx(gain, rel=1e-9)
+    assert np.max(np.abs(residue)) > 0.3
+    assert np.allclose(error, residue / gain, rtol=0, atol=1e-16)
+
+
+def test_quantization_error_rejects_missing_or_garbled_words():
+    _, tin = tdc_bench.sinusoid(64, 1)
+    words = bench_words(tin)
+    garbled = words.copy()
+    garbled[7] = np.nan
+    with pytest.raises(ValueError):
+        tdc_bench.quantization_error(garbled, tin)
+    with pytest.raises(ValueError):
+        tdc_bench.quantization_error(words, tin[:words.size])
+    with pytest.raises(ValueError):
+        tdc_bench.quantization_error(words[:2], tin)
+
+
+def test_lsb_of_known_ring_frequencies():
+    assert tdc_bench.lsb(0.7e9, 1.4e9) == pytest.approx(79.365e-12, rel=1e-4)
+    assert tdc_bench.lsb(0.665e9, 1.369e9) == pytest.approx(78.914e-12, rel=1e-4)
+    for f_low, f_high in ((1.4e9, 0.7e9), (0.7e9, 0.7e9), (np.nan, 1.4e9), (0.7e9, np.inf)):
+        with pytest.raises(ValueError):
+            tdc_bench.lsb(f_low, f_high)
 
 
 def shaped_words(tin, lsb_codes, seed):
@@ -200,6 +238,70 @@ def test_word_checks_count_slips_and_flags():
     assert tdc_bench.word_checks(c2, p2, true) == (0, 0)
 
 
+@pytest.mark.parametrize("mended, flagged", [((1, 17, 2), (5,)), ((0,), (5, 9, 12))])
+def test_word_checks_keep_flagged_samples_out_of_the_slips(mended, flagged):
+    indices = (4,) + mended + flagged + (11,)
+    c2 = np.array([2, 5, 0, 7, 3, 6, 1][:len(indices)])
+    p2 = np.array([WORD_OF_PHASE[index] for index in indices])
+    toggle = (c2 ^ p2) & 1
+    toggle[1:1 + len(mended) + len(flagged)] ^= 1
+    assert tdc_bench.word_checks(c2, p2, toggle) == (len(mended), len(flagged))
+
+
+def test_word_checks_reject_garbled_words():
+    with pytest.raises(ValueError):
+        tdc_bench.word_checks([3, 8], [WORD_OF_PHASE[1], WORD_OF_PHASE[5]], [0, 1])
+    with pytest.raises(ValueError):
+        tdc_bench.word_checks([3, 3], [WORD_OF_PHASE[1], WORD_OF_PHASE[5]], [0, 2])
+    with pytest.raises(ValueError):
+        tdc_bench.word_checks([3, 3, 3], [WORD_OF_PHASE[1], WORD_OF_PHASE[5]], [0, 1])
+
+
+# LOGIC SAMPLES
+
+def word_table(at_rise, at_fall, vdd=1.8):
+    """REF at 100 MHz and words that hold at_rise around each REF rise and at_fall around each fall."""
+    time = np.arange(0, 45e-9, 10e-12)
+    rises = 2e-9 + 10e-9 * np.arange(4)
+    ref = np.zeros_like(time)
+    for rise in rises:
+        ref += np.clip((time - rise) / 40e-12, 0, 1) - np.clip((time - rise - 5e-9) / 40e-12, 0, 1)
+    table = {"time": time, "ref": ref * vdd}
+    fields = {"d1": 5, "c2": 3, "p2": 9}
+    for name, width in list(fields.items()) + [("t2", 1)]:
+        for k in range(width):
+            bit = name if name == "t2" else f"{name}_{k}"
+            wave = np.zeros_like(time)
+            for n, rise in enumerate(rises):
+                for value, begin in ((at_rise[name][n], rise - 2.5e-9), (at_fall[name][n], rise + 2.5e-9)):
+                    wave[(time >= begin) & (time < begin + 5e-9)] = (value >> k) & 1
+            table[bit] = wave * vdd
+    return table, rises
+
+
+def test_logic_samples_read_the_words_at_ref_rise():
+    at_rise = {"d1": [3, 17, 30, 8], "c2": [1, 6, 4, 7], "p2": [0x1F0, 0x00F, 0x155, 0x0AA], "t2": [1, 0, 0, 1]}
+    at_fall = {"d1": [12, 5, 21, 26], "c2": [2, 3, 5, 0], "p2": [0x003, 0x1E1, 0x0F0, 0x13C], "t2": [0, 1, 1, 0]}
+    for first, second in ((at_rise, at_fall), (at_fall, at_rise)):
+        table, rises = word_table(first, second)
+        edges, d1, c2, p2, t2 = tdc_bench.logic_samples(table, 1.8)
+        assert np.allclose(edges, rises + 20e-12, rtol=0, atol=1e-12)
+        assert list(d1) == first["d1"] and list(c2) == first["c2"]
+        assert list(p2) == first["p2"] and list(t2) == first["t2"]
+
+
+def test_logic_samples_reject_missing_or_garbled_bits():
+    words = {"d1": [3, 17, 30, 8], "c2": [1, 6, 4, 7], "p2": [1, 2, 3, 4], "t2": [1, 0, 0, 1]}
+    table, _ = word_table(words, words)
+    del table["p2_4"]
+    with pytest.raises(ValueError):
+        tdc_bench.logic_samples(table, 1.8)
+    table, _ = word_table(words, words)
+    table["c2_1"][100] = np.nan
+    with pytest.raises(ValueError):
+        tdc_bench.logic_samples(table, 1.8)
+
+
 # DCLK1 AND WORD TIMING
 
 def counter_table(vdd=1.8, settle=(0.40e-9, 0.45e-9), clock_at=(0.6e-9, 0.62e-9), next_edge=(0.8e-9, 0.9e-9)):
@@ -289,7 +391,7 @@ def test_garbled_waveform_file_fails(tmp_path):
 
 # STAGE-2 AGREEMENT
 
-def stage2_table(skip_count):
+def stage2_table(skip_count, shift=-STATES):
     """Ring-2 waveforms of a few held windows and the words a DCLK2 edge would read.
 
     A skipped count keeps its toggle consistent with the wrong counter, so only the
@@ -317,11 +419,11 @@ def stage2_table(skip_count):
     references = np.array([10e-9 * (n + 1) for n in range(6)])
     held = np.array([phase[np.searchsorted(time, stop + 0.6e-9)] for _, stop in windows])
     total = np.floor(held * STATES).astype(int)
+    if skip_count is not None:
+        total[skip_count] += shift
     c2 = (total // STATES) % 8
     index = total % STATES
     p2 = np.array([WORD_OF_PHASE[(value + 1) % STATES] for value in index])
-    if skip_count is not None:
-        c2[skip_count] = (c2[skip_count] - 1) % 8
     return table, vdd, references, c2, p2, (c2 ^ p2) & 1
 
 
@@ -335,6 +437,56 @@ def test_missed_stage2_count_is_caught():
     table, vdd, references, c2, p2, t2 = stage2_table(3)
     disagreements, _ = tdc_bench.stage2_check(table, vdd, references, c2, p2, t2)
     assert disagreements == 2
+
+
+@pytest.mark.parametrize("shift, expected", [(9, 2), (-9, 2), (8, 0), (-8, 0)])
+def test_stage2_disagreement_starts_at_half_a_period(shift, expected):
+    table, vdd, references, c2, p2, t2 = stage2_table(2, shift)
+    disagreements, _ = tdc_bench.stage2_check(table, vdd, references, c2, p2, t2)
+    assert disagreements == expected
+
+
+def hazard_table(kinds, vdd=1.8):
+    """Ring 2 free at 1 GHz and, every 10 ns, a QE1 window that closes near a ring-2 rise.
+
+    A window of kind "before" closes 100 ps after a rise of phase 0, "after" 100 ps
+    before one, and "clear" midway between two."""
+    time = np.arange(0, 10e-9 * (len(kinds) + 1), 1e-12)
+    nodes = ring_waves(18 * 1e9 * time, vdd)
+    table = {"time": time}
+    for k in range(9):
+        table[f"ring2_{k}"] = nodes[k]
+    close_after_rise = {"before": 100e-12, "after": -100e-12, "clear": 500e-12}
+    closes = np.array([5e-9 + 10e-9 * n + 1e-9 / 18 + close_after_rise[kind] for n, kind in enumerate(kinds)])
+    qe = np.zeros_like(time)
+    dclk2 = np.zeros_like(time)
+    for close in closes:
+        qe[(time >= close - 1.5e-9) & (time < close)] = vdd
+        dclk2[(time >= close + 0.6e-9) & (time < close + 1.6e-9)] = vdd
+    table["qe"], table["dclk2"] = qe, dclk2
+    c2 = np.arange(len(kinds)) % 8
+    p2 = np.full(len(kinds), WORD_OF_PHASE[1])
+    return table, vdd, closes + 3e-9, c2, p2, (c2 ^ p2) & 1
+
+
+@pytest.mark.parametrize("kinds", [("before", "after", "after", "clear"),
+                                   ("clear", "after", "before", "before", "before")])
+def test_window_end_hazards_count_ring2_rises_just_before_qe1_falls(kinds):
+    _, hazards = tdc_bench.stage2_check(*hazard_table(kinds))
+    assert hazards == kinds.count("before")
+
+
+def test_stage2_check_rejects_missing_clocks_or_windows():
+    table, vdd, references, c2, p2, t2 = hazard_table(("before", "after", "clear"))
+    no_clock = dict(table, dclk2=np.zeros_like(table["time"]))
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_check(no_clock, vdd, references, c2, p2, t2)
+    no_window = dict(table, qe=np.zeros_like(table["time"]))
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_check(no_window, vdd, references, c2, p2, t2)
+    with pytest.raises(KeyError):
+        tdc_bench.stage2_check({key: value for key, value in table.items() if key != "ring2_4"},
+                               vdd, references, c2, p2, t2)
 
 
 # DECKS
@@ -393,3 +545,20 @@ def test_stage2_period_error_needs_whole_periods():
     table, opens, closes = gated_rings(1.0)
     with pytest.raises(ValueError):
         tdc_bench.stage2_period_error(table, 1.8, opens, opens + 0.5e-9, tdc_bench.RUN_SETTLE)
+
+
+# MISMATCH FIGURES
+
+@pytest.mark.parametrize("ratio", [1.01, 0.98])
+def test_match_figures_keep_the_sign_of_a_known_mismatch(ratio):
+    table, opens, closes = gated_rings(ratio)
+    error = tdc_bench.stage2_period_error(table, 1.8, opens, closes, tdc_bench.RUN_SETTLE)
+    figures = tdc_match.match_figures(error, opens.size, 0.25)
+    assert figures["stage2_gain_signed_pct"] == pytest.approx((ratio - 1) * 100, abs=0.05)
+    assert figures["stage2_gain_error_pct"] == pytest.approx(abs(ratio - 1) * 100, abs=0.05)
+    assert figures["windows"] == 4 and figures["cpu_min"] == 0.25
+
+
+def test_match_figures_reject_a_missing_error():
+    with pytest.raises(ValueError):
+        tdc_match.match_figures(np.nan, 4, 0.25)

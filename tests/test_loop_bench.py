@@ -1,0 +1,301 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop as loop_bench  # noqa: E402
+from model.ngspice import SimulationError  # noqa: E402
+
+T = loop_bench.PERIOD
+VDD = 1.8
+SAMPLE = 5e-12
+EDGE = 40e-12
+
+
+# SYNTHETIC RECORD
+
+def pwl(time, points):
+    instants, levels = zip(*points)
+    return np.interp(time, instants, levels)
+
+
+def clock(time, rising, high):
+    """Clock with EDGE ramps, rising at each of rising and high for high seconds after each."""
+    points = [(0.0, 0.0)]
+    for edge, width in zip(rising, np.broadcast_to(high, np.shape(rising))):
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, VDD),
+                   (edge + width - EDGE / 2, VDD), (edge + width + EDGE / 2, 0.0)]
+    return pwl(time, points)
+
+
+def steps(time, instants, levels, first):
+    """Level that moves to levels[k] at instants[k], starting at first."""
+    points = [(0.0, first)]
+    for instant, level in zip(instants, levels):
+        points += [(instant - EDGE / 2, points[-1][1]), (instant + EDGE / 2, level)]
+    return pwl(time, points)
+
+
+DELAYS = np.array([3.0, 3.2, 2.9, 3.35, 3.1, 3.05, 3.15]) * 1e-9
+OFFSETS = np.array([30, 40, 40, 40, 40, 90, 40]) * 1e-12    # median 40 ps, mean 45.7 ps
+UNITS = np.array([20.2, 21.1, 22.3, 23.0, 24.4, 25.2, 26.1])
+D1 = np.array([3, 17, 5, 30, 0, 12, 9])
+C2 = np.array([1, 6, 2, 7, 0, 3, 5])
+P2 = np.array([100, 260, 7, 511, 42, 300, 128])
+T2 = np.array([0, 1, 1, 0, 1, 0, 1])
+TANK_HZ = 3.3e9
+
+
+def record(delays=DELAYS, offsets=OFFSETS):
+    """A held run's waveforms: REF from FIRST_REF on, DIV delays[k] after REF edge k,
+    TIN from 60 ps after REF for delays[k] + offsets[k], the words changing 3 ns ahead of
+    each REF edge and the tank at TANK_HZ."""
+    count = delays.size
+    ref = loop_bench.FIRST_REF + T * np.arange(count)
+    end = ref[-1] + 0.7 * T
+    time = np.arange(0.0, end + SAMPLE / 2, SAMPLE)
+    change = ref - 3e-9
+    table = {
+        "time": time,
+        "ref": clock(time, ref, T / 2),
+        "div": clock(time, ref + delays, 1e-9),
+        "tin": clock(time, ref + 60e-12, delays + offsets),
+        "units": steps(time, change, UNITS, 0.0),
+        "d1": steps(time, change, D1, 0.0),
+        "c2": steps(time, change, C2, 0.0),
+        "p2": steps(time, change, P2, 0.0),
+        "t2": steps(time, change, np.where(T2 == 1, 0.7 * VDD, 0.3 * VDD), 0.0),
+        "tank_p": 0.9 + 0.4 * np.sin(2 * np.pi * TANK_HZ * time),
+        "tank_n": 0.9 - 0.4 * np.sin(2 * np.pi * TANK_HZ * time),
+    }
+    return table, ref
+
+
+# BAND AND FINE CODE FROM THE OSCILLATOR RUNS
+
+@pytest.mark.parametrize("f_band8, neighbour", [(3.52e9, 15), (3.48e9, 13)])
+def test_band_estimate_puts_the_target_on_the_fitted_line(f_band8, neighbour):
+    found = {(8, 32): f_band8, (24, 32): f_band8 - 16 * 50e6}
+    slope, estimate, other = loop_bench.band_estimate(found)
+    assert slope == pytest.approx(-50e6)
+    assert estimate == 14
+    assert other == neighbour
+
+
+def test_band_estimate_rejects_a_rising_or_garbled_slope():
+    with pytest.raises(SimulationError):
+        loop_bench.band_estimate({(8, 32): 3.0e9, (24, 32): 3.4e9})
+    with pytest.raises(ValueError):
+        loop_bench.band_estimate({(8, 32): np.nan, (24, 32): 3.0e9})
+    with pytest.raises(KeyError):
+        loop_bench.band_estimate({(8, 32): 3.5e9})
+
+
+@pytest.mark.parametrize("codes", [(14, 15), (15, 14)])
+def test_nearest_band_picks_the_band_nearest_the_target(codes):
+    assert loop_bench.nearest_band({(14, 32): 3.215e9, (15, 32): 3.19e9}, codes) == 15
+    assert loop_bench.nearest_band({(14, 32): 3.19e9, (15, 32): 3.215e9}, codes) == 14
+
+
+def test_nearest_band_rejects_missing_or_garbled_frequencies():
+    with pytest.raises(KeyError):
+        loop_bench.nearest_band({(14, 32): 3.2e9}, (14, 15))
+    with pytest.raises(SimulationError):
+        loop_bench.nearest_band({(14, 32): np.nan, (15, 32): 3.19e9}, (14, 15))
+
+
+def band(f_mid, step=400e3, coarse=15):
+    return {(coarse, 16): f_mid + 16 * step, (coarse, 32): f_mid, (coarse, 48): f_mid - 16 * step}
+
+
+def test_fine_setting_of_a_known_band():
+    fine, step = loop_bench.fine_setting(band(3.204e9), 15)
+    assert step == pytest.approx(400e3)
+    assert fine == pytest.approx(42.0)
+    fine, step = loop_bench.fine_setting(band(3.1944e9, step=300e3), 15)
+    assert step == pytest.approx(300e3)
+    assert fine == pytest.approx(13.333333, abs=1e-5)
+
+
+def test_fine_setting_rejects_a_rising_step_a_far_band_or_garbled_runs():
+    found = band(3.204e9)
+    found[(15, 16)], found[(15, 48)] = found[(15, 48)], found[(15, 16)]
+    with pytest.raises(SimulationError):
+        loop_bench.fine_setting(found, 15)
+    with pytest.raises(SimulationError):
+        loop_bench.fine_setting(band(3.22e9), 15)
+    with pytest.raises(SimulationError):
+        loop_bench.fine_setting(band(np.nan), 15)
+    with pytest.raises(KeyError):
+        loop_bench.fine_setting(band(3.204e9), 16)
+
+
+# LOGIC SETTINGS
+
+def test_logic_settings_from_known_blocks():
+    blocks = {"fl_hz": 2.0e9, "fh_hz": 2.5e9, "fine_step_hz": 400e3, "coarse": 17, "fine": 31.3}
+    logic = loop_bench.logic_settings(blocks)
+    # NL = 20 and NH = 25 a reference period, so the LSB is 10 ns / 90
+    assert logic["lsb_s"] == pytest.approx(111.111e-12, rel=1e-5)
+    assert logic["set_code"] == 16 * 9 * 45
+    assert logic["kp"] == round(256 * 0.2 * (10e-9 / 90) * 3.2e9 / (10e-9 * 400e3))
+    assert logic["kp"] == 4551
+    assert logic["ki"] == 1214
+    assert logic["iir_k"] == 7
+    assert logic["preset_coarse"] == 17
+    assert logic["preset_fine"] == 2003
+
+
+def test_logic_settings_reject_swapped_rings_and_missing_figures():
+    with pytest.raises(ValueError):
+        loop_bench.logic_settings({"fl_hz": 2.5e9, "fh_hz": 2.0e9, "fine_step_hz": 400e3, "coarse": 17,
+                                   "fine": 31.3})
+    with pytest.raises(KeyError):
+        loop_bench.logic_settings({"fl_hz": 2.0e9, "fh_hz": 2.5e9, "coarse": 17, "fine": 31.3})
+
+
+# CYCLE TABLE
+
+def test_cycle_table_reads_delays_and_words_at_rising_ref_edges():
+    table, ref = record()
+    cycles = loop_bench.cycle_table(table, VDD, ref.size)
+    assert cycles["ref"] == pytest.approx(ref, abs=1e-15)
+    assert cycles["delay"] == pytest.approx(DELAYS, abs=1e-15)
+    assert cycles["div"] == pytest.approx(ref + DELAYS, abs=1e-15)
+    assert list(cycles["units"]) == [20, 21, 22, 23, 24, 25, 26]
+    assert list(cycles["d1"]) == list(D1)
+    assert list(cycles["c2"]) == list(C2)
+    assert list(cycles["p2"]) == list(P2)
+    assert list(cycles["t2"]) == list(T2)
+
+
+def test_cycle_table_keeps_the_first_edges_and_marks_a_missing_div():
+    delays = DELAYS.copy()
+    delays[2] = 10.5e-9    # DIV of cycle 2 slips past REF edge 3
+    table, ref = record(delays)
+    cycles = loop_bench.cycle_table(table, VDD, 4)
+    assert cycles["ref"] == pytest.approx(ref[:4], abs=1e-15)
+    assert cycles["delay"][:2] == pytest.approx(DELAYS[:2], abs=1e-15)
+    assert np.isnan(cycles["delay"][2])
+    assert cycles["delay"][3] == pytest.approx(0.5e-9, abs=1e-15)
+
+
+def test_cycle_table_rejects_too_few_edges_and_garbled_records():
+    table, ref = record()
+    with pytest.raises(SimulationError):
+        loop_bench.cycle_table(table, VDD, ref.size + 1)
+    garbled = dict(table, div=table["div"].copy())
+    garbled["div"][100] = np.nan
+    with pytest.raises(ValueError):
+        loop_bench.cycle_table(garbled, VDD, ref.size)
+    with pytest.raises(KeyError):
+        loop_bench.cycle_table({name: values for name, values in table.items() if name != "p2"}, VDD, ref.size)
+
+
+# PULSE OFFSET AND HELD FIGURES
+
+def test_tin_offset_is_the_median_width_less_the_delay():
+    table, ref = record()
+    cycles = {"ref": ref, "delay": DELAYS}
+    assert loop_bench.tin_offset(table, VDD, cycles) == pytest.approx(40e-12, abs=1e-15)
+    table, ref = record(offsets=-OFFSETS)
+    assert loop_bench.tin_offset(table, VDD, cycles) == pytest.approx(-40e-12, abs=1e-15)
+
+
+def test_tin_offset_rejects_a_record_without_pulses():
+    table, ref = record()
+    flat = dict(table, tin=np.zeros_like(table["time"]))
+    with pytest.raises(ValueError):
+        loop_bench.tin_offset(flat, VDD, {"ref": ref, "delay": DELAYS})
+    with pytest.raises(KeyError):
+        loop_bench.tin_offset({name: values for name, values in table.items() if name != "tin"}, VDD,
+                              {"ref": ref, "delay": DELAYS})
+
+
+def test_held_figures_of_a_known_run():
+    table, ref = record()
+    cycles = loop_bench.cycle_table(table, VDD, loop_bench.HELD_LAST_CYCLE + 1)
+    figures = loop_bench.held_figures(table, VDD, cycles)
+    assert figures["dco_hz"] == pytest.approx(TANK_HZ, rel=1e-6)
+    assert figures["tin_offset_s"] == pytest.approx(40e-12, abs=1e-15)
+    # 32 periods at 3.3 GHz are 303 ps short of REF's period, so DIV comes that much earlier
+    assert figures["step_delay_s"] == pytest.approx(DELAYS[5] + 32 / 3.3e9 - 10e-9, abs=1e-15)
+    assert figures["step_delay_s"] == pytest.approx(2.74697e-9, abs=1e-14)
+
+
+def test_held_figures_reject_a_dead_tank():
+    table, ref = record()
+    cycles = loop_bench.cycle_table(table, VDD, loop_bench.HELD_LAST_CYCLE + 1)
+    dead = dict(table, tank_p=np.full_like(table["time"], 0.9), tank_n=np.full_like(table["time"], 0.9))
+    with pytest.raises(ValueError):
+        loop_bench.held_figures(dead, VDD, cycles)
+
+
+# FINE SIGN, PHASE ERROR AND POWER
+
+def test_held_sign_in_both_orders():
+    assert loop_bench.held_sign({"fewer": {"dco_hz": 3.21e9}, "more": {"dco_hz": 3.19e9}}) == 1
+    assert loop_bench.held_sign({"fewer": {"dco_hz": 3.19e9}, "more": {"dco_hz": 3.21e9}}) == -1
+
+
+def test_held_sign_rejects_missing_or_garbled_runs():
+    with pytest.raises(KeyError):
+        loop_bench.held_sign({"fewer": {"dco_hz": 3.21e9}})
+    with pytest.raises(ValueError):
+        loop_bench.held_sign({"fewer": {"dco_hz": np.nan}, "more": {"dco_hz": 3.19e9}})
+
+
+LOCK = 4.0e-9
+LSB = 20e-12
+SET_CODE = 3008    # 188 converter codes
+
+
+def words_for(errors, lag=2):
+    """Words that read the pulse of cycle k - lag with the lock point at LOCK."""
+    words = np.full(errors.size, np.nan)
+    words[lag:] = SET_CODE / 16 + errors[:-lag] / LSB
+    return words
+
+
+def test_phase_error_is_div_minus_ref_less_the_lock_point():
+    errors = 100e-12 * 0.8 ** np.arange(30) * np.where(np.arange(30) % 3 == 1, -1, 1)
+    cycles = {"delay": LOCK + errors}
+    lock_point, error = loop_bench.phase_error(cycles, words_for(errors), {"set_code": SET_CODE, "lsb_s": LSB})
+    assert lock_point == pytest.approx(LOCK, abs=1e-15)
+    assert error == pytest.approx(errors, abs=1e-15)
+    assert error[0] == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_phase_error_rejects_too_few_words():
+    errors = np.full(12, 10e-12)
+    with pytest.raises(ValueError):
+        loop_bench.phase_error({"delay": LOCK + errors}, words_for(errors), {"set_code": SET_CODE, "lsb_s": LSB})
+    with pytest.raises(KeyError):
+        loop_bench.phase_error({"delay": LOCK + errors}, words_for(errors), {"lsb_s": LSB})
+
+
+def test_lock_power_averages_the_last_cycles():
+    ref = loop_bench.FIRST_REF + T * np.arange(40)
+    time = np.arange(0.0, ref[-1] + 2e-9, 0.1e-9)
+    late = time > ref[-loop_bench.SETTLED - 2] + 5e-9
+    table = {"time": time, "supply_dco": np.where(late, -5e-3, -4e-3), "supply": np.where(late, -2e-3, -1e-3)}
+    supply_w, dco_w = loop_bench.lock_power(table, VDD, {"ref": ref})
+    assert dco_w == pytest.approx(9.0e-3, rel=1e-9)
+    assert supply_w == pytest.approx(12.6e-3, rel=1e-9)
+
+
+def test_lock_power_rejects_short_or_garbled_records():
+    ref = loop_bench.FIRST_REF + T * np.arange(40)
+    time = np.arange(0.0, ref[-1] + 2e-9, 0.1e-9)
+    table = {"time": time, "supply_dco": np.full_like(time, -5e-3), "supply": np.full_like(time, -2e-3)}
+    with pytest.raises(IndexError):
+        loop_bench.lock_power(table, VDD, {"ref": ref[:loop_bench.SETTLED]})
+    with pytest.raises(ValueError):
+        loop_bench.lock_power(dict(table, time=time[time < ref[-2]], supply=table["supply"][time < ref[-2]],
+                                   supply_dco=table["supply_dco"][time < ref[-2]]), VDD, {"ref": ref})
+    garbled = dict(table, supply=table["supply"].copy())
+    garbled["supply"][-5] = np.nan
+    with pytest.raises(ValueError):
+        loop_bench.lock_power(garbled, VDD, {"ref": ref})

@@ -29,41 +29,72 @@ are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency, all units on | 3.023 GHz | 2.986 GHz | 3.042 GHz | at most 3.12 | `make tuning`, `runs/dco_*.log` |
-| Highest frequency, all units off | 3.336 GHz | 3.354 GHz | 3.308 GHz | at least 3.28 | same |
-| Least overlap of adjacent bands | 48.2 % | 36.6 % | 59.2 % | at least 20 % | same |
-| Fine step at 3.2 GHz | 296 kHz | 291 kHz | 317 kHz | | same |
-| Oscillator core power | 6.45 mW | 5.12 mW | 7.45 mW | | same |
-| Converter time LSB, fL, fH | 79.0 ps, 0.665, 1.369 GHz | 100.3 ps, 0.512, 1.065 GHz | 61.5 ps, 0.877, 1.779 GHz | | `tdc` bench at tt; ring runs of the same bench at ss and ff |
-| Converter shaping slope (256 samples) | 20.8 dB/decade | | | at least 30 (unmet) | `signoff sim signoff/pll.toml tdc --corner tt` |
-| Converter in-band quantization noise | 5.8 ps | | | | same |
-| Converter samples with stage-2 words disagreeing | 6 of 256 | | | 0 (unmet) | same |
-| Quadrature error, worst of 20 mismatch samples | 2.42 ps (mean 1.45) | | | at most 4 ps | `quadrature` bench, seeds 1 to 20 |
-| Phase generator power (CML /2 and four buffers into 30 fF) | 11.5 mW | 9.1 mW | 14.9 mW | | same, without mismatch |
-| Highest clock that div32 still divides | 5.25 GHz | 4.0 GHz | 8.0 GHz | at least 4 GHz | `div32` bench |
-| DCO buffer and div32 power at 3.2 GHz | 1.17 mW | 1.01 mW | 1.31 mW | | same |
-| Bias start-up from a supply ramp | 339 ns | 377 ns | 309 ns | at most 500 ns | `bias` bench |
+| Lowest frequency, all units on | 3.037 GHz | 2.996 GHz | 3.075 GHz | at most 3.12 | `make tuning`, `runs/dco_*.log` |
+| Highest frequency, all units off | 3.356 GHz | 3.365 GHz | 3.344 GHz | at least 3.28 | same |
+| Least overlap of adjacent bands | 47.9 % | 35.4 % | 58.4 % | at least 20 % | same |
+| Fine step at 3.2 GHz | 296.7 kHz | 283.6 kHz | 308.6 kHz | | same |
+| Supply pushing of vdd_dco (steeper side of +-50 mV) | -34.7 MHz/V | -77.9 MHz/V | -37.0 MHz/V | at most 100 (own row) | same |
+| Tail-current pushing | -28.0 MHz/mA | -16.7 MHz/mA | -33.2 MHz/mA | | same |
+| Oscillator core power | 4.55 mW | 4.14 mW | 4.86 mW | | same |
+| Held-code drift 100 to 600 ns after wake, bands 0 and 31 | 27.8, 31.8 kHz | | | one fine step | `make drift`, `runs/dco_drift_tt.log` |
+| Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | `div32` bench |
+| DCO buffer and div32 power | 1.31 mW | 1.16 mW | 1.47 mW | | same |
+| Standby current of the whole IP | 262 uA | 267 uA | 506 uA | | `standby` bench |
+| Bias start-up from a supply ramp | 341 ns | 377 ns | 309 ns | at most 500 ns (own row) | `bias` bench |
+| Quadrature error, worst of 20 mismatch samples | 3.33 ps | | | at most 4 ps | `quadrature` bench, seeds 1 to 20, run by hand |
+| Phase generator power (CML /2 and four buffers into 30 fF) | 11.35 mW | 8.9 mW | 14.7 mW | | same, without mismatch |
+| Converter time LSB, fL, fH | 79.7 ps, 0.659, 1.356 GHz | | | | `tdc` bench |
+| Converter shaping slope, two seeded 256-sample records | 13.2 dB/decade (ideal at the same fL, fH and seeds: 34.4 +- 2.7) | | | at least 30 (unmet) | same |
+| Converter in-band quantization noise | 4.11 ps (ideal 0.116 ps) | | | | same |
+| Stage-2 gain error, hold error | 0.36 %, 0.0046 period rms | | | | same |
+| Converter samples flagged by the stage-2 decode | 1 of 512 | | | 0 (own row, unmet) | same |
+| DCLK1 setup and hold margins | 67.7, 238.9 ps | 72.4 ps (setup) | | | same |
+| Stage-2 words after REF with TIN low | | 5.95 ns | | | same, ss run |
+| Stage-2 gain error under mismatch, worst of 10 | 1.07 % | | | at most 0.5 % (own row, unmet) | `tdc_match`, seeds run one after another by hand |
+| Converter power | 1.92 mW | | | | `tdc` bench |
 | Acquisition gear (alpha 0.20, rho alpha^2/12, k 7), model | 7.4 MHz, 2.0 dB peaking | | | | `model.loop.bandwidth`, `tests/test_loop.py` |
 | Tracking gear (alpha 0.0678, rho alpha^2/12, k 3), model | 2.0 MHz, 0.66 dB peaking | | | | same |
-| Settled phase error of the whole IP on transistors with its logic, and power | not locked in the first run (fine code at its rail, DIV drifting 28.5 ps a cycle) | | | at most 10 ps, at most 50 mW | `make lock`, `runs/lock_tt.log`, `doc/notes/loop-first-run-drift.md` |
+| Sign of the fine path in the whole IP | +1 (3.2131 GHz at 21 units, 3.2082 GHz at 37) | | | +1 | `make lock`, `runs/lock_tt.log` |
+| Settled phase error of the whole IP on transistors with its logic | not locked, 189.9 ps | | | at most 10 ps | same |
+| Power of the whole IP, both supplies plus 2 mW for the logic | 21.5 mW (not in lock) | | | at most 50 mW | same |
 | Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
 | Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -15.0 ns, -0.18 ns | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate) |
 
+The oscillator, divider, standby and converter figures come from the runs made while these blocks
+were designed, at the commit that adds them; CI repeats every bench and prints its own table.
 
 ## The loop on transistors
 
 The loop bench (`benches/loop.py`) measures the blocks at the corner (converter ring frequencies,
-the band and fine code for 3.2 GHz, the fine step), sets the acquisition gear from them, solves the
-DC state of the analog part, runs 50 ns with the codes held to find the oscillator's frequency with
-its real loads and the divider's edges, and then runs the whole IP on transistors (1,272
-transistors, kit cells counted by their devices) with the logic in Icarus through d_cosim, from the
-preset codes with a 100 ps phase error, for 60 reference cycles. A DCO cycle is 50 steps, so the
-run is about 100,000 time points. Bring-up runs cost 21 to 56 ms a point
-(one ngspice thread, the lower figure on a quiet machine), which puts the run at 35 to 90 minutes
-against the bench's 60, so lock_typical, power and model_agreement stay on the open-items list
-until a run has locked. `make lock` runs the same bench outside the time limit and records it in
-`runs/lock_tt.log`. Its first run took 103,039 time points and 51 minutes of transient, and did not
-lock (`doc/notes/loop-first-run-drift.md`).
+the band and fine code for 3.2 GHz, the fine step) and sets the acquisition gear from them. Every
+supply and `vss` is fed through a package branch of 1 nH and 0.2 Ohm. Each transient computes its
+own operating point with the IP in standby, where the logic holds it out of reset, and the logic
+then wakes the DCO, the converter and the divider on successive REF edges. Two runs with the codes
+held through the logic's own outputs, at the preset less and plus 8 fine units, give the sign of
+the fine path and the divider's edges after the wake. The loop run then steps REF for a 100 ps
+phase error and runs the acquisition gear for 40 reference cycles after the first code update.
+Every cycle (REF and DIV edges, codes, converter words) is written to `cycles.csv` before any
+figure is judged.
+
+`make lock` runs the same bench outside the time limit and records `runs/lock_tt.log` with its
+command and commit, and draws `doc/lock_transient.png`. The recorded run did not lock. The
+oscillator in that run still slowed for hundreds of nanoseconds after the wake, about 9 MHz over
+450 ns, through a bias filter that has since been changed (`doc/notes/loop-wake-drift.md` and
+`doc/notes/dco-bias-filter-wake.md`). The run took 83,137 time points at 37.6 ms a point, and the
+whole bench 78 CPU minutes, which is over its 60 minutes in CI.
+
+### CPU time of the benches
+
+| Bench | Budget in the plan, CPU minutes | Measured, CPU minutes | Where measured |
+| --- | --- | --- | --- |
+| dco | 8 a corner | 10.4, 10.8, 13.9 (tt, ss, ff) | `make tuning`, machine loaded |
+| bias | 7 a corner | 0.02 | `bias` bench |
+| div32 | 7 a corner | 9.6, 7.8, 11.8 | `div32` bench |
+| quadrature | 10 a corner | about 21 for 20 samples | by hand, one sample after another |
+| standby | | 0.2 to 1.1 | `standby` bench |
+| tdc | 75 in all, 40 wall | 124 (65 wall) | `tdc` bench at tt |
+| tdc_match | 15 | about 19 for 10 samples | by hand |
+| loop | 55 | 78 | `make lock` |
 
 ## Use
 
@@ -72,9 +103,19 @@ make          # builds the logic for simulation
 make check    # pytest, then `signoff run` on every configuration in signoff/
 ```
 
-`make lock` runs the loop bench at tt and draws `doc/lock_transient.png`; `make tuning` runs the
-oscillator bench at the three corners and draws `doc/tuning_curves.png`; `make flow` takes the
-logic through the stock OpenROAD flow. Their logs go to `runs/`.
+pytest keeps one listed miss, `tests/test_loop.py::test_acquisition_gear_peaks_about_2_db`, an
+expected failure that does not fail CI: at the converter's real timing the plan's first acquisition
+gear peaks by 7.1 dB (`doc/notes/acquisition-peaking.md`).
+
+These make targets run longer sweeps outside CI and record their results in `runs/`:
+
+| Target | Run | Record |
+| --- | --- | --- |
+| `make lock` | the loop bench at tt, and the lock transient plot `doc/lock_transient.png` | `runs/lock_tt.log` |
+| `make tuning` | the oscillator bench at tt, ss and ff, and `doc/tuning_curves.png` | `runs/dco_*.log` |
+| `make drift` | held-code oscillator runs woken from standby at bands 0 and 31, 600 ns each | `runs/dco_drift_tt.log` |
+| `make tdc-step` | the converter's words at 25 ps and 10 ps steps on the same 32 samples | `runs/tdc_step.log` |
+| `make flow` | the logic through the stock OpenROAD flow | the flow's own reports |
 
 ## Tools
 
