@@ -215,7 +215,7 @@ def test_tin_offset_rejects_a_record_without_pulses():
 
 
 def test_held_figures_of_a_known_run():
-    table, ref = record()
+    table, _ = record()
     cycles = loop_bench.cycle_table(table, VDD, loop_bench.HELD_LAST_CYCLE + 1)
     figures = loop_bench.held_figures(table, VDD, cycles)
     assert figures["dco_hz"] == pytest.approx(TANK_HZ, rel=1e-6)
@@ -226,7 +226,7 @@ def test_held_figures_of_a_known_run():
 
 
 def test_held_figures_reject_a_dead_tank():
-    table, ref = record()
+    table, _ = record()
     cycles = loop_bench.cycle_table(table, VDD, loop_bench.HELD_LAST_CYCLE + 1)
     dead = dict(table, tank_p=np.full_like(table["time"], 0.9), tank_n=np.full_like(table["time"], 0.9))
     with pytest.raises(ValueError):
