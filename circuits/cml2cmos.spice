@@ -7,8 +7,8 @@ xmi_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * PREAMPLIFIER
 * A resistor-loaded pair switches where inp crosses inn, so the common mode and the single-ended
 * shape of the CML outputs do not move the edges.
-xm1 pre inp source vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ switches fully with the divider swing, light load on its outputs
-xm2 preb inn source vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ matches xm1
+xm1 pre inp source vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ switches fully with the divider swing, wide for offset
+xm2 preb inn source vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ matches xm1
 xrl1 vdd pre vss sky130_fd_pr__res_high_po_2p85 l=9.3 mult=1      $ about 1.2 kOhm: 0.9 V swing, high_po for its matching
 xrl2 vdd preb vss sky130_fd_pr__res_high_po_2p85 l=9.3 mult=1     $ matches xrl1
 xrt source tail sky130_fd_pr__res_generic_po w=2 l=29 mult=1      $ about 700 Ohm tail: 0.77 mA from the CML common mode with the switch

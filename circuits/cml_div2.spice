@@ -13,10 +13,10 @@ xmoff tail_gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * The tank sits near mid-supply, which leaves the bias-unit tail no headroom under the clock
 * pair. The clock is therefore AC-coupled onto a common mode of about 1.25 V, so the tail
 * node stays above the 0.4 V that the mirrored tail needs.
-xcp inp ckp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1            $ about 100 fF, four times the two clock gates
-xcn inn ckn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1            $ matches xcp
-xrp ckp clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=2 mult=1   $ about 13 kOhm: corner near 100 MHz, settles in 8 ns
-xrn ckn clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=2 mult=1   $ matches xrp
+xcp inp ckp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1            $ about 100 fF, twice the two clock gates
+xcn inn ckn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1             $ matches xcp
+xrp ckp clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=1 mult=1   $ about 7 kOhm: corner near 200 MHz, settles in 4 ns
+xrn ckn clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=1 mult=1   $ matches xrp
 xmh vdd enb divider_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cuts the divider in standby, under 1 kOhm beside 100 kOhm
 xrt divider_top clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=5 mult=1   $ divider top, about 30 kOhm
 xrb clock_cm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12 mult=1  $ divider bottom, about 70 kOhm: 1.25 V, 18 uA
@@ -51,8 +51,8 @@ xm1 qn dp sense vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58
 xm2 qp dn sense vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ matches xm1
 xm3 qn qp hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ loop gain about 2 while holding
 xm4 qp qn hold vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ matches xm3
-xm5 sense ck tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ switches the tail with the tank swing
-xm6 hold ckb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ matches xm5
+xm5 sense ck tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ switches the tail with the tank swing, wide for matching at 0.9 V of swing
+xm6 hold ckb tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ matches xm5
 xm7 tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=12 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 12 bias units, 1.2 mA
 cw_qp qp vss 1f
 cw_qn qn vss 1f

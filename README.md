@@ -41,8 +41,8 @@ are listed in `signoff/pending`.
 | DCO buffer and div32 power | 1.31 mW | 1.16 mW | 1.47 mW | | same |
 | Standby current of the whole IP | 262 uA | 267 uA | 506 uA | | `standby` bench |
 | Bias start-up from a supply ramp | 341 ns | 377 ns | 309 ns | at most 500 ns (own row) | `bias` bench |
-| Quadrature error, worst of 20 mismatch samples | 3.33 ps | | | at most 4 ps | `quadrature` bench, seeds 1 to 20, run by hand |
-| Phase generator power (CML /2 and four buffers into 30 fF) | 11.35 mW | 8.9 mW | 14.7 mW | | same, without mismatch |
+| Quadrature error, worst of 20 mismatch samples | 4.23 ps (unmet) | | | at most 4 ps | `signoff sim signoff/pll.toml quadrature --corner tt --samples 20` |
+| Phase generator power (CML /2 and four buffers into 30 fF) | 11.5 to 12.5 mW over the samples | | | | same |
 | Converter time LSB, fL, fH | 79.7 ps, 0.659, 1.356 GHz | | | | `tdc` bench |
 | Converter shaping slope, two seeded 256-sample records | 13.2 dB/decade (ideal at the same fL, fH and seeds: 34.4 +- 2.7) | | | at least 30 (unmet) | same |
 | Converter in-band quantization noise | 4.11 ps (ideal 0.116 ps) | | | | same |
@@ -90,7 +90,7 @@ whole bench 78 CPU minutes, which is over its 60 minutes in CI.
 | dco | 8 a corner | 10.4, 10.8, 13.9 (tt, ss, ff) | `make tuning`, machine loaded |
 | bias | 7 a corner | 0.02 | `bias` bench |
 | div32 | 7 a corner | 9.6, 7.8, 11.8 | `div32` bench |
-| quadrature | 10 a corner | about 21 for 20 samples | by hand, one sample after another |
+| quadrature | 10 a corner | 1.5 to 1.6 a sample, 20 samples | `signoff sim` at tt |
 | standby | | 0.2 to 1.1 | `standby` bench |
 | tdc | 75 in all, 40 wall | 124 (65 wall) | `tdc` bench at tt |
 | tdc_match | 15 | about 19 for 10 samples | by hand |
