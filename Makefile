@@ -33,6 +33,8 @@ signoff: all
 check: test signoff
 
 # RECORDED RUNS
+# Each record takes git's status before its log is opened, because the redirect truncates the
+# tracked log and would mark every tree as changed.
 # The loop bench runs here outside signoff, with the corner header and cells that signoff writes
 # for the model bench (the same cells), so that a run longer than the bench's 60 minutes still
 # records its figures. The model bench's own rows are not judged here, so its exit status is not.
@@ -44,8 +46,9 @@ lock: all
 	signoff sim signoff/pll.toml model --corner tt > $(LOCK)/model.log || true
 	test -s $(LOCK_CORNER)/header.spice
 	test -s $(LOCK_CORNER)/cells.spice
+	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
 	{ echo "command: make lock (python3 benches/loop.py at tt with the model bench's header and cells)"; \
-	  echo "commit: $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	  echo "commit: $$commit"; \
 	  status=0; \
 	  SIGNOFF_HEADER=$(abspath $(LOCK_CORNER)/header.spice) SIGNOFF_NETLIST=$(abspath $(LOCK_CORNER)/cells.spice) \
 	  SIGNOFF_DIR=$(abspath $(LOCK)) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
@@ -65,7 +68,9 @@ tdc-step: all
 	signoff sim signoff/pll.toml tdc_match --corner tt --samples 0 > build/tdc_step/corner.log || true
 	test -s $(STEP_CORNER)/header.spice
 	test -s $(STEP_CORNER)/cells.spice
+	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
 	{ echo "command: make tdc-step (TDC_STEP_CHECK=1 python3 benches/tdc.py at tt with the tdc_match bench's header and cells)"; \
+	  echo "commit: $$commit"; \
 	  status=0; \
 	  TDC_STEP_CHECK=1 SIGNOFF_HEADER=$(abspath $(STEP_CORNER)/header.spice) SIGNOFF_NETLIST=$(abspath $(STEP_CORNER)/cells.spice) \
 	  SIGNOFF_DIR=$(abspath build/tdc_step) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
@@ -91,9 +96,8 @@ DRIFT := build/drift
 .PHONY: drift
 drift: all
 	rm -rf $(DRIFT) && mkdir -p $(DRIFT)
-	{ echo "command: make drift"; \
-	  echo "commit: $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
-	} > runs/dco_drift_tt.log
+	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	{ echo "command: make drift"; echo "commit: $$commit"; } > runs/dco_drift_tt.log
 	signoff sim signoff/pll.toml dco --corner tt 2>&1 | tee -a runs/dco_drift_tt.log || true
 	test -s $(SIM)/pll.sim.dco/spec/dco/tt/bands.csv
 	SIGNOFF_HEADER=$(abspath $(SIM)/pll.sim.dco/spec/dco/tt/header.spice) \

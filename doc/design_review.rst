@@ -157,7 +157,7 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - ``tdc_en`` stops the rings, so the IP has a standby operating point. Loop-level benches
        start there and wake the IP through the logic.
      - Loop bench (``loop``) and ``make lock`` (``runs/lock_tt.log``), both from the standby
-       point. The recorded run still drifted and did not lock, so lock_typical stays open.
+       point. The recorded run locks, 14.45 ps against 10 ps, so lock_typical stays open.
    * - 17
      - The fixed tank capacitance was inversion-mode MOS crossing threshold every cycle, so the
        oscillator pushed -324 MHz/V. Over the supply range that is 1.5 fine ranges, and 6 mV of
@@ -268,7 +268,7 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - medium
      - Forty reference cycles after the first code update, and every bench's CPU time recorded.
      - Each bench prints ``cpu_min``, and the README keeps the figures beside the budget. The loop
-       bench takes 78 CPU minutes, over its 60 in CI.
+       bench takes 69 CPU minutes, over its 60 in CI.
    * - 31
      - The end state of the first loop run matched the fine bank with every unit on while its log
        showed the code at 0, and the sign of the fine path through the co-simulation vectors was
@@ -307,7 +307,7 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - medium
      - The loop bench keeps its 60 minutes and records its CPU time.
      - Each bench prints ``cpu_min``, and the README keeps the figures beside the budget. The loop
-       bench takes 78 CPU minutes, over its 60 in CI.
+       bench takes 69 CPU minutes, over its 60 in CI.
    * - 37
      - Ring 2 follows ring 1's control with nothing to calibrate their gains against each other,
        so their frequency mismatch is a stage-2 gain error with the same first-order leak.
@@ -320,7 +320,7 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - high
      - A CPU budget for every bench, about 490 minutes, and each bench's CPU time printed.
      - Each bench prints ``cpu_min``, and the README keeps the figures beside the budget. The loop
-       bench takes 78 CPU minutes, over its 60 in CI.
+       bench takes 69 CPU minutes, over its 60 in CI.
    * - 39
      - A circuit fault planted in the coarse bank to move a row of the model stops moving it once
        the bank is drawn and extracted.
@@ -355,4 +355,6 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - Every bench's workers and each mismatch sample's cost sized so that all that ``signoff
        run`` starts side by side fits 8 cores, and each bench's ``minutes`` at least twice its
        time in a full CI run.
-     - CI
+     - Each bench prints ``cpu_min``. CI within 60 minutes is not met: in a clean-clone run the
+       converter bench takes over an hour of wall time and the loop bench runs past its 60
+       minutes, so its rows stay open.

@@ -54,9 +54,10 @@ are listed in `signoff/pending`.
 | Converter power | 1.92 mW | | | | `tdc` bench |
 | Acquisition gear (alpha 0.20, rho alpha^2/12, k 7), model | 7.4 MHz, 2.0 dB peaking | | | | `model.loop.bandwidth`, `tests/test_loop.py` |
 | Tracking gear (alpha 0.0678, rho alpha^2/12, k 3), model | 2.0 MHz, 0.66 dB peaking | | | | same |
-| Sign of the fine path in the whole IP | +1 (3.2131 GHz at 21 units, 3.2082 GHz at 37) | | | +1 | `make lock`, `runs/lock_tt.log` |
-| Settled phase error of the whole IP on transistors with its logic | not locked, 189.9 ps | | | at most 10 ps | same |
-| Power of the whole IP, both supplies plus 2 mW for the logic | 21.5 mW (not in lock) | | | at most 50 mW | same |
+| Sign of the fine path in the whole IP | +1 (3.2055 GHz with 8 units fewer than the first preset, 3.2007 GHz with 8 more) | | | +1 | `make lock`, `runs/lock_tt.log` |
+| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 40 cycles from 100 ps | 14.45 ps (locked, steady offset of about 14 ps) | | | at most 10 ps (unmet) | same |
+| Power of the whole IP in lock, both supplies plus 2 mW for the logic | 21.5 mW | | | at most 50 mW | same |
+| Model against transistors over the step response | 40.4 % | | | at most 20 % (unmet) | same |
 | Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
 | Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -15.0 ns, -0.18 ns | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate) |
 
@@ -77,11 +78,19 @@ Every cycle (REF and DIV edges, codes, converter words) is written to `cycles.cs
 figure is judged.
 
 `make lock` runs the same bench outside the time limit and records `runs/lock_tt.log` with its
-command and commit, and draws `doc/lock_transient.png`. The recorded run did not lock. The
-oscillator in that run still slowed for hundreds of nanoseconds after the wake, about 9 MHz over
-450 ns, through a bias filter that has since been changed (`doc/notes/loop-wake-drift.md` and
-`doc/notes/dco-bias-filter-wake.md`). The run took 83,137 time points at 37.6 ms a point, and the
-whole bench 78 CPU minutes, which is over its 60 minutes in CI.
+command and commit, and draws `doc/lock_transient.png`. The recorded run (commit 9cc1b14, before
+the last change to the phase generator) locks: from 93.6 ps the error falls within 16 cycles of the
+first code update and then stays at about 14 ps with 3.5 ps rms about it, so `phase_error_ps` is
+14.45 ps against 10 ps. The offset is held by the proportional path, because the loop settled about
+5 fine units away from the preset that the held runs gave, and the acquisition gear's integrator
+removes that slowly. The run took 80,501 time points at 46.1 ms a point with CI beside it, and the
+whole bench 68.7 CPU minutes, which is over its 60 minutes in CI. The record's commit line says
+"with uncommitted changes" because the recipe then truncated the tracked log before it read git's
+status, and the log itself was the only change; the recipe now reads the status first.
+
+An earlier run, from a working tree whose oscillator still slowed for hundreds of nanoseconds after
+the wake through a bias filter that has since been changed, did not lock (189.9 ps,
+`doc/notes/loop-wake-drift.md`).
 
 ### CPU time of the benches
 
@@ -94,7 +103,7 @@ whole bench 78 CPU minutes, which is over its 60 minutes in CI.
 | standby | | 0.2 to 1.1 | `standby` bench |
 | tdc | 75 in all, 40 wall | 124 (65 wall) | `tdc` bench at tt |
 | tdc_match | 15 | about 19 for 10 samples | by hand |
-| loop | 55 | 78 | `make lock` |
+| loop | 55 | 68.7 | `make lock`, beside CI for most of the run |
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The `make lock` run at tt (`runs/lock_tt.log`, schematic) woke the IP from its standby operating
+A `make lock` run at tt (schematic), made from a snapshot of the working tree, woke the IP from its standby operating
 point, placed REF for an initial error of 99.3 ps, and ran 40 cycles after the first code update.
 It did not lock: `phase_error_ps` was 189.9 over the last 16 cycles, where the phase-domain model
 from the same start gives 5.0. The fine code left its preset of 31.9 units at the first update
@@ -24,8 +24,15 @@ the drift and not the model.
 
 ## Fix
 
-Not done. The oscillator must settle within one fine step over its last 500 ns when woken from
-standby (the design review, section Review of the first build), and the loop run is worth
-repeating only once a held-code wake of that length shows it. The proportional path also swings
-the code by 10 to 30 units from cycle to cycle, because the acquisition gear turns one
-converter code into about 17 fine units and the shaped converter noise spans six codes.
+The oscillator's bias filter was changed to 5 kOhm and 2 pF with a bypass for about 30 ns after
+the wake (`dco-bias-filter-wake.md`), after which a 600 ns held-code wake moved 28 to 32 kHz over
+its last 500 ns (`make drift`, `runs/dco_drift_tt.log`), a tenth of a fine step. The loop run was
+then repeated at commit 9cc1b14 (`runs/lock_tt.log`) and locked: from 93.6 ps the error settled
+within 16 cycles of the first code update, to about 14 ps with 3.5 ps rms about it. That run
+misses the 10 ps row by its steady offset, which the proportional path holds because the loop
+settled about 5 fine units (1.6 MHz) from the preset of the held runs, and the acquisition gear's
+small integral gain has not removed that by the 40th cycle.
+
+The proportional path still swings the code by 10 to 30 units from cycle to cycle, because the
+acquisition gear turns one converter code into about 17 fine units and the shaped converter noise
+spans several codes.
