@@ -59,7 +59,7 @@ are listed in `signoff/pending`.
 | Power of the whole IP in lock, both supplies plus 2 mW for the logic | 21.5 mW | | | at most 50 mW | same |
 | Model against transistors over the step response | 40.4 % | | | at most 20 % (unmet) | same |
 | Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
-| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -15.0 ns, -0.18 ns | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate) |
+| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 2 (the detailed router still iterating after 80 minutes), -15.0 ns, -0.18 ns (before the wake sequence) | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate) |
 
 The oscillator, divider, standby and converter figures come from the runs made while these blocks
 were designed, at the commit that adds them; CI repeats every bench and prints its own table.
