@@ -89,9 +89,10 @@ clean:
 	rm -rf build
 
 # OSCILLATOR DRIFT
-# Two held-code wakes of 600 ns take 10 to 20 minutes each, so they stay out of signoff. The dco
-# bench at tt runs first: it leaves the corner header and cells, and the fine step that the
-# drift is judged by. Its own rows are not judged here, so its exit status is not.
+# Two held-code wakes of 600 ns take 10 to 20 minutes each, so they stay out of signoff. They
+# are judged in 10 ns windows from 40 ns after en rises. The dco bench at tt runs first: it
+# leaves the corner header and cells, and the fine step that the drift is judged by. Its own
+# rows are not judged here, so its exit status is not.
 DRIFT := build/drift
 .PHONY: drift
 drift: all

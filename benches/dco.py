@@ -27,9 +27,9 @@ SUPPLY_STEP_V = 0.05
 BIAS_STEP_A = 5e-6        # into nb_dco, about 5 % of the reference current
 
 DRIFT_BANDS = (0, 31)
-DRIFT_STOP_S = 600e-9
-DRIFT_FROM_S = 100e-9     # the last 500 ns are judged
-DRIFT_WINDOW_S = 50e-9
+DRIFT_STOP_S = STANDBY_S + 600e-9
+DRIFT_FROM_S = STANDBY_S + 40e-9     # judged from 40 ns after en rises
+DRIFT_WINDOW_S = 10e-9
 
 
 def circuit(settings, title, coarse, units, supply_offset_v=0.0, bias_inject_a=0.0, wake_s=None):
@@ -369,13 +369,24 @@ def worst_drift(runs):
     return max(drift(frequencies) for frequencies in runs.values())
 
 
+def wake_settle(frequencies):
+    """The window frequency farthest from the last window's, minus the last, in Hz."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size < 2 or not np.all(np.isfinite(frequencies)):
+        raise ValueError("wake settling needs two or more finite window frequencies")
+    departures = frequencies - frequencies[-1]
+    return float(departures[np.argmax(np.abs(departures))])
+
+
 def held_run(settings, workdir, coarse):
     name = f"dco_drift_b{coarse}"
     workdir = Path(workdir)
     ngspice.run(wake_deck(settings, coarse, PUSHING_UNITS, name, DRIFT_STOP_S), workdir, name)
     wave = ngspice.read_wrdata(workdir / f"{name}.txt", ["p", "n", "supply", "bias"])
     frequencies = window_frequencies(wave["time"], wave["p"] - wave["n"], DRIFT_FROM_S, DRIFT_WINDOW_S)
-    np.savetxt(workdir / f"{name}_windows.csv", frequencies, header="frequency in Hz of each 50 ns window from 100 ns")
+    starts = DRIFT_FROM_S - STANDBY_S + DRIFT_WINDOW_S * np.arange(frequencies.size)
+    np.savetxt(workdir / f"{name}_windows.csv", np.column_stack([starts * 1e9, frequencies]), delimiter=",",
+               fmt=["%.1f", "%.1f"], header="from_ns_after_en,frequency_hz", comments="")
     return frequencies
 
 
@@ -383,13 +394,18 @@ def drift_main(settings, bands_path):
     fine_step = tuning_figures(read_bands(bands_path))["fine_step_khz"] * 1e3
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = dict(zip(DRIFT_BANDS, pool.map(lambda band: held_run(settings, settings["dir"], band), DRIFT_BANDS)))
+    print(f"windows of {DRIFT_WINDOW_S * 1e9:.0f} ns from {(DRIFT_FROM_S - STANDBY_S) * 1e9:.0f} ns after en rises")
     for band, frequencies in runs.items():
         print(f"band {band} windows (GHz): " + " ".join(f"{value / 1e9:.6f}" for value in frequencies))
         print(f"drift_b{band}_khz = {drift(frequencies) / 1e3:.1f}")
+        print(f"wake_settle_b{band}_khz = {wake_settle(frequencies) / 1e3:.1f}")
     worst = worst_drift(runs)
+    settle = max(abs(wake_settle(frequencies)) for frequencies in runs.values())
     print(f"fine_step_khz = {fine_step / 1e3:.1f}")
+    print(f"wake_settle_khz = {settle / 1e3:.1f}")
     print(f"drift_within_fine_step = {int(worst <= fine_step)}")
-    return worst <= fine_step
+    print(f"settle_within_third_step = {int(settle <= fine_step / 3)}")
+    return worst <= fine_step and settle <= fine_step / 3
 
 
 def cpu_minutes():

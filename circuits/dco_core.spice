@@ -13,19 +13,23 @@ xmt tail gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=26 ad=1.16 as=1.16 pd=
 
 * BIAS FILTER
 * The filter capacitor stays charged from nb through standby, so a wake only has to
-* share its charge with the tail gate. The bypass closes for about 30 ns after en rises
-* and lets the bias mirror make up that share at its full current. The pole stays near
-* 13 MHz, because a millivolt on the tail gate moves the tank by about 0.7 MHz, and a
-* slower filter would let the ripple that the tank pumps onto the gate, and the bypass's
-* own charge, drift the frequency for hundreds of nanoseconds after a wake.
-xrf nb nbf vss sky130_fd_pr__res_high_po_0p35 l=4                                     ; about 5 kOhm
-xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1                                   ; about 2 pF, 18 dB at the 100 MHz reference
-xmb1 nb en mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; bypass, open in standby
-xmb2 mid endb nbf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; bypass, opens when the delayed en arrives
+* share its charge with the tail gate. The bypass ties nbf to nb for about 25 ns after
+* en rises, and the filter comes back with a time constant of about 4 ns, set by nb's
+* own diode. Whatever is left when the bypass opens decays through the filter resistor
+* in about 17 ns, and the tank moves by about 0.36 MHz for a millivolt on the tail gate,
+* so the bypass must be strong and the capacitor small. The pole stays near 13 MHz to
+* keep 18 dB off a 100 MHz ripple on nb. The halves of the bypass are sized so that the
+* charges they release when it opens nearly cancel.
+xrf nb nbf vss sky130_fd_pr__res_high_po_0p35 l=8                                     ; about 9 kOhm
+xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1                                   ; about 1 pF
+xbyp en endb vss vss vdd vdd byp sky130_fd_sc_hd__and2_1                              ; bypass closed while en is high and the delay has not run out
+xbypb byp vss vss vdd vdd bypb sky130_fd_sc_hd__inv_1
+xmbn nb byp nbf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; low threshold, passes nb with 0.3 V of overdrive
+xmbp nb bypb nbf vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58    ; three times xmbn, so their charges nearly cancel at tt, ss and ff
 
 * WAKE DELAY
-xrd en end vss sky130_fd_pr__res_xhigh_po_0p35 l=30                                    ; about 220 kOhm
-xcd vss end vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58    ; about 0.3 pF once inverted, about 30 ns to the inverter's trip point
+xrd en end vss sky130_fd_pr__res_xhigh_po_0p35 l=26                                    ; about 190 kOhm
+xcd vss end vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58    ; about 0.3 pF once inverted, about 25 ns to the inverter's trip point
 xmd_p endb end vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; delayed inverse of en
 xmd_n endb end vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; half the pfet
 

@@ -248,17 +248,18 @@ def test_window_frequencies_follow_a_chirp():
     rate = 1e6 / 1e-6          # 1 MHz a microsecond
     time_s, diff = chirp(rate)
     found = dco_bench.window_frequencies(time_s, diff, dco_bench.DRIFT_FROM_S, dco_bench.DRIFT_WINDOW_S)
-    centres = dco_bench.DRIFT_FROM_S + dco_bench.DRIFT_WINDOW_S * (np.arange(10) + 0.5)
-    assert found.size == 10
+    # 10 ns windows from 42 ns to 602 ns
+    centres = 42e-9 + 10e-9 * (np.arange(56) + 0.5)
+    assert found.size == 56
     assert found == pytest.approx(3.2e9 + rate * centres, abs=2e3)
-    assert dco_bench.drift(found) == pytest.approx(450e3, rel=0.02)
+    assert dco_bench.drift(found) == pytest.approx(550e3, rel=0.02)
 
 
 @pytest.mark.parametrize("rate", [1e12, -1e12])
 def test_drift_is_a_magnitude_either_way(rate):
     time_s, diff = chirp(rate)
     found = dco_bench.window_frequencies(time_s, diff, dco_bench.DRIFT_FROM_S, dco_bench.DRIFT_WINDOW_S)
-    assert dco_bench.drift(found) == pytest.approx(450e3, rel=0.02)
+    assert dco_bench.drift(found) == pytest.approx(550e3, rel=0.02)
 
 
 def test_steady_oscillator_has_no_drift():
@@ -278,6 +279,49 @@ def test_a_window_without_edges_fails():
 def test_drift_refuses_short_or_bad_records(values):
     with pytest.raises(ValueError):
         dco_bench.drift(values)
+
+
+# WAKE SETTLING
+def settling_wave(step_hz, tau_s=17e-9, f0=3.2e9):
+    """Frequency f0 + step_hz * exp(-t / tau_s) after en rises, integrated into a sine."""
+    time_s = np.arange(0, dco_bench.DRIFT_STOP_S + 2.5e-12, 5e-12)
+    after = np.clip(time_s - dco_bench.STANDBY_S, 0, None)
+    phase = 2 * np.pi * (f0 * time_s + step_hz * tau_s * (1 - np.exp(-after / tau_s)))
+    return time_s, np.sin(phase)
+
+
+@pytest.mark.parametrize("step", [2e6, -2e6])
+def test_wake_settle_of_an_exponential(step):
+    time_s, diff = settling_wave(step)
+    found = dco_bench.window_frequencies(time_s, diff, dco_bench.DRIFT_FROM_S, dco_bench.DRIFT_WINDOW_S)
+    # mean of the exponential over 40 to 50 ns after en, against a settled last window
+    expected = step * 17e-9 / 10e-9 * (np.exp(-40 / 17) - np.exp(-50 / 17))
+    assert expected == pytest.approx(np.sign(step) * 1.438e5, rel=0.01)
+    assert dco_bench.wake_settle(found) == pytest.approx(expected, rel=0.03)
+
+
+def test_wake_settle_of_a_steady_oscillator():
+    time_s, diff = settling_wave(0.0)
+    found = dco_bench.window_frequencies(time_s, diff, dco_bench.DRIFT_FROM_S, dco_bench.DRIFT_WINDOW_S)
+    assert abs(dco_bench.wake_settle(found)) < 2e3
+
+
+@pytest.mark.parametrize("early, late, expected", [(100e3, -300e3, -300e3), (-100e3, 300e3, 300e3),
+                                                    (300e3, -100e3, 300e3), (-300e3, 100e3, -300e3)])
+def test_wake_settle_keeps_the_largest_departure_with_its_sign(early, late, expected):
+    frequencies = 3.2e9 + np.array([early, late, 20e3, 0.0])
+    assert dco_bench.wake_settle(frequencies) == pytest.approx(expected)
+
+
+def test_wake_settle_is_against_the_last_window():
+    frequencies = 3.2e9 + np.array([0.0, 0.0, 0.0, 150e3])
+    assert dco_bench.wake_settle(frequencies) == pytest.approx(-150e3)
+
+
+@pytest.mark.parametrize("values", [[3.2e9], [3.2e9, np.nan], [], ["garbled", 3.2e9]])
+def test_wake_settle_refuses_short_or_bad_records(values):
+    with pytest.raises(ValueError):
+        dco_bench.wake_settle(values)
 
 
 # BIAS START-UP

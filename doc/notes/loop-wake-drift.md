@@ -33,6 +33,13 @@ misses the 10 ps row by its steady offset, which the proportional path holds bec
 settled about 5 fine units (1.6 MHz) from the preset of the held runs, and the acquisition gear's
 small integral gain has not removed that by the 40th cycle.
 
+The steady offset comes from the oscillator and not from the loop. At the wake the bias
+filter still held the tail gate about 5 mV low 40 to 50 ns after en rose, so the held runs, which
+measure the preset at 40 to 57 ns, read the band about 1.7 MHz above its settled frequency, and the
+frequency kept falling until about 90 ns (see the note on the filter's settling after a wake). The
+filter now settles within 100 kHz from 40 ns on at tt, ss and ff. The loop run has to be repeated
+on the new filter to show the offset gone.
+
 The proportional path still swings the code by 10 to 30 units from cycle to cycle, because the
 acquisition gear turns one converter code into about 17 fine units and the shaped converter noise
 spans several codes.
