@@ -24,7 +24,7 @@ IDEAL_SEED_SETS = 20       # seed sets for the spread of the shaping estimator
 LATENCIES = 6              # REF cycles searched for the DOUT latency
 INPUT_CYCLES = 3           # input periods in the record, prime to its length
 SAMPLES = int(os.environ.get("TDC_SAMPLES", "256"))   # shorter records for development only
-SWEEP_SAMPLES = min(24, SAMPLES)
+SWEEP_SAMPLES = min(16, SAMPLES)
 LATE_CYCLES = 6            # REF cycles of the TIN-low run at ss
 STEP_SAMPLES = 32          # samples compared between the bench step and the fine step
 WARMUP = 3                 # REF cycles before the first sample
@@ -131,7 +131,7 @@ xhigh high_in vdd_bench 0 0 vdd_bench vdd_bench sw_high sky130_fd_sc_hd__and2_2
         lines.append(f"xring_{band} vdd_dut 0 {sw} vdd_dut 0 vdd_dut nb {nodes} tdc_ring")
         lines.append(f"xbuffer_{band} {band}_y0 0 0 vdd_dut vdd_dut {clock}_b sky130_fd_sc_hd__inv_2")
         lines.append(f"xdrive_{band} {clock}_b 0 0 vdd_dut vdd_dut {clock} sky130_fd_sc_hd__inv_4")
-        lines.append(f"xcount_{band} vdd_dut 0 {clock} {clock}_b 0 "
+        lines.append(f"xcount_{band} vdd_dut 0 {clock} vdd_dut 0 "
                      + " ".join(f"{band}_q{k}" for k in range(3)) + f" {band}_t tdc_counter2")
         lines.append(f"xsample_{band} vdd_dut 0 0 {sampled} " + " ".join(f"{band}_s{k}" for k in range(9)) + " tdc_sampler")
         lines.append(f"cload_{band}_clock {clock} 0 6f")
@@ -236,8 +236,10 @@ xtdc vdd_dut 0 ref div force_hi force_lo tdc_en nb {ports} tdc
 * An inv_1 input stands in for the D pin of each logic flip-flop to keep the run within its time.
 {loads}
 
-* KLU takes about a tenth off a converter run against the default solver.
-.options klu
+* KLU takes about a tenth off a converter run against the default solver, and bypassing devices whose
+* terminals have not moved (most of ring 2, the registers and the pulse flip-flops between events)
+* takes a fifth more.
+.options klu bypass=1
 .control
 set num_threads=1
 set wr_singlescale

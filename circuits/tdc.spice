@@ -40,11 +40,11 @@ xring1 vdd vss sw1 en_on reset en_on nb ring1_0 ring1_1 ring1_2 ring1_3 ring1_4 
 xcount1 vdd vss clock1 dclk1 d1_0 d1_1 d1_2 d1_3 d1_4 tdc_counter
 
 * QUANTIZATION ERROR
-xqegen vdd vss ref clock1 en_on qe dclk1 dclk2 tdc_qegen
+xqegen vdd vss ref clock1 en_on qe dclk1 dclk2 count_open tdc_qegen
 
 * STAGE 2
 xring2 vdd vss sw2 qe reset en_on nb ring2_0 ring2_1 ring2_2 ring2_3 ring2_4 ring2_5 ring2_6 ring2_7 ring2_8 tdc_ring
-xcount2 vdd vss clock2 clock2_b dclk2 c2_0 c2_1 c2_2 t2 tdc_counter2
+xcount2 vdd vss clock2 count_open dclk2 c2_0 c2_1 c2_2 t2 tdc_counter2
 xsample vdd vss dclk2 clock2 ring2_1 ring2_2 ring2_3 ring2_4 ring2_5 ring2_6 ring2_7 ring2_8 p2_0 p2_1 p2_2 p2_3 p2_4 p2_5 p2_6 p2_7 p2_8 tdc_sampler
 
 * RING LOAD MATCHING

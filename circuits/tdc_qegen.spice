@@ -1,4 +1,4 @@
-.subckt tdc_qegen vdd vss ref y0 en qe dclk1 dclk2
+.subckt tdc_qegen vdd vss ref y0 en qe dclk1 dclk2 count_open
 
 * WINDOW
 * The arming flip-flop is held clear in standby, so QE1 stays low while ring 1 is stopped.
@@ -38,6 +38,9 @@ xqe_b qe vss vss vdd vdd qe_b sky130_fd_sc_hd__inv_1
 xsettle qe_b vss vss vdd vdd settle_early sky130_fd_sc_hd__clkdlybuf4s50_1
 xsettle_late settle_early vss vss vdd vdd settle sky130_fd_sc_hd__clkdlybuf4s50_1
 xdclk2 settle vss vss vdd vdd dclk2 sky130_fd_sc_hd__buf_2
+* The stage-2 counter's clock latch stays open from QE1 rising to the first delay stage after QE1 falls,
+* about 0.5 ns, which ring 2's run-on has ended by and which leaves the 3-bit ripple time before DCLK2.
+xopen qe_b settle_early vss vss vdd vdd count_open sky130_fd_sc_hd__nand2_1
 
 * WIRES
 cw_armed armed vss 1f
@@ -45,4 +48,5 @@ cw_first first vss 1f
 cw_stop stop_b vss 1.5f
 cw_clear clear_b vss 1f
 cw_qe qe vss 2f
+cw_count_open count_open vss 2f
 .ends tdc_qegen

@@ -4,8 +4,9 @@ STATES = 18            # nine-stage ring, two transitions a node per period
 STAGE1_MODULUS = 32    # five-bit stage-1 counter
 STAGE2_MODULUS = 8 * STATES   # three-bit stage-2 counter and phase register
 ODD_NODES = 0b010101010
-ADD_ONE = (1, 2)       # phase indices just after the counter's edge
+ADD_ONE = (1, 2, 3)    # phase indices just after the counter's edge
 DROP_ONE = (17, 0)     # phase indices just before it
+TOGGLE_ONLY = (10, 11, 12)   # phase indices just after the toggle's edge
 
 
 def ring_phase(register):
@@ -34,9 +35,10 @@ def stage2_decode(count, register, toggle):
     """Stage-2 total phase (modulo 144) and flag of each sample, checked by the toggle.
 
     A consistent word has count[0] XOR toggle equal to the phase-0 bit. On a mismatch
-    just after the counter's edge (indices 1 and 2) the counter is taken as one short,
-    just before it (indices 17 and 0) as one ahead; any other mismatch is flagged and
-    the counter kept."""
+    just after the counter's edge (indices 1 to 3) the counter is taken as one short,
+    just before it (indices 17 and 0) as one ahead. Just after the falling edge of
+    node 0 (indices 10 to 12) only the toggle is late, so the counter is kept. Any
+    other mismatch is flagged and the counter kept."""
     count = np.asarray(count, dtype=np.int64)
     register = np.asarray(register, dtype=np.int64)
     toggle = np.asarray(toggle, dtype=np.int64)
@@ -50,7 +52,7 @@ def stage2_decode(count, register, toggle):
     mismatch = ((count ^ toggle) & 1) != (register & 1)
     add = mismatch & np.isin(index, ADD_ONE)
     drop = mismatch & np.isin(index, DROP_ONE)
-    flagged = mismatch & ~add & ~drop
+    flagged = mismatch & ~add & ~drop & ~np.isin(index, TOGGLE_ONLY)
     corrected = count + add - drop
     total = (STATES * corrected + (index - 1) % STATES) % STAGE2_MODULUS
     return total, flagged

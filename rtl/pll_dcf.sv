@@ -30,8 +30,9 @@ module pll_dcf (
 
     // COUNTER CHECK
     // A consistent word has c2[0] ^ toggle equal to the phase-0 bit. Next to the
-    // counter's edge a mismatch means the counter is one short (indices 1 and 2)
-    // or one ahead (17 and 0); anywhere else it is flagged and the counter kept.
+    // counter's edge a mismatch means the counter is one short (indices 1 to 3)
+    // or one ahead (17 and 0). Just after node 0 falls (10 to 12) only the toggle
+    // is late and the counter stands. Anywhere else it is flagged and the counter kept.
     logic       mismatch;
     logic [2:0] count;
 
@@ -42,9 +43,10 @@ module pll_dcf (
         flagged = 1'b0;
         if (mismatch) begin
             case (index)
-                5'd1, 5'd2:  count = c2 + 3'd1;
-                5'd17, 5'd0: count = c2 - 3'd1;
-                default:     flagged = 1'b1;
+                5'd1, 5'd2, 5'd3:    count = c2 + 3'd1;
+                5'd17, 5'd0:         count = c2 - 3'd1;
+                5'd10, 5'd11, 5'd12: count = c2;
+                default:             flagged = 1'b1;
             endcase
         end
     end

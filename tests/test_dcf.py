@@ -65,7 +65,7 @@ def test_consistent_words_decode_as_the_counter_says():
     assert not np.any(flagged)
 
 
-@pytest.mark.parametrize("index, slip", [(1, -1), (2, -1), (17, +1), (0, +1)])
+@pytest.mark.parametrize("index, slip", [(1, -1), (2, -1), (3, -1), (17, +1), (0, +1)])
 def test_counter_slips_next_to_its_edge_are_mended(index, slip):
     # Counter one short just after its edge, one ahead just before; the toggle keeps the true parity
     for count in range(8):
@@ -78,13 +78,35 @@ def test_counter_slips_next_to_its_edge_are_mended(index, slip):
         assert stage2_total(slipped, register) != total[0]
 
 
-@pytest.mark.parametrize("index", [3, 5, 8, 9, 10, 12, 16])
+@pytest.mark.parametrize("index", [4, 5, 8, 9, 13, 16])
 def test_mismatch_away_from_the_edge_is_flagged_and_the_counter_kept(index):
     count, register = stage2_words(STATES_PER_COUNT * 5 + index)
     toggle = toggle_of(count, register) ^ 1
     total, flagged = stage2_decode([count], [register], [toggle])
     assert flagged[0]
     assert total[0] == stage2_total(count, register)
+
+
+@pytest.mark.parametrize("index", [10, 11, 12])
+def test_late_toggle_after_the_falling_edge_keeps_the_counter_unflagged(index):
+    # The counter steps only on the rising edge, so a stale toggle after node 0 falls leaves it right
+    for count in range(8):
+        _, register = stage2_words(STATES_PER_COUNT * count + index)
+        toggle = toggle_of(count, register) ^ 1
+        total, flagged = stage2_decode([count], [register], [toggle])
+        assert total[0] == stage2_total(count, register)
+        assert not flagged[0]
+
+
+def test_late_carry_into_the_upper_bits_passes_the_check():
+    # Bit 0 has stepped from 7 to 0 but bits 1 and 2 still read 1: the word looks consistent and
+    # decodes two periods short, so the counter's clock latch, not the check, must prevent it
+    true_count, register = next(words for words in (stage2_words(states) for states in range(300))
+                                if words[0] == 0 and ring_phase(words[1]) == 1)
+    late = 0b110
+    total, flagged = stage2_decode([late], [register], [toggle_of(true_count, register)])
+    assert not flagged[0]
+    assert (stage2_total(true_count, register) - total[0]) % 144 == 2 * STATES_PER_COUNT
 
 
 def test_slip_is_mended_in_the_direction_of_the_edge():

@@ -238,7 +238,7 @@ def test_word_checks_count_slips_and_flags():
     assert tdc_bench.word_checks(c2, p2, true) == (0, 0)
 
 
-@pytest.mark.parametrize("mended, flagged", [((1, 17, 2), (5,)), ((0,), (5, 9, 12))])
+@pytest.mark.parametrize("mended, flagged", [((1, 17, 3), (5,)), ((0, 11), (5, 9, 13))])
 def test_word_checks_keep_flagged_samples_out_of_the_slips(mended, flagged):
     indices = (4,) + mended + flagged + (11,)
     c2 = np.array([2, 5, 0, 7, 3, 6, 1][:len(indices)])

@@ -11,3 +11,7 @@ A converter run costs about 12 s of CPU a reference cycle at a 25 ps step on thi
 ## Fix
 
 The bench's `minutes` is 120. The next run took 65 minutes of wall time and printed `cpu_min = 123.8` beside other benches at tt. It cannot meet the plan's 75 CPU minutes and 40 minutes of wall time with two 256-sample records at this cost, so either the budget or the record count must change.
+
+Later, `.options bypass=1` was added to the converter decks. Devices whose terminals have not moved since the last iteration are then not evaluated again, which covers most of ring 2 between windows, the registers and the pulse flip-flops. A 14-cycle run at tt took 133 s of analysis against 165 s without it, with the same time points (6,126). The start-phase sweep was cut from 24 to 16 samples, since its window-end cases (10 in the run below) are few against the 171 of the two records. Neither a 30 ps maximum step (8 % less time with bypass, in a 12-sample run) nor relaxed tolerances paid for their loss of accuracy.
+
+The run with these changes (`signoff sim signoff/pll.toml tdc --corner tt`, while other benches of the project used the machine's remaining cores) printed `cpu_min = 104.4` and took 49.5 minutes of wall time. That is still above the plan's 75 CPU minutes and 40 minutes of wall time. Each record is 262 reference cycles on its own core, and its time cannot be shortened without a shorter record, a coarser step or fewer devices, so the budget is open. The bench keeps `minutes = 120`, twice the wall time that a full CI run should take.
