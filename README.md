@@ -29,35 +29,35 @@ are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency, all units on | 3.037 GHz | 2.996 GHz | 3.075 GHz | at most 3.12 | `make tuning`, `runs/dco_*.log` |
-| Highest frequency, all units off | 3.356 GHz | 3.365 GHz | 3.344 GHz | at least 3.28 | same |
-| Least overlap of adjacent bands | 47.9 % | 35.4 % | 58.4 % | at least 20 % | same |
-| Fine step at 3.2 GHz | 296.7 kHz | 283.6 kHz | 308.6 kHz | | same |
-| Supply pushing of vdd_dco (steeper side of +-50 mV) | -34.7 MHz/V | -77.9 MHz/V | -37.0 MHz/V | at most 100 (own row) | same |
-| Tail-current pushing | -28.0 MHz/mA | -16.7 MHz/mA | -33.2 MHz/mA | | same |
-| Oscillator core power | 4.55 mW | 4.14 mW | 4.86 mW | | same |
-| Held-code drift 100 to 600 ns after wake, bands 0 and 31 | 27.8, 31.8 kHz | | | one fine step | `make drift`, `runs/dco_drift_tt.log` |
+| Lowest frequency, all units on | 3.032 GHz | 2.989 GHz | 3.070 GHz | at most 3.12 | `make tuning` at commit f2bf0df, `runs/dco_*.log` |
+| Highest frequency, all units off | 3.348 GHz | 3.356 GHz | 3.337 GHz | at least 3.28 | same |
+| Least overlap of adjacent bands | 48.0 % | 35.2 % | 58.5 % | at least 20 % | same |
+| Fine step at 3.2 GHz | 297.6 kHz | 281.2 kHz | 309.5 kHz | | same |
+| Supply pushing of vdd_dco (steeper side of +-50 mV) | -35.6 MHz/V | -77.2 MHz/V | -37.4 MHz/V | at most 100 (own row) | same |
+| Tail-current pushing | -27.4 MHz/mA | -16.2 MHz/mA | -32.5 MHz/mA | | same |
+| Oscillator core power | 4.57 mW | 4.15 mW | 4.90 mW | | same |
+| Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 57.9, 60.1 kHz | | | a third of a fine step | `make drift`, `runs/dco_drift_tt.log` |
 | Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | `div32` bench |
 | DCO buffer and div32 power | 1.31 mW | 1.16 mW | 1.47 mW | | same |
 | Standby current of the whole IP | 262 uA | 267 uA | 506 uA | | `standby` bench |
 | Bias start-up from a supply ramp | 341 ns | 377 ns | 309 ns | at most 500 ns (own row) | `bias` bench |
-| Quadrature error, worst of 20 mismatch samples | 4.23 ps (unmet) | | | at most 4 ps | `signoff sim signoff/pll.toml quadrature --corner tt --samples 20` |
-| Phase generator power (CML /2 and four buffers into 30 fF) | 11.5 to 12.5 mW over the samples | | | | same |
+| Quadrature error, worst of 20 mismatch samples | 2.67 ps | | | at most 4 ps | `signoff sim signoff/pll.toml quadrature --corner tt --samples 20` |
+| Phase generator power (CML /2 and four buffers into 30 fF) | 17.1 to 17.8 mW over the samples | 13.4 to 13.7 mW | 24.0 mW | | same, and 3 samples at ss and ff |
 | Converter time LSB, fL, fH | 79.7 ps, 0.659, 1.356 GHz | | | | `tdc` bench |
-| Converter shaping slope, two seeded 256-sample records | 13.2 dB/decade (ideal at the same fL, fH and seeds: 34.4 +- 2.7) | | | at least 30 (unmet) | same |
-| Converter in-band quantization noise | 4.11 ps (ideal 0.116 ps) | | | | same |
-| Stage-2 gain error, hold error | 0.36 %, 0.0046 period rms | | | | same |
-| Converter samples flagged by the stage-2 decode | 1 of 512 | | | 0 (own row, unmet) | same |
-| DCLK1 setup and hold margins | 67.7, 238.9 ps | 72.4 ps (setup) | | | same |
-| Stage-2 words after REF with TIN low | | 5.95 ns | | | same, ss run |
+| Converter shaping slope, two seeded 256-sample records | 24.4 dB/decade (ideal at the same fL, fH and seeds: 35.7 +- 2.1) | | | at least 30 (unmet) | same |
+| Converter in-band quantization noise | 1.45 ps (ideal 0.116 ps) | | | | same |
+| Stage-2 gain error, hold error | 0.18 %, 0.0045 period rms | | | | same |
+| Converter samples flagged by the stage-2 decode | 0 of 512 (37 mended next to the counter's edge) | | | 0 (own row) | same |
+| DCLK1 setup and hold margins | 67, 229 ps | 73 ps (setup) | | | same |
+| Stage-2 words after REF with TIN low | | 6.01 ns | | | same, ss run |
 | Stage-2 gain error under mismatch, worst of 10 | 0.85 % | | | at most 0.5 % (own row, unmet) | `tdc_match`, clean-clone CI run |
 | Converter power | 1.92 mW | | | | `tdc` bench |
 | Acquisition gear (alpha 0.20, rho alpha^2/12, k 7), model | 7.4 MHz, 2.0 dB peaking | | | | `model.loop.bandwidth`, `tests/test_loop.py` |
 | Tracking gear (alpha 0.0678, rho alpha^2/12, k 3), model | 2.0 MHz, 0.66 dB peaking | | | | same |
-| Sign of the fine path in the whole IP | +1 (3.2055 GHz with 8 units fewer than the first preset, 3.2007 GHz with 8 more) | | | +1 | `make lock`, `runs/lock_tt.log` |
-| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 40 cycles from 100 ps | 14.45 ps (locked, steady offset of about 14 ps) | | | at most 10 ps (unmet) | same |
-| Power of the whole IP in lock, both supplies plus 2 mW for the logic | 21.5 mW | | | at most 50 mW | same |
-| Model against transistors over the step response | 40.4 % | | | at most 20 % (unmet) | same |
+| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit 66bfa84, `runs/lock_tt.log` |
+| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 40 cycles from 100 ps | 6.88 ps (from 81.5 ps at the first counted cycle) | | | at most 10 ps (met outside CI) | same |
+| Power of the whole IP in lock, both supplies plus 2 mW for the logic | 22.3 mW (before the phase generator's buffers grew by about 5.5 mW) | | | at most 50 mW | same |
+| Model against transistors over the step response | 14.95 % | | | at most 20 % (met outside CI) | same |
 | Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
 | Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -15.18 ns, -0.131 ns | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate), clean-clone CI run |
 
@@ -78,32 +78,34 @@ Every cycle (REF and DIV edges, codes, converter words) is written to `cycles.cs
 figure is judged.
 
 `make lock` runs the same bench outside the time limit and records `runs/lock_tt.log` with its
-command and commit, and draws `doc/lock_transient.png`. The recorded run (commit 9cc1b14, before
-the last change to the phase generator) locks: from 93.6 ps the error falls within 16 cycles of the
-first code update and then stays at about 14 ps with 3.5 ps rms about it, so `phase_error_ps` is
-14.45 ps against 10 ps. The offset is held by the proportional path, because the loop settled about
-5 fine units away from the preset that the held runs gave, and the acquisition gear's integrator
-removes that slowly. The run took 80,501 time points at 46.1 ms a point with CI beside it, and the
-whole bench 68.7 CPU minutes, which is over its 60 minutes in CI. The record's commit line says
-"with uncommitted changes" because the recipe then truncated the tracked log before it read git's
-status, and the log itself was the only change; the recipe now reads the status first.
+command and commit, and draws `doc/lock_transient.png`. The recorded run (commit 66bfa84, before
+the last changes to the converter's stage-2 counter and the phase generator's buffers) locks. From
+81.5 ps at the first counted cycle the error crosses zero 5 cycles after the first code update,
+undershoots to -21 ps and settles, and `phase_error_ps` over the last 16 of the 40 cycles is
+6.88 ps against 10 ps. The phase-domain model from the same start follows it within 14.95 % of the
+step. The loop run took 80,711 time points at 47.9 ms a point, and the whole bench 75.9 CPU
+minutes with other benches running beside it, so in CI it runs past its 60 minutes and gives no
+figure (`doc/notes/loop-cpu-time.md`).
 
-An earlier run, from a working tree whose oscillator still slowed for hundreds of nanoseconds after
-the wake through a bias filter that has since been changed, did not lock (189.9 ps,
-`doc/notes/loop-wake-drift.md`).
+Two earlier runs did not meet the row. One, whose oscillator slowed for hundreds of nanoseconds
+after the wake, did not lock (189.9 ps). The other (commit 9cc1b14) locked with a steady offset
+of 14 ps (14.45 ps), because the oscillator still ran 1.5 to 2 MHz fast in the window where the
+held runs set the preset and the slow acquisition integrator had not removed the difference by the
+40th cycle. The bias filter now settles within 64 kHz from 40 ns after the wake
+(`doc/notes/loop-wake-drift.md`, `doc/notes/dco-bias-filter-settling.md`).
 
 ### CPU time of the benches
 
 | Bench | Budget in the plan, CPU minutes | Measured, CPU minutes | Where measured |
 | --- | --- | --- | --- |
-| dco | 8 a corner | 10.4, 10.8, 13.9 (tt, ss, ff) | `make tuning`, machine loaded |
+| dco | 8 a corner | 15.3, 14.7, 19.3 (tt, ss, ff) | `make tuning`, machine loaded |
 | bias | 7 a corner | 0.02 | `bias` bench |
 | div32 | 7 a corner | 9.6, 7.8, 11.8 | `div32` bench |
-| quadrature | 10 a corner | 1.5 to 1.6 a sample, 20 samples | `signoff sim` at tt |
+| quadrature | 10 a corner | 1.9 to 2.2 a sample, 20 samples | `signoff sim` at tt |
 | standby | | 0.2 to 1.1 | `standby` bench |
-| tdc | 75 in all, 40 wall | 124 (65 wall) | `tdc` bench at tt |
+| tdc | 75 in all, 40 wall | 104 (50 wall) | `signoff sim` at tt, machine loaded |
 | tdc_match | 15 | about 19 for 10 samples | by hand |
-| loop | 55 | 68.7 | `make lock`, beside CI for most of the run |
+| loop | 55 | 75.9 | `make lock`, beside other benches for the whole run |
 
 ## Use
 

@@ -39,3 +39,9 @@ beside it: the model part, three held-code runs of about 9,950 points each, and 
 83,137 points at 37.6 ms a point and 3.83 Newton iterations a point. That is still over the
 bench's 60 minutes. The third held run (about 8 CPU minutes) is made only when the preset leaves
 the band that the oscillator bench chose, and the loop run alone is about 52 minutes.
+
+The run on the settled bias filter (`runs/lock_tt.log`, commit 66bfa84) needed no third held run,
+because the preset stayed between the two held codes. It took 80,711 points at 47.9 ms a point and
+3.81 Newton iterations a point, and the whole bench 75.9 CPU minutes beside four other simulations.
+About 1,150 transistors are expanded, 780 of them in the converter, whose ring edges rather than the
+6.25 ps maximum set most of the steps. The row stays open in CI with this figure.

@@ -37,8 +37,10 @@ The steady offset comes from the oscillator and not from the loop. At the wake t
 filter still held the tail gate about 5 mV low 40 to 50 ns after en rose, so the held runs, which
 measure the preset at 40 to 57 ns, read the band about 1.7 MHz above its settled frequency, and the
 frequency kept falling until about 90 ns (see the note on the filter's settling after a wake). The
-filter now settles within 100 kHz from 40 ns on at tt, ss and ff. The loop run has to be repeated
-on the new filter to show the offset gone.
+filter now settles within 100 kHz from 40 ns on at tt, ss and ff. The loop run on the new filter
+(`make lock` at commit 66bfa84, `runs/lock_tt.log`) put the preset at fine code 44.05 of band 13,
+where the held run read 3.20000 GHz, and the loop then needed no steady offset: 6.88 ps over the
+last 16 cycles, with the model within 14.95 % of the step.
 
 The proportional path still swings the code by 10 to 30 units from cycle to cycle, because the
 acquisition gear turns one converter code into about 17 fine units and the shaped converter noise
