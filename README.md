@@ -50,7 +50,7 @@ are listed in `signoff/pending`.
 | Converter samples flagged by the stage-2 decode | 0 of 512 (37 mended next to the counter's edge) | | | 0 (own row) | same |
 | DCLK1 setup and hold margins | 67, 229 ps | 73 ps (setup) | | | same |
 | Stage-2 words after REF with TIN low | | 6.01 ns | | | same, ss run |
-| Stage-2 gain error under mismatch, worst of 10 | 0.85 % | | | at most 0.5 % (own row, unmet) | `tdc_match`, clean-clone CI run |
+| Stage-2 gain error under mismatch, worst of 10 | 1.22 % | | | at most 0.5 % (own row, unmet) | `tdc_match`, clean-clone CI run of commit cb68826 (`runs/signoff_ci_table.md`) |
 | Converter power | 1.92 mW | | | | `tdc` bench |
 | Acquisition gear (alpha 0.20, rho alpha^2/12, k 7), model | 7.4 MHz, 2.0 dB peaking | | | | `model.loop.bandwidth`, `tests/test_loop.py` |
 | Tracking gear (alpha 0.0678, rho alpha^2/12, k 3), model | 2.0 MHz, 0.66 dB peaking | | | | same |
@@ -59,7 +59,7 @@ are listed in `signoff/pending`.
 | Power of the whole IP in lock, both supplies plus 2 mW for the logic | 22.3 mW (before the phase generator's buffers grew by about 5.5 mW) | | | at most 50 mW | same |
 | Model against transistors over the step response | 14.95 % | | | at most 20 % (met outside CI) | same |
 | Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
-| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -15.18 ns, -0.131 ns | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate), clean-clone CI run |
+| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -14.38 ns, +0.018 ns | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate), clean-clone CI run of commit cb68826 |
 
 The oscillator, divider, standby and converter figures come from the runs made while these blocks
 were designed, at the commit that adds them; CI repeats every bench and prints its own table.

@@ -1,10 +1,10 @@
-Written by `signoff run signoff/pll.toml` (spec/table.md), from `.ci/run` in a clean clone of commit c3cbf18, with shared/ beside it and an empty HOME; verdict SIGNOFF OPEN, pytest 383 passed and 1 expected failure, 5,093 s in all.
+Written by `signoff run signoff/pll.toml` (spec/table.md), from `.ci/run` in a clean clone of commit cb68826, with shared/ beside it and an empty HOME; verdict SIGNOFF OPEN, pytest 399 passed and 1 expected failure, 4,845 s in all.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, all coarse and fine units on | at most 3.12 | 3.0703 | GHz | ff | 2.9895 | 3.0703 | met on the schematic |
-| highest frequency reached, all units off | at least 3.28 | 3.3374 | GHz | ff | 3.3374 | 3.3565 | met on the schematic |
-| least overlap of adjacent coarse bands, as a share of the fine range | at least 20 | 35.499 | % | ss | 35.499 | 58.468 | met on the schematic |
+| lowest frequency reached, all coarse and fine units on | at most 3.12 | 3.0696 | GHz | ff | 2.9894 | 3.0696 | met on the schematic |
+| highest frequency reached, all units off | at least 3.28 | 3.3368 | GHz | ff | 3.3368 | 3.3563 | met on the schematic |
+| least overlap of adjacent coarse bands, as a share of the fine range | at least 20 | 35.033 | % | ss | 35.033 | 58.456 | met on the schematic |
 | cold lock with band search, phase error under 10 ps | at most 6 |  | us |  |  |  | not measured |
 | relock from standby with codes kept, phase error under 10 ps | at most 1 |  | us |  |  |  | not measured |
 | tracking bandwidth after normalisation | at least 1.5, at most 2.5 |  | MHz |  |  |  | not measured |
@@ -12,9 +12,9 @@ Written by `signoff run signoff/pll.toml` (spec/table.md), from `.ci/run` in a c
 | integrated jitter 10 kHz to 50 MHz, estimated from .noise and simulated sensitivities | at most 2 |  | ps |  |  |  | not measured |
 | integrated jitter, stretch target | at most 1.5 |  | ps |  |  |  | not measured (stretch) |
 | reference spur from detector and oscillator benches with the oscillator gain | at most -40 |  | dBc |  |  |  | not measured |
-| worst quadrature error of the untrimmed 1.6 GHz phases over mismatch samples | at most 4 | 4.226 | ps | tt sample 13 | 0.641 | 4.226 | missed on the schematic |
+| worst quadrature error of the untrimmed 1.6 GHz phases over mismatch samples | at most 4 | 2.67 | ps | tt sample 7 | 0.11 | 2.67 | met on the schematic |
 | whole IP with the phase generator, transistors, in lock | at most 50 |  | mW |  |  |  | not measured |
-| slope of the converter's quantization noise spectrum below 20 MHz, second order near 40 | at least 30 | 13.208 | dB/dec | tt | 13.208 | 13.208 | missed on the schematic |
+| slope of the converter's quantization noise spectrum below 20 MHz, second order near 40 | at least 30 | 24.45 | dB/dec | tt | 24.45 | 24.45 | missed on the schematic |
 | in-band quantization noise over 2 MHz from a 1,024-sample transient | at most 0.3 |  | ps |  |  |  | not measured (stretch) |
 | settled phase error of the whole IP on transistors with its logic | at most 10 |  | ps |  |  |  | not measured |
 | settled phase error in tracking, behavioural oscillator and dividers fitted at the corner, transistor converter and logic | at most 10 |  | ps |  |  |  | not measured |
@@ -25,10 +25,10 @@ Written by `signoff run signoff/pll.toml` (spec/table.md), from `.ci/run` in a c
 | failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the logic in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst slack at the slow corner with a 5 % derate | at least 0 | -15.177 | ns | tt | -15.177 | -15.177 | missed |
-| worst slack at the fast corner with a 5 % derate | at least 0 | -0.131 | ns | tt | -0.131 | -0.131 | missed |
+| worst slack at the slow corner with a 5 % derate | at least 0 | -14.383 | ns | tt | -14.383 | -14.383 | missed |
+| worst slack at the fast corner with a 5 % derate | at least 0 | 0.018 | ns | tt | 0.018 | 0.018 | met |
 | highest clock at which the buffer and div32 still divide by 32; the first TSPC stage must reach 4 GHz at ss | at least 4 | 4.75 | GHz | ss | 4.75 | 8 | met on the schematic |
-| magnitude of the oscillator's frequency change per volt of vdd_dco at band 16 and fine code 32, steeper side of a 50 mV step either way | at most 100 | 76.294 | MHz/V | ss | 34.949 | 76.294 | met on the schematic |
-| bias start-up from a supply ramp, within the 0.6 us that cold lock allows for bias and oscillator start | at most 500 | 377 | ns | ss | 309 | 377 | met on the schematic |
-| converter samples whose stage-2 counter and phase register disagree away from the counter's edge | at most 0 | 1 |  | tt | 1 | 1 | missed on the schematic |
-| stage-2 gain error of the converter under device mismatch, ring 2's phase against ring 1's inside the QE1 windows | at most 0.5 | 0.85466 | % | tt sample 10 | 0.017411 | 0.85466 | missed on the schematic |
+| magnitude of the oscillator's frequency change per volt of vdd_dco at band 16 and fine code 32, steeper side of a 50 mV step either way | at most 100 | 77.02 | MHz/V | ss | 35.572 | 77.02 | met on the schematic |
+| bias start-up from a supply ramp, within the 0.6 us that cold lock allows for bias and oscillator start | at most 500 | 374.9 | ns | ss | 307 | 374.9 | met on the schematic |
+| converter samples whose stage-2 counter and phase register disagree away from the counter's edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| stage-2 gain error of the converter under device mismatch, ring 2's phase against ring 1's inside the QE1 windows | at most 0.5 | 1.2204 | % | tt sample 6 | 0.043447 | 1.2204 | missed on the schematic |
