@@ -59,7 +59,7 @@ are listed in `signoff/pending`.
 | Power of the whole IP in lock, both supplies plus 2 mW for the logic | 22.3 mW (before the phase generator's buffers grew by about 5.5 mW) | | | at most 50 mW | same |
 | Model against transistors over the step response | 14.95 % | | | at most 20 % (met outside CI) | same |
 | Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
-| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -14.38 ns, +0.018 ns | | | 0, at least 0, at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate), clean-clone CI run of commit cb68826 |
+| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -14.38 ns, +0.018 ns | | | 0, at least 0 (unmet), at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate), clean-clone CI run of commit cb68826 |
 
 The oscillator, divider, standby and converter figures come from the runs made while these blocks
 were designed, at the commit that adds them; CI repeats every bench and prints its own table.
