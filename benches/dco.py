@@ -395,12 +395,13 @@ def drift_main(settings, bands_path):
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = dict(zip(DRIFT_BANDS, pool.map(lambda band: held_run(settings, settings["dir"], band), DRIFT_BANDS)))
     print(f"windows of {DRIFT_WINDOW_S * 1e9:.0f} ns from {(DRIFT_FROM_S - STANDBY_S) * 1e9:.0f} ns after en rises")
+    settles = {band: wake_settle(frequencies) for band, frequencies in runs.items()}
     for band, frequencies in runs.items():
         print(f"band {band} windows (GHz): " + " ".join(f"{value / 1e9:.6f}" for value in frequencies))
         print(f"drift_b{band}_khz = {drift(frequencies) / 1e3:.1f}")
-        print(f"wake_settle_b{band}_khz = {wake_settle(frequencies) / 1e3:.1f}")
+        print(f"wake_settle_b{band}_khz = {settles[band] / 1e3:.1f}")
     worst = worst_drift(runs)
-    settle = max(abs(wake_settle(frequencies)) for frequencies in runs.values())
+    settle = max(abs(value) for value in settles.values())
     print(f"fine_step_khz = {fine_step / 1e3:.1f}")
     print(f"wake_settle_khz = {settle / 1e3:.1f}")
     print(f"drift_within_fine_step = {int(worst <= fine_step)}")
