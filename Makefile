@@ -80,7 +80,14 @@ tdc-step: all
 	grep -q '^exit status: 0$$' runs/tdc_step.log
 
 tuning:
-	for corner in tt ss ff; do signoff sim signoff/pll.toml dco --corner $$corner | tee runs/dco_$$corner.log || exit 1; \
+	mkdir -p build
+	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	for corner in tt ss ff; do \
+	  { echo "command: make tuning (signoff sim signoff/pll.toml dco --corner $$corner)"; echo "commit: $$commit"; } \
+	    > runs/dco_$$corner.log; \
+	  status=0; signoff sim signoff/pll.toml dco --corner $$corner > build/dco_$$corner.out 2>&1 || status=$$?; \
+	  cat build/dco_$$corner.out | tee -a runs/dco_$$corner.log; \
+	  test $$status -eq 0 || exit 1; \
 	  cp $(SIM)/pll.sim.dco/spec/dco/$$corner/bands.csv build/bands_$$corner.csv || exit 1; done
 	$(PYTHON) -m model.plots tuning build doc/tuning_curves.png \
 	  "coarse bands at fine codes 0 and 64, schematic, make tuning"

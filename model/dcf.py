@@ -7,6 +7,7 @@ ODD_NODES = 0b010101010
 ADD_ONE = (1, 2, 3)    # phase indices just after the counter's edge
 DROP_ONE = (17, 0)     # phase indices just before it
 TOGGLE_ONLY = (10, 11, 12)   # phase indices just after the toggle's edge
+NODE0_LATE = (0b000000010, 0b111111101)   # node 1 has switched, node 0 still reads the old level
 
 
 def ring_phase(register):
@@ -31,6 +32,16 @@ def stage2_total(count, register):
     return (STATES * count + (ring_phase(register) - 1) % STATES) % STAGE2_MODULUS
 
 
+def mended_register(register):
+    """The phase register with node 0 read as switched where node 1 already has.
+
+    Ring 2 can stop while node 0 is mid-swing. Node 1 has then crossed its threshold,
+    but node 0 sits below the sampler's and the counter's, so the word shows index 17
+    or 10 where the ring stands at 2 or 11."""
+    register = np.asarray(register, dtype=np.int64)
+    return np.where(np.isin(register ^ ODD_NODES, NODE0_LATE), register ^ 1, register)
+
+
 def stage2_decode(count, register, toggle):
     """Stage-2 total phase (modulo 144) and flag of each sample, checked by the toggle.
 
@@ -38,7 +49,8 @@ def stage2_decode(count, register, toggle):
     just after the counter's edge (indices 1 to 3) the counter is taken as one short,
     just before it (indices 17 and 0) as one ahead. Just after the falling edge of
     node 0 (indices 10 to 12) only the toggle is late, so the counter is kept. Any
-    other mismatch is flagged and the counter kept."""
+    other mismatch is flagged and the counter kept. A node 0 caught behind node 1 is
+    read as switched first, so a counter that missed that edge is mended too."""
     count = np.asarray(count, dtype=np.int64)
     register = np.asarray(register, dtype=np.int64)
     toggle = np.asarray(toggle, dtype=np.int64)
@@ -48,6 +60,9 @@ def stage2_decode(count, register, toggle):
         raise ValueError("stage-2 count out of range")
     if np.any((toggle < 0) | (toggle > 1)):
         raise ValueError("toggle is not a bit")
+    if np.any((register < 0) | (register > 511)):
+        raise ValueError("phase register out of range")
+    register = mended_register(register)
     index = ring_phase(register)
     mismatch = ((count ^ toggle) & 1) != (register & 1)
     add = mismatch & np.isin(index, ADD_ONE)

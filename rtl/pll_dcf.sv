@@ -15,12 +15,20 @@ module pll_dcf (
 );
 
     // RING PHASE
+    // Ring 2 can stop while node 0 is mid-swing, after node 1 has crossed its threshold.
+    // Such a word is read with node 0 switched, so that the counter check below sees it.
+    logic [8:0] sampled;
+    logic       node0_late;
+    logic [8:0] mended;
     logic [8:0] thermometer;
     logic [3:0] ones;
     logic [4:0] index;
     logic [7:0] total_phase;
 
-    assign thermometer = p2 ^ 9'b010101010;
+    assign sampled     = p2 ^ 9'b010101010;
+    assign node0_late  = sampled == 9'b000000010 || sampled == 9'b111111101;
+    assign mended      = {p2[8:1], p2[0] ^ node0_late};
+    assign thermometer = mended ^ 9'b010101010;
 
     assign ones = 4'(thermometer[0]) + 4'(thermometer[1]) + 4'(thermometer[2]) + 4'(thermometer[3])
                 + 4'(thermometer[4]) + 4'(thermometer[5]) + 4'(thermometer[6]) + 4'(thermometer[7])
@@ -36,7 +44,7 @@ module pll_dcf (
     logic       mismatch;
     logic [2:0] count;
 
-    assign mismatch = (c2[0] ^ toggle) != p2[0];
+    assign mismatch = (c2[0] ^ toggle) != mended[0];
 
     always_comb begin
         count   = c2;

@@ -109,6 +109,60 @@ def test_late_carry_into_the_upper_bits_passes_the_check():
     assert (stage2_total(true_count, register) - total[0]) % 144 == 2 * STATES_PER_COUNT
 
 
+@pytest.mark.parametrize("counted", [False, True])
+def test_node0_behind_node1_at_the_counter_edge_reads_as_index_2(counted):
+    # Ring 2 stopped with node 0 mid-swing: node 1 has switched, node 0 reads low, and the
+    # counter may or may not have taken the edge (the word seen in the loop run was p2 = 168)
+    for count in range(8):
+        true_count, register = stage2_words(STATES_PER_COUNT * count + 2)
+        toggle = toggle_of(true_count, register)
+        late = register ^ 1
+        read_count = true_count if counted else (true_count - 1) % 8
+        total, flagged = stage2_decode([read_count], [late], [toggle])
+        assert total[0] == stage2_total(true_count, register)
+        assert not flagged[0]
+        assert ring_phase(late) == 17
+
+
+def test_node0_behind_node1_at_the_toggle_edge_reads_as_index_11():
+    for count in range(8):
+        true_count, register = stage2_words(STATES_PER_COUNT * count + 11)
+        late = register ^ 1
+        stale_toggle = toggle_of(true_count, register) ^ 1
+        total, flagged = stage2_decode([true_count], [late], [stale_toggle])
+        assert total[0] == stage2_total(true_count, register)
+        assert not flagged[0]
+        assert ring_phase(late) == 8
+
+
+def test_node0_behind_node1_leaves_dout_as_the_ring_ran():
+    states = 7 * np.arange(1, 12) + 30
+    c2, p2 = (np.array(column) for column in zip(*(stage2_words(s) for s in states)))
+    t2 = toggle_of(c2, p2)
+    clean = dout(np.arange(states.size) % 32, c2, p2, t2)
+    late_c2, late_p2 = c2.copy(), p2.copy()
+    at = 5
+    late_c2[at], late_p2[at] = stage2_words(STATES_PER_COUNT * 4 + 2)
+    late_c2[at] = (late_c2[at] - 1) % 8
+    late_p2[at] ^= 1
+    moved = states.copy()
+    moved[at] = STATES_PER_COUNT * 4 + 2
+    c2[at], p2[at] = stage2_words(moved[at])
+    t2[at] = toggle_of(c2[at], p2[at])
+    expected = dout(np.arange(states.size) % 32, c2, p2, t2)
+    got = dout(np.arange(states.size) % 32, late_c2, late_p2, t2)
+    assert np.array_equal(got, expected)
+    assert not np.array_equal(expected, clean)
+
+
+def test_other_single_node_disagreements_are_not_mended():
+    # Only node 0 can lag its neighbour when the ring stops; a word with node 4 out of order stays as read
+    _, register = stage2_words(STATES_PER_COUNT * 2 + 3)
+    odd = register ^ (1 << 4)
+    total, _ = stage2_decode([2], [odd], [toggle_of(2, odd)])
+    assert total[0] == stage2_total(2, odd)
+
+
 def test_slip_is_mended_in_the_direction_of_the_edge():
     # The same lost parity adds a count at index 1 and drops one at index 0
     count, register_after = stage2_words(STATES_PER_COUNT * 3 + 1)
