@@ -45,3 +45,27 @@ because the preset stayed between the two held codes. It took 80,711 points at 4
 3.81 Newton iterations a point, and the whole bench 75.9 CPU minutes beside four other simulations.
 About 1,150 transistors are expanded, 780 of them in the converter, whose ring edges rather than the
 6.25 ps maximum set most of the steps. The row stays open in CI with this figure.
+
+Two more options were tried on a held-code run woken from standby (60 ns at tt, commit 66bfa84's
+circuits, two runs side by side on an otherwise quiet machine):
+
+| Options | Time points | Analysis time | Tank frequency after the divider release | Second DIV edge |
+| --- | --- | --- | --- | --- |
+| trap, 6.25 ps, KLU (the bench) | 9,878 | 358 s | 3.2041697 GHz | 44.8305 ns |
+| same with device bypass | 9,857 | 327 s | 3.1710250 GHz | 44.9497 ns |
+| same with `xtrtol` 7 | 9,710 | 369 s | 3.2041563 GHz | 44.8322 ns |
+| same with `xtrtol` 3 | 9,755 | 385 s | 3.2041546 GHz | 44.8304 ns |
+
+Device bypass moved the tank by 33 MHz, so the loop keeps every device evaluated. ngspice lowers
+trtol from 7 to 1 for the whole circuit because d_cosim and its bridges are XSPICE devices, but
+raising it again saved under 2 % of the points: nearly every step is taken at the 6.25 ps ceiling,
+so the step count is the simulated time over that ceiling. The device load is 74 % of the
+transient, on a matrix of 7,502 equations for about 1,150 transistors, since the kit's transistor
+models carry a resistive body network (rbodymod 1) with internal nodes of its own.
+
+The bench therefore stays at about 75 CPU minutes, most of it the loop run on one core. Its
+time-out is now 120 minutes, the most that CI's two hours leave. That is about 1.5 times what the
+bench takes, short of the twice that the plan's Simulation section asks, and it puts the loop
+bench, not the flow, on CI's longest path. CI cannot come within 60 minutes while this run is in
+it; a cheaper loop run needs fewer devices or a coarser ceiling on the step, and the latter moves
+the tank (see above).
