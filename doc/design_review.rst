@@ -157,8 +157,9 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - ``tdc_en`` stops the rings, so the IP has a standby operating point. Loop-level benches
        start there and wake the IP through the logic.
      - Loop bench (``loop``) and ``make lock`` (``runs/lock_tt.log``), both from the standby
-       point. The recorded run locks at 6.88 ps against 10 ps. The bench takes about 76 CPU
-       minutes, over its 60 in CI, so lock_typical stays open in CI.
+       point. The run at commit 66bfa84 locked at 6.88 ps against 10 ps; the latest record
+       (commit 200b289) locks at 11.85 ps, the converter's extra noise moving the fine code. The
+       bench takes about 80 CPU minutes, over its 60 in CI, so lock_typical stays open in CI.
    * - 17
      - The fixed tank capacitance was inversion-mode MOS crossing threshold every cycle, so the
        oscillator pushed -324 MHz/V. Over the supply range that is 1.5 fine ranges, and 6 mV of
@@ -222,7 +223,8 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
        converter at the measured frequencies printed and tested.
      - ``tdc`` bench (``shaping_db_per_decade`` and the ideal converter's figure and spread), and
        the estimator over 20 seeds in ``tests/test_tdc_bench.py``. converter_shaping is unmet
-       (24.4 dB/decade), held down by the step's error where the rings switch band.
+       (20.8 dB/decade), held down by a white floor of about 2 ps, most of it from the ring's
+       floating band-switch nodes and the pulse generator's clear.
    * - 25
      - Any error in how far ring 2 advances in a window is shaped to first order only. Ring 2 ran
        on for 104 to 249 ps after QE1 fell, and its switches saw the DIV edge while it held.
@@ -237,7 +239,8 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
        to the counter's edge and flags any other mismatch.
      - The RTL decode against its mirror over every word, and slips at indices 17, 0, 1 and 2, in
        ``tests/``. ``flagged_samples`` in the ``tdc`` bench (own row, 0 of 512 since the
-       stage-2 counter takes its clock through a latch).
+       stage-2 counter takes its clock through a latch). A word whose node 0 lags node 1 when
+       ring 2 stops is read with node 0 switched, tested at both edges in ``tests/test_dcf.py``.
    * - 27
      - The converter ran at 25 ps, 29 steps an fH cycle, never compared with a finer step, and its
        DCLK1 margins were unknown at ss and ff.

@@ -44,22 +44,22 @@ are listed in `signoff/pending`.
 | Quadrature error, worst of 20 mismatch samples | 2.67 ps | | | at most 4 ps | `signoff sim signoff/pll.toml quadrature --corner tt --samples 20` |
 | Phase generator power (CML /2 and four buffers into 30 fF) | 17.1 to 17.8 mW over the samples | 13.4 to 13.7 mW | 24.0 mW | | same, and 3 samples at ss and ff |
 | Converter time LSB, fL, fH | 79.7 ps, 0.659, 1.356 GHz | | | | `tdc` bench |
-| Converter shaping slope, two seeded 256-sample records | 24.4 dB/decade (ideal at the same fL, fH and seeds: 35.7 +- 2.1) | | | at least 30 (unmet) | same |
-| Converter in-band quantization noise | 1.45 ps (ideal 0.116 ps) | | | | same |
+| Converter shaping slope, two seeded 256-sample records | 20.8 dB/decade (ideal at the same fL, fH and seeds: 35.7 +- 2.1) | | | at least 30 (unmet) | clean-clone CI run of commit 5573ddc |
+| Converter in-band quantization noise | 1.47 ps (ideal 0.115 ps) | | | | same |
 | Stage-2 gain error, hold error | 0.18 %, 0.0045 period rms | | | | same |
 | Converter samples flagged by the stage-2 decode | 0 of 512 (37 mended next to the counter's edge) | | | 0 (own row) | same |
 | DCLK1 setup and hold margins | 67, 229 ps | 73 ps (setup) | | | same |
 | Stage-2 words after REF with TIN low | | 6.01 ns | | | same, ss run |
-| Stage-2 gain error under mismatch, worst of 10 | 1.22 % | | | at most 0.5 % (own row, unmet) | `tdc_match`, clean-clone CI run of commit cb68826 (`runs/signoff_ci_table.md`) |
+| Stage-2 gain error under mismatch, worst of 10 | 1.22 % | | | at most 0.5 % (own row, unmet) | `tdc_match`, clean-clone CI run of commit 5573ddc (`runs/signoff_ci_table.md`) |
 | Converter power | 1.92 mW | | | | `tdc` bench |
 | Acquisition gear (alpha 0.20, rho alpha^2/12, k 7), model | 7.4 MHz, 2.0 dB peaking | | | | `model.loop.bandwidth`, `tests/test_loop.py` |
 | Tracking gear (alpha 0.0678, rho alpha^2/12, k 3), model | 2.0 MHz, 0.66 dB peaking | | | | same |
-| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit 66bfa84, `runs/lock_tt.log` |
-| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 40 cycles from 100 ps | 6.88 ps (from 81.5 ps at the first counted cycle) | | | at most 10 ps (met outside CI) | same |
-| Power of the whole IP in lock, both supplies plus 2 mW for the logic | 22.3 mW (before the phase generator's buffers grew by about 5.5 mW) | | | at most 50 mW | same |
-| Model against transistors over the step response | 14.95 % | | | at most 20 % (met outside CI) | same |
+| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit 200b289, `runs/lock_tt.log` |
+| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 40 cycles from 100 ps | 11.85 ps (from 79.2 ps at the first counted cycle; model 5.0 ps); 3.94 ps in the clean-clone CI run of commit 5573ddc | | | at most 10 ps (open: not reproducible) | same |
+| Power of the whole IP in lock, both supplies plus 2 mW for the logic | 27.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW | same |
+| Model against transistors over the step response | 34.06 % | | | at most 20 % (unmet) | same |
 | Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
-| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -14.38 ns, +0.018 ns | | | 0, at least 0 (unmet), at least 0 | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate), clean-clone CI run of commit cb68826 |
+| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -15.65 ns, -0.335 ns | | | 0, at least 0 (unmet), at least 0 (unmet) | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate), clean-clone CI run of commit 5573ddc |
 
 The oscillator, divider, standby and converter figures come from the runs made while these blocks
 were designed, at the commit that adds them; CI repeats every bench and prints its own table.
@@ -78,20 +78,28 @@ Every cycle (REF and DIV edges, codes, converter words) is written to `cycles.cs
 figure is judged.
 
 `make lock` runs the same bench outside the time limit and records `runs/lock_tt.log` with its
-command and commit, and draws `doc/lock_transient.png`. The recorded run (commit 66bfa84, before
-the last changes to the converter's stage-2 counter and the phase generator's buffers) locks. From
-81.5 ps at the first counted cycle the error crosses zero 5 cycles after the first code update,
-undershoots to -21 ps and settles, and `phase_error_ps` over the last 16 of the 40 cycles is
-6.88 ps against 10 ps. The phase-domain model from the same start follows it within 14.95 % of the
-step. The loop run took 80,711 time points at 47.9 ms a point, and the whole bench 75.9 CPU
-minutes with other benches running beside it, so in CI it runs past its 60 minutes and gives no
-figure (`doc/notes/loop-cpu-time.md`).
+command and commit, and draws `doc/lock_transient.png`. The recorded run (commit 200b289) locks
+from 79.2 ps at the first counted cycle, crosses zero 5 cycles after the first code update and
+undershoots to -22 ps with the model, but `phase_error_ps` over the last 16 of the 40 cycles is
+11.85 ps against 10 ps, where the phase-domain model from the same start gives 5.0 ps. A pair of
+converter words three units either side of the set code threw the fine code to its rail and back,
+and the phase went to -25 ps, which the model with its ideal converter does not do
+(`doc/notes/loop-converter-noise.md`). The loop run took 85,873 time points at 49.8 ms a point,
+and the whole bench 81.2 CPU minutes beside a CI run. In the clean-clone CI run of commit 5573ddc,
+with the same circuits and bench and a 120-minute time-out, the loop printed 3.94 ps (model
+4.71 ps, agreement 31.85 %, 27.6 mW), and a held-code deck took 8 more time points there than by
+hand. The settled error therefore varies from run to run with the converter's noise, and why the
+same deck runs differently inside CI is open. That CI run took 97 of CI's 120 minutes, so the
+bench is back at its 60-minute time-out and CI has no figure for the loop's rows
+(`doc/notes/loop-cpu-time.md`).
 
-Two earlier runs did not meet the row. One, whose oscillator slowed for hundreds of nanoseconds
-after the wake, did not lock (189.9 ps). The other (commit 9cc1b14) locked with a steady offset
-of 14 ps (14.45 ps), because the oscillator still ran 1.5 to 2 MHz fast in the window where the
-held runs set the preset and the slow acquisition integrator had not removed the difference by the
-40th cycle. The bias filter now settles within 64 kHz from 40 ns after the wake
+Earlier records: commit 66bfa84 met the row with 6.88 ps (model 4.49 ps, agreement 14.95 %).
+Commit 157cd85, after the stage-2 counter's clock latch and the phase generator's larger buffers,
+gave 22.98 ps, because two stage-2 words with node 0 behind node 1 were read 3 states short and
+each threw the fine code to its rails (`doc/notes/tdc-node0-late.md`); the decode now reads them
+right. Before those, one run whose oscillator slowed for hundreds of nanoseconds after the wake did
+not lock (189.9 ps), and one (commit 9cc1b14) locked with a steady offset of 14 ps (14.45 ps),
+because the oscillator still ran 1.5 to 2 MHz fast where the held runs set the preset
 (`doc/notes/loop-wake-drift.md`, `doc/notes/dco-bias-filter-settling.md`).
 
 ### CPU time of the benches
@@ -103,9 +111,10 @@ held runs set the preset and the slow acquisition integrator had not removed the
 | div32 | 7 a corner | 9.6, 7.8, 11.8 | `div32` bench |
 | quadrature | 10 a corner | 1.9 to 2.2 a sample, 20 samples | `signoff sim` at tt |
 | standby | | 0.2 to 1.1 | `standby` bench |
-| tdc | 75 in all, 40 wall | 104 (50 wall) | `signoff sim` at tt, machine loaded |
+| tdc | 75 in all, 40 wall | 108.6 | clean-clone CI run of commit 5573ddc |
 | tdc_match | 15 | about 19 for 10 samples | by hand |
-| loop | 55 | 75.9 | `make lock`, beside other benches for the whole run |
+| loop | 55 | 81.2 | `make lock` at commit 200b289, beside a CI run |
+| flow | 30 (15 wall) | 94.8 | clean-clone CI run of commit 5573ddc |
 
 ## Use
 

@@ -1,4 +1,4 @@
-Written by `signoff run signoff/pll.toml` (spec/table.md), from `.ci/run` in a clean clone of commit cb68826, with shared/ beside it and an empty HOME; verdict SIGNOFF OPEN, pytest 399 passed and 1 expected failure, 4,845 s in all.
+Written by `signoff run signoff/pll.toml` (spec/table.md), from `.ci/run` in a clean clone of commit 5573ddc, with shared/ beside it and an empty HOME; 5,822 s in all, pytest 404 passed and 1 expected failure. The loop bench had a 120-minute time-out in this run and finished. The verdict was SIGNOFF FAIL: flow_slack_fast was missed and not on the pending list, and lock_typical and power were met under their pending rows. The pending list and the loop bench's time-out were changed after this run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -13,20 +13,20 @@ Written by `signoff run signoff/pll.toml` (spec/table.md), from `.ci/run` in a c
 | integrated jitter, stretch target | at most 1.5 |  | ps |  |  |  | not measured (stretch) |
 | reference spur from detector and oscillator benches with the oscillator gain | at most -40 |  | dBc |  |  |  | not measured |
 | worst quadrature error of the untrimmed 1.6 GHz phases over mismatch samples | at most 4 | 2.67 | ps | tt sample 7 | 0.11 | 2.67 | met on the schematic |
-| whole IP with the phase generator, transistors, in lock | at most 50 |  | mW |  |  |  | not measured |
-| slope of the converter's quantization noise spectrum below 20 MHz, second order near 40 | at least 30 | 24.45 | dB/dec | tt | 24.45 | 24.45 | missed on the schematic |
+| whole IP with the phase generator, transistors, in lock | at most 50 | 27.607 | mW | tt | 27.607 | 27.607 | met on the schematic |
+| slope of the converter's quantization noise spectrum below 20 MHz, second order near 40 | at least 30 | 20.832 | dB/dec | tt | 20.832 | 20.832 | missed on the schematic |
 | in-band quantization noise over 2 MHz from a 1,024-sample transient | at most 0.3 |  | ps |  |  |  | not measured (stretch) |
-| settled phase error of the whole IP on transistors with its logic | at most 10 |  | ps |  |  |  | not measured |
+| settled phase error of the whole IP on transistors with its logic | at most 10 | 3.94 | ps | tt | 3.94 | 3.94 | met on the schematic |
 | settled phase error in tracking, behavioural oscillator and dividers fitted at the corner, transistor converter and logic | at most 10 |  | ps |  |  |  | not measured |
 | ten reference cycles on transistors started in lock: converter count against the simulated input | at most 2 |  | LSB |  |  |  | not measured |
 | ten reference cycles on transistors started in lock: the fine code corrects a phase offset in the right direction | at least 1 |  |  |  |  |  | not measured |
-| model against the whole-transistor loop on the phase-step response | at most 20 |  | % |  |  |  | not measured |
+| model against the whole-transistor loop on the phase-step response | at most 20 | 31.85 | % | tt | 31.85 | 31.85 | missed on the schematic |
 | model against the settling run on the phase-step response | at most 20 |  | % |  |  |  | not measured |
 | failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the logic in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst slack at the slow corner with a 5 % derate | at least 0 | -14.383 | ns | tt | -14.383 | -14.383 | missed |
-| worst slack at the fast corner with a 5 % derate | at least 0 | 0.018 | ns | tt | 0.018 | 0.018 | met |
+| worst slack at the slow corner with a 5 % derate | at least 0 | -15.645 | ns | tt | -15.645 | -15.645 | missed |
+| worst slack at the fast corner with a 5 % derate | at least 0 | -0.335 | ns | tt | -0.335 | -0.335 | missed |
 | highest clock at which the buffer and div32 still divide by 32; the first TSPC stage must reach 4 GHz at ss | at least 4 | 4.75 | GHz | ss | 4.75 | 8 | met on the schematic |
 | magnitude of the oscillator's frequency change per volt of vdd_dco at band 16 and fine code 32, steeper side of a 50 mV step either way | at most 100 | 77.02 | MHz/V | ss | 35.572 | 77.02 | met on the schematic |
 | bias start-up from a supply ramp, within the 0.6 us that cold lock allows for bias and oscillator start | at most 500 | 374.9 | ns | ss | 307 | 374.9 | met on the schematic |

@@ -13,6 +13,7 @@ in all three runs.
 | 66bfa84 | 179 to 183, 1.05 rms | 1 | 6.88 ps rms, mean −5.5 ps | 4.49 ps |
 | 157cd85 | 176 to 184, 1.75 rms | 3 | 22.98 ps rms, mean −20.6 ps | 4.54 ps |
 | 200b289 | 178 to 184, 1.12 rms | 2 | 11.85 ps rms, mean −8.5 ps | 5.01 ps |
+| 5573ddc in CI | | | 3.94 ps rms | 4.71 ps |
 
 ## Cause
 
@@ -30,6 +31,14 @@ The figure is also less certain than its limit suggests. The lock point is taken
 converter words, and their sum carries the stage-2 quantization of its two end samples, about
 0.6 LSB rms and at most 2 LSB. Over 16 words that is about 3 ps rms (at most 10 ps) of offset in
 every cycle's error.
+
+The figure also differs between runs of the same deck. In the clean-clone CI run of commit 5573ddc,
+which has the same circuits and bench as 200b289, the loop printed 3.94 ps, 27.6 mW and 31.85 %
+agreement. A held-code deck of that run took 10,183 time points inside CI, while the same deck run
+again by hand afterwards, and the make-lock deck twice side by side, took 10,175 each time. The
+transient therefore depends on where it runs (the co-simulator's timing under load, or the
+environment that CI gives it), and in lock the converter words, and with them the settled error,
+follow from it. The cause is open.
 
 ## Fix
 

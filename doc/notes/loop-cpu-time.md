@@ -63,9 +63,9 @@ so the step count is the simulated time over that ceiling. The device load is 74
 transient, on a matrix of 7,502 equations for about 1,150 transistors, since the kit's transistor
 models carry a resistive body network (rbodymod 1) with internal nodes of its own.
 
-The bench therefore stays at about 75 CPU minutes, most of it the loop run on one core. Its
-time-out is now 120 minutes, the most that CI's two hours leave. That is about 1.5 times what the
-bench takes, short of the twice that the plan's Simulation section asks, and it puts the loop
-bench, not the flow, on CI's longest path. CI cannot come within 60 minutes while this run is in
-it; a cheaper loop run needs fewer devices or a coarser ceiling on the step, and the latter moves
-the tank (see above).
+The bench therefore stays at about 80 CPU minutes, most of it the loop run on one core. For one
+clean-clone CI run (commit 5573ddc) its time-out was 120 minutes. The bench finished after 86.9
+CPU minutes and printed 3.94 ps, but CI took 5,822 s, 97 of its 120 minutes, with the loop bench
+on its longest path. That leaves no margin against load, so the time-out is back at 60 minutes and
+CI has no figure for the loop's rows. A cheaper loop run needs fewer devices or a coarser ceiling
+on the step, and the latter moves the tank (see above).
