@@ -4,6 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 SIM := build/signoff
+# Commit named in a run's record, marked when the tree differs from it
+RECORD_COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')
 
 .PHONY: all rtl logic flow test signoff check lock tuning clean
 
@@ -46,7 +48,7 @@ lock: all
 	signoff sim signoff/pll.toml model --corner tt > $(LOCK)/model.log || true
 	test -s $(LOCK_CORNER)/header.spice
 	test -s $(LOCK_CORNER)/cells.spice
-	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	commit="$(RECORD_COMMIT)"; \
 	{ echo "command: make lock (python3 benches/loop.py at tt with the model bench's header and cells)"; \
 	  echo "commit: $$commit"; \
 	  status=0; \
@@ -68,7 +70,7 @@ tdc-step: all
 	signoff sim signoff/pll.toml tdc_match --corner tt --samples 0 > build/tdc_step/corner.log || true
 	test -s $(STEP_CORNER)/header.spice
 	test -s $(STEP_CORNER)/cells.spice
-	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	commit="$(RECORD_COMMIT)"; \
 	{ echo "command: make tdc-step (TDC_STEP_CHECK=1 python3 benches/tdc.py at tt with the tdc_match bench's header and cells)"; \
 	  echo "commit: $$commit"; \
 	  status=0; \
@@ -81,12 +83,12 @@ tdc-step: all
 
 tuning:
 	mkdir -p build
-	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	commit="$(RECORD_COMMIT)"; \
 	for corner in tt ss ff; do \
 	  { echo "command: make tuning (signoff sim signoff/pll.toml dco --corner $$corner)"; echo "commit: $$commit"; } \
 	    > runs/dco_$$corner.log; \
 	  status=0; signoff sim signoff/pll.toml dco --corner $$corner > build/dco_$$corner.out 2>&1 || status=$$?; \
-	  cat build/dco_$$corner.out | tee -a runs/dco_$$corner.log; \
+	  tee -a runs/dco_$$corner.log < build/dco_$$corner.out; \
 	  test $$status -eq 0 || exit 1; \
 	  cp $(SIM)/pll.sim.dco/spec/dco/$$corner/bands.csv build/bands_$$corner.csv || exit 1; done
 	$(PYTHON) -m model.plots tuning build doc/tuning_curves.png \
@@ -104,7 +106,7 @@ DRIFT := build/drift
 .PHONY: drift
 drift: all
 	rm -rf $(DRIFT) && mkdir -p $(DRIFT)
-	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	commit="$(RECORD_COMMIT)"; \
 	{ echo "command: make drift"; echo "commit: $$commit"; } > runs/dco_drift_tt.log
 	signoff sim signoff/pll.toml dco --corner tt 2>&1 | tee -a runs/dco_drift_tt.log || true
 	test -s $(SIM)/pll.sim.dco/spec/dco/tt/bands.csv

@@ -60,8 +60,6 @@ def stage2_decode(count, register, toggle):
         raise ValueError("stage-2 count out of range")
     if np.any((toggle < 0) | (toggle > 1)):
         raise ValueError("toggle is not a bit")
-    if np.any((register < 0) | (register > 511)):
-        raise ValueError("phase register out of range")
     register = mended_register(register)
     index = ring_phase(register)
     mismatch = ((count ^ toggle) & 1) != (register & 1)
