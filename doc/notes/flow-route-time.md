@@ -54,3 +54,5 @@ The router went from 2,527 violations through 892, 728, 50 and 3 to 0 in six ite
 The fast-corner figure is a setup miss on the path from `p2[2]` to the second pole (10.221 ns of arrival). Hold was 0.19 ns at both corners. That path belongs to the datapath that also misses the slow corner, and timing repair treats only the worst 5 % of endpoints, all of them at the slow corner, so the fast-corner margin there is set by placement alone and moves by a few tens of picoseconds between placements. For this reason the flow configuration keeps its stock settings until that datapath has been rebuilt. The settings above should then be run again, with their fast-corner slack checked.
 
 The per-layer adjustment in the table halves the violations again, but the stock flow takes per-layer values only from a global-route script of the design's own (`FASTROUTE_TCL`). That script would also keep the clock on met3 and above, which an empty `FASTROUTE_TCL` does not.
+
+With the stock settings, the fast corner moved in the same way once the stage-2 decode gained its few gates for a late node 0. The clean-clone CI run of commit 5573ddc gave -0.335 ns of setup slack at ff_n40C_1v95, against +0.018 ns at cb68826, and -15.65 ns at the slow corner. The fast-corner row is therefore open again until the datapath is rebuilt.
