@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
+import re
 import resource
 import subprocess
 import sys
@@ -34,12 +36,18 @@ REF_RISE = 40e-12
 INITIAL_ERROR = 100e-12
 STEP_CYCLE = loop_logic.WAKE_LISTEN           # first cycle whose pulse the filter counts
 FIRST_UPDATE = loop_logic.FIRST_UPDATE
-CYCLES_AFTER_UPDATE = 40
+SHIFT_CYCLE = FIRST_UPDATE + loop_model.SETTLING_SHIFT
+CYCLES_AFTER_UPDATE = 32      # the shortest window that the seeded model runs support
 LAST_CYCLE = FIRST_UPDATE + CYCLES_AFTER_UPDATE - 1
 SETTLED = 16                  # cycles of phase_error_ps and power_mw
+LOCK_POINT_CYCLES = 24        # words that give the lock point
 HELD_UNITS = 8                # fine units either side of the preset in the sign check
-PRESET_UNITS = (12, 52)       # fine codes a preset may take before the band moves
 HELD_LAST_CYCLE = STEP_CYCLE - 1   # the held runs end a cycle before REF steps
+
+# SEEDED MODEL RUNS
+MODEL_SEEDS = 100
+MODEL_BOUND = 8e-12
+WORD_ERROR = ROOT / "tests" / "cases" / "converter_word_error_tt.json"
 
 # SIMULATION
 STEP = 6.25e-12               # 50 steps a DCO cycle
@@ -68,15 +76,14 @@ def measure_blocks(settings, workdir):
     blocks["fl_hz"], blocks["fh_hz"] = tdc_bench.ring_frequencies(settings, workdir / "rings")
 
     found = pair([(8, 32), (24, 32)])
-    slope, estimate, neighbour = band_estimate(found)
+    _, estimate, neighbour = band_estimate(found)
     found.update(pair([(estimate, 32), (neighbour, 32)]))
     coarse = nearest_band(found, (estimate, neighbour))
 
     found.update(pair([(coarse, 16), (coarse, 48)]))
     fine, step = fine_setting(found, coarse)
 
-    blocks.update(coarse=coarse, fine=fine, fine_step_hz=step, f_mid_hz=found[(coarse, 32)],
-                  band_step_hz=-slope)
+    blocks.update(coarse=coarse, fine=fine, fine_step_hz=step)
     return blocks
 
 
@@ -92,7 +99,10 @@ def band_estimate(found):
 
 
 def nearest_band(found, codes):
-    """The band whose mid fine code runs nearest 3.2 GHz."""
+    """The preset band, whose code for 3.2 GHz is nearest 32.
+
+    Neighbouring bands have the same fine step within a few per cent, so that is the band
+    whose code 32 runs nearest 3.2 GHz."""
     if not all(np.isfinite(found[(code, 32)]) for code in codes):
         raise ngspice.SimulationError(f"no finite frequency for every band of {codes}")
     return min(codes, key=lambda code: abs(found[(code, 32)] - TARGET))
@@ -115,20 +125,107 @@ def frequency_above(found, estimate, slope):
 
 
 def logic_settings(blocks):
+    """Presets, set code and both coefficient sets of the loop run.
+
+    The acquisition gear runs from the wake, and the settling set takes over at REF
+    edge SHIFT_CYCLE, counted from the wake edge as 0."""
     nl = blocks["fl_hz"] * PERIOD
     nh = blocks["fh_hz"] * PERIOD
     lsb = PERIOD / (18 * (nh - nl))
-    gear = loop_model.GEARS["acquisition"]
-    kp, ki = loop_model.coefficients(gear["alpha"], gear["rho"], lsb, blocks["fine_step_hz"], TARGET, PERIOD)
+    gears = {}
+    for name in ("acquisition", "settling"):
+        gear = loop_model.GEARS[name]
+        kp, ki = loop_model.coefficients(gear["alpha"], gear["rho"], lsb, blocks["fine_step_hz"], TARGET, PERIOD)
+        gears[name] = (int(kp), int(ki), gear["iir_k"])
     return {
         "preset_coarse": int(blocks["coarse"]),
         "preset_fine": int(round(blocks["fine"] * 64)),
         "set_code": loop_model.set_code16(blocks["fl_hz"], blocks["fh_hz"], PERIOD),
-        "kp": int(kp),
-        "ki": int(ki),
-        "iir_k": gear["iir_k"],
+        "kp": gears["acquisition"][0],
+        "ki": gears["acquisition"][1],
+        "iir_k": gears["acquisition"][2],
+        "kp_track": gears["settling"][0],
+        "ki_track": gears["settling"][1],
+        "iir_k_track": gears["settling"][2],
+        "track_edge": SHIFT_CYCLE,
         "lsb_s": lsb,
     }
+
+
+def model_gains(logic):
+    """The logic's coefficients as the model takes them, with the shift in model cycles."""
+    shift = (logic["track_edge"] - STEP_CYCLE, logic["kp_track"], logic["ki_track"], logic["iir_k_track"])
+    return {"kp": logic["kp"], "ki": logic["ki"], "iir_k": logic["iir_k"], "shift": shift}
+
+
+def word_error_case(path=WORD_ERROR):
+    """Converter error terms for the model from the converter bench's word-error record."""
+    case = json.loads(Path(path).read_text())
+    return loop_model.word_error_terms(case)
+
+
+def model_share(blocks, logic, f_preset, step_hz, word_error, seeds=MODEL_SEEDS):
+    """Share of seeded model runs from the bench's own start under MODEL_BOUND, and their rms."""
+    runs = loop_model.seeded_errors(
+        blocks["fl_hz"], blocks["fh_hz"], f_preset, step_hz, logic["preset_coarse"], logic["preset_fine"],
+        model_gains(logic), INITIAL_ERROR, LAST_CYCLE + 1 - STEP_CYCLE, word_error, seeds, set16=logic["set_code"],
+        period_s=PERIOD, count=SETTLED, lock_count=LOCK_POINT_CYCLES)
+    return float(np.mean(runs["read_s"] < MODEL_BOUND)), runs
+
+
+# STANDARD CELLS
+CELL_LIBRARY = "sky130_fd_sc_hd.spice"
+CELL_NAME = re.compile(r"\bsky130_fd_sc_hd__\w+", re.IGNORECASE)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def library_cells(text):
+    """Subcircuit definitions of a cell library, by lower-case name."""
+    cells = {}
+    for block in re.split(r"(?=^\s*\.subckt\s)", text, flags=re.IGNORECASE | re.MULTILINE):
+        match = SUBCIRCUIT.match(block)
+        if match:
+            end = re.search(r"^\s*\.ends\b.*$", block, re.IGNORECASE | re.MULTILINE)
+            if not end:
+                raise ngspice.SimulationError(f"cell {match.group(1)} has no .ends")
+            cells[match.group(1).lower()] = block[:end.end()] + "\n"
+    return cells
+
+
+def used_cells(texts):
+    """Standard cells instantiated in the texts, and those that they define themselves."""
+    used, defined = set(), set()
+    for text in texts:
+        defined |= {name.lower() for name in SUBCIRCUIT.findall(text)}
+        for line in text.splitlines():
+            if line.lstrip()[:1] in ("x", "X"):
+                used |= {name.lower() for name in CELL_NAME.findall(line)}
+    return used, defined
+
+
+def trimmed_setup(settings, workdir, sources):
+    """Corner header without the whole standard-cell library, and a file of the cells the decks use.
+
+    signoff's header includes the whole library. The trimmed header includes instead only
+    the cells that the sources (the leaf netlist, the parent netlists and the deck) instance
+    and do not define, and a cell that nothing defines fails here."""
+    lines = Path(settings["header"]).read_text().splitlines()
+    library = [line for line in lines if line.lstrip().lower().startswith(".include") and CELL_LIBRARY in line]
+    if len(library) != 1:
+        raise ngspice.SimulationError(f"the corner header includes {CELL_LIBRARY} {len(library)} times, expected once")
+    path = Path(library[0].split(None, 1)[1].strip().strip("\"'"))
+    cells = library_cells(path.read_text())
+    used, defined = used_cells([Path(settings["netlist"]).read_text()] + list(sources))
+    missing = sorted(used - defined)
+    unknown = [name for name in missing if name not in cells]
+    if unknown:
+        raise ngspice.SimulationError(f"no definition of the standard cells {unknown}")
+    workdir.mkdir(parents=True, exist_ok=True)
+    cell_file = workdir / "standard_cells.spice"
+    cell_file.write_text("".join(cells[name] for name in missing))
+    header = workdir / "header.spice"
+    header.write_text("\n".join(f".include {cell_file}" if line == library[0] else line for line in lines) + "\n")
+    return dict(settings, header=header), missing
 
 
 # DECKS
@@ -241,10 +338,14 @@ def deck(settings, edges, end):
     return "\n".join(lines) + "\n"
 
 
-def build_logic(workdir, logic, kp, ki):
+def build_logic(workdir, logic, held=False):
+    """The co-simulated logic with the run's presets and both coefficient sets; held zeroes every gain."""
+    gains = {name: 0 if held else logic[name] for name in ("kp", "ki", "kp_track", "ki_track")}
     params = {
         "PRESET_COARSE": logic["preset_coarse"], "PRESET_FINE": logic["preset_fine"],
-        "SET_CODE": logic["set_code"], "KP": kp, "KI": ki, "IIR_K": logic["iir_k"],
+        "SET_CODE": logic["set_code"], "KP": gains["kp"], "KI": gains["ki"], "IIR_K": logic["iir_k"],
+        "TRACK_EDGE": logic["track_edge"], "KP_TRACK": gains["kp_track"], "KI_TRACK": gains["ki_track"],
+        "IIR_K_TRACK": logic["iir_k_track"],
     }
     workdir.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-o", str(workdir / "logic.vvp"), "-s", "pll_logic_cosim"]
@@ -253,8 +354,8 @@ def build_logic(workdir, logic, kp, ki):
     subprocess.run(command, check=True, cwd=workdir)
 
 
-def run_deck(settings, workdir, logic, kp, ki, edges, end):
-    build_logic(workdir, logic, kp, ki)
+def run_deck(settings, workdir, logic, edges, end, held=False):
+    build_logic(workdir, logic, held)
     log = ngspice.run(deck(settings, edges, end), workdir, "run")
     table = ngspice.read_wrdata(workdir / "waves.txt", WAVE_NAMES)
     return table, ngspice.usage(log)
@@ -334,7 +435,7 @@ def held_run(settings, workdir, logic, name, code):
     vdd = settings["vdd"]
     edges = ref_edges(0.0, HELD_LAST_CYCLE)
     end = edges[HELD_LAST_CYCLE] + 0.7 * PERIOD
-    table, cost = run_deck(settings, workdir / f"held_{name}", dict(logic, preset_fine=code), 0, 0, edges, end)
+    table, cost = run_deck(settings, workdir / f"held_{name}", dict(logic, preset_fine=code), edges, end, held=True)
     cycles = cycle_table(table, vdd, HELD_LAST_CYCLE + 1)
     write_cycles(workdir / f"held_{name}.csv", cycles)
     return {"code": code, "cycles": cycles, "cost": cost, **held_figures(table, vdd, cycles)}
@@ -363,7 +464,7 @@ def held_sign(runs):
 def phase_error(cycles, words, logic):
     """Lock point from the converter words of the last cycles, and DIV - REF less it a cycle."""
     lock_point = measure.word_lock_point(cycles["delay"], words, logic["set_code"] / 16, logic["lsb_s"],
-                                         count=SETTLED)
+                                         count=LOCK_POINT_CYCLES)
     return lock_point, cycles["delay"] - lock_point
 
 
@@ -374,6 +475,27 @@ def lock_power(table, vdd, cycles):
                    for name in ("supply_dco", "supply"))
     dco_w = measure.supply_power(table["time"], vdd, table["supply_dco"], *window)
     return supply_w, dco_w
+
+
+def model_runs(blocks, logic, cycles, f_preset, step_hz, initial):
+    """The model's error a cycle from the bench's start, fed the recorded words and free-running.
+
+    The logic latches at REF edge n + 1 the words of the conversion that cycle n's pulse
+    gave, so the model's cycle n takes the words recorded at edge STEP_CYCLE + n + 1. The
+    last cycle's words are never latched and repeat the one before."""
+    steps = LAST_CYCLE + 1 - STEP_CYCLE
+    replay = [np.append(cycles[name][STEP_CYCLE + 1:], cycles[name][-1]) for name in ("d1", "c2", "p2", "t2")]
+    gains = model_gains(logic)
+    errors = []
+    for words in (replay, None):
+        response = loop_model.simulate(
+            blocks["fl_hz"], blocks["fh_hz"], f_preset, step_hz, logic["preset_coarse"], logic["preset_fine"],
+            gains["kp"], gains["ki"], gains["iir_k"], initial, steps, PERIOD, set16=logic["set_code"], wake=True,
+            shift=gains["shift"], replay=words)
+        error = np.full(cycles["ref"].size, np.nan)
+        error[STEP_CYCLE:] = response["error_s"]
+        errors.append(error)
+    return errors
 
 
 # MAIN
@@ -390,6 +512,7 @@ def main():
     # BLOCKS AT THIS CORNER
     blocks = measure_blocks(settings, workdir)
     logic = logic_settings(blocks)
+    word_error = word_error_case()
     print(f"fl_ghz = {blocks['fl_hz'] / 1e9:.4f}")
     print(f"fh_ghz = {blocks['fh_hz'] / 1e9:.4f}")
     print(f"lsb_ps = {logic['lsb_s'] * 1e12:.2f}")
@@ -398,15 +521,28 @@ def main():
     print(f"fine_step_khz = {blocks['fine_step_hz'] / 1e3:.2f}")
     print(f"kp = {logic['kp']}")
     print(f"ki = {logic['ki']}")
+    print(f"kp_settling = {logic['kp_track']}")
+    print(f"ki_settling = {logic['ki_track']}")
+    print(f"settling_edge = {logic['track_edge']}")
 
     if args.model_only:
+        steps = LAST_CYCLE + 1 - STEP_CYCLE
+        gains = model_gains(logic)
         response = loop_model.simulate(
             blocks["fl_hz"], blocks["fh_hz"], TARGET, blocks["fine_step_hz"], logic["preset_coarse"],
-            logic["preset_fine"], logic["kp"], logic["ki"], logic["iir_k"], INITIAL_ERROR, CYCLES_AFTER_UPDATE + 4,
-            set16=logic["set_code"])
+            logic["preset_fine"], gains["kp"], gains["ki"], gains["iir_k"], INITIAL_ERROR, steps,
+            set16=logic["set_code"], wake=True, shift=gains["shift"])
+        share, _ = model_share(blocks, logic, TARGET, blocks["fine_step_hz"], word_error)
         print(f"acquisition_error_ps = {measure.settled_rms(response['error_s'], SETTLED) * 1e12:.3f}")
+        print(f"model_share_under_8ps = {share:.2f}")
         print(f"cpu_min = {cpu_minutes(start):.2f}")
         return 0
+
+    # DECKS WITH THE CELLS THEY USE
+    parents = [(ngspice.root() / "circuits" / f"{name}.spice").read_text() for name in ("dco", "tdc", "pll")]
+    sample = deck(settings, ref_edges(0.0, HELD_LAST_CYCLE), PERIOD)
+    settings, cells = trimmed_setup(settings, workdir / "cells", parents + [sample])
+    print(f"standard_cells = {len(cells)}")
 
     # FINE SIGN WITH THE CODES HELD
     runs = held_runs(settings, workdir, logic)
@@ -423,9 +559,10 @@ def main():
         return 1
 
     # PRESET AND REF STEP
-    # The preset moves to the code that the held runs put at 3.2 GHz, and DIV's delay in the
-    # first counted cycle is interpolated to it. REF steps there, so that the first conversion
-    # the filter counts sees the initial error, and the first code update comes four edges later.
+    # The preset moves to the code that the held runs put at 3.2 GHz in the band nearest
+    # code 32, and DIV's delay in the first counted cycle is interpolated to it. REF steps
+    # there, so that the first conversion the filter counts sees the initial error, and the
+    # first code update comes four edges later.
     offset = (fewer["tin_offset_s"] + more["tin_offset_s"]) / 2
     aim = loop_model.lock_point(logic["set_code"], blocks["fl_hz"], blocks["fh_hz"], PERIOD) - offset
     start_point = loop_model.held_start(
@@ -433,20 +570,13 @@ def main():
         [run["step_delay_s"] for run in (fewer, more)])
     logic["preset_fine"] = start_point["preset_fine"]
     f_preset, step_hz, ref_step = start_point["f_preset_hz"], start_point["fine_step_hz"], start_point["ref_step_s"]
+    if not 0 <= logic["preset_fine"] < 64 * FINE_UNITS:
+        raise ngspice.SimulationError(f"the held runs put 3.2 GHz at fine code {logic['preset_fine'] / 64:.2f} "
+                                      f"of band {logic['preset_coarse']}")
 
-    # A preset near a rail leaves the loop no room, so the band moves by the oscillator bench's
-    # band step. Away from the two held codes the DIV delay is an extrapolation across DCO edges,
-    # so a third held run at the preset gives it, and the frequency, directly.
-    units = logic["preset_fine"] / 64
-    if not PRESET_UNITS[0] <= units <= PRESET_UNITS[1]:
-        shift = int(round((units - FINE_UNITS / 2) * step_hz / blocks["band_step_hz"]))
-        logic["preset_coarse"] = int(np.clip(logic["preset_coarse"] + shift, 0, 31))
-        units -= shift * blocks["band_step_hz"] / step_hz
-        if not 4 <= units <= 60:
-            raise ngspice.SimulationError(f"the held runs put 3.2 GHz at fine code {units:.2f} "
-                                          f"of band {logic['preset_coarse']}")
-        logic["preset_fine"] = int(round(units * 64))
-    if not fewer["code"] <= logic["preset_fine"] <= more["code"] or logic["preset_coarse"] != blocks["coarse"]:
+    # Away from the two held codes the DIV delay is an extrapolation across DCO edges, so a
+    # third held run at the preset gives it, and the frequency, directly.
+    if not fewer["code"] <= logic["preset_fine"] <= more["code"]:
         preset = held_run(settings, workdir, logic, "preset", logic["preset_fine"])
         start_point = loop_model.held_start(
             (fewer["code"], fewer["dco_hz"]), (more["code"], more["dco_hz"]), TARGET, aim, INITIAL_ERROR, PERIOD,
@@ -460,10 +590,14 @@ def main():
     print(f"tin_offset_ps = {offset * 1e12:.1f}")
     print(f"ref_step_ps = {ref_step * 1e12:.1f}")
 
+    # SEEDED MODEL RUNS FROM THE SAME START
+    share, _ = model_share(blocks, logic, f_preset, step_hz, word_error)
+    print(f"model_share_under_8ps = {share:.2f}")
+
     # WHOLE LOOP
     edges = ref_edges(ref_step, LAST_CYCLE)
     end = edges[LAST_CYCLE] + 0.7 * PERIOD
-    table, cost = run_deck(settings, workdir / "loop", logic, logic["kp"], logic["ki"], edges, end)
+    table, cost = run_deck(settings, workdir / "loop", logic, edges, end)
     cycles = cycle_table(table, vdd, LAST_CYCLE + 1)
     words = np.full(cycles["ref"].size, np.nan)
     counted = slice(STEP_CYCLE + 1, None)
@@ -484,23 +618,23 @@ def main():
     lock_point, error = phase_error(cycles, words, logic)
     initial = error[STEP_CYCLE]
 
-    # MODEL FROM THE SAME START
-    response = loop_model.simulate(
-        blocks["fl_hz"], blocks["fh_hz"], f_preset, step_hz, logic["preset_coarse"], logic["preset_fine"],
-        logic["kp"], logic["ki"], logic["iir_k"], initial, LAST_CYCLE + 1 - STEP_CYCLE, set16=logic["set_code"])
-    model_error = np.full(error.size, np.nan)
-    model_error[STEP_CYCLE:] = response["error_s"]
-    write_cycles(record, cycles, [("dout", words), ("error_ps", error * 1e12), ("model_error_ps", model_error * 1e12)])
+    # MODEL FROM THE SAME START, REPLAYED AND FREE
+    replayed, free = model_runs(blocks, logic, cycles, f_preset, step_hz, initial)
+    write_cycles(record, cycles, [("dout", words), ("error_ps", error * 1e12),
+                                  ("model_error_ps", replayed * 1e12), ("model_free_error_ps", free * 1e12)])
 
     # POWER IN LOCK
     supply_w, dco_w = lock_power(table, vdd, cycles)
 
+    judged = slice(STEP_CYCLE, None)
     print(f"first_update_cycle = {FIRST_UPDATE}")
     print(f"lock_point_ns = {lock_point * 1e9:.4f}")
     print(f"initial_error_ps = {initial * 1e12:.2f}")
     print(f"phase_error_ps = {measure.settled_rms(error, SETTLED) * 1e12:.3f}")
-    print(f"model_phase_error_ps = {measure.settled_rms(model_error, SETTLED) * 1e12:.3f}")
-    print(f"agreement_pct = {measure.agreement_pct(model_error[STEP_CYCLE:], error[STEP_CYCLE:], initial):.2f}")
+    print(f"model_phase_error_ps = {measure.settled_rms(replayed, SETTLED) * 1e12:.3f}")
+    print(f"model_free_phase_error_ps = {measure.settled_rms(free, SETTLED) * 1e12:.3f}")
+    print(f"agreement_pct = {measure.agreement_pct(replayed[judged], error[judged], initial):.2f}")
+    print(f"agreement_free_pct = {measure.agreement_pct(free[judged], error[judged], initial):.2f}")
     print(f"supply_dco_mw = {dco_w * 1e3:.3f}")
     print(f"supply_mw = {supply_w * 1e3:.3f}")
     print(f"logic_allowance_mw = {LOGIC_ALLOWANCE_MW:.1f}")

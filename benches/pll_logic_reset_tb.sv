@@ -15,7 +15,7 @@ module pll_logic_reset_tb;
     logic [13:0] set_code = 14'd2880;
     logic [13:0] kp = 14'd2600;
     logic [13:0] ki = 14'd700;
-    logic [2:0]  iir_k = 3'd6;
+    logic [3:0]  iir_k = 4'd6;
 
     logic [4:0]  coarse;
     logic [63:0] fine;

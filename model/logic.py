@@ -34,13 +34,13 @@ def thermometer(count):
 class LoopLogic:
     """Bit-exact mirror of rtl/pll_logic.sv, one call of step() per REF rising edge.
 
-    The coefficients are plain attributes (set_code in 1/16 codes, kp, ki, iir_k) and
-    may be changed between steps. Out of reset the logic sleeps with its presets
-    loaded. The first edge that samples standby low is the wake edge: dco_en rises
-    there, tdc_en WAKE_TDC edges later and div_hold falls WAKE_DIV edges later.
-    Converter words are dropped through edge WAKE_LISTEN, three accepted samples
-    fill the converter history, and the first code update lands on edge
-    FIRST_UPDATE after the wake."""
+    The coefficients are plain attributes (set_code in 1/16 codes, kp, ki, iir_k from
+    0 to 8, where 8 passes the input through the poles) and may be changed between
+    steps. Out of reset the logic sleeps with its presets loaded. The first edge that
+    samples standby low is the wake edge: dco_en rises there, tdc_en WAKE_TDC edges
+    later and div_hold falls WAKE_DIV edges later. Converter words are dropped through
+    edge WAKE_LISTEN, three accepted samples fill the converter history, and the first
+    code update lands on edge FIRST_UPDATE after the wake."""
 
     def __init__(self, set_code, kp, ki, iir_k, preset_coarse=16, preset_fine=32 << 6):
         self.set_code = set_code
@@ -101,6 +101,8 @@ class LoopLogic:
             raise ValueError("converter word out of range")
         if standby not in (0, 1, False, True):
             raise ValueError("standby must be 0 or 1")
+        if not 0 <= self.iir_k <= 8:
+            raise ValueError(f"pole coefficient {self.iir_k} outside 0 to 8")
         standby = int(standby)
         dropped = not self.bit(WAKE_LISTEN)
 

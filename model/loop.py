@@ -1,8 +1,8 @@
 import numpy as np
 from scipy import optimize
 
-from model import dcf
-from model.logic import LoopLogic
+from model import dcf, measure
+from model.logic import WAKE_LISTEN, LoopLogic
 
 STATES = dcf.STATES
 DIVIDE = 32
@@ -84,12 +84,20 @@ def lock_point(set16, f_low, f_high, period_s):
 
 def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6, kp, ki, iir_k,
              initial_error_s, cycles, period_s=10e-9, bands_hz=None, set16=None, logic=None,
-             ring_phases=(0.3125, 0.5)):
+             ring_phases=(0.3125, 0.5), wake=False, word_error=None, rng=None, shift=None, replay=None):
     """Phase-domain run of the closed loop, one step per REF cycle.
 
     The DCO runs at bands_hz[coarse] at the preset fine code (f_preset in the
     preset band, and 0.52 of the fine range lower a band up when bands_hz is not
     given) and falls by fine_step_hz for each fine unit switched on.
+    Cycle 0 is the first whose pulse the filter counts. With wake the logic is
+    clocked from the wake edge up to it, as on the loop bench, so the modulator
+    has dithered the preset; otherwise it starts there with a clear residue.
+    word_error holds the converter's own error (see convert_error), drawn from
+    rng. shift is (cycle, kp, ki, iir_k): the coefficients that the logic takes
+    from that cycle's REF edge on. replay holds recorded words d1, c2, p2 and t2
+    (four arrays of cycles values, those that cycle n's conversion gave), which the
+    logic then reads in place of the model's converter.
     Returns arrays per REF cycle n: 'error_s' (DIV(n) - REF(n) - lock point),
     'tin_s', 'frequency_hz', the converter words and 'dout' of the conversion
     started by REF(n), and the logic's codes in force during cycle n."""
@@ -107,8 +115,16 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6,
         raise ValueError("set code puts the lock point outside the reference period")
     converter = Converter(f_low, f_high, *ring_phases)
     logic = logic or LoopLogic(set16, kp, ki, iir_k, preset_coarse, preset_fine6)
-    codes = logic.reset(preset_coarse, preset_fine6, awake=True)
+    if wake:
+        logic.reset(preset_coarse, preset_fine6)
+        for _ in range(WAKE_LISTEN + 1):
+            codes = logic.step(0, 0, 0)
+    else:
+        codes = logic.reset(preset_coarse, preset_fine6, awake=True)
     preset_units = preset_fine6 / 64
+    error = convert_error(word_error, cycles, rng)
+    if replay is not None and (len(replay) != 4 or any(np.size(words) != cycles for words in replay)):
+        raise ValueError(f"replay needs four word arrays of {cycles} cycles")
 
     def dco_frequency(coarse, units):
         return bands_hz[coarse] - fine_step_hz * (units - preset_units)
@@ -121,15 +137,22 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6,
     record.update(frequency_hz=np.empty(cycles), tin_s=np.empty(cycles))
     words = None
     for n in range(cycles):
+        if shift is not None and n == shift[0]:
+            logic.kp, logic.ki, logic.iir_k = shift[1:]
         if words is not None:
             codes = logic.step(*words)
         record["coarse"][n], record["fine_count"][n], record["lock"][n] = codes.coarse, codes.units, codes.lock
         frequency = dco_frequency(codes.coarse, codes.units)
 
-        # TIN is set by REF and reset by DIV; the pulse saturates outside the cycle
+        # TIN is set by REF and reset by DIV; the pulse saturates outside the cycle.
+        # The converter's own error moves the TIN that its rings see.
         tin = min(max((DIVIDE * n - dco_phase[n]) / frequency, 0.0), period_s)
-        words = converter.convert(tin)
-        converter.run(tin, period_s)
+        seen = min(max(tin + error["white_s"][n], 0.0), period_s)
+        converter.phase2 = (converter.phase2 + error["stage2"][n]) % 8
+        words = converter.convert(seen)
+        converter.run(seen, period_s)
+        if replay is not None:
+            words = tuple(int(replay[k][n]) for k in range(4))
         dco_phase[n + 1] = dco_phase[n] + frequency * period_s
         record["frequency_hz"][n], record["tin_s"][n] = frequency, tin
         record["d1"][n], record["c2"][n], record["p2"][n], record["t2"][n] = words
@@ -141,6 +164,34 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6,
     record["dout"] = np.concatenate([[np.nan, np.nan], dcf.dout(*samples)])
     record["lock_point_s"] = target
     return record
+
+
+def convert_error(word_error, cycles, rng):
+    """Per-cycle converter error: white error referred to TIN and ring-2 phase steps.
+
+    word_error holds white_s (rms, s), first_order_states (rms of a white ring-2
+    phase step, in 1/18 ring periods, which the words see first-order shaped) and
+    slip_rate (share of cycles whose ring 2 slips one state either way)."""
+    word_error = dict(word_error or {})
+    unknown = set(word_error) - {"white_s", "first_order_states", "slip_rate"}
+    if unknown:
+        raise ValueError(f"unknown converter error terms {sorted(unknown)}")
+    white = float(word_error.get("white_s", 0.0))
+    first_order = float(word_error.get("first_order_states", 0.0))
+    slip_rate = float(word_error.get("slip_rate", 0.0))
+    if min(white, first_order, slip_rate) < 0 or slip_rate > 1:
+        raise ValueError("converter error terms must be positive, and a slip rate at most 1")
+    if (white or first_order or slip_rate) and rng is None:
+        raise ValueError("a converter error needs a seeded generator")
+    error = {"white_s": np.zeros(cycles), "stage2": np.zeros(cycles)}
+    if white:
+        error["white_s"] = rng.normal(0.0, white, cycles)
+    if first_order:
+        error["stage2"] += rng.normal(0.0, first_order / STATES, cycles)
+    if slip_rate:
+        slips = rng.random(cycles) < slip_rate
+        error["stage2"] += np.where(slips, rng.choice([-1.0, 1.0], cycles), 0.0) / STATES
+    return error
 
 
 # START FROM HELD RUNS
@@ -180,13 +231,18 @@ def held_start(fewer, more, target_hz, aim_s, initial_error_s, period_s, step_cy
 
 
 # GEARS
-# At the real timing (conversion of the pulse that ended at DIV(n-1), code in force from REF(n+2))
-# the plan's acquisition gear (alpha 0.23, rho alpha^2/4, k 6) peaks by 7.1 dB. A third of that
-# integral gain with a faster IIR gives 7.4 MHz and 2.0 dB.
+# The acquisition gear has no pole (k = 8 passes the error through) and an integral gain small
+# enough to leave no tail from the step. The loop bench leaves it SETTLING_SHIFT edges after the
+# first code update for the settling set, whose lower proportional gain keeps the converter's
+# quantization off the fine code's rails. The tracking gear there instead, with its poles'
+# overshoot and slower tail, kept only about half of the seeded runs under 8 ps.
 GEARS = {
-    "acquisition": {"alpha": 0.20, "rho": 0.20 ** 2 / 12, "iir_k": 7},
+    "acquisition": {"alpha": 0.17, "rho": 0.17 ** 2 / 256, "iir_k": 8},
+    "settling": {"alpha": 0.10, "rho": 0.10 ** 2 / 12, "iir_k": 8},
     "tracking": {"alpha": 0.0678, "rho": 0.0678 ** 2 / 12, "iir_k": 3},
 }
+FIRST_UPDATE = 4              # cycle of the first code update, counted from the first counted pulse
+SETTLING_SHIFT = 6            # edges from the first code update to the settling set
 
 
 # COEFFICIENTS
@@ -271,17 +327,20 @@ def alpha_for_bandwidth(target_hz, rho_ratio, iir_k, period_s=10e-9, latency=2):
     return float(optimize.brentq(miss, 0.005, 0.3, xtol=1e-6))
 
 
-def linear_response(alpha, rho, iir_k, initial_error_s, cycles, latency=2, first_update=4):
+def linear_response(alpha, rho, iir_k, initial_error_s, cycles, latency=2, first_update=FIRST_UPDATE, shift=None):
     """DIV phase error of the linear loop after a step, per REF cycle.
 
     The same difference equations as open_loop, started like simulate(): the
-    filter first moves at REF(first_update)."""
+    filter first moves at REF(first_update). shift is (cycle, alpha, rho, iir_k),
+    the gear that takes over at that cycle."""
     pole = iir_k / 8
     error = np.empty(cycles)
     error[0] = initial_error_s
     y1 = y2 = integral = 0.0
     correction = np.zeros(cycles)
     for m in range(1, cycles):
+        if shift is not None and m == shift[0]:
+            alpha, rho, pole = shift[1], shift[2], shift[3] / 8
         if m >= first_update:
             measured = error[m - latency - 1]
             y1 += pole * (measured - y1)
@@ -290,3 +349,51 @@ def linear_response(alpha, rho, iir_k, initial_error_s, cycles, latency=2, first
             correction[m] = alpha * y2 + integral
         error[m] = error[m - 1] - (correction[m - 1] + correction[m]) / 2
     return error
+
+
+# SEEDED RUNS
+
+def bench_error(record, set16, lsb_s, count=16, lock_count=24):
+    """Error of a run as the loop bench reads it, against the lock point of its last words.
+
+    The conversion started by REF(n) measures the pulse of cycle n - 1. The bench records
+    the words up to the last REF edge of its run, which latches the conversion before it,
+    so the model's last word is left out as well."""
+    delays = record["error_s"] + record["lock_point_s"]
+    lock = measure.word_lock_point(delays[:-1], record["dout"][:-1], set16 / 16, lsb_s, lag=1, count=lock_count)
+    return delays - lock
+
+
+def seeded_errors(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6, gains, initial_error_s,
+                  cycles, word_error, seeds=100, set16=None, period_s=10e-9, count=16, lock_count=24):
+    """Settled rms error of runs woken like the loop bench from seeded ring start phases.
+
+    gains holds kp, ki, iir_k and shift as simulate() takes them. Each seed draws both
+    rings' start phases and the converter's own error. Returns each run's rms over its
+    last count cycles as the bench reads it (see bench_error) and against the model's
+    own lock point."""
+    if set16 is None:
+        set16 = set_code16(f_low, f_high, period_s)
+    lsb = 1 / (STATES * (f_high - f_low))
+    read, true = np.empty(seeds), np.empty(seeds)
+    for seed in range(seeds):
+        rng = np.random.default_rng(seed)
+        phases = (rng.uniform(0, dcf.STAGE1_MODULUS), rng.uniform(0, 8))
+        record = simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6, gains["kp"],
+                          gains["ki"], gains["iir_k"], initial_error_s, cycles, period_s, set16=set16,
+                          ring_phases=phases, wake=True, word_error=word_error, rng=rng, shift=gains.get("shift"))
+        read[seed] = measure.settled_rms(bench_error(record, set16, lsb, count, lock_count), count)
+        true[seed] = measure.settled_rms(record["error_s"], count)
+    return {"read_s": read, "true_s": true}
+
+
+def word_error_terms(case):
+    """Converter error terms for simulate() from a word-error record of the converter bench."""
+    terms = {"white_s": float(case["white_error_ps"]) * 1e-12}
+    if case.get("first_order_lsb") is not None:
+        terms["first_order_states"] = float(case["first_order_lsb"]) / np.sqrt(2)
+    if case.get("slips"):
+        if not case.get("samples"):
+            raise ValueError("a slip count needs the number of samples it was counted over")
+        terms["slip_rate"] = float(case["slips"]) / float(case["samples"])
+    return terms

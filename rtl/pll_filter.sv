@@ -9,7 +9,7 @@ module pll_filter (
     input  logic        [13:0] set_code,
     input  logic        [13:0] kp,
     input  logic        [13:0] ki,
-    input  logic        [2:0]  iir_k,
+    input  logic        [3:0]  iir_k,          // 0 to 8; 8 passes the input through
     input  logic        [11:0] preset_fine,
     output logic        [11:0] code,           // 6.6 fine code for this edge
     output logic               lock
@@ -26,14 +26,14 @@ module pll_filter (
     logic signed [24:0] sum1, sum2;
     logic signed [18:0] pole1_next, pole2_next;
     logic signed [4:0]  gain, keep;
-    logic        [14:0] gain_first;   // 128 * 18 * k
-    logic        [9:0]  gain_second;  // 128 * k
-    logic        [5:0]  gain_set;     // 8 * k
+    logic        [15:0] gain_first;   // 128 * 18 * k
+    logic        [10:0] gain_second;  // 128 * k
+    logic        [6:0]  gain_set;     // 8 * k
     logic               update;
 
-    assign gain        = $signed({2'b00, iir_k});
+    assign gain        = $signed({1'b0, iir_k});
     assign keep        = 5'sd8 - gain;
-    assign gain_first  = {iir_k, 11'd0} + {3'd0, iir_k, 8'd0};
+    assign gain_first  = {1'b0, iir_k, 11'd0} + {4'd0, iir_k, 8'd0};
     assign gain_second = {iir_k, 7'd0};
     assign gain_set    = {iir_k, 3'd0};
 

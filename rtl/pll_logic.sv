@@ -12,7 +12,7 @@ module pll_logic (
     input  logic [13:0] set_code,
     input  logic [13:0] kp,
     input  logic [13:0] ki,
-    input  logic [2:0]  iir_k,
+    input  logic [3:0]  iir_k,
     output logic [4:0]  coarse,
     output logic [63:0] fine,
     output logic        dco_en,

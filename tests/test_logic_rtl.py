@@ -114,6 +114,7 @@ CASES = [
     dict(preset_coarse=3, preset_fine=4000, set_code=2900, kp=16383, ki=16383, iir_k=7),
     dict(preset_coarse=30, preset_fine=45, set_code=2850, kp=900, ki=60, iir_k=3),
     dict(preset_coarse=0, preset_fine=2047, set_code=16383, kp=16383, ki=16383, iir_k=1),
+    dict(preset_coarse=12, preset_fine=2835, set_code=2870, kp=4400, ki=70, iir_k=8),
 ]
 
 

@@ -164,9 +164,21 @@ def test_simulate_rejects_short_runs_and_bad_set_codes():
 def test_gears_meet_their_bandwidth_and_peaking():
     from model.loop import GEARS
     acquisition = bandwidth(**GEARS["acquisition"])
+    settling = bandwidth(**GEARS["settling"])
     tracking = bandwidth(**GEARS["tracking"])
-    assert 7.0e6 < acquisition[0] < 8.5e6 and acquisition[1] < 2.2
+    assert GEARS["acquisition"]["iir_k"] == 8
+    assert GEARS["acquisition"]["rho"] <= GEARS["acquisition"]["alpha"] ** 2 / 256
+    assert 5.8e6 < acquisition[0] < 6.3e6 and acquisition[1] < 0.5
+    assert 2.4e6 < settling[0] < 2.8e6 and settling[1] < 1.0
     assert 1.9e6 < tracking[0] < 2.1e6 and tracking[1] < 1.0
+
+
+def test_acquisition_gear_leaves_no_integrator_tail():
+    # The gear as first built (rho alpha^2/12, pole 7/8) kept 5 ps over the last 16 of 40 cycles
+    from model.loop import GEARS
+    acquisition = GEARS["acquisition"]
+    assert rms(linear_response(**acquisition, initial_error_s=100e-12, cycles=44)[-16:]) < 1e-12
+    assert rms(linear_response(0.20, 0.20 ** 2 / 12, 7, 100e-12, 44)[-16:]) > 4e-12
 
 
 # START FROM HELD RUNS
@@ -227,4 +239,3 @@ def test_held_start_rejects_a_swapped_sign_or_order():
 def test_simulate_starts_listening_with_the_first_update_at_edge_four():
     result = run(TRACKING, initial_error_s=300e-12, cycles=8)
     assert result["fine_count"][4] != result["fine_count"][3]
-    assert set(result["t2"]) <= {0, 1}

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop as loop_bench  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 from model.ngspice import SimulationError  # noqa: E402
 
 T = loop_bench.PERIOD
@@ -137,15 +138,26 @@ def test_fine_setting_rejects_a_rising_step_a_far_band_or_garbled_runs():
 def test_logic_settings_from_known_blocks():
     blocks = {"fl_hz": 2.0e9, "fh_hz": 2.5e9, "fine_step_hz": 400e3, "coarse": 17, "fine": 31.3}
     logic = loop_bench.logic_settings(blocks)
-    # NL = 20 and NH = 25 a reference period, so the LSB is 10 ns / 90
+    # NL = 20 and NH = 25 a reference period, so the LSB is 10 ns / 90: 88.9 fine codes at alpha 1
     assert logic["lsb_s"] == pytest.approx(111.111e-12, rel=1e-5)
     assert logic["set_code"] == 16 * 9 * 45
-    assert logic["kp"] == round(256 * 0.2 * (10e-9 / 90) * 3.2e9 / (10e-9 * 400e3))
-    assert logic["kp"] == 4551
-    assert logic["ki"] == 1214
-    assert logic["iir_k"] == 7
+    assert logic["kp"] == round(256 * 0.17 * (10e-9 / 90) * 3.2e9 / (10e-9 * 400e3))
+    assert logic["kp"] == 3868
+    assert logic["ki"] == round(4096 * 0.17 ** 2 / 256 * 88.888889)
+    assert logic["ki"] == 41
+    assert logic["iir_k"] == 8
+    assert (logic["kp_track"], logic["ki_track"], logic["iir_k_track"]) == (2276, 303, 8)
+    assert logic["track_edge"] == loop_bench.FIRST_UPDATE + 6 == 16
     assert logic["preset_coarse"] == 17
     assert logic["preset_fine"] == 2003
+
+
+def test_model_gains_shift_at_the_same_edge_as_the_logic():
+    logic = loop_bench.logic_settings({"fl_hz": 2.0e9, "fh_hz": 2.5e9, "fine_step_hz": 400e3, "coarse": 17,
+                                       "fine": 31.3})
+    gains = loop_bench.model_gains(logic)
+    assert (gains["kp"], gains["ki"], gains["iir_k"]) == (3868, 41, 8)
+    assert gains["shift"] == (16 - loop_bench.STEP_CYCLE, 2276, 303, 8)
 
 
 def test_logic_settings_reject_swapped_rings_and_missing_figures():
@@ -299,3 +311,201 @@ def test_lock_power_rejects_short_or_garbled_records():
     garbled["supply"][-5] = np.nan
     with pytest.raises(ValueError):
         loop_bench.lock_power(garbled, VDD, {"ref": ref})
+
+
+def test_lock_power_raises_on_a_nan_sample_instead_of_giving_nan():
+    ref = loop_bench.FIRST_REF + T * np.arange(40)
+    time = np.arange(0.0, ref[-1] + 2e-9, 0.1e-9)
+    table = {"time": time, "supply_dco": np.full_like(time, -5e-3), "supply": np.full_like(time, -2e-3)}
+    for name in ("supply", "supply_dco"):
+        garbled = dict(table, **{name: table[name].copy()})
+        garbled[name][len(time) // 2] = np.nan
+        with pytest.raises(ValueError, match="non-finite"):
+            loop_bench.lock_power(garbled, VDD, {"ref": ref})
+
+
+# STANDARD CELLS
+
+LIBRARY = """* a cell library
+.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends sky130_fd_sc_hd__buf_4
+.subckt sky130_fd_sc_hd__and2_2 A B VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def corner_files(tmp_path, library_lines=1):
+    library = tmp_path / "pdk" / "sky130_fd_sc_hd.spice"
+    library.parent.mkdir()
+    library.write_text(LIBRARY)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.spice\n" + f'.include "{library}"\n' * library_lines + ".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt leaf a y vdd vss\nxg a vss vss vdd vdd y sky130_fd_sc_hd__and2_2\n"
+                       ".ends leaf\n.subckt sky130_fd_sc_hd__and2_2 A B VGND VNB VPB VPWR X\n.ends\n")
+    return {"header": header, "netlist": netlist}
+
+
+def test_trimmed_setup_keeps_only_the_cells_the_decks_use(tmp_path):
+    settings = corner_files(tmp_path)
+    deck = "xref ref_in 0 0 s s ref sky130_fd_sc_hd__buf_4\n* sky130_fd_sc_hd__inv_2 named in a comment\n"
+    trimmed, cells = loop_bench.trimmed_setup(settings, tmp_path / "run", [deck])
+    assert cells == ["sky130_fd_sc_hd__buf_4"]
+    header = trimmed["header"].read_text()
+    assert "sky130_fd_sc_hd.spice" not in header
+    assert f".include {tmp_path / 'run' / 'standard_cells.spice'}" in header
+    assert header.startswith("* tt\n.include models.spice\n") and header.endswith(".temp 27\n")
+    written = (tmp_path / "run" / "standard_cells.spice").read_text()
+    assert written.count(".subckt") == 1 and "buf_4" in written
+    assert written.rstrip().endswith(".ends sky130_fd_sc_hd__buf_4")
+    assert trimmed["netlist"] == settings["netlist"]
+
+
+def test_trimmed_setup_fails_on_an_undefined_cell_or_a_header_without_the_library(tmp_path):
+    settings = corner_files(tmp_path)
+    with pytest.raises(SimulationError, match="sky130_fd_sc_hd__nor2_1"):
+        loop_bench.trimmed_setup(settings, tmp_path / "run", ["x1 a b 0 0 s s y sky130_fd_sc_hd__nor2_1\n"])
+    settings["header"].write_text("* tt\n.include models.spice\n")
+    with pytest.raises(SimulationError, match="0 times"):
+        loop_bench.trimmed_setup(settings, tmp_path / "run", [""])
+
+
+def test_library_cells_need_their_ends():
+    assert set(loop_bench.library_cells(LIBRARY)) == {"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_4",
+                                                      "sky130_fd_sc_hd__and2_2"}
+    with pytest.raises(SimulationError, match="no .ends"):
+        loop_bench.library_cells(".subckt sky130_fd_sc_hd__inv_2 A Y\nX0 Y A 0 0 n w=1 l=1\n")
+
+
+# MAIN FROM A SYNTHETIC RECORD
+
+BLOCKS = {"fl_hz": 0.6586e9, "fh_hz": 1.3556e9, "coarse": 13, "fine": 38.215, "fine_step_hz": 297.41e3}
+HELD_STEP = 300e3
+
+
+def held_frequency_at(code):
+    """Held runs that put 3.2 GHz at 40 fine units, 300 kHz slower a unit."""
+    return 3.2e9 + (40 - code / 64) * HELD_STEP
+
+
+def loop_record(logic):
+    """A loop run's waveforms from the model at the bench's start, its words as the logic latched them."""
+    length = loop_bench.LAST_CYCLE + 1 - loop_bench.STEP_CYCLE
+    gains = loop_bench.model_gains(logic)
+    run = loop_model.simulate(BLOCKS["fl_hz"], BLOCKS["fh_hz"], 3.2e9, HELD_STEP, logic["preset_coarse"], 40 * 64,
+                              gains["kp"], gains["ki"], gains["iir_k"], loop_bench.INITIAL_ERROR, length,
+                              set16=logic["set_code"], wake=True, shift=gains["shift"], ring_phases=(7.3, 2.9))
+    count = loop_bench.LAST_CYCLE + 1
+    delays = np.full(count, run["error_s"][0] + run["lock_point_s"])
+    delays[loop_bench.STEP_CYCLE:] = run["error_s"] + run["lock_point_s"]
+    latched = {name: np.zeros(count) for name in ("units", "d1", "c2", "p2", "t2")}
+    latched["units"][:] = 40
+    first = loop_bench.STEP_CYCLE + 1
+    for name, source in (("units", "fine_count"), ("d1", "d1"), ("c2", "c2"), ("p2", "p2"), ("t2", "t2")):
+        latched[name][first:] = run[source][:count - first]
+    ref = loop_bench.FIRST_REF + T * np.arange(count)
+    time = np.arange(0.0, ref[-1] + 0.7 * T, SAMPLE)
+    change = ref - 3e-9
+    table = {
+        "time": time,
+        "ref": clock(time, ref, T / 2),
+        "div": clock(time, ref + delays, 1e-9),
+        "supply_dco": np.full(time.size, -2.5e-3),
+        "supply": np.full(time.size, -10e-3),
+    }
+    for name in ("units", "d1", "c2", "p2"):
+        table[name] = steps(time, change, latched[name], latched[name][0])
+    table["t2"] = steps(time, change, np.where(latched["t2"] == 1, 0.7 * VDD, 0.3 * VDD), 0.3 * VDD)
+    return table, run
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def bench_environment(monkeypatch, tmp_path, argv):
+    settings = {"header": tmp_path / "h.spice", "netlist": tmp_path / "c.spice", "dir": tmp_path, "name": "tt",
+                "vdd": VDD, "temp": 27.0, "seed": ""}
+    monkeypatch.setattr(sys, "argv", ["loop.py"] + argv)
+    monkeypatch.setattr(loop_bench.ngspice, "corner", lambda: dict(settings))
+    monkeypatch.setattr(loop_bench, "measure_blocks", lambda settings, workdir: dict(BLOCKS))
+    monkeypatch.setattr(loop_bench, "trimmed_setup", lambda settings, workdir, sources: (settings, ["buf_4", "inv_2"]))
+
+
+def test_main_prints_the_loop_figures_from_a_synthetic_record(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path, [])
+    held = {name: {"code": code, "dco_hz": held_frequency_at(code), "tin_offset_s": 20e-12, "step_delay_s": 4.9e-9,
+                   "cost": {"points": points}}
+            for name, code, points in (("fewer", 32 * 64, 9100), ("more", 48 * 64, 9120))}
+    monkeypatch.setattr(loop_bench, "held_runs", lambda settings, workdir, logic: held)
+    monkeypatch.setattr(loop_bench, "held_run", lambda *args: pytest.fail("no third held run is needed"))
+    runs = {}
+
+    def run_deck(settings, workdir, logic, edges, end, held=False):
+        assert not held and logic["preset_fine"] == 40 * 64 and logic["preset_coarse"] == 13
+        table, runs["model"] = loop_record(logic)
+        return table, {"points": 60000.0, "iterations": 210000.0, "seconds": 2400.0}
+
+    monkeypatch.setattr(loop_bench, "run_deck", run_deck)
+    assert loop_bench.main() == 0
+    figures = printed(capsys.readouterr().out)
+
+    assert figures["standard_cells"] == 2
+    assert (figures["held_fewer_points"], figures["held_more_points"]) == (9100, 9120)
+    assert figures["preset_coarse_code"] == 13 and figures["preset_fine_code"] == 40.0
+    assert figures["preset_dco_ghz"] == pytest.approx(3.2, abs=1e-5)
+    assert figures["held_fine_step_khz"] == pytest.approx(300.0)
+    assert figures["loop_points"] == 60000 and figures["loop_ms_per_point"] == 40.0
+    assert figures["loop_iterations_per_point"] == 3.5
+    assert figures["initial_error_ps"] == pytest.approx(100.0, abs=6)
+
+    # The record is the model's own run, so the replayed model follows it, both
+    # read against the lock point of the same words.
+    model = runs["model"]
+    assert figures["lock_point_ns"] == pytest.approx(model["lock_point_s"] * 1e9, abs=0.006)
+    lsb = 1 / (18 * (BLOCKS["fh_hz"] - BLOCKS["fl_hz"]))
+    expected = loop_model.measure.settled_rms(loop_model.bench_error(model, loop_model.set_code16(
+        BLOCKS["fl_hz"], BLOCKS["fh_hz"], T), lsb), 16)
+    assert figures["phase_error_ps"] == pytest.approx(expected * 1e12, abs=0.001)
+    assert figures["model_phase_error_ps"] == pytest.approx(expected * 1e12, abs=0.001)
+    assert figures["agreement_pct"] < 0.05
+    assert figures["agreement_free_pct"] >= 0
+    assert 0 <= figures["model_share_under_8ps"] <= 1
+
+    # Power: 10 mA and 2.5 mA at 1.8 V, and the logic's allowance
+    assert figures["supply_dco_mw"] == pytest.approx(4.5)
+    assert figures["supply_mw"] == pytest.approx(22.5)
+    assert figures["power_mw"] == pytest.approx(24.5)
+    assert "cpu_min" in figures
+    assert (tmp_path / "cycles.csv").read_text().splitlines()[0].endswith("error_ps,model_error_ps,model_free_error_ps")
+
+
+def test_main_stops_on_a_swapped_fine_sign(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path, [])
+    held = {name: {"code": code, "dco_hz": 3.2e9 + sign * 1e6, "cost": {"points": 9000.0}}
+            for name, code, sign in (("fewer", 32 * 64, -1), ("more", 48 * 64, 1))}
+    monkeypatch.setattr(loop_bench, "held_runs", lambda settings, workdir, logic: held)
+    monkeypatch.setattr(loop_bench, "run_deck", lambda *args, **kwargs: pytest.fail("no loop run after a wrong sign"))
+    assert loop_bench.main() == 1
+    out = capsys.readouterr()
+    assert printed(out.out)["fine_sign"] == -1
+    assert "cannot lock" in out.err
+
+
+def test_main_model_only_prints_the_model_figures(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path, ["--model-only"])
+    monkeypatch.setattr(loop_bench, "held_runs", lambda *args: pytest.fail("no simulation with --model-only"))
+    assert loop_bench.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["fl_ghz"] == 0.6586 and figures["fh_ghz"] == 1.3556
+    assert figures["coarse_code"] == 13 and figures["fine_code"] == 38.215
+    assert (figures["kp"], figures["ki"]) == loop_model.coefficients(0.17, 0.17 ** 2 / 256, figures["lsb_ps"] * 1e-12,
+                                                                     297.41e3, 3.2e9, T)
+    assert figures["settling_edge"] == 16
+    assert 0 < figures["acquisition_error_ps"] < 3
+    assert 0 <= figures["model_share_under_8ps"] <= 1

@@ -12,7 +12,7 @@ module pll_logic_tb;
     logic [4:0]  preset_coarse;
     logic [11:0] preset_fine;
     logic [13:0] set_code, kp, ki;
-    logic [2:0]  iir_k;
+    logic [3:0]  iir_k;
 
     logic [4:0]  coarse;
     logic [63:0] fine;

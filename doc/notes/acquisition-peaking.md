@@ -23,6 +23,11 @@ The acquisition gear is α = 0.20, ρ = α²/12, k = 7 (7.4 MHz, 2.0 dB), kept i
 
 In the time domain the first gear still settles. From 100 ps it ends at 2.9 ps rms over the last 16 of 60 cycles (limit 10 ps), but it overshoots to −59 ps and drives the fine code to its rail at 0.
 
+The gear of α = 0.20, ρ = α²/12 and k = 7 was later replaced: its integral gain left a tail of
+5.4 ps over the last 16 of 40 cycles after a 100 ps step before any noise. The acquisition gear is
+now α = 0.17, ρ = α²/256 with no pole (6.0 MHz, 0.04 dB), see note "Loop gear schedule and judged
+window".
+
 ## Runs
 
 `pytest tests/test_loop.py`, where `test_acquisition_gear_peaks_about_2_db` is kept as an expected failure, and `model.loop.bandwidth` for the table above.

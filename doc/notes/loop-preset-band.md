@@ -19,7 +19,12 @@ decoupling, the converter and the logic on the same rails). No run has separated
 
 ## Fix
 
-When the held runs put the preset outside fine codes 12 to 52, the bench moves the band by the
-oscillator bench's band step and makes a third held run at the new band and code, which gives
-the preset's frequency and DIV delay directly. The loop then starts with room on both sides of
-the preset for the drift that is left.
+When the held runs put the preset outside fine codes 12 to 52, the bench moved the band by the
+oscillator bench's band step and made a third held run at the new band and code, which gave
+the preset's frequency and DIV delay directly.
+
+That window could not be kept. The band nearest code 32 leaves the code within half a coarse step
+of 32, 15 to 49 at tt, so the bench now keeps the band whose code for 3.2 GHz is nearest 32 and
+makes the third held run only when the held runs put the preset outside their two codes. The gear
+schedule is chosen with the model at both ends of that range (note "Loop gear schedule and judged
+window").
