@@ -73,6 +73,8 @@ def figures(wave, vdd):
     last = time_s >= time_s[-1] - 200e-9
     if np.count_nonzero(last) < 2:
         raise ValueError("too few points in the last 200 ns")
+    if not np.all(np.isfinite(wave["supply"][last])):
+        raise ValueError("a supply current sample is not finite")
     supply = np.trapezoid(wave["supply"][last], time_s[last]) / (time_s[last][-1] - time_s[last][0])
     return {"startup_s": settled, "power_w": -supply * vdd}
 

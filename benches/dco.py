@@ -27,6 +27,7 @@ SUPPLY_STEP_V = 0.05
 BIAS_STEP_A = 5e-6        # into nb_dco, about 5 % of the reference current
 
 DRIFT_BANDS = (0, 31)
+TARGET_HZ = 3.2e9
 DRIFT_STOP_S = STANDBY_S + 600e-9
 DRIFT_FROM_S = STANDBY_S + 40e-9     # judged from 40 ns after en rises
 DRIFT_WINDOW_S = 10e-9
@@ -124,6 +125,8 @@ def point_result(wave, vdd):
     half = time_s < (time_s[0] + time_s[-1]) / 2
     if abs(np.ptp(diff[half]) / np.ptp(diff[~half]) - 1) > 0.05:
         raise ngspice.SimulationError("swing still moving in the measurement window")
+    if not (np.all(np.isfinite(wave["supply"][keep])) and np.all(np.isfinite(wave["bias"][keep]))):
+        raise ngspice.SimulationError("a supply current sample is not finite")
     # The supply source reports the current it delivers as negative and the sense source
     # the bias current as positive, so their sum is the core's. Time-weighted, because the
     # step is not uniform.
@@ -177,6 +180,8 @@ def wake_figures(time_s, diff, core_current, vdd):
     time_s = np.asarray(time_s, dtype=float)
     diff = np.abs(np.asarray(diff, dtype=float))
     asleep = (time_s > STANDBY_S / 2) & (time_s < STANDBY_S)
+    if not np.all(np.isfinite(np.asarray(core_current, dtype=float)[asleep])):
+        raise ngspice.SimulationError("a standby supply current sample is not finite")
     final = diff[time_s > time_s[-1] - 1e-9].max()
     if final < 0.1:
         raise ngspice.SimulationError("no oscillation after en rises")
@@ -390,10 +395,66 @@ def held_run(settings, workdir, coarse):
     return frequencies
 
 
-def drift_main(settings, bands_path):
-    fine_step = tuning_figures(read_bands(bands_path))["fine_step_khz"] * 1e3
+# FINE STEP AT 3.2 GHZ
+def band_guess(top_hz, bottom_hz, target_hz=TARGET_HZ):
+    """Band whose middle lies near the target, interpolated between the range's ends."""
+    if not bottom_hz < target_hz < top_hz:
+        raise ngspice.SimulationError(f"{target_hz / 1e9} GHz lies outside {bottom_hz / 1e9:.4f} to "
+                                      f"{top_hz / 1e9:.4f} GHz")
+    return int(np.clip(round((BANDS - 1) * (top_hz - target_hz) / (top_hz - bottom_hz)), 0, BANDS - 1))
+
+
+def nearest_band(results, target_hz=TARGET_HZ):
+    """Of the bands measured at fine codes 0 and 64, the one whose middle lies nearest the target, and its fine step."""
+    bands = sorted({band for band, _ in results})
+    top = np.array([results[(band, 0)]["frequency"] for band in bands])
+    bottom = np.array([results[(band, UNITS)]["frequency"] for band in bands])
+    if not bands or np.any(top - bottom <= 0):
+        raise ngspice.SimulationError("a band whose fine units do not lower the frequency")
+    index = int(np.argmin(np.abs((top + bottom) / 2 - target_hz)))
+    return bands[index], (top[index] - bottom[index]) / UNITS
+
+
+def measured_bands(settings, workdir, bands, name):
+    """Frequencies of the given bands at fine codes 0 and 64, in one session."""
+    points = [(f"{name}_b{band}_u{units}", band, units, 0.0, 0.0) for band in bands for units in (0, UNITS)]
+    found = simulate_points(settings, workdir, points, name)
+    errors = [str(result) for result in found.values() if isinstance(result, Exception)]
+    if errors:
+        raise ngspice.SimulationError("; ".join(errors))
+    return {(band, units): found[label] for label, band, units, _, _ in points}
+
+
+def fine_step_search(settings, workdir, target_hz=TARGET_HZ):
+    """Band nearest the target and its fine step, from the range's ends and the bands around the guess.
+
+    The search widens until both neighbours of the nearest band are measured, so it finds the band that
+    the whole sweep of the dco bench would."""
+    ends = measured_bands(settings, workdir, [0, BANDS - 1], "drift_ends")
+    guess = band_guess(ends[(0, 0)]["frequency"], ends[(BANDS - 1, UNITS)]["frequency"], target_hz)
+    results = {}
+    wanted = {guess - 1, guess, guess + 1}
+    while True:
+        bands = sorted(band for band in wanted if 0 <= band < BANDS and (band, 0) not in results)
+        if bands:
+            results.update(measured_bands(settings, workdir, bands, f"drift_bands_{bands[0]}_{bands[-1]}"))
+        band, step = nearest_band(results, target_hz)
+        wanted = {band - 1, band + 1}
+        if all((other, 0) in results for other in wanted if 0 <= other < BANDS):
+            return band, step
+
+
+# DRIFT AND WAKE SETTLING
+def drift_main(settings):
+    """Held-code wakes of the range's end bands, judged by the fine step at 3.2 GHz.
+
+    The step search and the first wake share a pool of two workers, and the second wake takes the
+    search's worker when it ends."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(DRIFT_BANDS, pool.map(lambda band: held_run(settings, settings["dir"], band), DRIFT_BANDS)))
+        search = pool.submit(fine_step_search, settings, settings["dir"])
+        held = {band: pool.submit(held_run, settings, settings["dir"], band) for band in DRIFT_BANDS}
+        fine_band, fine_step = search.result()
+        runs = {band: future.result() for band, future in held.items()}
     print(f"windows of {DRIFT_WINDOW_S * 1e9:.0f} ns from {(DRIFT_FROM_S - STANDBY_S) * 1e9:.0f} ns after en rises")
     settles = {band: wake_settle(frequencies) for band, frequencies in runs.items()}
     for band, frequencies in runs.items():
@@ -402,6 +463,7 @@ def drift_main(settings, bands_path):
         print(f"wake_settle_b{band}_khz = {settles[band] / 1e3:.1f}")
     worst = worst_drift(runs)
     settle = max(abs(value) for value in settles.values())
+    print(f"fine_step_band = {fine_band}")
     print(f"fine_step_khz = {fine_step / 1e3:.1f}")
     print(f"wake_settle_khz = {settle / 1e3:.1f}")
     print(f"drift_within_fine_step = {int(worst <= fine_step)}")
@@ -417,12 +479,13 @@ def cpu_minutes():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--drift", metavar="BANDS_CSV", help="held-code runs woken from standby, judged against this sweep")
+    parser.add_argument("--drift", action="store_true",
+                        help="held-code runs woken from standby, judged against the fine step at 3.2 GHz")
     arguments = parser.parse_args()
     settings = ngspice.corner()
     started = time.time()
     if arguments.drift:
-        held = drift_main(settings, arguments.drift)
+        held = drift_main(settings)
         print(f"cpu_min = {cpu_minutes():.2f}")
         print(f"wall_min = {(time.time() - started) / 60:.2f}")
         return 0 if held else 1

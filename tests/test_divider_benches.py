@@ -1,8 +1,10 @@
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from synthetic import fake_usage, printed, signoff_corner, write_table, wrdata_name  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -148,12 +150,12 @@ def test_band_for_3g2_between_the_range_ends():
 
 # QUADRATURE
 def four_phases(late_ps, duty_pct=(50, 50, 50, 50), periods=6):
-    """ck0, ck90, ck180, ck270 at 1.6 GHz, each late by its own offset."""
+    """ck0, ck90, ck180, ck270 at 1.6 GHz, each late by its own offset, or by one offset a period."""
     period = 1 / 1.6e9
     time = np.arange(0, (periods + 1) * period, 0.25e-12)
     waves = {}
     for index, name in enumerate(quadrature_bench.PHASES):
-        rises = 0.1e-9 + index * period / 4 + late_ps[index] * 1e-12 + np.arange(periods) * period
+        rises = 0.1e-9 + index * period / 4 + np.asarray(late_ps[index]) * 1e-12 + np.arange(periods) * period
         waves[name] = square(time, rises, rises + duty_pct[index] / 100 * period)
     return time, waves, period
 
@@ -164,6 +166,21 @@ def test_quadrature_worst_spacing_in_either_order(late_ps, worst_ps):
     error, measured, _ = quadrature_bench.quadrature(time, waves, VDD)
     assert abs(error) * 1e12 == pytest.approx(worst_ps, abs=0.01)
     assert measured == pytest.approx(period, rel=1e-6)
+
+
+# ck90 is 1 ps late in every round but one, where ck90 and ck180 are off by the given amount and
+# half of it. That round's edges lie inside the record, so the mean period stays exact.
+@pytest.mark.parametrize("late_round", [1, 4])
+@pytest.mark.parametrize("late_ps", [4.0, -4.0])
+def test_quadrature_worst_spacing_over_every_round(late_round, late_ps):
+    ck90 = np.ones(6)
+    ck90[late_round] = late_ps
+    ck180 = np.zeros(6)
+    ck180[late_round] = late_ps / 2
+    time, waves, period = four_phases((0, ck90, ck180, 0))
+    error, measured, _ = quadrature_bench.quadrature(time, waves, VDD)
+    assert measured == pytest.approx(period, rel=1e-6)
+    assert error * 1e12 == pytest.approx(late_ps, abs=0.01)
 
 
 def test_quadrature_sign_follows_the_late_phase():
@@ -252,3 +269,130 @@ def test_release_figures_take_the_longest_and_latest_either_way(order):
 def test_release_figures_refuse_missing_releases(delays):
     with pytest.raises(ValueError):
         div32_bench.release_figures([10] * len(delays), delays, [0.0] * len(delays))
+
+
+# QUADRATURE BENCH OUTPUT
+def quadrature_record(late_ps=(0, 3, 0, 0), duty_pct=(50, 46, 50, 50)):
+    """Tank at 3.2 GHz and the four phases at 1.6 GHz over the bench's whole run."""
+    period = 1 / 1.6e9
+    stop = quadrature_bench.SETTLE_S + quadrature_bench.WINDOW_S
+    time = np.arange(0, stop, 0.25e-12)
+    tank = 0.6 * np.sin(2 * np.pi * 3.2e9 * time)
+    columns = [time, 0.9 + tank / 2, 0.9 - tank / 2]
+    for index in range(4):
+        rises = 0.1e-9 + index * period / 4 + late_ps[index] * 1e-12 + np.arange(int(stop / period)) * period
+        columns.append(square(time, rises, rises + duty_pct[index] / 100 * period))
+    return columns
+
+
+def quadrature_run(log):
+    def run(deck, workdir, name):
+        assert "xdivider vdiv 0 p n nb_cml en ip in qp qn cml_div2" in deck
+        write_table(Path(workdir) / wrdata_name(deck), quadrature_record())
+        return log
+    return run
+
+
+MEASURES = """divider_a           =  -2.500000e-03 from=  1.000000e-08 to=  1.500000e-08
+buffers_a           =  -7.000000e-03 from=  1.000000e-08 to=  1.500000e-08
+"""
+
+
+def test_quadrature_bench_prints_its_figures(signoff_corner, monkeypatch, capsys):
+    monkeypatch.setattr(quadrature_bench.ngspice, "run", quadrature_run(MEASURES))
+    fake_usage(quadrature_bench, monkeypatch, {-1: 84.0}, process_s=(10.0, 16.0))
+    quadrature_bench.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures == {"dco_ghz": "3.2000", "output_ghz": "1.6000", "error_ps": "3.000", "error_signed_ps": "3.000",
+                       "duty_pct": "46.00", "divider_mw": "4.500", "buffers_mw": "12.600", "power_mw": "17.100",
+                       "cpu_min": "1.50"}
+
+
+def test_quadrature_bench_needs_both_supply_measures(signoff_corner, monkeypatch):
+    monkeypatch.setattr(quadrature_bench.ngspice, "run", quadrature_run(MEASURES.splitlines()[0]))
+    with pytest.raises(quadrature_bench.ngspice.SimulationError, match="buffers_a"):
+        quadrature_bench.main()
+
+
+# DIV32 BENCH OUTPUT
+def spice_number(text):
+    return float(text[:-1]) * 1e-9 if text.endswith("n") else float(text)
+
+
+def div32_simulator(toggle_ghz, release_cycles=(5, 6), edge_s=60e-12):
+    """Stands in for ngspice on the div32 decks.
+
+    The oscillator runs at 3.35 GHz less 10 MHz a band and 20 MHz over the fine range, so band 14
+    with half the units runs at 3.2 GHz. The buffer's clock follows the tank by 20 ps, and DIV rises
+    edge_s after the clock edge that ends each count. The first count after a release takes one of
+    release_cycles, the two taking turns from release to release, and every later count 32 edges, or
+    16 above toggle_ghz. Each run's hold releases and DIV edges are kept for the expected figures."""
+    made = {}
+
+    def run(deck, workdir, name):
+        vdd = 1.8
+        stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.MULTILINE).group(1))
+        hold_pwl = re.search(r"^vhold hold_source 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
+        sine = re.search(r"^vtp tank_p 0 sin\(\S+ \S+ (\S+)g", deck, re.MULTILINE)
+        if sine:
+            frequency, amplitude, step = float(sine.group(1)) * 1e9, 0.4, 4e-12
+        else:
+            codes = dict(re.findall(r"^v([cf]\d+) \S+ 0 (\S+)$", deck, re.MULTILINE))
+            coarse = sum(1 << bit for bit in range(5) if float(codes[f"c{bit}"]) > 0)
+            units = sum(float(codes[f"f{unit}"]) > 0 for unit in range(64))
+            frequency = 3.35e9 - 10e6 * coarse - 20e6 * units / 64
+            amplitude, step = 0.45 + coarse / 1000, 2e-12
+        time = np.arange(0, stop + step / 2, step)
+        tank = amplitude * np.sin(2 * np.pi * frequency * time)
+        clock = np.arange(int(stop * frequency) + 1) / frequency + 20e-12
+        hold = np.interp(time, [spice_number(value) for value in hold_pwl[::2]],
+                         [spice_number(value) for value in hold_pwl[1::2]])
+        falls = div32_bench.crossings(time, hold, vdd / 2, "fall")
+        rises = div32_bench.crossings(time, hold, vdd / 2, "rise")
+        ratio = 32 if frequency <= toggle_ghz * 1e9 + 1 else 16
+        div_rises, div_falls = [], []
+        for index, release in enumerate(falls):
+            ends = rises[rises > release]
+            end = min(ends[0] if ends.size else stop, stop - 0.1e-9)
+            launch = np.nonzero(clock > release)[0][0] + release_cycles[index % 2] - 1
+            while launch < clock.size and clock[launch] + edge_s < end:
+                div_rises.append(clock[launch] + edge_s)
+                div_falls.append(min(clock[min(launch + ratio // 2, clock.size - 1)] + edge_s, end))
+                launch += ratio
+        made[name] = {"falls": falls, "div_rises": np.array(div_rises)}
+        div = square(time, div_rises, div_falls)
+        clk = square(time, clock, clock + 0.5 / frequency)
+        write_table(Path(workdir) / wrdata_name(deck),
+                    [time, 0.9 + tank / 2, 0.9 - tank / 2, clk, hold, div])
+        return "supply_a            =  -7.300000e-04 from=  8.000000e-09 to=  6.000000e-08\n"
+
+    return run, made
+
+
+def test_div32_bench_prints_its_figures(signoff_corner, monkeypatch, capsys):
+    run, made = div32_simulator(toggle_ghz=6.0)
+    monkeypatch.setattr(div32_bench.ngspice, "run", run)
+    fake_usage(div32_bench, monkeypatch, {-1: 54.0}, process_s=(5.0, 11.0))
+    div32_bench.main()
+    figures = printed(capsys.readouterr().out)
+
+    # Releases after the first: the bench judges the latest first DIV edge.
+    nominal = made["dco_b14_u32"]
+    delays = [nominal["div_rises"][nominal["div_rises"] > release][0] - release for release in nominal["falls"][1:]]
+    assert len(delays) == div32_bench.RELEASES
+    assert figures == {"toggle_max_ghz": "6.000", "toggle_fail_ghz": "6.500", "dco_top_ghz": "3.3500",
+                       "dco_bottom_ghz": "3.0200", "dco_ghz": "3.2000", "band": "14", "ratio": "32.000",
+                       "ratio_top": "32.000", "tank_swing_v": "0.4640", "release_cycles": "6",
+                       "release_cycles_min": "5", "release_ps": f"{max(delays) * 1e12:.1f}",
+                       "release_edge_ps": "60.0", "release_edge_spread_ps": "0.00", "power_mw": "1.314",
+                       "cpu_min": "1.00"}
+    record = (signoff_corner / "div32_record.csv").read_text()
+    assert "6.000,1" in record and "6.500,0" in record
+
+
+def test_div32_bench_fails_below_4_ghz(signoff_corner, monkeypatch):
+    run, _ = div32_simulator(toggle_ghz=3.0)
+    monkeypatch.setattr(div32_bench.ngspice, "run", run)
+    with pytest.raises(div32_bench.ngspice.SimulationError, match="DIV periods"):
+        div32_bench.main()
+

@@ -1,8 +1,10 @@
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -87,6 +89,41 @@ def test_corner_slack_rejects_a_report_of_the_other_corner():
         flow_bench.corner_slack(CASES / "corner_fast.rpt", SLOW)
 
 
+# CORNER TIMING SCRIPT
+def corner_timing(folder, constraints):
+    """Setup and hold slack that flow/corner_timing.tcl writes for timing_pair.v under the given constraints.
+
+    The design is linked without placement and read with a stand-in parasitics file."""
+    assert shutil.which("openroad"), "openroad is not installed, so the corner timing script cannot run"
+    assert os.environ.get("FLOW_HOME"), "FLOW_HOME is not set"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    liberty = Path(os.environ["PDK_ROOT"]) / SLOW.relative_to("/pdk")
+    results = folder / constraints
+    results.mkdir()
+    shutil.copy(CASES / "timing_pair.spef", results / "6_final.spef")
+    report = results / "corner.rpt"
+    environment = dict(os.environ, CORNER_LIBERTY=str(liberty), RESULTS=str(results), DESIGN="timing_pair",
+                       NETLIST=str(CASES / "timing_pair.v"), CONSTRAINTS=str(CASES / f"{constraints}.sdc"),
+                       REPORT=str(report))
+    for script in (CASES / "timing_link.tcl", flow_bench.ROOT / "flow" / "corner_timing.tcl"):
+        run = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=results, env=environment,
+                             capture_output=True, text=True, timeout=300)
+        assert run.returncode == 0 and "[ERROR" not in run.stdout, run.stdout + run.stderr
+    return flow_bench.corner_slack(report, liberty)
+
+
+def test_corner_timing_reports_the_worst_path_of_each_check(tmp_path):
+    both = corner_timing(tmp_path, "timing_pair")
+    far = corner_timing(tmp_path, "timing_far")
+    near = corner_timing(tmp_path, "timing_near")
+
+    # Four buffers part the two paths by far more than the report's rounding.
+    assert far["setup_slack_ns"] < near["setup_slack_ns"] - 0.2
+    assert near["hold_slack_ns"] < far["hold_slack_ns"] - 0.2
+    assert both["setup_slack_ns"] == pytest.approx(far["setup_slack_ns"], abs=2e-4)
+    assert both["hold_slack_ns"] == pytest.approx(near["hold_slack_ns"], abs=2e-4)
+
+
 # LIBERTY OF THE PDK
 
 def fake_pdk(root):
@@ -148,16 +185,32 @@ def bench(tmp_path, monkeypatch):
     return monkeypatch
 
 
+def fake_clock(bench, own_s, children_s):
+    """The bench's own CPU seconds between its first and last reading, and its children's."""
+    readings = iter([100.0, 100.0 + own_s])
+    bench.setattr(flow_bench, "time", SimpleNamespace(process_time=lambda: next(readings)))
+    usage = SimpleNamespace(ru_utime=children_s * 0.75, ru_stime=children_s * 0.25)
+    bench.setattr(flow_bench, "resource", SimpleNamespace(RUSAGE_CHILDREN=-1, getrusage=lambda who: usage))
+
+
 def test_bench_prints_each_corner_worst_slack(bench, capsys):
     bench.setattr(flow_bench.subprocess, "run", fake_flow(
         {"route": "route_violations.json", "slow": "corner_slow.rpt", "fast": "corner_fast.rpt"}))
+    fake_clock(bench, 6.0, 144.0)
     flow_bench.main()
     figures = printed(capsys.readouterr().out)
-    assert set(figures) == {"route_violations", "slack_slow_ns", "slack_fast_ns", "cpu_min"}
-    assert figures["route_violations"] == "3"
-    assert float(figures["slack_slow_ns"]) == pytest.approx(-0.412)
-    assert float(figures["slack_fast_ns"]) == pytest.approx(-0.031)
-    assert float(figures["cpu_min"]) >= 0
+    assert figures == {"route_violations": "3", "slack_slow_ns": "-0.412", "slack_fast_ns": "-0.031",
+                       "cpu_min": "2.50"}
+
+
+def test_bench_prints_a_met_corner_by_its_smaller_slack(bench, capsys):
+    bench.setattr(flow_bench.subprocess, "run", fake_flow(
+        {"route": "route_clean.json", "slow": "corner_met.rpt", "fast": "corner_fast.rpt"}))
+    flow_bench.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures["route_violations"] == "0"
+    assert figures["slack_slow_ns"] == "0.140"
+    assert figures["slack_fast_ns"] == "-0.031"
 
 
 def test_bench_fails_on_swapped_corner_reports(bench):

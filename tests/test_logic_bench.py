@@ -37,10 +37,27 @@ def test_missing_or_garbled_count_fails(tmp_path, monkeypatch, log):
 
 # PRINTED FIGURE
 
-@pytest.mark.parametrize("log, total", [("reset_unknowns.log", 5), ("reset_clean.log", 0)])
-def test_bench_prints_the_total_of_unknown_bits(tmp_path, monkeypatch, capsys, log, total):
+@pytest.mark.parametrize("log, counts", [("reset_unknowns.log", (0, 1, 4, 0)), ("reset_clean.log", (0, 0, 0, 0))])
+def test_bench_prints_the_total_of_unknown_bits(tmp_path, monkeypatch, capsys, log, counts):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic_bench.subprocess, "run", fake_icarus(log))
     logic_bench.main()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert int(figures["unknown_outputs"]) == total
+    output = capsys.readouterr()
+    assert output.out == f"unknown_outputs = {sum(counts)}\n"
+    cases = ("async", "defined", "words_x", "coefficients_x")
+    assert output.err.splitlines() == [f"{name}: {count} unknown output bits" for name, count in zip(cases, counts)]
+    assert (tmp_path / "pll_logic_reset.log").is_file()
+
+
+def test_bench_without_a_signoff_folder_works_in_a_temporary_one(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    folders = []
+
+    def run(command, cwd, **options):
+        folders.append(Path(cwd))
+        return fake_icarus("reset_unknowns.log")(command, **options)
+
+    monkeypatch.setattr(logic_bench.subprocess, "run", run)
+    logic_bench.main()
+    assert capsys.readouterr().out == "unknown_outputs = 5\n"
+    assert len(set(folders)) == 1 and not folders[0].exists()

@@ -1,8 +1,11 @@
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
+from synthetic import fake_usage, printed, signoff_corner, write_table, wrdata_name  # noqa: F401
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import bias as bias_bench  # noqa: E402
@@ -59,9 +62,19 @@ def test_a_gap_between_bands_gives_negative_overlap():
     assert dco_bench.figures(tuning(top, span))["overlap_pct"] == pytest.approx(-25)
 
 
+def test_core_power_is_that_of_the_band_nearest_3g2_with_its_units_off():
+    top, span = even_bands()
+    results = tuning(top, span)
+    for (band, units), result in results.items():
+        result["power"] = (4 + band / 100 + units / 1000) * 1e-3
+    found = dco_bench.figures(results)
+    assert found["band_3g2"] == 15
+    assert found["core_power_mw"] == pytest.approx(4.15)
+
+
 def test_swapped_fine_direction_fails():
     top, span = even_bands()
-    with pytest.raises(Exception):
+    with pytest.raises(dco_bench.ngspice.SimulationError, match="fine units do not lower"):
         dco_bench.figures(tuning(top, -span))
 
 
@@ -131,14 +144,14 @@ def test_point_gives_frequency_swing_and_core_power():
 
 
 def test_point_without_oscillation_fails():
-    with pytest.raises(Exception):
+    with pytest.raises(dco_bench.ngspice.SimulationError, match="no oscillation"):
         dco_bench.point_result(held_wave(amplitude=0.01), 1.8)
 
 
 def test_point_with_a_growing_swing_fails():
     wave = held_wave()
     wave["p"] = 1.0 + (wave["p"] - 1.0) * wave["time"] / wave["time"][-1] * 2
-    with pytest.raises(Exception):
+    with pytest.raises(dco_bench.ngspice.SimulationError, match="swing still moving"):
         dco_bench.point_result(wave, 1.8)
 
 
@@ -168,7 +181,7 @@ def test_pushing_keeps_the_steeper_side_in_either_order():
 
 @pytest.mark.parametrize("values", [(np.nan, 3.2e9, 3.2e9), (3.2e9, 0.0, 3.2e9), (3.2e9, 3.2e9, None)])
 def test_pushing_refuses_bad_frequencies(values):
-    with pytest.raises((ValueError, TypeError)):
+    with pytest.raises(ValueError, match="three positive frequencies"):
         dco_bench.pushing(*values, 0.05)
 
 
@@ -231,7 +244,7 @@ def test_wake_time_and_standby_power():
 
 def test_wake_without_oscillation_fails():
     time_s = np.arange(0, dco_bench.STANDBY_S + dco_bench.WAKE_S, 2e-12)
-    with pytest.raises(Exception):
+    with pytest.raises(dco_bench.ngspice.SimulationError, match="no oscillation after en rises"):
         dco_bench.wake_figures(time_s, np.zeros_like(time_s), np.zeros_like(time_s), 1.8)
 
 
@@ -341,6 +354,28 @@ def test_settling_time_sees_a_late_excursion():
     assert bias_bench.settling_time(time_s, current) == pytest.approx(time_s[601])
 
 
+# A late departure on either side of the final current, after an early one on the other side
+@pytest.mark.parametrize("early, late", [(90e-6, 110e-6), (110e-6, 90e-6)])
+def test_settling_time_sees_a_late_departure_either_way(early, late):
+    time_s = np.linspace(0, 1e-6, 1001)
+    current = np.full_like(time_s, 100e-6)
+    current[200:300] = early
+    current[500:600] = late
+    assert bias_bench.settling_time(time_s, current) == pytest.approx(time_s[600])
+
+
+def test_settling_time_of_an_overshoot():
+    # Rises to 100 uA and rings in a 300 ns period, decaying in 60 ns. The overshoot near 150 ns
+    # is the last departure beyond 2 %: the undershoot near 300 ns reaches only 0.7 %.
+    def ringing(time_s):
+        return -np.exp(-time_s / 60e-9) * np.cos(2 * np.pi * time_s / 300e-9)
+
+    time_s = np.linspace(0, 1e-6, 10001)
+    current = 100e-6 * (1 + ringing(time_s))
+    last = optimize.brentq(lambda t: ringing(t) - 0.02, 150e-9, 225e-9)
+    assert bias_bench.settling_time(time_s, current) == pytest.approx(last, abs=0.1e-9)
+
+
 @pytest.mark.parametrize("current", [np.zeros(11), np.full(11, np.nan), np.r_[np.ones(10), 2.0]])
 def test_settling_time_refuses_bad_waveforms(current):
     with pytest.raises(ValueError):
@@ -404,3 +439,195 @@ def test_bias_figures_refuse_a_missing_reference():
     del wave["tdc"]
     with pytest.raises(KeyError):
         bias_bench.figures(wave, 1.8)
+
+
+# BENCH OUTPUT FROM A SYNTHETIC RECORD
+def test_bias_bench_prints_its_figures(signoff_corner, monkeypatch, capsys):
+    time_s = np.linspace(0, bias_bench.STOP_S, 1501)
+    finals = {"dco": 102.4e-6, "tdc": 20.5e-6, "cml": 50.25e-6}
+    delays = {"dco": 250e-9, "tdc": 340e-9, "cml": 150e-9}
+    # The supply draws 1 mA until 1 us, then 1.5 mA.
+    supply = np.where(time_s < 1e-6, -1e-3, -1.5e-3)
+
+    def run(deck, workdir, name):
+        assert "xbias vdd 0 nb_dco nb_tdc nb_cml bias" in deck
+        references = [np.where(time_s >= delays[ref], finals[ref], 0.0) for ref in bias_bench.REFERENCES]
+        write_table(Path(workdir) / wrdata_name(deck), [time_s, supply] + references)
+        return ""
+
+    monkeypatch.setattr(bias_bench.ngspice, "run", run)
+    fake_usage(bias_bench, monkeypatch, {0: 3.0, -1: 27.0})
+    bias_bench.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures == {"startup_ns": "340.0", "i_dco_ua": "102.40", "i_tdc_ua": "20.50", "i_cml_ua": "50.25",
+                       "power_mw": "2.7000", "cpu_min": "0.50"}
+
+
+def test_bias_bench_refuses_a_nan_supply_sample(signoff_corner, monkeypatch):
+    time_s = np.linspace(0, bias_bench.STOP_S, 1501)
+    supply = np.full(time_s.size, -1e-3)
+    supply[-20] = np.nan
+
+    def run(deck, workdir, name):
+        write_table(Path(workdir) / wrdata_name(deck), [time_s, supply] + [np.full(time_s.size, 50e-6)] * 3)
+        return ""
+
+    monkeypatch.setattr(bias_bench.ngspice, "run", run)
+    with pytest.raises(ValueError, match="supply"):
+        bias_bench.main()
+
+
+# DCO BENCH OUTPUT
+class Oscillator:
+    """Stands in for ngspice on the dco decks.
+
+    Band b with u fine units runs at 3.35 GHz less 10 MHz a band and 20 MHz over the fine range, so
+    the middle of band 14 lies at 3.2 GHz and the fine step is 312.5 kHz. The core draws 3.5 mA plus
+    10 uA a band and 1 uA a unit, and 20 times the current injected into its bias; the frequency moves
+    -40 MHz/V with the supply and -30 MHz/mA with that injected current. The differential swing is
+    smallest at band 20 with no units on, 0.6 V. A wake from standby grows with a 5 ns time constant
+    from a 10 nA standby current, and its frequency starts off by settle_hz[band], decaying in 17 ns."""
+
+    BIAS_A = 0.26e-3
+
+    def __init__(self, vdd=1.8, settle_hz=None):
+        self.vdd = vdd
+        self.settle_hz = settle_hz or {}
+
+    def frequency(self, band, units, offset=0.0, inject=0.0):
+        return 3.35e9 - 10e6 * band - 20e6 * units / 64 - 40e6 * offset - 30e9 * 20 * inject
+
+    def current(self, band, units, inject=0.0):
+        return 3.5e-3 + 10e-6 * band + 1e-6 * units + 20 * inject
+
+    def swing(self, band, units):
+        return 0.6 + 0.002 * abs(band - 20) + units / 10000
+
+    def point(self, state, stop, step=2e-12):
+        band = sum(1 << bit for bit in range(5) if state[f"vc{bit}"] > 0)
+        units = sum(state[f"vf{unit}"] > 0 for unit in range(64))
+        offset, inject = state["vdco"] - self.vdd, state["iinject"]
+        time = np.arange(0, stop + step / 2, step)
+        diff = self.swing(band, units) * np.sin(2 * np.pi * self.frequency(band, units, offset, inject) * time)
+        current = np.full(time.size, self.current(band, units, inject))
+        return [time, 0.9 + diff / 2, 0.9 - diff / 2, -(current + self.BIAS_A), np.full(time.size, self.BIAS_A)]
+
+    def wake(self, state, stop):
+        band = sum(1 << bit for bit in range(5) if state[f"vc{bit}"] > 0)
+        units = sum(state[f"vf{unit}"] > 0 for unit in range(64))
+        # The drift's long wakes are a triangle at 10 ps, which crosses zero linearly, so its edges
+        # are exact. The bench's own wake is a sine at 1 ps, whose samples reach its peaks.
+        long = stop > 100e-9
+        time = np.arange(0, stop + 5e-12, 10e-12 if long else 1e-12)
+        after = np.clip(time - dco_bench.STANDBY_S, 0, None)
+        settle, tau = self.settle_hz.get(band, 0.0), 17e-9
+        phase = 2 * np.pi * (self.frequency(band, units) * time + settle * tau * (1 - np.exp(-after / tau)))
+        envelope = np.where(time > dco_bench.STANDBY_S, 1 - np.exp(-after / 5e-9), 0.0)
+        wave = 2 / np.pi * np.arcsin(np.sin(phase)) if long else np.sin(phase)
+        diff = self.swing(band, units) * envelope * wave
+        current = np.where(time > dco_bench.STANDBY_S, self.current(band, units), 10e-9)
+        return [time, 0.9 + diff / 2, 0.9 - diff / 2, -current, np.zeros(time.size)]
+
+    def run(self, deck, workdir, name):
+        state = {key: float(value) for key, value in re.findall(r"^(v[cf]\d+|vdco) \S+ 0 (\S+)$", deck, re.MULTILINE)}
+        state["iinject"] = float(re.search(r"^iinject 0 nb_dco (\S+)$", deck, re.MULTILINE).group(1))
+        if "ven en_source" in deck:
+            stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.MULTILINE).group(1))
+            write_table(Path(workdir) / wrdata_name(deck), self.wake(state, stop))
+            return ""
+        stop = None
+        for line in deck[deck.index(".control"):].splitlines():
+            altered = re.fullmatch(r"alter (\S+) dc = (\S+)", line)
+            if altered:
+                state[altered.group(1)] = float(altered.group(2))
+            elif line.startswith("tran "):
+                stop = float(line.split()[2])
+            elif line.startswith("wrdata "):
+                write_table(Path(workdir) / line.split()[1], self.point(state, stop))
+        return ""
+
+
+def figures_as_numbers(text):
+    return {name: float(value) for name, value in printed(text).items()}
+
+
+def test_dco_bench_prints_its_figures(signoff_corner, monkeypatch, capsys):
+    oscillator = Oscillator()
+    monkeypatch.setattr(dco_bench.ngspice, "run", oscillator.run)
+    monkeypatch.setattr(sys, "argv", ["dco.py"])
+    fake_usage(dco_bench, monkeypatch, {0: 6.0, -1: 1194.0})
+    assert dco_bench.main() == 0
+    figures = figures_as_numbers(capsys.readouterr().out)
+    expected = {"fmin_ghz": 3.02, "fmax_ghz": 3.35, "overlap_pct": 50, "fine_step_khz": 312.5,
+                "fine_range_mhz": 20, "coarse_step_ratio": 0.5, "coarse_step_ratio_max": 0.5, "band_3g2": 14,
+                "core_power_mw": (3.5 + 0.14) * 1.8, "swing_v": 0.6, "pushing_mhz_per_v": 40,
+                "pushing_signed_mhz_per_v": -40, "pushing_mhz_per_ma": -30, "tail_ma": 3.5 + 0.16 + 0.032,
+                "standby_nw": 18, "cpu_min": 20}
+    assert set(figures) == set(expected) | {"wake_ns"}
+    assert {name: figures[name] for name in expected} == pytest.approx(expected, rel=5e-4)
+    # 90 % of the swing 40 ns after en rises, at the first peak after 5 ns times ln(10)
+    assert figures["wake_ns"] == pytest.approx(5 * np.log(10), abs=0.1)
+    table = dco_bench.read_bands(signoff_corner / "bands.csv")
+    assert table[(14, 0)]["frequency"] == pytest.approx(3.21e9, rel=1e-5)
+
+
+def test_point_refuses_a_nan_supply_sample():
+    wave = held_wave()
+    wave["supply"][-5] = np.nan
+    with pytest.raises(dco_bench.ngspice.SimulationError, match="not finite"):
+        dco_bench.point_result(wave, 1.8)
+
+
+def window_departure(step_hz, tau_s=17e-9):
+    """Mean frequency departure over the first judged window, 40 to 50 ns after en rises."""
+    return step_hz * tau_s / 10e-9 * (np.exp(-40e-9 / tau_s) - np.exp(-50e-9 / tau_s))
+
+
+@pytest.mark.parametrize("settle_hz, held", [({0: 0.5e6, 31: -0.3e6}, 1), ({0: 2e6, 31: -1e6}, 0)])
+def test_dco_drift_prints_its_figures(signoff_corner, monkeypatch, capsys, settle_hz, held):
+    oscillator = Oscillator(settle_hz=settle_hz)
+    monkeypatch.setattr(dco_bench.ngspice, "run", oscillator.run)
+    monkeypatch.setattr(sys, "argv", ["dco.py", "--drift"])
+    fake_usage(dco_bench, monkeypatch, {0: 3.0, -1: 1797.0}, wall_s=(100.0, 1000.0))
+    assert dco_bench.main() == 1 - held
+    text = capsys.readouterr().out
+    figures = figures_as_numbers(text)
+    departures = {band: window_departure(settle_hz[band]) for band in dco_bench.DRIFT_BANDS}
+    expected = {"fine_step_band": 14, "fine_step_khz": 312.5, "cpu_min": 30, "wall_min": 15,
+                "drift_within_fine_step": 1, "settle_within_third_step": held,
+                "wake_settle_khz": max(abs(value) for value in departures.values()) / 1e3}
+    for band, departure in departures.items():
+        expected[f"drift_b{band}_khz"] = abs(departure) / 1e3
+        expected[f"wake_settle_b{band}_khz"] = departure / 1e3
+    assert set(figures) == set(expected)
+    assert figures == pytest.approx(expected, rel=0.01, abs=0.06)
+    for band, departure in departures.items():
+        line = re.search(rf"^band {band} windows \(GHz\): (.*)$", text, re.MULTILINE).group(1)
+        windows = np.array(line.split(), dtype=float) * 1e9
+        settled = oscillator.frequency(band, dco_bench.PUSHING_UNITS)
+        assert windows.size == 56
+        assert windows[0] - settled == pytest.approx(departure, rel=0.01, abs=1e3)
+        assert windows[-1] == pytest.approx(settled, abs=1e3)
+
+
+def test_fine_step_search_widens_to_the_band_that_the_sweep_finds(monkeypatch):
+    # Bands narrow quadratically, so the interpolated guess lands well off the band nearest 3.2 GHz.
+    top = 3.40e9 - 4e6 * np.arange(32) - 0.2e6 * np.arange(32) ** 2
+    span = np.linspace(15e6, 25e6, 32)
+    full = {(band, units): {"frequency": top[band] - (span[band] if units else 0.0)}
+            for band in range(32) for units in (0, dco_bench.UNITS)}
+    sessions = []
+
+    def measured(settings, workdir, bands, name):
+        sessions.append(list(bands))
+        return {(band, units): full[(band, units)] for band in bands for units in (0, dco_bench.UNITS)}
+
+    monkeypatch.setattr(dco_bench, "measured_bands", measured)
+    band, step = dco_bench.fine_step_search({}, "/nonexistent")
+    expected = dco_bench.tuning_figures(full)
+    assert band == expected["band_3g2"]
+    assert step == pytest.approx(expected["fine_step_khz"] * 1e3)
+    guess = dco_bench.band_guess(top[0], top[31] - span[31])
+    assert abs(guess - band) >= 2
+    assert sessions[0] == [0, 31] and len(sessions) > 2
+
