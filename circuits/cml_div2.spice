@@ -21,6 +21,10 @@ xmh vdd enb divider_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xrt divider_top clock_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=5 mult=1   $ divider top, about 30 kOhm
 xrb clock_cm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12 mult=1  $ divider bottom, about 70 kOhm: 1.25 V, 18 uA
 xmd vss clock_cm vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 200 fF of gate, holds clock_cm
+* In standby the divider's top is cut, and pull-downs give it, clock_cm and both clock nodes a level. Without
+* them they hang from resistors alone, and the operating point found them at -201 V.
+xmcm clock_cm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ standby pull-down, a few kOhm beside 70 kOhm
+xmtop divider_top enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ standby pull-down of the divider's top, off while dividing
 
 * MASTER AND SLAVE
 * The master is open while inp is high and gives the 0 and 180 degree phases. The slave is open

@@ -2,13 +2,19 @@
 
 * HOLD INPUT
 xhold hold vss vss vdd vdd held sky130_fd_sc_hd__buf_2
+xhold_b held vss vss vdd vdd held_b sky130_fd_sc_hd__inv_1   $ drives the two preset pfets of the retiming
+cw_held_b held_b vss 1f
 
 * RELEASE RETIMING
 * The retimed reset changes just after a rising clock edge and acts only on the first stage's
 * input node, which is not driven while the clock is high. The first stage therefore sees its
 * reset before the next falling edge and starts on a whole clock pulse.
-xsync1 vdd vss clk held sample1 vss reset_b div32_flop wn=0.5 wp=1 wno=0.5 wpo=1   $ small, resolves within a clock period
-xsync2 vdd vss clk sample1 reset vss vdd div32_flop wn=0.5 wp=1 wno=1 wpo=2     $ stronger output drives all the reset gates
+* In standby the clock stops high, so held sets the chain without a clock. It holds y of the first
+* flip-flop high, which drives sample1 low, and x of the second high, which drives reset high at
+* the clock's high level. The release still waits for two rising edges.
+xsync1 vdd vss clk held sample1 vss held_b sync1_x div32_flop wn=0.5 wp=1 wno=0.5 wpo=1   $ small, resolves within a clock period
+xsync2 vdd vss clk sample1 reset vss vdd sync2_x div32_flop wn=0.5 wp=1 wno=1 wpo=2     $ stronger output drives all the reset gates
+xmset sync2_x held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, fights sample1 only until the next clock-high phase
 
 * FIRST STAGE
 * A TSPC flip-flop whose input node x is pulled low and cut from the supply during reset, so
@@ -38,10 +44,10 @@ xmky y reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 cw_reset_b reset_b vss 1f
 
 * DIVIDE BY 32
-xs2 vdd vss q1 q2 q2 reset vdd div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, keeps the load on q1 light
-xs3 vdd vss q2 q3 q3 reset vdd div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, 0.8 GHz and below
-xs4 vdd vss q3 q4 q4 reset vdd div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
-xs5 vdd vss q4 q5 q5 reset vdd div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
+xs2 vdd vss q1 q2 q2 reset vdd s2_x div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, keeps the load on q1 light
+xs3 vdd vss q2 q3 q3 reset vdd s3_x div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum, 0.8 GHz and below
+xs4 vdd vss q3 q4 q4 reset vdd s4_x div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
+xs5 vdd vss q4 q5 q5 reset vdd s5_x div32_flop wn=0.42 wp=0.84 wno=0.42 wpo=0.84   $ minimum
 
 * OUTPUT DRIVER
 xmd1 q5b q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ light load on the last stage
@@ -63,7 +69,8 @@ cw_q5 q5 vss 1.5f
 * A low keep holds the evaluate node high through a weak pfet.
 * The reset pulls qb low. It fights the output stage only if it arrives while clk is high,
 * and then only until the clock falls.
-.subckt div32_flop vdd vss clk d qb rst keep wn=1 wp=2 wno=1 wpo=2
+* The input node x is a port so that the parent can preset it.
+.subckt div32_flop vdd vss clk d qb rst keep x wn=1 wp=2 wno=1 wpo=2
 xm1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}   $ input stage, series pair
 xm2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}    $ input stage, series pair
 xm3 x d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}     $ input stage pull-down

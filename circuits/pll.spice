@@ -22,8 +22,11 @@ xdco vdd_dco vss dco_en nb_dco coarse0 coarse1 coarse2 coarse3 coarse4
 xbuf_load_en dco_en vss vss vdd vdd load_en sky130_fd_sc_hd__buf_2
 
 * FEEDBACK DIVIDER
+* The divider is held while the oscillator is off as well, because the logic drives div_hold low with
+* all its outputs through a transient's operating point.
+xhold_div div_hold load_en vss vss vdd vdd divider_hold sky130_fd_sc_hd__or2b_1
 xbuffer vdd vss p n load_en dco_clk dco_buffer
-xdivider vdd vss dco_clk div_hold div div32
+xdivider vdd vss dco_clk divider_hold div div32
 
 * CONVERTER
 xtdc vdd vss ref div force_hi force_lo tdc_en nb_tdc d1_0 d1_1 d1_2 d1_3 d1_4 c2_0 c2_1 c2_2
@@ -49,6 +52,7 @@ xres dec vss sky130_fd_pr__res_generic_po w=10 l=1 m=1
 * WIRE LOADS
 cw_div div vss 10f
 cw_dco_clk dco_clk vss 5f
+cw_divider_hold divider_hold vss 2f
 cw_ref ref vss 10f
 cw_load_en load_en vss 20f
 cw_nb_dco nb_dco vss 20f

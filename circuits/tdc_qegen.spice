@@ -15,7 +15,9 @@ xmno_first qb_first y0 c_first vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.18
 xmnz_first c_first z_first vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage pull-down
 xmpq_first first qb_first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output inverter, static drive off the held node
 xmnq_first first qb_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; output inverter, n half the p
+xmhold_first qb_first en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, minimum, fights nothing as the stopped ring holds y0 low
 * The second flip-flop keeps its inverted, dynamic output, which the ring refreshes every period.
+* Both dynamic outputs are pulled to their idle level while en is low, since the stopped ring refreshes neither.
 xmpd_second a_second first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input stage, stacked pfet
 xmpc_second x_second y0 a_second vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input clock, open while clk low
 xmnd_second x_second first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, x falls when d is high
@@ -25,6 +27,7 @@ xmnc_second b_second y0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 
 xmpo_second stop_b z_second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; second stage, pulls up when z evaluates low
 xmno_second stop_b y0 c_second vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage clock stack
 xmnz_second c_second z_second vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage pull-down
+xmhold_second stop_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, minimum, fights nothing as the stopped ring holds y0 low
 xqe armed stop_b vss vss vdd vdd qe sky130_fd_sc_hd__and2_2
 
 * SAMPLING CLOCKS
@@ -40,7 +43,8 @@ xsettle_late settle_early vss vss vdd vdd settle sky130_fd_sc_hd__clkdlybuf4s50_
 xdclk2 settle vss vss vdd vdd dclk2 sky130_fd_sc_hd__buf_2
 * The stage-2 counter's clock latch stays open from QE1 rising to the first delay stage after QE1 falls,
 * about 0.5 ns, which ring 2's run-on has ended by and which leaves the 3-bit ripple time before DCLK2.
-xopen qe_b settle_early vss vss vdd vdd count_open sky130_fd_sc_hd__nand2_1
+* In standby the latch is held open, so its keeper follows the stopped ring instead of keeping either state.
+xopen qe_b settle_early en vss vss vdd vdd count_open sky130_fd_sc_hd__nand3_1
 
 * WIRES
 cw_armed armed vss 1f

@@ -1,0 +1,148 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import standby as standby_bench  # noqa: E402
+
+VDD = 1.8
+NODES = ["xpll.xtdc.xpulse.up", "xpll.xtdc.xqegen.qb_first", "xpll.xdivider.y"]
+
+
+# COMPARISON OF SOLUTIONS
+def test_one_node_apart_is_found():
+    plain = {"xpll.xtdc.xpulse.up": 0.0, "xpll.xtdc.xqegen.qb_first": 1.8, "xpll.xdivider.y": 1.79}
+    high = dict(plain, **{"xpll.xtdc.xpulse.up": 1.8})
+    assert standby_bench.differing_nodes([plain, high, plain], NODES, VDD) == ["xpll.xtdc.xpulse.up"]
+
+
+def test_nodes_within_a_tenth_of_the_supply_agree():
+    plain = {node: 0.9 for node in NODES}
+    shifted = {node: 0.9 + 0.17 for node in NODES}
+    assert standby_bench.differing_nodes([plain, shifted], NODES, VDD) == []
+    assert standby_bench.differing_nodes([plain, dict(shifted, **{NODES[1]: 1.09})], NODES, VDD) == [NODES[1]]
+
+
+@pytest.mark.parametrize("bad", [{}, {NODES[0]: math.nan}, {NODES[0]: math.inf}])
+def test_a_missing_or_garbled_level_fails(bad):
+    plain = {node: 0.0 for node in NODES}
+    other = dict(plain)
+    other.pop(NODES[0])
+    other.update(bad)
+    with pytest.raises(ValueError):
+        standby_bench.differing_nodes([plain, other], NODES, VDD)
+
+
+def test_a_comparison_needs_two_solutions_and_nodes():
+    with pytest.raises(ValueError):
+        standby_bench.differing_nodes([{NODES[0]: 0.0}], NODES[:1], VDD)
+    with pytest.raises(ValueError):
+        standby_bench.differing_nodes([{}, {}], [], VDD)
+
+
+# NODE LISTS
+def test_print_all_gives_the_state_nodes_without_body_nodes():
+    log = "\n".join([
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "xpll.xtdc.xpulse.up = 1.8000000000e+00",
+        "xpll.xtdc.xpulse.xup.a_1270_413# = 4.5e-09",
+        "m.xpll.xtdc.xpulse.xup.x0.msky130_fd_pr__pfet_01v8_hvt#body = 1.8e+00",
+        "xpll.xdco.p = 1.8e+00",
+        "xpll.xtdc.xqegen.first = garbled",
+        "vsupply#branch = -2.6e-04",
+        "v(ck0) = 1.8e+00",
+    ])
+    levels = standby_bench.node_levels(log)
+    assert levels["xpll.xtdc.xpulse.up"] == pytest.approx(1.8)
+    assert levels["ck0"] == pytest.approx(1.8)
+    assert "xpll.xtdc.xqegen.first" not in levels and "vsupply#branch" not in levels
+    assert standby_bench.state_nodes(levels) == ["xpll.xtdc.xpulse.up", "xpll.xtdc.xpulse.xup.a_1270_413#"]
+    with pytest.raises(ValueError):
+        standby_bench.state_nodes({"xpll.xdco.p": 1.8})
+
+
+def test_the_nodeset_deck_starts_every_state_node():
+    settings = {"header": Path("header.spice"), "netlist": Path("netlist.spice"), "vdd": VDD}
+    text, _ = standby_bench.deck(settings, standby_bench.pll_ports(), {node: VDD for node in NODES})
+    for node in NODES:
+        assert f".nodeset v({node})=1.8" in text
+    plain, _ = standby_bench.deck(settings, standby_bench.pll_ports())
+    assert ".nodeset" not in plain and "print all" in plain
+
+
+# BENCH OUTPUT
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* stand-in\n")
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "netlist.spice"),
+                        ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "27"), ("SEED", "")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    return tmp_path
+
+
+def standby_logs(flipped=None, run="standby_high"):
+    """Operating-point logs of the plain, all-high and all-low runs of both cases; flipped names a
+    node that the run named run leaves high where the others solve it low."""
+    outputs = [name for name in standby_bench.pll_ports()
+               if name not in standby_bench.logic_levels(VDD) and name not in standby_bench.SUPPLIES and name != "vss"]
+    levels = {"xpll.xtdc.xpulse.up": 0.0, "xpll.xtdc.xqegen.qb_first": 1.8, "xpll.xdivider.y": 1.8,
+              "xpll.xphase.clock_cm": 0.0}
+
+    def log(name):
+        solved = dict(levels)
+        if name == run and flipped:
+            solved[flipped] = 1.8
+        lines = ["i(vsupply_dco) = -2.622e-04", "i(vsupply) = -4.2e-08"]
+        lines += [f"v({output}) = {1.8 if output.startswith('ck') else 0.0:e}" for output in outputs]
+        lines += [f"{node} = {level:e}" for node, level in solved.items()]
+        return "\n".join(lines) + "\n"
+    return log
+
+
+def test_the_bench_prints_its_figures(corner, monkeypatch, capsys):
+    logs = standby_logs()
+    decks = {}
+
+    def run(deck, workdir, name):
+        decks[name] = deck
+        return logs(name)
+    monkeypatch.setattr(standby_bench.ngspice, "run", run)
+    standby_bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["standby_ua"] == "262.242"
+    assert printed["standby_vdd_ua"] == "0.042"
+    assert printed["undefined_outputs"] == "0"
+    assert printed["state_nodes_set"] == "4"
+    assert printed["state_nodes_differing"] == "0"
+    assert "cpu_min" in printed
+    assert sorted(decks) == ["standby", "standby_high", "standby_low", "wake_start", "wake_start_high",
+                             "wake_start_low"]
+    assert ".nodeset v(xpll.xtdc.xpulse.up)=1.8" in decks["standby_high"]
+    assert ".nodeset v(xpll.xtdc.xpulse.up)=0" in decks["standby_low"]
+    assert ".nodeset v(xpll.xtdc.xpulse.up)=1.8" in decks["wake_start_high"]
+    assert "vset_div_hold set_div_hold 0 1.8" in decks["standby"]
+    assert "vset_div_hold set_div_hold 0 0.0" in decks["wake_start"]
+    assert "vset_coarse4 set_coarse4 0 0.0" in decks["wake_start"]
+
+
+def test_the_bench_prints_and_fails_on_a_second_solution(corner, monkeypatch, capsys):
+    logs = standby_logs(flipped="xpll.xtdc.xpulse.up")
+    monkeypatch.setattr(standby_bench.ngspice, "run", lambda deck, workdir, name: logs(name))
+    with pytest.raises(standby_bench.ngspice.SimulationError, match="xpll.xtdc.xpulse.up"):
+        standby_bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["state_nodes_differing"] == "1"
+    assert "standby,xpll.xtdc.xpulse.up,0.0000,1.8000,0.0000" in (corner / "standby_differing.csv").read_text()
+
+
+def test_the_bench_fails_on_a_second_solution_at_the_wake_start(corner, monkeypatch, capsys):
+    logs = standby_logs(flipped="xpll.xphase.clock_cm", run="wake_start_low")
+    monkeypatch.setattr(standby_bench.ngspice, "run", lambda deck, workdir, name: logs(name))
+    with pytest.raises(standby_bench.ngspice.SimulationError, match="xpll.xphase.clock_cm"):
+        standby_bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["state_nodes_differing"] == "1"
+    assert "wake_start,xpll.xphase.clock_cm,0.0000,0.0000,1.8000" in (corner / "standby_differing.csv").read_text()
