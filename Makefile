@@ -34,49 +34,51 @@ signoff: all
 
 check: test signoff
 
+# PLANTED SLIPS
+# Each patch in tests/slips/ goes on its own copy of the tree, where the suite must fail.
+.PHONY: slips
+slips:
+	commit="$(RECORD_COMMIT)"; \
+	{ echo "command: make slips (tests/slips/run.sh)"; echo "commit: $$commit"; \
+	  status=0; bash tests/slips/run.sh || status=$$?; \
+	  echo "exit status: $$status"; } > runs/slips.log
+	cat runs/slips.log
+	grep -q '^exit status: 0$$' runs/slips.log
+
 # RECORDED RUNS
 # Each record takes git's status before its log is opened, because the redirect truncates the
 # tracked log and would mark every tree as changed.
-# The loop bench runs here outside signoff, with the corner header and cells that signoff writes
-# for the model bench (the same cells), so that a run longer than the bench's 60 minutes still
-# records its figures. The model bench's own rows are not judged here, so its exit status is not.
+# The loop bench runs through signoff, in signoff's own ngspice setup and within the bench's
+# minutes, as CI runs it. The record keeps what the bench printed and signoff's exit status.
 # The record names the commit and drops the checkout's own path.
-LOCK := build/lock
-LOCK_CORNER := $(SIM)/pll.sim.model/spec/model/tt
+LOCK_RUN := $(SIM)/pll.sim.loop/spec/loop/tt
 lock: all
-	rm -rf $(LOCK) && mkdir -p $(LOCK)
-	signoff sim signoff/pll.toml model --corner tt > $(LOCK)/model.log || true
-	test -s $(LOCK_CORNER)/header.spice
-	test -s $(LOCK_CORNER)/cells.spice
+	rm -rf $(SIM)/pll.sim.loop && mkdir -p build
 	commit="$(RECORD_COMMIT)"; \
-	{ echo "command: make lock (python3 benches/loop.py at tt with the model bench's header and cells)"; \
+	status=0; \
+	signoff sim signoff/pll.toml loop --corner tt > build/lock.log 2>&1 || status=$$?; \
+	{ echo "command: signoff sim signoff/pll.toml loop --corner tt"; \
 	  echo "commit: $$commit"; \
-	  status=0; \
-	  SIGNOFF_HEADER=$(abspath $(LOCK_CORNER)/header.spice) SIGNOFF_NETLIST=$(abspath $(LOCK_CORNER)/cells.spice) \
-	  SIGNOFF_DIR=$(abspath $(LOCK)) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
-	    $(PYTHON) benches/loop.py 2>&1 || status=$$?; \
+	  cat $(LOCK_RUN)/command.log 2>&1 || status=1; \
 	  echo "exit status: $$status"; } | sed -e 's|$(CURDIR)/||g' -e 's|$(CURDIR)|.|g' > runs/lock_tt.log
 	cat runs/lock_tt.log
 	grep -q '^exit status: 0$$' runs/lock_tt.log
-	$(PYTHON) -m model.plots lock $(LOCK) doc/lock_transient.png \
-	  "lock transient at tt, schematic, make lock"
+	$(PYTHON) -m model.plots lock $(LOCK_RUN) doc/lock_transient.png \
+	  "lock transient at tt, schematic, make lock through signoff"
 
-# The converter bench's 25 ps step against a 10 ps step: words of the same 32-sample record.
-# The runs take the corner header and cells that signoff writes for the nominal mismatch bench.
-STEP_CORNER := $(SIM)/pll.sim.tdc_match/spec/tdc_match/tt
+# The converter bench's 25 ps step, with its breakpoints, against a 10 ps step: the white error
+# referred to TIN of one 32-sample record, with the quantization removed by the ideal converter on
+# the same ring phases. The bench runs through signoff sim in signoff's own setup, on the make
+# targets' configuration, and the record keeps what it printed.
+STEP_RUN := $(SIM)/records.sim.tdc_step/spec/tdc_step/tt
 .PHONY: tdc-step
 tdc-step: all
-	rm -rf build/tdc_step && mkdir -p build/tdc_step
-	signoff sim signoff/pll.toml tdc_match --corner tt --samples 0 > build/tdc_step/corner.log || true
-	test -s $(STEP_CORNER)/header.spice
-	test -s $(STEP_CORNER)/cells.spice
+	rm -rf $(SIM)/records.sim.tdc_step
 	commit="$(RECORD_COMMIT)"; \
-	{ echo "command: make tdc-step (TDC_STEP_CHECK=1 python3 benches/tdc.py at tt with the tdc_match bench's header and cells)"; \
+	{ echo "command: make tdc-step (signoff sim benches/records.toml tdc_step --corner tt)"; \
 	  echo "commit: $$commit"; \
-	  status=0; \
-	  TDC_STEP_CHECK=1 SIGNOFF_HEADER=$(abspath $(STEP_CORNER)/header.spice) SIGNOFF_NETLIST=$(abspath $(STEP_CORNER)/cells.spice) \
-	  SIGNOFF_DIR=$(abspath build/tdc_step) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
-	    $(PYTHON) benches/tdc.py 2>&1 || status=$$?; \
+	  status=0; signoff sim benches/records.toml tdc_step --corner tt 2>&1 || status=$$?; \
+	  cat $(STEP_RUN)/command.log 2>&1 || status=1; \
 	  echo "exit status: $$status"; } | sed -e 's|$(CURDIR)/||g' -e 's|$(CURDIR)|.|g' > runs/tdc_step.log
 	cat runs/tdc_step.log
 	grep -q '^exit status: 0$$' runs/tdc_step.log
@@ -98,19 +100,19 @@ clean:
 	rm -rf build
 
 # OSCILLATOR DRIFT
-# Two held-code wakes of 600 ns take 10 to 20 minutes each, so they stay out of signoff. They
-# are judged in 10 ns windows from 40 ns after en rises. The dco bench at tt runs first: it
-# leaves the corner header and cells, and the fine step that the drift is judged by. Its own
-# rows are not judged here, so its exit status is not.
-DRIFT := build/drift
+# Two held-code wakes of 600 ns take 10 to 20 minutes each, so they run through the records
+# configuration, which CI does not pick up. They are judged in 10 ns windows from 40 ns after en
+# rises, against the fine step at 3.2 GHz that the bench measures beside them. signoff prints the
+# figures alone, so the record adds the bench's own output.
+DRIFT_RUN := $(SIM)/records.sim.drift/spec/drift/tt
 .PHONY: drift
 drift: all
-	rm -rf $(DRIFT) && mkdir -p $(DRIFT)
+	rm -rf $(SIM)/records.sim.drift
 	commit="$(RECORD_COMMIT)"; \
-	{ echo "command: make drift"; echo "commit: $$commit"; } > runs/dco_drift_tt.log
-	signoff sim signoff/pll.toml dco --corner tt 2>&1 | tee -a runs/dco_drift_tt.log || true
-	test -s $(SIM)/pll.sim.dco/spec/dco/tt/bands.csv
-	SIGNOFF_HEADER=$(abspath $(SIM)/pll.sim.dco/spec/dco/tt/header.spice) \
-	SIGNOFF_NETLIST=$(abspath $(SIM)/pll.sim.dco/spec/dco/tt/cells.spice) \
-	SIGNOFF_DIR=$(abspath $(DRIFT)) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
-	  $(PYTHON) benches/dco.py --drift $(abspath $(SIM)/pll.sim.dco/spec/dco/tt/bands.csv) 2>&1 | tee -a runs/dco_drift_tt.log
+	{ echo "command: make drift (signoff sim benches/records.toml drift --corner tt)"; \
+	  echo "commit: $$commit"; \
+	  status=0; signoff sim benches/records.toml drift --corner tt 2>&1 || status=$$?; \
+	  echo "bench output:"; cat $(DRIFT_RUN)/command.log 2>&1 || true; \
+	  echo "exit status: $$status"; } | sed -e 's|$(CURDIR)/||g' -e 's|$(CURDIR)|.|g' > runs/dco_drift_tt.log
+	cat runs/dco_drift_tt.log
+	grep -q '^exit status: 0$$' runs/dco_drift_tt.log

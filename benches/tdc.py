@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import ngspice, spectrum  # noqa: E402
-from model.dcf import STAGE2_MODULUS, STATES, dout, stage2_decode  # noqa: E402
+from model.dcf import STAGE1_MODULUS, STAGE2_MODULUS, STATES, dout, stage2_decode  # noqa: E402
 from model.loop import Converter  # noqa: E402
 from model.measure import crossings  # noqa: E402
 
@@ -27,18 +26,27 @@ SAMPLES = int(os.environ.get("TDC_SAMPLES", "256"))   # shorter records for deve
 SWEEP_SAMPLES = min(16, SAMPLES)
 LATE_CYCLES = 6            # REF cycles of the TIN-low run at ss
 STEP_SAMPLES = 32          # samples compared between the bench step and the fine step
-WARMUP = 3                 # REF cycles before the first sample
+STEP_LIMIT = 0.3e-12       # white error at the bench step against the fine step
+SWEEP_WARMUP = 3           # the sweep counts decode events, which the wake's drift does not move
+WARMUP = 30                # REF cycles before the first sample, past the drift after the wake
 ENABLE_AT = 1e-9           # tdc_en rises here, after the standby operating point
 FIRST_REF = 2e-9
 EDGE = 40e-12
 SOURCE_OHM = 100
 STEP = 25e-12              # converter runs, 40 steps a cycle at 1 GHz, 29 at fH
+BREAK_SPACING = 20e-12     # breakpoints over TIN's fall
+BREAKS = (0.4e-9, 0.9e-9)  # after each DIV edge; TIN and the band control fall inside
 FINE_STEP = 10e-12         # reference step for the comparison of words
 RING_STEP = 10e-12         # ring frequencies, 70 steps a cycle at fH
 BAND = 2e6
 SLOPE_BAND = (1e6, 20e6)
 HAZARD = 250e-12           # a stage-2 edge this close before QE1 falls is in the hazard window
 RUN_SETTLE = 400e-12       # ring 2 has left its restart this long after QE1 rises
+SCHMITT = (0.3, 0.7)       # node levels, in supplies, that a counted swing passes
+READ_FROM = 1.0e-9         # ring 1 runs steadily at fH over this stretch after REF
+READ_TO = 3.5e-9
+STAGE1_TOLERANCE = 0.25    # periods of ring 1 that REF may sit from a counted edge
+STAGE2_TOLERANCE = 0.5     # states of ring 2 that its held phase may sit from a boundary
 WORKERS = 3
 
 RING = [f"y{k}" for k in range(9)]
@@ -170,10 +178,12 @@ def pwl(points):
     return " ".join(f"{time * 1e9:.6f}n {level:.4g}" for time, level in [(0, 0)] + points)
 
 
-def converter_deck(settings, name, tin, step=STEP, header=None, force=None, period=PERIOD):
+def converter_deck(settings, name, tin, step=STEP, header=None, force=None, period=PERIOD, breaks=BREAKS):
     """Converter woken from its standby operating point, REF and DIV placing the given TIN.
 
-    force "high" or "low" holds TIN there through the logic's forcing inputs."""
+    force "high" or "low" holds TIN there through the logic's forcing inputs. A source of
+    its own puts breakpoints every BREAK_SPACING over the stretch breaks after each DIV
+    edge, where breaks None puts none."""
     if force not in (None, "high", "low"):
         raise ValueError(f"unknown forcing {force!r}")
     vdd = settings["vdd"]
@@ -182,12 +192,16 @@ def converter_deck(settings, name, tin, step=STEP, header=None, force=None, peri
 
     ref_pwl = []
     div_pwl = []
+    break_pwl = []
     for n, width in enumerate(tin):
         start = FIRST_REF + n * period
         ref_pwl += [(start, 0), (start + EDGE, vdd), (start + period / 2, vdd), (start + period / 2 + EDGE, 0)]
         rise = start + width
         high = min(2e-9, (period - width) / 2)
         div_pwl += [(rise, 0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0)]
+        if breaks:
+            count = int(round((breaks[1] - breaks[0]) / BREAK_SPACING))
+            break_pwl += [(rise + breaks[0] + k * BREAK_SPACING, 0) for k in range(1, count + 1)]
     enable_pwl = [(ENABLE_AT, 0), (ENABLE_AT + EDGE, vdd)]
 
     ports = " ".join(WORD)
@@ -199,6 +213,7 @@ def converter_deck(settings, name, tin, step=STEP, header=None, force=None, peri
     head = ngspice.deck_head(f"* tdc converter {name}", settings, includes=["tdc"])
     if header is not None:
         head = head.replace(f".include {settings['header']}\n", f".include {header}\n", 1)
+    settled = min(WARMUP, cycles // 2)
     force_hi = vdd if force == "high" else 0
     force_lo = vdd if force == "low" else 0
     return head + f"""
@@ -214,9 +229,11 @@ cbias_cml nb_cml 0 50f
 vref ref_source 0 pwl({pwl(ref_pwl)})
 vdiv div_source 0 pwl({pwl(div_pwl)})
 venable enable_source 0 pwl({pwl(enable_pwl)})
+{f"vbreak breakpoints 0 pwl({pwl(break_pwl)})" if break_pwl else "* no breakpoints"}
 rref ref_source ref_in {SOURCE_OHM}
 rdiv div_source div_in {SOURCE_OHM}
 renable enable_source enable_in {SOURCE_OHM}
+{"rbreak breakpoints 0 1meg" if break_pwl else ""}
 xref ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__buf_2
 xdiv div_in 0 0 vdd_bench vdd_bench div sky130_fd_sc_hd__buf_2
 xenable enable_in 0 0 vdd_bench vdd_bench tdc_en sky130_fd_sc_hd__buf_2
@@ -244,7 +261,7 @@ xtdc vdd_dut 0 ref div force_hi force_lo tdc_en nb {ports} tdc
 set num_threads=1
 set wr_singlescale
 tran {step / 2:.3e} {stop * 1e9:.3f}n 0 {step:.3e}
-meas tran supply_a avg i(vdut) from={(FIRST_REF + WARMUP * period) * 1e9:.3f}n to={(FIRST_REF + cycles * period) * 1e9:.3f}n
+meas tran supply_a avg i(vdut) from={(FIRST_REF + settled * period) * 1e9:.3f}n to={(FIRST_REF + cycles * period) * 1e9:.3f}n
 wrdata {name}.dat {probes} {words}
 .endc
 .end
@@ -336,36 +353,153 @@ def word_checks(c2, p2, t2):
     return int(np.count_nonzero(mismatch & ~flagged)), int(np.count_nonzero(flagged))
 
 
-# RING PHASE FROM THE NODE VOLTAGES
-def ring_phase_track(nodes, vdd):
-    """Continuous phase of a nine-stage ring in eighteenths of a period, unwrapped.
+# RING PHASE FROM NODE EDGES
+def node_edges(time, wave, vdd):
+    """Mid-supply crossings of one node that complete a swing, as (times, rising).
 
-    Odd nodes are inverted, so node k is high from state k + 1 to state k + 10. The
-    first Fourier term over the nine nodes then turns with the ring, and its angle
-    gives the phase between crossings too, also while the ring is held."""
+    A swing counts once the node has passed both Schmitt levels, and it is timed at
+    its last mid-supply crossing, so a node held near mid-supply while its ring stops
+    adds no edges."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    low, high = SCHMITT[0] * vdd, SCHMITT[1] * vdd
+    level = np.where(wave > high, 1.0, np.where(wave < low, 0.0, np.nan))
+    known = np.flatnonzero(~np.isnan(level))
+    if known.size == 0:
+        return np.array([]), np.array([], dtype=bool)
+    filled = level[known[np.maximum(np.searchsorted(known, np.arange(wave.size), side="right") - 1, 0)]]
+    swings = np.flatnonzero(np.diff(filled) != 0) + 1
+    rising = filled[swings] > 0.5
+    rises = crossings(time, wave, vdd / 2, "rise")
+    falls = crossings(time, wave, vdd / 2, "fall")
+    times = np.empty(swings.size)
+    for index, (swing, up) in enumerate(zip(swings, rising)):
+        mids = rises if up else falls
+        times[index] = mids[np.searchsorted(mids, time[swing], side="right") - 1]
+    return times, rising
+
+
+def ring_edges(time, nodes, vdd, start=-np.inf):
+    """Times of a nine-stage ring's state changes after start and the state (eighteenths,
+    unwrapped) that each one enters.
+
+    Odd nodes are inverted, so node k enters its high state at state k + 1 and leaves it
+    at state k + 10. Rising node voltages then give the odd states and falling ones the
+    even states."""
     nodes = np.asarray(nodes, dtype=float)
-    if nodes.ndim != 2 or nodes.shape[0] != 9 or nodes.shape[1] < 2:
-        raise ValueError("need nine node waveforms of two or more points")
-    if not np.all(np.isfinite(nodes)):
+    if nodes.ndim != 2 or nodes.shape[0] != 9:
+        raise ValueError("need nine node waveforms")
+    if not (np.all(np.isfinite(nodes)) and np.all(np.isfinite(time))):
         raise ValueError("node waveforms hold non-finite values")
-    level = np.clip(nodes / vdd, 0.0, 1.0)
-    level[1::2] = 1.0 - level[1::2]
-    turn = np.exp(2j * np.pi * np.arange(9) / STATES)
-    vector = turn @ (level - 0.5)
-    if np.any(np.abs(vector) < 0.2):
-        raise ValueError("ring nodes do not form a ring state")
-    return np.unwrap(np.angle(vector)) * STATES / (2 * np.pi) + 5.5
+    times, labels = [], []
+    for k in range(9):
+        edge_times, rising = node_edges(time, nodes[k], vdd)
+        entering = rising != bool(k % 2)
+        times.append(edge_times)
+        labels.append(np.where(entering, k + 1, k + 10) % STATES)
+    times = np.concatenate(times)
+    labels = np.concatenate(labels)
+    keep = times > start
+    times, labels = times[keep], labels[keep]
+    order = np.argsort(times, kind="stable")
+    times, labels = times[order], labels[order]
+    if times.size < 2:
+        raise ValueError("the ring changes state fewer than twice")
+    steps = (np.diff(labels) + STATES // 2) % STATES - STATES // 2
+    if np.any(np.abs(steps) > 3):
+        raise ValueError("ring nodes cross out of order, so the edges give no phase")
+    states = labels[0] + np.concatenate([[0], np.cumsum(steps)])
+    return times, states.astype(float)
 
 
-def stage2_windows(time, ring1, ring2, opens, closes, holds):
-    """Ring-1 and ring-2 phase advances (eighteenths) over each QE1 window.
+def ring_phase_at(edges, instants):
+    """Phase (eighteenths) of a running ring at the instants.
 
-    Ring 1 is read at the window's edges. Ring 2 is read held, at the window's opening
-    and at the DCLK2 edge after it, so its start, run-on and hold are all included."""
-    opens, closes, holds = (np.asarray(edges, dtype=float) for edges in (opens, closes, holds))
-    first = np.interp(closes, time, ring1) - np.interp(opens, time, ring1)
-    second = np.interp(holds, time, ring2) - np.interp(opens, time, ring2)
+    The rising and the falling edges are interpolated apart and averaged, because their
+    spacing alternates with the difference of the two delays."""
+    times, states = edges
+    instants = np.asarray(instants, dtype=float)
+    if not np.all(np.isfinite(instants)):
+        raise ValueError("instants hold non-finite values")
+    result = []
+    for parity in (0, 1):
+        pick = np.mod(states, 2) == parity
+        if np.count_nonzero(pick) < 2:
+            raise ValueError("too few ring edges of one direction")
+        if np.any(instants < times[pick][0]) or np.any(instants > times[pick][-1]):
+            raise ValueError("an instant lies outside the ring's edges")
+        result.append(np.interp(instants, times[pick], states[pick]))
+    return (result[0] + result[1]) / 2
+
+
+def running_line(edges, begin, end):
+    """State (eighteenths) at begin and rate (eighteenths a second) of a ring running
+    steadily between begin and end, fitted to its edges there."""
+    times, states = edges
+    inside = (times > begin) & (times < end)
+    parity = np.mod(states[inside], 2)
+    if np.count_nonzero(parity == 0) < 2 or np.count_nonzero(parity == 1) < 2:
+        raise ValueError(f"too few ring edges between {begin * 1e9:.3f} and {end * 1e9:.3f} ns")
+    basis = np.column_stack([np.ones(parity.size), times[inside] - begin, parity - 0.5])
+    (state, rate, _), *_ = np.linalg.lstsq(basis, states[inside], rcond=None)
+    return float(state), float(rate)
+
+
+def steady_phases(edges, begins, ends):
+    """Phase (eighteenths) of a ring at the middle of each stretch, from a line fitted to its
+    edges there, which averages the edges' own timing error."""
+    phases = []
+    for begin, end in zip(begins, ends):
+        state, rate = running_line(edges, begin, end)
+        phases.append(state + rate * (end - begin) / 2)
+    return np.array(phases)
+
+
+def window_phases(edges, opens, closes, settle):
+    """Middle of each QE1 window's steady run, and the ring's phase (eighteenths) there and
+    its rate (eighteenths a second), from a line fitted to the ring's edges over the run.
+
+    The run goes from settle after the opening to the closing. A phase read at its middle
+    averages the edges' own timing error, where one read at the opening would multiply the
+    rate's error by the distance."""
+    opens, closes = np.asarray(opens, dtype=float), np.asarray(closes, dtype=float)
+    if opens.size != closes.size or not (np.all(np.isfinite(opens)) and np.all(np.isfinite(closes))):
+        raise ValueError("QE1 openings and closings do not pair up")
+    if np.any(closes - opens <= settle):
+        raise ValueError("a QE1 window closes before ring 2 has left its restart")
+    middles = opens + settle + (closes - opens - settle) / 2
+    phases, rates = [], []
+    for begin, end, middle in zip(opens + settle, closes, middles):
+        state, rate = running_line(edges, begin, end)
+        phases.append(state + rate * (middle - begin))
+        rates.append(rate)
+    return middles, np.array(phases), np.array(rates)
+
+
+def stage2_windows(ring1, ring2, opens, closes, settle):
+    """Ring-1 and ring-2 advances (eighteenths) from the middle of each QE1 window's steady
+    run to the middle of the next window's.
+
+    Ring 2 is read where it runs in both windows, so its advance includes its run-on after
+    the first window, its hold and its restart. Ring 1 is counted only over the same
+    stretches inside the two windows, along its own steady line in each."""
+    opens, closes = np.asarray(opens, dtype=float), np.asarray(closes, dtype=float)
+    if opens.size < 2:
+        raise ValueError("need two or more QE1 windows")
+    middles, phases1, rates1 = window_phases(ring1, opens, closes, settle)
+    _, phases2, _ = window_phases(ring2, opens, closes, settle)
+    first = rates1[:-1] * (closes[:-1] - middles[:-1]) + rates1[1:] * (middles[1:] - opens[1:])
+    second = np.diff(phases2)
     return first, second
+
+
+def held_phases(ring2, opens, closes, settle):
+    """Phase (eighteenths) that ring 2 holds after each window but the last, as the next
+    window's steady run reads it back at that window's opening.
+
+    A restart shorter than settle counts against the hold before it."""
+    middles, phases, rates = window_phases(ring2, opens, closes, settle)
+    return phases[1:] - np.mean(rates) * (middles[1:] - np.asarray(opens, dtype=float)[1:])
 
 
 def stage2_gain(first, second):
@@ -427,10 +561,10 @@ def window_edges(table, vdd, start):
     return np.array(rows).T
 
 
-def ring_tracks(table, vdd):
-    ring1 = ring_phase_track([table[f"ring1_{k}"] for k in range(9)], vdd)
-    ring2 = ring_phase_track([table[f"ring2_{k}"] for k in range(9)], vdd)
-    return ring1, ring2
+def ring_tracks(table, vdd, start):
+    """Edges of both rings after start."""
+    return tuple(ring_edges(table["time"], [table[f"ring{ring}_{k}"] for k in range(9)], vdd, start)
+                 for ring in (1, 2))
 
 
 # DCLK1 AND WORD TIMING
@@ -472,6 +606,123 @@ def words_after_ref(time, references, bits, vdd):
     if not latest:
         raise ngspice.SimulationError("no word bit moved between REF edges")
     return max(latest)
+
+
+# WORD ERROR AGAINST THE IDEAL CONVERTER
+def quantizer_residue(phase, words, modulus, tolerance):
+    """Residue of a stage's words against its ring's own phase, and the slips among them.
+
+    phase is in the words' unit (periods for stage 1, eighteenths for stage 2). The offset
+    between the two origins is taken at the residues' circular mean, so that they centre
+    on one half. A residue up to tolerance outside [0, 1) is the circuit deciding a
+    boundary that the ring sits on and counts as no slip. Farther out, the whole units
+    beyond are a slip of the word."""
+    phase = np.asarray(phase, dtype=float)
+    words = np.asarray(words, dtype=float)
+    if phase.shape != words.shape or not (np.all(np.isfinite(phase)) and np.all(np.isfinite(words))):
+        raise ValueError("ring phases and words differ in length or hold non-finite values")
+    offset = (phase - words) % modulus
+    centre = np.angle(np.mean(np.exp(2j * np.pi * offset / modulus))) * modulus / (2 * np.pi)
+    residue = (offset - centre + modulus / 2) % modulus - modulus / 2 + 0.5
+    inside = (residue >= -tolerance) & (residue < 1 + tolerance)
+    slips = np.where(inside, 0, -np.floor(residue)).astype(int)
+    return residue + slips, slips
+
+
+def word_error(d1, total2, tin, ring1_ref, ring1_read, held2):
+    """The converter's words against the ideal converter on the same input and ring phases.
+
+    Each argument has one entry a conversion: the stage-1 word, the decoded stage-2 total,
+    TIN, ring 1's phase (eighteenths) at REF and in the middle of its steady run at fH from
+    READ_FROM to READ_TO after REF, and the phase that ring 2 holds after the window. The
+    ideal converter advances ring 1 by a line in TIN fitted to ring 1's own advances, and
+    quantizes ring 2's held phases as the circuit did where the ring sits on a state
+    boundary. DOUT of the two then differs by ring 1's white error, stage 2's first-order
+    error and the words' slips. Returns the difference and its parts (codes, for each DOUT),
+    the ideal's own quantization error (codes), the slipped conversions and the LSB (s)."""
+    d1 = np.asarray(d1, dtype=int)
+    total2 = np.asarray(total2, dtype=int)
+    arrays = [np.asarray(values, dtype=float) for values in (tin, ring1_ref, ring1_read, held2)]
+    if any(values.shape != d1.shape for values in [total2] + arrays) or d1.ndim != 1 or d1.size < 4:
+        raise ValueError("need four or more conversions with every entry")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise ValueError("conversion entries hold non-finite values")
+    tin, ring1_ref, ring1_read, held2 = arrays
+
+    # ring 1 against the input
+    basis = np.column_stack([tin[:-1], np.ones(tin.size - 1)])
+    advance = np.diff(ring1_read)
+    fit, *_ = np.linalg.lstsq(basis, advance, rcond=None)
+    if fit[0] <= 0:
+        raise ValueError(f"ring 1 advances by {fit[0]:.4g} states a second of TIN")
+    line = basis @ fit
+    white = (advance - line)[1:]
+
+    # quantizers against their rings
+    _, slips1 = quantizer_residue(ring1_ref / STATES, d1, STAGE1_MODULUS, STAGE1_TOLERANCE)
+    residue2, slips2 = quantizer_residue(held2, total2, STAGE2_MODULUS, STAGE2_TOLERANCE)
+
+    # DOUT of both
+    second = np.diff(total2) % STAGE2_MODULUS
+    circuit = STATES * (np.diff(d1) % STAGE1_MODULUS)[1:] - second[1:] + second[:-1]
+    shaped = np.diff(residue2, n=2)
+    ideal = line[1:] + shaped
+    slipped = STATES * np.diff(slips1)[1:] - np.diff(slips2, n=2)
+    error = circuit - ideal
+    error -= np.mean(error - slipped - white)
+    return {"error": error, "white": white, "first_order": error - white - slipped, "slipped": slipped,
+            "ideal": shaped, "slips": int(np.count_nonzero((slips1 != 0) | (slips2 != 0))), "lsb": 1 / fit[0],
+            "dout": circuit}
+
+
+def word_figures(results):
+    """Word error, the ideal's own, and the parts of the word error over several records."""
+    if not results:
+        raise ValueError("no records")
+    joined = {key: np.concatenate([result[key] for result in results])
+              for key in ("error", "white", "first_order", "ideal")}
+    white_s = np.concatenate([result["white"] * result["lsb"] for result in results])
+    rms = {key: float(np.sqrt(np.mean(values ** 2))) for key, values in joined.items()}
+    return {
+        "word_error_lsb": rms["error"],
+        "ideal_word_error_lsb": rms["ideal"],
+        "white_error_lsb": rms["white"],
+        "white_error_ps": float(np.sqrt(np.mean(white_s ** 2))) * 1e12,
+        "first_order_lsb": rms["first_order"],
+        "word_slips": sum(result["slips"] for result in results),
+        "word_lsb_ps": float(np.mean([result["lsb"] for result in results])) * 1e12,
+    }
+
+
+def conversions(table, vdd, edges, d1, total2, tin, first, count):
+    """Entries of word_error for conversions first to first + count - 1.
+
+    Conversion m starts at REF edge m, and the logic reads its words at edge m + 1, so one
+    DCLK1 and one DCLK2 edge must lie between the two."""
+    edges = np.asarray(edges, dtype=float)
+    last = first + count
+    if first < 1 or last + 1 > edges.size or last + 1 > len(tin):
+        raise ValueError("the record does not hold the conversions and the edges after them")
+    time = table["time"]
+    references = edges[first:last + 1]
+    for clock in ("dclk1", "dclk2"):
+        rises = crossings(time, table[clock], vdd / 2, "rise")
+        between = np.diff(np.searchsorted(rises, references))
+        if np.any(between != 1):
+            raise ngspice.SimulationError(f"{clock} does not rise once in every REF cycle of the record")
+    opens, closes, _ = window_edges(table, vdd, references[0])
+    index = np.searchsorted(references, opens) - 1
+    keep = (index >= 0) & (index < count + 1) & (opens < references[np.minimum(index, count)] + PERIOD / 2)
+    opens, closes, index = opens[keep], closes[keep], index[keep]
+    if not np.array_equal(index, np.arange(count + 1)):
+        raise ngspice.SimulationError("QE1 does not open once after every REF edge of the record")
+    ring1, ring2 = ring_tracks(table, vdd, references[0] - PERIOD / 2)
+    if np.any(np.asarray(tin[first:last]) < READ_TO + RUN_SETTLE):
+        raise ValueError("TIN falls before ring 1 is read")
+    return (np.asarray(d1[first + 1:last + 1]), np.asarray(total2[first + 1:last + 1]),
+            np.asarray(tin[first:last], dtype=float), ring_phase_at(ring1, references[:-1]),
+            steady_phases(ring1, references[:-1] + READ_FROM, references[:-1] + READ_TO),
+            held_phases(ring2, opens, closes, RUN_SETTLE))
 
 
 # QUANTIZATION ERROR
@@ -569,38 +820,36 @@ def write_record(path, edges, tin, d1, c2, p2, t2, words):
                          f"{total[n]},{int(flagged[n])},{padded[n]:.0f}\n")
 
 
-def record_figures(settings, name, tin, table):
-    """Samples, decode counts and stage-2 windows of one converter run; writes its record."""
+def record_figures(settings, name, tin, table, warmup=None):
+    """Samples, decode counts, stage-2 windows and word error of one converter run; writes its record."""
     vdd = settings["vdd"]
-    first = WARMUP + 1
+    warmup = WARMUP if warmup is None else warmup
+    first = warmup + 1
     edges, d1, c2, p2, t2 = logic_samples(table, vdd)
-    count = tin.size - WARMUP - 3
+    count = tin.size - warmup - 3
     window = slice(first, first + count + 2)
-    if edges.size < first + count + 2:
+    if edges.size < first + count + 2 or edges.size > tin.size:
         write_record(settings["dir"] / f"{name}.csv", edges, tin[:edges.size], d1, c2, p2, t2, [])
-        raise ngspice.SimulationError(f"{name}: only {edges.size} REF edges")
+        raise ngspice.SimulationError(f"{name}: {edges.size} REF edges for {tin.size} cycles")
     words = dout(d1[window], c2[window], p2[window], t2[window])
     write_record(settings["dir"] / f"{name}.csv", edges[window], tin[window], d1[window], c2[window],
                  p2[window], t2[window], words)
     slipped, flagged = word_checks(c2[window], p2[window], t2[window])
     disagreements, hazards = stage2_check(table, vdd, edges[window], c2[window], p2[window], t2[window])
-    ring1, ring2 = ring_tracks(table, vdd)
-    opens, closes, holds = window_edges(table, vdd, edges[first])
-    advances = stage2_windows(table["time"], ring1, ring2, opens, closes, holds)
+
+    # stage 2 and word error from the rings' edges
+    total2, _ = stage2_decode(c2, p2, t2)
+    entries = conversions(table, vdd, edges, d1, total2, tin, warmup, count + 2)
+    word = word_error(*entries)
+    if not np.array_equal(word["dout"], words):
+        raise ValueError(f"{name}: DOUT of the word error differs from the record's")
+    ring1, ring2 = ring_tracks(table, vdd, edges[warmup] - PERIOD / 2)
+    opens, closes, _ = window_edges(table, vdd, edges[warmup])
+    advances = stage2_windows(ring1, ring2, opens, closes, RUN_SETTLE)
     period_error = stage2_period_error(table, vdd, opens, closes, RUN_SETTLE)
-    return {"period_error": period_error, "words": words, "slipped": slipped, "flagged": flagged, "disagreements": disagreements,
-            "hazards": hazards, "advances": advances, "edges": edges}
-
-
-def git_commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True,
-                              cwd=ngspice.root()).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True, cwd=ngspice.root()).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head + (" with local changes" if dirty else "")
+    return {"period_error": period_error, "words": words, "slipped": slipped, "flagged": flagged,
+            "disagreements": disagreements, "hazards": hazards, "advances": advances, "edges": edges,
+            "word": word}
 
 
 def cpu_minutes(start):
@@ -615,36 +864,35 @@ def print_figures(figures):
 
 # STEP CHECK
 def step_check(settings):
-    """Words of one short record at the bench step and at the fine step, one run after the other."""
+    """White error referred to TIN of one record at the bench step and at the fine step.
+
+    The runs go one after the other, on one core. The fine run has no breakpoints, which at
+    its step would only add time points."""
     cpu_start = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    vdd = settings["vdd"]
     _, tin = sinusoid(STEP_SAMPLES, SEEDS[0])
-    samples = {}
-    for step in (STEP, FINE_STEP):
-        table, _ = converter_run(settings, f"step_{step * 1e12:.0f}ps", tin, step=step)
-        samples[step] = logic_samples(table, vdd)[1:]
-    first = WARMUP + 1
-    window = slice(first, first + STEP_SAMPLES + 2)
-    coarse = np.column_stack([word[window] for word in samples[STEP]])
-    fine = np.column_stack([word[window] for word in samples[FINE_STEP]])
-    if coarse.shape != fine.shape or coarse.shape[0] < STEP_SAMPLES + 2:
-        raise ngspice.SimulationError("the step runs gave records of unequal length")
-    differ = np.any(coarse != fine, axis=1)
-    for n, (a, b) in enumerate(zip(coarse, fine)):
-        print(f"sample {n}: step {STEP * 1e12:.0f} ps {tuple(int(v) for v in a)}, "
-              f"step {FINE_STEP * 1e12:.0f} ps {tuple(int(v) for v in b)}{' DIFFER' if differ[n] else ''}")
-    dout_coarse = dout(*coarse.T)
-    dout_fine = dout(*fine.T)
-    print(f"commit = {git_commit()}")
+    runs = {STEP: {"step": STEP}, FINE_STEP: {"step": FINE_STEP, "breaks": None}}
+    tables = {step: converter_run(settings, f"step_{step * 1e12:.0f}ps", tin, **options)[0]
+              for step, options in runs.items()}
+    words = {step: record_figures(settings, f"step_{step * 1e12:.0f}ps", tin, table)["word"]
+             for step, table in tables.items()}
+    coarse, fine = (word_figures([words[step]]) for step in (STEP, FINE_STEP))
+    paired = (words[STEP]["white"] * words[STEP]["lsb"] - words[FINE_STEP]["white"] * words[FINE_STEP]["lsb"])
+    difference = coarse["white_error_ps"] - fine["white_error_ps"]
     print_figures({
         "step_ps": STEP * 1e12,
         "fine_step_ps": FINE_STEP * 1e12,
-        "step_samples": coarse.shape[0],
-        "step_words_differ": int(np.count_nonzero(differ)),
-        "step_dout_max_difference": float(np.max(np.abs(dout_coarse - dout_fine))),
+        "breaks_from_ns": BREAKS[0] * 1e9,
+        "breaks_to_ns": BREAKS[1] * 1e9,
+        "step_samples": words[STEP]["white"].size,
+        "white_error_ps": coarse["white_error_ps"],
+        "fine_white_error_ps": fine["white_error_ps"],
+        "white_error_difference_ps": difference,
+        "white_error_paired_ps": float(np.sqrt(np.mean(paired ** 2))) * 1e12,
+        "word_error_lsb": coarse["word_error_lsb"],
+        "fine_word_error_lsb": fine["word_error_lsb"],
         "cpu_min": cpu_minutes(cpu_start),
     })
-    return 0 if not np.any(differ) else 1
+    return 0 if abs(difference) <= STEP_LIMIT * 1e12 else 1
 
 
 # BENCH
@@ -658,13 +906,17 @@ def side_runs(settings, sweep_tin, late_tin):
     header.write_text(corner_header(Path(settings["header"]).read_text(), SLOW["process"], SLOW["res_cap"],
                                     SLOW["vdd"], SLOW["temp"]))
     slow_settings = dict(settings, vdd=SLOW["vdd"])
-    late = converter_run(slow_settings, "late_ss", late_tin, workdir=slow_dir, header=header, force="low")[0]
+    late = converter_run(slow_settings, "late_ss", late_tin, workdir=slow_dir, header=header, force="low",
+                         breaks=None)[0]
     return frequencies, sweep, late
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["--step-check"]):
+        raise ValueError("usage: tdc.py [--step-check]")
     settings = ngspice.corner()
-    if os.environ.get("TDC_STEP_CHECK"):
+    if arguments:
         return step_check(settings)
     vdd = settings["vdd"]
     cpu_start = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -672,7 +924,7 @@ def main():
     # seeded records, and beside them the rings, a slow TIN ramp that walks the stage-2 start
     # phase across the end of QE1, and a TIN-low run at ss
     inputs = {seed: sinusoid(SAMPLES, seed)[1] for seed in SEEDS}
-    ramp = LOCK_POINT + AMPLITUDE * np.linspace(-1, 1, SWEEP_SAMPLES + WARMUP + 3)
+    ramp = LOCK_POINT + AMPLITUDE * np.linspace(-1, 1, SWEEP_SAMPLES + SWEEP_WARMUP + 3)
     late_tin = np.full(LATE_CYCLES, LOCK_POINT)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         records = {seed: pool.submit(converter_run, settings, f"record_{seed}", tin) for seed, tin in inputs.items()}
@@ -697,9 +949,10 @@ def main():
     setup, hold = dclk1_margins(table, vdd, results[SEEDS[0]]["edges"][WARMUP])
     references = results[SEEDS[0]]["edges"][WARMUP:]
     words_tt = words_after_ref(table["time"], references, [table[bit] for bit in STAGE2_WORD], vdd)
+    word = word_figures([results[seed]["word"] for seed in SEEDS])
 
     # sweep
-    sweep = record_figures(settings, "sweep", ramp, sweep_table)
+    sweep = record_figures(settings, "sweep", ramp, sweep_table, warmup=SWEEP_WARMUP)
 
     # TIN low at ss
     slow_vdd = SLOW["vdd"]
@@ -719,6 +972,12 @@ def main():
         "stage2_gain_signed_pct": gain_error * 100,
         "stage2_period_error_pct": np.mean([results[seed]["period_error"] for seed in SEEDS]) * 100,
         "hold_error_period_rms": hold_error,
+        "word_error_lsb": word["word_error_lsb"],
+        "ideal_word_error_lsb": word["ideal_word_error_lsb"],
+        "white_error_ps": word["white_error_ps"],
+        "white_error_lsb": word["white_error_lsb"],
+        "first_order_lsb": word["first_order_lsb"],
+        "word_slips": word["word_slips"],
         "flagged_samples": sum(results[seed]["flagged"] for seed in SEEDS),
         "slipped_samples": sum(results[seed]["slipped"] for seed in SEEDS),
         "disagree_count": sum(results[seed]["disagreements"] for seed in SEEDS),
@@ -735,6 +994,7 @@ def main():
         "dclk1_hold_ss_ps": hold_ss * 1e12,
         "lsb_ps": lsb(f_low, f_high) * 1e12,
         "gain_lsb_ps": 1e12 / np.mean(gains),
+        "ring1_lsb_ps": word["word_lsb_ps"],
         "fl_ghz": f_low / 1e9,
         "fh_ghz": f_high / 1e9,
         "power_mw": np.mean([runs[seed][1] for seed in SEEDS]) * 1e3,

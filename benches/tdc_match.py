@@ -36,7 +36,7 @@ def main():
     vdd = settings["vdd"]
     cpu_start = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     tin = np.full(WARMUP + WINDOWS + 1, PERIOD / 2)
-    table, _ = tdc.converter_run(settings, "match", tin, period=PERIOD, force="high")
+    table, _ = tdc.converter_run(settings, "match", tin, period=PERIOD, force="high", breaks=None)
 
     start = tdc.FIRST_REF + (WARMUP - 0.5) * PERIOD
     opens, closes, _ = tdc.window_edges(table, vdd, start)

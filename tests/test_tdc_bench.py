@@ -191,37 +191,274 @@ def ring_waves(phase, vdd=1.8, width=2.0):
     return np.array(nodes)
 
 
-def test_ring_phase_track_follows_a_running_and_a_held_ring():
-    time = np.linspace(0, 10e-9, 4001)
-    phase = 2.3 + 18 * 0.9e9 * time
-    phase = np.where(time > 6e-9, 2.3 + 18 * 0.9e9 * 6e-9, phase)
-    track = tdc_bench.ring_phase_track(ring_waves(phase), 1.8)
-    offset = np.mean(track - phase)
-    assert abs(offset - np.round(offset / STATES) * STATES) < 0.05
-    assert np.max(np.abs(track - phase - offset)) < 0.05
+# RING EDGES
+
+def test_ring_edges_give_every_state_in_turn():
+    time = np.arange(0, 5e-9, 1e-12)
+    edges, states = tdc_bench.ring_edges(time, ring_waves(2.3 + 18 * 1e9 * time), 1.8)
+    assert np.allclose(np.diff(states), 1)
+    assert np.allclose(edges, (states - 2.3) / 18e9, rtol=0, atol=0.2e-12)
+    backward = tdc_bench.ring_edges(time, ring_waves(2.3 - 18 * 1e9 * time), 1.8)[1]
+    assert np.allclose(np.diff(backward), -1)
 
 
-def test_ring_phase_track_turns_the_right_way_and_rejects_garbage():
-    time = np.linspace(0, 5e-9, 2001)
-    forward = tdc_bench.ring_phase_track(ring_waves(18 * 1e9 * time), 1.8)
-    backward = tdc_bench.ring_phase_track(ring_waves(-18 * 1e9 * time), 1.8)
-    assert forward[-1] - forward[0] == pytest.approx(90, abs=0.5)
-    assert backward[-1] - backward[0] == pytest.approx(-90, abs=0.5)
+def test_ring_edges_ignore_a_node_held_near_mid_supply():
+    # the ring stops with node 3 halfway through its swing into state 76, which then wobbles
+    time = np.arange(0, 6e-9, 1e-12)
+    stop = 76 / 18e9
+    phase = 18e9 * np.minimum(time, stop)
+    nodes = ring_waves(phase)
+    held = time > stop
+    nodes[3, held] = 0.9 + 0.2 * np.sin(2 * np.pi * (time[held] - stop) / 40e-12)
+    edges, states = tdc_bench.ring_edges(time, nodes, 1.8)
+    clean = tdc_bench.ring_edges(time, ring_waves(18e9 * time), 1.8)
+    assert states[-1] == 75 and edges[-1] < stop
+    assert np.array_equal(states, clean[1][:states.size])
+
+
+def test_ring_edges_reject_garbage():
+    time = np.arange(0, 2e-9, 1e-12)
+    nodes = ring_waves(18 * 1e9 * time)
+    with pytest.raises(ValueError, match="nine"):
+        tdc_bench.ring_edges(time, nodes[:8], 1.8)
+    swapped = nodes[[0, 1, 2, 3, 7, 5, 6, 4, 8]]
+    with pytest.raises(ValueError, match="out of order"):
+        tdc_bench.ring_edges(time, swapped, 1.8)
+    garbled = nodes.copy()
+    garbled[2, 40] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        tdc_bench.ring_edges(time, garbled, 1.8)
+
+
+def test_ring_phase_at_averages_unequal_rise_and_fall_delays():
+    # states alternate 30 and 50 ps apart, so one interpolation along all edges zigzags by 0.25 state
+    time = np.arange(0, 5e-9, 0.5e-12)
+    period = 18 * 40e-12
+    cycle = time % 80e-12
+    phase = 2 * (time // 80e-12) + np.where(cycle < 30e-12, cycle / 30e-12, 1 + (cycle - 30e-12) / 50e-12)
+    edges = tdc_bench.ring_edges(time, ring_waves(phase, width=0.2), 1.8)
+    instants = np.array([1.03e-9, 2.51e-9, 3.76e-9])
+    expected = instants * 18 / period
+    read = tdc_bench.ring_phase_at(edges, instants) - expected
+    assert np.ptp(read) < 0.005
+    single = np.interp(instants, *edges) - expected
+    assert np.ptp(single) > 0.2
     with pytest.raises(ValueError):
-        tdc_bench.ring_phase_track(np.full((9, 10), 0.9), 1.8)
+        tdc_bench.ring_phase_at(edges, [6e-9])
     with pytest.raises(ValueError):
-        tdc_bench.ring_phase_track(np.zeros((8, 10)), 1.8)
+        tdc_bench.ring_phase_at(edges, [np.nan])
 
 
-def test_stage2_windows_read_both_rings_over_the_same_window():
-    time = np.linspace(0, 20e-9, 20001)
-    ring1 = 18 * 1.0e9 * time
-    inside = ((time > 2e-9) & (time < 3.5e-9)) | ((time > 12e-9) & (time < 13.2e-9))
-    ring2 = np.cumsum(inside) * (time[1] - time[0]) * 18 * 1.01e9
-    first, second = tdc_bench.stage2_windows(time, ring1, ring2, [2e-9, 12e-9], [3.5e-9, 13.2e-9],
-                                             [4.5e-9, 14.2e-9])
-    assert np.allclose(first, [27, 21.6], atol=0.05)
-    assert np.allclose(second, 1.01 * first, atol=0.05)
+# STAGE-2 ADVANCE FROM RING EDGES
+
+def gated_pair(run_on_states, restart_s, ratio=1.0, rate=18 * 1.35e9, step=1e-12, seed=3):
+    """Ring 1 free and ring 2 gated by windows every 10 ns whose lengths are seeded.
+
+    Ring 2 runs at ratio times ring 1's rate inside each window after a restart that
+    ramps its rate up over restart_s (one value, or one a window), and after the window
+    it runs on by the given states (one a window) at a rate falling to zero. Returns
+    both rings' node waveforms, the windows and ring 2's held phases."""
+    windows = len(run_on_states)
+    rng = np.random.default_rng(seed)
+    opens = 2e-9 + 10e-9 * np.arange(windows)
+    closes = opens + rng.uniform(0.85e-9, 1.45e-9, windows)
+    restarts = np.broadcast_to(restart_s, (windows,))
+    time = np.arange(0, opens[-1] + 4e-9, step)
+    speed = np.zeros_like(time)
+    for begin, end, run_on, restart in zip(opens, closes, run_on_states, restarts):
+        inside = (time >= begin) & (time < end)
+        speed[inside] = np.clip((time[inside] - begin) / restart, 0, 1) if restart > 0 else 1
+        stop = 2 * run_on / (rate * ratio)
+        after = (time >= end) & (time < end + stop)
+        speed[after] = 1 - (time[after] - end) / stop
+    phase2 = 0.4 + np.cumsum(speed) * step * rate * ratio
+    phase1 = 5.1 + rate * time
+    table = {"time": time}
+    for ring, phase in ((1, phase1), (2, phase2)):
+        for k, node in enumerate(ring_waves(phase)):
+            table[f"ring{ring}_{k}"] = node
+    held = np.interp(opens, time, phase2)
+    return table, opens, closes, held, phase1, phase2
+
+
+def true_advances(table, opens, closes, phase1, phase2, settle):
+    """Ring-1 and ring-2 advances between the windows' middles, from the phases that made the nodes."""
+    time = table["time"]
+    middles = opens + settle + (closes - opens - settle) / 2
+    inside = (np.interp(closes[:-1], time, phase1) - np.interp(middles[:-1], time, phase1)
+              + np.interp(middles[1:], time, phase1) - np.interp(opens[1:], time, phase1))
+    return inside, np.diff(np.interp(middles, time, phase2))
+
+
+def edges_of(table):
+    return tuple(tdc_bench.ring_edges(table["time"], [table[f"ring{ring}_{k}"] for k in range(9)], 1.8)
+                 for ring in (1, 2))
+
+
+def test_stage2_windows_count_the_run_on_after_each_window():
+    run_on = np.random.default_rng(8).uniform(1, 4, 40)
+    table, opens, closes, _, phase1, phase2 = gated_pair(run_on, 0)
+    first, second = tdc_bench.stage2_windows(*edges_of(table), opens, closes, tdc_bench.RUN_SETTLE)
+    true_first, true_second = true_advances(table, opens, closes, phase1, phase2, tdc_bench.RUN_SETTLE)
+    assert np.allclose(first, true_first, rtol=0, atol=0.01)
+    assert np.allclose(second, true_second, rtol=0, atol=0.01)
+    error, hold = tdc_bench.stage2_gain(first, second)
+    true_error, true_hold = tdc_bench.stage2_gain(true_first, true_second)
+    assert true_hold > 0.03
+    assert hold == pytest.approx(true_hold, rel=0.02)
+    assert error == pytest.approx(true_error, abs=1e-3)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.012])
+def test_stage2_windows_under_a_slow_restart(ratio):
+    # a restart the same in every window moves the phase ring 2 holds, not its gain or hold error
+    table, opens, closes, _, _, _ = gated_pair(np.full(30, 2.5), 250e-12, ratio)
+    error, hold = tdc_bench.stage2_gain(*tdc_bench.stage2_windows(*edges_of(table), opens, closes,
+                                                                  tdc_bench.RUN_SETTLE))
+    assert error == pytest.approx(ratio - 1, abs=1e-3)
+    assert hold < 5e-4
+
+
+def test_stage2_windows_count_a_restart_that_varies():
+    restart = np.random.default_rng(4).uniform(50e-12, 350e-12, 40)
+    table, opens, closes, _, phase1, phase2 = gated_pair(np.full(40, 2.5), restart)
+    first, second = tdc_bench.stage2_windows(*edges_of(table), opens, closes, tdc_bench.RUN_SETTLE)
+    true_first, true_second = true_advances(table, opens, closes, phase1, phase2, tdc_bench.RUN_SETTLE)
+    assert np.allclose(second, true_second, rtol=0, atol=0.01)
+    _, hold = tdc_bench.stage2_gain(first, second)
+    assert hold == pytest.approx(tdc_bench.stage2_gain(true_first, true_second)[1], rel=0.02)
+    assert hold > 0.005
+
+
+def test_held_phases_read_back_the_phase_ring_2_holds():
+    run_on = np.random.default_rng(2).uniform(1, 4, 12)
+    table, opens, closes, held, _, _ = gated_pair(run_on, 0)
+    read = tdc_bench.held_phases(edges_of(table)[1], opens, closes, tdc_bench.RUN_SETTLE)
+    offset = np.round(np.mean(read - held[1:]) / STATES) * STATES
+    assert np.allclose(read - offset, held[1:], rtol=0, atol=0.01)
+
+
+def test_stage2_windows_reject_short_or_unpaired_windows():
+    table, opens, closes, _, _, _ = gated_pair(np.full(4, 2.0), 0)
+    rings = edges_of(table)
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_windows(*rings, opens[:1], closes[:1], tdc_bench.RUN_SETTLE)
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_windows(*rings, opens, opens + 0.3e-9, tdc_bench.RUN_SETTLE)
+    with pytest.raises(ValueError):
+        tdc_bench.stage2_windows(*rings, opens, closes[:-1], tdc_bench.RUN_SETTLE)
+
+
+# WORD ERROR AGAINST THE IDEAL CONVERTER
+
+def synthetic_conversions(count=256, white_s=0.0, first_states=0.0, seed=1):
+    """Entries of word_error for a 1-1 MASH with a white TIN error and a first-order stage-2 error.
+
+    Ring 1 advances by fL T + (fH - fL)(TIN + white) a cycle and is read at REF and, at
+    fH, in the middle of its steady run. Each window advances ring 2 from REF to the second phase-0 edge
+    after it plus a constant and the stage-2 error. Returns the entries and both errors."""
+    rng = np.random.default_rng(seed)
+    tin = tdc_bench.sinusoid(256, seed)[1][:count]
+    white = rng.normal(0, white_s, count) if white_s else np.zeros(count)
+    stage2 = rng.normal(0, first_states, count) if first_states else np.zeros(count)
+    phase1 = 3.37 + np.concatenate([[0], np.cumsum(F_LOW * PERIOD + (F_HIGH - F_LOW) * (tin + white))[:-1]])
+    counted = phase1 + 0.29
+    d1 = np.floor(counted).astype(int) % 32
+    held = 5.55 + np.cumsum(STATES * (np.ceil(counted) - counted + 1) + 0.7 + stage2)
+    total2 = np.floor(held + 0.2).astype(int) % 144
+    steady = STATES * (phase1 + F_HIGH * (tdc_bench.READ_FROM + tdc_bench.READ_TO) / 2)
+    entries = [d1, total2, tin, STATES * phase1, steady, held]
+    return entries, white, stage2
+
+
+def test_word_error_of_an_ideal_converter_is_nil():
+    entries, _, _ = synthetic_conversions()
+    result = tdc_bench.word_error(*entries)
+    assert np.max(np.abs(result["error"])) < 1e-9
+    assert result["slips"] == 0
+    assert result["lsb"] == pytest.approx(1 / (18 * (F_HIGH - F_LOW)), rel=1e-9)
+    assert 0.6 < np.sqrt(np.mean(result["ideal"] ** 2)) < 0.85
+    c2 = entries[1] // 18
+    p2 = np.array([WORD_OF_PHASE[(value + 1) % 18] for value in entries[1] % 18])
+    assert np.array_equal(result["dout"], tdc_bench.dout(entries[0], c2, p2, (c2 ^ p2) & 1))
+
+
+def test_word_error_of_a_known_white_error():
+    entries, white, _ = synthetic_conversions(white_s=2e-12)
+    result = tdc_bench.word_error(*entries)
+    basis = np.column_stack([entries[2][:-1], np.ones(white.size - 1)])
+    expected = white[:-1] - basis @ np.linalg.lstsq(basis, white[:-1], rcond=None)[0]
+    assert np.allclose(result["white"] * result["lsb"], expected[1:], rtol=0, atol=2e-14)
+    assert np.allclose(result["error"], result["white"], rtol=0, atol=1e-6)
+    assert result["slips"] == 0
+    figures = tdc_bench.word_figures([result])
+    assert figures["white_error_ps"] == pytest.approx(2.0, rel=0.1)
+    assert figures["first_order_lsb"] < 1e-6
+
+
+def test_word_error_of_a_known_first_order_error():
+    entries, _, stage2 = synthetic_conversions(first_states=0.2)
+    result = tdc_bench.word_error(*entries)
+    expected = -np.diff(stage2)[1:]
+    assert np.allclose(result["first_order"], expected - np.mean(expected), rtol=0, atol=1e-6)
+    assert np.max(np.abs(result["white"])) < 1e-9
+    assert result["slips"] == 0
+    figures = tdc_bench.word_figures([result])
+    assert figures["first_order_lsb"] == pytest.approx(0.2 * np.sqrt(2), rel=0.1)
+    assert figures["word_error_lsb"] == pytest.approx(figures["first_order_lsb"], rel=1e-6)
+
+
+@pytest.mark.parametrize("stage, slip, pattern", [(2, 3, (-3, 6, -3)), (2, -1, (1, -2, 1)), (1, 1, (18, -18))])
+def test_word_error_of_a_known_slip(stage, slip, pattern):
+    entries, _, _ = synthetic_conversions()
+    at = 100
+    if stage == 1:
+        entries[0][at] = (entries[0][at] + slip) % 32
+    else:
+        entries[1][at] = (entries[1][at] + slip) % 144
+    result = tdc_bench.word_error(*entries)
+    assert result["slips"] == 1
+    expected = np.zeros_like(result["error"])
+    expected[at - 2:at - 2 + len(pattern)] = pattern
+    expected -= np.mean(expected)
+    assert np.allclose(result["error"], expected, rtol=0, atol=1e-6)
+    assert np.allclose(result["slipped"] - np.mean(result["slipped"]), expected, rtol=0, atol=1e-6)
+    assert np.max(np.abs(result["first_order"] - np.mean(result["first_order"]))) < 1e-6
+
+
+def test_word_error_takes_the_circuits_decision_on_a_state_boundary():
+    entries, _, _ = synthetic_conversions()
+    near = np.flatnonzero(((entries[5] + 0.2) % 1 > 0.8)[10:-10])[0] + 10
+    entries[1][near] = (entries[1][near] + 1) % 144
+    result = tdc_bench.word_error(*entries)
+    assert result["slips"] == 0
+    assert np.max(np.abs(result["error"])) < 1e-9
+
+
+def test_word_error_rejects_garbled_entries():
+    entries, _, _ = synthetic_conversions(count=32)
+    for index in (2, 3, 4, 5):
+        garbled = [np.array(entry, dtype=float) if k == index else entry for k, entry in enumerate(entries)]
+        garbled[index][7] = np.nan
+        with pytest.raises(ValueError, match="non-finite"):
+            tdc_bench.word_error(*garbled)
+    with pytest.raises(ValueError):
+        tdc_bench.word_error(*[entry[:-1] if k == 3 else entry for k, entry in enumerate(entries)])
+    with pytest.raises(ValueError, match="advances"):
+        tdc_bench.word_error(*(entries[:4] + [-entries[4]] + entries[5:]))
+
+
+def test_word_figures_join_the_records():
+    low, _, _ = synthetic_conversions(white_s=1e-12, seed=1)
+    high, _, _ = synthetic_conversions(white_s=3e-12, seed=2)
+    results = [tdc_bench.word_error(*entries) for entries in (low, high)]
+    figures = tdc_bench.word_figures(results)
+    white = np.concatenate([result["white"] * result["lsb"] for result in results])
+    assert figures["white_error_ps"] == pytest.approx(np.sqrt(np.mean(white ** 2)) * 1e12, rel=1e-9)
+    assert figures["white_error_ps"] == pytest.approx(np.sqrt((1 + 9) / 2), rel=0.1)
+    assert figures["word_slips"] == 0
+    with pytest.raises(ValueError):
+        tdc_bench.word_figures([])
 
 
 # DECODE COUNTS
@@ -513,6 +750,18 @@ def test_converter_deck_starts_in_standby_and_wakes():
     assert "vforce_lo force_lo_source 0 1.8" in low
 
 
+def test_converter_deck_puts_breakpoints_over_the_stretch_after_each_div_edge():
+    settings = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "vdd": 1.8}
+    tin = np.array([4.2e-9, 5.7e-9, 5.0e-9])
+    deck = tdc_bench.converter_deck(settings, "record", tin, breaks=(0.3e-9, 0.7e-9))
+    line = next(line for line in deck.splitlines() if line.startswith("vbreak "))
+    corners = np.array([float(token[:-1]) for token in line.split("pwl(", 1)[1].rstrip(")").split()[::2]]) * 1e-9
+    rises = tdc_bench.FIRST_REF + tdc_bench.PERIOD * np.arange(3) + tin
+    expected = np.concatenate([[0]] + [rise + 0.3e-9 + 20e-12 * np.arange(1, 21) for rise in rises])
+    assert np.allclose(corners, expected, rtol=0, atol=1e-15)
+    assert "vbreak" not in tdc_bench.converter_deck(settings, "record", tin, breaks=None)
+
+
 # STAGE-2 PERIODS UNDER MISMATCH
 
 def gated_rings(ratio, vdd=1.8):
@@ -537,6 +786,13 @@ def gated_rings(ratio, vdd=1.8):
 @pytest.mark.parametrize("ratio", [1.01, 0.99, 1.02, 1.0])
 def test_stage2_period_error_of_known_ratios(ratio):
     table, opens, closes = gated_rings(ratio)
+    error = tdc_bench.stage2_period_error(table, 1.8, opens, closes, tdc_bench.RUN_SETTLE)
+    assert error == pytest.approx(ratio - 1, abs=5e-4)
+
+
+@pytest.mark.parametrize("ratio", [1.01, 0.99])
+def test_stage2_period_error_leaves_out_a_slow_restart(ratio):
+    table, opens, closes, _, _, _ = gated_pair(np.full(12, 2.5), 250e-12, ratio)
     error = tdc_bench.stage2_period_error(table, 1.8, opens, closes, tdc_bench.RUN_SETTLE)
     assert error == pytest.approx(ratio - 1, abs=5e-4)
 

@@ -16,4 +16,10 @@ Ring 1 switches throughout the REF period, so the step count is set by the maxim
 
 With the stages gated one by one, ring 2 stops within about 250 ps of QE1 in most windows, which removes the cause above, and a 256-sample record at 20 ps would take about 47 minutes at tt. The converter runs therefore use a 25 ps maximum step (29 steps a cycle at fH), while the ring-only frequency run keeps 10 ps. The 32-sample sweep of the first full run at 25 ps (tt) had no stage-2 disagreement and took 313 s for 41 reference cycles. The 256-sample record of that run, however, had 6 disagreements and a shaping slope of 20.8 dB/decade, so whether 25 ps is fine enough is still open. It has to be separated from the held-node hazard by a rerun of a failing window at 20 ps.
 
-`make tdc-step` (recorded in `runs/tdc_step.log`) runs the same 32-sample record, woken from standby, at 25 ps and at 10 ps one after the other. No word was equal between the two runs, and the decoded DOUT differed by up to 4 codes. Neither run slipped or flagged a stage-2 word. The two runs drift apart in absolute ring phase (ring 1 made 391 and 392 rising edges over the run), because the trapezoidal step shortens a ring period by a share that grows with the step. Mean DOUT was 183.56 at 25 ps and 184.06 at 10 ps, 0.27 % apart, and the fitted converter gain 80.58 and 80.44 ps a code. Equal words would need the two runs to keep their ring phases within a few picoseconds over 400 ns, which no practical step gives, so this comparison cannot decide the step. The converter bench keeps 25 ps, and the step's effect is taken as the 0.2 to 0.3 % shift of gain and mean, which the logic's normalisation removes.
+`make tdc-step` first ran one 32-sample record, woken from standby, at 25 ps and at 10 ps one after the other and compared their words. No word was equal between the two runs, and the decoded DOUT differed by up to 4 codes. Neither run slipped or flagged a stage-2 word. The two runs drift apart in absolute ring phase (ring 1 made 391 and 392 rising edges over the run), because the trapezoidal step shortens a ring period by a share that grows with the step. Mean DOUT was 183.56 at 25 ps and 184.06 at 10 ps, 0.27 % apart, and the fitted converter gain 80.58 and 80.44 ps a code. Equal words would need the two runs to keep their ring phases within a few picoseconds over 400 ns, which no practical step gives, so that comparison could not decide the step. The 0.2 to 0.3 % shift of gain and mean is removed by the logic's normalisation.
+
+`make tdc-step` (recorded in `runs/tdc_step.log`) now compares the white error referred to TIN instead. The same record, with the bench's 30 warm-up cycles, runs at 25 ps with the bench's breakpoints and then at 10 ps without them, through `signoff sim` on the configuration of the recorded make targets. The quantization of each run is removed by the ideal converter on that run's own ring phases, so what is compared is how far ring 1 advances in each REF cycle against a line in TIN, and the 25 ps figure must lie within 0.3 ps of the 10 ps one. The words cannot serve, because 32 samples give no spectral bin inside 2 MHz.
+
+On the redesigned converter at tt (schematic, `runs/tdc_step.log`), the white error referred to TIN was 3.06 ps at 25 ps and 3.25 ps at 10 ps, 0.19 ps apart and so within the 0.3 ps. The record's exit status is 1 all the same, because the bench compared the difference in picoseconds with its limit in seconds. The comparison now takes both in picoseconds, a test covers differences of 0.2, 0.34 and 0.4 ps, and the record has to be made again. The run took 29.8 CPU minutes, 10 at 25 ps and 20 at 10 ps.
+
+Cycle by cycle the two runs' white errors do not follow each other (4.7 ps rms between them), most likely because their ring phases drift apart and the error depends on where a switch falls in the ring's period. An rms over 32 samples scatters by about 12 %, 0.4 ps at this size, so the 0.3 ps bar tells the two steps apart only on average, and a single record can miss it by chance.

@@ -34,4 +34,28 @@ The run with the counter's clock latch (`signoff sim signoff/pll.toml tdc --corn
 
 No transient setting brings the residue near 1 ps, because the circuit's own part is about 2 ps. At 25 ps, PWL corners every 20 ps for 0.9 ns after each DIV edge cut the width error to 0.5 ps for 37 % more time points, and corners every 40 ps (18 % more) gave 1.9 ps with seed 7 but 3.5 ps with seed 11. Gear (maxord 2) at 20 and 25 ps, trtol = 1, xmu = 0.3, chgtol = 1e-16 and a 20 ps trapezoidal step all gave 2.7 to 4.1 ps. reltol = 1e-4 gave 2.0 ps for 1.9 times the points. Band-control edges sharpened from 210 and 155 ps to 80 and 62 ps (10 to 90 %) left the residue at 3.5 ps with 1 % more points. Device bypass costs accuracy at 10 ps (3.1 against 1.7 ps).
 
-Clearing TIN directly from the DIV flip-flop, with an a31o_1 whose third input is `up_clear_b`, held the width error within ±0.16 ps over the same DIV delays, but the ring's residue stayed at 1.9 to 2.0 ps. Placing the band switches between the high-band pairs and the output keeps hp and hn at their rails, but hp then swings with the output in the high band, and fL rose by 9 % while fH fell by 25 %. The band switch needs internal nodes that sit at a defined level while the band is off, with the ring resized to keep fL and fH. This is open.
+Clearing TIN directly from the DIV flip-flop, with an a31o_1 whose third input is `up_clear_b`, held the width error within ±0.16 ps over the same DIV delays, but the ring's residue stayed at 1.9 to 2.0 ps. Placing the band switches between the high-band pairs and the output keeps hp and hn at their rails, but hp then swings with the output in the high band, and fL rose by 9 % while fH fell by 25 %. The band switch needs internal nodes that sit at a defined level while the band is off, with the ring resized to keep fL and fH.
+
+## Pulse generator and band switch forms
+
+The pulse generator now clears TIN through an a31o from the DIV flip-flop's clear, and both of its flip-flops are held clear while `en` is low. On its own at a 2.5 ps step, with two and2_2 loads, its width error moved by 0.10 ps peak to peak over DIV delays of 4.7 to 5.3 ns, against 2.87 ps before (tt, schematic). TIN now ends about 100 ps earlier for the same DIV delay, 130 ps after it instead of 232 ps.
+
+Four ring forms without a floating node were tried in the single-ring switch test at a 10 ps step (tt, schematic, seed 7, 27 cycles with the last 23 fitted unless noted).
+
+| Ring | fL, fH at tt (GHz) | Residue (ps rms) |
+|---|---|---|
+| switches in the high-band sources, as built | 0.659, 1.356 | 1.72 |
+| switches between the high-band pairs and the output | 0.732, 1.018 | not run |
+| high-band gates through transmission gates from the stage input | 1.02, 1.02 | not run |
+| high-band gates from a NAND and a NOR of TIN and the node two stages back | 0.659, 1.359 | 7.47 |
+| band switch at the stages' common foot | 0.650, 1.353 | 1.63 |
+
+A transmission gate in front of the high-band gates delays them by about a stage, and the high band then adds no speed. A NAND of the node two stages back has the polarity of the stage input, but its path forms a second, non-inverting loop around the ring. After each switch-on the spacing of the ring's edges then settled with a time constant of about 0.35 ns, and the spread of the edge periods 0.5 ns after the switch was 5.5 ps against 0.33 ps before. Two other sizings of that form gave 9.6 and 13.5 ps in 12-cycle runs.
+
+The foot form has one inverter a stage with the feed-forward from three stages back, all at l = 0.22 um. In the low band the stages' common foot takes the nb_tdc mirror and a long device in parallel, and in the high band a 15 um nfet driven by TIN pulls it towards vss. Every device has its gate on a driven node and its source on a rail or on the stage's own header or footer. With a 40 um band switch the foot fell to vss in the high band, took about 2 ns to recover after TIN fell, and the residue was 2.2 ps. The long device makes the low-band current follow the process, so fH - fL stayed at 0.540 GHz at ss (fL 0.539, fH 1.079 GHz, LSB 102.8 ps), where the mirror alone gave 0.491 GHz.
+
+Its residue was 1.63 and 2.06 ps at seeds 7 and 11, against 1.72 and 2.01 ps for the built ring. It did not follow the foot's level at switch-on (correlation +0.01 and -0.10) or the width of the cycle before, so the charge of the floating nodes is not the cause of the residue, and about 2 ps of each switch's phase step remains open. The foot form also matched worse. In the mismatch run (`signoff sim signoff/pll.toml tdc_match --corner tt --samples 10`, schematic) its worst stage-2 gain error was 1.56 %, with a mean of +0.45 % over the ten samples, against 0.65 % and +0.06 % for the built ring with the same pulse generator. Its stages carry about 1.86 um2 of gate against 1.96 um2, and the foot of ring 2 falls to vss between windows, which likely makes ring 2 fast at each restart. The built ring is therefore kept, and the band switch without floating nodes is open. A next form could keep the built ring's sizes and return hp and hn to the stage's rails through minimum devices while TIN is low, so that they start every window from the same level. The switch test and the mismatch run judge such a form in about 15 CPU minutes.
+
+## Floor on the redesigned converter
+
+With no floating node in ring 1 and TIN cleared from the DIV side, the converter bench (`signoff sim signoff/pll.toml tdc --corner tt`, two 256-sample records after 30 warm-up cycles, schematic) gave 12.2 dB/decade against 33.7 for the ideal converter at the same fL and fH (estimator spread 2.3 dB), and an in-band noise of 2.70 ps against 0.30 ps. The words differed from the ideal converter on the same input and ring phases by 0.34 LSB rms, against the ideal's own 0.95 LSB. Of that, the white error referred to TIN was 4.25 ps rms (0.053 LSB), the first-order part 0.21 LSB rms, and three stage-2 words stood about one state behind the phase that ring 2 resumed from, which gives the rest. The stage-2 gain error was 0.40 % and the hold error 0.0063 period rms, above the plan's 0.005. The floor is therefore set by stage 2's first-order error and by white error in ring 1, neither of which the redesign removed. In a 64-sample run of the previous circuits with the same bench, the white error was 3.2 ps, the first-order part 0.15 LSB and the hold error 0.0021 period.

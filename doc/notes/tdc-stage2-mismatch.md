@@ -13,3 +13,7 @@ The ring drive devices are small (L = 0.18 um, W = 0.63 to 3 um), so each carrie
 ## Fix
 
 None yet. Halving the spread needs about four times the device area in every stage. At the same length that is four times the ring current, and at twice the length the ring no longer reaches fH, so the rings must be redrawn together with the converter's power budget. The row stands unmet until then.
+
+## Redesigned rings
+
+Without mismatch the redesigned rings (one inverter a stage, the band set at a shared foot) give 0.53 % in the same bench, ring 2 fast (`signoff sim signoff/pll.toml tdc_match --corner tt --samples 0`, schematic), where the previous cell gave 0.10 % in a run of the same kind. The row therefore misses its 0.5 % before any mismatch. The rings' load matching in the converter (the capacitors on ring 1's nodes for the phase register, and ring 2's clock load for the QE flip-flops) dates from the previous cell and has not been checked with the new one, which is the next step.
