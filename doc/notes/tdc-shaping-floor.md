@@ -59,3 +59,20 @@ Its residue was 1.63 and 2.06 ps at seeds 7 and 11, against 1.72 and 2.01 ps for
 ## Floor on the redesigned converter
 
 With no floating node in ring 1 and TIN cleared from the DIV side, the converter bench (`signoff sim signoff/pll.toml tdc --corner tt`, two 256-sample records after 30 warm-up cycles, schematic) gave 12.2 dB/decade against 33.7 for the ideal converter at the same fL and fH (estimator spread 2.3 dB), and an in-band noise of 2.70 ps against 0.30 ps. The words differed from the ideal converter on the same input and ring phases by 0.34 LSB rms, against the ideal's own 0.95 LSB. Of that, the white error referred to TIN was 4.25 ps rms (0.053 LSB), the first-order part 0.21 LSB rms, and three stage-2 words stood about one state behind the phase that ring 2 resumed from, which gives the rest. The stage-2 gain error was 0.40 % and the hold error 0.0063 period rms, above the plan's 0.005. The floor is therefore set by stage 2's first-order error and by white error in ring 1, neither of which the redesign removed. In a 64-sample run of the previous circuits with the same bench, the white error was 3.2 ps, the first-order part 0.15 LSB and the hold error 0.0021 period.
+
+## High-band sources held while the band is off
+
+Holding hp and hn at a rail while TIN is low makes the high-band pairs conduct in the low band, so no such hold keeps fL. The form tried keeps the built ring's sizes and adds, in each stage, a minimum pfet from hp to the stage's header with its gate on the buffered TIN and a minimum nfet from hn to the stage's footer with its gate on the inverted TIN. The header and footer were chosen because the TIN switches join hp and hn to those nodes, so a hold there should leave the smallest step at switch-on. With hp held near vdd, the high-band pfet pair pulls up whenever its gate is low, and the hold device feeds it. The same holds for the nfet pair on the footer side. fH did not move, but fL rose by 31 % at tt. Holding at vdd and vss, at vdd and the footer, and through 4 and 10 um long hold devices all raised fL too. The 10 um devices raised it more than the 4 um ones, probably because their channel charge on hp is passed to the output at every cycle.
+
+The figures come from the ring-only deck of the converter bench (fL, fH) and the single-ring switch test at a 10 ps step with the present pulse generator (tt, schematic, 27 cycles with the last 23 fitted), and from the mismatch run (`signoff sim signoff/pll.toml tdc_match --corner tt --samples 10`, schematic). Every run used the same script and seeds for both rings.
+
+| Ring | fL, fH at tt (GHz) | fL, fH at ss (GHz) | fL, fH at ff (GHz) | Residue, seeds 7 and 11 (ps rms) | Stage-2 gain error, worst, mean, sigma (%) |
+|---|---|---|---|---|---|
+| built, hp and hn floating | 0.6586, 1.3556 | 0.5051, 1.0537 | 0.8828, 1.7956 | 2.00, 1.67 | 0.65, +0.06, 0.36 |
+| minimum holds to header and footer | 0.8597, 1.3558 | 0.6505, 1.0539 | 1.1619, 1.7960 | 1.44, 1.93 | 1.46, +0.05, 0.70 |
+| minimum holds to vdd and vss | 0.9372, 1.3558 | not run | not run | not run | not run |
+| minimum hold to vdd, footer hold | 0.8808, 1.3558 | not run | not run | not run | not run |
+| 4 um long holds to header and footer | 0.6934, 1.3558 | not run | not run | not run | not run |
+| 10 um long holds to header and footer | 0.7329, 1.3558 | not run | not run | not run | not run |
+
+The minimum holds did not bring hp and hn to their rails at switch-on either. Seed 7 put hp 0.49 V below the header and hn 0.35 V above the footer, since the pairs draw charge from them at every low-band cycle. The residue did not fall beyond the spread between the two seeds. The mismatch run got worse. The built ring is kept. With the present pulse generator, its residue was 2.00 and 1.67 ps at seeds 7 and 11, where the table of ring forms above, made with the earlier pulse generator, gives 1.72 and 2.01 ps. A source that is to sit at a defined level while its band is off needs its pair's gates held off as well, or a switch on the output side. Both of those forms were tried above.
