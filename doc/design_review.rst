@@ -247,8 +247,9 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - medium
      - Words at 25 ps equal to those of a 10 ps run on 32 samples, or a finer step; setup and
        hold margins printed.
-     - ``make tdc-step`` (``runs/tdc_step.log``): the words differ on all 32 samples, so the case
-       is open. DCLK1 margins are printed at tt and ss, not yet at ff.
+     - Words of different steps differ on every sample, because the rings' absolute phase moves
+       over a record, so ``make tdc-step`` now compares the white error referred to TIN (row 60).
+       DCLK1 margins are printed at tt and ss, not yet at ff.
    * - 28
      - The measurements behind the loop, quadrature, flow, bias and divider figures had no tests,
        so planted slips (a best for a worst, a swapped edge pairing, a minimum for a maximum) left
@@ -258,8 +259,8 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
        the ideal in-band noise within 20 %.
      - Known-answer tests of the bench figures in ``tests/``. A slip check made by hand in a copy
        of the tree (112 slips) found 27 that no test caught. Tests were added for those in the
-       oscillator, bias, divider and converter benches. Those in the loop bench and in
-       ``pulse_offset`` still have none.
+       oscillator, bias, divider and converter benches, and the loop bench's printed figures are
+       tested from a synthetic record (row 48).
    * - 29
      - The committed lock log did not come from the committed bench, and the bench raised before
        printing anything when a cycle had no DIV edge.
@@ -273,8 +274,8 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
        its own limit.
      - medium
      - Forty reference cycles after the first code update, and every bench's CPU time recorded.
-     - Each bench prints ``cpu_min``, and the README keeps the figures beside the budget. The loop
-       bench takes 69 CPU minutes, over its 60 in CI.
+     - Each bench prints ``cpu_min``, and the README keeps the figures of a clean-clone CI run
+       beside the budget.
    * - 31
      - The end state of the first loop run matched the fine bank with every unit on while its log
        showed the code at 0, and the sign of the fine path through the co-simulation vectors was
@@ -288,7 +289,8 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
        decays over 192 cycles, 17 ps rms against 10 ps, and a 200 ps relock needs about 2.2 us.
      - high
      - Acquisition rho = alpha^2/256, rho = 0 on relock, 64-cycle oscillator-gain windows.
-     - Not built yet (gear shift and relock in the model and the logic).
+     - The acquisition gear at rho = alpha^2/256 runs in the loop bench (row 44). Gear shift and
+       relock in the logic: not built yet.
    * - 33
      - A gear-shift window on the raw error, which leaves one code in 12 % of samples at lock,
        waited a median of 20 cycles and up to 231 for 16 quiet ones.
@@ -364,3 +366,163 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - Each bench prints ``cpu_min``. CI within 60 minutes is not met: in a clean-clone run the
        converter bench takes over an hour of wall time and the loop bench runs past its 60
        minutes, so its rows stay open.
+
+Second review of the first loop
+-------------------------------
+
+The landed first loop locked at tt but gave 3.94 to 22.98 ps from runs of one bench. Its records,
+netlists and benches were read again part by part (converter, loop bench, logic and flow,
+measurement tests), with a few short simulations, the bit-exact model over seeded start phases,
+and Yosys with OpenSTA. The plan was fixed with the cases below, and the work that carries them
+was read once more. Rows 44 to 60 continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 44
+     - The settled error of the loop on transistors is a random draw (3.94 to 22.98 ps from one
+       bench). The acquisition gear as built had rho = alpha^2/12 and a pole at 7/8, which leaves
+       a 5.3 ps integrator tail over the judged window before any noise, and a word 2 LSB off
+       drove the fine code to a rail from a preset at 44 of 63.
+     - high
+     - The plan's acquisition gear (rho at most alpha^2/256, no pole), the converter's extra word
+       error removed at its cause, and the gear schedule and judged window chosen with the model.
+     - ``tests/test_loop_seeded.py``: 100 seeded start phases at the real preset and at 32 +- half a
+       coarse step, with the converter's measured word error, at least 99 under 8 ps, and the
+       noise-free error over the window at most 3 ps. The loop bench prints
+       ``model_share_under_8ps``. lock_typical.
+   * - 45
+     - ``make lock`` and CI ran one deck in two simulator setups, and the pulse generator's REF
+       flip-flop had no state in standby, so the operating point picked it differently in each
+       and the free-running rings and oscillator carried the difference through the run.
+     - high
+     - Every make target runs its bench in the sign-off tool's own setup, and every flip-flop and
+       latch of the IP is reset or set in standby.
+     - ``make lock`` runs ``signoff sim`` and records the held runs' time points, which CI prints
+       too. ``standby`` bench: own row ``standby_unique``, the operating point solved plainly and
+       from every state node high and low, in standby and at the wake start.
+   * - 46
+     - Ring 1's high-band pairs floated while their band was off, and their charge set about
+       1.6 ps of each switch's phase step. TIN was cleared through the REF flip-flop's reset, a
+       2.8 ps step near the lock point. About 2 ps was numerical at the 25 ps step, and most of the
+       in-band error was slow drift after a wake with 3 warm-up samples.
+     - high
+     - Band control on the gates of the high-band devices, TIN cleared from the DIV side,
+       breakpoints over TIN's fall after each DIV edge, about 30 warm-up samples dropped.
+     - Pulse generator: TIN cleared from the DIV side, 0.10 ps peak to peak of width error over DIV
+       delays of 4.7 to 5.3 ns. Converter bench with the breakpoints and 30 warm-up cycles. The
+       band switch without a floating node is open (``ring_band_switch`` in ``signoff/pending``):
+       two forms that remove it cost the stage-2 matching or fL, and neither lowered the switch
+       residue.
+   * - 47
+     - The hold error was read from a Fourier-angle phase track about as coarse as the figure,
+       and ring 2 read where the window closes instead of where it holds passed the tests.
+     - medium
+     - The stage-2 advance and hold error from node-edge sequences.
+     - Converter bench reads ring 2 from its node edges. ``tests/test_tdc_bench.py``: run-on after
+       the window and a slow restart; ``tests/slips/`` holds both slips, and ``make slips``
+       records that the suite fails under each.
+   * - 48
+     - Six of seventeen slips planted in the measurement code passed the suite, five assertions
+       could not fail, power came out NaN from a NaN sample, and no bench's ``main`` was tested.
+     - high
+     - Tests whose inputs show each slip, and every bench's printed figures tested from a
+       synthetic record through its ``main``.
+     - ``tests/slips/`` with six planted slips and ``make slips`` (``runs/slips.log``); every
+       bench's ``main`` tested from a synthetic record; a NaN supply sample raises.
+   * - 49
+     - The datapath cannot close at latency 2 in acquisition: the words arrive 6.0 ns after REF at
+       ss, the ring-phase table and toggle check alone reach 9.99 ns, and sums of more than two
+       operands synthesise as ripple chains.
+     - high
+     - Three registered stages, acquisition at latency 3 (alpha about 0.17, 6.4 MHz, 1.7 dB),
+       tracking at 5, and an input delay of -max 6.0 and -min 0.15 ns on every converter word.
+     - Not built yet (logic datapath); ``flow_slack_slow`` and ``flow_slack_fast`` stay open.
+   * - 50
+     - The model clamped TIN to the reference period where the circuit wraps, so a band search
+       that fails on silicon passes the bench whenever the oscillator is over 100 MHz off.
+     - high
+     - TIN in the model is the time to the first DIV edge after REF, and calibration sums
+       per-cycle differences wrapped to +-5 ns.
+     - Not built yet (band search and logic bench).
+   * - 51
+     - At the specification's 20 % overlap the lock code lands at 32 +- 26, and a band step by the
+       nominal coarse step lands 5 MHz off.
+     - medium
+     - The coarse step is taken from the two drifts that bracket the search's last decision.
+     - Not built yet (band search).
+   * - 52
+     - The search drove the band register directly, so a standby mid-search kept a trial band,
+       and a later write to the realignment count's start value replaced the learned one.
+     - medium
+     - Calibration in working registers committed together at lock, and the learned count in a
+       read-only status register.
+     - Not built yet (calibration and registers).
+   * - 53
+     - The relock timeline was 0.1 us short, and at latency 3 relock reaches about 0.92 us of
+       1 us.
+     - medium
+     - DIV released at the fourth wake edge, with the converter refresh running beside it.
+     - Not built yet (normalisation and model.relock_us).
+   * - 54
+     - The flow took 65 to 95 CPU minutes against 30 in the plan, from the multipliers and the
+       density that timing repair raised.
+     - medium
+     - The rebuilt datapath, a synthesis cell count printed by the logic bench, one addressed
+       register port, and the flow's padding settings.
+     - Not built yet (logic datapath); the flow bench's CPU time is in the README.
+   * - 55
+     - The CI budget of 60 minutes cannot hold the loop on transistors (about 85,000 time points
+       at 40 to 50 ms), and each run spent about a minute reading the whole standard-cell
+       library.
+     - medium
+     - The loop deck reads only the cells it uses, CI aims at 60 minutes with a floor near 75,
+       and a clean clone passes under 90.
+     - The loop deck defines only the two kit cells it uses and fails on an undefined one. CPU
+       times of the benches in CI are in the README. The clean-clone CI time is in the README.
+   * - 56
+     - The wake cannot be shortened, the converter's records grow with breakpoints, and make
+       targets recorded through the sign-off configuration would have joined CI.
+     - high
+     - The loop run ends at the shortest window the model supports, breakpoints over TIN's fall
+       only, each ``minutes`` a quarter above the CI time, and make-target benches in a
+       configuration outside ``signoff/``.
+     - The loop run ends 32 cycles after the first update, the shortest window that the model
+       test supports (28 fails at the low preset). ``benches/records.toml`` holds the drift and
+       step benches for ``signoff sim``.
+   * - 57
+     - The band nearest 32 gives a code within half a coarse step of 32, 15 to 49 at tt, so a
+       preset window of 22 to 42 cannot be kept.
+     - medium
+     - No window. The model test runs at the real preset and at both ends of what the band choice
+       can give, with the rails modelled.
+     - ``tests/test_loop_seeded.py`` at presets of 15.5, 44.3 and 48.5 fine codes, with the rails
+       modelled.
+   * - 58
+     - Two unrelated quantization sequences differ by about 7 ps rms against a bar of 15.8 ps, so
+       a free-running model comparison fails a perfect circuit about two runs in three.
+     - high
+     - The model's loop is driven by the words recorded on transistors, and the converter is
+       judged by its word error against the ideal.
+     - ``loop.agreement_pct`` from the model driven by the recorded words, with
+       ``agreement_free_pct`` printed beside it; ``tests/test_loop_seeded.py`` shows the replayed
+       model within the bar against itself in at least 99 of 100 seeds.
+   * - 59
+     - A criterion of 95 of 100 draws under 10 ps lets a circuit that matches the model fail
+       lock_typical in 5 % of fixed draws, and every redraw adds to that.
+     - high
+     - 99 of 100 seeded draws under 8 ps.
+     - ``tests/test_loop_seeded.py``.
+   * - 60
+     - A 32-sample step comparison has no spectral bin inside 2 MHz, so it cannot see a 1 ps
+       floor that alone holds the shaping near 30 dB/decade.
+     - medium
+     - The white error referred to TIN compared at both steps, with the quantization removed by
+       the ideal converter on the same ring phases, within 0.3 ps.
+     - ``make tdc-step`` through ``signoff sim`` (``runs/tdc_step.log``).

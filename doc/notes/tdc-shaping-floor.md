@@ -58,7 +58,7 @@ Its residue was 1.63 and 2.06 ps at seeds 7 and 11, against 1.72 and 2.01 ps for
 
 ## Floor on the redesigned converter
 
-With no floating node in ring 1 and TIN cleared from the DIV side, the converter bench (`signoff sim signoff/pll.toml tdc --corner tt`, two 256-sample records after 30 warm-up cycles, schematic) gave 12.2 dB/decade against 33.7 for the ideal converter at the same fL and fH (estimator spread 2.3 dB), and an in-band noise of 2.70 ps against 0.30 ps. The words differed from the ideal converter on the same input and ring phases by 0.34 LSB rms, against the ideal's own 0.95 LSB. Of that, the white error referred to TIN was 4.25 ps rms (0.053 LSB), the first-order part 0.21 LSB rms, and three stage-2 words stood about one state behind the phase that ring 2 resumed from, which gives the rest. The stage-2 gain error was 0.40 % and the hold error 0.0063 period rms, above the plan's 0.005. The floor is therefore set by stage 2's first-order error and by white error in ring 1, neither of which the redesign removed. In a 64-sample run of the previous circuits with the same bench, the white error was 3.2 ps, the first-order part 0.15 LSB and the hold error 0.0021 period.
+With the foot form of the ring above, which was not kept, and TIN cleared from the DIV side, the converter bench (`signoff sim signoff/pll.toml tdc --corner tt`, two 256-sample records after 30 warm-up cycles, schematic) gave 12.2 dB/decade against 33.7 for the ideal converter at the same fL and fH (estimator spread 2.3 dB), and an in-band noise of 2.70 ps against 0.30 ps. The words differed from the ideal converter on the same input and ring phases by 0.34 LSB rms, against the ideal's own 0.95 LSB. Of that, the white error referred to TIN was 4.25 ps rms (0.053 LSB), the first-order part 0.21 LSB rms, and three stage-2 words stood about one state behind the phase that ring 2 resumed from, which gives the rest. The stage-2 gain error was 0.40 % and the hold error 0.0063 period rms, above the plan's 0.005. The floor is therefore set by stage 2's first-order error and by white error in ring 1, neither of which the foot form removed. The built ring with the present pulse generator has not had a 256-sample record outside CI. In a 64-sample run of the previous circuits with the same bench, the white error was 3.2 ps, the first-order part 0.15 LSB and the hold error 0.0021 period.
 
 ## High-band sources held while the band is off
 
