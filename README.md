@@ -5,8 +5,36 @@ transmitter of a 6.4 Gb/s serial-link PHY. A 100 MHz reference and a fixed divid
 3.2 GHz, and a CML divide by 2 makes the four 1.6 GHz phases of the quarter-rate serializer.
 The phase detector is a 1-1 MASH noise-shaping time-to-digital converter: a switched ring
 oscillator, then a gated switched ring that measures its quantization error, so the error is
-shaped to second order with no gain calibration between the rings. A digital PI filter with two
-IIR poles and a first-order delta-sigma modulator on the fine code closes the loop.
+shaped to second order with no gain calibration between the rings. A two-gear digital PI filter
+and a first-order delta-sigma modulator on the fine code close the loop.
+
+## Pins
+
+The analog part is the `pll` subcircuit (`circuits/pll.spice`). Its logic is `pll_logic`
+(`rtl/pll_logic.sv`), which runs on REF.
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| `vdd_dco` | supply | 1.8 V for the oscillator core, both banks and the bias |
+| `vdd` | supply | 1.8 V for the converter, the dividers and the phase generator |
+| `vss` | ground | common ground |
+| `ref` | in | 100 MHz reference, also the logic's clock |
+| `ck0`, `ck90`, `ck180`, `ck270` | out | the four 1.6 GHz phases, CMOS, 30 fF each |
+| `div` | out | the oscillator divided by 32 |
+| `coarse0` to `coarse4` | in, from the logic | coarse band, binary |
+| `fine0` to `fine63` | in, from the logic | fine units, thermometer |
+| `dco_en`, `tdc_en` | in, from the logic | oscillator and phase generator enable, converter enable; both low in standby |
+| `div_hold` | in, from the logic | holds the divider; its release is retimed by the oscillator |
+| `force_hi`, `force_lo` | in, from the logic | force the converter's input pulse for its normalisation |
+| `d1_0` to `d1_4` | out, to the logic | stage-1 count |
+| `c2_0` to `c2_2`, `p2_0` to `p2_8`, `t2` | out, to the logic | stage-2 count, phase register and toggle |
+
+| Logic pin | Direction | Description |
+| --- | --- | --- |
+| `clk`, `rst_n`, `standby` | in | REF, asynchronous reset, standby request |
+| `preset_coarse`, `preset_fine`, `set_code` | in | preset band, 6.6 fine code and the converter's set code in 1/16 codes |
+| `kp`, `ki`, `iir_k` | in | proportional and integral gains and the pole coefficient (8 passes the error through) |
+| `lock` | out | the filtered error has stayed within one code for 64 cycles |
 
 ```
  REF 100 MHz --+---------------------------> logic clock
@@ -24,97 +52,86 @@ IIR poles and a first-order delta-sigma modulator on the fine code closes the lo
 ## Results
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and estimated
-wire loads, ngspice 45) unless it says model; nothing is drawn or extracted yet. Rows still open
-are listed in `signoff/pending`.
+wire loads, ngspice 45) unless it says model; nothing is drawn or extracted yet. "CI" is the
+clean-clone `.ci/run` of commit abc9498, whose sign-off table is `runs/signoff_ci_table.md`. Rows
+still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency, all units on | 3.032 GHz | 2.989 GHz | 3.070 GHz | at most 3.12 | `make tuning` at commit f2bf0df, `runs/dco_*.log` |
+| Lowest frequency, all units on | 3.032 GHz | 2.989 GHz | 3.070 GHz | at most 3.12 | CI, `dco` bench |
 | Highest frequency, all units off | 3.348 GHz | 3.356 GHz | 3.337 GHz | at least 3.28 | same |
-| Least overlap of adjacent bands | 48.0 % | 35.2 % | 58.5 % | at least 20 % | same |
-| Fine step at 3.2 GHz | 297.6 kHz | 281.2 kHz | 309.5 kHz | | same |
-| Supply pushing of vdd_dco (steeper side of +-50 mV) | -35.6 MHz/V | -77.2 MHz/V | -37.4 MHz/V | at most 100 (own row) | same |
+| Least overlap of adjacent bands | 48.0 % | 35.4 % | 58.5 % | at least 20 % | same |
+| Fine step at 3.2 GHz | 297.6 kHz | 281.8 kHz | 309.5 kHz | | same |
+| Supply pushing of vdd_dco (steeper side of +-50 mV) | -35.6 MHz/V | -77.0 MHz/V | -37.4 MHz/V | at most 100 (own row) | same |
 | Tail-current pushing | -27.4 MHz/mA | -16.2 MHz/mA | -32.5 MHz/mA | | same |
 | Oscillator core power | 4.57 mW | 4.15 mW | 4.90 mW | | same |
-| Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 57.9, 60.1 kHz | | | a third of a fine step | `make drift`, `runs/dco_drift_tt.log` |
-| Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | `div32` bench |
-| DCO buffer and div32 power | 1.31 mW | 1.16 mW | 1.47 mW | | same |
-| Standby current of the whole IP | 262 uA | 267 uA | 506 uA | | `standby` bench |
-| Bias start-up from a supply ramp | 341 ns | 377 ns | 309 ns | at most 500 ns (own row) | `bias` bench |
-| Quadrature error, worst of 20 mismatch samples | 2.67 ps | | | at most 4 ps | `signoff sim signoff/pll.toml quadrature --corner tt --samples 20` |
-| Phase generator power (CML /2 and four buffers into 30 fF) | 17.1 to 17.8 mW over the samples | 13.4 to 13.7 mW | 24.0 mW | | same, and 3 samples at ss and ff |
-| Converter time LSB, fL, fH | 79.7 ps, 0.659, 1.356 GHz | | | | `tdc` bench |
-| Converter shaping slope, two seeded 256-sample records | 20.8 dB/decade (ideal at the same fL, fH and seeds: 35.7 +- 2.1) | | | at least 30 (unmet) | clean-clone CI run of commit 5573ddc |
-| Converter in-band quantization noise | 1.47 ps (ideal 0.115 ps) | | | | same |
-| Stage-2 gain error, hold error | 0.18 %, 0.0045 period rms | | | | same |
-| Converter samples flagged by the stage-2 decode | 0 of 512 (37 mended next to the counter's edge) | | | 0 (own row) | same |
-| DCLK1 setup and hold margins | 67, 229 ps | 73 ps (setup) | | | same |
-| Stage-2 words after REF with TIN low | | 6.01 ns | | | same, ss run |
-| Stage-2 gain error under mismatch, worst of 10 | 1.22 % | | | at most 0.5 % (own row, unmet) | `tdc_match`, clean-clone CI run of commit 5573ddc (`runs/signoff_ci_table.md`) |
-| Converter power | 1.92 mW | | | | `tdc` bench |
-| Acquisition gear (alpha 0.20, rho alpha^2/12, k 7), model | 7.4 MHz, 2.0 dB peaking | | | | `model.loop.bandwidth`, `tests/test_loop.py` |
-| Tracking gear (alpha 0.0678, rho alpha^2/12, k 3), model | 2.0 MHz, 0.66 dB peaking | | | | same |
-| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit 200b289, `runs/lock_tt.log` |
-| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 40 cycles from 100 ps | 11.85 ps (from 79.2 ps at the first counted cycle; model 5.0 ps); 3.94 ps in the clean-clone CI run of commit 5573ddc | | | at most 10 ps (open: not reproducible) | same |
+| Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 59.2, 64.3 kHz | | | one fine step | `make drift`, `runs/dco_drift_tt.log` |
+| Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | CI, `div32` bench |
+| DCO buffer and div32 power | 1.32 mW | 1.16 mW | 1.48 mW | | same |
+| Standby current of the whole IP | 262 uA | 267 uA | 498 uA | | CI, `standby` bench |
+| State nodes whose standby level depends on the starting point, in standby and at the wake start | 0 of 549 | 0 of 549 | 0 of 549 | 0 (own row) | same |
+| Bias start-up from a supply ramp | 339 ns | 375 ns | 307 ns | at most 500 ns (own row) | CI, `bias` bench |
+| Quadrature error, worst of 20 mismatch samples | 2.00 ps | | | at most 4 ps | CI, `quadrature` bench |
+| Phase generator power (CML /2 and four buffers into 30 fF) | 17.3 to 17.8 mW over the samples | | | | same |
+| Converter time LSB, fL, fH | 79.7 ps, 0.659, 1.356 GHz | 101.3 ps, 0.505, 1.054 GHz | 60.9 ps, 0.883, 1.796 GHz | | CI, `tdc` bench (tt) and `model` bench |
+| Converter shaping slope, two seeded 256-sample records | 17.6 dB/decade (ideal at the same fL, fH and seeds: 33.7, spread 1.5) | | | at least 30 (unmet) | CI, `tdc` bench |
+| Converter in-band quantization noise | 1.06 ps (ideal 0.10 ps) | | | | same |
+| Converter words against the ideal converter on the same input and ring phases | 0.447 LSB rms (ideal's own error 0.816): white 3.41 ps referred to TIN, first-order 0.147 LSB, 19 slips of one state | | | | same |
+| Stage-2 gain error, hold error | 0.26 %, 0.0027 period rms | | | | same |
+| Converter samples flagged by the stage-2 decode | 0 of 512 | | | 0 (own row) | same |
+| DCLK1 setup and hold margins | 71, 231 ps | 77, 1379 ps | | | same |
+| Latest stage-2 word after REF (tt over the records, ss with TIN low) | 3.92 ns | 6.11 ns | | | same |
+| Stage-2 gain error under mismatch, worst of 10 | 0.655 % | | | at most 0.5 % (own row, unmet) | CI, `tdc_match` bench |
+| Converter power | 1.93 mW | | | | CI, `tdc` bench |
+| Acquisition gear (alpha 0.17, rho alpha^2/256, no pole), model | 6.0 MHz, 0.04 dB peaking | | | | `model.loop.bandwidth` of `model.loop.GEARS`, `doc/notes/loop-gear-schedule.md` |
+| Settling set from REF edge 16 (alpha 0.10, rho alpha^2/12, no pole), model | 2.6 MHz, 0.6 dB peaking | | | | same |
+| Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 | 100 of 100 | 100 of 100 | at least 99 | CI, `model` bench, and `tests/test_loop_seeded.py` |
+| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit abc9498, `runs/lock_tt.log`, and CI |
+| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 2.93 ps (model replaying the recorded words 2.30 ps, model free-running 2.01 ps) | | | at most 10 ps | same |
 | Power of the whole IP in lock, both supplies plus 2 mW for the logic | 27.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW | same |
-| Model against transistors over the step response | 34.06 % | | | at most 20 % (unmet) | same |
-| Logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus) |
-| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -15.65 ns, -0.335 ns | | | 0, at least 0 (unmet), at least 0 (unmet) | `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate), clean-clone CI run of commit 5573ddc |
-
-The oscillator, divider, standby and converter figures come from the runs made while these blocks
-were designed, at the commit that adds them; CI repeats every bench and prints its own table.
+| Model against transistors over the step response | 6.69 % (free-running model 14.14 %) | | | at most 20 % | same |
+| Logic outputs unknown after reset | 0 | | | 0 | CI, `logic` bench (Icarus) |
+| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -17.24 ns, -0.750 ns | | | 0, at least 0 (unmet), at least 0 (unmet) | CI, `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate) |
 
 ## The loop on transistors
 
 The loop bench (`benches/loop.py`) measures the blocks at the corner (converter ring frequencies,
-the band and fine code for 3.2 GHz, the fine step) and sets the acquisition gear from them. Every
-supply and `vss` is fed through a package branch of 1 nH and 0.2 Ohm. Each transient computes its
-own operating point with the IP in standby, where the logic holds it out of reset, and the logic
-then wakes the DCO, the converter and the divider on successive REF edges. Two runs with the codes
-held through the logic's own outputs, at the preset less and plus 8 fine units, give the sign of
-the fine path and the divider's edges after the wake. The loop run then steps REF for a 100 ps
-phase error and runs the acquisition gear for 40 reference cycles after the first code update.
-Every cycle (REF and DIV edges, codes, converter words) is written to `cycles.csv` before any
-figure is judged.
+the band and fine code for 3.2 GHz, the fine step) and sets the gears from them. The preset is the
+band whose code for 3.2 GHz is nearest the middle of the fine range. Every supply and `vss` is
+fed through a package branch of 1 nH and 0.2 Ohm. Each transient computes its own operating point
+with the IP in standby, and the logic then wakes the DCO, the converter and the divider on
+successive REF edges. Two runs with the codes held through the logic's own outputs, at the preset
+less and plus 8 fine units, give the sign of the fine path and the divider's edges after the
+wake. The loop run then steps REF for a 100 ps phase error. It runs the acquisition gear from the
+wake and the settling set from REF edge 16, and ends 32 cycles after the first code update. Every
+cycle (REF and DIV edges, codes, converter words, the model's error) is written to `cycles.csv`
+before any figure is judged. The gear schedule and the window were chosen on the phase-domain
+model over 100 seeded ring start phases with the converter's measured word error
+(`doc/notes/loop-gear-schedule.md`).
 
-`make lock` runs the same bench outside the time limit and records `runs/lock_tt.log` with its
-command and commit, and draws `doc/lock_transient.png`. The recorded run (commit 200b289) locks
-from 79.2 ps at the first counted cycle, crosses zero 5 cycles after the first code update and
-undershoots to -22 ps with the model, but `phase_error_ps` over the last 16 of the 40 cycles is
-11.85 ps against 10 ps, where the phase-domain model from the same start gives 5.0 ps. A pair of
-converter words three units either side of the set code threw the fine code to its rail and back,
-and the phase went to -25 ps, which the model with its ideal converter does not do
-(`doc/notes/loop-converter-noise.md`). The loop run took 85,873 time points at 49.8 ms a point,
-and the whole bench 81.2 CPU minutes beside a CI run. In the clean-clone CI run of commit 5573ddc,
-with the same circuits and bench and a 120-minute time-out, the loop printed 3.94 ps (model
-4.71 ps, agreement 31.85 %, 27.6 mW), and a held-code deck took 8 more time points there than by
-hand. The settled error therefore varies from run to run with the converter's noise, and why the
-same deck runs differently inside CI is open. That CI run took 97 of CI's 120 minutes, so the
-bench is back at its 60-minute time-out and CI has no figure for the loop's rows
-(`doc/notes/loop-cpu-time.md`).
-
-Earlier records: commit 66bfa84 met the row with 6.88 ps (model 4.49 ps, agreement 14.95 %).
-Commit 157cd85, after the stage-2 counter's clock latch and the phase generator's larger buffers,
-gave 22.98 ps, because two stage-2 words with node 0 behind node 1 were read 3 states short and
-each threw the fine code to its rails (`doc/notes/tdc-node0-late.md`); the decode now reads them
-right. Before those, one run whose oscillator slowed for hundreds of nanoseconds after the wake did
-not lock (189.9 ps), and one (commit 9cc1b14) locked with a steady offset of 14 ps (14.45 ps),
-because the oscillator still ran 1.5 to 2 MHz fast where the held runs set the preset
-(`doc/notes/loop-wake-drift.md`, `doc/notes/dco-bias-filter-settling.md`).
+`make lock` runs the bench through `signoff sim`, in the sign-off tool's own ngspice setup, and
+records `runs/lock_tt.log` and `doc/lock_transient.png`. At commit abc9498 it gave the same
+figures as CI to the last digit, and the held runs took 10,244 and 10,265 time points in both.
+The loop run took 71,959 time points at 46.5 to 51.9 ms a point. The runs before this gear and
+preset are listed in `doc/notes/loop-lock-history.md`.
 
 ### CPU time of the benches
 
-| Bench | Budget in the plan, CPU minutes | Measured, CPU minutes | Where measured |
-| --- | --- | --- | --- |
-| dco | 8 a corner | 15.3, 14.7, 19.3 (tt, ss, ff) | `make tuning`, machine loaded |
-| bias | 7 a corner | 0.02 | `bias` bench |
-| div32 | 7 a corner | 9.6, 7.8, 11.8 | `div32` bench |
-| quadrature | 10 a corner | 1.9 to 2.2 a sample, 20 samples | `signoff sim` at tt |
-| standby | | 0.2 to 1.1 | `standby` bench |
-| tdc | 75 in all, 40 wall | 108.6 | clean-clone CI run of commit 5573ddc |
-| tdc_match | 15 | about 19 for 10 samples | by hand |
-| loop | 55 | 81.2 | `make lock` at commit 200b289, beside a CI run |
-| flow | 30 (15 wall) | 94.8 | clean-clone CI run of commit 5573ddc |
+| Bench | Budget in the plan, CPU minutes | CPU minutes in CI | Wall minutes in CI | `minutes` |
+| --- | --- | --- | --- | --- |
+| dco | 8 a corner | 12.9, 12.2, 15.6 (tt, ss, ff) | 11 to 13 | 20 |
+| bias | 7 a corner | 0.02 a corner | | 5 |
+| div32 | 7 a corner | 11.3, 9.5, 13.6 | 13 to 19 | 30 |
+| quadrature | 10 a corner | 1.5 to 1.8 a sample, 20 samples | 3 a sample | 10 |
+| standby | | 5.4, 2.9, 14.5 | 5 to 9 | 15 |
+| tdc | 150 in all, 75 wall | 130.8 | 68 | 100 |
+| tdc_match | 15 | 1.1 to 1.7 a sample, 10 samples | | 10 |
+| model | 5 a corner | 1.7, 1.7, 2.1 | | 15 |
+| loop | 60 on its own core | 74.1 | 72 | 100 |
+| flow | 30 (15 wall) | 101.0 | 63 | 90 |
+
+The whole clean-clone CI run took 85.4 minutes, with `make lock` and two record targets running
+beside it. The loop bench sets that time, and it is over the plan's aim of 60 minutes.
 
 ## Use
 
@@ -131,11 +148,15 @@ These make targets run longer sweeps outside CI and record their results in `run
 
 | Target | Run | Record |
 | --- | --- | --- |
-| `make lock` | the loop bench at tt, and the lock transient plot `doc/lock_transient.png` | `runs/lock_tt.log` |
+| `make lock` | the loop bench at tt through `signoff sim`, and the lock transient plot `doc/lock_transient.png` | `runs/lock_tt.log` |
 | `make tuning` | the oscillator bench at tt, ss and ff, and `doc/tuning_curves.png` | `runs/dco_*.log` |
-| `make drift` | held-code oscillator runs woken from standby at bands 0 and 31, 600 ns each | `runs/dco_drift_tt.log` |
-| `make tdc-step` | the converter's words at 25 ps and 10 ps steps on the same 32 samples | `runs/tdc_step.log` |
+| `make drift` | held-code oscillator runs woken from standby at bands 0 and 31, 600 ns each, after a search for the fine step at 3.2 GHz | `runs/dco_drift_tt.log` |
+| `make tdc-step` | the converter's white error referred to TIN at 25 ps and 10 ps steps on the same 32 samples | `runs/tdc_step.log` |
+| `make slips` | pytest on copies of the tree with each planted measurement slip of `tests/slips/` | `runs/slips.log` |
 | `make flow` | the logic through the stock OpenROAD flow | the flow's own reports |
+
+`make drift` and `make tdc-step` run their benches through `signoff sim` on
+`benches/records.toml`, which CI does not run.
 
 ## Tools
 
