@@ -85,7 +85,7 @@ still open are listed in `signoff/pending`.
 | Converter power | 1.93 mW | | | | CI, `tdc` bench |
 | Acquisition gear (alpha 0.17, rho alpha^2/256, no pole), model | 6.0 MHz, 0.04 dB peaking | | | | `model.loop.bandwidth` of `model.loop.GEARS`, `doc/notes/loop-gear-schedule.md` |
 | Settling set from REF edge 16 (alpha 0.10, rho alpha^2/12, no pole), model | 2.6 MHz, 0.6 dB peaking | | | | same |
-| Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 | 100 of 100 | 100 of 100 | at least 99 | CI, `model` bench, and `tests/test_loop_seeded.py` |
+| Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 | 100 of 100 | 100 of 100 | at least 99 | `signoff sim signoff/pll.toml model` at each corner at commit 68da810, with the word error of the CI record (19 slips in 512 words), and `tests/test_loop_seeded.py` |
 | Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit abc9498, `runs/lock_tt.log`, and CI |
 | Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 2.93 ps (model replaying the recorded words 2.30 ps, model free-running 2.01 ps) | | | at most 10 ps | same |
 | Power of the whole IP in lock, both supplies plus 2 mW for the logic | 27.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW | same |
