@@ -65,7 +65,7 @@ still open are listed in `signoff/pending`.
 | Supply pushing of vdd_dco (steeper side of +-50 mV) | -35.6 MHz/V | -77.0 MHz/V | -37.4 MHz/V | at most 100 (own row) | same |
 | Tail-current pushing | -27.4 MHz/mA | -16.2 MHz/mA | -32.5 MHz/mA | | same |
 | Oscillator core power | 4.57 mW | 4.15 mW | 4.90 mW | | same |
-| Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 59.2, 64.3 kHz | | | one fine step | `make drift`, `runs/dco_drift_tt.log` |
+| Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 59.3, 64.4 kHz | | | one fine step | `make drift` at commit abc9498, `runs/dco_drift_tt.log` |
 | Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | CI, `div32` bench |
 | DCO buffer and div32 power | 1.32 mW | 1.16 mW | 1.48 mW | | same |
 | Standby current of the whole IP | 262 uA | 267 uA | 498 uA | | CI, `standby` bench |
