@@ -525,4 +525,5 @@ was read once more. Rows 44 to 60 continue the numbering.
      - medium
      - The white error referred to TIN compared at both steps, with the quantization removed by
        the ideal converter on the same ring phases, within 0.3 ps.
-     - ``make tdc-step`` through ``signoff sim`` (``runs/tdc_step.log``).
+     - ``make tdc-step`` through ``signoff sim`` (``runs/tdc_step.log``): missed at commit abc9498,
+       3.90 ps at 25 ps against 2.85 ps at 10 ps.

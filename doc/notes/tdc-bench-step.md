@@ -20,6 +20,9 @@ With the stages gated one by one, ring 2 stops within about 250 ps of QE1 in mos
 
 `make tdc-step` (recorded in `runs/tdc_step.log`) now compares the white error referred to TIN instead. The same record, with the bench's 30 warm-up cycles, runs at 25 ps with the bench's breakpoints and then at 10 ps without them, through `signoff sim` on the configuration of the recorded make targets. The quantization of each run is removed by the ideal converter on that run's own ring phases, so what is compared is how far ring 1 advances in each REF cycle against a line in TIN, and the 25 ps figure must lie within 0.3 ps of the 10 ps one. The words cannot serve, because 32 samples give no spectral bin inside 2 MHz.
 
-On the redesigned converter at tt (schematic, `runs/tdc_step.log`), the white error referred to TIN was 3.06 ps at 25 ps and 3.25 ps at 10 ps, 0.19 ps apart and so within the 0.3 ps. The record's exit status is 1 all the same, because the bench compared the difference in picoseconds with its limit in seconds. The comparison now takes both in picoseconds, a test covers differences of 0.2, 0.34 and 0.4 ps, and the record has to be made again. The run took 29.8 CPU minutes, 10 at 25 ps and 20 at 10 ps.
+On the foot form of the ring, which was not kept (tt, schematic, an earlier record), the white error referred to TIN was 3.06 ps at 25 ps and 3.25 ps at 10 ps, 0.19 ps apart and so within the 0.3 ps. The record's exit status is 1 all the same, because the bench compared the difference in picoseconds with its limit in seconds. The comparison now takes both in picoseconds, and a test covers differences of 0.2, 0.34 and 0.4 ps. The run took 29.8 CPU minutes, 10 at 25 ps and 20 at 10 ps.
 
 Cycle by cycle the two runs' white errors do not follow each other (4.7 ps rms between them), most likely because their ring phases drift apart and the error depends on where a switch falls in the ring's period. An rms over 32 samples scatters by about 12 %, 0.4 ps at this size, so the 0.3 ps bar tells the two steps apart only on average, and a single record can miss it by chance.
+
+On the built ring with the present pulse generator (`make tdc-step` at commit abc9498, `runs/tdc_step.log`, tt, schematic), the white error referred to TIN was 3.90 ps at 25 ps and 2.85 ps at 10 ps, 1.05 ps apart, so the check fails. The words against the ideal converter differed by 0.937 LSB rms at 25 ps and by 0.120 LSB at 10 ps on the same 32 samples, which points at stage-2 slips that the 25 ps step makes and the 10 ps step does not. The slips of the converter bench's records (19 in 512 words in the clean-clone CI run of that commit) may therefore be numerical. The next step is a 256-sample record at a finer step, or breakpoints over ring 2's window, to see whether the slips and part of the white floor go. The run took 38.5 CPU minutes, close to the bench's 40-minute time-out, which has to grow with it.
+
