@@ -128,21 +128,15 @@ def test_the_bench_prints_its_figures(corner, monkeypatch, capsys):
     assert "vset_coarse4 set_coarse4 0 0.0" in decks["wake_start"]
 
 
-def test_the_bench_prints_and_fails_on_a_second_solution(corner, monkeypatch, capsys):
-    logs = standby_logs(flipped="xpll.xtdc.xpulse.up")
+@pytest.mark.parametrize("node, run, row", [
+    ("xpll.xtdc.xpulse.up", "standby_high", "standby,xpll.xtdc.xpulse.up,0.0000,1.8000,0.0000"),
+    ("xpll.xphase.clock_cm", "wake_start_low", "wake_start,xpll.xphase.clock_cm,0.0000,0.0000,1.8000"),
+])
+def test_the_bench_prints_and_fails_on_a_second_solution(corner, monkeypatch, capsys, node, run, row):
+    logs = standby_logs(flipped=node, run=run)
     monkeypatch.setattr(standby_bench.ngspice, "run", lambda deck, workdir, name: logs(name))
-    with pytest.raises(standby_bench.ngspice.SimulationError, match="xpll.xtdc.xpulse.up"):
+    with pytest.raises(standby_bench.ngspice.SimulationError, match=node):
         standby_bench.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["state_nodes_differing"] == "1"
-    assert "standby,xpll.xtdc.xpulse.up,0.0000,1.8000,0.0000" in (corner / "standby_differing.csv").read_text()
-
-
-def test_the_bench_fails_on_a_second_solution_at_the_wake_start(corner, monkeypatch, capsys):
-    logs = standby_logs(flipped="xpll.xphase.clock_cm", run="wake_start_low")
-    monkeypatch.setattr(standby_bench.ngspice, "run", lambda deck, workdir, name: logs(name))
-    with pytest.raises(standby_bench.ngspice.SimulationError, match="xpll.xphase.clock_cm"):
-        standby_bench.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["state_nodes_differing"] == "1"
-    assert "wake_start,xpll.xphase.clock_cm,0.0000,0.0000,1.8000" in (corner / "standby_differing.csv").read_text()
+    assert row in (corner / "standby_differing.csv").read_text()
