@@ -76,3 +76,26 @@ The figures come from the ring-only deck of the converter bench (fL, fH) and the
 | 10 um long holds to header and footer | 0.7329, 1.3558 | not run | not run | not run | not run |
 
 The minimum holds did not bring hp and hn to their rails at switch-on either. Seed 7 put hp 0.49 V below the header and hn 0.35 V above the footer, since the pairs draw charge from them at every low-band cycle. The residue did not fall beyond the spread between the two seeds. The mismatch run got worse. The built ring is kept. With the present pulse generator, its residue was 2.00 and 1.67 ps at seeds 7 and 11, where the table of ring forms above, made with the earlier pulse generator, gives 1.72 and 2.01 ps. A source that is to sit at a defined level while its band is off needs its pair's gates held off as well, or a switch on the output side. Both of those forms were tried above.
+
+## Band set on each stage's own rails
+
+The ring now has one inverter a stage with the feed-forward from y[k-3], at l = 0.22 um, with 3.6 and 1.8 um main devices and 1.8 and 1.5 um feed-forward devices. Each stage keeps its own header node and footer node. A long header (5/0.5 um, gated by the inverted gate) and a long footer to the mirror tail (2.5/0.5 um) feed them whenever the ring runs, and set fL. In the high band a 9 um pfet from vdd to the header node, gated by the inverted TIN, and a 4.5 um nfet from the footer node to vss, gated by the buffered TIN, add the current for fH. The band control therefore drives only gates, every source sits on a rail, the tail or the stage's own header or footer, and the header and footer nodes are driven in both bands.
+
+In standby the ring is cut from its rails as before, and a minimum hold puts each header and footer node at the level that the stage's conducting input devices give it. The feed-forward wraps around node 0, so stages 1 and 2 have one input high and one low in standby. The first holds put every header at vdd and every footer at vss, where they fought the conducting devices of those two stages, and node 1 sat at 0.48 V and node 2 at 0.10 V. The headers of stages 0 and 2 are now held low and the footer of stage 1 high. A single ring entering standby from two different histories ended with every node on the same rail within 1 mV (tt, schematic). The standby bench (`signoff sim signoff/pll.toml standby --corner tt`, schematic) gave 513 state nodes set, none differing, and 0.036 uA from vdd.
+
+The figures below come from the ring-only deck of the converter bench (fL, fH), the same deck with each ring on its own supply (ring current, averaged over whole cycles), the single-ring switch test at a 10 ps step with the present pulse generator (tt, 27 cycles with the last 23 fitted) and the mismatch run (`signoff sim signoff/pll.toml tdc_match --corner tt --samples 10`), all on the schematic. Every run used the same script and seeds for both rings. Sigma is taken over the ten samples without the one-sample correction.
+
+| Ring | fL, fH at tt (GHz) | fL, fH at ss (GHz) | fL, fH at ff (GHz) | Residue, seeds 7 and 11 (ps rms) | Stage-2 gain error, worst, mean, sigma (%) | High-band ring current at tt and ff (mA) |
+|---|---|---|---|---|---|---|
+| built, hp and hn floating | 0.6586, 1.3556 | 0.5051, 1.0537 | 0.8828, 1.7956 | 2.00, 1.67 | 0.65, +0.06, 0.36 | 0.712, 0.949 |
+| band on each stage's rails | 0.6571, 1.3643 | 0.5134, 1.0912 | 0.8574, 1.7439 | 1.33, 1.54 | 0.61, +0.07, 0.30 | 0.684, 0.902 |
+
+The new ring spreads less over the process than the built one. Its fH lies 3.6 % above the built ring's at ss and 2.9 % below it at ff, probably because its long low-band devices, which also conduct in the high band, follow the corners less than the short ones. The header and footer nodes recover quickly. In the switch test at seed 7 the low-band edge spacing was within 0.4 ps of its steady value from 0.25 ns after TIN fell, and the stage-0 header and footer, read at the same ring phase in every cycle, were within 1 mV of their steady levels from the second low-band cycle (11 and 70 mV off in the first). After switch-on the high-band spacing settled within 0.5 ns. The header node at switch-on spans 1.46 to 1.81 V, which follows the ring's phase at that instant and not its history.
+
+The residue fell by 0.1 to 0.7 ps, about the spread between the seeds, and other sizings of the same form gave 0.9 to 1.5 ps. About 1.3 to 1.5 ps of each switch's phase step therefore remains without any floating node.
+
+The mean of the mismatch run moves by 0.1 to 0.3 % with small changes. The same sizes without the standby holds gave 0.97, +0.31 and 0.36 % in the same run. Without mismatch (`--samples 0`) they gave +0.365 %, against +0.221 % with the holds and +0.163 % for the built ring. In all three, ring 2's periods that began 0.6 to 0.8 ns after QE1 rose were 0.3 to 0.4 % shorter than ring 1's (733.2 against 736.2 ps for this ring, 734.6 against 736.6 ps for the built one), so ring 2 runs fast once its restart has settled, and the counted periods mix that with the slow restart. Setting ring 1's eight node loads in the converter to 2.53 fF instead of 2.6 fF moved the no-mismatch figure of the ring without holds from +0.365 % to -0.036 %. The mean is therefore set by the rings' load matching in the converter to within a few hundredths of a femtofarad, and the 2.6 fF loads should be checked again with this ring.
+
+Two further draws of ten samples each (`--seed 2` and `--seed 3`) gave 1.12, +0.28 and 0.44 % and 0.60, +0.27 and 0.35 % for this ring, against 0.90, +0.03 and 0.46 % and 1.22, +0.03 and 0.46 % for the built ring. Over the thirty samples the spread is 0.37 % rms against 0.43 % for the built ring, so the worst sample of a draw says little, but ring 2 runs 0.21 % fast against 0.04 % for the built ring, and the mean lies outside ±0.15 % on two of the three draws. With ring 1's node loads at 2.56 fF in a copy of the converter, the first draw gave 0.62, -0.08 and 0.29 %. The converter now carries 2.56 fF on each of those nodes.
+
+A larger sizing with 1.3 times every width at l = 0.23 um (fL, fH 0.6545, 1.3532 GHz at tt, and fH 4.5 % low at ff) gave residues of 0.87 and 1.08 ps but matched worse, with 1.24, -0.49 and 0.42 %. Its ring 2 restarts more slowly. The periods that began 0.4 to 0.6 ns after QE1 rose were 747 ps against ring 1's 742 ps, and without mismatch it gave -0.433 %. Ring 2's header and footer nodes are cut from the rails between windows, as the built ring's are. In the no-mismatch run of the kept sizes without the holds they drifted to 1.25 to 1.48 V and to -0.06 to +0.03 V before each restart. They were back at their running levels about 0.4 ns after QE1 rose.
