@@ -50,16 +50,15 @@ xsample vdd vss dclk2 clock2 ring2_1 ring2_2 ring2_3 ring2_4 ring2_5 ring2_6 rin
 * RING LOAD MATCHING
 * Ring 1 carries the phase register load and ring 2 the QE flip-flop clocks, so both run at the same frequency.
 * A register pin measured 1.6 fF at D and 3.0 fF at the clock (charge of a 0 to 1.8 V step at tt), and each
-* cap adds the register's own wire. The caps are trimmed to 2.56 fF, where ring 2 runs at ring 1's fH
-* without mismatch, since a hundredth of a femtofarad moves the stage-2 gain by about 0.06 %.
-cload_ring1_1 ring1_1 vss 2.56f
-cload_ring1_2 ring1_2 vss 2.56f
-cload_ring1_3 ring1_3 vss 2.56f
-cload_ring1_4 ring1_4 vss 2.56f
-cload_ring1_5 ring1_5 vss 2.56f
-cload_ring1_6 ring1_6 vss 2.56f
-cload_ring1_7 ring1_7 vss 2.56f
-cload_ring1_8 ring1_8 vss 2.56f
+* cap adds the register's own wire.
+cload_ring1_1 ring1_1 vss 2.6f
+cload_ring1_2 ring1_2 vss 2.6f
+cload_ring1_3 ring1_3 vss 2.6f
+cload_ring1_4 ring1_4 vss 2.6f
+cload_ring1_5 ring1_5 vss 2.6f
+cload_ring1_6 ring1_6 vss 2.6f
+cload_ring1_7 ring1_7 vss 2.6f
+cload_ring1_8 ring1_8 vss 2.6f
 cload_clock1 clock1 vss 35.6f
 cload_clock2 clock2 vss 6f
 

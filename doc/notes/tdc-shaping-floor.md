@@ -79,7 +79,7 @@ The minimum holds did not bring hp and hn to their rails at switch-on either. Se
 
 ## Band set on each stage's own rails
 
-The ring now has one inverter a stage with the feed-forward from y[k-3], at l = 0.22 um, with 3.6 and 1.8 um main devices and 1.8 and 1.5 um feed-forward devices. Each stage keeps its own header node and footer node. A long header (5/0.5 um, gated by the inverted gate) and a long footer to the mirror tail (2.5/0.5 um) feed them whenever the ring runs, and set fL. In the high band a 9 um pfet from vdd to the header node, gated by the inverted TIN, and a 4.5 um nfet from the footer node to vss, gated by the buffered TIN, add the current for fH. The band control therefore drives only gates, every source sits on a rail, the tail or the stage's own header or footer, and the header and footer nodes are driven in both bands.
+The third form tried has one inverter a stage with the feed-forward from y[k-3], at l = 0.22 um, with 3.6 and 1.8 um main devices and 1.8 and 1.5 um feed-forward devices. Each stage keeps its own header node and footer node. A long header (5/0.5 um, gated by the inverted gate) and a long footer to the mirror tail (2.5/0.5 um) feed them whenever the ring runs, and set fL. In the high band a 9 um pfet from vdd to the header node, gated by the inverted TIN, and a 4.5 um nfet from the footer node to vss, gated by the buffered TIN, add the current for fH. The band control therefore drives only gates, every source sits on a rail, the tail or the stage's own header or footer, and the header and footer nodes are driven in both bands.
 
 In standby the ring is cut from its rails as before, and a minimum hold puts each header and footer node at the level that the stage's conducting input devices give it. The feed-forward wraps around node 0, so stages 1 and 2 have one input high and one low in standby. The first holds put every header at vdd and every footer at vss, where they fought the conducting devices of those two stages, and node 1 sat at 0.48 V and node 2 at 0.10 V. The headers of stages 0 and 2 are now held low and the footer of stage 1 high. A single ring entering standby from two different histories ended with every node on the same rail within 1 mV (tt, schematic). The standby bench (`signoff sim signoff/pll.toml standby --corner tt`, schematic) gave 513 state nodes set, none differing, and 0.036 uA from vdd.
 
@@ -96,6 +96,10 @@ The residue fell by 0.1 to 0.7 ps, about the spread between the seeds, and other
 
 The mean of the mismatch run moves by 0.1 to 0.3 % with small changes. The same sizes without the standby holds gave 0.97, +0.31 and 0.36 % in the same run. Without mismatch (`--samples 0`) they gave +0.365 %, against +0.221 % with the holds and +0.163 % for the built ring. In all three, ring 2's periods that began 0.6 to 0.8 ns after QE1 rose were 0.3 to 0.4 % shorter than ring 1's (733.2 against 736.2 ps for this ring, 734.6 against 736.6 ps for the built one), so ring 2 runs fast once its restart has settled, and the counted periods mix that with the slow restart. Setting ring 1's eight node loads in the converter to 2.53 fF instead of 2.6 fF moved the no-mismatch figure of the ring without holds from +0.365 % to -0.036 %. The mean is therefore set by the rings' load matching in the converter to within a few hundredths of a femtofarad, and the 2.6 fF loads should be checked again with this ring.
 
-Two further draws of ten samples each (`--seed 2` and `--seed 3`) gave 1.12, +0.28 and 0.44 % and 0.60, +0.27 and 0.35 % for this ring, against 0.90, +0.03 and 0.46 % and 1.22, +0.03 and 0.46 % for the built ring. Over the thirty samples the spread is 0.37 % rms against 0.43 % for the built ring, so the worst sample of a draw says little, but ring 2 runs 0.21 % fast against 0.04 % for the built ring, and the mean lies outside ±0.15 % on two of the three draws. With ring 1's node loads at 2.56 fF in a copy of the converter, the first draw gave 0.62, -0.08 and 0.29 %. The converter now carries 2.56 fF on each of those nodes.
+Two further draws of ten samples each (`--seed 2` and `--seed 3`) gave 1.12, +0.28 and 0.44 % and 0.60, +0.27 and 0.35 % for this ring, against 0.90, +0.03 and 0.46 % and 1.22, +0.03 and 0.46 % for the built ring. Over the thirty samples the spread is 0.37 % rms against 0.43 % for the built ring, so the worst sample of a draw says little, but ring 2 runs 0.21 % fast against 0.04 % for the built ring, and the mean lies outside ±0.15 % on two of the three draws. With ring 1's node loads at 2.56 fF in a copy of the converter, the first draw gave 0.62, -0.08 and 0.29 %.
 
 A larger sizing with 1.3 times every width at l = 0.23 um (fL, fH 0.6545, 1.3532 GHz at tt, and fH 4.5 % low at ff) gave residues of 0.87 and 1.08 ps but matched worse, with 1.24, -0.49 and 0.42 %. Its ring 2 restarts more slowly. The periods that began 0.4 to 0.6 ns after QE1 rose were 747 ps against ring 1's 742 ps, and without mismatch it gave -0.433 %. Ring 2's header and footer nodes are cut from the rails between windows, as the built ring's are. In the no-mismatch run of the kept sizes without the holds they drifted to 1.25 to 1.48 V and to -0.06 to +0.03 V before each restart. They were back at their running levels about 0.4 ns after QE1 rose.
+
+In the converter this form failed. The clean-clone CI run of commit 44dc408, which had this ring and ring 1's node loads at 2.56 fF, gave in the converter bench (`tdc`, tt, two 256-sample records, schematic) 39 flagged samples against none for the built ring, 32 words whose stage-2 counter and phase register disagreed, 110 words one or more states away from the phase that ring 2 resumed from, and a word error of 7.25 LSB rms against the ideal converter's 0.85. The white error referred to TIN fell to 1.91 ps and the shaping slope read 34.4 dB/decade, but the stage-2 words were not usable. The whole-transistor loop (`loop`, tt) settled at 19.4 ps, with the model replaying the recorded words at 19.0 ps and the free-running model at 2.5 ps, so the words and not the loop set that error. The mismatch run in the same CI gave 0.62 % worst of ten.
+
+The single-ring switch test and the mismatch run do not exercise ring 2's stop at the end of each QE1 window or the counter and phase register that read it, and no converter record was made before the CI run. A likely cause is that ring 2's header and footer nodes, which now carry the wide high-band devices, hold more charge when QE1 cuts them, so ring 2 runs on towards DCLK2. That was not shown. The built ring was restored, and the next form has to pass a 32-sample converter record (`make tdc-step` gives one) before it goes into the converter.

@@ -17,7 +17,3 @@ None yet. Halving the spread needs about four times the device area in every sta
 ## Redesigned rings
 
 Without mismatch the redesigned rings (one inverter a stage, the band set at a shared foot) give 0.53 % in the same bench, ring 2 fast (`signoff sim signoff/pll.toml tdc_match --corner tt --samples 0`, schematic), where the previous cell gave 0.10 % in a run of the same kind. The row therefore misses its 0.5 % before any mismatch. The rings' load matching in the converter (the capacitors on ring 1's nodes for the phase register, and ring 2's clock load for the QE flip-flops) dates from the previous cell and has not been checked with the new one, which is the next step.
-
-## Band set on each stage's own rails
-
-The ring with its band set on each stage's own header and footer (note "Converter shaping held down by a white floor") gave 0.61 % worst, +0.07 % mean and 0.30 % sigma in the same run with ring 1's node loads at 2.6 fF, and 0.62, -0.08 and 0.29 % with them at 2.56 fF, which is where the converter now stands (`signoff sim signoff/pll.toml tdc_match --corner tt --samples 10`, schematic). Over thirty samples in three draws at 2.6 fF the spread was 0.37 % rms against 0.43 % for the earlier ring, and the worst of a draw ranged from 0.60 to 1.12 %. The row therefore still needs larger ring devices.
