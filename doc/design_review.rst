@@ -419,7 +419,10 @@ was read once more. Rows 44 to 60 continue the numbering.
        delays of 4.7 to 5.3 ns. Converter bench with the breakpoints and 30 warm-up cycles. The
        band switch without a floating node is open (``ring_band_switch`` in ``signoff/pending``):
        two forms that remove it cost the stage-2 matching or fL, and neither lowered the switch
-       residue.
+       residue. A third, with the band set on each stage's own header and footer, kept fL, fH and
+       the matching and cut the residue to 1.33 and 1.54 ps, but its stage-2 words failed in the
+       converter (39 flagged samples in the clean-clone CI run of 44dc408), so the built ring
+       stays.
    * - 47
      - The hold error was read from a Fourier-angle phase track about as coarse as the figure,
        and ring 2 read where the window closes instead of where it holds passed the tests.

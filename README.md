@@ -53,8 +53,9 @@ The analog part is the `pll` subcircuit (`circuits/pll.spice`). Its logic is `pl
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and estimated
 wire loads, ngspice 45) unless it says model; nothing is drawn or extracted yet. "CI" is the
-clean-clone `.ci/run` of commit abc9498, whose sign-off table is `runs/signoff_ci_table.md`. Rows
-still open are listed in `signoff/pending`.
+clean-clone `.ci/run` of commit abc9498, whose sign-off table is `runs/signoff_ci_table.md`. The
+clean-clone run of commit 3006354, with the same circuits, gave the same table to the last digit.
+Rows still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -130,8 +131,12 @@ preset are listed in `doc/notes/loop-lock-history.md`.
 | loop | 60 on its own core | 74.1 | 72 | 100 |
 | flow | 30 (15 wall) | 101.0 | 63 | 90 |
 
-The whole clean-clone CI run took 85.4 minutes, with `make lock` and two record targets running
-beside it. The loop bench sets that time, and it is over the plan's aim of 60 minutes.
+The clean-clone CI run of commit abc9498 took 85.4 minutes, with `make lock` and two record
+targets running beside it, and that of commit 3006354 took 89.5 minutes, with one converter run at
+low priority beside it. The loop bench sets that time. It starts about 13 minutes into the run,
+behind the dco, model and quadrature benches, spends 18 minutes on its held runs and then about 58
+on the loop run. That is over the plan's aim of 60 minutes and at the edge of the 90 that a clean
+clone has to meet.
 
 ## Use
 

@@ -1,4 +1,4 @@
-Written by `signoff run signoff/pll.toml` (spec/table.md), from `.ci/run` in a clean clone of commit abc9498, with shared/ beside it and an empty HOME; 5,126 s in all, while `make lock`, `make slips` and later `make tdc-step` and `make drift` ran beside it on the same 8 cores. pytest: 490 passed and 1 expected failure. The verdict was SIGNOFF FAIL, only because lock_typical, power and model_agreement were met under their pending rows, which were removed after this run; every other row that failed is on the pending list.
+Written by `signoff run signoff/pll.toml` (spec/table.md), from `.ci/run` in a clean clone of commit abc9498, with shared/ beside it and an empty HOME; 5,126 s in all, while `make lock`, `make slips` and later `make tdc-step` and `make drift` ran beside it on the same 8 cores. pytest: 490 passed and 1 expected failure. The verdict was SIGNOFF FAIL, only because lock_typical, power and model_agreement were met under their pending rows, which were removed after this run; every other row that failed is on the pending list. The clean-clone CI run of commit 3006354, whose circuits are those of abc9498, gave this table again to the last digit, with the verdict SIGNOFF OPEN and exit status 0, in 5,369 s with one converter run at low priority beside it; pytest: 490 passed and 1 expected failure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -102,4 +102,33 @@ A larger sizing with 1.3 times every width at l = 0.23 um (fL, fH 0.6545, 1.3532
 
 In the converter this form failed. The clean-clone CI run of commit 44dc408, which had this ring and ring 1's node loads at 2.56 fF, gave in the converter bench (`tdc`, tt, two 256-sample records, schematic) 39 flagged samples against none for the built ring, 32 words whose stage-2 counter and phase register disagreed, 110 words one or more states away from the phase that ring 2 resumed from, and a word error of 7.25 LSB rms against the ideal converter's 0.85. The white error referred to TIN fell to 1.91 ps and the shaping slope read 34.4 dB/decade, but the stage-2 words were not usable. The whole-transistor loop (`loop`, tt) settled at 19.4 ps, with the model replaying the recorded words at 19.0 ps and the free-running model at 2.5 ps, so the words and not the loop set that error. The mismatch run in the same CI gave 0.62 % worst of ten.
 
-The single-ring switch test and the mismatch run do not exercise ring 2's stop at the end of each QE1 window or the counter and phase register that read it, and no converter record was made before the CI run. A likely cause is that ring 2's header and footer nodes, which now carry the wide high-band devices, hold more charge when QE1 cuts them, so ring 2 runs on towards DCLK2. That was not shown. The built ring was restored, and the next form has to pass a 32-sample converter record (`make tdc-step` gives one) before it goes into the converter.
+The single-ring switch test and the mismatch run do not exercise ring 2's stop at the end of each QE1 window or the counter and phase register that read it, and no converter record was made before the CI run. The records of that run show the cause. In this form QE1 switches off only the long low-band header and footer, while the wide high-band devices see it only through the and2_2 that makes ring 2's TIN and the cell's TIN inverters, so ring 2 runs on at its full high-band rate after QE1 falls. Its nodes crossed mid-supply a median of 10 times after QE1 fell, the last at 446 ps (95th percentile 670 ps), and its first two-state interval over 125 ps came 359 ps after the fall. The built ring, whose QE1-gated header carries both bands, crossed 5 times, the last at 250 ps, and slowed at 136 ps. In both rings the counter and toggle agreed with the phase register whenever four or more crossings followed node 0's last edge, and often missed that edge with fewer. With this form more states followed a missed edge than the decode mends: 19 words one ring period (17 states) away and 20 more flags at phase indices 13 and 14. Without those 19 period slips the word error was 1.12 LSB rms, against 0.45 for the built ring. The figures come from the CI run's two 256-sample records, read with the converter bench's own functions (schematic, tt). Why the counter loses an edge as early as 250 to 300 ps after QE1 falls, when its clock latch is to close later, is not settled, because the records hold neither ring 2's TIN nor the counter's internal nodes. The built ring was restored. The next form takes the high-band control inside the cell from a NAND of TIN and the gate, so that QE1 switches off both bands as directly as the built header does, and passes a 32-sample converter record (`make tdc-step`) before it goes into the converter.
+
+## Band set on each stage's own rails, with the gate in the band control
+
+In this form the high-band gates come from a NAND and a NOR inside the cell, so that QE1 switches off ring 2's wide header and footer itself and not through the and2_2 that makes ring 2's TIN. The NAND of TIN and the gate drives the nine 9 um high-band headers. The NOR of its output and the inverted gate drives the nine 4.5 um high-band footers. Ring 1's gate is `en_on`, so both rings keep one cell. A minimum device holds each stack node while the gate is off, and in standby every control node sat within 1 uV of its rail (operating point of the converter record).
+
+| Device | Size (um) | Gate | Role |
+|---|---|---|---|
+| NAND pull-up, TIN side | 4 / 0.15 | TIN | the former TIN inverter's pull-up |
+| NAND pull-up, gate side | 18 / 0.15 | gate | cuts the high-band headers with the low band |
+| NAND pull-down, two in series | 5.2 / 0.15 each | TIN over gate | twice the former TIN inverter's 2.6 um |
+| NOR pull-up, two in series | 8 / 0.15 each | inverted gate over NAND output | twice the former TIN inverter's 4 um |
+| NOR pull-down, TIN side | 2.6 / 0.15 | NAND output | the former TIN inverter's pull-down |
+| NOR pull-down, gate side | 8 / 0.15 | inverted gate | cuts the high-band footers with the low band |
+| Stack holds | 0.42 / 0.15 | inverted gate, gate | hold the stack nodes while the gate is off |
+
+The figures come from the ring-only deck of the converter bench (fL, fH), the 32-sample converter record at 25 and 10 ps (`signoff sim benches/records.toml tdc_step --corner tt`), the mismatch run (`signoff sim signoff/pll.toml tdc_match --corner tt --samples 10`) and the same mismatch deck without mismatch, all at tt on the schematic, with ring 1's node loads at 2.56 fF. These were trial runs on a copy of the tree with this cell, which is not committed. The converter keeps the built ring, and the table above is what rebuilds the form. Flagged, slipped and disagreeing words and the ring-2 crossings come from the 25 ps record, read with the converter bench's own functions.
+
+| Ring | fL, fH (GHz) | White error, 25 and 10 ps (ps rms) | Word error, 25 and 10 ps (LSB rms) | Flagged, slipped, disagreeing words | Crossings after QE1 falls, median (range) | Last crossing, median and 95th percentile (ps) | Stage-2 gain error, worst, mean, sigma (%) | Without mismatch (%) |
+|---|---|---|---|---|---|---|---|---|
+| built | 0.6586, 1.3556 | 3.90, 2.85 | 0.94, 0.12 | 0, 0, 0 | 5 (4 to 6) | 226, 696 | 0.65, +0.06, 0.36 | not run |
+| band on each stage's rails | 0.6571, 1.3643 | not run | not run | not run | not run | not run | 0.62, -0.08, 0.29 | +0.13 |
+| gate in the band control, sizes above | 0.6571, 1.3642 | 1.51, 1.47 | 0.61, 0.12 | 0, 0, 0 | 4 (4 to 7) | 167, 316 | 1.63, -0.41, 0.62 | -0.33 |
+| gate in the band control, 8 um gate-side pull-up, 6.5 and 10 um stacks | 0.6571, 1.3642 | 2.08, 1.42 | 0.46, 0.58 | 0, 1, 0 | 5 (4 to 7) | 180, 304 | 1.04, +0.10, 0.50 over 9 | +0.13 |
+
+The built ring's figures in the record columns come from its own 32-sample record with the same command. In the converter CI run of the form without the gate in the band control, ring 2 crossed mid-supply a median of 10 times after QE1 fell, the last at 446 ps, and 39 words were flagged. With the gate in the band control the NAND output reaches mid-supply 160 ps after QE1 falls, against 397 ps through the and2_2 and the TIN inverter and 170 ps for the inverted gate that cuts the low band (mismatch deck without mismatch, median of eleven windows). Ring 2 now stops at least as early as the built ring, and the record has no flagged or disagreeing word.
+
+The mismatch run got worse. The gate-side devices add 14.5 um of gate to QE1, which an and2_2 drives, and QE1's rise went from 261 to 385 ps (10 to 90 %). The QE1 windows as the bench reads them are then shorter and ring 2 restarts later within them, so fewer whole periods fall after the 400 ps settling time, and those that do are more often restart periods. In the run without mismatch, ring 2's periods that began 0.6 to 0.7 ns after QE1 rose were 733.0 ps for both forms against ring 1's 735.2 ps, so the settled rate did not change. With the sizes above the periods that began 0.4 to 0.5 ns after QE1 rose were 740.3 ps, and the figure without mismatch was -0.33 %. With 7.8 and 12 um they were 731.6 ps (+0.41 %), and with an 8 um gate-side pull-up and 6.5 and 10 um stacks 736.1 ps (+0.13 %, the same as before the change). One of the ten mismatch samples with those sizes had windows of at most 1.37 ns, which left fewer than the nine whole periods that the bench needs, so that sample gave no figure. Driving the gate-side devices from their own buffer in the cell (2 and 6 um pfets) brought QE1's rise back to 297 ps and gave +0.16 % without mismatch, but the NAND output then reached mid-supply 237 ps after QE1 fell. That form has not had a converter record.
+
+The two sizings part in the converter record as well. With the sizes above the white error at 25 ps came within 0.04 ps of the 10 ps run, inside the record's 0.3 ps bar, and the 10 ps run had no slipped word. With the 8 um pull-up the two steps differed by 0.66 ps and the 10 ps run had two stage-2 words one state behind the phase that ring 2 resumed from, which gave 0.58 LSB. The built ring's record differs by 1.05 ps. Ring 2 stops early enough with either sizing. The open part is the mismatch run, which needs the extra load taken off QE1, for example by a stronger QE1 driver, before the form goes into the converter.
