@@ -129,6 +129,6 @@ The figures come from the ring-only deck of the converter bench (fL, fH), the 32
 
 The built ring's figures in the record columns come from its own 32-sample record with the same command. In the converter CI run of the form without the gate in the band control, ring 2 crossed mid-supply a median of 10 times after QE1 fell, the last at 446 ps, and 39 words were flagged. With the gate in the band control the NAND output reaches mid-supply 160 ps after QE1 falls, against 397 ps through the and2_2 and the TIN inverter and 170 ps for the inverted gate that cuts the low band (mismatch deck without mismatch, median of eleven windows). Ring 2 now stops at least as early as the built ring, and the record has no flagged or disagreeing word.
 
-The mismatch run got worse. The gate-side devices add 14.5 um of gate to QE1, which an and2_2 drives, and QE1's rise went from 261 to 385 ps (10 to 90 %). The QE1 windows as the bench reads them are then shorter and ring 2 restarts later within them, so fewer whole periods fall after the 400 ps settling time, and those that do are more often restart periods. In the run without mismatch, ring 2's periods that began 0.6 to 0.7 ns after QE1 rose were 733.0 ps for both forms against ring 1's 735.2 ps, so the settled rate did not change. With the sizes above the periods that began 0.4 to 0.5 ns after QE1 rose were 740.3 ps, and the figure without mismatch was -0.33 %. With 7.8 and 12 um they were 731.6 ps (+0.41 %), and with an 8 um gate-side pull-up and 6.5 and 10 um stacks 736.1 ps (+0.13 %, the same as before the change). One of the ten mismatch samples with those sizes had windows of at most 1.37 ns, which left fewer than the nine whole periods that the bench needs, so that sample gave no figure. Driving the gate-side devices from their own buffer in the cell (2 and 6 um pfets) brought QE1's rise back to 297 ps and gave +0.16 % without mismatch, but the NAND output then reached mid-supply 237 ps after QE1 fell. That form has not had a converter record.
+The mismatch run got worse. The gate-side devices add 23 um of gate to QE1 with the sizes above and 14.5 um with the 8 um pull-up, and an and2_2 drives QE1, so its rise went from 261 ps to 448 and 385 ps (10 to 90 %). The QE1 windows as the bench reads them are then shorter and ring 2 restarts later within them, so fewer whole periods fall after the 400 ps settling time, and those that do are more often restart periods. In the run without mismatch, ring 2's periods that began 0.6 to 0.7 ns after QE1 rose were 733.0 ps for both forms against ring 1's 735.2 ps, so the settled rate did not change. With the sizes above the periods that began 0.4 to 0.5 ns after QE1 rose were 740.3 ps, and the figure without mismatch was -0.33 %. With 7.8 and 12 um they were 731.6 ps (+0.41 %), and with an 8 um gate-side pull-up and 6.5 and 10 um stacks 736.1 ps (+0.13 %, the same as before the change). One of the ten mismatch samples with those sizes had windows of at most 1.37 ns, which left fewer than the nine whole periods that the bench needs, so that sample gave no figure. Driving the gate-side devices from their own buffer in the cell (2 and 6 um pfets) brought QE1's rise back to 297 ps and gave +0.16 % without mismatch, but the NAND output then reached mid-supply 237 ps after QE1 fell. That form has not had a converter record.
 
 The two sizings part in the converter record as well. With the sizes above the white error at 25 ps came within 0.04 ps of the 10 ps run, inside the record's 0.3 ps bar, and the 10 ps run had no slipped word. With the 8 um pull-up the two steps differed by 0.66 ps and the 10 ps run had two stage-2 words one state behind the phase that ring 2 resumed from, which gave 0.58 LSB. The built ring's record differs by 1.05 ps. Ring 2 stops early enough with either sizing. The open part is the mismatch run, which needs the extra load taken off QE1, for example by a stronger QE1 driver, before the form goes into the converter.
