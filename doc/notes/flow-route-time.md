@@ -56,3 +56,9 @@ The fast-corner figure is a setup miss on the path from `p2[2]` to the second po
 The per-layer adjustment in the table halves the violations again, but the stock flow takes per-layer values only from a global-route script of the design's own (`FASTROUTE_TCL`). That script would also keep the clock on met3 and above, which an empty `FASTROUTE_TCL` does not.
 
 With the stock settings, the fast corner moved in the same way once the stage-2 decode gained its few gates for a late node 0. The clean-clone CI run of commit 5573ddc gave -0.335 ns of setup slack at ff_n40C_1v95, against +0.018 ns at cb68826, and -15.65 ns at the slow corner. The fast-corner row is therefore open again until the datapath is rebuilt.
+
+## Settings in use
+
+The flow now places with one site of padding each side at a density of 0.55, and its global route takes the per-layer adjustments from the design's own script (`flow/fastroute.tcl`: met1 0.7, met2 0.5, met3 to met5 0.3), which keeps the clock on the stock layers. The stock flow had become the longest bench but one in CI (67 minutes of wall time and 96.3 CPU minutes in the clean-clone run of commit 3006354), with the loop bench at 74.5 minutes beside it.
+
+The flow bench with these settings (`signoff sim signoff/pll.toml flow`, on the logic of commit b561667, with four converter simulations on the machine beside it) took 2,153 s of wall time and printed `cpu_min = 60.54`. Detailed routing took 1,005 s and went from 1,614 violations through 262, 184 and 7 to 0. The slacks with the 5 % derate were -17.495 ns at the slow corner and -0.826 ns at the fast corner, against -17.24 and -0.750 ns with the stock settings at abc9498, so the fast-corner margin moved by a placement's worth, as before, and both rows stay open until the datapath is rebuilt.
