@@ -59,6 +59,6 @@ With the stock settings, the fast corner moved in the same way once the stage-2 
 
 ## Settings in use
 
-The flow now places with one site of padding each side at a density of 0.55, and its global route takes the per-layer adjustments from the design's own script (`flow/fastroute.tcl`: met1 0.7, met2 0.5, met3 to met5 0.3), which keeps the clock on the stock layers. The stock flow had become the longest bench but one in CI (67 minutes of wall time and 96.3 CPU minutes in the clean-clone run of commit 3006354), with the loop bench at 74.5 minutes beside it.
+The flow now places with one site of padding each side at a density of 0.55, and its global route takes the per-layer adjustments from the design's own script (`flow/fastroute.tcl`: met1 0.7, met2 0.5, met3 to met5 0.3), which keeps the clock on the stock layers. The stock flow was one of the three benches that set the length of CI: 67 minutes of wall time and 96.3 CPU minutes in the clean-clone run of commit 3006354, beside 74.5 minutes for the loop bench and 69 for the converter bench.
 
 The flow bench with these settings (`signoff sim signoff/pll.toml flow`, on the logic of commit b561667, with four converter simulations on the machine beside it) took 2,153 s of wall time and printed `cpu_min = 60.54`. Detailed routing took 1,005 s and went from 1,614 violations through 262, 184 and 7 to 0. The slacks with the 5 % derate were -17.495 ns at the slow corner and -0.826 ns at the fast corner, against -17.24 and -0.750 ns with the stock settings at abc9498, so the fast-corner margin moved by a placement's worth, as before, and both rows stay open until the datapath is rebuilt.
