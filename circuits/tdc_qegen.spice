@@ -28,7 +28,8 @@ xmpo_second stop_b z_second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xmno_second stop_b y0 c_second vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage clock stack
 xmnz_second c_second z_second vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; second stage pull-down
 xmhold_second stop_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standby level, minimum, fights nothing as the stopped ring holds y0 low
-xqe armed stop_b vss vss vdd vdd qe sky130_fd_sc_hd__and2_2
+* QE1 drives about 45 um of gate, most of it ring 2's band control, so it takes the 4x drive.
+xqe armed stop_b vss vss vdd vdd qe sky130_fd_sc_hd__and2_4
 
 * SAMPLING CLOCKS
 * DCLK1 follows the edge that caught ARMED, so the stage-1 count always ends one period before QE1 does.

@@ -106,29 +106,62 @@ The single-ring switch test and the mismatch run do not exercise ring 2's stop a
 
 ## Band set on each stage's own rails, with the gate in the band control
 
-In this form the high-band gates come from a NAND and a NOR inside the cell, so that QE1 switches off ring 2's wide header and footer itself and not through the and2_2 that makes ring 2's TIN. The NAND of TIN and the gate drives the nine 9 um high-band headers. The NOR of its output and the inverted gate drives the nine 4.5 um high-band footers. Ring 1's gate is `en_on`, so both rings keep one cell. A minimum device holds each stack node while the gate is off, and in standby every control node sat within 1 uV of its rail (operating point of the converter record).
+In this form the high-band gates come from a NAND and a NOR inside the cell, so that QE1 switches off ring 2's wide header and footer itself and not through the and2_2 that makes ring 2's TIN. The NAND of TIN and the gate drives the nine 9 um high-band headers. The NOR of its output and the inverted gate drives the nine 4.5 um high-band footers. Ring 1's gate is `en_on`, so both rings keep one cell. A minimum device holds each stack node while the gate is off.
 
-| Device | Size (um) | Gate | Role |
+The gate-side devices and the gate inverter put about 45 um of gate on QE1. From the and2_2 that made QE1 before, its rise took 448 ps (10 to 90 %) against 261 ps for the built ring, and ring 2 restarted late in each window. QE1 now comes from an and2_4, and the NAND's pull-down stack and the NOR's pull-up stack are wider, so that ring 2's high band is on earlier in each window. Ring 1's eight node loads in the converter are trimmed from 2.56 to 2.52 fF, because ring 2's settled period in the windows came out 0.3 % short of ring 1's once its restart was fast.
+
+| Device | Size | Gate | Role |
 |---|---|---|---|
-| NAND pull-up, TIN side | 4 / 0.15 | TIN | the former TIN inverter's pull-up |
-| NAND pull-up, gate side | 18 / 0.15 | gate | cuts the high-band headers with the low band |
-| NAND pull-down, two in series | 5.2 / 0.15 each | TIN over gate | twice the former TIN inverter's 2.6 um |
-| NOR pull-up, two in series | 8 / 0.15 each | inverted gate over NAND output | twice the former TIN inverter's 4 um |
-| NOR pull-down, TIN side | 2.6 / 0.15 | NAND output | the former TIN inverter's pull-down |
-| NOR pull-down, gate side | 8 / 0.15 | inverted gate | cuts the high-band footers with the low band |
-| Stack holds | 0.42 / 0.15 | inverted gate, gate | hold the stack nodes while the gate is off |
+| QE1 gate | and2_4 | ARMED and STOP_B | drives the gate devices of ring 2 |
+| NAND pull-up, TIN side | 4 / 0.15 um | TIN | the former TIN inverter's pull-up |
+| NAND pull-up, gate side | 18 / 0.15 um | gate | cuts the high-band headers with the low band |
+| NAND pull-down, two in series | 8 / 0.15 um each | TIN over gate | turns the high-band headers on early in the window |
+| NOR pull-up, two in series | 12 / 0.15 um each | inverted gate over NAND output | turns the high-band footers on early in the window |
+| NOR pull-down, TIN side | 2.6 / 0.15 um | NAND output | the former TIN inverter's pull-down |
+| NOR pull-down, gate side | 8 / 0.15 um | inverted gate | cuts the high-band footers with the low band |
+| Stack holds | 0.42 / 0.15 um | inverted gate, gate | hold the stack nodes while the gate is off |
+| Ring 1 node loads | 2.52 fF | | stand in for the phase register on ring 2 |
 
-The figures come from the ring-only deck of the converter bench (fL, fH), the 32-sample converter record at 25 and 10 ps (`signoff sim benches/records.toml tdc_step --corner tt`), the mismatch run (`signoff sim signoff/pll.toml tdc_match --corner tt --samples 10`) and the same mismatch deck without mismatch, all at tt on the schematic, with ring 1's node loads at 2.56 fF. These were trial runs on a copy of the tree with this cell, which is not committed. The converter keeps the built ring, and the table above is what rebuilds the form. Flagged, slipped and disagreeing words and the ring-2 crossings come from the 25 ps record, read with the converter bench's own functions.
+The figures below are all at tt on the schematic. The timing columns come from the mismatch deck without mismatch (`signoff sim signoff/pll.toml tdc_match --corner tt --samples 0`), rerun with ring 2's control nodes written out, as the median over its eleven QE1 windows. The mismatch columns come from `signoff sim signoff/pll.toml tdc_match --corner tt --samples 10`, with sigma taken over the ten samples without the one-sample correction. The first row's mismatch figures are those of the earlier run of that form.
 
-| Ring | fL, fH (GHz) | White error, 25 and 10 ps (ps rms) | Word error, 25 and 10 ps (LSB rms) | Flagged, slipped, disagreeing words | Crossings after QE1 falls, median (range) | Last crossing, median and 95th percentile (ps) | Stage-2 gain error, worst, mean, sigma (%) | Without mismatch (%) |
-|---|---|---|---|---|---|---|---|---|
-| built | 0.6586, 1.3556 | 3.90, 2.85 | 0.94, 0.12 | 0, 0, 0 | 5 (4 to 6) | 226, 696 | 0.65, +0.06, 0.36 | not run |
-| band on each stage's rails | 0.6571, 1.3643 | not run | not run | not run | not run | not run | 0.62, -0.08, 0.29 | +0.13 |
-| gate in the band control, sizes above | 0.6571, 1.3642 | 1.51, 1.47 | 0.61, 0.12 | 0, 0, 0 | 4 (4 to 7) | 167, 316 | 1.63, -0.41, 0.62 | -0.33 |
-| gate in the band control, 8 um gate-side pull-up, 6.5 and 10 um stacks | 0.6571, 1.3642 | 2.08, 1.42 | 0.46, 0.58 | 0, 1, 0 | 5 (4 to 7) | 180, 304 | 1.04, +0.10, 0.50 over 9 | +0.13 |
+| QE1 gate, NAND pull-down, NOR pull-up, ring 1 loads | QE1 rise (ps) | NAND output low, NOR output 90 % high, after QE1 rises (ps) | NAND output high after QE1 falls (ps) | Stage-2 gain error without mismatch (%) | With mismatch, worst, mean, sigma (%) |
+|---|---|---|---|---|---|
+| and2_2, 5.2 um, 8 um, 2.56 fF | 448 | 311, 602 | 105 | -0.33 | 1.63, -0.41, 0.59 |
+| and2_4, 5.2 um, 8 um, 2.56 fF | 236 | 279, 568 | 82 | -0.19 | 1.06, -0.26, 0.43 |
+| and2_4, 6.5 um, 10 um, 2.56 fF | 243 | 276, 516 | 85 | +0.09 | 0.87, -0.05, 0.42 |
+| and2_4, 8 um, 12 um, 2.56 fF | 250 | 277, 484 | 88 | +0.27 | not run |
+| and2_4, 8 um, 12 um, 2.52 fF (kept) | 250 | 277, 484 | 88 | +0.13 | 0.67, -0.02, 0.39 |
 
-The built ring's figures in the record columns come from its own 32-sample record with the same command. In the converter CI run of the form without the gate in the band control, ring 2 crossed mid-supply a median of 10 times after QE1 fell, the last at 446 ps, and 39 words were flagged. With the gate in the band control the NAND output reaches mid-supply 160 ps after QE1 falls, against 397 ps through the and2_2 and the TIN inverter and 170 ps for the inverted gate that cuts the low band (mismatch deck without mismatch, median of eleven windows). Ring 2 now stops at least as early as the built ring, and the record has no flagged or disagreeing word.
+The and2_4 alone brought QE1's rise below the built ring's, but ring 2's high-band footers were still only 90 % on 568 ps after QE1 rose, and its periods that began 0.4 to 0.5 ns into a window were 739 ps against 734 ps settled. With the wider stacks those periods were within 1 ps of the settled ones, and the settled period, 733.0 ps, was then 0.3 % shorter than ring 1's at 2.56 fF. The sample that set the worst figure in every run (the sixth) has ring 1 0.5 % fast and ring 2 0.4 % slow once settled, so its error is the rings' own mismatch and not the restart. Two further draws of the kept form (`--seed 2` and `--seed 3`) gave 0.68, +0.10 and 0.34 % and 0.90, +0.30 and 0.41 %, against 0.90 and 1.22 % worst for the built ring. Over the thirty samples the mean is +0.13 % and the spread 0.40 % rms, against 0.43 % for the built ring.
 
-The mismatch run got worse. The gate-side devices add 23 um of gate to QE1 with the sizes above and 14.5 um with the 8 um pull-up, and an and2_2 drives QE1, so its rise went from 261 ps to 448 and 385 ps (10 to 90 %). The QE1 windows as the bench reads them are then shorter and ring 2 restarts later within them, so fewer whole periods fall after the 400 ps settling time, and those that do are more often restart periods. In the run without mismatch, ring 2's periods that began 0.6 to 0.7 ns after QE1 rose were 733.0 ps for both forms against ring 1's 735.2 ps, so the settled rate did not change. With the sizes above the periods that began 0.4 to 0.5 ns after QE1 rose were 740.3 ps, and the figure without mismatch was -0.33 %. With 7.8 and 12 um they were 731.6 ps (+0.41 %), and with an 8 um gate-side pull-up and 6.5 and 10 um stacks 736.1 ps (+0.13 %, the same as before the change). One of the ten mismatch samples with those sizes had windows of at most 1.37 ns, which left fewer than the nine whole periods that the bench needs, so that sample gave no figure. Driving the gate-side devices from their own buffer in the cell (2 and 6 um pfets) brought QE1's rise back to 297 ps and gave +0.16 % without mismatch, but the NAND output then reached mid-supply 237 ps after QE1 fell. That form has not had a converter record.
+The ring-only deck of the converter bench gave the kept form's fL and fH as 0.6571 and 1.3642 GHz at tt, 0.5134 and 1.0912 GHz at ss and 0.8574 and 1.7439 GHz at ff, the same to four digits as the form without the gate in the band control. At the standby operating point of the mismatch deck every node of both rings, their control nodes included, sat within 12 uV of a rail. The NAND's stack node rises to 1.1 V while TIN is still high after QE1 falls, and the hold brings it back to within 35 mV of vss before the next window. The same rise, through the 8 um pull-down's gate, pushes ring 2's TIN, an and2_2 output, to 2.18 V for about 0.2 ns after each window (2.04 V with the 5.2 um stack). An and2_4 for ring 2's TIN brought it to 2.08 V and gave +0.145 % without mismatch. It is not kept, since ring 1's TIN gate would have to change with it so that both rings still switch band together.
 
-The two sizings part in the converter record as well. With the sizes above the white error at 25 ps came within 0.04 ps of the 10 ps run, inside the record's 0.3 ps bar, and the 10 ps run had no slipped word. With the 8 um pull-up the two steps differed by 0.66 ps and the 10 ps run had two stage-2 words one state behind the phase that ring 2 resumed from, which gave 0.58 LSB. The built ring's record differs by 1.05 ps. Ring 2 stops early enough with either sizing. The open part is the mismatch run, which needs the extra load taken off QE1, for example by a stronger QE1 driver, before the form goes into the converter.
+The 32-sample converter record (`signoff sim benches/records.toml tdc_step --corner tt`) was read for the flagged, slipped and disagreeing words and for ring 2's crossings after QE1 falls with the converter bench's own functions.
+
+| Form | White error, 25 and 10 ps (ps rms) | Word error, 25 and 10 ps (LSB rms) | Flagged, slipped, disagreeing words, 25 and 10 ps | Stage-2 words outside the tolerance, 25 and 10 ps | Crossings after QE1 falls, median (range) | Last crossing, median and 95th percentile (ps) |
+|---|---|---|---|---|---|---|
+| built | 3.90, 2.85 | 0.94, 0.12 | 0, 0, 0 at 25 ps | not read | 5 (4 to 6) | 226, 696 |
+| and2_2, 5.2 um, 8 um, 2.56 fF | 1.51, 1.47 | 0.61, 0.12 | 0, 0, 0 and 0, 1, 0 | 2, 0 | 4 (4 to 7) | 167, 316 |
+| and2_4, 5.2 um, 8 um, 2.56 fF | 1.61, 1.58 | 0.45, 0.11 | 0, 0, 0 and 0, 1, 0 | 1, 0 | 4 (3 to 4) | 134, 240 |
+| kept | 1.89, 1.45 | 0.48, 0.86 | 0, 1, 0 and 0, 1, 0 | 1, 4 | 4 (3 to 5) | 143, 282 |
+
+The and2_4 with the first stack sizes passes the record's bar, with 0.03 ps between the two steps, but misses the mismatch bar. The kept form is the other way round and fails the record's bar. Its white error at 25 ps lies 0.43 ps above the 10 ps figure, outside 0.3 ps, and the 10 ps run holds four stage-2 words just outside the half-state tolerance against the phase that ring 2 resumed from (residues of -0.52 to -0.63 states). These words are the tail of a spread that all the forms share. The residues of the kept form's 10 ps run spread 0.58 states rms and those of the first sizes' 10 ps run 0.62, which by chance had none past the tolerance. The two steps' words differ by 2.19 ps rms sample by sample, against 2.15 ps for the first sizes, so the 0.3 ps bar between two 32-sample figures is near the scatter of the comparison itself. The one slipped word in each run is a counter that the decode mended by one, as in the first sizes' 10 ps run. In the 25 ps run node 0 of ring 2 rose 176 ps before QE1 fell and fell again 199 ps after it, while the low-band footers were still being cut. Ring 2 itself stops earlier than with the first sizes. Its last crossing came a median 143 ps after QE1 fell, and the NAND output reached mid-supply 88 ps after the fall. With an and2_4 for ring 2's TIN as well, the same record met its bar, with 1.57 and 1.43 ps, no stage-2 word outside the tolerance and three counters mended in the 10 ps run. That form has had no mismatch run, and ring 1's TIN gate would have to follow it.
+
+No sizing met both the mismatch bar and the record's bar, and the converter bench was run on the kept form. In the converter bench (`signoff sim signoff/pll.toml tdc --corner tt`, two 256-sample records and the sweep of the stage-2 start phase, schematic) the kept form gave the figures below. The built ring's column comes from the clean-clone CI run of commit 3006354, whose converter is the built one, and the form without the gate in the band control from that of commit 44dc408. The kept form's flagged, slipped and disagreeing words, its stage-2 slips and the ring-2 crossings were read from the run's records with the converter bench's own functions.
+
+| Figure | Built ring | Band on each stage's rails | Kept form |
+|---|---|---|---|
+| Shaping slope (dB/decade, at least 30) | 17.6 | 34.4 | 26.95 (ideal 34.93) |
+| In-band noise (ps) | not read | not read | 0.78 (ideal 0.21) |
+| Flagged samples | 0 | 39 | 0 |
+| Disagreeing words | not read | 32 | 0 |
+| Counters mended by the decode | not read | not read | 19 |
+| Stage-2 words off the phase ring 2 resumed from | not read | 110 | 10, each by one state |
+| Word error (LSB rms) | not read | 7.25 | 0.337 |
+| Word error without the slipped words (LSB rms) | 0.45 | 1.12 without its 19 period slips | 0.130 |
+| White error referred to TIN (ps) | not read | 1.91 | 2.03 |
+| Stage-2 gain error (%) | not read | not read | -0.078 |
+| Last ring-2 crossing after QE1 falls, median and 95th percentile (ps) | 250, not read | 446, 670 | 153 and 144, 288 |
+| fL, fH (GHz) | 0.6586, 1.3556 | 0.6571, 1.3643 | 0.6571, 1.3643 |
+
+The converter is usable again. Ring 2 stops early, no sample is flagged, and the counter always agrees with the phase register to within what the decode mends. The word error of 0.337 LSB splits into 0.319 from the ten slipped words, 0.129 from stage 2's first-order error and 0.026 from ring 1's white error. The ten words lie 0 to 0.08 states past the half-state tolerance against the phase that ring 2 resumed from (nine in the second record, one in the first), in residues that spread 0.54 to 0.56 states rms. In 4 of the 578 windows a node of ring 2 still crossed mid-supply 0.4 to 1.0 ns after QE1 fell, before DCLK2. The shaping slope still misses its 30 dB/decade. What sets the rest of the gap to the ideal converter's 34.9 was not split in this run.
