@@ -417,12 +417,13 @@ was read once more. Rows 44 to 60 continue the numbering.
        breakpoints over TIN's fall after each DIV edge, about 30 warm-up samples dropped.
      - Pulse generator: TIN cleared from the DIV side, 0.10 ps peak to peak of width error over DIV
        delays of 4.7 to 5.3 ns. Converter bench with the breakpoints and 30 warm-up cycles. The
-       band switch without a floating node is open (``ring_band_switch`` in ``signoff/pending``):
-       two forms that remove it cost the stage-2 matching or fL, and neither lowered the switch
-       residue. A third, with the band set on each stage's own header and footer, kept fL, fH and
-       the matching and cut the residue to 1.33 and 1.54 ps, but its stage-2 words failed in the
-       converter (39 flagged samples in the clean-clone CI run of 44dc408), so the built ring
-       stays.
+       ring sets its band on each stage's own header and footer, whose high-band gates come from
+       a NAND and a NOR of TIN and QE1 inside the cell, so no node floats and ring 2 stops when
+       QE1 falls. In the clean-clone CI run of 56e9add the converter bench gave no flagged
+       sample, 26.95 dB/decade and 0.337 LSB rms of word error (17.6 and 0.447 with the floating
+       sources), and the mismatch row 0.671 % worst. Two forms without the gate in the band
+       control cost the stage-2 matching or fL, and a third let ring 2 run on after each window
+       (39 flagged samples in the clean-clone CI run of 44dc408).
    * - 47
      - The hold error was read from a Fourier-angle phase track about as coarse as the figure,
        and ring 2 read where the window closes instead of where it holds passed the tests.

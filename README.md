@@ -53,8 +53,9 @@ The analog part is the `pll` subcircuit (`circuits/pll.spice`). Its logic is `pl
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and estimated
 wire loads, ngspice 45) unless it says model; nothing is drawn or extracted yet. "CI" is the
-clean-clone `.ci/run` of commit abc9498, whose sign-off table is `runs/signoff_ci_table.md`. The
-clean-clone run of commit 3006354, with the same circuits, gave the same table to the last digit.
+clean-clone `.ci/run` of commit 56e9add, whose sign-off table is `runs/signoff_ci_table.md`. The
+table of the runs of commits abc9498 and 3006354, with the converter ring whose high-band sources
+floated, is `runs/signoff_ci_table_abc9498.md`.
 Rows still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
@@ -70,29 +71,29 @@ Rows still open are listed in `signoff/pending`.
 | Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | CI, `div32` bench |
 | DCO buffer and div32 power | 1.32 mW | 1.16 mW | 1.48 mW | | same |
 | Standby current of the whole IP | 262 uA | 267 uA | 498 uA | | CI, `standby` bench |
-| State nodes whose standby level depends on the starting point, in standby and at the wake start | 0 of 549 | 0 of 549 | 0 of 549 | 0 (own row) | same |
+| State nodes whose standby level depends on the starting point, in standby and at the wake start | 0 of 517 | 0 of 517 | 0 of 517 | 0 (own row) | same |
 | Bias start-up from a supply ramp | 339 ns | 375 ns | 307 ns | at most 500 ns (own row) | CI, `bias` bench |
 | Quadrature error, worst of 20 mismatch samples | 2.00 ps | | | at most 4 ps | CI, `quadrature` bench |
-| Phase generator power (CML /2 and four buffers into 30 fF) | 17.3 to 17.8 mW over the samples | | | | same |
-| Converter time LSB, fL, fH | 79.7 ps, 0.659, 1.356 GHz | 101.3 ps, 0.505, 1.054 GHz | 60.9 ps, 0.883, 1.796 GHz | | CI, `tdc` bench (tt) and `model` bench |
-| Converter shaping slope, two seeded 256-sample records | 17.6 dB/decade (ideal at the same fL, fH and seeds: 33.7, spread 1.5) | | | at least 30 (unmet) | CI, `tdc` bench |
-| Converter in-band quantization noise | 1.06 ps (ideal 0.10 ps) | | | | same |
-| Converter words against the ideal converter on the same input and ring phases | 0.447 LSB rms (ideal's own error 0.816): white 3.41 ps referred to TIN, first-order 0.147 LSB, 19 slips of one state | | | | same |
-| Stage-2 gain error, hold error | 0.26 %, 0.0027 period rms | | | | same |
+| Phase generator power (CML /2 and four buffers into 30 fF) | 17.1 to 17.8 mW over the samples | | | | same |
+| Converter time LSB, fL, fH | 78.6 ps, 0.657, 1.364 GHz | 96.2 ps, 0.513, 1.091 GHz | 62.7 ps, 0.857, 1.744 GHz | | CI, `tdc` bench (tt) and `model` bench |
+| Converter shaping slope, two seeded 256-sample records | 26.95 dB/decade (ideal at the same fL, fH and seeds: 34.93, spread 2.38) | | | at least 30 (unmet) | CI, `tdc` bench |
+| Converter in-band quantization noise | 0.78 ps (ideal 0.21 ps) | | | | same |
+| Converter words against the ideal converter on the same input and ring phases | 0.337 LSB rms: white 2.03 ps referred to TIN, first-order 0.129 LSB, 10 slips of one state | | | | same |
+| Stage-2 gain error, hold error | 0.078 %, 0.0033 period rms | | | | same |
 | Converter samples flagged by the stage-2 decode | 0 of 512 | | | 0 (own row) | same |
-| DCLK1 setup and hold margins | 71, 231 ps | 77, 1379 ps | | | same |
-| Latest stage-2 word after REF (tt over the records, ss with TIN low) | 3.92 ns | 6.11 ns | | | same |
-| Stage-2 gain error under mismatch, worst of 10 | 0.655 % | | | at most 0.5 % (own row, unmet) | CI, `tdc_match` bench |
+| DCLK1 setup and hold margins | 71, 240 ps | 82, 1338 ps | | | same |
+| Latest stage-2 word after REF (tt over the records, ss with TIN low) | 3.66 ns | 6.08 ns | | | same |
+| Stage-2 gain error under mismatch, worst of 10 | 0.671 % | | | at most 0.5 % (own row, unmet) | CI, `tdc_match` bench |
 | Converter power | 1.93 mW | | | | CI, `tdc` bench |
 | Acquisition gear (alpha 0.17, rho alpha^2/256, no pole), model | 6.0 MHz, 0.04 dB peaking | | | | `model.loop.bandwidth` of `model.loop.GEARS`, `doc/notes/loop-gear-schedule.md` |
 | Settling set from REF edge 16 (alpha 0.10, rho alpha^2/12, no pole), model | 2.6 MHz, 0.6 dB peaking | | | | same |
-| Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 | 100 of 100 | 100 of 100 | at least 99 | `signoff sim signoff/pll.toml model` at each corner at commit 68da810, with the word error of the CI record (19 slips in 512 words), and `tests/test_loop_seeded.py` |
+| Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 | 100 of 100 | 100 of 100 | at least 99 | CI, `model` bench at each corner, with the word error of the converter bench on the present ring (10 slips in 512 words), and `tests/test_loop_seeded.py` |
 | Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit abc9498, `runs/lock_tt.log`, and CI |
-| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 2.93 ps (model replaying the recorded words 2.30 ps, model free-running 2.01 ps) | | | at most 10 ps | same |
+| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 4.20 ps (model replaying the recorded words 5.09 ps, model free-running 2.56 ps) | | | at most 10 ps | same |
 | Power of the whole IP in lock, both supplies plus 2 mW for the logic | 27.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW | same |
-| Model against transistors over the step response | 6.69 % (free-running model 14.14 %) | | | at most 20 % | same |
+| Model against transistors over the step response | 3.16 % (free-running model 13.70 %) | | | at most 20 % | same |
 | Logic outputs unknown after reset | 0 | | | 0 | CI, `logic` bench (Icarus) |
-| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -17.24 ns, -0.750 ns | | | 0, at least 0 (unmet), at least 0 (unmet) | CI, `flow` bench (stock OpenROAD flow, sky130hd, 5 % derate) |
+| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -17.50 ns, -0.826 ns | | | 0, at least 0 (unmet), at least 0 (unmet) | CI, `flow` bench (stock OpenROAD flow with padded placement and the design's own global-route layers, sky130hd, 5 % derate) |
 
 ## The loop on transistors
 
@@ -120,23 +121,26 @@ preset are listed in `doc/notes/loop-lock-history.md`.
 
 | Bench | Budget in the plan, CPU minutes | CPU minutes in CI | Wall minutes in CI | `minutes` |
 | --- | --- | --- | --- | --- |
-| dco | 8 a corner | 12.9, 12.2, 15.6 (tt, ss, ff) | 11 to 13 | 20 |
+| dco | 8 a corner | 14.2, 13.1, 16.7 (tt, ss, ff) | 10 to 12 | 20 |
 | bias | 7 a corner | 0.02 a corner | | 5 |
-| div32 | 7 a corner | 11.3, 9.5, 13.6 | 13 to 19 | 30 |
-| quadrature | 10 a corner | 1.5 to 1.8 a sample, 20 samples | 3 a sample | 10 |
-| standby | | 5.4, 2.9, 14.5 | 5 to 9 | 15 |
-| tdc | 150 in all, 75 wall | 130.8 | 68 | 100 |
-| tdc_match | 15 | 1.1 to 1.7 a sample, 10 samples | | 10 |
-| model | 5 a corner | 1.7, 1.7, 2.1 | | 15 |
-| loop | 60 on its own core | 74.1 | 72 | 100 |
-| flow | 30 (15 wall) | 101.0 | 63 | 90 |
+| div32 | 7 a corner | 10.5, 8.9, 12.4 | 12 to 15 | 30 |
+| quadrature | 10 a corner | 1.7 to 1.9 a sample, 20 samples | 2 to 3 a sample | 10 |
+| standby | | 4.0, 1.7, 12.3 | 1 to 8 | 15 |
+| tdc | 150 in all, 75 wall | 122.0 | 62 | 100 |
+| tdc_match | 15 | 1.1 to 1.3 a sample, 10 samples | 1.4 to 1.9 a sample | 10 |
+| model | 5 a corner | 2.2, 2.0, 2.7 | 2 to 3 | 15 |
+| loop | 60 on its own core | 69.9 | 67 | 100 |
+| flow | 30 (15 wall) | 56.2 | 38 | 90 |
 
-The clean-clone CI run of commit abc9498 took 85.4 minutes, with `make lock` and two record
-targets running beside it, and that of commit 3006354 took 89.5 minutes, with one converter run at
-low priority beside it. The loop bench sets that time. It starts about 13 minutes into the run,
-behind the dco, model and quadrature benches, spends 18 minutes on its held runs and then about 58
-on the loop run. That is over the plan's aim of 60 minutes and at the edge of the 90 that a clean
-clone has to meet.
+The figures above are from the clean-clone CI run of commit 56e9add, which took 79.6 minutes
+with nothing else on the machine. The runs of commits abc9498 and 3006354 took 85.4 and 89.5
+minutes, with other runs beside them. The loop bench sets that time. It starts about 10 minutes
+into the run, behind the dco, model and quadrature benches, spends 12 minutes on the block
+measurements and its held runs and then 55 on the loop run. The converter bench, which starts
+beside it, ends about 5 minutes earlier. Moving the flow to padded placement took it from 96 to
+56 CPU minutes, which left the held runs more of the machine (10.5 minutes against 15.6 in the run
+of commit 3006354). That is still over the plan's aim of 60 minutes, with about 10 minutes to spare
+against the 90 that a clean clone has to meet.
 
 ## Use
 
