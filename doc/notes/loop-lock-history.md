@@ -13,7 +13,7 @@ design.
 | 200b289 | 11.85 | 5.0 | 34.06 | a pair of converter words three units either side of the set code threw the fine code to its rail and back (`loop-converter-noise.md`) |
 | 5573ddc, in CI | 3.94 | 4.71 | 31.85 | the same circuits and bench as 200b289, with a 120-minute time-out |
 | abc9498 and 3006354, in CI | 2.93 | 2.30 | 6.69 | the acquisition gear without a pole, the preset at the held runs' code for 3.2 GHz, one simulator setup, and the words replayed in the model |
-| 56e9add, in CI | 4.20 | 5.09 | 3.16 | the converter ring with QE1 in its band control; inside the judged window the fine code jumped by 9 to 17 units in cycles 27, 28, 32, 33 and 40 and came back a cycle later |
+| 56e9add, in CI | 4.20 | 5.09 | 3.16 | the converter ring with QE1 in its band control; inside the judged window the fine code jumped by 9 to 17 units in cycles 27, 28, 32, 33 and 40 and was back within two cycles |
 
 The run at 200b289 took 85,873 time points at 49.8 ms a point, and the whole bench 81.2 CPU minutes.
 The CI run of 5573ddc took 97 of CI's 120 minutes, and a held-code deck took 8 more time points
