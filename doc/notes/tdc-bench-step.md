@@ -24,5 +24,7 @@ On the foot form of the ring, which was not kept (tt, schematic, an earlier reco
 
 Cycle by cycle the two runs' white errors do not follow each other (4.7 ps rms between them), most likely because their ring phases drift apart and the error depends on where a switch falls in the ring's period. An rms over 32 samples scatters by about 12 %, 0.4 ps at this size, so the 0.3 ps bar tells the two steps apart only on average, and a single record can miss it by chance.
 
-On the built ring with the present pulse generator (`make tdc-step` at commit abc9498, `runs/tdc_step.log`, tt, schematic), the white error referred to TIN was 3.90 ps at 25 ps and 2.85 ps at 10 ps, 1.05 ps apart, so the check fails. The words against the ideal converter differed by 0.937 LSB rms at 25 ps and by 0.120 LSB at 10 ps on the same 32 samples, which points at stage-2 slips that the 25 ps step makes and the 10 ps step does not. The slips of the converter bench's records (19 in 512 words in the clean-clone CI run of that commit) may therefore be numerical. The next step is a 256-sample record at a finer step, or breakpoints over ring 2's window, to see whether the slips and part of the white floor go. The run took 38.5 CPU minutes, close to the bench's 40-minute time-out, which has to grow with it.
+On the ring whose high-band sources floated, with the present pulse generator (`make tdc-step` at commit abc9498, tt, schematic), the white error referred to TIN was 3.90 ps at 25 ps and 2.85 ps at 10 ps, 1.05 ps apart, so the check fails. The words against the ideal converter differed by 0.937 LSB rms at 25 ps and by 0.120 LSB at 10 ps on the same 32 samples, which points at stage-2 slips that the 25 ps step makes and the 10 ps step does not. The slips of the converter bench's records (19 in 512 words in the clean-clone CI run of that commit) may therefore be numerical. The next step is a 256-sample record at a finer step, or breakpoints over ring 2's window, to see whether the slips and part of the white floor go. The run took 38.5 CPU minutes, close to the bench's 40-minute time-out, which has to grow with it.
 
+
+On the ring with QE1 in its band control (`make tdc-step` at commit 56e9add, `runs/tdc_step.log`, tt, schematic) the white error referred to TIN was 1.89 ps at 25 ps and 1.45 ps at 10 ps, 0.43 ps apart, so the check still fails, by less. The words differed from the ideal converter by 0.48 LSB rms at 25 ps and by 0.86 LSB at 10 ps. This time the finer step had the more slips: four stage-2 words lay just past the half-state tolerance against the phase that ring 2 resumed from. The run took 30.2 CPU minutes.
