@@ -88,7 +88,7 @@ Rows still open are listed in `signoff/pending`.
 | Acquisition gear (alpha 0.17, rho alpha^2/256, no pole), model | 6.0 MHz, 0.04 dB peaking | | | | `model.loop.bandwidth` of `model.loop.GEARS`, `doc/notes/loop-gear-schedule.md` |
 | Settling set from REF edge 16 (alpha 0.10, rho alpha^2/12, no pole), model | 2.6 MHz, 0.6 dB peaking | | | | same |
 | Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 | 100 of 100 | 100 of 100 | at least 99 | CI, `model` bench at each corner, with the word error of the converter bench on the present ring (10 slips in 512 words), and `tests/test_loop_seeded.py` |
-| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit abc9498, `runs/lock_tt.log`, and CI |
+| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit 56e9add, `runs/lock_tt.log`, and CI |
 | Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 4.20 ps (model replaying the recorded words 5.09 ps, model free-running 2.56 ps) | | | at most 10 ps | same |
 | Power of the whole IP in lock, both supplies plus 2 mW for the logic | 27.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW | same |
 | Model against transistors over the step response | 3.16 % (free-running model 13.70 %) | | | at most 20 % | same |
@@ -112,10 +112,10 @@ model over 100 seeded ring start phases with the converter's measured word error
 (`doc/notes/loop-gear-schedule.md`).
 
 `make lock` runs the bench through `signoff sim`, in the sign-off tool's own ngspice setup, and
-records `runs/lock_tt.log` and `doc/lock_transient.png`. At commit abc9498 it gave the same
-figures as CI to the last digit, and the held runs took 10,244 and 10,265 time points in both.
-The loop run took 71,959 time points at 46.5 to 51.9 ms a point. The runs before this gear and
-preset are listed in `doc/notes/loop-lock-history.md`.
+records `runs/lock_tt.log` and `doc/lock_transient.png`. At commit 56e9add it gave the same
+figures as CI to the last digit, and the held runs took 10,270 and 10,300 time points in both.
+The loop run took 72,418 time points, at 44.9 ms a point in CI and 39.6 by `make lock`. The
+runs before this gear and preset are listed in `doc/notes/loop-lock-history.md`.
 
 ### CPU time of the benches
 
