@@ -96,6 +96,7 @@ def main():
 
 
 if __name__ == "__main__":
+    ngspice.background()
     try:
         main()
     except (ngspice.SimulationError, ValueError) as error:

@@ -503,6 +503,7 @@ def main():
 
 
 if __name__ == "__main__":
+    ngspice.background()
     try:
         sys.exit(main())
     except (ngspice.SimulationError, ValueError) as error:

@@ -9,6 +9,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import ngspice  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = Path("sky130hd/pll_logic/base")
 CORNERS = ("slow", "fast")
@@ -125,4 +128,5 @@ def main():
 
 
 if __name__ == "__main__":
+    ngspice.background()
     main()

@@ -644,4 +644,7 @@ def main():
 
 
 if __name__ == "__main__":
+    # the model bench alone is off CI's longest path
+    if "--model-only" in sys.argv[1:]:
+        ngspice.background()
     sys.exit(main())

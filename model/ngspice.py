@@ -8,6 +8,10 @@ import numpy as np
 
 FATAL = ("Error", "error:", "failed", "Timestep too small", "singular matrix", "aborted")
 
+# Benches off CI's longest path run this much nicer than the loop and converter benches, so that
+# those two keep their cores whatever else the machine runs beside CI.
+BACKGROUND_NICE = 10
+
 
 class SimulationError(RuntimeError):
     pass
@@ -28,6 +32,11 @@ def corner():
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "seed": os.environ.get("SIGNOFF_SEED") or "",
     }
+
+
+def background():
+    """Lower the priority of this bench and of every simulation it starts."""
+    os.nice(BACKGROUND_NICE)
 
 
 def root():

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -6,7 +8,7 @@ import pytest
 from model.measure import (agreement_pct, crossings, cycle_delays, cycle_jitter, edge_frequency, edges,
                            fine_sign, frequency, period_jitter, phase_errors, pulse_offset, rms, settled_rms,
                            settling_time, supply_power, values_before, word_lock_point, worst)
-from model.ngspice import SimulationError, read_wrdata, usage
+from model.ngspice import BACKGROUND_NICE, SimulationError, read_wrdata, usage
 
 # CROSSINGS AND FREQUENCY
 
@@ -418,3 +420,15 @@ def test_usage_reads_points_iterations_and_seconds():
 def test_usage_rejects_a_missing_or_garbled_log(text):
     with pytest.raises(SimulationError):
         usage(text)
+
+
+
+# BENCH PRIORITY
+
+def test_background_lowers_the_priority_of_the_bench_and_its_simulations():
+    script = ("import os, subprocess; from model import ngspice; before = os.nice(0); ngspice.background(); "
+              "print(os.nice(0) - before, int(subprocess.check_output(['nice']).decode()) - before)")
+    result = subprocess.run([sys.executable, "-c", script], cwd=Path(__file__).resolve().parent.parent,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert [int(word) for word in result.stdout.split()] == [BACKGROUND_NICE, BACKGROUND_NICE]
