@@ -18,6 +18,9 @@ RAIL_SHARE = 0.1           # an output within 10 % of the supply of a rail count
 SPREAD_SHARE = 0.1         # a state node whose solutions lie further apart than this share of the supply differs
 CASES = {"standby": {}, "wake_start": {"coarse": 0, "units": 0, "held": False}}
 STATE_BLOCKS = ("xtdc", "xdivider", "xphase", "xbuffer", "xck0", "xck90", "xck180", "xck270")
+STATE_NETS = ("i_p", "i_n", "q_p", "q_n")   # the CML latches' outputs, nets of pll itself
+NEWTON_ITERATIONS = 400    # the all-low start needs over 100, the default
+FALLBACKS = ("gmin stepping", "source stepping")
 WORKERS = 2                # the two nodeset solutions side by side, one thread each
 
 
@@ -80,6 +83,10 @@ def deck(settings, ports, nodeset=None, case="standby"):
     if nodeset:
         lines.append("* STARTING LEVELS OF THE STATE NODES")
         lines += [f".nodeset v({node})={level:g}" for node, level in sorted(nodeset.items())]
+
+    # Newton must converge from the starting levels themselves: past its iteration limit ngspice
+    # falls back to gmin or source stepping, which drops every nodeset.
+    lines.append(f".options itl1={NEWTON_ITERATIONS}")
 
     lines += [
         ".control",
@@ -146,16 +153,26 @@ def node_levels(log):
     return levels
 
 
-def state_nodes(levels, blocks=STATE_BLOCKS):
-    """Nodes inside the blocks that hold flip-flops, latches and dynamic nodes.
+def state_nodes(levels, blocks=STATE_BLOCKS, nets=STATE_NETS):
+    """Nodes inside the blocks that hold flip-flops, latches and dynamic nodes, and the latch
+    outputs that are nets of pll itself.
 
     The kit transistors' own body nodes are left out, since a nodeset cannot reach them."""
     prefixes = tuple(f"xpll.{block}." for block in blocks)
-    nodes = sorted(name for name in levels
-                   if name.startswith(prefixes) and not name.endswith(("#body", "#dbody", "#sbody")))
+    nodes = [name for name in levels
+             if name.startswith(prefixes) and not name.endswith(("#body", "#dbody", "#sbody"))]
     if not nodes:
         raise ValueError("no state node in " + ", ".join(blocks))
-    return nodes
+    missing = [net for net in nets if f"xpll.{net}" not in levels]
+    if missing:
+        raise ValueError("no level for the latch outputs " + ", ".join(missing))
+    return sorted(nodes + [f"xpll.{net}" for net in nets])
+
+
+def fallback(log):
+    """The stepping that the solver fell back to after Newton, or None."""
+    lower = log.lower()
+    return next((name for name in FALLBACKS if name in lower), None)
 
 
 def differing_nodes(solutions, nodes, vdd):
@@ -192,10 +209,12 @@ def print_values(log):
 
 
 def solve_from(settings, ports, nodes, level, case="standby"):
-    """Node levels of the operating point solved with every state node started at level."""
+    """Node levels of the operating point solved with every state node started at level, and the
+    stepping that the solver fell back to, if any."""
     name = f"{case}_high" if level > 0 else f"{case}_low"
     text, _ = deck(settings, ports, {node: level for node in nodes}, case)
-    return node_levels(ngspice.run(text, settings["dir"], name))
+    log = ngspice.run(text, settings["dir"], name)
+    return node_levels(log), fallback(log)
 
 
 def plain_levels(settings, ports, case):
@@ -226,7 +245,11 @@ def main():
     nodes = state_nodes(plains["standby"])
     starts = [(case, level) for case in CASES for level in (vdd, 0.0)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        solved = list(pool.map(lambda start: solve_from(settings, ports, nodes, start[1], start[0]), starts))
+        results = list(pool.map(lambda start: solve_from(settings, ports, nodes, start[1], start[0]), starts))
+    solved = [levels for levels, _ in results]
+    # gmin and source stepping drop every nodeset, so such a solution says nothing of its start
+    fallen = [f"{case}_{'high' if level > 0 else 'low'} ({way})"
+              for (case, level), (_, way) in zip(starts, results) if way]
     rows, differing = [], set()
     for case in CASES:
         high, low = (levels for (name, _), levels in zip(starts, solved) if name == case)
@@ -241,10 +264,15 @@ def main():
         print(f"{name} = {value:.3f}")
     print(f"undefined_outputs = {len(floating)}")
     print(f"state_nodes_set = {len(nodes)}")
-    print(f"state_nodes_differing = {len(differing)}")
+    print(f"starts_fallen_back = {len(fallen)}")
+    if not fallen:
+        print(f"state_nodes_differing = {len(differing)}")
     print(f"cpu_min = {(time.process_time() - begin + usage.ru_utime + usage.ru_stime) / 60:.3f}")
     if floating:
         raise ngspice.SimulationError("outputs between the rails in standby: " + ", ".join(floating))
+    if fallen:
+        raise ngspice.SimulationError("uniqueness undecided: Newton did not converge from the starting levels of "
+                                      + ", ".join(fallen))
     if differing:
         raise ngspice.SimulationError("standby operating point not unique at " + ", ".join(differing[:10]))
 

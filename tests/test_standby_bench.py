@@ -50,6 +50,7 @@ def test_print_all_gives_the_state_nodes_without_body_nodes():
         "xpll.xtdc.xpulse.xup.a_1270_413# = 4.5e-09",
         "m.xpll.xtdc.xpulse.xup.x0.msky130_fd_pr__pfet_01v8_hvt#body = 1.8e+00",
         "xpll.xdco.p = 1.8e+00",
+        *(f"xpll.{net} = 0.0e+00" for net in standby_bench.STATE_NETS),
         "xpll.xtdc.xqegen.first = garbled",
         "vsupply#branch = -2.6e-04",
         "v(ck0) = 1.8e+00",
@@ -58,9 +59,22 @@ def test_print_all_gives_the_state_nodes_without_body_nodes():
     assert levels["xpll.xtdc.xpulse.up"] == pytest.approx(1.8)
     assert levels["ck0"] == pytest.approx(1.8)
     assert "xpll.xtdc.xqegen.first" not in levels and "vsupply#branch" not in levels
-    assert standby_bench.state_nodes(levels) == ["xpll.xtdc.xpulse.up", "xpll.xtdc.xpulse.xup.a_1270_413#"]
+    assert standby_bench.state_nodes(levels) == ["xpll.i_n", "xpll.i_p", "xpll.q_n", "xpll.q_p",
+                                                 "xpll.xtdc.xpulse.up", "xpll.xtdc.xpulse.xup.a_1270_413#"]
     with pytest.raises(ValueError):
         standby_bench.state_nodes({"xpll.xdco.p": 1.8})
+    without_latch = {name: level for name, level in levels.items() if name != "xpll.q_p"}
+    with pytest.raises(ValueError, match="q_p"):
+        standby_bench.state_nodes(without_latch)
+
+
+@pytest.mark.parametrize("note, way", [("Note: Starting dynamic gmin stepping", "gmin stepping"),
+                                       ("Warning: Dynamic gmin stepping failed", "gmin stepping"),
+                                       ("Note: Starting source stepping", "source stepping")])
+def test_the_fallback_after_newton_is_read_from_the_log(note, way):
+    log = f"Note: Compatibility modes selected: hs a\n{note}\nxpll.xtdc.xpulse.up = 1.8e+00\n"
+    assert standby_bench.fallback(log) == way
+    assert standby_bench.fallback(log.replace(note, "")) is None
 
 
 def test_the_nodeset_deck_starts_every_state_node():
@@ -68,6 +82,7 @@ def test_the_nodeset_deck_starts_every_state_node():
     text, _ = standby_bench.deck(settings, standby_bench.pll_ports(), {node: VDD for node in NODES})
     for node in NODES:
         assert f".nodeset v({node})=1.8" in text
+    assert f".options itl1={standby_bench.NEWTON_ITERATIONS}" in text
     plain, _ = standby_bench.deck(settings, standby_bench.pll_ports())
     assert ".nodeset" not in plain and "print all" in plain
 
@@ -89,7 +104,7 @@ def standby_logs(flipped=None, run="standby_high"):
     outputs = [name for name in standby_bench.pll_ports()
                if name not in standby_bench.logic_levels(VDD) and name not in standby_bench.SUPPLIES and name != "vss"]
     levels = {"xpll.xtdc.xpulse.up": 0.0, "xpll.xtdc.xqegen.qb_first": 1.8, "xpll.xdivider.y": 1.8,
-              "xpll.xphase.clock_cm": 0.0}
+              "xpll.xphase.clock_cm": 0.0, "xpll.i_p": 1.8, "xpll.i_n": 0.0, "xpll.q_p": 1.8, "xpll.q_n": 0.0}
 
     def log(name):
         solved = dict(levels)
@@ -115,7 +130,8 @@ def test_the_bench_prints_its_figures(corner, monkeypatch, capsys):
     assert printed["standby_ua"] == "262.242"
     assert printed["standby_vdd_ua"] == "0.042"
     assert printed["undefined_outputs"] == "0"
-    assert printed["state_nodes_set"] == "4"
+    assert printed["state_nodes_set"] == "8"
+    assert printed["starts_fallen_back"] == "0"
     assert printed["state_nodes_differing"] == "0"
     assert "cpu_min" in printed
     assert sorted(decks) == ["standby", "standby_high", "standby_low", "wake_start", "wake_start_high",
@@ -131,6 +147,7 @@ def test_the_bench_prints_its_figures(corner, monkeypatch, capsys):
 @pytest.mark.parametrize("node, run, row", [
     ("xpll.xtdc.xpulse.up", "standby_high", "standby,xpll.xtdc.xpulse.up,0.0000,1.8000,0.0000"),
     ("xpll.xphase.clock_cm", "wake_start_low", "wake_start,xpll.xphase.clock_cm,0.0000,0.0000,1.8000"),
+    ("xpll.q_n", "standby_low", "standby,xpll.q_n,0.0000,0.0000,1.8000"),
 ])
 def test_the_bench_prints_and_fails_on_a_second_solution(corner, monkeypatch, capsys, node, run, row):
     logs = standby_logs(flipped=node, run=run)
@@ -140,3 +157,17 @@ def test_the_bench_prints_and_fails_on_a_second_solution(corner, monkeypatch, ca
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["state_nodes_differing"] == "1"
     assert row in (corner / "standby_differing.csv").read_text()
+
+
+@pytest.mark.parametrize("fallen", [["wake_start_low"], ["standby_high", "wake_start_low"]])
+def test_the_bench_leaves_uniqueness_undecided_where_a_start_fell_back(corner, monkeypatch, capsys, fallen):
+    logs = standby_logs()
+
+    def run(deck, workdir, name):
+        return ("Note: Starting dynamic gmin stepping\n" if name in fallen else "") + logs(name)
+    monkeypatch.setattr(standby_bench.ngspice, "run", run)
+    with pytest.raises(standby_bench.ngspice.SimulationError, match=fallen[-1]):
+        standby_bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["starts_fallen_back"] == str(len(fallen))
+    assert "state_nodes_differing" not in printed
