@@ -34,6 +34,22 @@ signoff: all
 
 check: test signoff
 
+# CI RECORD
+# After `make check` in a clean clone, what each bench printed in that sign-off run, and its
+# table, so that every figure the README quotes from CI has its log under runs/ci/.
+CI_RUN := build/signoff/pll/spec
+.PHONY: ci-record
+ci-record:
+	test -f $(CI_RUN)/table.md
+	rm -rf runs/ci && mkdir -p runs/ci
+	commit="$(RECORD_COMMIT)"; \
+	for log in $(CI_RUN)/*/*/command.log; do \
+	  point=$${log#$(CI_RUN)/}; point=$${point%/command.log}; \
+	  { echo "command: signoff run signoff/pll.toml, bench $${point%%/*} at $${point#*/}"; \
+	    echo "commit: $$commit"; \
+	    sed -e 's|$(CURDIR)/||g' -e 's|$(CURDIR)|.|g' "$$log"; } > runs/ci/$${point//\//_}.log; done
+	cp $(CI_RUN)/table.md runs/ci/table.md
+
 # PLANTED SLIPS
 # Each patch in tests/slips/ goes on its own copy of the tree, where the suite must fail.
 .PHONY: slips

@@ -531,3 +531,65 @@ was read once more. Rows 44 to 60 continue the numbering.
        the ideal converter on the same ring phases, within 0.3 ps.
      - ``make tdc-step`` through ``signoff sim`` (``runs/tdc_step.log``): missed at commit abc9498,
        3.90 ps at 25 ps against 2.85 ps at 10 ps.
+
+Third review, after the first lock on transistors
+-------------------------------------------------
+
+The tree that first locked on transistors at tt (4.20 ps, 27.6 mW, agreement 3.16 %) was read as
+netlists, records and waveforms, a clean clone was run with a second job beside it, and the
+logic's plan was worked through the three-stage model before the logic is built. The plan was
+fixed with the cases below. Rows 61 to 70 continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 61
+     - With rho = 0 on relock the acquisition gear removes no frequency error, so an oscillator
+       woken 1 fine unit off its kept code relocks over 1 us in 63 % of starts at ss (none at
+       0.5 unit, 15 % at 0.8). The bias filter alone leaves up to 100 kHz after a wake.
+     - high
+     - ``model.relock_us`` swept over the kept-code drift (wake drift, a supply step through the
+       pushing, a temperature step), the tolerance stated in the datasheet, and a drift fit at
+       the kept code or a small relock integral gain if the tolerance must grow.
+     - Not built yet (relock in the model, logic bench). Open item ``case_relock_drift``.
+   * - 62
+     - A band-search drift taken as an end-to-end sum errs by 6.7 codes rms over 16 cycles at ss.
+       A band step 4 units off then peaks at 56 ps and takes 3.4 us to return under 10 ps, with
+       lock still asserted.
+     - high
+     - Drift and coarse step from least-squares slopes (0.4 code rms over 32 cycles), measured
+       across the band pair that is stepped.
+     - Not built yet (band search). Open item ``case_band_search_slope``.
+   * - 63
+     - The three-stage datapath misses by 1.95 ns after synthesis at ss, which leaves the flow 3
+       to 5 ns short, and its input delay of 6.0 ns is under the 6.08 ns recorded for the
+       converter words.
+     - high
+     - The delta-sigma carry from the previous fraction and a parallel-prefix sum first (about
+       4 ns, no latency), an input delay of at least 6.1 ns, and a fourth stage with
+       rho = alpha^2/24 only as a fallback.
+     - Not built yet (datapath). Open items ``case_datapath_closes``, flow_slack_slow and
+       flow_slack_fast.
+   * - 64
+     - At ss one converter code is 18.6 fine units after normalisation, so a start at either end
+       of the band choice has 11 codes of headroom where 19 are needed. No gain scaling cures it
+       (0.28 and 0.70 of seeded draws under 8 ps).
+     - medium
+     - The criterion of 99 of 100 draws applies at tt, where the loop bench runs. At ss and ff
+       the start at both ends of the band choice is judged by the settling run and by relock.
+     - ``tests/test_loop_seeded.py`` at tt. The settling run and relock at the corners are not
+       built yet (open item ``case_start_at_corners``).
+   * - 65
+     - A wake with no committed set, or with the kept code 11 to 17 units off, never shifts gear.
+       Lock is then never declared, so loss of lock never arms.
+     - high
+     - A valid bit on the committed set, a relock time-out that falls back to the gain preset or
+       to cold lock, loss of lock armed from the first update, and register writes through
+       shadow registers applied at wake or at the gear shift.
+     - Not built yet (sequencer and registers). Open item ``case_wake_without_valid_set``.

@@ -171,7 +171,9 @@ These make targets run longer sweeps outside CI and record their results in `run
 
 The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library), Icarus Verilog,
 Yosys, OpenROAD with OpenROAD-flow-scripts, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
-NumPy, SciPy, Matplotlib and pytest, and `signoff`, the sign-off command. `signoff` judges every
+NumPy, SciPy, Matplotlib and pytest, and `signoff`, the sign-off command. `.ci/run` installs
+the Python packages of `requirements.txt` into a virtual environment of its own in `build/venv`,
+because a system Python may refuse `pip install`, and puts it first on `PATH` for the benches. `signoff` judges every
 figure against the specification's limits in `signoff/pll.limits.toml` (an equal copy of the
 locked file); only a run that ends in SIGNOFF PASS is signed off. Rows not met yet, and parts not
 built yet, are listed in `signoff/pending`, which CI prints.
