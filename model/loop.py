@@ -179,6 +179,8 @@ def convert_error(word_error, cycles, rng):
     white = float(word_error.get("white_s", 0.0))
     first_order = float(word_error.get("first_order_states", 0.0))
     slip_rate = float(word_error.get("slip_rate", 0.0))
+    if not np.all(np.isfinite([white, first_order, slip_rate])):
+        raise ValueError("converter error terms must be finite")
     if min(white, first_order, slip_rate) < 0 or slip_rate > 1:
         raise ValueError("converter error terms must be positive, and a slip rate at most 1")
     if (white or first_order or slip_rate) and rng is None:

@@ -125,7 +125,10 @@ def test_replay_takes_the_recorded_words():
 
 def test_word_error_terms_of_a_record():
     terms = word_error_terms({"white_error_ps": 2.0, "first_order_lsb": 0.2, "slips": 3, "samples": 300})
-    assert terms == pytest.approx({"white_s": 2e-12, "first_order_states": 0.2 / np.sqrt(2), "slip_rate": 0.01})
+    assert set(terms) == {"white_s", "first_order_states", "slip_rate"}
+    assert terms["white_s"] * 1e12 == pytest.approx(2.0)
+    assert terms["first_order_states"] == pytest.approx(0.2 / np.sqrt(2))
+    assert terms["slip_rate"] == pytest.approx(0.01)
     assert word_error_terms({"white_error_ps": 25.0, "first_order_lsb": None, "slips": None}) == {"white_s": 25e-12}
     with pytest.raises(ValueError, match="number of samples"):
         word_error_terms({"white_error_ps": 2.0, "slips": 3})
@@ -150,6 +153,28 @@ def test_converter_error_reaches_the_words_with_its_own_shaping():
     first = open_loop_words({"first_order_states": 0.5}) - ideal
     assert np.std(first) > 0.7
     assert np.max(np.abs(np.cumsum(first))) <= 3.5
+
+
+@pytest.mark.parametrize("white_s", [2e-12, 5e-12])
+def test_converter_white_error_has_the_recorded_rms(white_s):
+    for seed in (1, 2):
+        drawn = convert_error({"white_s": white_s}, 20000, np.random.default_rng(seed))
+        assert np.sqrt(np.mean(drawn["white_s"] ** 2)) * 1e12 == pytest.approx(white_s * 1e12, rel=0.02)
+        assert not np.any(drawn["stage2"])
+
+
+def test_words_carry_the_white_error_at_its_rms():
+    # At 5 LSB of white error the requantization adds about 2 % to the words' own rms.
+    ideal = open_loop_words(None, cycles=2000)
+    white = open_loop_words({"white_s": 400e-12}, cycles=2000) - ideal
+    assert np.sqrt(np.mean(white ** 2)) * LSB * 1e12 == pytest.approx(400, rel=0.05)
+
+
+@pytest.mark.parametrize("terms", [{"white_s": np.nan}, {"white_s": np.inf}, {"first_order_states": np.nan},
+                                   {"white_s": -1e-12}, {"slip_rate": 1.5}])
+def test_converter_error_rejects_garbled_terms(terms):
+    with pytest.raises(ValueError, match="finite|positive"):
+        convert_error(terms, 10, np.random.default_rng(0))
 
 
 def test_converter_error_needs_a_generator_and_known_terms():
