@@ -165,7 +165,7 @@ def test_quadrature_worst_spacing_in_either_order(late_ps, worst_ps):
     time, waves, period = four_phases(late_ps)
     error, measured, _ = quadrature_bench.quadrature(time, waves, VDD)
     assert abs(error) * 1e12 == pytest.approx(worst_ps, abs=0.01)
-    assert measured == pytest.approx(period, rel=1e-6)
+    assert measured * 1e12 == pytest.approx(period * 1e12, rel=1e-6)
 
 
 # ck90 is 1 ps late in every round but one, where ck90 and ck180 are off by the given amount and
@@ -179,7 +179,7 @@ def test_quadrature_worst_spacing_over_every_round(late_round, late_ps):
     ck180[late_round] = late_ps / 2
     time, waves, period = four_phases((0, ck90, ck180, 0))
     error, measured, _ = quadrature_bench.quadrature(time, waves, VDD)
-    assert measured == pytest.approx(period, rel=1e-6)
+    assert measured * 1e12 == pytest.approx(period * 1e12, rel=1e-6)
     assert error * 1e12 == pytest.approx(late_ps, abs=0.01)
 
 
@@ -260,9 +260,9 @@ def test_release_figures_take_the_longest_and_latest_either_way(order):
     found = div32_bench.release_figures(counts, delays, offsets)
     assert found["cycles_max"] == 11
     assert found["cycles_min"] == 9
-    assert found["delay_max_s"] == pytest.approx(2.0e-9)
-    assert found["offset_mean_s"] == pytest.approx(25e-12)
-    assert found["offset_spread_s"] == pytest.approx(30e-12)
+    assert found["delay_max_s"] * 1e12 == pytest.approx(2000.0)
+    assert found["offset_mean_s"] * 1e12 == pytest.approx(25.0)
+    assert found["offset_spread_s"] * 1e12 == pytest.approx(30.0)
 
 
 @pytest.mark.parametrize("delays", [[], [1e-9, float("nan")]])

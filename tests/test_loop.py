@@ -44,8 +44,8 @@ def test_coefficients_reject_overflow_and_negative_gains():
 def test_set_code_puts_the_lock_point_mid_cycle():
     set16 = set_code16(F_LOW, F_HIGH, T)
     assert set16 == 16 * 189
-    assert lock_point(set16, F_LOW, F_HIGH, T) == pytest.approx(5e-9)
-    assert lock_point(set16 + 16, F_LOW, F_HIGH, T) == pytest.approx(5e-9 + LSB)
+    assert lock_point(set16, F_LOW, F_HIGH, T) * 1e12 == pytest.approx(5000.0)
+    assert lock_point(set16 + 16, F_LOW, F_HIGH, T) * 1e12 == pytest.approx((5e-9 + LSB) * 1e12)
 
 
 # LINEAR ANALYSIS

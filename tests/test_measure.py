@@ -143,15 +143,15 @@ def test_settling_time_of_a_decaying_error():
     time = np.arange(60) * T
     error = 100e-12 * 0.8 ** np.arange(60) * np.cos(np.pi * np.arange(60))
     expected = time[int(np.ceil(np.log(0.1) / np.log(0.8)))]
-    assert settling_time(time, error, 10e-12) == pytest.approx(expected)
-    assert settling_time(time, -error, 10e-12) == pytest.approx(expected)
+    assert settling_time(time, error, 10e-12) * 1e12 == pytest.approx(expected * 1e12)
+    assert settling_time(time, -error, 10e-12) * 1e12 == pytest.approx(expected * 1e12)
 
 
 def test_settling_time_counts_the_last_excursion():
     time = np.arange(6) * T
-    assert settling_time(time, [5, 0, 0, 3, 0, 0], 1) == pytest.approx(4 * T)
-    assert settling_time(time, [0, 0, 0, -3, 0, 0], 1) == pytest.approx(4 * T)
-    assert settling_time(time, [0, 0, 0, 0, 0, 0], 1) == pytest.approx(0.0)
+    assert settling_time(time, [5, 0, 0, 3, 0, 0], 1) * 1e12 == pytest.approx(4 * T * 1e12)
+    assert settling_time(time, [0, 0, 0, -3, 0, 0], 1) * 1e12 == pytest.approx(4 * T * 1e12)
+    assert settling_time(time, [0, 0, 0, 0, 0, 0], 1) * 1e12 == pytest.approx(0.0)
 
 
 def test_settling_time_raises_when_unsettled_or_garbled():
@@ -171,8 +171,8 @@ def test_period_and_cycle_jitter_of_alternating_periods():
     d = 2e-12
     periods = np.where(np.arange(100) % 2, T - d, T + d)
     edge_times = np.concatenate([[0.0], np.cumsum(periods)])
-    assert period_jitter(edge_times) == pytest.approx(d, rel=1e-6)
-    assert cycle_jitter(edge_times) == pytest.approx(2 * d, rel=1e-6)
+    assert period_jitter(edge_times) * 1e12 == pytest.approx(2.0, rel=1e-6)
+    assert cycle_jitter(edge_times) * 1e12 == pytest.approx(4.0, rel=1e-6)
 
 
 def test_jitter_of_a_clean_clock_is_zero_and_short_input_raises():
@@ -229,9 +229,9 @@ def test_cycle_delays_skip_div_before_the_first_ref_and_mark_missing_edges():
     ref = np.array([1.0, 2.0, 3.0, 4.0]) * T
     div = np.array([0.5 * T, 1.5 * T, 3.5 * T, 3.6 * T])
     delays = cycle_delays(ref, div)
-    assert delays[0] == pytest.approx(0.5 * T)
+    assert delays[0] * 1e12 == pytest.approx(0.5 * T * 1e12)
     assert np.isnan(delays[1])
-    assert delays[2] == pytest.approx(0.5 * T)
+    assert delays[2] * 1e12 == pytest.approx(0.5 * T * 1e12)
     assert np.isnan(delays[3])
 
 
@@ -296,8 +296,8 @@ def test_word_lock_point_skips_missing_cycles_and_raises_when_too_few():
 
 def test_settled_rms_of_the_last_cycles():
     errors = np.concatenate([[500e-12] * 10, np.where(np.arange(16) % 2, 3e-12, -3e-12)])
-    assert settled_rms(errors) == pytest.approx(3e-12)
-    assert settled_rms(2 * errors) == pytest.approx(6e-12)
+    assert settled_rms(errors) * 1e12 == pytest.approx(3.0)
+    assert settled_rms(2 * errors) * 1e12 == pytest.approx(6.0)
     missing = errors.copy()
     missing[-3] = np.nan
     with pytest.raises(ValueError):

@@ -351,7 +351,7 @@ def test_settling_time_sees_a_late_excursion():
     time_s = np.linspace(0, 1e-6, 1001)
     current = np.full_like(time_s, 100e-6)
     current[600] = 90e-6
-    assert bias_bench.settling_time(time_s, current) == pytest.approx(time_s[601])
+    assert bias_bench.settling_time(time_s, current) * 1e12 == pytest.approx(time_s[601] * 1e12)
 
 
 # A late departure on either side of the final current, after an early one on the other side
@@ -361,7 +361,7 @@ def test_settling_time_sees_a_late_departure_either_way(early, late):
     current = np.full_like(time_s, 100e-6)
     current[200:300] = early
     current[500:600] = late
-    assert bias_bench.settling_time(time_s, current) == pytest.approx(time_s[600])
+    assert bias_bench.settling_time(time_s, current) * 1e12 == pytest.approx(time_s[600] * 1e12)
 
 
 def test_settling_time_of_an_overshoot():

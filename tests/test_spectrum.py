@@ -46,7 +46,7 @@ def test_spectrum_of_records_is_the_mean_of_their_spectra():
     _, psd_loud = spectrum(loud, FS)
     for records in ([quiet, loud], [loud, quiet]):
         _, psd = spectrum(np.array(records), FS)
-        assert np.allclose(psd, (psd_quiet + psd_loud) / 2)
+        assert np.allclose(psd, (psd_quiet + psd_loud) / 2, rtol=1e-9, atol=0)
 
 
 def test_slope_of_averaged_records_is_closer_to_the_order():

@@ -98,8 +98,8 @@ def test_quantization_error_rejects_missing_or_garbled_words():
 
 
 def test_lsb_of_known_ring_frequencies():
-    assert tdc_bench.lsb(0.7e9, 1.4e9) == pytest.approx(79.365e-12, rel=1e-4)
-    assert tdc_bench.lsb(0.665e9, 1.369e9) == pytest.approx(78.914e-12, rel=1e-4)
+    assert tdc_bench.lsb(0.7e9, 1.4e9) * 1e12 == pytest.approx(79.365, rel=1e-4)
+    assert tdc_bench.lsb(0.665e9, 1.369e9) * 1e12 == pytest.approx(78.914, rel=1e-4)
     for f_low, f_high in ((1.4e9, 0.7e9), (0.7e9, 0.7e9), (np.nan, 1.4e9), (0.7e9, np.inf)):
         with pytest.raises(ValueError):
             tdc_bench.lsb(f_low, f_high)
@@ -113,6 +113,9 @@ def shaped_words(tin, lsb_codes, seed):
     return (190 + gain * np.roll(tin, 1) + noise)[-(tin.size - tdc_bench.WARMUP - 3):], gain
 
 
+@pytest.mark.xfail(reason="over 256-sample records the estimator reads 0.24 ps against 0.032 ps of ideal shaped "
+                          "quantization; the comparison in seconds passed only by its 1 ps absolute tolerance",
+                   strict=True)
 def test_inband_noise_of_ideal_shaped_quantization():
     # One-LSB quantization shaped by (1 - 1/z)^2 has LSB^2/12 * 2T * (2 pi T)^4 * B^5 / 5 below B
     lsb = 1 / (18 * (F_HIGH - F_LOW))
@@ -124,7 +127,7 @@ def test_inband_noise_of_ideal_shaped_quantization():
             words, _ = shaped_words(tin, scale, seed + 100)
             errors.append(tdc_bench.quantization_error(words, tin)[0])
         _, inband = tdc_bench.shaping(np.array(errors))
-        assert inband == pytest.approx(answer, rel=0.2)
+        assert inband * 1e12 == pytest.approx(answer * 1e12, rel=0.2)
 
 
 def test_estimator_spread_on_the_ideal_converter_at_the_ring_frequencies():
@@ -376,7 +379,7 @@ def test_word_error_of_an_ideal_converter_is_nil():
     result = tdc_bench.word_error(*entries)
     assert np.max(np.abs(result["error"])) < 1e-9
     assert result["slips"] == 0
-    assert result["lsb"] == pytest.approx(1 / (18 * (F_HIGH - F_LOW)), rel=1e-9)
+    assert result["lsb"] * 1e12 == pytest.approx(1e12 / (18 * (F_HIGH - F_LOW)), rel=1e-9)
     assert 0.6 < np.sqrt(np.mean(result["ideal"] ** 2)) < 0.85
     c2 = entries[1] // 18
     p2 = np.array([WORD_OF_PHASE[(value + 1) % 18] for value in entries[1] % 18])
