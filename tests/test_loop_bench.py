@@ -1,3 +1,5 @@
+import csv
+import json
 import sys
 from pathlib import Path
 
@@ -139,7 +141,7 @@ def test_logic_settings_from_known_blocks():
     blocks = {"fl_hz": 2.0e9, "fh_hz": 2.5e9, "fine_step_hz": 400e3, "coarse": 17, "fine": 31.3}
     logic = loop_bench.logic_settings(blocks)
     # NL = 20 and NH = 25 a reference period, so the LSB is 10 ns / 90: 88.9 fine codes at alpha 1
-    assert logic["lsb_s"] == pytest.approx(111.111e-12, rel=1e-5)
+    assert logic["lsb_s"] * 1e12 == pytest.approx(111.111, rel=1e-5)
     assert logic["set_code"] == 16 * 9 * 45
     assert logic["kp"] == round(256 * 0.17 * (10e-9 / 90) * 3.2e9 / (10e-9 * 400e3))
     assert logic["kp"] == 3868
@@ -382,9 +384,68 @@ def test_library_cells_need_their_ends():
         loop_bench.library_cells(".subckt sky130_fd_sc_hd__inv_2 A Y\nX0 Y A 0 0 n w=1 l=1\n")
 
 
-# MAIN FROM A SYNTHETIC RECORD
+# SEEDED MODEL SHARE
 
 BLOCKS = {"fl_hz": 0.6586e9, "fh_hz": 1.3556e9, "coarse": 13, "fine": 38.215, "fine_step_hz": 297.41e3}
+
+
+def fake_seeded(monkeypatch, read_ps):
+    """seeded_errors that gives runs of the given rms in ps, and keeps what it was asked."""
+    asked = []
+
+    def seeded_errors(*args, **options):
+        asked.append((args, options))
+        read = np.asarray(read_ps, dtype=float) * 1e-12
+        return {"read_s": read, "true_s": read / 2}
+    monkeypatch.setattr(loop_model, "seeded_errors", seeded_errors)
+    return asked
+
+
+# A run at 8 ps is not under the bound.
+SHARES = [([3.0, 7.9, 1.0, 12.0], 0.75), ([9.0, 20.0, 7.99, 30.0, 8.0], 0.2)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("read_ps, share", SHARES)
+def test_model_share_counts_the_runs_under_the_bound(monkeypatch, read_ps, share, reverse):
+    read_ps = read_ps[::-1] if reverse else read_ps
+    asked = fake_seeded(monkeypatch, read_ps)
+    logic = loop_bench.logic_settings(BLOCKS)
+    found, runs = loop_bench.model_share(BLOCKS, logic, 3.201e9, 301e3, {"white_s": 2e-12})
+    assert found == pytest.approx(share, abs=1e-12)
+    assert runs["read_s"] * 1e12 == pytest.approx(read_ps)
+    (args, options), = asked
+    assert args[:6] == (BLOCKS["fl_hz"], BLOCKS["fh_hz"], 3.201e9, 301e3, logic["preset_coarse"], logic["preset_fine"])
+    cycles = loop_bench.LAST_CYCLE + 1 - loop_bench.STEP_CYCLE
+    assert args[7:] == (loop_bench.INITIAL_ERROR, cycles, {"white_s": 2e-12}, loop_bench.MODEL_SEEDS)
+    assert options["count"] == loop_bench.SETTLED and options["lock_count"] == loop_bench.LOCK_POINT_CYCLES
+
+
+def test_model_share_of_real_runs_with_and_without_a_large_word_error():
+    logic = loop_bench.logic_settings(BLOCKS)
+    clean, _ = loop_bench.model_share(BLOCKS, logic, 3.2e9, BLOCKS["fine_step_hz"], None, seeds=4)
+    noisy, runs = loop_bench.model_share(BLOCKS, logic, 3.2e9, BLOCKS["fine_step_hz"], {"white_s": 100e-12},
+                                         seeds=4)
+    assert clean == 1.0
+    assert noisy == 0.0 and runs["read_s"].size == 4
+
+
+def test_word_error_case_rejects_a_missing_or_garbled_record(tmp_path):
+    terms = loop_bench.word_error_case()
+    assert terms["white_s"] * 1e12 == pytest.approx(json.loads(loop_bench.WORD_ERROR.read_text())["white_error_ps"])
+    path = tmp_path / "word_error.json"
+    path.write_text(json.dumps({"first_order_lsb": 0.1}))
+    with pytest.raises(KeyError):
+        loop_bench.word_error_case(path)
+    path.write_text('{"white_error_ps": 2.0,')
+    with pytest.raises(ValueError):
+        loop_bench.word_error_case(path)
+    with pytest.raises(FileNotFoundError):
+        loop_bench.word_error_case(tmp_path / "no_such_case.json")
+
+
+# MAIN FROM A SYNTHETIC RECORD
+
 HELD_STEP = 300e3
 
 
@@ -393,8 +454,12 @@ def held_frequency_at(code):
     return 3.2e9 + (40 - code / 64) * HELD_STEP
 
 
-def loop_record(logic):
-    """A loop run's waveforms from the model at the bench's start, its words as the logic latched them."""
+BUMP_CYCLE = loop_bench.STEP_CYCLE + 2    # judged, but before the lock point's cycles
+
+
+def loop_record(logic, bump=0.0):
+    """A loop run's waveforms from the model at the bench's start, its words as the logic latched them,
+    and DIV moved by bump in cycle BUMP_CYCLE alone."""
     length = loop_bench.LAST_CYCLE + 1 - loop_bench.STEP_CYCLE
     gains = loop_bench.model_gains(logic)
     run = loop_model.simulate(BLOCKS["fl_hz"], BLOCKS["fh_hz"], 3.2e9, HELD_STEP, logic["preset_coarse"], 40 * 64,
@@ -403,6 +468,7 @@ def loop_record(logic):
     count = loop_bench.LAST_CYCLE + 1
     delays = np.full(count, run["error_s"][0] + run["lock_point_s"])
     delays[loop_bench.STEP_CYCLE:] = run["error_s"] + run["lock_point_s"]
+    delays[BUMP_CYCLE] += bump
     latched = {name: np.zeros(count) for name in ("units", "d1", "c2", "p2", "t2")}
     latched["units"][:] = 40
     first = loop_bench.STEP_CYCLE + 1
@@ -437,8 +503,20 @@ def bench_environment(monkeypatch, tmp_path, argv):
     monkeypatch.setattr(loop_bench, "trimmed_setup", lambda settings, workdir, sources: (settings, ["buf_4", "inv_2"]))
 
 
-def test_main_prints_the_loop_figures_from_a_synthetic_record(monkeypatch, tmp_path, capsys):
+def agreement_from_record(path, model):
+    """Largest |model - error| from the step on in a written cycle record, in percent of the first error."""
+    rows = list(csv.DictReader(Path(path).read_text().splitlines()))[loop_bench.STEP_CYCLE:]
+    error = np.array([float(row["error_ps"]) for row in rows])
+    other = np.array([float(row[model]) for row in rows])
+    return 100 * np.max(np.abs(other - error)) / abs(error[0])
+
+
+# A DIV edge moved in one judged cycle moves the measured error there and not the replayed model,
+# so agreement_pct reads the move in percent of the initial error.
+@pytest.mark.parametrize("bump_ps, read_ps, share", [(0.0,) + SHARES[0], (25.0,) + SHARES[1]])
+def test_main_prints_the_loop_figures_from_a_synthetic_record(monkeypatch, tmp_path, capsys, bump_ps, read_ps, share):
     bench_environment(monkeypatch, tmp_path, [])
+    asked = fake_seeded(monkeypatch, read_ps)
     held = {name: {"code": code, "dco_hz": held_frequency_at(code), "tin_offset_s": 20e-12, "step_delay_s": 4.9e-9,
                    "cost": {"points": points}}
             for name, code, points in (("fewer", 32 * 64, 9100), ("more", 48 * 64, 9120))}
@@ -448,7 +526,7 @@ def test_main_prints_the_loop_figures_from_a_synthetic_record(monkeypatch, tmp_p
 
     def run_deck(settings, workdir, logic, edges, end, held=False):
         assert not held and logic["preset_fine"] == 40 * 64 and logic["preset_coarse"] == 13
-        table, runs["model"] = loop_record(logic)
+        table, runs["model"] = loop_record(logic, bump_ps * 1e-12)
         return table, {"points": 60000.0, "iterations": 210000.0, "seconds": 2400.0}
 
     monkeypatch.setattr(loop_bench, "run_deck", run_deck)
@@ -473,9 +551,17 @@ def test_main_prints_the_loop_figures_from_a_synthetic_record(monkeypatch, tmp_p
         BLOCKS["fl_hz"], BLOCKS["fh_hz"], T), lsb), 16)
     assert figures["phase_error_ps"] == pytest.approx(expected * 1e12, abs=0.001)
     assert figures["model_phase_error_ps"] == pytest.approx(expected * 1e12, abs=0.001)
-    assert figures["agreement_pct"] < 0.05
-    assert figures["agreement_free_pct"] >= 0
-    assert 0 <= figures["model_share_under_8ps"] <= 1
+    assert figures["agreement_pct"] == pytest.approx(100 * bump_ps / figures["initial_error_ps"], abs=0.05)
+    record = tmp_path / "cycles.csv"
+    assert figures["agreement_pct"] == pytest.approx(agreement_from_record(record, "model_error_ps"), abs=0.01)
+    assert figures["agreement_free_pct"] == pytest.approx(agreement_from_record(record, "model_free_error_ps"),
+                                                          abs=0.01)
+
+    # The seeded runs start where the loop run starts.
+    assert figures["model_share_under_8ps"] == share
+    (args, _), = asked
+    assert args[2:4] == (pytest.approx(figures["preset_dco_ghz"] * 1e9, abs=1e4), pytest.approx(HELD_STEP))
+    assert args[5] == 40 * 64
 
     # Power: 10 mA and 2.5 mA at 1.8 V, and the logic's allowance
     assert figures["supply_dco_mw"] == pytest.approx(4.5)
@@ -497,8 +583,10 @@ def test_main_stops_on_a_swapped_fine_sign(monkeypatch, tmp_path, capsys):
     assert "cannot lock" in out.err
 
 
-def test_main_model_only_prints_the_model_figures(monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("read_ps, share", SHARES)
+def test_main_model_only_prints_the_model_figures(monkeypatch, tmp_path, capsys, read_ps, share):
     bench_environment(monkeypatch, tmp_path, ["--model-only"])
+    asked = fake_seeded(monkeypatch, read_ps)
     monkeypatch.setattr(loop_bench, "held_runs", lambda *args: pytest.fail("no simulation with --model-only"))
     assert loop_bench.main() == 0
     figures = printed(capsys.readouterr().out)
@@ -508,4 +596,7 @@ def test_main_model_only_prints_the_model_figures(monkeypatch, tmp_path, capsys)
                                                                      297.41e3, 3.2e9, T)
     assert figures["settling_edge"] == 16
     assert 0 < figures["acquisition_error_ps"] < 3
-    assert 0 <= figures["model_share_under_8ps"] <= 1
+    assert figures["model_share_under_8ps"] == share
+    (args, _), = asked
+    assert args[2:4] == (3.2e9, BLOCKS["fine_step_hz"])
+    assert args[9] == loop_bench.word_error_case()
