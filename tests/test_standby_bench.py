@@ -83,9 +83,9 @@ def corner(tmp_path, monkeypatch):
     return tmp_path
 
 
-def standby_logs(flipped=None, run="standby_high"):
+def standby_logs(flipped=None, run="standby_high", level=1.8):
     """Operating-point logs of the plain, all-high and all-low runs of both cases; flipped names a
-    node that the run named run leaves high where the others solve it low."""
+    node that the run named run solves at level, and level None leaves it out of that run's log."""
     outputs = [name for name in standby_bench.pll_ports()
                if name not in standby_bench.logic_levels(VDD) and name not in standby_bench.SUPPLIES and name != "vss"]
     levels = {"xpll.xtdc.xpulse.up": 0.0, "xpll.xtdc.xqegen.qb_first": 1.8, "xpll.xdivider.y": 1.8,
@@ -94,7 +94,9 @@ def standby_logs(flipped=None, run="standby_high"):
     def log(name):
         solved = dict(levels)
         if name == run and flipped:
-            solved[flipped] = 1.8
+            solved[flipped] = level
+            if level is None:
+                solved.pop(flipped)
         lines = ["i(vsupply_dco) = -2.622e-04", "i(vsupply) = -4.2e-08"]
         lines += [f"v({output}) = {1.8 if output.startswith('ck') else 0.0:e}" for output in outputs]
         lines += [f"{node} = {level:e}" for node, level in solved.items()]
@@ -140,3 +142,28 @@ def test_the_bench_prints_and_fails_on_a_second_solution(corner, monkeypatch, ca
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["state_nodes_differing"] == "1"
     assert row in (corner / "standby_differing.csv").read_text()
+
+
+# The plain solution is the third one of each case: a node that only it solves apart differs too.
+@pytest.mark.parametrize("node, run, level, row", [
+    ("xpll.xtdc.xpulse.up", "standby", 1.8, "standby,xpll.xtdc.xpulse.up,1.8000,0.0000,0.0000"),
+    ("xpll.xtdc.xqegen.qb_first", "standby", 0.0, "standby,xpll.xtdc.xqegen.qb_first,0.0000,1.8000,1.8000"),
+    ("xpll.xphase.clock_cm", "wake_start", 1.8, "wake_start,xpll.xphase.clock_cm,1.8000,0.0000,0.0000"),
+    ("xpll.xdivider.y", "wake_start", 0.0, "wake_start,xpll.xdivider.y,0.0000,1.8000,1.8000"),
+])
+def test_the_bench_fails_on_a_plain_solution_apart_from_both_nodesets(corner, monkeypatch, capsys, node, run, level,
+                                                                     row):
+    logs = standby_logs(flipped=node, run=run, level=level)
+    monkeypatch.setattr(standby_bench.ngspice, "run", lambda deck, workdir, name: logs(name))
+    with pytest.raises(standby_bench.ngspice.SimulationError, match=node):
+        standby_bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["state_nodes_differing"] == "1"
+    assert (corner / "standby_differing.csv").read_text().splitlines()[1:] == [row]
+
+
+def test_the_bench_fails_on_a_wake_start_without_a_state_node(corner, monkeypatch):
+    logs = standby_logs(flipped="xpll.xphase.clock_cm", run="wake_start", level=None)
+    monkeypatch.setattr(standby_bench.ngspice, "run", lambda deck, workdir, name: logs(name))
+    with pytest.raises(ValueError, match="xpll.xphase.clock_cm"):
+        standby_bench.main()
