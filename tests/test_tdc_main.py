@@ -47,9 +47,12 @@ def held_bits(time, changes, values, width):
 
 
 def converter_table(tin, period=tdc.PERIOD, vdd=1.8, white_s=0.0, ratio=1.0, force=None, seed=0, step=5e-12,
-                    restart_s=0.0):
+                    restart_s=0.0, flip_t2=(), flipped=None):
     """Waveforms of an ideal converter with a white TIN error of white_s rms over the run, as the
     bench's probes record them.
+
+    Of the cycles in flip_t2, those where ring 2 holds at phase index 5 to 8 register their
+    toggle bit inverted, which the decode flags; they are appended to flipped.
 
     Ring 1 runs at fH while TIN is high and ring 2 at ratio times ring 1's rate inside
     QE1, which opens after REF and closes after the second phase-0 edge after REF. Ring 2's
@@ -92,7 +95,13 @@ def converter_table(tin, period=tdc.PERIOD, vdd=1.8, white_s=0.0, ratio=1.0, for
     total = np.floor(STATES * np.interp(dclk2, time, phase2)).astype(int) % 144
     c2 = total // STATES
     p2 = np.array([WORD_OF_PHASE[(value + 1) % STATES] for value in total % STATES])
-    fields = {"d1": (dclk1, d1, 5), "c2": (dclk2, c2, 3), "p2": (dclk2, p2, 9), "t2": (dclk2, (c2 ^ p2) & 1, 1)}
+    toggle = (c2 ^ p2) & 1
+    index = (total % STATES + 1) % STATES
+    inverted = [n for n in flip_t2 if 5 <= index[n] <= 8]
+    toggle[inverted] ^= 1
+    if flipped is not None:
+        flipped.extend(inverted)
+    fields = {"d1": (dclk1, d1, 5), "c2": (dclk2, c2, 3), "p2": (dclk2, p2, 9), "t2": (dclk2, toggle, 1)}
     for name, (clock, values, bits) in fields.items():
         for k, bit in enumerate(held_bits(time, clock + REGISTER_DELAY, values, bits)):
             table[name if name == "t2" else f"{name}_{k}"] = vdd * bit
@@ -122,15 +131,20 @@ def printed(text):
             if " = " in line and line.split(" = ")[0] != "commit"}
 
 
-def mocked_runs(monkeypatch, white_s):
-    """converter_run from converter_table, with the deck's options as the bench passes them."""
+def mocked_runs(monkeypatch, white_s, seed=None, flips=None):
+    """converter_run from converter_table, with the deck's options as the bench passes them.
+
+    white_s and seed may be functions of the step; the seed is the run's length otherwise.
+    flips (cycles, flipped) inverts toggle bits of the seeded records as converter_table does."""
     seen = []
 
     def converter_run(settings, name, tin, workdir=None, step=tdc.STEP, header=None, force=None,
                       period=tdc.PERIOD, breaks=tdc.BREAKS):
         seen.append((name, step, force, breaks, header is not None))
         white = white_s(step) if callable(white_s) else white_s
-        table = converter_table(tin, period, settings["vdd"], white, force=force, seed=len(tin))
+        cycles, flipped = flips if flips and name.startswith("record_") else ((), None)
+        table = converter_table(tin, period, settings["vdd"], white, force=force,
+                                seed=len(tin) if seed is None else seed(step), flip_t2=cycles, flipped=flipped)
         return table, 2.5e-3
     monkeypatch.setattr(tdc, "converter_run", converter_run)
     return seen
@@ -180,6 +194,30 @@ def test_bench_prints_its_figures_from_a_synthetic_record(corner, monkeypatch, c
     assert figures["shaping_db_per_decade"] < figures["ideal_shaping_db_per_decade"]
 
 
+# Two known answers each. The records of an ideal converter are shaped as the ideal model's on the
+# same input, and 300 ps of white error swamps the quantization over the slope's band, so that its
+# spectrum is flat. Toggle bits inverted where ring 2 holds mid-period are flagged one by one.
+@pytest.mark.parametrize("white_s, flip", [(0.0, False), (300e-12, True)])
+def test_bench_prints_the_shaping_and_the_flags_of_its_records(corner, monkeypatch, capsys, white_s, flip):
+    monkeypatch.setattr(tdc, "SAMPLES", 128)
+    monkeypatch.setattr(tdc, "SWEEP_SAMPLES", 8)
+    monkeypatch.setattr(tdc, "WARMUP", 4)
+    monkeypatch.setattr(tdc, "IDEAL_SEED_SETS", 1)
+    flipped = []
+    mocked_runs(monkeypatch, white_s, flips=(range(6, 126), flipped) if flip else None)
+    assert tdc.main([]) == 0
+    figures = printed(capsys.readouterr().out)
+    if white_s:
+        assert abs(figures["shaping_db_per_decade"]) < 3
+    else:
+        ideal, _ = tdc.ideal_shaping(F_LOW, F_HIGH, tdc.SEEDS, count=128)
+        assert ideal > 25
+        assert figures["shaping_db_per_decade"] == pytest.approx(ideal, abs=3)
+    assert len(flipped) > 20 if flip else not flipped
+    assert figures["flagged_samples"] == len(flipped)
+    assert figures["slipped_samples"] == 0 and figures["disagree_count"] == 0
+
+
 def test_bench_fails_on_a_record_whose_rings_stop(corner, monkeypatch):
     monkeypatch.setattr(tdc, "SAMPLES", 64)
     monkeypatch.setattr(tdc, "SWEEP_SAMPLES", 8)
@@ -212,6 +250,39 @@ def test_step_check_compares_the_white_error_at_both_steps(corner, monkeypatch, 
         figures["white_error_ps"] - figures["fine_white_error_ps"], abs=1e-5)
     assert figures["white_error_paired_ps"] == pytest.approx(abs(scale - 1) * figures["fine_white_error_ps"], abs=0.01)
     assert figures["cpu_min"] == pytest.approx(3.0)
+
+
+# Independent white errors at the two steps: the paired rms is about 1.4 times either one, yet the
+# white error referred to TIN differs only by the rms that each run was given. Seeds 1 and 39 both
+# read 1.99 ps over the 32 samples for 2 ps given.
+@pytest.mark.parametrize("bench_ps, fine_ps, status", [(2.0, 2.0, 0), (2.1, 2.0, 0), (2.0, 2.1, 0),
+                                                       (2.6, 2.0, 1), (2.0, 2.6, 1)])
+def test_step_check_judges_the_white_error_and_not_the_paired_rms(corner, monkeypatch, capsys, bench_ps, fine_ps,
+                                                                   status):
+    monkeypatch.setattr(tdc, "WARMUP", 4)
+    mocked_runs(monkeypatch, lambda step: 1e-12 * (bench_ps if step == tdc.STEP else fine_ps),
+                seed=lambda step: 1 if step == tdc.STEP else 39)
+    assert tdc.main(["--step-check"]) == status
+    figures = printed(capsys.readouterr().out)
+    assert figures["white_error_ps"] == pytest.approx(bench_ps, rel=0.02)
+    assert figures["fine_white_error_ps"] == pytest.approx(fine_ps, rel=0.02)
+    assert figures["white_error_paired_ps"] > max(bench_ps, fine_ps) + 0.3
+
+
+def test_step_check_fails_on_a_fine_run_whose_ring_stops(corner, monkeypatch):
+    monkeypatch.setattr(tdc, "WARMUP", 4)
+    mocked_runs(monkeypatch, 2e-12)
+    run = tdc.converter_run
+
+    def stopped(settings, name, tin, **options):
+        table, power = run(settings, name, tin, **options)
+        if options["step"] == tdc.FINE_STEP:
+            for k in range(9):
+                table[f"ring2_{k}"] = np.full_like(table["time"], table[f"ring2_{k}"][0])
+        return table, power
+    monkeypatch.setattr(tdc, "converter_run", stopped)
+    with pytest.raises(ValueError):
+        tdc.main(["--step-check"])
 
 
 def test_bench_refuses_unknown_arguments(corner):
