@@ -90,24 +90,32 @@ def test_corner_slack_rejects_a_report_of_the_other_corner():
 
 
 # CORNER TIMING SCRIPT
-def corner_timing(folder, constraints):
-    """Setup and hold slack that flow/corner_timing.tcl writes for timing_pair.v under the given constraints.
+def timing_runs(folder, constraints, design="timing_pair", parasitics=True):
+    """Runs of flow/corner_timing.tcl on a linked test design, and the report that it was to write.
 
     The design is linked without placement and read with a stand-in parasitics file."""
     assert shutil.which("openroad"), "openroad is not installed, so the corner timing script cannot run"
     assert os.environ.get("FLOW_HOME"), "FLOW_HOME is not set"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     liberty = Path(os.environ["PDK_ROOT"]) / SLOW.relative_to("/pdk")
-    results = folder / constraints
+    results = folder / f"{design}_{constraints}"
     results.mkdir()
-    shutil.copy(CASES / "timing_pair.spef", results / "6_final.spef")
+    if parasitics:
+        shutil.copy(CASES / f"{design}.spef", results / "6_final.spef")
     report = results / "corner.rpt"
-    environment = dict(os.environ, CORNER_LIBERTY=str(liberty), RESULTS=str(results), DESIGN="timing_pair",
-                       NETLIST=str(CASES / "timing_pair.v"), CONSTRAINTS=str(CASES / f"{constraints}.sdc"),
+    environment = dict(os.environ, CORNER_LIBERTY=str(liberty), RESULTS=str(results), DESIGN=design,
+                       NETLIST=str(CASES / f"{design}.v"), CONSTRAINTS=str(CASES / f"{constraints}.sdc"),
                        REPORT=str(report))
-    for script in (CASES / "timing_link.tcl", flow_bench.ROOT / "flow" / "corner_timing.tcl"):
-        run = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=results, env=environment,
-                             capture_output=True, text=True, timeout=300)
+    runs = [subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=results, env=environment,
+                           capture_output=True, text=True, timeout=300)
+            for script in (CASES / "timing_link.tcl", flow_bench.ROOT / "flow" / "corner_timing.tcl")]
+    return runs, report, liberty
+
+
+def corner_timing(folder, constraints, design="timing_pair"):
+    """Setup and hold slack that flow/corner_timing.tcl writes for a test design under the given constraints."""
+    runs, report, liberty = timing_runs(folder, constraints, design)
+    for run in runs:
         assert run.returncode == 0 and "[ERROR" not in run.stdout, run.stdout + run.stderr
     return flow_bench.corner_slack(report, liberty)
 
@@ -122,6 +130,24 @@ def test_corner_timing_reports_the_worst_path_of_each_check(tmp_path):
     assert near["hold_slack_ns"] < far["hold_slack_ns"] - 0.2
     assert both["setup_slack_ns"] == pytest.approx(far["setup_slack_ns"], abs=2e-4)
     assert both["hold_slack_ns"] == pytest.approx(near["hold_slack_ns"], abs=2e-4)
+
+
+def test_corner_timing_propagates_the_clock_through_its_buffers(tmp_path):
+    # timing_skew clocks both capturing flip-flops through four clock buffers, so their clock comes
+    # later by the same delay in the setup and the hold check. Ideal clocks time both designs alike.
+    pair = corner_timing(tmp_path, "timing_pair")
+    skew = corner_timing(tmp_path, "timing_pair", design="timing_skew")
+    gained = skew["setup_slack_ns"] - pair["setup_slack_ns"]
+    lost = pair["hold_slack_ns"] - skew["hold_slack_ns"]
+    assert gained > 0.3 and lost > 0.3
+    assert gained == pytest.approx(lost, abs=0.02)
+
+
+def test_corner_timing_fails_without_parasitics(tmp_path):
+    runs, report, _ = timing_runs(tmp_path, "timing_pair", design="timing_skew", parasitics=False)
+    assert runs[0].returncode == 0
+    assert runs[1].returncode != 0 or "[ERROR" in runs[1].stdout
+    assert not report.exists()
 
 
 # LIBERTY OF THE PDK
