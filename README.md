@@ -149,9 +149,12 @@ make          # builds the logic for simulation
 make check    # pytest, then `signoff run` on every configuration in signoff/
 ```
 
-pytest keeps one listed miss, `tests/test_loop.py::test_acquisition_gear_peaks_about_2_db`, an
-expected failure that does not fail CI: at the converter's real timing the plan's first acquisition
-gear peaks by 7.1 dB (`doc/notes/acquisition-peaking.md`).
+pytest keeps two listed misses, expected failures that do not fail CI:
+
+| Test | Miss |
+| --- | --- |
+| `tests/test_loop.py::test_acquisition_gear_peaks_about_2_db` | at the converter's real timing the plan's first acquisition gear peaks by 7.1 dB (`doc/notes/acquisition-peaking.md`) |
+| `tests/test_tdc_bench.py::test_inband_noise_of_ideal_shaped_quantization` | over 256-sample records the in-band noise estimator reads 0.24 ps where ideal shaped quantization gives 0.032 ps, so the printed in-band noise is pessimistic (`doc/notes/tdc-inband-estimator.md`) |
 
 These make targets run longer sweeps outside CI and record their results in `runs/`:
 
