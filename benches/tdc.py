@@ -54,8 +54,9 @@ WORD = ([f"d1_{k}" for k in range(5)] + [f"c2_{k}" for k in range(3)] + [f"p2_{k
         + ["t2"])
 STAGE2_WORD = [f"c2_{k}" for k in range(3)] + [f"p2_{k}" for k in range(9)] + ["t2"]
 PROBES = (["ref", "qe", "dclk1", "dclk2"] + [f"ring1_{k}" for k in range(9)] + [f"ring2_{k}" for k in range(9)]
-          + [f"count1_{k}" for k in range(5)])
+          + [f"count1_{k}" for k in range(5)] + ["tin1", "tin2"])
 PROBE_NODES = {f"count1_{k}": f"xtdc.xcount1.o{k}" for k in range(5)}
+PROBE_NODES.update(tin1="xtdc.sw1", tin2="xtdc.sw2")   # each ring's band-control input
 
 # ss as the limits define it, for the run with TIN held low
 SLOW = {"process": "ss", "res_cap": "high", "vdd": 1.71, "temp": 105}
@@ -852,6 +853,29 @@ def record_figures(settings, name, tin, table, warmup=None):
             "word": word}
 
 
+def control_peaks(tables, start=ENABLE_AT):
+    """Highest level (V) of each ring's band-control input after start over the runs, keyed by ring."""
+    if not tables:
+        raise ValueError("no converter run to read the band-control inputs from")
+    peaks = {}
+    for ring in (1, 2):
+        levels = []
+        for table in tables:
+            name = f"tin{ring}"
+            if name not in table or "time" not in table:
+                raise ValueError(f"converter table lacks {name}")
+            time = np.asarray(table["time"], dtype=float)
+            wave = np.asarray(table[name], dtype=float)
+            if wave.shape != time.shape or not (np.all(np.isfinite(wave)) and np.all(np.isfinite(time))):
+                raise ValueError(f"{name} is garbled")
+            after = wave[time > start]
+            if after.size == 0:
+                raise ValueError(f"{name} has no points after {start * 1e9:.3f} ns")
+            levels.append(after.max())
+        peaks[ring] = float(max(levels))
+    return peaks
+
+
 def cpu_minutes(start):
     end = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(e.ru_utime + e.ru_stime - (s.ru_utime + s.ru_stime) for s, e in zip(start, end)) / 60
@@ -960,6 +984,9 @@ def main(arguments=None):
     words_ss = words_after_ref(late_table["time"], late_edges[1:], [late_table[bit] for bit in STAGE2_WORD], slow_vdd)
     setup_ss, hold_ss = dclk1_margins(late_table, slow_vdd, late_edges[1])
 
+    # band-control inputs over the tt runs
+    tin_peaks = control_peaks([runs[seed][0] for seed in SEEDS] + [sweep_table])
+
     figures = {
         "shaping_db_per_decade": slope,
         "ideal_shaping_db_per_decade": ideal_slope,
@@ -992,6 +1019,8 @@ def main(arguments=None):
         "words_after_ref_ns": words_ss * 1e9,
         "dclk1_setup_ss_ps": setup_ss * 1e12,
         "dclk1_hold_ss_ps": hold_ss * 1e12,
+        "tin1_peak_v": tin_peaks[1],
+        "tin2_peak_v": tin_peaks[2],
         "lsb_ps": lsb(f_low, f_high) * 1e12,
         "gain_lsb_ps": 1e12 / np.mean(gains),
         "ring1_lsb_ps": word["word_lsb_ps"],

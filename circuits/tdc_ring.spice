@@ -7,8 +7,8 @@ xmgate_onp gate_on gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=
 xmgate_onn gate_on gate_b vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; gate inverter, n side
 xmsw_bp sw_b sw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; band NAND, TIN side, the TIN inverter's pull-up
 xmsw_gp sw_b gate vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; band NAND, gate side, cuts the nine 9 um high-band headers off with the low band
-xmsw_bn sw_b sw sw_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series pull-down, wide so ring 2's high band is on early in its window
-xmsw_gn sw_mid gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series pull-down, at the rail so the node is low before TIN arrives
+xmsw_gn sw_b gate sw_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series pull-down, wide so ring 2's high band is on early in its window
+xmsw_bn sw_mid sw vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series pull-down, TIN at the rail so its stack node stays low when the gate cuts the stack and does not lift TIN through the channel
 xmsw_hold sw_mid gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the stack node low while the gate is off
 xmsw_onp sw_up gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; series pull-up of the band NOR, wide for the same early restart
 xmsw_onp2 sw_on sw_b sw_up vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; series pull-up

@@ -818,3 +818,45 @@ def test_match_figures_keep_the_sign_of_a_known_mismatch(ratio):
 def test_match_figures_reject_a_missing_error():
     with pytest.raises(ValueError):
         tdc_match.match_figures(np.nan, 4, 0.25)
+
+
+# BAND-CONTROL PEAKS
+
+def control_table(peak1, peak2, step=5e-12):
+    """Band-control inputs that rise to the rail and, in one window, overshoot to the given peaks."""
+    time = np.arange(0, 12e-9, step)
+    tables = {}
+    for ring, peak in ((1, peak1), (2, peak2)):
+        level = 1.8 * np.clip((time - 3e-9) / 100e-12, 0, 1)
+        level += (peak - 1.8) * np.exp(-(((time - (5e-9 + ring * 1e-9)) / 80e-12) ** 2))
+        tables[f"tin{ring}"] = level
+    return {"time": time, **tables}
+
+
+def test_control_peaks_of_a_known_overshoot():
+    quiet = control_table(1.8, 1.8)
+    loud = control_table(1.86, 2.18)
+    peaks = tdc_bench.control_peaks([quiet, loud])
+    assert peaks[1] == pytest.approx(1.86, abs=1e-4)
+    assert peaks[2] == pytest.approx(2.18, abs=1e-4)
+    assert tdc_bench.control_peaks([quiet]) == pytest.approx({1: 1.8, 2: 1.8}, abs=1e-4)
+
+
+def test_control_peaks_leave_out_the_standby_operating_point():
+    table = control_table(1.8, 1.8)
+    table["tin2"] = np.where(table["time"] < tdc_bench.ENABLE_AT, 2.5, table["tin2"])
+    assert tdc_bench.control_peaks([table])[2] == pytest.approx(1.8, abs=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "short", "none"])
+def test_control_peaks_reject_missing_or_garbled_inputs(damage):
+    table = control_table(1.8, 2.0)
+    if damage == "missing":
+        del table["tin1"]
+    elif damage == "nan":
+        table["tin2"][400] = np.nan
+    elif damage == "short":
+        table["tin2"] = table["tin2"][:-3]
+    tables = [] if damage == "none" else [control_table(1.8, 1.8), table]
+    with pytest.raises(ValueError):
+        tdc_bench.control_peaks(tables)

@@ -78,6 +78,8 @@ def converter_table(tin, period=tdc.PERIOD, vdd=1.8, white_s=0.0, ratio=1.0, for
 
     table = {"time": time, "ref": vdd * pulses(time, references, np.full(cycles, period / 2))}
     table["qe"] = vdd * pulses(time, opens, closes - opens)
+    table["tin1"] = vdd * pulses(time, references, width)
+    table["tin2"] = vdd * pulses(time, opens, closes - opens)
     dclk1 = first_edge + DCLK1_DELAY
     dclk2 = closes + DCLK2_DELAY
     table["dclk1"] = vdd * pulses(time, dclk1, np.full(cycles, 1e-9))
@@ -173,6 +175,7 @@ def test_bench_prints_its_figures_from_a_synthetic_record(corner, monkeypatch, c
     # TIN held low at ss: the window ends on the second fL edge, then DCLK2 and the register
     assert 2 / F_LOW < figures["words_after_ref_ns"] * 1e-9 < 2 / F_LOW + 0.5e-9
     assert figures["words_after_ref_tt_ns"] * 1e-9 < 2 / F_HIGH + 0.5e-9
+    assert figures["tin1_peak_v"] == pytest.approx(1.8) and figures["tin2_peak_v"] == pytest.approx(1.8)
     assert figures["power_mw"] == pytest.approx(2.5)
     assert figures["cpu_min"] == pytest.approx(3.0)
     assert figures["ideal_shaping_spread_db"] > 0
