@@ -165,3 +165,41 @@ No sizing met both the mismatch bar and the record's bar, and the converter benc
 | fL, fH (GHz) | 0.6586, 1.3556 | 0.6571, 1.3643 | 0.6571, 1.3643 |
 
 The converter is usable again. Ring 2 stops early, no sample is flagged, and the counter always agrees with the phase register to within what the decode mends. The word error of 0.337 LSB splits into 0.319 from the ten slipped words, 0.129 from stage 2's first-order error and 0.026 from ring 1's white error. The ten words lie 0 to 0.08 states past the half-state tolerance against the phase that ring 2 resumed from (nine in the second record, one in the first), in residues that spread 0.54 to 0.56 states rms. In 4 of the 578 windows a node of ring 2 still crossed mid-supply 0.4 to 1.0 ns after QE1 fell, before DCLK2. The shaping slope still misses its 30 dB/decade. What sets the rest of the gap to the ideal converter's 34.9 was not split in this run.
+
+## Band-control overshoot on ring 2's TIN
+
+QE1 closes while TIN is still high in every conversion. In the band NAND as built, TIN's 8 um series pull-down drove the NAND output and the gate's 8 um device sat at vss. When QE1 fell, the gate's device cut the stack at the rail and the 18 um pull-up raised the NAND output. The stack node rose with it through TIN's device, which was still on, and that device's channel charge lifted ring 2's TIN, an and2_2 output, to 2.18 V, 112 ps a window above 1.95 V. Ring 1's gate is `en_on`, which never falls in operation, so its TIN reached only 1.84 V, from TIN's own edges.
+
+The two series devices now swap places. The gate's device drives the NAND output and TIN's device sits at vss, so when QE1 falls the stack is cut at the output and the stack node stays at vss through TIN's device. Both rings use the same cell, so ring 1 changes with ring 2 and both still switch band at the same instant. The minimum hold still holds the stack node while the gate is off and TIN is low.
+
+We compared the built form with three others. The timing columns are medians over the windows of the mismatch deck without mismatch (eleven windows, TIN forced high) and, after the slash, of the converter bench's deck with a 14-sample seeded record (44 windows). The last swing is the last node of ring 2 to pass both Schmitt levels after QE1 falls. All runs are at tt on the schematic, with signoff's corner header and init file.
+
+| Form | Ring 2's TIN peak (V) | Ring 1's TIN peak, converter deck (V) | QE1 rise, 10 to 90 % (ps) | NAND output low after QE1 rises (ps) | NOR output 90 % high after QE1 rises (ps) | NAND output high after QE1 falls (ps) | Last ring-2 swing after QE1 falls, converter deck, median and latest (ps) | Stage-2 gain error without mismatch (%) |
+|---|---|---|---|---|---|---|---|---|
+| as built, TIN's device at the output | 2.18 / 2.18 | 1.84 | 250 / 249 | 277 / 281 | 484 / 489 | 88 / 88 | 164, 266 | +0.126 |
+| and2_4 for both rings' TIN | 2.08 / 2.07 | 1.86 | 254 / 253 | 247 / 253 | 452 / 457 | 88 / 88 | 156, 246 | +0.083 |
+| 5.2 um series devices | 2.08 / 2.08 | 1.85 | 236 / 235 | 281 / 286 | 502 / 507 | 84 / 84 | 158, 264 | +0.059 |
+| series devices swapped (kept) | 1.85 / 1.85 | 1.84 | 225 / 225 | 269 / 273 | 474 / 480 | 82 / 83 | 147, 262 | +0.045 |
+
+A stronger TIN driver or a smaller stack only trims the overshoot, because the charge comes from the stack node rising while TIN's device conducts. With the swap, ring 2's high band comes on a little earlier and ring 2 stops as before. In the converter bench at commit 664b6ce the TIN peaks over the two records and the sweep were 1.842 V for ring 1 and 1.846 V for ring 2.
+
+| Figure | Clean-clone CI run of 56e9add | Converter bench at 664b6ce |
+|---|---|---|
+| Shaping slope (dB/decade) | 26.95 (ideal 34.93) | 26.99 (ideal 34.48) |
+| In-band noise (ps) | 0.78 | 0.84 |
+| Word error (LSB rms) | 0.337 | 0.373 |
+| White error referred to TIN (ps) | 2.03 | 1.90 |
+| First-order error (LSB rms) | 0.129 | 0.120 |
+| Stage-2 slips in 512 words | 10 | 10 |
+| Flagged samples, disagreeing words | 0, 0 | 0, 0 |
+| Counters mended by the decode | 19 | 13 |
+| Stage-2 gain error, converter bench (%) | -0.078 | -0.220 |
+| Hold error (period rms) | not read | 0.0033 |
+| Mismatch run, worst of ten (%) | 0.671 | 0.863 |
+| Step record, 25 and 10 ps (ps) | 1.89, 1.45 | 1.87, 1.48 |
+
+The converter figures come from `signoff sim signoff/pll.toml tdc --corner tt` and `signoff sim signoff/pll.toml tdc_match --corner tt`, and the step record from `make tdc-step`, all at commit 664b6ce outside CI on the schematic. The word error is 0.036 LSB higher with the same number of slips. Its white and first-order parts both fell, so the rise comes from where the ten slipped words fall in the records. No completed ring-2 swing came later than 400 ps after QE1 fell in the 518 windows of the two records.
+
+The mismatch run's worst sample rose from 0.671 to 0.863 %. The swap moves ring 2's periods 0.4 to 0.6 ns into each window by about 0.1 % slower, while ring 2's settled period and ring 1's are unchanged (733.0 against 734.3 ps without mismatch in both forms). Over the ten samples the figure moved by -0.075 % on average, and by -0.19 % in the sixth, whose settled periods (ring 1 730.5 ps, ring 2 736.2 ps) are the same in both forms. Delaying `tdc_en` by 50 ps moved that sample from -0.863 to -0.736 %, because the bench counts periods over windows whose lengths follow ring 1's phase at REF. We ran the same deck at twenty further seeds (11 to 30). The worst of each ten was 0.83 and 0.90 % for the swapped stack against 0.84 and 0.99 % for the stack as built. Over all thirty samples the mean is +0.07 % against +0.12 %, and the spread 0.41 % rms in both. Ring 1's node loads at 2.54 fF instead of 2.52 fF moved the figure without mismatch to +0.17 % and left the sixth sample at -0.84 %, so the loads were not changed.
+
+The swap removes the overshoot on TIN but not the overstress of ring 2 itself. When QE1 cuts ring 2, the gates of its cut headers and footers move and couple into the stages' header and footer nodes, which reach 2.20 V and -0.36 V in both forms. Ring 2's nfets then see up to 2.16 V from gate to source, for about 1 ns a window, and its pfets up to 2.02 V (mismatch deck without mismatch, tt, schematic). This is open.
