@@ -170,7 +170,7 @@ The converter is usable again. Ring 2 stops early, no sample is flagged, and the
 
 QE1 closes while TIN is still high in every conversion. In the band NAND as built, TIN's 8 um series pull-down drove the NAND output and the gate's 8 um device sat at vss. When QE1 fell, the gate's device cut the stack at the rail and the 18 um pull-up raised the NAND output. The stack node rose with it through TIN's device, which was still on, and that device's channel charge lifted ring 2's TIN, an and2_2 output, to 2.18 V, 112 ps a window above 1.95 V. Ring 1's gate is `en_on`, which never falls in operation, so its TIN reached only 1.84 V, from TIN's own edges.
 
-The two series devices now swap places. The gate's device drives the NAND output and TIN's device sits at vss, so when QE1 falls the stack is cut at the output and the stack node stays at vss through TIN's device. Both rings use the same cell, so ring 1 changes with ring 2 and both still switch band at the same instant. The minimum hold still holds the stack node while the gate is off and TIN is low.
+The two series devices now swap places. The gate's device drives the NAND output and TIN's device sits at vss, so when QE1 falls the stack is cut at the output and the stack node stays at vss through TIN's device. Both rings use the same cell, so ring 1 changes with ring 2 and both still switch band at the same instant. The minimum hold still holds the stack node while the gate is off and TIN is low. The standby bench (`signoff sim signoff/pll.toml standby --corner tt`, schematic, commit 664b6ce) gave 517 state nodes set, none differing between the operating points, and 0.038 uA from vdd.
 
 We compared the built form with three others. The timing columns are medians over the windows of the mismatch deck without mismatch (eleven windows, TIN forced high) and, after the slash, of the converter bench's deck with a 14-sample seeded record (44 windows). The last swing is the last node of ring 2 to pass both Schmitt levels after QE1 falls. All runs are at tt on the schematic, with signoff's corner header and init file.
 
