@@ -593,3 +593,63 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
        to cold lock, loss of lock armed from the first update, and register writes through
        shadow registers applied at wake or at the gear shift.
      - Not built yet (sequencer and registers). Open item ``case_wake_without_valid_set``.
+   * - 66
+     - A clean clone with one extra job beside it failed: the ``dco`` bench at tt outran its 20
+       minutes in three runs (14 CPU minutes alone), because the benches started side by side
+       ask for more cores than the machine has. ``.ci/run`` also failed where ``python3`` is the
+       Debian system Python, which refuses ``pip install``.
+     - high
+     - Every bench off CI's longest path runs niced (``model/ngspice.py``), so the loop and the
+       converter records keep a core each whatever runs beside CI. Each bench's ``minutes`` is
+       at least twice its wall time in CI. ``.ci/run`` installs the Python packages into a
+       virtual environment of its own under ``build/``.
+     - ``tests/test_measure.py`` checks the niceness of a bench and of the simulations it starts.
+       A clean-clone CI run with one extra single-core job beside it (README). The suite passes
+       in a virtual environment of the Debian system Python.
+   * - 67
+     - Five slips passed the suite: the seeded share counted with ``>``, the standby count
+       without the plain solution, the converter step check judged on the paired rms, the
+       model's white word error doubled, and the flow timed with ideal clocks. Three assertions
+       in the loop bench's tests could not fail, and times compared in seconds passed within
+       the 1 ps that ``pytest.approx`` adds.
+     - medium
+     - A known-answer test for each slip, with unequal values in both orders, and times compared
+       in ps.
+     - ``make slips`` (``runs/slips.log``), with the five slips in ``tests/slips/``. The flow
+       slip is caught by OpenROAD timing a register pair clocked through four clock buffers.
+       Comparing in ps showed the in-band noise estimator reading 0.24 ps against a known
+       0.032 ps, kept as a listed miss (``doc/notes/tdc-inband-estimator.md``).
+   * - 68
+     - Ring 2's band-control input (its TIN gated by QE1) was pushed to 2.18 V for about 0.2 ns
+       after every window, through the channel of the band NAND's series pull-down, above the
+       1.8 V devices' rating.
+     - medium
+     - The band NAND's series pull-downs are swapped in both rings' cell, so that TIN's device
+       sits at the rail and the stack node stays low when the gate cuts the stack.
+     - The converter bench prints ``tin1_peak_v`` and ``tin2_peak_v``: 1.842 and 1.846 V at tt
+       (``runs/tdc_tt.log``, commit 664b6ce, schematic). The mismatch run (``runs/tdc_match_tt.log``)
+       and the step record (``runs/tdc_step.log``) were made again on that cell. Ring 2's headers
+       and footers still reach 2.20 and -0.36 V when QE1 cuts the ring (open item
+       ``ring2_stop_overshoot``).
+   * - 69
+     - Four printed figures (``agreement_pct``, ``model_share_under_8ps``,
+       ``shaping_db_per_decade`` and ``flagged_samples``) could be replaced by constants with
+       every test passing.
+     - medium
+     - Each bench's figure code is run from synthetic records with two different known answers.
+     - ``tests/test_loop_bench.py`` and ``tests/test_tdc_main.py``; a slip for each constant in
+       ``tests/slips/``, caught in ``make slips``.
+   * - 70
+     - The standby check lost its starting levels wherever ngspice fell back to gmin stepping
+       (both all-low starts at tt, every start at ff), and the CML latch outputs got no starting
+       level. Most README figures cited a CI run whose bench logs were not committed, and the
+       drawn cells' rows had no open item.
+     - medium
+     - Newton with 400 iterations from the starting levels, the latch outputs started too, and a
+       start that falls back leaves uniqueness undecided. ``make ci-record`` writes each bench's
+       output of a clean-clone CI run to ``runs/ci/``. Open items for both rows of the drawn
+       cells.
+     - ``tests/test_standby_bench.py`` and the slip ``standby_fallback_counted``. At tt and ss
+       every start converges, with 0 of 521 state nodes differing. At ff every start still falls
+       back, so ``standby_unique`` is open there (``doc/notes/standby-newton-fallback.md``).
+       ``runs/ci/`` from the clean-clone run named in the README.
