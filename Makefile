@@ -35,19 +35,26 @@ signoff: all
 check: test signoff
 
 # CI RECORD
-# After `make check` in a clean clone, what each bench printed in that sign-off run, and its
-# table, so that every figure the README quotes from CI has its log under runs/ci/.
+# After `make check` in a clean clone, what each bench printed in that sign-off run, its table,
+# and each run's start and wall time from its folder's files, so that every figure the README
+# quotes from CI has its log under runs/ci/. Wall times are whole minutes.
 CI_RUN := build/signoff/pll/spec
 .PHONY: ci-record
 ci-record:
 	test -f $(CI_RUN)/table.md
-	rm -rf runs/ci && mkdir -p runs/ci
 	commit="$(RECORD_COMMIT)"; \
+	rm -rf runs/ci && mkdir -p runs/ci; \
+	first=$$(stat -c %Y $(CI_RUN)/*/*/command.log.cmd | sort -n | head -n 1); \
+	echo "bench,point,start_min,wall_min,cpu_min" > runs/ci/times.csv; \
 	for log in $(CI_RUN)/*/*/command.log; do \
 	  point=$${log#$(CI_RUN)/}; point=$${point%/command.log}; \
 	  { echo "command: signoff run signoff/pll.toml, bench $${point%%/*} at $${point#*/}"; \
 	    echo "commit: $$commit"; \
-	    sed -e 's|$(CURDIR)/||g' -e 's|$(CURDIR)|.|g' "$$log"; } > runs/ci/$${point//\//_}.log; done
+	    sed -e 's|$(CURDIR)/||g' -e 's|$(CURDIR)|.|g' "$$log"; } > runs/ci/$${point//\//_}.log; \
+	  start=$$(stat -c %Y $$log.cmd); end=$$(stat -c %Y $$log); \
+	  cpu=$$(sed -n 's/^cpu_min = //p' $$log | tail -n 1); \
+	  echo "$${point%%/*},$${point#*/},$$(( (start - first) / 60 )),$$(( (end - start + 30) / 60 )),$$cpu" >> runs/ci/times.csv; \
+	done
 	cp $(CI_RUN)/table.md runs/ci/table.md
 
 # PLANTED SLIPS
