@@ -55,7 +55,8 @@ ci-record:
 	  cpu=$$(sed -n 's/^cpu_min = //p' $$log | tail -n 1); \
 	  echo "$${point%%/*},$${point#*/},$$(( (start - first) / 60 )),$$(( (end - start + 30) / 60 )),$$cpu" >> runs/ci/times.csv; \
 	done
-	cp $(CI_RUN)/table.md runs/ci/table.md
+	{ echo "Written by \`signoff run signoff/pll.toml\` (spec/table.md) in the clean-clone CI run of commit $$(git rev-parse --short HEAD), recorded by \`make ci-record\`."; \
+	  echo; cat $(CI_RUN)/table.md; } > runs/ci/table.md
 
 # PLANTED SLIPS
 # Each patch in tests/slips/ goes on its own copy of the tree, where the suite must fail.

@@ -53,9 +53,9 @@ The analog part is the `pll` subcircuit (`circuits/pll.spice`). Its logic is `pl
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and estimated
 wire loads, ngspice 45) unless it says model; nothing is drawn or extracted yet. "CI" is the
-clean-clone `.ci/run` of commit 56e9add, whose sign-off table is `runs/signoff_ci_table.md`. The
-table of the runs of commits abc9498 and 3006354, with the converter ring whose high-band sources
-floated, is `runs/signoff_ci_table_abc9498.md`.
+clean-clone `.ci/run` of commit 357c3a2, run with one extra single-core job beside it. Its
+sign-off table, what each bench printed and each run's wall time are in `runs/ci/`, written by
+`make ci-record`. The tables of earlier CI runs are `runs/signoff_ci_table_*.md`.
 Rows still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
@@ -71,27 +71,28 @@ Rows still open are listed in `signoff/pending`.
 | Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | CI, `div32` bench |
 | DCO buffer and div32 power | 1.32 mW | 1.16 mW | 1.48 mW | | same |
 | Standby current of the whole IP | 262 uA | 267 uA | 498 uA | | CI, `standby` bench |
-| State nodes whose standby level depends on the starting point, in standby and at the wake start | 0 of 517 | 0 of 517 | 0 of 517 | 0 (own row) | same |
+| State nodes whose standby level depends on the starting point, in standby and at the wake start | 0 of 521 | 0 of 521 | undecided: all 4 starts fall back to gmin stepping | 0 (own row, open at ff) | same, `doc/notes/standby-newton-fallback.md` |
 | Bias start-up from a supply ramp | 339 ns | 375 ns | 307 ns | at most 500 ns (own row) | CI, `bias` bench |
 | Quadrature error, worst of 20 mismatch samples | 2.00 ps | | | at most 4 ps | CI, `quadrature` bench |
 | Phase generator power (CML /2 and four buffers into 30 fF) | 17.1 to 17.8 mW over the samples | | | | same |
 | Converter time LSB, fL, fH | 78.6 ps, 0.657, 1.364 GHz | 96.2 ps, 0.513, 1.091 GHz | 62.7 ps, 0.857, 1.744 GHz | | CI, `tdc` bench (tt) and `model` bench |
-| Converter shaping slope, two seeded 256-sample records | 26.95 dB/decade (ideal at the same fL, fH and seeds: 34.93, spread 2.38) | | | at least 30 (unmet) | CI, `tdc` bench |
-| Converter in-band quantization noise | 0.78 ps (ideal 0.21 ps) | | | | same |
-| Converter words against the ideal converter on the same input and ring phases | 0.337 LSB rms: white 2.03 ps referred to TIN, first-order 0.129 LSB, 10 slips of one state | | | | same |
-| Stage-2 gain error, hold error | 0.078 %, 0.0033 period rms | | | | same |
+| Converter shaping slope, two seeded 256-sample records | 26.99 dB/decade (ideal at the same fL, fH and seeds: 34.48, spread 2.13) | | | at least 30 (unmet) | CI, `tdc` bench |
+| Converter in-band quantization noise, by an estimator that reads high (listed miss below) | 0.84 ps (ideal 0.08 ps) | | | | same |
+| Converter words against the ideal converter on the same input and ring phases | 0.373 LSB rms: white 1.90 ps referred to TIN, first-order 0.120 LSB, 10 slips of one state | | | | same |
+| Stage-2 gain error, hold error | 0.220 %, 0.0033 period rms | | | | same |
+| Peak of each ring's band-control input (TIN, and TIN gated by QE1) | 1.842, 1.846 V | | | under 1.95 V | same |
 | Converter samples flagged by the stage-2 decode | 0 of 512 | | | 0 (own row) | same |
-| DCLK1 setup and hold margins | 71, 240 ps | 82, 1338 ps | | | same |
-| Latest stage-2 word after REF (tt over the records, ss with TIN low) | 3.66 ns | 6.08 ns | | | same |
-| Stage-2 gain error under mismatch, worst of 10 | 0.671 % | | | at most 0.5 % (own row, unmet) | CI, `tdc_match` bench |
+| DCLK1 setup and hold margins | 74, 243 ps | 79, 1341 ps | | | same |
+| Latest stage-2 word after REF (tt over the records, ss with TIN low) | 4.07 ns | 6.05 ns | | | same |
+| Stage-2 gain error under mismatch, worst of 10 | 0.863 % | | | at most 0.5 % (own row, unmet) | CI, `tdc_match` bench |
 | Converter power | 1.93 mW | | | | CI, `tdc` bench |
 | Acquisition gear (alpha 0.17, rho alpha^2/256, no pole), model | 6.0 MHz, 0.04 dB peaking | | | | `model.loop.bandwidth` of `model.loop.GEARS`, `doc/notes/loop-gear-schedule.md` |
 | Settling set from REF edge 16 (alpha 0.10, rho alpha^2/12, no pole), model | 2.6 MHz, 0.6 dB peaking | | | | same |
-| Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 | 100 of 100 | 100 of 100 | at least 99 | CI, `model` bench at each corner, with the word error of the converter bench on the present ring (10 slips in 512 words), and `tests/test_loop_seeded.py` |
-| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | `make lock` at commit 56e9add, `runs/lock_tt.log`, and CI |
-| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 4.20 ps (model replaying the recorded words 5.09 ps, model free-running 2.56 ps) | | | at most 10 ps | same |
+| Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 (99 of 100 from the loop bench's own preset) | 99 of 100 | 100 of 100 | at least 99 at tt | CI, `model` bench at each corner and `loop` bench, with the word error of the converter bench on the present ring (`tests/cases/converter_word_error_tt.json`), and `tests/test_loop_seeded.py` |
+| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | CI, `loop` bench |
+| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 3.63 ps (model replaying the recorded words 3.79 ps, model free-running 2.81 ps) | | | at most 10 ps | same |
 | Power of the whole IP in lock, both supplies plus 2 mW for the logic | 27.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW | same |
-| Model against transistors over the step response | 3.16 % (free-running model 13.70 %) | | | at most 20 % | same |
+| Model against transistors over the step response | 2.46 % (free-running model 11.30 %) | | | at most 20 % | same |
 | Logic outputs unknown after reset | 0 | | | 0 | CI, `logic` bench (Icarus) |
 | Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -17.50 ns, -0.826 ns | | | 0, at least 0 (unmet), at least 0 (unmet) | CI, `flow` bench (stock OpenROAD flow with padded placement and the design's own global-route layers, sky130hd, 5 % derate) |
 
@@ -112,35 +113,38 @@ model over 100 seeded ring start phases with the converter's measured word error
 (`doc/notes/loop-gear-schedule.md`).
 
 `make lock` runs the bench through `signoff sim`, in the sign-off tool's own ngspice setup, and
-records `runs/lock_tt.log` and `doc/lock_transient.png`. At commit 56e9add it gave the same
-figures as CI to the last digit, and the held runs took 10,270 and 10,300 time points in both.
-The loop run took 72,418 time points, at 44.9 ms a point in CI and 39.6 by `make lock`. The
-runs before this gear and preset are listed in `doc/notes/loop-lock-history.md`.
+records `runs/lock_tt.log` and `doc/lock_transient.png`. Its last record is of commit 56e9add,
+before the band NAND of the converter ring was changed, where it gave the same figures as CI to
+the last digit. In the CI run of commit 357c3a2 the held runs took 10,275 and 10,314 time points
+and the loop run 72,658, at 19.2 ms a point. `doc/lock_transient.png` is plotted by
+`python3 -m model.plots lock` from that CI run's `cycles.csv`. The runs before this gear and
+preset are listed in `doc/notes/loop-lock-history.md`.
 
 ### CPU time of the benches
 
 | Bench | Budget in the plan, CPU minutes | CPU minutes in CI | Wall minutes in CI | `minutes` |
 | --- | --- | --- | --- | --- |
-| dco | 8 a corner | 14.2, 13.1, 16.7 (tt, ss, ff) | 10 to 12 | 20 |
-| bias | 7 a corner | 0.02 a corner | | 5 |
-| div32 | 7 a corner | 10.5, 8.9, 12.4 | 12 to 15 | 30 |
-| quadrature | 10 a corner | 1.7 to 1.9 a sample, 20 samples | 2 to 3 a sample | 10 |
-| standby | | 4.0, 1.7, 12.3 | 1 to 8 | 15 |
-| tdc | 150 in all, 75 wall | 122.0 | 62 | 100 |
-| tdc_match | 15 | 1.1 to 1.3 a sample, 10 samples | 1.4 to 1.9 a sample | 10 |
-| model | 5 a corner | 2.2, 2.0, 2.7 | 2 to 3 | 15 |
-| loop | 60 on its own core | 69.9 | 67 | 100 |
-| flow | 30 (15 wall) | 56.2 | 38 | 90 |
+| dco | 8 a corner | 4.3, 4.1, 5.6 (tt, ss, ff) | 3 to 6 | 40 |
+| bias | 7 a corner | 0.01 a corner | under 1 | 5 |
+| div32 | 7 a corner | 4.2, 3.5, 5.0 | 6 to 8 | 60 |
+| quadrature | 10 a corner | 0.5 to 0.8 a sample, 20 samples | 1 to 2 a sample | 10 |
+| standby | | 1.2, 1.1, 8.3 | 1 to 6 | 40 |
+| tdc | 150 in all, 75 wall | 39.0 | 19 | 130 |
+| tdc_match | 15 | 0.4 to 0.5 a sample, 10 samples | 1 a sample | 10 |
+| model | 5 a corner | 0.7, 0.8, 0.9 | 1 | 15 |
+| loop | 60 on its own core | 30.9 | 28 | 140 |
+| flow | 30 (15 wall) | 23.0 | 19 | 90 |
 
-The figures above are from the clean-clone CI run of commit 56e9add, which took 79.6 minutes
-with nothing else on the machine. The runs of commits abc9498 and 3006354 took 85.4 and 89.5
-minutes, with other runs beside them. The loop bench sets that time. It starts about 10 minutes
-into the run, behind the dco, model and quadrature benches, spends 12 minutes on the block
-measurements and its held runs and then 55 on the loop run. The converter bench, which starts
-beside it, ends about 5 minutes earlier. Moving the flow to padded placement took it from 96 to
-56 CPU minutes, which left the held runs more of the machine (10.5 minutes against 15.6 in the run
-of commit 3006354). That is still over the plan's aim of 60 minutes, with about 10 minutes to spare
-against the 90 that a clean clone has to meet.
+The figures above are from `runs/ci/times.csv` of the clean-clone CI run of commit 357c3a2, which
+took 32.8 minutes (1,965 s) with one extra single-core job beside it from start to end. Each
+bench off CI's longest path runs niced, so the loop and converter benches keep a core each
+whatever else the machine runs. The loop bench started 3 minutes into the sign-off run and its
+loop run 8.8 minutes after `.ci/run` began. The loop run then took 23 minutes and set CI's
+length. Every `minutes` is at least twice the bench's wall time in CI, and those of `tdc` and
+`loop` lie past CI's own 120 minutes, which would end a stalled run first. The run of commit
+56e9add took 79.6 minutes in an earlier session, where the loop run cost 44.9 ms a point (39.6 by
+`make lock` alone) against 19.2 in this run, so these times depend on the machine as much as on
+the benches.
 
 ## Use
 
@@ -166,6 +170,7 @@ These make targets run longer sweeps outside CI and record their results in `run
 | `make tdc-step` | the converter's white error referred to TIN at 25 ps and 10 ps steps on the same 32 samples | `runs/tdc_step.log` |
 | `make slips` | pytest on copies of the tree with each planted measurement slip of `tests/slips/` | `runs/slips.log` |
 | `make flow` | the logic through the stock OpenROAD flow | the flow's own reports |
+| `make ci-record` | after `make check` in a clean clone: each bench's printed output, wall and CPU time, and the sign-off table | `runs/ci/` |
 
 `make drift` and `make tdc-step` run their benches through `signoff sim` on
 `benches/records.toml`, which CI does not run.

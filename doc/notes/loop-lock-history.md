@@ -14,6 +14,7 @@ design.
 | 5573ddc, in CI | 3.94 | 4.71 | 31.85 | the same circuits and bench as 200b289, with a 120-minute time-out |
 | abc9498 and 3006354, in CI | 2.93 | 2.30 | 6.69 | the acquisition gear without a pole, the preset at the held runs' code for 3.2 GHz, one simulator setup, and the words replayed in the model |
 | 56e9add, in CI | 4.20 | 5.09 | 3.16 | the converter ring with QE1 in its band control; inside the judged window the fine code jumped by 9 to 17 units in cycles 27, 28, 32, 33 and 40 and was back within two cycles |
+| 357c3a2, in CI | 3.63 | 3.79 | 2.46 | the band NAND of the converter ring with TIN's series pull-down at the rail; REF's step left 189.5 ps of initial error, and the bench's own preset gave 99 of 100 seeded model starts under 8 ps |
 
 The run at 200b289 took 85,873 time points at 49.8 ms a point, and the whole bench 81.2 CPU minutes.
 The CI run of 5573ddc took 97 of CI's 120 minutes, and a held-code deck took 8 more time points
@@ -32,3 +33,7 @@ gives, therefore left 170.6 ps of initial error instead of 100 ps. The 92 ps lie
 converter, where the band control now passes a NAND and a NOR inside the ring. The error still
 fell under 6 ps by cycle 25, and the model replaying the recorded words, from the same initial
 error, gave 5.09 ps against the transistors' 4.20 ps.
+
+In the run of 357c3a2 the lock point read from the words moved once more, to 4.8122 ns, with the
+band NAND's series pull-downs swapped, so REF's step left 189.5 ps of initial error. The pulse
+generator's offset on TIN was 102.2 ps, as before.
