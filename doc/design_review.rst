@@ -627,7 +627,8 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
      - medium
      - The band NAND's series pull-downs are swapped in both rings' cell, so that TIN's device
        sits at the rail and the stack node stays low when the gate cuts the stack.
-     - The converter bench prints ``tin1_peak_v`` and ``tin2_peak_v``: 1.842 and 1.846 V at tt
+     - The converter bench prints ``tin1_peak_v`` and ``tin2_peak_v``, held to 1.95 V by the own
+       rows ring1_control_peak and ring2_control_peak: 1.842 and 1.846 V at tt
        (``runs/tdc_tt.log``, commit 664b6ce, schematic). The mismatch run (``runs/tdc_match_tt.log``)
        and the step record (``runs/tdc_step.log``) were made again on that cell. Ring 2's headers
        and footers still reach 2.20 and -0.36 V when QE1 cuts the ring (open item

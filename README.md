@@ -80,7 +80,7 @@ Rows still open are listed in `signoff/pending`.
 | Converter in-band quantization noise, by an estimator that reads high (listed miss below) | 0.84 ps (ideal 0.08 ps) | | | | same |
 | Converter words against the ideal converter on the same input and ring phases | 0.373 LSB rms: white 1.90 ps referred to TIN, first-order 0.120 LSB, 10 slips of one state | | | | same |
 | Stage-2 gain error, hold error | 0.220 %, 0.0033 period rms | | | | same |
-| Peak of each ring's band-control input (TIN, and TIN gated by QE1) | 1.842, 1.846 V | | | under 1.95 V | same |
+| Peak of each ring's band-control input (TIN, and TIN gated by QE1) | 1.842, 1.846 V | | | at most 1.95 V (own rows) | same |
 | Converter samples flagged by the stage-2 decode | 0 of 512 | | | 0 (own row) | same |
 | DCLK1 setup and hold margins | 74, 243 ps | 79, 1341 ps | | | same |
 | Latest stage-2 word after REF (tt over the records, ss with TIN low) | 4.07 ns | 6.05 ns | | | same |
