@@ -604,8 +604,9 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
        at least twice its wall time in CI. ``.ci/run`` installs the Python packages into a
        virtual environment of its own under ``build/``.
      - ``tests/test_measure.py`` checks the niceness of a bench and of the simulations it starts.
-       The clean-clone CI run of commit 357c3a2 with one extra single-core job beside it passed
-       in 32.8 minutes (``runs/ci/ci_run.log``). The suite passes in a virtual environment of the
+       Two clean-clone CI runs in a row, of commits 357c3a2 and 8a8d938, each with one extra
+       single-core job beside it, passed in 32.8 and 31.2 minutes (``runs/ci_run_357c3a2.log``,
+       ``runs/ci/ci_run.log``). The suite passes in a virtual environment of the
        Debian system Python 3.13.
    * - 67
      - Five slips passed the suite: the seeded share counted with ``>``, the standby count

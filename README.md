@@ -53,9 +53,10 @@ The analog part is the `pll` subcircuit (`circuits/pll.spice`). Its logic is `pl
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and estimated
 wire loads, ngspice 45) unless it says model; nothing is drawn or extracted yet. "CI" is the
-clean-clone `.ci/run` of commit 357c3a2, run with one extra single-core job beside it. Its
+clean-clone `.ci/run` of commit 8a8d938, run with one extra single-core job beside it. Its
 sign-off table, what each bench printed and each run's wall time are in `runs/ci/`, written by
-`make ci-record`. The tables of earlier CI runs are `runs/signoff_ci_table_*.md`.
+`make ci-record`. The run before it, of commit 357c3a2 with the same circuits and benches, gave
+the same figures to the last digit (`runs/ci_run_357c3a2.log`). The tables of earlier CI runs are `runs/signoff_ci_table_*.md`.
 Rows still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
@@ -115,35 +116,36 @@ model over 100 seeded ring start phases with the converter's measured word error
 `make lock` runs the bench through `signoff sim`, in the sign-off tool's own ngspice setup, and
 records `runs/lock_tt.log` and `doc/lock_transient.png`. Its last record is of commit 56e9add,
 before the band NAND of the converter ring was changed, where it gave the same figures as CI to
-the last digit. In the CI run of commit 357c3a2 the held runs took 10,275 and 10,314 time points
-and the loop run 72,658, at 19.2 ms a point. `doc/lock_transient.png` is plotted by
-`python3 -m model.plots lock` from that CI run's `cycles.csv`. The runs before this gear and
+the last digit. In the CI runs of commits 357c3a2 and 8a8d938 the held runs took 10,275 and 10,314
+time points and the loop run 72,658, at 19.2 and 18.0 ms a point. `doc/lock_transient.png` is
+plotted by `python3 -m model.plots lock` from the `cycles.csv` of the run of 357c3a2. The runs before this gear and
 preset are listed in `doc/notes/loop-lock-history.md`.
 
 ### CPU time of the benches
 
 | Bench | Budget in the plan, CPU minutes | CPU minutes in CI | Wall minutes in CI | `minutes` |
 | --- | --- | --- | --- | --- |
-| dco | 8 a corner | 4.3, 4.1, 5.6 (tt, ss, ff) | 3 to 6 | 40 |
+| dco | 8 a corner | 4.7, 4.2, 5.6 (tt, ss, ff) | 4 to 5 | 40 |
 | bias | 7 a corner | 0.01 a corner | under 1 | 5 |
-| div32 | 7 a corner | 4.2, 3.5, 5.0 | 6 to 8 | 60 |
-| quadrature | 10 a corner | 0.5 to 0.8 a sample, 20 samples | 1 to 2 a sample | 10 |
-| standby | | 1.2, 1.1, 8.3 | 1 to 6 | 40 |
-| tdc | 150 in all, 75 wall | 39.0 | 19 | 130 |
+| div32 | 7 a corner | 4.0, 3.3, 4.8 | 6 to 7 | 60 |
+| quadrature | 10 a corner | 0.5 to 0.7 a sample, 20 samples | 1 to 2 a sample | 10 |
+| standby | | 1.1, 1.0, 7.8 | 1 to 5 | 40 |
+| tdc | 150 in all, 75 wall | 38.1 | 18 | 130 |
 | tdc_match | 15 | 0.4 to 0.5 a sample, 10 samples | 1 a sample | 10 |
-| model | 5 a corner | 0.7, 0.8, 0.9 | 1 | 15 |
-| loop | 60 on its own core | 30.9 | 28 | 140 |
-| flow | 30 (15 wall) | 23.0 | 19 | 90 |
+| model | 5 a corner | 0.7, 0.7, 0.9 | 1 | 15 |
+| loop | 60 on its own core | 28.7 | 26 | 140 |
+| flow | 30 (15 wall) | 22.6 | 18 | 90 |
 
-The figures above are from `runs/ci/times.csv` of the clean-clone CI run of commit 357c3a2, which
-took 32.8 minutes (1,965 s) with one extra single-core job beside it from start to end. Each
+The figures above are from `runs/ci/times.csv` of the clean-clone CI run of commit 8a8d938, which
+took 31.2 minutes (1,872 s) with one extra single-core job beside it from start to end. The run
+of commit 357c3a2 before it took 32.8 minutes (1,965 s) under the same load. Each
 bench off CI's longest path runs niced, so the loop and converter benches keep a core each
 whatever else the machine runs. The loop bench started 3 minutes into the sign-off run and its
 loop run 8.8 minutes after `.ci/run` began. The loop run then took 23 minutes and set CI's
 length. Every `minutes` is at least twice the bench's wall time in CI, and those of `tdc` and
 `loop` lie past CI's own 120 minutes, which would end a stalled run first. The run of commit
 56e9add took 79.6 minutes in an earlier session, where the loop run cost 44.9 ms a point (39.6 by
-`make lock` alone) against 19.2 in this run, so these times depend on the machine as much as on
+`make lock` alone) against 18.0 in this run, so these times depend on the machine as much as on
 the benches.
 
 ## Use

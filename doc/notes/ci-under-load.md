@@ -25,7 +25,8 @@ the same runs.
   benches lie past CI's own 120 minutes.
 - `.ci/run` makes a virtual environment under `build/` and installs the Python packages there.
 
-The clean-clone CI run of commit 357c3a2, with a Python busy loop beside it from start to end,
-passed in 32.8 minutes (`runs/ci/ci_run.log`, `runs/ci/times.csv`). The loop run started 8.8
-minutes in and set the length. The suite also passed in a virtual environment of Debian's
+Two clean-clone CI runs in a row, of commits 357c3a2 and 8a8d938, each with a Python busy loop
+beside it from start to end, passed in 32.8 and 31.2 minutes (`runs/ci_run_357c3a2.log`,
+`runs/ci/ci_run.log`, `runs/ci/times.csv`). In both the loop run started 8.8 minutes in and set
+the length. The suite also passed in a virtual environment of Debian's
 Python 3.13.

@@ -1,4 +1,4 @@
-Written by `signoff run signoff/pll.toml` (spec/table.md) in the clean-clone CI run of commit 357c3a2, recorded by `make ci-record`.
+Written by `signoff run signoff/pll.toml` (spec/table.md) in the clean-clone CI run of commit 8a8d938, recorded by `make ci-record`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,5 +31,7 @@ Written by `signoff run signoff/pll.toml` (spec/table.md) in the clean-clone CI 
 | magnitude of the oscillator's frequency change per volt of vdd_dco at band 16 and fine code 32, steeper side of a 50 mV step either way | at most 100 | 76.962 | MHz/V | ss | 35.585 | 76.962 | met on the schematic |
 | bias start-up from a supply ramp, within the 0.6 us that cold lock allows for bias and oscillator start | at most 500 | 374.9 | ns | ss | 307 | 374.9 | met on the schematic |
 | converter samples whose stage-2 counter and phase register disagree away from the counter's edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| highest level of ring 1's band-control input over the converter records, against the 1.8 V devices' rating | at most 1.95 | 1.8419 | V | tt | 1.8419 | 1.8419 | met on the schematic |
+| highest level of ring 2's band-control input, TIN gated by QE1, over the converter records, against the 1.8 V devices' rating | at most 1.95 | 1.8457 | V | tt | 1.8457 | 1.8457 | met on the schematic |
 | stage-2 gain error of the converter under device mismatch, ring 2's phase against ring 1's inside the QE1 windows | at most 0.5 | 0.86297 | % | tt sample 6 | 0.030177 | 0.86297 | missed on the schematic |
 | state nodes of the converter, dividers and phase generator whose standby level differs by more than a tenth of the supply between the operating points solved plainly, from every state node high and from every state node low | at most 0 |  |  |  |  |  | not measured |
