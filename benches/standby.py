@@ -208,10 +208,14 @@ def print_values(log):
     return values
 
 
+def start_name(case, level):
+    return f"{case}_high" if level > 0 else f"{case}_low"
+
+
 def solve_from(settings, ports, nodes, level, case="standby"):
     """Node levels of the operating point solved with every state node started at level, and the
     stepping that the solver fell back to, if any."""
-    name = f"{case}_high" if level > 0 else f"{case}_low"
+    name = start_name(case, level)
     text, _ = deck(settings, ports, {node: level for node in nodes}, case)
     log = ngspice.run(text, settings["dir"], name)
     return node_levels(log), fallback(log)
@@ -248,8 +252,7 @@ def main():
         results = list(pool.map(lambda start: solve_from(settings, ports, nodes, start[1], start[0]), starts))
     solved = [levels for levels, _ in results]
     # gmin and source stepping drop every nodeset, so such a solution says nothing of its start
-    fallen = [f"{case}_{'high' if level > 0 else 'low'} ({way})"
-              for (case, level), (_, way) in zip(starts, results) if way]
+    fallen = [f"{start_name(case, level)} ({way})" for (case, level), (_, way) in zip(starts, results) if way]
     rows, differing = [], set()
     for case in CASES:
         high, low = (levels for (name, _), levels in zip(starts, solved) if name == case)
