@@ -3,71 +3,8 @@ from scipy import optimize
 
 from model import dcf, measure
 from model.logic import WAKE_LISTEN, LoopLogic
-
-STATES = dcf.STATES
-DIVIDE = 32
-
-
-# CONVERTER WORDS
-
-def ring_register(index):
-    """Nine-phase register p2[8:0] that dcf.ring_phase decodes as index 0..17."""
-    index = int(index) % STATES
-    if index <= 9:
-        word = (1 << index) - 1
-    else:
-        word = 0x1FF & ~((1 << (index - 9)) - 1)
-    return word ^ dcf.ODD_NODES
-
-
-def stage2_words(states):
-    """Counter c2 and register p2 after the ring has advanced by 'states' (1/18 periods).
-
-    The counter steps on the rising edge of node 0, between index 0 and 1."""
-    states = int(states)
-    count = (states + STATES - 1) // STATES
-    return count % 8, ring_register(states % STATES)
-
-
-class Converter:
-    """Switched ring and gated switched ring of the 1-1 MASH converter.
-
-    Phases are in ring periods. Ring 1 runs without a break. Ring 2 runs only
-    inside the QE window and holds its phase in between."""
-
-    def __init__(self, f_low, f_high, phase1=0.3125, phase2=0.5):
-        if not 0 < f_low < f_high:
-            raise ValueError("need 0 < fL < fH")
-        self.f_low = float(f_low)
-        self.f_high = float(f_high)
-        self.phase1 = float(phase1)
-        self.phase2 = float(phase2)
-
-    def advance(self, start_s, stop_s, tin_s):
-        """Ring phase gained from start_s to stop_s after REF, with TIN high until tin_s."""
-        high = max(0.0, min(stop_s, tin_s) - start_s)
-        return self.f_high * high + self.f_low * (stop_s - start_s - high)
-
-    def time_to_advance(self, phase, tin_s):
-        """Time after REF at which a ring gains 'phase' periods."""
-        if phase <= self.f_high * tin_s:
-            return phase / self.f_high
-        return tin_s + (phase - self.f_high * tin_s) / self.f_low
-
-    def convert(self, tin_s):
-        """Words d1, c2, p2 and t2 of the conversion started by this REF edge."""
-        first_edge = np.floor(self.phase1) + 1
-        d1 = int(first_edge) % dcf.STAGE1_MODULUS
-
-        # QE window ends on the second phase-0 edge after REF
-        window_s = self.time_to_advance(first_edge + 1 - self.phase1, tin_s)
-        self.phase2 = (self.phase2 + self.advance(0.0, window_s, tin_s)) % 8
-        c2, p2 = stage2_words(np.floor(STATES * self.phase2))
-        return d1, c2, p2, (c2 ^ p2) & 1
-
-    def run(self, tin_s, period_s):
-        # Wrapping at the counter moduli keeps the words and the precision of long runs
-        self.phase1 = (self.phase1 + self.advance(0.0, period_s, tin_s)) % dcf.STAGE1_MODULUS
+from model.plant import (DIVIDE, STATES, Converter, convert_error, ring_register, stage2_words,  # noqa: F401
+                         word_error_terms)
 
 
 # PHASE-DOMAIN LOOP
@@ -164,36 +101,6 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6,
     record["dout"] = np.concatenate([[np.nan, np.nan], dcf.dout(*samples)])
     record["lock_point_s"] = target
     return record
-
-
-def convert_error(word_error, cycles, rng):
-    """Per-cycle converter error: white error referred to TIN and ring-2 phase steps.
-
-    word_error holds white_s (rms, s), first_order_states (rms of a white ring-2
-    phase step, in 1/18 ring periods, which the words see first-order shaped) and
-    slip_rate (share of cycles whose ring 2 slips one state either way)."""
-    word_error = dict(word_error or {})
-    unknown = set(word_error) - {"white_s", "first_order_states", "slip_rate"}
-    if unknown:
-        raise ValueError(f"unknown converter error terms {sorted(unknown)}")
-    white = float(word_error.get("white_s", 0.0))
-    first_order = float(word_error.get("first_order_states", 0.0))
-    slip_rate = float(word_error.get("slip_rate", 0.0))
-    if not np.all(np.isfinite([white, first_order, slip_rate])):
-        raise ValueError("converter error terms must be finite")
-    if min(white, first_order, slip_rate) < 0 or slip_rate > 1:
-        raise ValueError("converter error terms must be positive, and a slip rate at most 1")
-    if (white or first_order or slip_rate) and rng is None:
-        raise ValueError("a converter error needs a seeded generator")
-    error = {"white_s": np.zeros(cycles), "stage2": np.zeros(cycles)}
-    if white:
-        error["white_s"] = rng.normal(0.0, white, cycles)
-    if first_order:
-        error["stage2"] += rng.normal(0.0, first_order / STATES, cycles)
-    if slip_rate:
-        slips = rng.random(cycles) < slip_rate
-        error["stage2"] += np.where(slips, rng.choice([-1.0, 1.0], cycles), 0.0) / STATES
-    return error
 
 
 # START FROM HELD RUNS
@@ -388,14 +295,3 @@ def seeded_errors(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_f
         true[seed] = measure.settled_rms(record["error_s"], count)
     return {"read_s": read, "true_s": true}
 
-
-def word_error_terms(case):
-    """Converter error terms for simulate() from a word-error record of the converter bench."""
-    terms = {"white_s": float(case["white_error_ps"]) * 1e-12}
-    if case.get("first_order_lsb") is not None:
-        terms["first_order_states"] = float(case["first_order_lsb"]) / np.sqrt(2)
-    if case.get("slips"):
-        if not case.get("samples"):
-            raise ValueError("a slip count needs the number of samples it was counted over")
-        terms["slip_rate"] = float(case["slips"]) / float(case["samples"])
-    return terms
