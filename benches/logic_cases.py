@@ -1,0 +1,538 @@
+import csv
+import json
+import os
+import sys
+import traceback
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import plant as plant_model  # noqa: E402
+from model import registers as reg  # noqa: E402
+
+COLUMNS = ("cycle", "label", "standby", "coarse", "units", "lock", "dco_en", "tdc_en", "force_hi", "force_lo",
+           "div_hold", "div_trim", "status", "tin_ps", "error_ps", "frequency_mhz")
+OUTPUTS = ("coarse", "fine", "dco_en", "tdc_en", "force_hi", "force_lo", "div_hold", "div_trim", "lock")
+COLD_LIMIT = 800              # REF cycles a cold lock may take before the case gives up
+RELOCK_LIMIT = 300
+HELD_AFTER_LOCK = 96          # cycles recorded after lock is reported
+STANDBY_CYCLES = 20
+WAKE_PHASES = (0.0, 0.25, 0.5, 0.75)
+GAIN_ERRORS = (0.17, -0.17)
+RESIDUAL_DRIFT_S = (0.25e-12, -0.25e-12)   # a cycle, left by the oscillator-gain preset
+
+
+class Unknown(Exception):
+    pass
+
+
+def value(handle):
+    try:
+        return int(handle.value)
+    except ValueError:
+        raise Unknown(f"{handle._name} is {handle.value}") from None
+
+
+# REF CYCLES AROUND THE PLANT
+
+class Bench:
+    """Drives pll_logic one REF edge at a time and steps the plant between edges.
+
+    Between cycles the simulation stands 5 ns after a REF edge with the clock low: the
+    outputs of that edge are read there, the plant gives the words of the conversion
+    that edge started, and they are applied for the next edge."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.plant = None
+        self.standby = 0
+        self.label = ""
+        self.rows = []
+        self.marks = {}
+        self.write = None
+
+    async def begin(self):
+        dut = self.dut
+        dut.clk.value = 0
+        dut.rst_n.value = 0
+        dut.standby.value = 0
+        for name in ("d1", "c2", "p2", "t2", "reg_write", "reg_wdata"):
+            getattr(dut, name).value = 0
+        dut.reg_address.value = reg.STATUS
+        await Timer(5, "ns")
+
+    async def reset(self):
+        self.dut.rst_n.value = 0
+        await Timer(5, "ns")
+        self.dut.rst_n.value = 1
+        await Timer(5, "ns")
+
+    def mark(self, name):
+        self.marks.setdefault(name, len(self.rows))
+
+    async def cycle(self):
+        dut = self.dut
+        dut.clk.value = 1
+        await Timer(5, "ns")
+        dut.clk.value = 0
+        outputs = {name: value(getattr(dut, name)) for name in OUTPUTS}
+        status = value(dut.reg_rdata)
+        words = self.plant.step(**{name: outputs[name] for name in OUTPUTS if name != "lock"})
+        last = self.plant.last
+        error = last["div_s"] - self.plant.period_s / 2
+        self.rows.append({
+            "cycle": len(self.rows), "label": self.label, "standby": self.standby, "coarse": outputs["coarse"],
+            "units": last["units"], "lock": outputs["lock"], "dco_en": outputs["dco_en"],
+            "tdc_en": outputs["tdc_en"], "force_hi": outputs["force_hi"], "force_lo": outputs["force_lo"],
+            "div_hold": outputs["div_hold"], "div_trim": outputs["div_trim"], "status": status,
+            "tin_ps": last["tin_s"] * 1e12, "error_ps": error * 1e12, "frequency_mhz": last["frequency_hz"] / 1e6})
+        dut.d1.value, dut.c2.value, dut.p2.value, dut.t2.value = words
+        dut.standby.value = self.standby
+        if self.write is not None:
+            address, data = self.write
+            dut.reg_write.value, dut.reg_address.value, dut.reg_wdata.value = 1, address, data
+            self.write = None
+        else:
+            dut.reg_write.value, dut.reg_address.value = 0, reg.STATUS
+        await Timer(5, "ns")
+        return self.rows[-1]
+
+    async def read(self, address):
+        """Combinational read between edges; the port returns to the status register."""
+        self.dut.reg_address.value = address
+        await Timer(1, "ps")
+        data = value(self.dut.reg_rdata)
+        self.dut.reg_address.value = reg.STATUS
+        await Timer(1, "ps")
+        return data
+
+    async def write_register(self, address, data):
+        """One write strobe on the next edge, then one more edge for it to take effect."""
+        self.write = (address, data)
+        await self.cycle()
+        await self.cycle()
+
+    async def run(self, limit, until=None, after=0):
+        """Up to limit cycles; once until(row) holds, 'after' more."""
+        for _ in range(limit):
+            row = await self.cycle()
+            if until is not None and until(row):
+                for _ in range(after):
+                    await self.cycle()
+                return True
+        return False
+
+
+def locked(row):
+    return row["lock"] == 1
+
+
+async def cold_lock(bench, limit=COLD_LIMIT, after=HELD_AFTER_LOCK):
+    bench.label = "cold"
+    await bench.reset()
+    bench.mark("start")
+    return await bench.run(limit, locked, after)
+
+
+async def standby_and_wake(bench, before_wake=None, limit=RELOCK_LIMIT, after=HELD_AFTER_LOCK):
+    bench.label = "standby"
+    bench.standby = 1
+    await bench.run(STANDBY_CYCLES)
+    if before_wake is not None:
+        before_wake()
+    bench.label = "wake"
+    bench.standby = 0
+    bench.mark("wake")
+    return await bench.run(limit, locked, after)
+
+
+async def release_edge(bench, releases, limit=COLD_LIMIT):
+    """Runs until div_hold has fallen 'releases' times in this case."""
+    for _ in range(limit):
+        falls = sum(1 for a, b in zip(bench.rows, bench.rows[1:]) if a["div_hold"] and not b["div_hold"])
+        if falls >= releases:
+            return True
+        await bench.cycle()
+    return False
+
+
+# CASES
+
+def new_plant(parameters, seed, **changes):
+    rng = np.random.default_rng(seed)
+    plant = plant_model.build(parameters, rng, start_phase=changes.pop("start_phase", 0.0))
+    for name, setting in changes.items():
+        setattr(plant.oscillator, name, setting)
+    return plant
+
+
+def wide_bands(parameters, code, ratio=0.8):
+    """Bands a coarse step of 'ratio' fine ranges apart, with 3.2 GHz at fine code 'code' of band 16."""
+    step = ratio * plant_model.UNITS * parameters["fine_step_hz"]
+    top = 3.2e9 + code * parameters["fine_step_hz"]
+    return top + step * (16 - np.arange(plant_model.BANDS))
+
+
+async def case_cold_lock(bench, corner, context):
+    if corner != "tt" and "tt_count" in context:
+        bench.standby = 1
+        await bench.reset()
+        await bench.write_register(reg.DIV_TRIM, context["tt_count"])
+        bench.standby = 0
+        bench.label = "cold"
+        bench.mark("start")
+        locked_now = await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
+    else:
+        locked_now = await cold_lock(bench)
+    kept = await bench.read(reg.KEPT_CODES)
+    bench.marks["kept_count"] = kept >> 17 & 31
+    if corner == "tt":
+        context["tt_count"] = kept >> 17 & 31
+    return locked_now
+
+
+async def case_relock_wake_phase(bench, corner, context):
+    if not await cold_lock(bench):
+        raise RuntimeError("no cold lock to relock from")
+    for index, phase in enumerate(WAKE_PHASES):
+        def shift(phase=phase):
+            bench.plant.start_phase = phase
+        bench.marks[f"wake_{index}"] = None
+        await standby_and_wake(bench, shift)
+        bench.marks[f"wake_{index}"] = bench.marks.pop("wake")
+
+
+async def case_wake_drifted(bench, corner, context):
+    if not await cold_lock(bench):
+        raise RuntimeError("no cold lock to relock from")
+    for index, units in enumerate((1.0, -1.0)):
+        def drift(units=units):
+            bench.plant.oscillator.offset_hz = units * bench.plant.oscillator.fine_step_hz
+        bench.marks[f"wake_{index}"] = None
+        await standby_and_wake(bench, drift)
+        bench.marks[f"wake_{index}"] = bench.marks.pop("wake")
+
+
+async def case_rings_stuck(bench, corner, context):
+    bench.plant.converter.f_high = bench.plant.converter.f_low
+    await cold_lock(bench, after=0)
+    bench.marks["flags"] = await bench.read(reg.FLAGS)
+
+
+async def case_outside_bands(bench, corner, context):
+    for index, offset_hz in enumerate((-250e6, 250e6)):
+        bench.plant = new_plant(context["parameters"], 10 + index, offset_hz=offset_hz)
+        bench.mark(f"start_{index}")
+        await cold_lock(bench, after=0)
+        bench.marks[f"flags_{index}"] = await bench.read(reg.FLAGS)
+        bench.marks.pop("start", None)
+
+
+async def step_at_second_release(bench, step_s, gain=None, drift_s=None):
+    bench.label = "cold"
+    await bench.reset()
+    bench.mark("start")
+    if not await release_edge(bench, 2):
+        raise RuntimeError("no second divider release in the cold lock")
+    bench.plant.shift_phase(step_s)
+    if gain is not None:
+        oscillator = bench.plant.oscillator
+        oscillator.pivot_units, oscillator.gain = bench.rows[-1]["units"], 1 + gain
+        oscillator.offset_hz += drift_s / bench.plant.period_s * 3.2e9
+    bench.label = "step"
+    bench.mark("step")
+    await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
+
+
+async def case_band_stays(bench, corner, context):
+    for index, code in enumerate((51, 13)):
+        bench.plant = new_plant(context["parameters"], 20 + index, bands_hz=wide_bands(context["parameters"], code))
+        bench.marks.pop("start", None)
+        bench.marks.pop("step", None)
+        await step_at_second_release(bench, 300e-12)
+        bench.marks[f"step_{index}"] = bench.marks["step"]
+
+
+async def case_search_end(bench, corner, context):
+    parameters = context["parameters"]
+    residual_codes = 5.3e6 / parameters["fine_step_hz"]
+    for index, (sign, tin_s) in enumerate(((1, 0.1e-9), (-1, 9.9e-9))):
+        bench.plant = new_plant(parameters, 30 + index, bands_hz=wide_bands(parameters, 32 + sign * residual_codes))
+        bench.label = "cold"
+        await bench.reset()
+        bench.mark(f"start_{index}")
+        # The search has ended when the gain measurement first sets 16 fine units
+        ended = await bench.run(COLD_LIMIT, lambda row: row["units"] == 16 and row["dco_en"] and not row["div_hold"])
+        if not ended:
+            raise RuntimeError("the cold lock never set the fine code to 16 after the search")
+        bench.plant.shift_phase(tin_s - bench.rows[-1]["tin_ps"] * 1e-12)
+        bench.mark(f"search_end_{index}")
+        await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
+
+
+async def case_search_midway(bench, corner, context):
+    parameters = context["parameters"]
+    oscillator = bench.plant.oscillator
+    codes = np.array([oscillator.zero_error_code(band) for band in range(plant_model.BANDS)])
+    band = int(np.argmin(np.abs(codes - 32)))
+    below = band if codes[band] > 32 else band - 1
+    # 3.2 GHz at fine code 32 midway between bands 'below' and 'below + 1'
+    middle = (oscillator.frequency(below, 32) + oscillator.frequency(below + 1, 32)) / 2
+    oscillator.offset_hz = 3.2e9 - middle
+    bench.marks["bands"] = [below, below + 1]
+    await cold_lock(bench)
+
+
+async def case_gear_shift_cold(bench, corner, context):
+    for index, (gain, drift_s) in enumerate((g, d) for g in GAIN_ERRORS for d in RESIDUAL_DRIFT_S):
+        bench.plant = new_plant(context["parameters"], 40 + index)
+        bench.marks.pop("start", None)
+        bench.marks.pop("step", None)
+        await step_at_second_release(bench, 300e-12, gain, drift_s)
+        bench.marks[f"step_{index}"] = bench.marks["step"]
+
+
+async def case_gear_shift_relock(bench, corner, context):
+    if not await cold_lock(bench):
+        raise RuntimeError("no cold lock to relock from")
+    for index, (gain, drift_s) in enumerate((g, d) for g in GAIN_ERRORS for d in RESIDUAL_DRIFT_S):
+        oscillator = bench.plant.oscillator
+
+        def perturb(gain=gain, drift_s=drift_s):
+            oscillator.gain, oscillator.offset_hz = 1.0, 0.0
+            oscillator.pivot_units, oscillator.gain = bench.rows[-1]["units"], 1 + gain
+            oscillator.offset_hz = drift_s / bench.plant.period_s * 3.2e9
+        bench.label = "standby"
+        bench.standby = 1
+        await bench.run(STANDBY_CYCLES)
+        perturb()
+        bench.label = "wake"
+        bench.standby = 0
+        bench.marks[f"wake_{index}"] = len(bench.rows)
+        if not await release_edge_after(bench, bench.marks[f"wake_{index}"]):
+            raise RuntimeError("no divider release after the wake")
+        bench.plant.shift_phase(200e-12)
+        await bench.run(RELOCK_LIMIT, locked, HELD_AFTER_LOCK)
+
+
+async def release_edge_after(bench, start, limit=RELOCK_LIMIT):
+    for _ in range(limit):
+        rows = bench.rows[start:]
+        if any(a["div_hold"] and not b["div_hold"] for a, b in zip(rows, rows[1:])):
+            return True
+        await bench.cycle()
+    return False
+
+
+async def case_shift_window(bench, corner, context):
+    if not await cold_lock(bench):
+        raise RuntimeError("no cold lock to relock from")
+    for index in range(4):
+        bench.marks[f"wake_{index}"] = None
+        await standby_and_wake(bench)
+        bench.marks[f"wake_{index}"] = bench.marks.pop("wake")
+
+
+async def case_ring_drift(bench, corner, context):
+    bench.plant = new_plant(context["parameters"], 50)
+    await bench.reset()
+    await bench.write_register(reg.CONTROL, reg.RESET[reg.CONTROL] | reg.LOCK_REFRESH)
+    bench.label = "cold"
+    bench.mark("start")
+    if not await bench.run(COLD_LIMIT, locked, 16):
+        raise RuntimeError("no cold lock")
+    bench.plant.ring_drift = 3e-5
+    bench.label = "drift"
+    bench.mark("drift")
+    await bench.run(600)
+
+
+async def case_freeze_at_band_step(bench, corner, context):
+    if not await cold_lock(bench, after=16):
+        raise RuntimeError("no cold lock")
+    bench.marks["band"] = bench.rows[-1]["coarse"]
+    bench.plant.oscillator.drift_hz = 20e3
+    bench.label = "drift"
+    bench.mark("drift")
+    stepped = await bench.run(COLD_LIMIT, lambda row: row["coarse"] != bench.marks["band"], 0)
+    bench.plant.oscillator.drift_hz = 0.0
+    bench.mark("stepped")
+    if stepped:
+        await bench.run(200)
+
+
+async def case_realignment_trim(bench, corner, context):
+    await cold_lock(bench)
+
+
+async def case_loss_of_lock(bench, corner, context):
+    if not await cold_lock(bench, after=32):
+        raise RuntimeError("no cold lock")
+    bench.plant.oscillator.offset_hz += 15e6
+    bench.label = "step"
+    bench.mark("step")
+    if await bench.run(RELOCK_LIMIT, lambda row: not row["lock"]):
+        bench.mark("lost")
+        bench.label = "recovery"
+        await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
+    bench.marks["flags"] = await bench.read(reg.FLAGS)
+
+
+REFUSED_WRITES = (
+    ("preset_band above its field", reg.PRESET_BAND, 1 << 5),
+    ("div_trim above its field", reg.DIV_TRIM, 32),
+    ("control above its field", reg.CONTROL, 1 << 5),
+    ("coefficient term with no enable", reg.PRESET_KP_ACQUIRE, 0b000011),
+    ("alpha above its field", reg.ALPHA_ACQUIRE, 1 << 16),
+    ("status is read-only", reg.STATUS, 1),
+    ("kept codes are read-only", reg.KEPT_CODES, 1),
+    ("kept gain is read-only", reg.KEPT_GAIN, 1),
+    ("unmapped address", 0x1F, 1),
+    ("flags above their field", reg.FLAGS, 1 << 7),
+)
+READABLE = tuple(range(32))
+
+
+async def case_register_refusals(bench, corner, context):
+    if not await cold_lock(bench, after=16):
+        raise RuntimeError("no cold lock")
+    results = []
+    for name, address, data in REFUSED_WRITES:
+        await bench.write_register(reg.FLAGS, reg.REFUSED)
+        before = [await bench.read(index) for index in READABLE]
+        outputs = (bench.rows[-1]["coarse"], bench.rows[-1]["lock"])
+        await bench.write_register(address, data)
+        after = [await bench.read(index) for index in READABLE]
+        changed = [index for index in READABLE if index not in (reg.FLAGS, reg.STATUS, reg.KEPT_CODES)
+                   and before[index] != after[index]]
+        results.append({"write": name, "flagged": bool(after[reg.FLAGS] & reg.REFUSED), "changed": changed,
+                        "outputs_kept": outputs == (bench.rows[-1]["coarse"], bench.rows[-1]["lock"])})
+    # A write after lock must leave the learned count alone
+    kept = await bench.read(reg.KEPT_CODES)
+    await bench.write_register(reg.DIV_TRIM, ((kept >> 17) + 7) & 31)
+    results.append({"write": "div_trim after lock", "flagged": True, "changed": [],
+                    "outputs_kept": (await bench.read(reg.KEPT_CODES)) >> 17 == kept >> 17})
+    bench.marks["writes"] = results
+
+
+async def case_standby_each_step(bench, corner, context):
+    steps = context.get("cold_steps")
+    if not steps:
+        raise RuntimeError("the cold lock gave no step cycles to stop at")
+    for index, (name, cycle) in enumerate(steps.items()):
+        bench.plant = new_plant(context["parameters"], 60 + index)
+        bench.label = "cold"
+        await bench.reset()
+        bench.mark(f"start_{index}")
+        await bench.run(cycle)
+        bench.label = "standby"
+        bench.standby = 1
+        await bench.run(STANDBY_CYCLES)
+        bench.standby = 0
+        bench.label = "wake"
+        bench.marks[f"wake_{index}"] = len(bench.rows)
+        await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
+    bench.marks["steps"] = list(steps)
+
+
+async def case_wake_far_off(bench, corner, context):
+    if not await cold_lock(bench):
+        raise RuntimeError("no cold lock to relock from")
+
+    def far():
+        bench.plant.oscillator.offset_hz = 20 * bench.plant.oscillator.fine_step_hz
+    await standby_and_wake(bench, far, limit=COLD_LIMIT)
+
+
+CASES = {
+    "cold_lock": case_cold_lock,
+    "realignment_trim": case_realignment_trim,
+    "relock_wake_phase": case_relock_wake_phase,
+    "wake_drifted": case_wake_drifted,
+    "rings_stuck": case_rings_stuck,
+    "outside_bands": case_outside_bands,
+    "band_stays": case_band_stays,
+    "search_end": case_search_end,
+    "search_midway": case_search_midway,
+    "gear_shift_cold": case_gear_shift_cold,
+    "gear_shift_relock": case_gear_shift_relock,
+    "shift_window": case_shift_window,
+    "ring_drift": case_ring_drift,
+    "freeze_at_band_step": case_freeze_at_band_step,
+    "loss_of_lock": case_loss_of_lock,
+    "register_refusals": case_register_refusals,
+    "standby_each_step": case_standby_each_step,
+    "wake_far_off": case_wake_far_off,
+}
+
+
+def cold_steps(rows):
+    """A cycle inside each step of a recorded cold lock, found from the outputs alone."""
+    steps = {}
+
+    def first(test, start=0):
+        return next((index for index in range(start, len(rows)) if test(rows[index])), None)
+
+    steps["bias_wait"] = 5
+    dco = first(lambda row: row["dco_en"])
+    low = first(lambda row: row["force_lo"])
+    high = first(lambda row: row["force_hi"])
+    if None in (dco, low, high):
+        return {}
+    steps["dco_start"] = dco + 1
+    steps["normalise_low"] = low + 4
+    steps["normalise_high"] = high + 4
+    search = first(lambda row: not row["force_hi"], high)
+    steps["band_search"] = search + 40 if search is not None else None
+    lock = first(lambda row: row["lock"])
+    holds = [index for index in range(1, len(rows)) if rows[index]["div_hold"] and not rows[index - 1]["div_hold"]]
+    if holds:
+        steps["realignment"] = holds[-1] + 1
+        steps["oscillator_gain"] = max(search or 0, holds[-1] - 60)
+    if lock is not None:
+        steps["acquisition"] = max(holds[-1] + 12 if holds else 0, lock - 80)
+        steps["locked"] = lock + 10
+    return {name: cycle for name, cycle in steps.items() if cycle is not None}
+
+
+# RECORD
+
+def write_trace(folder, corner, name, bench, error):
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{corner}_{name}.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS)
+        writer.writeheader()
+        for row in bench.rows:
+            writer.writerow({key: (f"{row[key]:.3f}" if isinstance(row[key], float) else row[key]) for key in COLUMNS})
+    (folder / f"{corner}_{name}.json").write_text(json.dumps({"marks": bench.marks, "error": error}, default=int))
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    folder = Path(os.environ["LOGIC_TRACES"])
+    corners = os.environ.get("LOGIC_CORNERS", "tt ss ff").split()
+    wanted = os.environ.get("LOGIC_CASES", " ".join(CASES)).split()
+    context = {}
+    for corner in corners:
+        context["parameters"] = plant_model.read_case(Path(os.environ["LOGIC_CASE_FOLDER"]) / f"logic_{corner}.json")
+        for name in wanted:
+            if corner != "tt" and name in TT_ONLY:
+                continue
+            bench = Bench(dut)
+            bench.plant = new_plant(context["parameters"], 1)
+            await bench.begin()
+            error = None
+            try:
+                await CASES[name](bench, corner, context)
+            except Exception as failure:
+                error = f"{type(failure).__name__}: {failure}"
+                traceback.print_exc()
+            if name == "cold_lock" and corner == "tt":
+                context["cold_steps"] = cold_steps(bench.rows)
+            write_trace(folder, corner, name, bench, error)
+
+
+TT_ONLY = ("register_refusals", "standby_each_step", "outside_bands", "loss_of_lock")
