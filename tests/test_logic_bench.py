@@ -1,3 +1,4 @@
+import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import logic as logic_bench  # noqa: E402
+import logic_cases  # noqa: E402
+from test_logic_figures import settling, write_trace  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "logic"
 
@@ -24,7 +27,7 @@ def fake_icarus(log):
 
 def test_counts_of_each_case(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench.subprocess, "run", fake_icarus("reset_unknowns.log"))
-    assert logic_bench.run(tmp_path) == {"async": 0, "defined": 1, "words_x": 4, "coefficients_x": 0}
+    assert logic_bench.reset_test(tmp_path) == {"async": 0, "defined": 1, "words_x": 4, "coefficients_x": 0}
     assert (tmp_path / "pll_logic_reset.log").read_text() == (CASES / "reset_unknowns.log").read_text()
 
 
@@ -32,21 +35,91 @@ def test_counts_of_each_case(tmp_path, monkeypatch):
 def test_missing_or_garbled_count_fails(tmp_path, monkeypatch, log):
     monkeypatch.setattr(logic_bench.subprocess, "run", fake_icarus(log))
     with pytest.raises(RuntimeError):
-        logic_bench.run(tmp_path)
+        logic_bench.reset_test(tmp_path)
 
 
-# PRINTED FIGURE
+# PRINTED FIGURES
 
-@pytest.mark.parametrize("log, counts", [("reset_unknowns.log", (0, 1, 4, 0)), ("reset_clean.log", (0, 0, 0, 0))])
-def test_bench_prints_the_total_of_unknown_bits(tmp_path, monkeypatch, capsys, log, counts):
+def synthetic_bench(monkeypatch, tmp_path, reset_log="reset_unknowns.log", traces=None, slacks=None):
+    """main() around a recorded reset log, traces written by the test and a given synthesis result."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(logic_bench.subprocess, "run", fake_icarus(log))
+    monkeypatch.setattr(logic_bench.subprocess, "run", fake_icarus(reset_log))
+
+    def simulate(workdir, **options):
+        if traces is None:
+            raise RuntimeError("Icarus stopped")
+        traces(workdir / "traces")
+        return workdir / "traces"
+
+    def synth(workdir):
+        if slacks is None:
+            raise RuntimeError("no synthesis bench (benches/synth.py)")
+        return slacks
+
+    monkeypatch.setattr(logic_bench, "simulate", simulate)
+    monkeypatch.setattr(logic_bench, "synth_slacks", synth)
+
+
+def figures_of(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+CASE_COUNT = 18 + 14 + 14
+
+
+def test_bench_counts_each_case_that_fails_and_prints_every_figure(tmp_path, monkeypatch, capsys):
+    def traces(folder):
+        write_trace(folder, "tt", "cold_lock", settling(), {"start": 0, "kept_count": 7})
+    synthetic_bench(monkeypatch, tmp_path, traces=traces, slacks={"slow": 0.5, "fast": 1.25})
+    assert logic_bench.main() == 1
+    output = capsys.readouterr()
+    found = figures_of(output.out)
+    assert list(found) == ["unknown_outputs", "synth_slack_slow_ns", "synth_slack_fast_ns", "cases", "failures",
+                           "cpu_min"]
+    assert found["unknown_outputs"] == "5" and found["synth_slack_slow_ns"] == "0.500"
+    assert found["synth_slack_fast_ns"] == "1.250"
+    assert found["cases"] == str(CASE_COUNT) and found["failures"] == str(CASE_COUNT - 1)
+    assert float(found["cpu_min"]) >= 0
+    failed = [line for line in output.err.splitlines() if line.startswith("case ")]
+    assert len(failed) == CASE_COUNT - 1 and not any("cold_lock at tt" in line for line in failed)
+    with open(tmp_path / "logic_cases.csv", newline="") as handle:
+        record = list(csv.DictReader(handle))
+    assert len(record) == CASE_COUNT
+    cold = [row for row in record if row["corner"] == "tt" and row["case"] == "cold_lock"][0]
+    assert cold["passed"] == "1" and "settle_us=3" in cold["figures"] and "kept_count=7" in cold["figures"]
+
+
+def test_a_simulation_that_stops_fails_every_case_and_still_writes_the_record(tmp_path, monkeypatch, capsys):
+    synthetic_bench(monkeypatch, tmp_path, slacks={"slow": 0.5, "fast": 1.25})
+    assert logic_bench.main() == 1
+    output = capsys.readouterr()
+    assert figures_of(output.out)["failures"] == str(CASE_COUNT)
+    assert "the simulation failed (Icarus stopped)" in output.err
+    assert (tmp_path / "logic_cases.csv").read_text().count("can't judge") == CASE_COUNT
+
+
+def test_missing_synthesis_and_a_garbled_reset_log_fail(tmp_path, monkeypatch, capsys):
+    def traces(folder):
+        write_trace(folder, "tt", "cold_lock", settling(), {"start": 0})
+    synthetic_bench(monkeypatch, tmp_path, reset_log="reset_garbled.log", traces=traces)
+    assert logic_bench.main() == 1
+    output = capsys.readouterr()
+    found = figures_of(output.out)
+    assert "unknown_outputs" not in found and "synth_slack_slow_ns" not in found
+    assert found["failures"] == str(CASE_COUNT - 1 + 1)
+    assert "reset test: reset testbench gave no count" in output.err
+    assert "synthesis slack: no synthesis bench" in output.err
+
+
+def test_a_garbled_trace_fails_its_case(tmp_path, monkeypatch, capsys):
+    def traces(folder):
+        write_trace(folder, "tt", "cold_lock", settling(), {"start": 0})
+        (folder / "tt_cold_lock.csv").write_text("cycle,label\n0,cold\n")
+    synthetic_bench(monkeypatch, tmp_path, traces=traces, slacks={"slow": 0.5, "fast": 1.25})
     logic_bench.main()
     output = capsys.readouterr()
-    assert output.out == f"unknown_outputs = {sum(counts)}\n"
-    cases = ("async", "defined", "words_x", "coefficients_x")
-    assert output.err.splitlines() == [f"{name}: {count} unknown output bits" for name, count in zip(cases, counts)]
-    assert (tmp_path / "pll_logic_reset.log").is_file()
+    assert figures_of(output.out)["failures"] == str(CASE_COUNT)
+    assert "case cold_lock at tt failed: can't judge: the record of cold_lock at tt is empty or lacks columns" in output.err
 
 
 def test_bench_without_a_signoff_folder_works_in_a_temporary_one(monkeypatch, capsys):
@@ -58,6 +131,28 @@ def test_bench_without_a_signoff_folder_works_in_a_temporary_one(monkeypatch, ca
         return fake_icarus("reset_unknowns.log")(command, **options)
 
     monkeypatch.setattr(logic_bench.subprocess, "run", run)
+    monkeypatch.setattr(logic_bench, "simulate", lambda workdir, **options: workdir / "traces")
+    monkeypatch.setattr(logic_bench, "synth_slacks", lambda workdir: {"slow": 0.1, "fast": 0.2})
     logic_bench.main()
-    assert capsys.readouterr().out == "unknown_outputs = 5\n"
+    assert figures_of(capsys.readouterr().out)["unknown_outputs"] == "5"
     assert len(set(folders)) == 1 and not folders[0].exists()
+
+
+# HARNESS ON A STAND-IN TOP
+
+def test_harness_closes_the_stand_in_around_the_plant(tmp_path):
+    # The stand-in holds band 13 and 38 units, releases DIV at edge 4 and reports lock from edge 101
+    traces = logic_bench.simulate(tmp_path, sources=[CASES / "pll_logic_standin.sv"], corners=["tt"],
+                                  cases=["cold_lock"])
+    with open(traces / "tt_cold_lock.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 102 + logic_cases.HELD_AFTER_LOCK
+    assert {(row["coarse"], row["units"]) for row in rows} == {("13", "38")}
+    assert [row["div_hold"] for row in rows[:6]] == ["1"] * 4 + ["0"] * 2
+    assert rows[4]["error_ps"] == "nan" and rows[5]["error_ps"] != "nan"
+    parameters = logic_bench.plant.read_case(logic_bench.CASE_FOLDER / "logic_tt.json")
+    frequency = parameters["bands_hz"][13] - 38 * parameters["fine_step_hz"]
+    error = [float(row["error_ps"]) for row in rows[5:]]
+    drift = -1e12 * 10e-9 * (frequency - 3.2e9) / frequency
+    assert all(abs(later - earlier - drift) < 0.002 for earlier, later in zip(error, error[1:]))
+    assert float(rows[5]["frequency_mhz"]) == pytest.approx(frequency / 1e6, abs=0.001)
