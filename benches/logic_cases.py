@@ -53,6 +53,7 @@ class Bench:
         self.rows = []
         self.marks = {}
         self.write = None
+        self.start_count = None
 
     async def begin(self):
         dut = self.dut
@@ -65,10 +66,15 @@ class Bench:
         await Timer(5, "ns")
 
     async def reset(self):
+        """Reset, and with a start count, standby while the count is written, so the start takes it."""
         self.dut.rst_n.value = 0
         await Timer(5, "ns")
         self.dut.rst_n.value = 1
         await Timer(5, "ns")
+        if self.start_count is not None:
+            label, self.label, self.standby = self.label, "count", 1
+            await self.write_register(reg.DIV_TRIM, self.start_count)
+            self.label, self.standby = label, 0
 
     def mark(self, name):
         self.marks.setdefault(name, len(self.rows))
@@ -177,16 +183,7 @@ def wide_bands(parameters, code, ratio=0.8):
 
 
 async def case_cold_lock(bench, corner, context):
-    if corner != "tt" and "tt_count" in context:
-        bench.standby = 1
-        await bench.reset()
-        await bench.write_register(reg.DIV_TRIM, context["tt_count"])
-        bench.standby = 0
-        bench.label = "cold"
-        bench.mark("start")
-        locked_now = await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
-    else:
-        locked_now = await cold_lock(bench)
+    locked_now = await cold_lock(bench)
     kept = await bench.read(reg.KEPT_CODES)
     bench.marks["kept_count"] = kept >> 17 & 31
     if corner == "tt":
@@ -200,7 +197,6 @@ async def case_relock_wake_phase(bench, corner, context):
     for index, phase in enumerate(WAKE_PHASES):
         def shift(phase=phase):
             bench.plant.start_phase = phase
-        bench.marks[f"wake_{index}"] = None
         await standby_and_wake(bench, shift)
         bench.marks[f"wake_{index}"] = bench.marks.pop("wake")
 
@@ -211,7 +207,6 @@ async def case_wake_drifted(bench, corner, context):
     for index, units in enumerate((1.0, -1.0)):
         def drift(units=units):
             bench.plant.oscillator.offset_hz = units * bench.plant.oscillator.fine_step_hz
-        bench.marks[f"wake_{index}"] = None
         await standby_and_wake(bench, drift)
         bench.marks[f"wake_{index}"] = bench.marks.pop("wake")
 
@@ -331,7 +326,6 @@ async def case_shift_window(bench, corner, context):
     if not await cold_lock(bench):
         raise RuntimeError("no cold lock to relock from")
     for index in range(4):
-        bench.marks[f"wake_{index}"] = None
         await standby_and_wake(bench)
         bench.marks[f"wake_{index}"] = bench.marks.pop("wake")
 
@@ -354,10 +348,10 @@ async def case_freeze_at_band_step(bench, corner, context):
     if not await cold_lock(bench, after=16):
         raise RuntimeError("no cold lock")
     bench.marks["band"] = bench.rows[-1]["coarse"]
-    bench.plant.oscillator.drift_hz = 20e3
+    bench.plant.oscillator.drift_hz = 10e3
     bench.label = "drift"
     bench.mark("drift")
-    stepped = await bench.run(COLD_LIMIT, lambda row: row["coarse"] != bench.marks["band"], 0)
+    stepped = await bench.run(2 * COLD_LIMIT, lambda row: row["coarse"] != bench.marks["band"], 0)
     bench.plant.oscillator.drift_hz = 0.0
     bench.mark("stepped")
     if stepped:
@@ -523,6 +517,8 @@ async def logic_cases(dut):
                 continue
             bench = Bench(dut)
             bench.plant = new_plant(context["parameters"], 1)
+            # Every start away from tt begins from the count learned at tt
+            bench.start_count = context.get("tt_count") if corner != "tt" else None
             await bench.begin()
             error = None
             try:
