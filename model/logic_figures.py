@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from model import registers as reg
+from model.sequencer import ACQUIRE, LOCKED, TRACK  # noqa: F401
 
 CYCLE_US = 0.01
 COLD_LOCK_US = 6.0
@@ -19,7 +20,6 @@ STEP_JUDGED = (118, 150)      # cycles after a step whose rms is judged
 # conversion, the error register and both poles, and the status by one edge more.
 SHIFT_WINDOW_CYCLES = 16 + 8
 STATE_SHIFT = 4               # status[6:4] of the sequencer
-ACQUIRE, TRACK, LOCKED = 4, 5, 6
 NUMBERS = ("cycle", "standby", "coarse", "units", "lock", "dco_en", "tdc_en", "force_hi", "force_lo", "div_hold",
            "div_trim", "status", "tin_ps", "error_ps", "frequency_mhz")
 
