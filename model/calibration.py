@@ -47,7 +47,7 @@ def wrap_difference(dout, previous, gain16):
 def nearest_term(residue):
     """Power index of the term nearest the residue, or None for no term; ties go to the larger."""
     magnitude = abs(residue)
-    if magnitude <= 1 << TERM_SHIFT - 1:
+    if magnitude < 1 << TERM_SHIFT - 1:
         return None
     if magnitude < 1 << TERM_SHIFT:
         return 0

@@ -181,7 +181,7 @@ module pll_calibration (
                     top = 5'(b);
         end
 
-        assign none  = size <= 18'd2;
+        assign none  = size < 18'd2;
         assign power = size < 18'd4 ? 4'd0 : 4'(top + 5'(size[top - 5'd1]) - 5'd2);
 
         assign residue_next[i] = none ? residue[i]
