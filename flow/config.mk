@@ -22,6 +22,21 @@ export SYNTH_ARGS = -noabc
 # carry-save trees are left to abc instead of being mapped to it.
 export ADDER_MAP_FILE :=
 
+# Majority, three-input XOR and three- and four-input OR and NOR cells take 0.8 to
+# 1.4 ns each in the slow Liberty, where abc, mapping against the typical one, puts
+# them on the datapath's carry and select paths. They are kept out of synthesis.
+export DONT_USE_CELLS += \
+    sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4 \
+    sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__or3_2 sky130_fd_sc_hd__or3_4 \
+    sky130_fd_sc_hd__or3b_1 sky130_fd_sc_hd__or3b_2 sky130_fd_sc_hd__or3b_4 \
+    sky130_fd_sc_hd__or4_1 sky130_fd_sc_hd__or4_2 sky130_fd_sc_hd__or4_4 \
+    sky130_fd_sc_hd__or4b_1 sky130_fd_sc_hd__or4b_2 sky130_fd_sc_hd__or4b_4 \
+    sky130_fd_sc_hd__or4bb_1 sky130_fd_sc_hd__or4bb_2 sky130_fd_sc_hd__or4bb_4 \
+    sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__nor3_2 sky130_fd_sc_hd__nor3_4 \
+    sky130_fd_sc_hd__nor4_1 sky130_fd_sc_hd__nor4_2 sky130_fd_sc_hd__nor4_4 \
+    sky130_fd_sc_hd__xor3_1 sky130_fd_sc_hd__xor3_2 sky130_fd_sc_hd__xor3_4 \
+    sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__xnor3_2 sky130_fd_sc_hd__xnor3_4
+
 # FLOORPLAN AND REPAIR
 export CORE_UTILIZATION  = 35
 export PLACE_DENSITY     = 0.55

@@ -156,6 +156,8 @@ class Datapath:
         # code_next = integ - kp x and integ_next = integ - ki x, in 2^-20 fine units
         proportional = self.integ - coefficients.scaled(kp_terms, KP_SHIFT) * x
         integral = self.integ - coefficients.scaled(ki_terms) * x
+        for total in (proportional >> KP_SHIFT, integral):
+            assert -(1 << 31) <= total < 1 << 31, "a PI sum overflows its 32 bits"
         unclamped = proportional >> INTEG_SHIFT
         code_next = clamp(unclamped, 0, CODE_MAX)
         code_clamped = code_next != unclamped

@@ -10,7 +10,7 @@ module pll_carry_save #(
     output logic [WIDTH-1:0] carry
 );
 
-    logic [WIDTH-1:0] majority;
+    (* keep *) logic [WIDTH-1:0] majority;
 
     assign sum      = a ^ b ^ c;
     assign majority = (a & b) | (a & c) | (b & c);

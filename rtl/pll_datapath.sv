@@ -47,10 +47,10 @@ module pll_datapath (
     // a floor would leave the tracking gear one sixteenth of a code off the set code.
     logic signed [15:0] pole1;
     logic               pole1_valid;
-    logic signed [16:0] pole1_sum, pole2_sum;
+    logic signed [16:0] pole1_half, pole2_half;
 
-    assign pole1_sum = 17'(pole1) + 17'(error);
-    assign pole2_sum = 17'(pole2) + 17'(pole1);
+    pll_half_even pole1_step (.a(pole1), .b(error), .half(pole1_half));
+    pll_half_even pole2_step (.a(pole2), .b(pole1), .half(pole2_half));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -67,17 +67,15 @@ module pll_datapath (
             pole1_valid <= error_valid;
             pole2_valid <= pole1_valid;
             if (error_valid)
-                pole1 <= 16'((pole1_sum + 17'(pole1_sum[0] & pole1_sum[1])) >>> 1);
+                pole1 <= pole1_half[15:0];
             if (pole1_valid)
-                pole2 <= 16'((pole2_sum + 17'(pole2_sum[0] & pole2_sum[1])) >>> 1);
+                pole2 <= pole2_half[15:0];
         end
     end
 
     // PI INPUT
-    logic signed [15:0] x;
-    logic               update;
+    logic update;
 
-    assign x      = use_poles ? pole2 : error;
     assign update = run && (use_poles ? pole2_valid : error_valid);
 
     // PROPORTIONAL AND INTEGRAL SUMS
@@ -85,23 +83,24 @@ module pll_datapath (
     // so a term 2^(power-16) of ki adds x 2^power. The proportional sum is formed in
     // 2^-12 fine units, where a term 2^(power-8) of kp adds x 2^power; the integrator's
     // eight bits below that unit cannot carry into it, because no kp term reaches them.
+    // Both sums fit 32 bits, because an error of 16 DOUT - set_code stays above -18671.
     logic [25:0]        integ;
-    logic signed [32:0] proportional_sum, integral_sum;
+    logic signed [31:0] proportional_sum, integral_sum;
 
     pll_shift_sum proportional (
-        .x, .terms(kp_terms), .base({15'd0, integ[25:8]}), .total(proportional_sum)
+        .error, .pole2, .use_poles, .terms(kp_terms), .base({14'd0, integ[25:8]}), .total(proportional_sum)
     );
 
     pll_shift_sum integral (
-        .x, .terms(ki_terms), .base({7'd0, integ}), .total(integral_sum)
+        .error, .pole2, .use_poles, .terms(ki_terms), .base({6'd0, integ}), .total(integral_sum)
     );
 
     // CODE CLAMP
     logic        code_low, code_high;
     logic [11:0] code_next;
 
-    assign code_low  = proportional_sum[32];
-    assign code_high = !proportional_sum[32] && |proportional_sum[31:18];
+    assign code_low  = proportional_sum[31];
+    assign code_high = !proportional_sum[31] && |proportional_sum[30:18];
     assign code_next = code_low ? 12'd0 : code_high ? 12'd4095 : proportional_sum[17:6];
 
     // INTEGRATOR
@@ -110,9 +109,9 @@ module pll_datapath (
     logic        integ_low, integ_high, integ_zero, integ_take;
     logic [25:0] integ_next;
 
-    assign integ_low  = integral_sum[32];
-    assign integ_high = !integral_sum[32] && (|integral_sum[31:26] || &integral_sum[25:14]);
-    assign integ_zero = integral_sum == 33'sd0;
+    assign integ_low  = integral_sum[31];
+    assign integ_high = !integral_sum[31] && (|integral_sum[30:26] || &integral_sum[25:14]);
+    assign integ_zero = integral_sum == 32'sd0;
     assign integ_next = integ_low ? 26'd0 : integ_high ? {12'd4095, 14'd0} : integral_sum[25:0];
     assign integ_take = update && integrate && (tracking || !(code_low || code_high));
 
@@ -136,20 +135,28 @@ module pll_datapath (
 
     // CODE, DELTA-SIGMA AND THERMOMETER
     // The carry comes from the fraction in force before this edge, so no carry chain
-    // follows the PI sum. The integer part takes effect at once, the fraction one edge later.
-    logic [11:0] code_d;
-    logic [5:0]  residue;
+    // follows the PI sum. The integer part takes effect at once, the fraction one edge
+    // later. The thermometer of an update is decoded from the unclamped units while the
+    // clamp is detected, and the clamp then picks the rail's word.
+    logic [5:0]  residue, units_next;
     logic [6:0]  accumulated;
     logic        carry;
-    logic [63:0] below, at;
+    logic [63:0] fine_update, fine_hold, fine_load;
 
-    assign code_d      = load ? load_code : update ? code_next : code;
-    assign accumulated = {1'b0, residue} + {1'b0, code[5:0]};
-    assign carry       = accumulated[6] && !load;
+    pll_prefix_adder #(.WIDTH(7)) modulator (
+        .a({1'b0, residue}), .b({1'b0, code[5:0]}), .carry_in(1'b0), .sum(accumulated)
+    );
+
+    assign carry      = accumulated[6];
+    assign units_next = proportional_sum[17:12];
 
     for (genvar k = 0; k < 64; k++) begin : decode
-        assign below[k] = code_d[11:6] > 6'(k);
-        assign at[k]    = code_d[11:6] == 6'(k);
+        logic unclamped;
+
+        assign unclamped      = units_next > 6'(k) || (units_next == 6'(k) && carry);
+        assign fine_update[k] = code_high ? k < 63 || carry : code_low ? k == 0 && carry : unclamped;
+        assign fine_hold[k]   = code[11:6] > 6'(k) || (code[11:6] == 6'(k) && carry);
+        assign fine_load[k]   = load_code[11:6] > 6'(k);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -158,13 +165,16 @@ module pll_datapath (
             residue <= 6'd0;
             fine    <= {32'd0, {32{1'b1}}};
         end else begin
-            code <= code_d;
+            if (load)
+                code <= load_code;
+            else if (update)
+                code <= code_next;
             if (load)
                 residue <= 6'd0;
             else if (modulate)
                 residue <= accumulated[5:0];
             if (modulate)
-                fine <= below | (at & {64{carry}});
+                fine <= load ? fine_load : update ? fine_update : fine_hold;
         end
     end
 
@@ -172,53 +182,81 @@ endmodule
 
 // Base minus x times a coefficient of up to three signed powers of two, each selected one-hot.
 module pll_shift_sum (
-    input  logic signed [15:0] x,
-    input  logic        [17:0] terms,      // three {enable, negative, power[3:0]}
-    input  logic        [32:0] base,
-    output logic signed [32:0] total
+    input  logic signed [15:0] error,
+    input  logic signed [15:0] pole2,
+    input  logic               use_poles,   // x is pole2, else the error
+    input  logic        [17:0] terms,       // three {enable, negative, power[3:0]}
+    input  logic        [31:0] base,
+    output logic signed [31:0] total
 );
 
     // SHIFTED TERMS
-    // A positive term is subtracted as its complement plus one, the one entering a free carry bit.
-    logic [32:0] extended;
-    logic [98:0] operands;      // three 33-bit words
+    // Each shift is taken in two one-hot steps: power[3:2] picks the source and a shift
+    // by 0, 4, 8 or 12, power[1:0] a further 0 to 3. A positive term is subtracted as its
+    // complement plus one, the one entering a free carry bit.
+    logic [31:0] error_wide, pole2_wide;
+    logic [95:0] operands;      // three 32-bit words
     logic [2:0]  subtract;
 
-    assign extended = 33'(x);
+    assign error_wide = 32'(error);
+    assign pole2_wide = 32'(pole2);
 
     for (genvar t = 0; t < 3; t++) begin : term
-        logic [15:0] select;
-        logic [32:0] shifted;
+        logic [3:0]  coarse_error, coarse_pole2, fine_select;
+        logic [31:0] coarse, shifted;
 
         assign subtract[t] = terms[6*t+5] && !terms[6*t+4];
-        for (genvar k = 0; k < 16; k++) begin : powers
-            assign select[k] = terms[6*t+5] && terms[6*t+3:6*t] == 4'(k);
+        for (genvar k = 0; k < 4; k++) begin : selects
+            assign coarse_error[k] = terms[6*t+5] && !use_poles && terms[6*t+3:6*t+2] == 2'(k);
+            assign coarse_pole2[k] = terms[6*t+5] && use_poles && terms[6*t+3:6*t+2] == 2'(k);
+            assign fine_select[k]  = terms[6*t+1:6*t] == 2'(k);
         end
-        for (genvar j = 0; j < 33; j++) begin : bits
-            logic [15:0] picked;
-            for (genvar k = 0; k < 16; k++) begin : powers
-                if (k <= j) begin : reach
-                    assign picked[k] = select[k] && extended[j-k];
-                end else begin : short
-                    assign picked[k] = 1'b0;
-                end
-            end
-            assign shifted[j] = |picked;
+
+        always_comb begin
+            coarse = '0;
+            for (int k = 0; k < 4; k++)
+                coarse = coarse | ({32{coarse_error[k]}} & (error_wide << (4 * k)))
+                                | ({32{coarse_pole2[k]}} & (pole2_wide << (4 * k)));
+            shifted = '0;
+            for (int k = 0; k < 4; k++)
+                shifted = shifted | ({32{fine_select[k]}} & (coarse << k));
         end
-        assign operands[33*t +: 33] = shifted ^ {33{subtract[t]}};
+
+        assign operands[32*t +: 32] = shifted ^ {32{subtract[t]}};
     end
 
     // CARRY-SAVE AND PREFIX SUM
-    logic [32:0] sum1, carry1, sum2, carry2;
+    logic [31:0] sum1, carry1, sum2, carry2;
 
-    pll_carry_save #(.WIDTH(33)) row1 (
-        .a(base), .b(operands[32:0]), .c(operands[65:33]), .carry_in(subtract[0]), .sum(sum1), .carry(carry1)
+    pll_carry_save #(.WIDTH(32)) row1 (
+        .a(base), .b(operands[31:0]), .c(operands[63:32]), .carry_in(subtract[0]), .sum(sum1), .carry(carry1)
     );
-    pll_carry_save #(.WIDTH(33)) row2 (
-        .a(sum1), .b(carry1), .c(operands[98:66]), .carry_in(subtract[1]), .sum(sum2), .carry(carry2)
+    pll_carry_save #(.WIDTH(32)) row2 (
+        .a(sum1), .b(carry1), .c(operands[95:64]), .carry_in(subtract[1]), .sum(sum2), .carry(carry2)
     );
-    pll_prefix_adder #(.WIDTH(33)) adder (
+    pll_prefix_adder #(.WIDTH(32)) adder (
         .a(sum2), .b(carry2), .carry_in(subtract[2]), .sum(total)
     );
+
+endmodule
+
+// (a + b) / 2 rounded half to even, with the rounding one entering the adder's carry-in.
+module pll_half_even (
+    input  logic signed [15:0] a,
+    input  logic signed [15:0] b,
+    output logic signed [16:0] half       // bit 16 repeats the sign
+);
+
+    // The sum is odd with bit 1 set exactly when a tie rounds up.
+    logic        round_up;
+    logic [16:0] total;
+
+    assign round_up = (a[0] ^ b[0]) & (a[1] ^ b[1] ^ (a[0] & b[0]));
+
+    pll_prefix_adder #(.WIDTH(17)) adder (
+        .a({a[15], a}), .b({b[15], b}), .carry_in(round_up), .sum(total)
+    );
+
+    assign half = {total[16], total[16:1]};
 
 endmodule

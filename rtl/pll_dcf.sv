@@ -39,14 +39,14 @@ module pll_dcf (
 
     // RING PHASE
     // Ring 2 can stop while node 0 is mid-swing, after node 1 has crossed its threshold.
-    // Such a word is read with node 0 switched, so that the counter check below sees it.
-    logic [8:0] sampled, mended, thermometer;
-    logic       node0_late;
+    // Such a word is read with node 0 switched (index 2 or 11), so that the counter check
+    // below sees it. The two words are caught beside the table, not ahead of it.
+    logic [8:0] thermometer;
+    logic       late_rise, late_fall;
 
-    assign sampled     = p2_q ^ 9'b010101010;
-    assign node0_late  = sampled == 9'b000000010 || sampled == 9'b111111101;
-    assign mended      = {p2_q[8:1], p2_q[0] ^ node0_late};
-    assign thermometer = mended ^ 9'b010101010;
+    assign thermometer = p2_q ^ 9'b010101010;
+    assign late_rise   = thermometer == 9'b000000010;
+    assign late_fall   = thermometer == 9'b111111101;
 
     // Ones of the thermometer by full adders
     logic [2:0] group_sum, group_carry;
@@ -68,8 +68,11 @@ module pll_dcf (
 
     // Phase 0..17 after the counter's edge: index 1 reads 0 and index 0 closes the count at 17.
     logic [4:0] phase;
+    logic       phase0;       // node 0 as read, switched in the two late words
 
-    assign phase = thermometer[0] ? {1'b0, ones} - 5'd1 : 5'd17 - {1'b0, ones};
+    assign phase  = late_rise ? 5'd1 : late_fall ? 5'd10
+                  : thermometer[0] ? {1'b0, ones} - 5'd1 : 5'd17 - {1'b0, ones};
+    assign phase0 = p2_q[0] ^ (late_rise || late_fall);
 
     // COUNTER CHECK
     // A consistent word has c2[0] ^ toggle equal to the phase-0 bit. Next to the
@@ -80,10 +83,10 @@ module pll_dcf (
     logic [2:0] count;
     logic       suspect;
 
-    assign mismatch    = (c2_q[0] ^ t2_q) != mended[0];
-    assign after_edge  = thermometer[0] && ones >= 4'd1 && ones <= 4'd3;
-    assign before_edge = !thermometer[0] && ones <= 4'd1;
-    assign after_fall  = !thermometer[0] && ones >= 4'd6 && ones <= 4'd8;
+    assign mismatch    = (c2_q[0] ^ t2_q) != phase0;
+    assign after_edge  = late_rise || (!late_fall && thermometer[0] && ones >= 4'd1 && ones <= 4'd3);
+    assign before_edge = !late_rise && !late_fall && !thermometer[0] && ones <= 4'd1;
+    assign after_fall  = late_fall || (!late_rise && !thermometer[0] && ones >= 4'd6 && ones <= 4'd8);
 
     always_comb begin
         count   = c2_q;
@@ -115,7 +118,12 @@ module pll_dcf (
     );
 
     // Phase is below 18, so count and phase compare like the totals.
-    assign behind = {count, phase} < {stage2_last, phase_last};
+    logic [8:0] total_step;
+
+    pll_prefix_adder #(.WIDTH(9)) compare (
+        .a({1'b0, count, phase}), .b({1'b1, ~stage2_last, ~phase_last}), .carry_in(1'b1), .sum(total_step)
+    );
+    assign behind = total_step[8];
 
     // total = 18 count + phase
     logic [7:0] total_sum, total_carry;
@@ -128,8 +136,10 @@ module pll_dcf (
         .a(total_sum), .b(total_carry), .carry_in(1'b0), .sum(total)
     );
 
-    // Next history: total + D2 = 36 count + 2 phase - previous total + 144 behind, within 0..286
+    // Next history: total + D2 = 36 count + 2 phase - previous total + 144 behind, within 0..286.
+    // It is summed for both values of behind, which settles last, and picked after.
     logic [8:0] history_sum1, history_carry1, history_sum2, history_carry2, history_sum3, history_carry3;
+    logic [8:0] history_ahead, history_behind;
 
     pll_carry_save #(.WIDTH(9)) history_tree1 (
         .a({1'b0, count, 5'd0}), .b({4'd0, count, 2'd0}), .c({3'd0, phase, 1'b0}), .carry_in(1'b0),
@@ -139,28 +149,41 @@ module pll_dcf (
         .a(history_sum1), .b(history_carry1), .c({1'b1, ~total_last}), .carry_in(1'b1),
         .sum(history_sum2), .carry(history_carry2)
     );
-    pll_carry_save #(.WIDTH(9)) history_tree3 (
-        .a(history_sum2), .b(history_carry2), .c({1'b0, behind, 2'd0, behind, 4'd0}), .carry_in(1'b0),
+    pll_prefix_adder #(.WIDTH(9)) history_adder (
+        .a(history_sum2), .b(history_carry2), .carry_in(1'b0), .sum(history_ahead)
+    );
+    pll_carry_save #(.WIDTH(9)) history_wrap_tree (
+        .a(history_sum2), .b(history_carry2), .c(9'd144), .carry_in(1'b0),
         .sum(history_sum3), .carry(history_carry3)
     );
-    pll_prefix_adder #(.WIDTH(9)) history_adder (
-        .a(history_sum3), .b(history_carry3), .carry_in(1'b0), .sum(history_next)
+    pll_prefix_adder #(.WIDTH(9)) history_wrap_adder (
+        .a(history_sum3), .b(history_carry3), .carry_in(1'b0), .sum(history_behind)
     );
+    assign history_next = behind ? history_behind : history_ahead;
 
     // DCF WORD AND ERROR
     // Both sums are formed from the same operands, DOUT modulo 2048 and the error modulo
     // 65536. Each subtrahend enters inverted, and the ones and the borrows of the inversions
-    // are gathered into one constant per value of behind.
-    logic [10:0] dout_full;
-    logic [15:0] error_full;
+    // are gathered into one constant. Each is summed for both values of behind, which
+    // settles last, and picked after.
+    logic [10:0] dout_ahead, dout_behind, dout_full;
+    logic [15:0] error_ahead, error_behind, error_full;
 
-    pll_dcf_sum #(.WIDTH(11), .SHIFT(0), .CONSTANT(11'd1891), .CONSTANT_BEHIND(11'd1747)) dout_sum (
-        .first, .count, .phase, .history, .behind, .offset(11'd0), .total(dout_full)
+    pll_dcf_sum #(.WIDTH(11), .SHIFT(0), .CONSTANT(11'd1891)) dout_sum (
+        .first, .count, .phase, .history, .offset(11'd0), .total(dout_ahead)
+    );
+    pll_dcf_sum #(.WIDTH(11), .SHIFT(0), .CONSTANT(11'd1747)) dout_wrap_sum (
+        .first, .count, .phase, .history, .offset(11'd0), .total(dout_behind)
+    );
+    pll_dcf_sum #(.WIDTH(16), .SHIFT(4), .CONSTANT(16'd46641)) error_sum (
+        .first, .count, .phase, .history, .offset({2'b00, ~set_code}), .total(error_ahead)
+    );
+    pll_dcf_sum #(.WIDTH(16), .SHIFT(4), .CONSTANT(16'd44337)) error_wrap_sum (
+        .first, .count, .phase, .history, .offset({2'b00, ~set_code}), .total(error_behind)
     );
 
-    pll_dcf_sum #(.WIDTH(16), .SHIFT(4), .CONSTANT(16'd46641), .CONSTANT_BEHIND(16'd44337)) error_sum (
-        .first, .count, .phase, .history, .behind, .offset({2'b00, ~set_code}), .total(error_full)
-    );
+    assign dout_full  = behind ? dout_behind : dout_ahead;
+    assign error_full = behind ? error_behind : error_ahead;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -197,18 +220,16 @@ module pll_dcf (
 
 endmodule
 
-// Scaled DCF word plus an offset, (18 D1 - total - 144 behind + history) 2^SHIFT + offset, modulo 2^WIDTH.
+// Scaled DCF word plus an offset and a constant, (18 D1 - total + history) 2^SHIFT + offset, modulo 2^WIDTH.
 module pll_dcf_sum #(
     parameter int              WIDTH = 11,
     parameter int              SHIFT = 0,
-    parameter logic [WIDTH-1:0] CONSTANT = '0,          // ones and borrows of the inverted operands
-    parameter logic [WIDTH-1:0] CONSTANT_BEHIND = '0    // the same less 144 2^SHIFT
+    parameter logic [WIDTH-1:0] CONSTANT = '0           // ones and borrows of the inverted operands, and the wrap
 ) (
     input  logic [4:0]       first,
     input  logic [2:0]       count,
     input  logic [4:0]       phase,
     input  logic [8:0]       history,
-    input  logic             behind,
     input  logic [WIDTH-1:0] offset,
     output logic [WIDTH-1:0] total
 );
@@ -226,7 +247,7 @@ module pll_dcf_sum #(
     assign count_16     = WIDTH'({count_inverted, 4'd0}) << SHIFT;
     assign count_2      = WIDTH'({count_inverted, 1'd0}) << SHIFT;
     assign phase_word   = WIDTH'(phase_inverted) << SHIFT;
-    assign constant     = behind ? CONSTANT_BEHIND : CONSTANT;
+    assign constant     = CONSTANT;
 
     // CARRY-SAVE TREE
     // The operands from the history and the register port are reduced first, so that the

@@ -10,41 +10,28 @@ module pll_prefix_adder #(
 
     localparam int LEVELS = $clog2(WIDTH);
 
-    // Level l holds the group generate and propagate of bits i down to i - 2^l + 1.
-    logic [(LEVELS+1)*WIDTH-1:0] group_generate, group_propagate;
-    logic [WIDTH-1:0]            half_sum;
+    // After level l, bit i holds the group generate and propagate of bits i down to
+    // i - 2^(l+1) + 1. The carry-in joins bit 0's generate, so the carry into bit i ends
+    // as the group generate of bits i-1 to 0. A group that already reaches bit 0 keeps
+    // its generate, and its propagate is never read again.
+    // Every level is kept, because abc otherwise folds the tree back into a ripple of
+    // majority cells, about 0.9 ns a bit in the slow Liberty.
+    logic [WIDTH-1:0] half_sum;
+    (* keep *) logic [(LEVELS+1)*WIDTH-1:0] group_generate, group_propagate;
 
-    // BIT GENERATE AND PROPAGATE
-    // The carry-in joins bit 0's generate, so bit i's carry is the group generate of bits i-1 to 0.
     assign half_sum = a ^ b;
-    assign group_generate[0]  = (a[0] & b[0]) | (half_sum[0] & carry_in);
-    assign group_propagate[0] = half_sum[0];
-    for (genvar i = 1; i < WIDTH; i++) begin : bit_terms
-        assign group_generate[i]  = a[i] & b[i];
-        assign group_propagate[i] = half_sum[i];
+    assign group_generate[WIDTH-1:0]  = {a[WIDTH-1:1] & b[WIDTH-1:1], (a[0] & b[0]) | (half_sum[0] & carry_in)};
+    assign group_propagate[WIDTH-1:0] = half_sum;
+
+    for (genvar level = 0; level < LEVELS; level++) begin : levels
+        logic [WIDTH-1:0] generate_in, propagate_in;
+
+        assign generate_in  = group_generate[level*WIDTH +: WIDTH];
+        assign propagate_in = group_propagate[level*WIDTH +: WIDTH];
+        assign group_generate[(level+1)*WIDTH +: WIDTH]  = generate_in | (propagate_in & (generate_in << (1 << level)));
+        assign group_propagate[(level+1)*WIDTH +: WIDTH] = propagate_in & (propagate_in << (1 << level));
     end
 
-    // PREFIX TREE
-    for (genvar level = 1; level <= LEVELS; level++) begin : levels
-        localparam int SPAN = 1 << (level - 1);
-        for (genvar i = 0; i < WIDTH; i++) begin : bits
-            localparam int HERE = level * WIDTH + i;
-            localparam int BELOW = (level - 1) * WIDTH + i;
-            if (i >= SPAN) begin : combine
-                assign group_generate[HERE]  = group_generate[BELOW]
-                                             | (group_propagate[BELOW] & group_generate[BELOW - SPAN]);
-                assign group_propagate[HERE] = group_propagate[BELOW] & group_propagate[BELOW - SPAN];
-            end else begin : pass
-                assign group_generate[HERE]  = group_generate[BELOW];
-                assign group_propagate[HERE] = group_propagate[BELOW];
-            end
-        end
-    end
-
-    // SUM
-    assign sum[0] = half_sum[0] ^ carry_in;
-    for (genvar i = 1; i < WIDTH; i++) begin : sum_bits
-        assign sum[i] = half_sum[i] ^ group_generate[LEVELS * WIDTH + i - 1];
-    end
+    assign sum = half_sum ^ {group_generate[LEVELS*WIDTH +: WIDTH-1], carry_in};
 
 endmodule
