@@ -101,15 +101,18 @@ def format_figure(value):
 
 # SYNTHESIS
 
-def synth_slacks(workdir):
-    """Worst slack after synthesis at the slow and fast Liberty, from the synthesis bench's own code."""
+def synthesis(workdir):
+    """Printed lines and notes of the synthesis bench's own run: slack at the slow and fast Liberty."""
     path = ROOT / "benches" / "synth.py"
     if not path.is_file():
         raise RuntimeError("no synthesis bench (benches/synth.py)")
     spec = importlib.util.spec_from_file_location("synth", path)
     synth = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(synth)
-    return synth.logic_slacks(workdir / "synth")
+    design = synth.flow_design(synth.CONFIG)
+    folder = workdir / "synth"
+    folder.mkdir(parents=True, exist_ok=True)
+    return synth.report(synth.run(design["sources"], design["top"], folder, design["synth_args"]))
 
 
 def cpu_minutes():
@@ -143,9 +146,10 @@ def bench(workdir):
             print(f"case {row['case']} at {row['corner']} failed: {'; '.join(row['reasons'])}", file=sys.stderr)
 
     try:
-        slacks = synth_slacks(workdir)
-        print(f"synth_slack_slow_ns = {slacks['slow']:.3f}")
-        print(f"synth_slack_fast_ns = {slacks['fast']:.3f}")
+        lines, notes = synthesis(workdir)
+        for note in notes:
+            print(note, file=sys.stderr)
+        print("\n".join(lines))
     except Exception as error:
         failures += 1
         print(f"synthesis slack: {error}", file=sys.stderr)

@@ -54,10 +54,10 @@ def synthetic_bench(monkeypatch, tmp_path, reset_log="reset_unknowns.log", trace
     def synth(workdir):
         if slacks is None:
             raise RuntimeError("no synthesis bench (benches/synth.py)")
-        return slacks
+        return [f"synth_slack_{corner}_ns = {slack:.3f}" for corner, slack in slacks.items()], ["slow: a note"]
 
     monkeypatch.setattr(logic_bench, "simulate", simulate)
-    monkeypatch.setattr(logic_bench, "synth_slacks", synth)
+    monkeypatch.setattr(logic_bench, "synthesis", synth)
 
 
 def figures_of(text):
@@ -132,7 +132,7 @@ def test_bench_without_a_signoff_folder_works_in_a_temporary_one(monkeypatch, ca
 
     monkeypatch.setattr(logic_bench.subprocess, "run", run)
     monkeypatch.setattr(logic_bench, "simulate", lambda workdir, **options: workdir / "traces")
-    monkeypatch.setattr(logic_bench, "synth_slacks", lambda workdir: {"slow": 0.1, "fast": 0.2})
+    monkeypatch.setattr(logic_bench, "synthesis", lambda workdir: (["synth_slack_slow_ns = 0.100"], []))
     logic_bench.main()
     assert figures_of(capsys.readouterr().out)["unknown_outputs"] == "5"
     assert len(set(folders)) == 1 and not folders[0].exists()
