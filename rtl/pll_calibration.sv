@@ -48,7 +48,7 @@ module pll_calibration (
 
     localparam int NORM_WORDS    = 16;
     localparam int NORM_DROP     = 5;
-    localparam int DRIFT_DROP    = 6;
+    localparam int DRIFT_DROP    = 5;
     localparam int GAIN_MIN      = 512;
     localparam int GAIN_MAX      = 8191;
     localparam int REALIGN_DROP  = 4;
