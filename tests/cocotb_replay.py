@@ -14,10 +14,11 @@ def read(dut, names):
     return row
 
 
-def drive(dut, inputs):
+def drive(dut, inputs, driven):
     for name, value in inputs.items():
         handle = getattr(dut, name)
-        handle.value = value & ((1 << len(handle)) - 1)
+        driven[name] = value & ((1 << len(handle)) - 1)
+        handle.value = driven[name]
 
 
 @cocotb.test()
@@ -26,10 +27,20 @@ async def replay(dut):
     case = json.loads(Path(os.environ["REPLAY_CASE"]).read_text())
     names = case["outputs"]
     trace = []
-    dut.clk.value = 0
-    drive(dut, case["rows"][0]["inputs"])
+    driven = {}
+    drive(dut, case["rows"][0]["inputs"], driven)
+    # A shell whose clock is a bit of its input vector takes it there.
+    vector, bit = case.get("clock_in", (None, None))
+
+    def clock(level):
+        if vector is None:
+            dut.clk.value = level
+        else:
+            drive(dut, {vector: driven[vector] & ~(1 << bit) | level << bit}, driven)
+
+    clock(0)
     for row in case["rows"]:
-        drive(dut, row["inputs"])
+        drive(dut, row["inputs"], driven)
         if row.get("reset"):
             dut.rst_n.value = 0
             await Timer(1, "ns")
@@ -39,9 +50,9 @@ async def replay(dut):
             await Timer(8, "ns")
             continue
         await Timer(5, "ns")
-        dut.clk.value = 1
+        clock(1)
         await Timer(1, "ns")
         trace.append(read(dut, names))
         await Timer(4, "ns")
-        dut.clk.value = 0
+        clock(0)
     Path(os.environ["REPLAY_TRACE"]).write_text(json.dumps(trace))

@@ -27,13 +27,16 @@ def unsigned(value, width):
     return value & ((1 << width) - 1)
 
 
-def replay(workdir, top, sources, rows, parameters=None, widths=None):
-    """Runs the rows through the RTL top in Icarus and returns the mismatches against the mirror."""
+def replay(workdir, top, sources, rows, parameters=None, widths=None, clock_in=None):
+    """Runs the rows through the RTL top in Icarus and returns the mismatches against the mirror.
+
+    clock_in names an input vector and the bit of it that carries the clock, for a shell without
+    a clock port; its rows then never reset through rst_n."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     case = workdir / "case.json"
     trace = workdir / "trace.json"
-    case.write_text(json.dumps({"outputs": rows.outputs, "rows": rows.rows}))
+    case.write_text(json.dumps({"outputs": rows.outputs, "rows": rows.rows, "clock_in": clock_in or (None, None)}))
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / source for source in sources], hdl_toplevel=top,
                  build_dir=workdir / "build", build_args=["-g2012"], timescale=("1ns", "1ps"),
