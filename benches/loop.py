@@ -19,7 +19,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dco as dco_bench  # noqa: E402
 import tdc as tdc_bench  # noqa: E402
 from model import loop as loop_model  # noqa: E402
-from model import logic as loop_logic  # noqa: E402
+from model import coefficients as coefficient_terms  # noqa: E402
+from model import registers, sequencer  # noqa: E402
 from model import measure, ngspice  # noqa: E402
 from model.dcf import dout as converter_words  # noqa: E402
 
@@ -34,9 +35,8 @@ STANDBY_FALL = 1.0e-9
 FIRST_REF = 3.0e-9            # source edge of the wake edge; the presets are in from 10 ps
 REF_RISE = 40e-12
 INITIAL_ERROR = 100e-12
-STEP_CYCLE = loop_logic.WAKE_LISTEN           # first cycle whose pulse the filter counts
-FIRST_UPDATE = loop_logic.FIRST_UPDATE
-SHIFT_CYCLE = FIRST_UPDATE + loop_model.SETTLING_SHIFT
+STEP_CYCLE = loop_model.WAKE_LISTEN            # first conversion that the logic listens to
+FIRST_UPDATE = STEP_CYCLE + loop_model.FIRST_UPDATE   # REF edge of the first code update
 CYCLES_AFTER_UPDATE = 32      # the shortest window that the seeded model runs support
 LAST_CYCLE = FIRST_UPDATE + CYCLES_AFTER_UPDATE - 1
 SETTLED = 16                  # cycles of phase_error_ps and power_mw
@@ -125,37 +125,35 @@ def frequency_above(found, estimate, slope):
 
 
 def logic_settings(blocks):
-    """Presets, set code and both coefficient sets of the loop run.
+    """Presets, set code and both gears' coefficient fields of the loop run.
 
-    The acquisition gear runs from the wake, and the settling set takes over at REF
-    edge SHIFT_CYCLE, counted from the wake edge as 0."""
+    The logic wakes from its preset registers in the acquisition gear and shifts itself to
+    the settling set, programmed as its tracking gear without the poles."""
     nl = blocks["fl_hz"] * PERIOD
     nh = blocks["fh_hz"] * PERIOD
     lsb = PERIOD / (18 * (nh - nl))
-    gears = {}
+    fields = {}
     for name in ("acquisition", "settling"):
         gear = loop_model.GEARS[name]
-        kp, ki = loop_model.coefficients(gear["alpha"], gear["rho"], lsb, blocks["fine_step_hz"], TARGET, PERIOD)
-        gears[name] = (int(kp), int(ki), gear["iir_k"])
+        fields[name] = loop_model.coefficient_fields(gear["alpha"], gear["rho"], lsb, blocks["fine_step_hz"],
+                                                     TARGET, PERIOD)
     return {
         "preset_coarse": int(blocks["coarse"]),
         "preset_fine": int(round(blocks["fine"] * 64)),
         "set_code": loop_model.set_code16(blocks["fl_hz"], blocks["fh_hz"], PERIOD),
-        "kp": gears["acquisition"][0],
-        "ki": gears["acquisition"][1],
-        "iir_k": gears["acquisition"][2],
-        "kp_track": gears["settling"][0],
-        "ki_track": gears["settling"][1],
-        "iir_k_track": gears["settling"][2],
-        "track_edge": SHIFT_CYCLE,
+        "kp_acquire": fields["acquisition"][0],
+        "ki_acquire": fields["acquisition"][1],
+        "kp_track": fields["settling"][0],
+        "ki_track": fields["settling"][1],
+        "use_poles": 0,
         "lsb_s": lsb,
     }
 
 
-def model_gains(logic):
-    """The logic's coefficients as the model takes them, with the shift in model cycles."""
-    shift = (logic["track_edge"] - STEP_CYCLE, logic["kp_track"], logic["ki_track"], logic["iir_k_track"])
-    return {"kp": logic["kp"], "ki": logic["ki"], "iir_k": logic["iir_k"], "shift": shift}
+def gains(logic):
+    """The coefficient fields' values: kp in fine units per converter code, ki the same a cycle."""
+    return {name: coefficient_terms.value(logic[name], name[:2])
+            for name in ("kp_acquire", "ki_acquire", "kp_track", "ki_track")}
 
 
 def word_error_case(path=WORD_ERROR):
@@ -167,9 +165,8 @@ def word_error_case(path=WORD_ERROR):
 def model_share(blocks, logic, f_preset, step_hz, word_error, seeds=MODEL_SEEDS):
     """Share of seeded model runs from the bench's own start under MODEL_BOUND, and their rms."""
     runs = loop_model.seeded_errors(
-        blocks["fl_hz"], blocks["fh_hz"], f_preset, step_hz, logic["preset_coarse"], logic["preset_fine"],
-        model_gains(logic), INITIAL_ERROR, LAST_CYCLE + 1 - STEP_CYCLE, word_error, seeds, set16=logic["set_code"],
-        period_s=PERIOD, count=SETTLED, lock_count=LOCK_POINT_CYCLES)
+        blocks["fl_hz"], blocks["fh_hz"], f_preset, step_hz, logic, INITIAL_ERROR, LAST_CYCLE + 1 - STEP_CYCLE,
+        word_error, seeds, period_s=PERIOD, count=SETTLED, lock_count=LOCK_POINT_CYCLES)
     return float(np.mean(runs["read_s"] < MODEL_BOUND)), runs
 
 
@@ -339,14 +336,10 @@ def deck(settings, edges, end):
 
 
 def build_logic(workdir, logic, held=False):
-    """The co-simulated logic with the run's presets and both coefficient sets; held zeroes every gain."""
-    gains = {name: 0 if held else logic[name] for name in ("kp", "ki", "kp_track", "ki_track")}
-    params = {
-        "PRESET_COARSE": logic["preset_coarse"], "PRESET_FINE": logic["preset_fine"],
-        "SET_CODE": logic["set_code"], "KP": gains["kp"], "KI": gains["ki"], "IIR_K": logic["iir_k"],
-        "TRACK_EDGE": logic["track_edge"], "KP_TRACK": gains["kp_track"], "KI_TRACK": gains["ki_track"],
-        "IIR_K_TRACK": logic["iir_k_track"],
-    }
+    """The co-simulated logic with the run's preset registers; held stops the filter, so the codes stay."""
+    values = loop_model.wake_registers(dict(logic, hold=held))
+    params = {registers.PARAMETERS[address]: value for address, value in values.items()}
+    params["BIAS_WAIT"] = 0
     workdir.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-o", str(workdir / "logic.vvp"), "-s", "pll_logic_cosim"]
     command += [f"-Ppll_logic_cosim.{name}={value}" for name, value in params.items()]
@@ -446,7 +439,7 @@ def held_figures(table, vdd, cycles):
 
     The record ends a cycle before REF steps, so the delay of the step cycle is the last
     one moved on by 32 DCO periods less a reference period."""
-    release = cycles["ref"][loop_logic.WAKE_DIV]
+    release = cycles["ref"][sequencer.WAKE_DIV]
     dco_hz = tank_frequency(table, release, table["time"][-1])
     return {
         "dco_hz": dco_hz,
@@ -477,6 +470,14 @@ def lock_power(table, vdd, cycles):
     return supply_w, dco_w
 
 
+def shift_cycle(record):
+    """First cycle of a model run in the tracking gear, counted from the first counted pulse."""
+    tracking = np.nonzero(record["tracking"])[0]
+    if tracking.size == 0:
+        raise ValueError("the model run never shifts gear")
+    return int(tracking[0])
+
+
 def model_runs(blocks, logic, cycles, f_preset, step_hz, initial):
     """The model's error a cycle from the bench's start, fed the recorded words and free-running.
 
@@ -485,13 +486,10 @@ def model_runs(blocks, logic, cycles, f_preset, step_hz, initial):
     last cycle's words are never latched and repeat the one before."""
     steps = LAST_CYCLE + 1 - STEP_CYCLE
     replay = [np.append(cycles[name][STEP_CYCLE + 1:], cycles[name][-1]) for name in ("d1", "c2", "p2", "t2")]
-    gains = model_gains(logic)
     errors = []
     for words in (replay, None):
-        response = loop_model.simulate(
-            blocks["fl_hz"], blocks["fh_hz"], f_preset, step_hz, logic["preset_coarse"], logic["preset_fine"],
-            gains["kp"], gains["ki"], gains["iir_k"], initial, steps, PERIOD, set16=logic["set_code"], wake=True,
-            shift=gains["shift"], replay=words)
+        response = loop_model.simulate(blocks["fl_hz"], blocks["fh_hz"], f_preset, step_hz, logic, initial, steps,
+                                       PERIOD, replay=words)
         error = np.full(cycles["ref"].size, np.nan)
         error[STEP_CYCLE:] = response["error_s"]
         errors.append(error)
@@ -519,20 +517,18 @@ def main():
     print(f"coarse_code = {blocks['coarse']}")
     print(f"fine_code = {blocks['fine']:.3f}")
     print(f"fine_step_khz = {blocks['fine_step_hz'] / 1e3:.2f}")
-    print(f"kp = {logic['kp']}")
-    print(f"ki = {logic['ki']}")
-    print(f"kp_settling = {logic['kp_track']}")
-    print(f"ki_settling = {logic['ki_track']}")
-    print(f"settling_edge = {logic['track_edge']}")
+    values = gains(logic)
+    print(f"kp = {values['kp_acquire']:.4f}")
+    print(f"ki = {values['ki_acquire']:.6f}")
+    print(f"kp_settling = {values['kp_track']:.4f}")
+    print(f"ki_settling = {values['ki_track']:.6f}")
 
     if args.model_only:
         steps = LAST_CYCLE + 1 - STEP_CYCLE
-        gains = model_gains(logic)
-        response = loop_model.simulate(
-            blocks["fl_hz"], blocks["fh_hz"], TARGET, blocks["fine_step_hz"], logic["preset_coarse"],
-            logic["preset_fine"], gains["kp"], gains["ki"], gains["iir_k"], INITIAL_ERROR, steps,
-            set16=logic["set_code"], wake=True, shift=gains["shift"])
+        response = loop_model.simulate(blocks["fl_hz"], blocks["fh_hz"], TARGET, blocks["fine_step_hz"], logic,
+                                       INITIAL_ERROR, steps)
         share, _ = model_share(blocks, logic, TARGET, blocks["fine_step_hz"], word_error)
+        print(f"settling_cycle = {shift_cycle(response)}")
         print(f"acquisition_error_ps = {measure.settled_rms(response['error_s'], SETTLED) * 1e12:.3f}")
         print(f"model_share_under_8ps = {share:.2f}")
         print(f"cpu_min = {cpu_minutes(start):.2f}")

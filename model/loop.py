@@ -2,7 +2,10 @@ import numpy as np
 from scipy import optimize
 
 from model import dcf, measure
-from model.logic import WAKE_LISTEN, LoopLogic
+from model import coefficients as coefficient_terms
+from model import registers
+from model.pll import Pll
+from model.sequencer import LISTEN_PLAIN as WAKE_LISTEN, RUN_PLAIN
 from model.plant import (DIVIDE, STATES, Converter, convert_error, ring_register, stage2_words,  # noqa: F401
                          word_error_terms)
 
@@ -19,29 +22,51 @@ def lock_point(set16, f_low, f_high, period_s):
     return (set16 / (16 * STATES) - f_low * period_s) / (f_high - f_low)
 
 
-def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6, kp, ki, iir_k,
-             initial_error_s, cycles, period_s=10e-9, bands_hz=None, set16=None, logic=None,
-             ring_phases=(0.3125, 0.5), wake=False, word_error=None, rng=None, shift=None, replay=None):
-    """Phase-domain run of the closed loop, one step per REF cycle.
+def wake_registers(logic):
+    """Register reset values that wake the logic straight from its preset set, as the loop bench does.
 
-    The DCO runs at bands_hz[coarse] at the preset fine code (f_preset in the
-    preset band, and 0.52 of the fine range lower a band up when bands_hz is not
-    given) and falls by fine_step_hz for each fine unit switched on.
-    Cycle 0 is the first whose pulse the filter counts. With wake the logic is
-    clocked from the wake edge up to it, as on the loop bench, so the modulator
-    has dithered the preset; otherwise it starts there with a clear residue.
-    word_error holds the converter's own error (see convert_error), drawn from
-    rng. shift is (cycle, kp, ki, iir_k): the coefficients that the logic takes
-    from that cycle's REF edge on. replay holds recorded words d1, c2, p2 and t2
-    (four arrays of cycles values, those that cycle n's conversion gave), which the
-    logic then reads in place of the model's converter.
-    Returns arrays per REF cycle n: 'error_s' (DIV(n) - REF(n) - lock point),
-    'tin_s', 'frequency_hz', the converter words and 'dout' of the conversion
-    started by REF(n), and the logic's codes in force during cycle n."""
+    logic holds preset_coarse, preset_fine (6.6), set_code (1/16 codes), the coefficient fields
+    kp_acquire, ki_acquire, kp_track and ki_track, and optionally use_poles and hold."""
+    control = registers.PRESET_START
+    if logic.get("use_poles"):
+        control |= registers.USE_POLES
+    if logic.get("hold"):
+        control |= registers.HOLD
+    return {
+        registers.CONTROL: control,
+        registers.PRESET_BAND: int(logic["preset_coarse"]),
+        registers.PRESET_FINE: int(logic["preset_fine"]),
+        registers.PRESET_SET_CODE: int(logic["set_code"]),
+        registers.PRESET_KP_ACQUIRE: int(logic["kp_acquire"]),
+        registers.PRESET_KI_ACQUIRE: int(logic["ki_acquire"]),
+        registers.PRESET_KP_TRACK: int(logic["kp_track"]),
+        registers.PRESET_KI_TRACK: int(logic["ki_track"]),
+    }
+
+
+def woken_logic(logic):
+    """The logic's mirror out of reset, in standby with the bias settled, as the loop bench starts it."""
+    return Pll(wake_registers(logic), bias_wait=0)
+
+
+def simulate(f_low, f_high, f_preset, fine_step_hz, logic, initial_error_s, cycles, period_s=10e-9, bands_hz=None,
+             ring_phases=(0.3125, 0.5), word_error=None, rng=None, replay=None):
+    """Phase-domain run of the closed loop around the logic's mirror, one step per REF cycle.
+
+    logic holds the settings that wake_registers() takes. The DCO runs at bands_hz[coarse]
+    at the preset fine code (f_preset in the preset band, and 0.52 of the fine range lower a
+    band up when bands_hz is not given) and falls by fine_step_hz for each fine unit on.
+    The logic is woken from standby as on the loop bench and clocked with no words up to
+    cycle 0, the first conversion that it listens to (REF edge WAKE_LISTEN after the wake).
+    word_error holds the converter's own error (see convert_error), drawn from rng. replay
+    holds recorded words d1, c2, p2 and t2 (four arrays of cycles values, those that cycle
+    n's conversion gave), which the logic then reads in place of the model's converter.
+    Returns arrays per REF cycle n: 'error_s' (DIV(n) - REF(n) - lock point), 'tin_s',
+    'frequency_hz', the converter words and 'dout' of the conversion started by REF(n),
+    and the logic's codes in force during cycle n."""
     if cycles < 8:
         raise ValueError("run at least 8 cycles")
-    if set16 is None:
-        set16 = set_code16(f_low, f_high, period_s)
+    preset_coarse, preset_fine6, set16 = logic["preset_coarse"], logic["preset_fine"], logic["set_code"]
     if bands_hz is None:
         bands_hz = f_preset - 0.52 * 64 * fine_step_hz * (np.arange(32) - preset_coarse)
     bands_hz = np.asarray(bands_hz, dtype=float)
@@ -51,13 +76,9 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6,
     if not 0 < target < period_s:
         raise ValueError("set code puts the lock point outside the reference period")
     converter = Converter(f_low, f_high, *ring_phases)
-    logic = logic or LoopLogic(set16, kp, ki, iir_k, preset_coarse, preset_fine6)
-    if wake:
-        logic.reset(preset_coarse, preset_fine6)
-        for _ in range(WAKE_LISTEN + 1):
-            codes = logic.step(0, 0, 0)
-    else:
-        codes = logic.reset(preset_coarse, preset_fine6, awake=True)
+    mirror = woken_logic(logic)
+    for _ in range(WAKE_LISTEN + 1):
+        codes = mirror.step()
     preset_units = preset_fine6 / 64
     error = convert_error(word_error, cycles, rng)
     if replay is not None and (len(replay) != 4 or any(np.size(words) != cycles for words in replay)):
@@ -70,16 +91,16 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6,
     dco_phase = np.empty(cycles + 1)
     dco_phase[0] = -f_preset * (target + initial_error_s)
     record = {name: np.zeros(cycles, dtype=np.int64)
-              for name in ("coarse", "fine_count", "lock", "d1", "c2", "p2", "t2")}
+              for name in ("coarse", "fine_count", "lock", "tracking", "d1", "c2", "p2", "t2")}
     record.update(frequency_hz=np.empty(cycles), tin_s=np.empty(cycles))
     words = None
     for n in range(cycles):
-        if shift is not None and n == shift[0]:
-            logic.kp, logic.ki, logic.iir_k = shift[1:]
         if words is not None:
-            codes = logic.step(*words)
-        record["coarse"][n], record["fine_count"][n], record["lock"][n] = codes.coarse, codes.units, codes.lock
-        frequency = dco_frequency(codes.coarse, codes.units)
+            codes = mirror.step(d1=words[0], c2=words[1], p2=words[2], t2=words[3])
+        units = bin(codes["fine"]).count("1")
+        record["coarse"][n], record["fine_count"][n], record["lock"][n] = codes["coarse"], units, codes["lock"]
+        record["tracking"][n] = mirror.seq["tracking"]
+        frequency = dco_frequency(codes["coarse"], units)
 
         # TIN is set by REF and reset by DIV; the pulse saturates outside the cycle.
         # The converter's own error moves the TIN that its rings see.
@@ -140,35 +161,37 @@ def held_start(fewer, more, target_hz, aim_s, initial_error_s, period_s, step_cy
 
 
 # GEARS
-# The acquisition gear has no pole (k = 8 passes the error through) and an integral gain small
-# enough to leave no tail from the step. The loop bench leaves it SETTLING_SHIFT edges after the
-# first code update for the settling set, whose lower proportional gain keeps the converter's
-# quantization off the fine code's rails. The tracking gear there instead, with its poles'
-# overshoot and slower tail, kept only about half of the seeded runs under 8 ps.
+# The acquisition gear has no pole and an integral gain small enough to leave no tail from the
+# step. The loop bench programs the settling set as its tracking gear, without the poles: its
+# lower proportional gain keeps the converter's quantization off the fine code's rails, where
+# the tracking gear with its poles' overshoot and slower tail kept only about half of the seeded
+# runs under 8 ps in the bench's short window. The logic shifts gear when the second pole's
+# output has stayed within one code for 16 cycles.
 GEARS = {
-    "acquisition": {"alpha": 0.17, "rho": 0.17 ** 2 / 256, "iir_k": 8},
-    "settling": {"alpha": 0.10, "rho": 0.10 ** 2 / 12, "iir_k": 8},
-    "tracking": {"alpha": 0.0678, "rho": 0.0678 ** 2 / 12, "iir_k": 3},
+    "acquisition": {"alpha": 0.17, "rho": 0.17 ** 2 / 256, "iir_k": 8, "latency": 3},
+    "settling": {"alpha": 0.10, "rho": 0.10 ** 2 / 12, "iir_k": 8, "latency": 3},
+    "tracking": {"alpha": 0.06, "rho": 0.06 ** 2 / 12, "iir_k": 4, "latency": 5},
 }
-FIRST_UPDATE = 4              # cycle of the first code update, counted from the first counted pulse
-SETTLING_SHIFT = 6            # edges from the first code update to the settling set
+FIRST_UPDATE = RUN_PLAIN + 1 - WAKE_LISTEN   # cycle of the first code update, counted from cycle 0
 
 
 # COEFFICIENTS
 
 def coefficients(alpha, rho, lsb_s, fine_step_hz, f_out_hz, period_s):
-    """RTL gains kp (1/256 fine code per converter code) and ki (1/4096) for alpha and rho.
+    """Gains kp (fine units per converter code) and ki (the same a cycle) for alpha and rho.
 
     alpha is the share of the phase error corrected per cycle by the
     proportional path and rho the same for the integral path."""
     if min(lsb_s, fine_step_hz, f_out_hz, period_s) <= 0 or alpha < 0 or rho < 0:
         raise ValueError("gains and block figures must be positive")
     codes_per_alpha = lsb_s * f_out_hz / (period_s * fine_step_hz)
-    kp = int(round(256 * alpha * codes_per_alpha))
-    ki = int(round(4096 * rho * codes_per_alpha))
-    if kp >= 1 << 14 or ki >= 1 << 14:
-        raise ValueError(f"kp {kp} or ki {ki} does not fit in 14 bits")
-    return kp, ki
+    return alpha * codes_per_alpha, rho * codes_per_alpha
+
+
+def coefficient_fields(alpha, rho, lsb_s, fine_step_hz, f_out_hz, period_s):
+    """The same gains as the logic's coefficient fields of up to three signed powers of two."""
+    kp, ki = coefficients(alpha, rho, lsb_s, fine_step_hz, f_out_hz, period_s)
+    return coefficient_terms.terms(kp, "kp"), coefficient_terms.terms(ki, "ki")
 
 
 # LINEAR ANALYSIS
@@ -273,25 +296,21 @@ def bench_error(record, set16, lsb_s, count=16, lock_count=24):
     return delays - lock
 
 
-def seeded_errors(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6, gains, initial_error_s,
-                  cycles, word_error, seeds=100, set16=None, period_s=10e-9, count=16, lock_count=24):
+def seeded_errors(f_low, f_high, f_preset, fine_step_hz, logic, initial_error_s, cycles, word_error, seeds=100,
+                  period_s=10e-9, count=16, lock_count=24):
     """Settled rms error of runs woken like the loop bench from seeded ring start phases.
 
-    gains holds kp, ki, iir_k and shift as simulate() takes them. Each seed draws both
-    rings' start phases and the converter's own error. Returns each run's rms over its
-    last count cycles as the bench reads it (see bench_error) and against the model's
-    own lock point."""
-    if set16 is None:
-        set16 = set_code16(f_low, f_high, period_s)
+    logic holds the settings that simulate() takes. Each seed draws both rings' start
+    phases and the converter's own error. Returns each run's rms over its last count
+    cycles as the bench reads it (see bench_error) and against the model's own lock point."""
+    set16 = logic["set_code"]
     lsb = 1 / (STATES * (f_high - f_low))
     read, true = np.empty(seeds), np.empty(seeds)
     for seed in range(seeds):
         rng = np.random.default_rng(seed)
         phases = (rng.uniform(0, dcf.STAGE1_MODULUS), rng.uniform(0, 8))
-        record = simulate(f_low, f_high, f_preset, fine_step_hz, preset_coarse, preset_fine6, gains["kp"],
-                          gains["ki"], gains["iir_k"], initial_error_s, cycles, period_s, set16=set16,
-                          ring_phases=phases, wake=True, word_error=word_error, rng=rng, shift=gains.get("shift"))
+        record = simulate(f_low, f_high, f_preset, fine_step_hz, logic, initial_error_s, cycles, period_s,
+                          ring_phases=phases, word_error=word_error, rng=rng)
         read[seed] = measure.settled_rms(bench_error(record, set16, lsb, count, lock_count), count)
         true[seed] = measure.settled_rms(record["error_s"], count)
     return {"read_s": read, "true_s": true}
-
