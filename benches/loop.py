@@ -237,7 +237,7 @@ def vector(prefix, width):
 def pll_ports():
     ports = ["vdd_dco", "vdd", "vss", "ref", "ck0", "ck90", "ck180", "ck270", "div"]
     ports += [f"coarse{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(FINE_UNITS)]
-    ports += ["dco_en", "tdc_en", "force_hi", "force_lo", "div_hold"]
+    ports += ["dco_en", "tdc_en", "force_hi", "force_lo", "div_hold"] + [f"div_trim{bit}" for bit in range(5)]
     ports += [f"d1_{bit}" for bit in range(5)] + [f"c2_{bit}" for bit in range(3)]
     ports += [f"p2_{bit}" for bit in range(9)] + ["t2"]
     return ports
@@ -292,6 +292,8 @@ def deck(settings, edges, end):
 
     # IP AND ITS LOADS
     lines.append("xpll " + " ".join(pll_ports()) + " pll")
+    # Count 0 on the divider's trim bits until the logic's div_trim drives them.
+    lines += [f"vdiv_trim{bit} div_trim{bit} vss 0" for bit in range(5)]
     for phase in ("ck0", "ck90", "ck180", "ck270"):
         lines.append(f"cload_{phase} {phase} 0 30f")
 

@@ -43,7 +43,7 @@ def pll_ports(path=ROOT / "circuits" / "pll.spice"):
 
 
 def logic_levels(vdd, coarse=PRESET_COARSE, units=PRESET_FINE_UNITS, held=True):
-    """What the logic drives in standby: enables low, divider held, codes at their presets.
+    """What the logic drives in standby: enables low, divider held at count 0, codes at their presets.
 
     With held false every logic output is low, as the co-simulated logic leaves them through the
     operating point from which the loop benches wake the IP."""
@@ -51,6 +51,8 @@ def logic_levels(vdd, coarse=PRESET_COARSE, units=PRESET_FINE_UNITS, held=True):
               "ref": 0.0}
     levels.update({f"coarse{bit}": vdd if coarse >> bit & 1 else 0.0 for bit in range(5)})
     levels.update({f"fine{unit}": vdd if unit < units else 0.0 for unit in range(64)})
+    # Count 0 on the divider's trim bits until the logic's div_trim drives them.
+    levels.update({f"div_trim{bit}": 0.0 for bit in range(5)})
     return levels
 
 

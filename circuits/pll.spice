@@ -3,7 +3,8 @@
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
 + fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47
 + fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63
-+ dco_en tdc_en force_hi force_lo div_hold d1_0 d1_1 d1_2 d1_3 d1_4 c2_0 c2_1 c2_2
++ dco_en tdc_en force_hi force_lo div_hold div_trim0 div_trim1 div_trim2 div_trim3 div_trim4
++ d1_0 d1_1 d1_2 d1_3 d1_4 c2_0 c2_1 c2_2
 + p2_0 p2_1 p2_2 p2_3 p2_4 p2_5 p2_6 p2_7 p2_8 t2
 
 * BIAS
@@ -26,7 +27,7 @@ xbuf_load_en dco_en vss vss vdd vdd load_en sky130_fd_sc_hd__buf_2
 * all its outputs through a transient's operating point.
 xhold_div div_hold load_en vss vss vdd vdd divider_hold sky130_fd_sc_hd__or2b_1
 xbuffer vdd vss p n load_en dco_clk dco_buffer
-xdivider vdd vss dco_clk divider_hold div div32
+xdivider vdd vss dco_clk divider_hold div_trim0 div_trim1 div_trim2 div_trim3 div_trim4 div div32
 
 * CONVERTER
 xtdc vdd vss ref div force_hi force_lo tdc_en nb_tdc d1_0 d1_1 d1_2 d1_3 d1_4 c2_0 c2_1 c2_2

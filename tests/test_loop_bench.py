@@ -353,6 +353,20 @@ def corner_files(tmp_path, library_lines=1):
     return {"header": header, "netlist": netlist}
 
 
+def test_deck_follows_the_pll_ports_and_ties_the_divider_count_to_vss(tmp_path):
+    subckt = []
+    for line in (Path(__file__).resolve().parent.parent / "circuits" / "pll.spice").read_text().splitlines():
+        if line.startswith(".subckt pll ") or (subckt and line.startswith("+")):
+            subckt += line.lstrip("+").split()[2 if line.startswith(".subckt") else 0:]
+        elif subckt:
+            break
+    assert loop_bench.pll_ports() == subckt
+    settings = {"vdd": VDD, **corner_files(tmp_path)}
+    deck = loop_bench.deck(settings, loop_bench.ref_edges(0.0, 3), 4 * T)
+    assert "xpll " + " ".join(subckt) + " pll" in deck
+    for bit in range(5):
+        assert f"\nvdiv_trim{bit} div_trim{bit} vss 0\n" in deck
+
 def test_trimmed_setup_keeps_only_the_cells_the_decks_use(tmp_path):
     settings = corner_files(tmp_path)
     deck = "xref ref_in 0 0 s s ref sky130_fd_sc_hd__buf_4\n* sky130_fd_sc_hd__inv_2 named in a comment\n"
