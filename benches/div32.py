@@ -31,11 +31,29 @@ SOURCE_OHM = 300
 SWEEP_GHZ = np.concatenate([np.arange(3.5, 4.99, 0.25), np.arange(5.0, 7.99, 0.5), np.arange(8.0, 12.01, 1.0)])
 SWEEP_PERIODS = 3          # whole DIV periods checked at each sweep step
 
+# The oscillator and sweep runs load count 31, whose first DIV edge after a release is the
+# earliest. The preset run loads each count in turn, with the stand-in at the target frequency
+# and every release at the same phase of it.
+TRIM_BITS = 5
+COUNT_RELEASED = 31
+PRESET_COUNTS = (0, 1, 5, 10, 16, 31)   # the first is the reference, count 0
+PRESET_HELD_PERIODS = 12
+PRESET_RUN_PERIODS = 44    # count 0's first DIV edge comes about 38 cycles after its release
+PRESET_TOLERANCE = 0.25    # cycles
+PHASE_TOLERANCE = 0.05     # cycles between the releases' phases of the clock
+PRESET_START_PERIODS = 8   # the stand-in settles for 2.5 ns before the first release
+
 
 # DECKS
+def trim_sources(settings, count=COUNT_RELEASED):
+    vdd = settings["vdd"]
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if count >> bit & 1 else 0}" for bit in range(TRIM_BITS)) + "\n"
+
+
 def common(settings):
     """Supplies, the divider under test with its hold driver, and the converter's input as load."""
     vdd = settings["vdd"]
+    trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
     return f"""
 * SUPPLIES
 vdiv vdd_div 0 {vdd}
@@ -48,7 +66,7 @@ xholddrv hold_in 0 0 vdd_bench vdd_bench hold sky130_fd_sc_hd__buf_1
 
 * BUFFER AND DIVIDER AS IN THE IP
 xbuffer vdd_div 0 p n en clk dco_buffer
-xdivider vdd_div 0 clk hold div div32
+xdivider vdd_div 0 clk hold {trims} div div32
 cw_clk clk 0 5f
 
 * CONVERTER PULSE INPUT
@@ -86,7 +104,7 @@ cl_ck180 ck180 0 30f
 cl_ck270 ck270 0 30f
 
 vhold hold_source 0 pwl({hold_pwl})
-
+{trim_sources(settings)}
 * A small offset starts the tank near its final swing without amperes in the coil.
 .ic v(p)={vdd / 2 + 0.067:.3f} v(n)={vdd / 2 - 0.067:.3f}
 .options method=trap
@@ -102,16 +120,17 @@ wrdata {name}.dat v(p) v(n) v(clk) v(hold) v(div)
 """
 
 
-def stand_in_deck(settings, name, ghz, amplitude, common_mode, stop_s):
+def stand_in_deck(settings, name, ghz, amplitude, common_mode, stop_s, hold_pwl=None, trims=None):
     vdd = settings["vdd"]
+    hold_pwl = hold_pwl or f"0 {vdd} 1n {vdd} 1.04n 0"
     return ngspice.deck_head(f"* div32 bench {name}", settings) + common(settings) + f"""
 * TANK STAND-IN
 vtp tank_p 0 sin({common_mode:.4f} {amplitude:.4f} {ghz}g 0 0 0)
 vtn tank_n 0 sin({common_mode:.4f} {amplitude:.4f} {ghz}g 0 0 180)
 rtp tank_p p {SOURCE_OHM}
 rtn tank_n n {SOURCE_OHM}
-vhold hold_source 0 pwl(0 {vdd} 1n {vdd} 1.04n 0)
-
+vhold hold_source 0 pwl({hold_pwl})
+{trims or trim_sources(settings)}
 .options method=trap
 .tran {0.02 / ghz:.4e}n {stop_s:.4e} 0 {0.02 / ghz:.4e}n
 .control
@@ -198,6 +217,50 @@ def release_edges(hold_falls, clock_rises, div_rises, limit_s):
     return np.array(counts), np.array(delays), np.array(offsets)
 
 
+def preset_leads(releases, clock_rises, div_rises, counts, limit_s):
+    """For each release, how many clock cycles its first DIV edge comes before that of count 0.
+
+    Each first edge's place is the clock's phase, interpolated between its rising edges, from the
+    release to the first DIV rising edge after it. The releases must sit at one phase of the clock,
+    because the retiming decides on the edge by that phase. Returns these places in cycles and the
+    leads' differences from the counts loaded."""
+    releases = np.asarray(releases, dtype=float)
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    div_rises = np.asarray(div_rises, dtype=float)
+    counts = np.asarray(counts)
+    if releases.size == 0 or releases.size != counts.size:
+        raise ValueError(f"{releases.size} releases for {counts.size} counts")
+    if not np.all(np.isfinite(releases)) or np.count_nonzero(counts == 0) != 1:
+        raise ValueError("the releases need finite times and exactly one of count 0")
+    if clock_rises.size < 2 or np.any(np.diff(clock_rises) <= 0):
+        raise ValueError("the clock needs two or more ascending rising edges")
+    firsts = []
+    for release in releases:
+        after = div_rises[div_rises > release]
+        if after.size == 0 or after[0] > release + limit_s:
+            raise ValueError(f"no DIV edge within {limit_s * 1e9:.2f} ns of the release at {release * 1e9:.3f} ns")
+        firsts.append(after[0])
+    firsts = np.array(firsts)
+    if clock_rises[0] > releases.min() or clock_rises[-1] < firsts.max():
+        raise ValueError("the clock record does not span the releases and their DIV edges")
+    index = np.arange(clock_rises.size, dtype=float)
+    release_phases = np.interp(releases, clock_rises, index)
+    offsets = (release_phases - release_phases[0] + 0.5) % 1.0 - 0.5
+    if np.max(np.abs(offsets)) > PHASE_TOLERANCE:
+        raise ValueError(f"releases {np.round(offsets, 3).tolist()} cycles apart in clock phase")
+    cycles = np.interp(firsts, clock_rises, index) - release_phases
+    leads = cycles[counts == 0][0] - cycles
+    return cycles, leads - counts
+
+
+def worst_error(errors):
+    """The difference furthest from zero, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("no preset differences")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
 def frequency_ghz(rises):
     """Mean frequency of a clock from its rising edges, in GHz."""
     rises = np.asarray(rises, dtype=float)
@@ -282,6 +345,48 @@ def stand_in_run(settings, ghz, amplitude, common_mode):
     return divides(cycles_per_period(cycles, div_rises))
 
 
+def preset_schedule(vdd, counts, period_s):
+    """Hold and trim waveforms: each count loaded while held and then released, the releases a whole
+    number of periods apart. The trim bits change while the divider runs, before hold rises."""
+    segment = PRESET_HELD_PERIODS + PRESET_RUN_PERIODS
+    ramp = 40e-12
+    releases = [(PRESET_START_PERIODS + index * segment) * period_s for index in range(len(counts))]
+    hold = [(0.0, vdd)]
+    for index, release in enumerate(releases):
+        hold += [(release - ramp, vdd), (release, 0.0)]
+        if index + 1 < len(counts):
+            rise = release + PRESET_RUN_PERIODS * period_s
+            hold += [(rise - ramp, 0.0), (rise, vdd)]
+    trims = []
+    for bit in range(TRIM_BITS):
+        levels = [vdd if count >> bit & 1 else 0.0 for count in counts]
+        points = [(0.0, levels[0])]
+        for index, release in enumerate(releases[:-1]):
+            change = release + (PRESET_RUN_PERIODS - 2) * period_s
+            points += [(change - ramp, levels[index]), (change, levels[index + 1])]
+        trims.append(f"vtrim{bit} trim{bit} 0 pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")")
+    hold_pwl = " ".join(f"{t:.5e} {v:g}" for t, v in hold)
+    stop_s = releases[-1] + PRESET_RUN_PERIODS * period_s
+    return hold_pwl, "\n".join(trims) + "\n", stop_s
+
+
+def preset_run(settings, amplitude, common_mode, counts=PRESET_COUNTS, ghz=TARGET_GHZ):
+    """Divider driven by a stand-in at ghz, loading each count in turn: cycles from each release to its
+    first DIV edge, and each lead over count 0 less its count."""
+    vdd = settings["vdd"]
+    period_s = 1e-9 / ghz
+    hold_pwl, trims, stop_s = preset_schedule(vdd, counts, period_s)
+    name = "preset"
+    ngspice.run(stand_in_deck(settings, name, ghz, amplitude, common_mode, stop_s, hold_pwl, trims),
+                settings["dir"], name)
+    table = read(settings, name)
+    releases = crossings(table["time"], table["hold"], vdd / 2, "fall")
+    clock_rises = crossings(table["time"], table["clk"], vdd / 2, "rise")
+    div_rises = crossings(table["time"], table["div"], vdd / 2, "rise")
+    cycles, errors = preset_leads(releases, clock_rises, div_rises, counts, PRESET_RUN_PERIODS * period_s)
+    return {"cycles": cycles, "errors": errors}
+
+
 def band_for(top, bottom, target_ghz=TARGET_GHZ):
     """Coarse code nearest the target at half the fine range, interpolated between the range's ends."""
     top_ghz, bottom_ghz = top["ghz"], bottom["ghz"]
@@ -295,12 +400,16 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def write_record(settings, runs, sweep):
+def write_record(settings, runs, sweep, preset=None):
     lines = ["run,dco_ghz,tank_amplitude_v,single_pp_v,common_mode_v,cycles_per_div"]
     for run in runs:
         lines.append(f"{run['name']},{run['ghz']:.5f},{run['amplitude']:.4f},{run['single_pp']:.4f},"
                      f"{run['common_mode']:.4f},{' '.join(f'{count:.3f}' for count in run['counts'])}")
     lines += ["", "stand_in_ghz,divides"] + [f"{ghz:.3f},{int(good)}" for ghz, good in sweep]
+    if preset:
+        lines += ["", "count,release_to_div_cycles,error_cycles"]
+        lines += [f"{count},{cycles:.4f},{round(error, 4) + 0.0:.4f}"
+                  for count, cycles, error in zip(PRESET_COUNTS, preset["cycles"], preset["errors"])]
     (settings["dir"] / "div32_record.csv").write_text("\n".join(lines) + "\n")
 
 
@@ -325,7 +434,7 @@ def release_figures(counts, delays, offsets):
 def main():
     settings = ngspice.corner()
     begin = time.process_time()
-    runs, sweep = [], []
+    runs, sweep, preset = [], [], None
     try:
         # Both ends of the range, then the band nearest 3.2 GHz with the hold releases.
         top = oscillator_run(settings, 0, 0)
@@ -347,8 +456,17 @@ def main():
             if not sweep[-1][1]:
                 break
         toggle_max, toggle_fail = highest_passing([ghz for ghz, _ in sweep], [good for _, good in sweep])
+
+        # Each count loaded during hold, at the target frequency with the same stand-in.
+        preset = preset_run(settings, amplitude, nominal["common_mode"])
     finally:
-        write_record(settings, runs, sweep)
+        write_record(settings, runs, sweep, preset)
+
+    preset_error = worst_error(preset["errors"])
+    if abs(preset_error) > PRESET_TOLERANCE:
+        raise ngspice.SimulationError(
+            f"counts {list(PRESET_COUNTS)} put their first DIV edges {preset['errors'].round(3).tolist()} cycles "
+            "off their whole-cycle leads over count 0")
 
     release = release_figures(*nominal["release"])
     print(f"toggle_max_ghz = {toggle_max:.3f}")
@@ -365,6 +483,8 @@ def main():
     print(f"release_ps = {release['delay_max_s'] * 1e12:.1f}")
     print(f"release_edge_ps = {release['offset_mean_s'] * 1e12:.1f}")
     print(f"release_edge_spread_ps = {release['offset_spread_s'] * 1e12:.2f}")
+    print(f"preset_error_cycles = {round(preset_error, 3) + 0.0:.3f}")
+    print(f"preset_first_cycles = {preset['cycles'][list(PRESET_COUNTS).index(0)]:.3f}")
     print(f"power_mw = {supply_mw(nominal['supply_a'], settings['vdd']):.3f}")
     print(f"cpu_min = {(time.process_time() - begin + child_cpu()) / 60:.2f}")
 

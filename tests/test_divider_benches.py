@@ -110,6 +110,114 @@ def test_release_without_a_div_edge_fails():
         div32_bench.release_edges([], clock_rises, [2.5e-9], 12 / 3.2e9)
 
 
+# DIVIDER: COUNT LOADED DURING HOLD
+PERIOD = 1 / 3.2e9
+
+
+def preset_edges(counts, phases, late_cycles=None, first=38, edge_s=60e-12):
+    """Clock edges, releases at the given phases of a clock cycle, and the first DIV edge of each,
+    first - count cycles after the clock edge that follows its release, plus late_cycles."""
+    clock = 0.1e-9 + np.arange(2000) * PERIOD
+    late_cycles = late_cycles or [0.0] * len(counts)
+    releases, div_rises = [], []
+    for index, (count, phase) in enumerate(zip(counts, phases)):
+        edge = 50 + index * 60
+        releases.append(clock[edge] - phase * PERIOD)
+        div_rises.append(clock[edge + first - count - 1] + edge_s + late_cycles[index] * PERIOD)
+    return clock, np.array(releases), np.array(div_rises)
+
+
+@pytest.mark.parametrize("phase", [0.1, 0.5, 0.9])
+def test_preset_leads_are_whole_cycles_for_releases_at_one_phase(phase):
+    counts = [0, 1, 5, 10, 16, 31]
+    clock, releases, div_rises = preset_edges(counts, [phase] * 6)
+    cycles, errors = div32_bench.preset_leads(releases, clock, div_rises, counts, 44 * PERIOD)
+    assert errors == pytest.approx(np.zeros(6), abs=1e-9)
+    assert cycles[0] == pytest.approx(37 + phase + 60e-12 / PERIOD, abs=1e-9)
+    assert cycles[-1] == pytest.approx(6 + phase + 60e-12 / PERIOD, abs=1e-9)
+
+
+def test_preset_leads_refuse_releases_at_different_phases():
+    counts = [0, 1, 5]
+    clock, releases, div_rises = preset_edges(counts, [0.5, 0.5, 0.6])
+    with pytest.raises(ValueError, match="phase"):
+        div32_bench.preset_leads(releases, clock, div_rises, counts, 44 * PERIOD)
+    # Across the wrap of a cycle the phases still agree.
+    clock, releases, div_rises = preset_edges(counts, [0.99, 0.01, 0.99])
+    div32_bench.preset_leads(releases, clock, div_rises, counts, 44 * PERIOD)
+
+
+def test_preset_leads_with_count_0_anywhere_and_a_late_edge():
+    counts = [5, 0, 31]
+    clock, releases, div_rises = preset_edges(counts, [0.5, 0.5, 0.5], late_cycles=[0.0, 0.0, 0.3])
+    _, errors = div32_bench.preset_leads(releases, clock, div_rises, counts, 44 * PERIOD)
+    assert errors == pytest.approx([0.0, 0.0, -0.3], abs=1e-9)
+    clock, releases, div_rises = preset_edges(counts, [0.5, 0.5, 0.5], late_cycles=[0.0, 1.0, 0.0])
+    _, errors = div32_bench.preset_leads(releases, clock, div_rises, counts, 44 * PERIOD)
+    assert errors == pytest.approx([1.0, 0.0, 1.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, worst", [([0.1, -0.3], -0.3), ([-0.3, 0.1], -0.3),
+                                           ([0.2, -0.1], 0.2), ([-0.1, 0.2], 0.2)])
+def test_worst_preset_error_in_either_order(errors, worst):
+    assert div32_bench.worst_error(errors) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("errors", [[], [0.1, float("nan")]])
+def test_worst_preset_error_refuses_missing_values(errors):
+    with pytest.raises(ValueError):
+        div32_bench.worst_error(errors)
+
+
+def test_preset_leads_refuse_missing_or_garbled_input():
+    counts = [0, 1, 5]
+    clock, releases, div_rises = preset_edges(counts, [0.5, 0.5, 0.5])
+    limit = 44 * PERIOD
+    with pytest.raises(ValueError, match="releases"):
+        div32_bench.preset_leads(releases[:2], clock, div_rises, counts, limit)
+    with pytest.raises(ValueError, match="count 0"):
+        div32_bench.preset_leads(releases, clock, div_rises, [1, 2, 5], limit)
+    with pytest.raises(ValueError, match="count 0"):
+        div32_bench.preset_leads(releases, clock, div_rises, [0, 0, 5], limit)
+    with pytest.raises(ValueError, match="count 0"):
+        div32_bench.preset_leads([releases[0], np.nan, releases[2]], clock, div_rises, counts, limit)
+    with pytest.raises(ValueError, match="no DIV edge"):
+        div32_bench.preset_leads(releases, clock, np.delete(div_rises, 1), counts, limit)
+    with pytest.raises(ValueError, match="no DIV edge"):
+        div32_bench.preset_leads(releases, clock, div_rises, counts, 10 * PERIOD)
+    with pytest.raises(ValueError, match="span"):
+        div32_bench.preset_leads(releases, clock[:100], div_rises, counts, limit)
+    with pytest.raises(ValueError, match="ascending"):
+        div32_bench.preset_leads(releases, clock[::-1], div_rises, counts, limit)
+
+
+def pwl_points(text):
+    values = [float(value) for value in text.split()]
+    return np.array(values[::2]), np.array(values[1::2])
+
+
+def test_preset_schedule_loads_each_count_while_held():
+    counts = (0, 1, 5, 10, 16, 31)
+    hold_pwl, trims, stop_s = div32_bench.preset_schedule(VDD, counts, PERIOD)
+    hold_t, hold_v = pwl_points(hold_pwl)
+    time = np.arange(0, stop_s, 1e-12)
+    hold = np.interp(time, hold_t, hold_v)
+    releases = div32_bench.crossings(time, hold, VDD / 2, "fall")
+    rises = div32_bench.crossings(time, hold, VDD / 2, "rise")
+    assert releases.size == len(counts) and rises.size == len(counts) - 1
+    assert np.diff(releases) / PERIOD == pytest.approx(np.full(len(counts) - 1, 56.0), abs=1e-6)
+    assert stop_s - releases[-1] == pytest.approx(div32_bench.PRESET_RUN_PERIODS * PERIOD, abs=25e-12)
+    bits = [pwl_points(line.split("pwl(")[1].rstrip(")")) for line in trims.splitlines()]
+    assert [line.split()[0] for line in trims.splitlines()] == [f"vtrim{bit}" for bit in range(5)]
+    for index, count in enumerate(counts):
+        # From the hold rise before the release to the release itself, every bit is the count's.
+        start = rises[index - 1] if index else 0.0
+        window = (time >= start) & (time <= releases[index])
+        for bit, (points_t, points_v) in enumerate(bits):
+            levels = np.interp(time[window], points_t, points_v)
+            assert np.all(levels == (VDD if count >> bit & 1 else 0.0))
+
+
 # DIVIDER: TANK, FREQUENCY, POWER, BAND
 def test_tank_swing_takes_the_smaller_side_in_either_order():
     time = np.arange(0, 10e-9, 1e-12)
@@ -244,7 +352,9 @@ def test_standby_levels_and_ports():
     assert levels["dco_en"] == 0 and levels["tdc_en"] == 0 and levels["div_hold"] == VDD
     assert [levels[f"coarse{bit}"] for bit in range(5)] == [0, 0, 0, 0, VDD]
     assert sum(levels[f"fine{unit}"] == VDD for unit in range(64)) == 32
+    assert [levels[f"div_trim{bit}"] for bit in range(5)] == [0] * 5
     ports = standby_bench.pll_ports()
+    assert ports[ports.index("div_hold"):ports.index("div_hold") + 6] == ["div_hold"] + [f"div_trim{bit}" for bit in range(5)]
     assert ports[:3] == ["vdd_dco", "vdd", "vss"]
     assert "dco_en" in ports and "t2" in ports and len(ports) == len(set(ports))
     with pytest.raises(standby_bench.ngspice.SimulationError):
@@ -319,14 +429,23 @@ def spice_number(text):
     return float(text[:-1]) * 1e-9 if text.endswith("n") else float(text)
 
 
-def div32_simulator(toggle_ghz, release_cycles=(5, 6), edge_s=60e-12):
+def trim_level(source, time):
+    """Level of a DC or PWL source at a time."""
+    if not source.startswith("pwl("):
+        return float(source)
+    values = [spice_number(value) for value in source[4:-1].split()]
+    return float(np.interp(time, values[::2], values[1::2]))
+
+
+def div32_simulator(toggle_ghz, release_cycles=(5, 6), edge_s=60e-12, lost_cycles=None):
     """Stands in for ngspice on the div32 decks.
 
     The oscillator runs at 3.35 GHz less 10 MHz a band and 20 MHz over the fine range, so band 14
     with half the units runs at 3.2 GHz. The buffer's clock follows the tank by 20 ps, and DIV rises
     edge_s after the clock edge that ends each count. The first count after a release takes one of
-    release_cycles, the two taking turns from release to release, and every later count 32 edges, or
-    16 above toggle_ghz. Each run's hold releases and DIV edges are kept for the expected figures."""
+    release_cycles, the first for a release in the first half of a clock cycle, and 31 less the count
+    loaded on the trim bits more, except that lost_cycles[count] more; every later count takes 32 edges,
+    or 16 above toggle_ghz. Each run's hold releases and DIV edges are kept for the expected figures."""
     made = {}
 
     def run(deck, workdir, name):
@@ -349,12 +468,17 @@ def div32_simulator(toggle_ghz, release_cycles=(5, 6), edge_s=60e-12):
                          [spice_number(value) for value in hold_pwl[1::2]])
         falls = div32_bench.crossings(time, hold, vdd / 2, "fall")
         rises = div32_bench.crossings(time, hold, vdd / 2, "rise")
+        trims = dict(re.findall(r"^vtrim(\d) trim\d 0 (.*)$", deck, re.MULTILINE))
+        assert sorted(trims) == [str(bit) for bit in range(5)]
         ratio = 32 if frequency <= toggle_ghz * 1e9 + 1 else 16
         div_rises, div_falls = [], []
-        for index, release in enumerate(falls):
+        for release in falls:
+            count = sum(1 << int(bit) for bit, source in trims.items() if trim_level(source, release) > vdd / 2)
             ends = rises[rises > release]
             end = min(ends[0] if ends.size else stop, stop - 0.1e-9)
-            launch = np.nonzero(clock > release)[0][0] + release_cycles[index % 2] - 1
+            phase = (release - clock[0]) * frequency % 1.0
+            launch = (np.nonzero(clock > release)[0][0] + release_cycles[int(phase >= 0.5)] - 1 + 31 - count
+                      + (lost_cycles or {}).get(count, 0))
             while launch < clock.size and clock[launch] + edge_s < end:
                 div_rises.append(clock[launch] + edge_s)
                 div_falls.append(min(clock[min(launch + ratio // 2, clock.size - 1)] + edge_s, end))
@@ -380,14 +504,28 @@ def test_div32_bench_prints_its_figures(signoff_corner, monkeypatch, capsys):
     nominal = made["dco_b14_u32"]
     delays = [nominal["div_rises"][nominal["div_rises"] > release][0] - release for release in nominal["falls"][1:]]
     assert len(delays) == div32_bench.RELEASES
+    # Count 0 is loaded first, and the stand-in's clock runs at exactly 3.2 GHz.
+    preset = made["preset"]
+    first_cycles = (preset["div_rises"][preset["div_rises"] > preset["falls"][0]][0] - preset["falls"][0]) * 3.2e9
     assert figures == {"toggle_max_ghz": "6.000", "toggle_fail_ghz": "6.500", "dco_top_ghz": "3.3500",
                        "dco_bottom_ghz": "3.0200", "dco_ghz": "3.2000", "band": "14", "ratio": "32.000",
                        "ratio_top": "32.000", "tank_swing_v": "0.4640", "release_cycles": "6",
                        "release_cycles_min": "5", "release_ps": f"{max(delays) * 1e12:.1f}",
-                       "release_edge_ps": "60.0", "release_edge_spread_ps": "0.00", "power_mw": "1.314",
-                       "cpu_min": "1.00"}
+                       "release_edge_ps": "60.0", "release_edge_spread_ps": "0.00",
+                       "preset_error_cycles": "0.000", "preset_first_cycles": f"{first_cycles:.3f}",
+                       "power_mw": "1.314", "cpu_min": "1.00"}
     record = (signoff_corner / "div32_record.csv").read_text()
     assert "6.000,1" in record and "6.500,0" in record
+    assert "\n0,36." in record and "\n31,5." in record
+
+
+def test_div32_bench_fails_on_a_count_a_cycle_off(signoff_corner, monkeypatch):
+    run, _ = div32_simulator(toggle_ghz=6.0, lost_cycles={5: 1})
+    monkeypatch.setattr(div32_bench.ngspice, "run", run)
+    with pytest.raises(div32_bench.ngspice.SimulationError, match="whole-cycle leads"):
+        div32_bench.main()
+    record = (signoff_corner / "div32_record.csv").read_text()
+    assert "\n5,32." in record and ",-1.0000" in record
 
 
 def test_div32_bench_fails_below_4_ghz(signoff_corner, monkeypatch):
