@@ -106,7 +106,8 @@ in the project yet, and the case stands on the open-items list (``signoff/pendin
      - high
      - A preset count in div32 loaded during hold from the trim register, and the relock model
        started from the worst landing measured on transistors.
-     - Not built yet (realignment).
+     - div32 loads the count on ``div_trim0`` to ``div_trim4`` (div32 bench, preset run). The
+       logic's realignment and the relock model are not built yet.
    * - 13
      - The CML divider and its buffers have no enable, so in standby they keep drawing current and
        may self-oscillate onto the serializer clocks.

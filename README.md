@@ -25,6 +25,7 @@ The analog part is the `pll` subcircuit (`circuits/pll.spice`). Its logic is `pl
 | `fine0` to `fine63` | in, from the logic | fine units, thermometer |
 | `dco_en`, `tdc_en` | in, from the logic | oscillator and phase generator enable, converter enable; both low in standby |
 | `div_hold` | in, from the logic | holds the divider; its release is retimed by the oscillator |
+| `div_trim0` to `div_trim4` | in, from the logic | count loaded into the divider during hold, binary; each count brings the first DIV edge after the release one oscillator cycle earlier |
 | `force_hi`, `force_lo` | in, from the logic | force the converter's input pulse for its normalisation |
 | `d1_0` to `d1_4` | out, to the logic | stage-1 count |
 | `c2_0` to `c2_2`, `p2_0` to `p2_8`, `t2` | out, to the logic | stage-2 count, phase register and toggle |
