@@ -41,6 +41,9 @@ CYCLES_AFTER_UPDATE = 32      # the shortest window that the seeded model runs s
 LAST_CYCLE = FIRST_UPDATE + CYCLES_AFTER_UPDATE - 1
 SETTLED = 16                  # cycles of phase_error_ps and power_mw
 LOCK_POINT_CYCLES = 24        # words that give the lock point
+# The earliest release that div32 allows, so that the held runs see the first DIV edge in the
+# cycle before REF steps.
+DIVIDER_COUNT = 31
 HELD_UNITS = 8                # fine units either side of the preset in the sign check
 HELD_LAST_CYCLE = STEP_CYCLE - 1   # the held runs end a cycle before REF steps
 
@@ -146,6 +149,7 @@ def logic_settings(blocks):
         "kp_track": fields["settling"][0],
         "ki_track": fields["settling"][1],
         "use_poles": 0,
+        "count": DIVIDER_COUNT,
         "lsb_s": lsb,
     }
 
@@ -289,8 +293,6 @@ def deck(settings, edges, end):
 
     # IP AND ITS LOADS
     lines.append("xpll " + " ".join(pll_ports()) + " pll")
-    # Count 0 on the divider's trim bits until the logic's div_trim drives them.
-    lines += [f"vdiv_trim{bit} div_trim{bit} vss 0" for bit in range(5)]
     for phase in ("ck0", "ck90", "ck180", "ck270"):
         lines.append(f"cload_{phase} {phase} 0 30f")
 
@@ -305,7 +307,7 @@ def deck(settings, edges, end):
     # at 0. Reset then loads the presets and the logic sleeps until standby falls.
     inputs = ["ref", "rst_n", "standby"] + vector("d1_", 5) + vector("c2_", 3) + vector("p2_", 9) + ["t2"]
     outputs = (vector("coarse", 5) + vector("fine", FINE_UNITS)
-               + ["dco_en", "tdc_en", "force_hi", "force_lo", "div_hold", "lock"])
+               + ["dco_en", "tdc_en", "force_hi", "force_lo", "div_hold", "lock"] + vector("div_trim", 5))
     lines.append(f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {vdd})")
     lines.append(f"vstandby standby 0 pwl(0 {vdd} {STANDBY_FALL:.4e} {vdd} {STANDBY_FALL + 20e-12:.4e} 0)")
     lines.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "

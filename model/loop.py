@@ -26,7 +26,7 @@ def wake_registers(logic):
     """Register reset values that wake the logic straight from its preset set, as the loop bench does.
 
     logic holds preset_coarse, preset_fine (6.6), set_code (1/16 codes), the coefficient fields
-    kp_acquire, ki_acquire, kp_track and ki_track, and optionally use_poles and hold."""
+    kp_acquire, ki_acquire, kp_track and ki_track, and optionally use_poles, hold and the divider's count."""
     control = registers.PRESET_START
     if logic.get("use_poles"):
         control |= registers.USE_POLES
@@ -41,6 +41,7 @@ def wake_registers(logic):
         registers.PRESET_KI_ACQUIRE: int(logic["ki_acquire"]),
         registers.PRESET_KP_TRACK: int(logic["kp_track"]),
         registers.PRESET_KI_TRACK: int(logic["ki_track"]),
+        registers.DIV_TRIM: int(logic.get("count", 0)),
     }
 
 
