@@ -6,11 +6,12 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["pll_logic.sv", "pll_dcf.sv", "pll_filter.sv", "pll_fine.sv", "pll_preset_reg.sv"]
-CASES = ("async", "defined", "words_x", "coefficients_x")
+SOURCES = ["pll_logic.sv", "pll_registers.sv", "pll_sequencer.sv", "pll_calibration.sv", "pll_lock_detect.sv",
+           "pll_datapath.sv", "pll_dcf.sv", "pll_prefix_adder.sv", "pll_carry_save.sv"]
+CASES = ("async", "defined", "words_x", "asleep_words_x", "write_data_x")
 
 
-def run(workdir):
+def reset_test(workdir):
     build = workdir / "pll_logic_reset.vvp"
     command = ["iverilog", "-g2012", "-o", str(build), str(ROOT / "benches/pll_logic_reset_tb.sv")]
     command += [str(ROOT / "rtl" / name) for name in SOURCES]
@@ -29,10 +30,10 @@ def main():
     if os.environ.get("SIGNOFF_DIR"):
         workdir = Path(os.environ["SIGNOFF_DIR"])
         workdir.mkdir(parents=True, exist_ok=True)
-        counts = run(workdir)
+        counts = reset_test(workdir)
     else:
         with tempfile.TemporaryDirectory() as folder:
-            counts = run(Path(folder))
+            counts = reset_test(Path(folder))
     for name, count in counts.items():
         print(f"{name}: {count} unknown output bits", file=sys.stderr)
     print(f"unknown_outputs = {sum(counts.values())}")

@@ -24,7 +24,8 @@ def fake_icarus(log):
 
 def test_counts_of_each_case(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench.subprocess, "run", fake_icarus("reset_unknowns.log"))
-    assert logic_bench.run(tmp_path) == {"async": 0, "defined": 1, "words_x": 4, "coefficients_x": 0}
+    assert logic_bench.reset_test(tmp_path) == {"async": 0, "defined": 1, "words_x": 4, "asleep_words_x": 0,
+                                                "write_data_x": 2}
     assert (tmp_path / "pll_logic_reset.log").read_text() == (CASES / "reset_unknowns.log").read_text()
 
 
@@ -32,19 +33,19 @@ def test_counts_of_each_case(tmp_path, monkeypatch):
 def test_missing_or_garbled_count_fails(tmp_path, monkeypatch, log):
     monkeypatch.setattr(logic_bench.subprocess, "run", fake_icarus(log))
     with pytest.raises(RuntimeError):
-        logic_bench.run(tmp_path)
+        logic_bench.reset_test(tmp_path)
 
 
 # PRINTED FIGURE
 
-@pytest.mark.parametrize("log, counts", [("reset_unknowns.log", (0, 1, 4, 0)), ("reset_clean.log", (0, 0, 0, 0))])
+@pytest.mark.parametrize("log, counts", [("reset_unknowns.log", (0, 1, 4, 0, 2)), ("reset_clean.log", (0, 0, 0, 0, 0))])
 def test_bench_prints_the_total_of_unknown_bits(tmp_path, monkeypatch, capsys, log, counts):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic_bench.subprocess, "run", fake_icarus(log))
     logic_bench.main()
     output = capsys.readouterr()
     assert output.out == f"unknown_outputs = {sum(counts)}\n"
-    cases = ("async", "defined", "words_x", "coefficients_x")
+    cases = ("async", "defined", "words_x", "asleep_words_x", "write_data_x")
     assert output.err.splitlines() == [f"{name}: {count} unknown output bits" for name, count in zip(cases, counts)]
     assert (tmp_path / "pll_logic_reset.log").is_file()
 
@@ -59,5 +60,12 @@ def test_bench_without_a_signoff_folder_works_in_a_temporary_one(monkeypatch, ca
 
     monkeypatch.setattr(logic_bench.subprocess, "run", run)
     logic_bench.main()
-    assert capsys.readouterr().out == "unknown_outputs = 5\n"
+    assert capsys.readouterr().out == "unknown_outputs = 7\n"
     assert len(set(folders)) == 1 and not folders[0].exists()
+
+
+# THE RTL ITSELF
+
+def test_reset_bench_finds_no_unknown_output(tmp_path):
+    counts = logic_bench.reset_test(tmp_path)
+    assert counts == {name: 0 for name in logic_bench.CASES}
