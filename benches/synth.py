@@ -93,6 +93,7 @@ def yosys_script(sources, top, platform, scripts, netlist, constraints_file, per
         f"abc -script {scripts / 'abc_speed.script'} -liberty {typical} {excluded} -constr {constraints_file} -D {period}",
         "splitnets",
         "opt_clean -purge",
+        "rename -wire t:sky130_fd_sc_hd__df*",
         "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
         "insbuf -buf sky130_fd_sc_hd__buf_4 A X",
         f"tee -o {netlist.parent / 'synth_stat.txt'} stat -liberty {typical}",

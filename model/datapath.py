@@ -149,6 +149,11 @@ class Datapath:
         return state
 
     # PI, CLAMPS, DELTA-SIGMA AND THERMOMETER
+    @staticmethod
+    def integrator_frozen(tracking, code_clamped):
+        """In acquisition the integrator holds while an update clamps the code at a rail."""
+        return not tracking and code_clamped
+
     def _pi(self, use_poles, tracking, kp_terms, ki_terms, run, integrate, load, load_code, modulate, **words):
         x = self.pole2 if use_poles else self.error
         update = run and (self.pole2_valid if use_poles else self.valid)
@@ -166,7 +171,7 @@ class Datapath:
         if load:
             state.update(integ=load_code << INTEG_SHIFT, rail_high=int(load_code == CODE_MAX),
                          rail_low=int(load_code == 0))
-        elif update and integrate and (tracking or not code_clamped):
+        elif update and integrate and not self.integrator_frozen(tracking, code_clamped):
             state.update(integ=clamp(integral, 0, INTEG_MAX), rail_high=int(integral >= INTEG_MAX),
                          rail_low=int(integral <= 0))
 

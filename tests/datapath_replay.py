@@ -1,7 +1,10 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from model.datapath import INPUTS, Datapath, Outputs
+from model.dcf import ODD_NODES, STAGE2_MODULUS, STATES
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["pll_datapath.sv", "pll_dcf.sv", "pll_prefix_adder.sv", "pll_carry_save.sv"]
@@ -70,3 +73,39 @@ def mismatches(rtl, model):
     return [(cycle, name, getattr(got, name), getattr(want, name))
             for cycle, (got, want) in enumerate(zip(rtl, model)) for name in names
             if getattr(got, name) != getattr(want, name)]
+
+
+# CONVERTER WORDS
+
+def register_for(index):
+    """A clean nine-phase register word with ring phase index 0..17."""
+    word = (1 << index) - 1 if index <= 9 else 0x1FF ^ ((1 << (index - 9)) - 1)
+    return word ^ ODD_NODES
+
+
+def stage2_words(total):
+    count, rest = divmod(total, STATES)
+    return count % 8, register_for((rest + 1) % STATES)
+
+
+class Words:
+    """Converter words whose DOUT follows the words asked for, first-order shaped."""
+
+    def __init__(self, rng):
+        self.rng = rng
+        self.count = int(rng.integers(32))
+        self.total = int(rng.integers(STAGE2_MODULUS))
+        self.previous = 18
+        self.residue = 0.0
+
+    def next(self, target):
+        target = target + self.residue
+        word = int(np.clip(round(target), 0, 540))
+        self.residue = target - word
+        first = (word - self.previous + 35) // 18
+        second = STATES * first + self.previous - word
+        self.previous = second
+        self.count = (self.count + first) % 32
+        self.total = (self.total + second) % STAGE2_MODULUS
+        c2, p2 = stage2_words(self.total)
+        return {"d1": self.count, "c2": c2, "p2": p2, "t2": (c2 ^ p2) & 1}

@@ -3,42 +3,7 @@ import pytest
 
 from model import coefficients
 from model.datapath import CODE_MAX, INTEG_MAX, INTEG_SHIFT, RESET_CODE, Datapath, half_even, thermometer
-from model.dcf import ODD_NODES, STAGE2_MODULUS, STATES, dout
-from tests.datapath_replay import mirror, mismatches, simulate
-
-
-def register_for(index):
-    """A clean nine-phase register word with ring phase index 0..17."""
-    word = (1 << index) - 1 if index <= 9 else 0x1FF ^ ((1 << (index - 9)) - 1)
-    return word ^ ODD_NODES
-
-
-def stage2_words(total):
-    count, rest = divmod(total, STATES)
-    return count % 8, register_for((rest + 1) % STATES)
-
-
-class Words:
-    """Converter words whose DOUT follows the words asked for, first-order shaped."""
-
-    def __init__(self, rng):
-        self.rng = rng
-        self.count = int(rng.integers(32))
-        self.total = int(rng.integers(STAGE2_MODULUS))
-        self.previous = 18
-        self.residue = 0.0
-
-    def next(self, target):
-        target = target + self.residue
-        word = int(np.clip(round(target), 0, 540))
-        self.residue = target - word
-        first = (word - self.previous + 35) // 18
-        second = STATES * first + self.previous - word
-        self.previous = second
-        self.count = (self.count + first) % 32
-        self.total = (self.total + second) % STAGE2_MODULUS
-        c2, p2 = stage2_words(self.total)
-        return {"d1": self.count, "c2": c2, "p2": p2, "t2": (c2 ^ p2) & 1}
+from tests.datapath_replay import Words, mirror, mismatches, simulate
 
 
 def random_field(rng):
