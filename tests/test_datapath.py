@@ -81,3 +81,65 @@ def test_rtl_matches_mirror_on_random_stimulus(tmp_path, seed):
     assert any(out.integ_rail_high for out in model) and any(out.integ_rail_low for out in model)
     assert any(out.flagged for out in model)
     assert any(out.pole2_valid for out in model) and any(out.error_valid for out in model)
+
+
+# DIRECTED CASES
+
+def steady(words, dout, **controls):
+    """One row of words for a constant DOUT with the given controls."""
+    row = words.next(dout)
+    row.update(dict(listen=1, set_code=16 * 189, use_poles=0, tracking=0, kp_terms=coefficients.terms(2, "kp"),
+                    ki_terms=coefficients.terms(2 ** -4, "ki"), run=1, integrate=1, load=0, load_code=0,
+                    modulate=1))
+    row.update(controls)
+    return row
+
+
+def test_directed_loads_holds_gears_and_rails(tmp_path):
+    words = Words(np.random.default_rng(9))
+    rows = [{"rst_n": 0, **steady(words, 189)}]
+    rows += [steady(words, 189, load=1, load_code=CODE_MAX)]           # load at the high rail
+    rows += [steady(words, 199) for _ in range(20)]                    # late divider pulls the code down
+    rows += [steady(words, 199, run=0) for _ in range(5)]              # code and integrator hold
+    rows += [steady(words, 199, modulate=0) for _ in range(5)]         # fine holds
+    rows += [steady(words, 199, integrate=0) for _ in range(5)]        # integrator holds
+    rows += [steady(words, 189, listen=0) for _ in range(2)]           # history cleared
+    rows += [steady(words, 189) for _ in range(6)]
+    rows += [steady(words, 150, use_poles=1, tracking=1) for _ in range(40)]   # tracking, integrator to its rail
+    rows += [steady(words, 189, load=1, load_code=0)]
+    rows += [steady(words, 199) for _ in range(10)]                    # acquisition held at the low rail
+    model = mirror(rows)
+    found = mismatches(simulate(tmp_path, rows), model)
+    assert not found, f"{len(found)} mismatches, first: {found[:5]}"
+
+    assert model[0].code == RESET_CODE and model[0].fine == thermometer(32)
+    assert model[1].code == CODE_MAX and model[1].integ_rail_high and model[1].units == 63
+    assert [out.dout_valid for out in model[1:5]] == [0, 0, 0, 1]
+    assert model[21].code < CODE_MAX - 64
+    assert len({(out.code, out.integ_code) for out in model[21:27]}) == 1
+    assert len({out.fine for out in model[27:32]}) == 1
+    assert len({out.integ_code for out in model[32:37]}) == 1
+    assert [out.dout_valid for out in model[38:43]] == [0, 0, 0, 0, 1]
+    assert any(out.integ_rail_high for out in model[45:85])
+    tracking_codes = [out.integ_code for out in model[45:85]]
+    assert tracking_codes[-1] == CODE_MAX
+    assert model[85].integ_rail_low and model[85].code == 0
+    assert all(out.code == 0 and out.integ_code == 0 and out.integ_rail_low for out in model[89:])
+
+
+def test_poles_round_half_to_even():
+    assert [half_even(value) for value in (5, 7, -5, -7, 6, -6, 1, -1)] == [2, 4, -2, -4, 3, -3, 0, 0]
+
+
+def test_mirror_rejects_bad_inputs():
+    datapath = Datapath()
+    good = dict(d1=0, c2=0, p2=0, t2=0, listen=0, set_code=0, use_poles=0, tracking=0, kp_terms=0, ki_terms=0,
+                run=0, integrate=0, load=0, load_code=0, modulate=0)
+    datapath.step(**good)
+    for name, bad in [("d1", 32), ("p2", 512), ("load_code", 4096), ("kp_terms", 1 << 18), ("run", 2), ("t2", -1)]:
+        with pytest.raises(ValueError):
+            datapath.step(**{**good, name: bad})
+    with pytest.raises(ValueError):
+        datapath.step(**{name: value for name, value in good.items() if name != "modulate"})
+    with pytest.raises(ValueError):
+        datapath.step(**good, standby=0)

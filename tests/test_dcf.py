@@ -187,7 +187,8 @@ def test_rtl_decode_matches_the_mirror_on_every_word(tmp_path):
     stimulus.write_text("".join(f"{c << 10 | p << 1 | t:04x}\n" for c, p, t in zip(c2, p2, t2)))
     binary = tmp_path / "pll_dcf_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), "-s", "pll_dcf_tb",
-                    str(ROOT / "tests" / "cases" / "pll_dcf_tb.sv"), str(ROOT / "rtl" / "pll_dcf.sv")],
+                    str(ROOT / "tests" / "cases" / "pll_dcf_tb.sv"), str(ROOT / "rtl" / "pll_dcf.sv"),
+                    str(ROOT / "rtl" / "pll_prefix_adder.sv"), str(ROOT / "rtl" / "pll_carry_save.sv")],
                    check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}"],
                             check=True, capture_output=True, text=True)
