@@ -38,6 +38,7 @@ def make_variables(config):
         match = re.fullmatch(r"\s*(?:export\s+)?(\w+)\s*(:|\?|\+)?=\s*(.*?)\s*", line)
         if match and not line.lstrip().startswith("#"):
             name, operator, value = match.groups()
+            value = " ".join(value.split())
             variables[name] = f"{variables.get(name, '')} {value}".strip() if operator == "+" else value
     return variables
 
