@@ -3,10 +3,14 @@ export DESIGN_NICKNAME = pll_logic
 export PLATFORM        = sky130hd
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/pll_logic.sv \
+                       $(PROJECT_ROOT)/rtl/pll_registers.sv \
+                       $(PROJECT_ROOT)/rtl/pll_sequencer.sv \
+                       $(PROJECT_ROOT)/rtl/pll_calibration.sv \
+                       $(PROJECT_ROOT)/rtl/pll_lock_detect.sv \
+                       $(PROJECT_ROOT)/rtl/pll_datapath.sv \
                        $(PROJECT_ROOT)/rtl/pll_dcf.sv \
-                       $(PROJECT_ROOT)/rtl/pll_filter.sv \
-                       $(PROJECT_ROOT)/rtl/pll_fine.sv \
-                       $(PROJECT_ROOT)/rtl/pll_preset_reg.sv
+                       $(PROJECT_ROOT)/rtl/pll_prefix_adder.sv \
+                       $(PROJECT_ROOT)/rtl/pll_carry_save.sv
 export SDC_FILE      = $(PROJECT_ROOT)/flow/pll_logic.sdc
 
 # CORNERS
