@@ -61,29 +61,29 @@ module pll_registers #(
 
     function automatic int width(int address);
         case (address)
-            0, 1, 8:       return 5;
-            2:             return 12;
-            3:             return 14;
-            4, 5, 6, 7:    return 18;
-            default:       return 16;
+            0, 1, 8:       width = 5;
+            2:             width = 12;
+            3:             width = 14;
+            4, 5, 6, 7:    width = 18;
+            default:       width = 16;
         endcase
     endfunction
 
     function automatic int reset_value(int address);
         case (address)
-            0:       return CONTROL;
-            1:       return PRESET_BAND;
-            2:       return PRESET_FINE;
-            3:       return PRESET_SET_CODE;
-            4:       return PRESET_KP_ACQUIRE;
-            5:       return PRESET_KI_ACQUIRE;
-            6:       return PRESET_KP_TRACK;
-            7:       return PRESET_KI_TRACK;
-            8:       return DIV_TRIM;
-            9:       return ALPHA_ACQUIRE;
-            10:      return RHO_ACQUIRE;
-            11:      return ALPHA_TRACK;
-            default: return RHO_TRACK;
+            0:       reset_value = CONTROL;
+            1:       reset_value = PRESET_BAND;
+            2:       reset_value = PRESET_FINE;
+            3:       reset_value = PRESET_SET_CODE;
+            4:       reset_value = PRESET_KP_ACQUIRE;
+            5:       reset_value = PRESET_KI_ACQUIRE;
+            6:       reset_value = PRESET_KP_TRACK;
+            7:       reset_value = PRESET_KI_TRACK;
+            8:       reset_value = DIV_TRIM;
+            9:       reset_value = ALPHA_ACQUIRE;
+            10:      reset_value = RHO_ACQUIRE;
+            11:      reset_value = ALPHA_TRACK;
+            default: reset_value = RHO_TRACK;
         endcase
     endfunction
 
