@@ -132,9 +132,13 @@ module pll_calibration (
     logic signed [34:0] pair_step;
     logic        [34:0] low_size, high_size;
 
-    assign pair_step = 35'(drift_high) - 35'(drift_low);
-    assign low_size  = drift_low < 0 ? 35'(-35'(drift_low)) : 35'(drift_low);
-    assign high_size = drift_high < 0 ? 35'(-35'(drift_high)) : 35'(drift_high);
+    logic signed [34:0] low_wide, high_wide;
+
+    assign low_wide  = drift_low;
+    assign high_wide = drift_high;
+    assign pair_step = high_wide - low_wide;
+    assign low_size  = low_wide < 0 ? -low_wide : low_wide;
+    assign high_size = high_wide < 0 ? -high_wide : high_wide;
 
     // DIVIDERS
     // Six restoring dividers run side by side, one quotient bit a cycle. The top of each
@@ -148,7 +152,10 @@ module pll_calibration (
     logic        [34:0] magnitude16;
 
     assign bit_position = 5'(QUOTIENT_BITS) - iteration;
-    assign magnitude16  = drift16 < 0 ? 35'(-35'(drift16)) : 35'(drift16);
+    logic signed [34:0] drift16_wide;
+
+    assign drift16_wide = drift16;
+    assign magnitude16  = drift16_wide < 0 ? -drift16_wide : drift16_wide;
 
     for (genvar i = 0; i < 6; i++) begin : dividers
         assign shifted[i]       = {remainder[i][35:0], numerator[i][bit_position]};
@@ -172,7 +179,7 @@ module pll_calibration (
         logic        negative, none;
 
         assign negative = residue[i] < 0;
-        assign size     = negative ? 18'(-residue[i]) : 18'(residue[i]);
+        assign size     = negative ? -residue[i] : residue[i];
 
         always_comb begin
             top = 5'd0;
@@ -195,7 +202,10 @@ module pll_calibration (
     logic        [14:0] word_size;
 
     assign word_error = 16'({dout, 4'd0}) - 16'(set_code);
-    assign word_size  = word_error < 0 ? 15'(-word_error) : 15'(word_error);
+    logic signed [15:0] word_negated;
+
+    assign word_negated = -word_error;
+    assign word_size    = word_error < 0 ? word_negated[14:0] : word_error[14:0];
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
