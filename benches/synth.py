@@ -38,6 +38,7 @@ def make_variables(config):
         match = re.fullmatch(r"\s*(?:export\s+)?(\w+)\s*(:|\?|\+)?=\s*(.*?)\s*", line)
         if match and not line.lstrip().startswith("#"):
             name, operator, value = match.groups()
+            value = " ".join(value.split())
             variables[name] = f"{variables.get(name, '')} {value}".strip() if operator == "+" else value
     return variables
 
@@ -93,6 +94,7 @@ def yosys_script(sources, top, platform, scripts, netlist, constraints_file, per
         f"abc -script {scripts / 'abc_speed.script'} -liberty {typical} {excluded} -constr {constraints_file} -D {period}",
         "splitnets",
         "opt_clean -purge",
+        "rename -wire t:sky130_fd_sc_hd__df*",
         "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
         "insbuf -buf sky130_fd_sc_hd__buf_4 A X",
         f"tee -o {netlist.parent / 'synth_stat.txt'} stat -liberty {typical}",

@@ -3,42 +3,7 @@ import pytest
 
 from model import coefficients
 from model.datapath import CODE_MAX, INTEG_MAX, INTEG_SHIFT, RESET_CODE, Datapath, half_even, thermometer
-from model.dcf import ODD_NODES, STAGE2_MODULUS, STATES, dout
-from tests.datapath_replay import mirror, mismatches, simulate
-
-
-def register_for(index):
-    """A clean nine-phase register word with ring phase index 0..17."""
-    word = (1 << index) - 1 if index <= 9 else 0x1FF ^ ((1 << (index - 9)) - 1)
-    return word ^ ODD_NODES
-
-
-def stage2_words(total):
-    count, rest = divmod(total, STATES)
-    return count % 8, register_for((rest + 1) % STATES)
-
-
-class Words:
-    """Converter words whose DOUT follows the words asked for, first-order shaped."""
-
-    def __init__(self, rng):
-        self.rng = rng
-        self.count = int(rng.integers(32))
-        self.total = int(rng.integers(STAGE2_MODULUS))
-        self.previous = 18
-        self.residue = 0.0
-
-    def next(self, target):
-        target = target + self.residue
-        word = int(np.clip(round(target), 0, 540))
-        self.residue = target - word
-        first = (word - self.previous + 35) // 18
-        second = STATES * first + self.previous - word
-        self.previous = second
-        self.count = (self.count + first) % 32
-        self.total = (self.total + second) % STAGE2_MODULUS
-        c2, p2 = stage2_words(self.total)
-        return {"d1": self.count, "c2": c2, "p2": p2, "t2": (c2 ^ p2) & 1}
+from tests.datapath_replay import Words, mirror, mismatches, simulate
 
 
 def random_field(rng):
@@ -116,3 +81,65 @@ def test_rtl_matches_mirror_on_random_stimulus(tmp_path, seed):
     assert any(out.integ_rail_high for out in model) and any(out.integ_rail_low for out in model)
     assert any(out.flagged for out in model)
     assert any(out.pole2_valid for out in model) and any(out.error_valid for out in model)
+
+
+# DIRECTED CASES
+
+def steady(words, dout, **controls):
+    """One row of words for a constant DOUT with the given controls."""
+    row = words.next(dout)
+    row.update(dict(listen=1, set_code=16 * 189, use_poles=0, tracking=0, kp_terms=coefficients.terms(2, "kp"),
+                    ki_terms=coefficients.terms(2 ** -4, "ki"), run=1, integrate=1, load=0, load_code=0,
+                    modulate=1))
+    row.update(controls)
+    return row
+
+
+def test_directed_loads_holds_gears_and_rails(tmp_path):
+    words = Words(np.random.default_rng(9))
+    rows = [{"rst_n": 0, **steady(words, 189)}]
+    rows += [steady(words, 189, load=1, load_code=CODE_MAX)]           # load at the high rail
+    rows += [steady(words, 199) for _ in range(20)]                    # late divider pulls the code down
+    rows += [steady(words, 199, run=0) for _ in range(5)]              # code and integrator hold
+    rows += [steady(words, 199, modulate=0) for _ in range(5)]         # fine holds
+    rows += [steady(words, 199, integrate=0) for _ in range(5)]        # integrator holds
+    rows += [steady(words, 189, listen=0) for _ in range(2)]           # history cleared
+    rows += [steady(words, 189) for _ in range(6)]
+    rows += [steady(words, 150, use_poles=1, tracking=1) for _ in range(40)]   # tracking, integrator to its rail
+    rows += [steady(words, 189, load=1, load_code=0)]
+    rows += [steady(words, 199) for _ in range(10)]                    # acquisition held at the low rail
+    model = mirror(rows)
+    found = mismatches(simulate(tmp_path, rows), model)
+    assert not found, f"{len(found)} mismatches, first: {found[:5]}"
+
+    assert model[0].code == RESET_CODE and model[0].fine == thermometer(32)
+    assert model[1].code == CODE_MAX and model[1].integ_rail_high and model[1].units == 63
+    assert [out.dout_valid for out in model[1:5]] == [0, 0, 0, 1]
+    assert model[21].code < CODE_MAX - 64
+    assert len({(out.code, out.integ_code) for out in model[21:27]}) == 1
+    assert len({out.fine for out in model[27:32]}) == 1
+    assert len({out.integ_code for out in model[32:37]}) == 1
+    assert [out.dout_valid for out in model[38:43]] == [0, 0, 0, 0, 1]
+    assert any(out.integ_rail_high for out in model[45:85])
+    tracking_codes = [out.integ_code for out in model[45:85]]
+    assert tracking_codes[-1] == CODE_MAX
+    assert model[85].integ_rail_low and model[85].code == 0
+    assert all(out.code == 0 and out.integ_code == 0 and out.integ_rail_low for out in model[89:])
+
+
+def test_poles_round_half_to_even():
+    assert [half_even(value) for value in (5, 7, -5, -7, 6, -6, 1, -1)] == [2, 4, -2, -4, 3, -3, 0, 0]
+
+
+def test_mirror_rejects_bad_inputs():
+    datapath = Datapath()
+    good = dict(d1=0, c2=0, p2=0, t2=0, listen=0, set_code=0, use_poles=0, tracking=0, kp_terms=0, ki_terms=0,
+                run=0, integrate=0, load=0, load_code=0, modulate=0)
+    datapath.step(**good)
+    for name, bad in [("d1", 32), ("p2", 512), ("load_code", 4096), ("kp_terms", 1 << 18), ("run", 2), ("t2", -1)]:
+        with pytest.raises(ValueError):
+            datapath.step(**{**good, name: bad})
+    with pytest.raises(ValueError):
+        datapath.step(**{name: value for name, value in good.items() if name != "modulate"})
+    with pytest.raises(ValueError):
+        datapath.step(**good, standby=0)
