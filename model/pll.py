@@ -2,7 +2,7 @@ from . import registers as reg
 from .calibration import Calibration
 from .lock_detect import LockDetect
 from .registers import Registers
-from .sequencer import Sequencer
+from .sequencer import BIAS_WAIT, Sequencer
 
 OUTPUTS = ("coarse", "fine", "dco_en", "tdc_en", "force_hi", "force_lo", "div_hold", "div_trim", "lock")
 STATUS_FIELDS = ("kept_band", "kept_code", "kept_count", "kept_set_code", "kept_gain", "kept_band_step",
@@ -27,9 +27,9 @@ class Pll:
     as parameters. step() clocks one REF edge with the top's inputs as they stand before it and
     returns the top's outputs after it, reg_rdata being the read of the reg_address given."""
 
-    def __init__(self, reset_values=None, datapath=None):
+    def __init__(self, reset_values=None, datapath=None, bias_wait=BIAS_WAIT):
         self.registers = Registers(reset_values)
-        self.sequencer = Sequencer(self.registers.reset_values[reg.PRESET_BAND])
+        self.sequencer = Sequencer(self.registers.reset_values[reg.PRESET_BAND], bias_wait)
         self.calibration = Calibration()
         self.detect = LockDetect()
         self.datapath = datapath if datapath is not None else default_datapath()

@@ -15,13 +15,13 @@ BAND_STEP_PRESET = 32 << 6
 WAKE_TDC = 1
 WAKE_DIV = 4
 LISTEN_REFRESH = 1
-LISTEN_PLAIN = 3
+LISTEN_PLAIN = 6
 FORCE_HIGH = 7
 FORCE_END = 12
 REFRESH_LOW = (6, 9)     # edges that take the forced-low words of conversions 3 to 6
 REFRESH_HIGH = (11, 14)  # and the forced-high words of conversions 8 to 11
 RUN_REFRESH = 15         # first update from conversion 13
-RUN_PLAIN = 7            # first update from conversion 5
+RUN_PLAIN = 10           # first update from conversion 8
 
 SET_FIELDS = ("band", "set_code", "gain", "kp_acquire", "ki_acquire", "kp_track", "ki_track", "count",
               "band_step")
@@ -30,8 +30,9 @@ SET_FIELDS = ("band", "set_code", "gain", "kp_acquire", "ki_acquire", "kp_track"
 class Sequencer:
     """Mirror of rtl/pll_sequencer.sv, one call of step() per REF edge."""
 
-    def __init__(self, preset_band=16):
+    def __init__(self, preset_band=16, bias_wait=BIAS_WAIT):
         self.preset_band = preset_band
+        self.bias_wait = bias_wait
         self.reset()
 
     def reset(self):
@@ -99,8 +100,8 @@ class Sequencer:
         out = dict(self.out)
         out.update(load=0, cal_start=0, cal_abort=0, apply=0, flag_set=0)
         state = self.state
-        bias_ready = self.bias == BIAS_WAIT
-        self.bias = min(self.bias + 1, BIAS_WAIT)
+        bias_ready = self.bias == self.bias_wait
+        self.bias = min(self.bias + 1, self.bias_wait)
         hold = control & reg.HOLD
 
         if standby:

@@ -12,7 +12,8 @@ module pll_logic #(
     parameter int ALPHA_ACQUIRE     = 11141,
     parameter int RHO_ACQUIRE       = 1894,
     parameter int ALPHA_TRACK       = 4443,
-    parameter int RHO_TRACK         = 6427
+    parameter int RHO_TRACK         = 6427,
+    parameter int BIAS_WAIT         = 40
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -113,7 +114,7 @@ module pll_logic #(
     );
 
     // SEQUENCER
-    pll_sequencer #(.PRESET_BAND(PRESET_BAND)) sequencer (
+    pll_sequencer #(.PRESET_BAND(PRESET_BAND), .BIAS_WAIT(BIAS_WAIT)) sequencer (
         .clk, .rst_n, .standby, .control, .preset_band, .preset_fine, .preset_set_code, .preset_kp_acquire,
         .preset_ki_acquire, .preset_kp_track, .preset_ki_track, .trim_start, .cal_done, .cal_failed, .cal_fail,
         .cal_force_lo, .cal_force_hi, .cal_div_hold, .cal_div_trim, .cal_band, .cal_load, .cal_load_code,

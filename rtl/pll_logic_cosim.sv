@@ -13,7 +13,8 @@ module pll_logic_cosim #(
     parameter int ALPHA_ACQUIRE     = 11141,
     parameter int RHO_ACQUIRE       = 1894,
     parameter int ALPHA_TRACK       = 4443,
-    parameter int RHO_TRACK         = 6427
+    parameter int RHO_TRACK         = 6427,
+    parameter int BIAS_WAIT         = 40
 ) (
     input  logic [20:0] in,         // clk rst_n standby d1[4:0] c2[2:0] p2[8:0] t2
     output logic [31:0] out_high,   // out[79:48]
@@ -39,7 +40,7 @@ module pll_logic_cosim #(
         .PRESET_SET_CODE(PRESET_SET_CODE), .PRESET_KP_ACQUIRE(PRESET_KP_ACQUIRE),
         .PRESET_KI_ACQUIRE(PRESET_KI_ACQUIRE), .PRESET_KP_TRACK(PRESET_KP_TRACK),
         .PRESET_KI_TRACK(PRESET_KI_TRACK), .DIV_TRIM(DIV_TRIM), .ALPHA_ACQUIRE(ALPHA_ACQUIRE),
-        .RHO_ACQUIRE(RHO_ACQUIRE), .ALPHA_TRACK(ALPHA_TRACK), .RHO_TRACK(RHO_TRACK)
+        .RHO_ACQUIRE(RHO_ACQUIRE), .ALPHA_TRACK(ALPHA_TRACK), .RHO_TRACK(RHO_TRACK), .BIAS_WAIT(BIAS_WAIT)
     ) logic_core (
         .clk(in[20]), .rst_n(in[19]), .standby(in[18]),
         .d1(in[17:13]), .c2(in[12:10]), .p2(in[9:1]), .t2(in[0]),

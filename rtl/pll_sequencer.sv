@@ -1,6 +1,7 @@
 // Sequencer: start, calibration, wake with kept codes, gears, lock, loss of lock and band steps.
 module pll_sequencer #(
-    parameter int PRESET_BAND = 16
+    parameter int PRESET_BAND = 16,
+    parameter int BIAS_WAIT   = 40    // REF edges from reset before the first start
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -90,7 +91,6 @@ module pll_sequencer #(
 
     typedef enum logic [2:0] {STANDBY, START, CALIBRATE, WAKE, ACQUIRE, TRACK, LOCKED, FAILED} state_t;
 
-    localparam int BIAS_WAIT         = 40;
     localparam int START_CALIBRATION = 2;
     localparam int RUN_DELAY         = 2;
     localparam int RELOCK_LIMIT      = 511;
@@ -105,14 +105,14 @@ module pll_sequencer #(
     localparam int WAKE_TDC       = 1;
     localparam int WAKE_DIV       = 4;
     localparam int LISTEN_REFRESH = 1;
-    localparam int LISTEN_PLAIN   = 3;
+    localparam int LISTEN_PLAIN   = 6;
     localparam int FORCE_HIGH     = 7;
     localparam int FORCE_END      = 12;
     localparam int REFRESH_LOW    = 6;
     localparam int REFRESH_HIGH   = 11;
     localparam int REFRESH_WORDS  = 4;
     localparam int RUN_REFRESH    = 15;
-    localparam int RUN_PLAIN      = 7;
+    localparam int RUN_PLAIN      = 10;
 
     // CONTROL BITS
     logic preset_start, wake_refresh, poles_wanted, hold;
