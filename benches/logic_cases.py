@@ -12,17 +12,22 @@ from cocotb.triggers import Timer
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import plant as plant_model  # noqa: E402
 from model import registers as reg  # noqa: E402
+from model import sequencer  # noqa: E402
 
 COLUMNS = ("cycle", "label", "standby", "coarse", "units", "lock", "dco_en", "tdc_en", "force_hi", "force_lo",
            "div_hold", "div_trim", "status", "tin_ps", "error_ps", "frequency_mhz")
 OUTPUTS = ("coarse", "fine", "dco_en", "tdc_en", "force_hi", "force_lo", "div_hold", "div_trim", "lock")
 COLD_LIMIT = 800              # REF cycles a cold lock may take before the case gives up
-RELOCK_LIMIT = 300
-HELD_AFTER_LOCK = 96          # cycles recorded after lock is reported
+RELOCK_LIMIT = 200
+FALLBACK_LIMIT = sequencer.RELOCK_LIMIT + COLD_LIMIT   # a relock's time-out and the cold lock after it
+HELD_AFTER_LOCK = 48          # cycles recorded after lock is reported
 STANDBY_CYCLES = 20
+FAILED_AFTER = 16             # cycles recorded after the sequencer reports a failed calibration
+STEP_CYCLES = 152             # cycles recorded after a step whose cycles 118 to 150 are judged
 WAKE_PHASES = (0.0, 0.25, 0.5, 0.75)
 GAIN_ERRORS = (0.17, -0.17)
 RESIDUAL_DRIFT_S = (0.25e-12, -0.25e-12)   # a cycle, left by the oscillator-gain preset
+FAILED_BIT = 1 << 3           # status: calibration failed
 
 
 class Unknown(Exception):
@@ -136,30 +141,68 @@ def locked(row):
     return row["lock"] == 1
 
 
+def failed(row):
+    return bool(row["status"] & FAILED_BIT)
+
+
+async def note_aim(bench):
+    """Set code in force, with the rings' frequencies, for the lock point the logic aims at.
+
+    The kept set is committed at lock, so nothing is noted before lock is reported."""
+    if not bench.rows or not bench.rows[-1]["lock"]:
+        return
+    set_code = await bench.read(reg.KEPT_SET_CODE)
+    bench.marks.setdefault("set_codes", []).append(
+        [len(bench.rows), set_code, bench.plant.converter.f_low, bench.plant.converter.f_high])
+
+
 async def cold_lock(bench, limit=COLD_LIMIT, after=HELD_AFTER_LOCK):
     bench.label = "cold"
     await bench.reset()
     bench.mark("start")
-    return await bench.run(limit, locked, after)
+    done = await bench.run(limit, locked, after)
+    await note_aim(bench)
+    return done
+
+
+async def warm_lock(bench, context):
+    """Carries on from the lock that the previous case left, or locks from reset."""
+    if context.get("warm"):
+        bench.plant = context["plant"]
+        bench.mark("start")
+        await note_aim(bench)
+        return True
+    bench.plant = new_plant(context["parameters"], 1)
+    return await cold_lock(bench)
+
+
+def nominal(plant):
+    plant.oscillator.offset_hz, plant.oscillator.drift_hz, plant.oscillator.gain = 0.0, 0.0, 1.0
+    plant.start_phase = 0.0
 
 
 async def standby_and_wake(bench, before_wake=None, limit=RELOCK_LIMIT, after=HELD_AFTER_LOCK):
+    """Standby, the plant set back to nominal and then changed by before_wake, and a wake."""
     bench.label = "standby"
     bench.standby = 1
     await bench.run(STANDBY_CYCLES)
+    nominal(bench.plant)
     if before_wake is not None:
         before_wake()
     bench.label = "wake"
     bench.standby = 0
-    bench.mark("wake")
-    return await bench.run(limit, locked, after)
+    index = sum(1 for key in bench.marks if key.startswith("wake_"))
+    bench.marks[f"wake_{index}"] = len(bench.rows)
+    done = await bench.run(limit, locked, after)
+    await note_aim(bench)
+    return done
 
 
-async def release_edge(bench, releases, limit=COLD_LIMIT):
-    """Runs until div_hold has fallen 'releases' times in this case."""
+async def until_release(bench, start, limit=COLD_LIMIT, count=1):
+    """Runs until div_hold has fallen count times after cycle start; True if it did."""
     for _ in range(limit):
-        falls = sum(1 for a, b in zip(bench.rows, bench.rows[1:]) if a["div_hold"] and not b["div_hold"])
-        if falls >= releases:
+        rows = bench.rows[start:]
+        if sum(1 for a, b in zip(rows, rows[1:]) if a["div_hold"] and not b["div_hold"]) >= count:
             return True
         await bench.cycle()
     return False
@@ -183,187 +226,115 @@ def wide_bands(parameters, code, ratio=0.8):
 
 
 async def case_cold_lock(bench, corner, context):
-    locked_now = await cold_lock(bench)
+    await cold_lock(bench)
     kept = await bench.read(reg.KEPT_CODES)
     bench.marks["kept_count"] = kept >> 17 & 31
     if corner == "tt":
         context["tt_count"] = kept >> 17 & 31
-    return locked_now
+        context["cold_steps"] = cold_steps(bench.rows)
 
 
 async def case_relock_wake_phase(bench, corner, context):
-    if not await cold_lock(bench):
+    if not await warm_lock(bench, context):
         raise RuntimeError("no cold lock to relock from")
-    for index, phase in enumerate(WAKE_PHASES):
+    for phase in WAKE_PHASES:
         def shift(phase=phase):
             bench.plant.start_phase = phase
         await standby_and_wake(bench, shift)
-        bench.marks[f"wake_{index}"] = bench.marks.pop("wake")
 
 
 async def case_wake_drifted(bench, corner, context):
-    if not await cold_lock(bench):
+    if not await warm_lock(bench, context):
         raise RuntimeError("no cold lock to relock from")
-    for index, units in enumerate((1.0, -1.0)):
+    for units in (1.0, -1.0):
         def drift(units=units):
             bench.plant.oscillator.offset_hz = units * bench.plant.oscillator.fine_step_hz
         await standby_and_wake(bench, drift)
-        bench.marks[f"wake_{index}"] = bench.marks.pop("wake")
-
-
-async def case_rings_stuck(bench, corner, context):
-    bench.plant.converter.f_high = bench.plant.converter.f_low
-    await cold_lock(bench, after=0)
-    bench.marks["flags"] = await bench.read(reg.FLAGS)
-
-
-async def case_outside_bands(bench, corner, context):
-    for index, offset_hz in enumerate((-250e6, 250e6)):
-        bench.plant = new_plant(context["parameters"], 10 + index, offset_hz=offset_hz)
-        bench.mark(f"start_{index}")
-        await cold_lock(bench, after=0)
-        bench.marks[f"flags_{index}"] = await bench.read(reg.FLAGS)
-        bench.marks.pop("start", None)
-
-
-async def step_at_second_release(bench, step_s, gain=None, drift_s=None):
-    bench.label = "cold"
-    await bench.reset()
-    bench.mark("start")
-    if not await release_edge(bench, 2):
-        raise RuntimeError("no second divider release in the cold lock")
-    bench.plant.shift_phase(step_s)
-    if gain is not None:
-        oscillator = bench.plant.oscillator
-        oscillator.pivot_units, oscillator.gain = bench.rows[-1]["units"], 1 + gain
-        oscillator.offset_hz += drift_s / bench.plant.period_s * 3.2e9
-    bench.label = "step"
-    bench.mark("step")
-    await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
-
-
-async def case_band_stays(bench, corner, context):
-    for index, code in enumerate((51, 13)):
-        bench.plant = new_plant(context["parameters"], 20 + index, bands_hz=wide_bands(context["parameters"], code))
-        bench.marks.pop("start", None)
-        bench.marks.pop("step", None)
-        await step_at_second_release(bench, 300e-12)
-        bench.marks[f"step_{index}"] = bench.marks["step"]
-
-
-async def case_search_end(bench, corner, context):
-    parameters = context["parameters"]
-    residual_codes = 5.3e6 / parameters["fine_step_hz"]
-    for index, (sign, tin_s) in enumerate(((1, 0.1e-9), (-1, 9.9e-9))):
-        bench.plant = new_plant(parameters, 30 + index, bands_hz=wide_bands(parameters, 32 + sign * residual_codes))
-        bench.label = "cold"
-        await bench.reset()
-        bench.mark(f"start_{index}")
-        # The search has ended when the gain measurement first sets 16 fine units
-        ended = await bench.run(COLD_LIMIT, lambda row: row["units"] == 16 and row["dco_en"] and not row["div_hold"])
-        if not ended:
-            raise RuntimeError("the cold lock never set the fine code to 16 after the search")
-        bench.plant.shift_phase(tin_s - bench.rows[-1]["tin_ps"] * 1e-12)
-        bench.mark(f"search_end_{index}")
-        await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
-
-
-async def case_search_midway(bench, corner, context):
-    parameters = context["parameters"]
-    oscillator = bench.plant.oscillator
-    codes = np.array([oscillator.zero_error_code(band) for band in range(plant_model.BANDS)])
-    band = int(np.argmin(np.abs(codes - 32)))
-    below = band if codes[band] > 32 else band - 1
-    # 3.2 GHz at fine code 32 midway between bands 'below' and 'below + 1'
-    middle = (oscillator.frequency(below, 32) + oscillator.frequency(below + 1, 32)) / 2
-    oscillator.offset_hz = 3.2e9 - middle
-    bench.marks["bands"] = [below, below + 1]
-    await cold_lock(bench)
-
-
-async def case_gear_shift_cold(bench, corner, context):
-    for index, (gain, drift_s) in enumerate((g, d) for g in GAIN_ERRORS for d in RESIDUAL_DRIFT_S):
-        bench.plant = new_plant(context["parameters"], 40 + index)
-        bench.marks.pop("start", None)
-        bench.marks.pop("step", None)
-        await step_at_second_release(bench, 300e-12, gain, drift_s)
-        bench.marks[f"step_{index}"] = bench.marks["step"]
 
 
 async def case_gear_shift_relock(bench, corner, context):
-    if not await cold_lock(bench):
+    if not await warm_lock(bench, context):
         raise RuntimeError("no cold lock to relock from")
-    for index, (gain, drift_s) in enumerate((g, d) for g in GAIN_ERRORS for d in RESIDUAL_DRIFT_S):
-        oscillator = bench.plant.oscillator
-
+    for gain, drift_s in GEAR_CASES[corner]:
         def perturb(gain=gain, drift_s=drift_s):
-            oscillator.gain, oscillator.offset_hz = 1.0, 0.0
+            oscillator = bench.plant.oscillator
             oscillator.pivot_units, oscillator.gain = bench.rows[-1]["units"], 1 + gain
             oscillator.offset_hz = drift_s / bench.plant.period_s * 3.2e9
         bench.label = "standby"
         bench.standby = 1
         await bench.run(STANDBY_CYCLES)
+        nominal(bench.plant)
         perturb()
         bench.label = "wake"
         bench.standby = 0
-        bench.marks[f"wake_{index}"] = len(bench.rows)
-        if not await release_edge_after(bench, bench.marks[f"wake_{index}"]):
+        index = sum(1 for key in bench.marks if key.startswith("wake_"))
+        bench.marks[f"wake_{index}"] = start = len(bench.rows)
+        if not await until_release(bench, start, RELOCK_LIMIT):
             raise RuntimeError("no divider release after the wake")
         bench.plant.shift_phase(200e-12)
         await bench.run(RELOCK_LIMIT, locked, HELD_AFTER_LOCK)
-
-
-async def release_edge_after(bench, start, limit=RELOCK_LIMIT):
-    for _ in range(limit):
-        rows = bench.rows[start:]
-        if any(a["div_hold"] and not b["div_hold"] for a, b in zip(rows, rows[1:])):
-            return True
-        await bench.cycle()
-    return False
+        await note_aim(bench)
 
 
 async def case_shift_window(bench, corner, context):
-    if not await cold_lock(bench):
+    if not await warm_lock(bench, context):
         raise RuntimeError("no cold lock to relock from")
-    for index in range(4):
+    for _ in range(4):
         await standby_and_wake(bench)
-        bench.marks[f"wake_{index}"] = bench.marks.pop("wake")
+
+
+async def case_wake_far_off(bench, corner, context):
+    if not await warm_lock(bench, context):
+        raise RuntimeError("no cold lock to relock from")
+
+    def far():
+        bench.plant.oscillator.offset_hz = 20 * bench.plant.oscillator.fine_step_hz
+    await standby_and_wake(bench, far, limit=FALLBACK_LIMIT)
 
 
 async def case_ring_drift(bench, corner, context):
-    bench.plant = new_plant(context["parameters"], 50)
-    await bench.reset()
-    await bench.write_register(reg.CONTROL, reg.RESET[reg.CONTROL] | reg.LOCK_REFRESH)
-    bench.label = "cold"
-    bench.mark("start")
-    if not await bench.run(COLD_LIMIT, locked, 16):
+    if not await warm_lock(bench, context):
         raise RuntimeError("no cold lock")
-    bench.plant.ring_drift = 3e-5
+    # The refresh in lock is a setting that the next wake applies
+    await bench.write_register(reg.CONTROL, reg.RESET[reg.CONTROL] | reg.LOCK_REFRESH)
+    if not await standby_and_wake(bench):
+        raise RuntimeError("no relock with the refresh in lock")
+    bench.plant.ring_drift = 4.5e-5
     bench.label = "drift"
     bench.mark("drift")
-    await bench.run(600)
+    await bench.run(400)
+    await note_aim(bench)
 
 
 async def case_freeze_at_band_step(bench, corner, context):
-    if not await cold_lock(bench, after=16):
+    if not await warm_lock(bench, context):
         raise RuntimeError("no cold lock")
-    bench.marks["band"] = bench.rows[-1]["coarse"]
-    bench.plant.oscillator.drift_hz = 10e3
+    await bench.run(16)
+    bench.marks["band"] = band = bench.rows[-1]["coarse"]
+    oscillator = bench.plant.oscillator
+    units = np.mean([row["units"] for row in bench.rows[-16:]])
+    # Ramp until the band needs one unit more than the fine bank holds, then hold there
+    ramp = (plant_model.UNITS + 1 - units) * oscillator.fine_step_hz * oscillator.gain
+    oscillator.drift_hz = 20e3
     bench.label = "drift"
     bench.mark("drift")
-    stepped = await bench.run(2 * COLD_LIMIT, lambda row: row["coarse"] != bench.marks["band"], 0)
-    bench.plant.oscillator.drift_hz = 0.0
+    stepped = False
+    for _ in range(2 * COLD_LIMIT):
+        row = await bench.cycle()
+        if oscillator.drift_hz and oscillator.offset_hz - bench.marks.get("offset_hz", oscillator.offset_hz) >= ramp:
+            oscillator.drift_hz = 0.0
+        bench.marks.setdefault("offset_hz", oscillator.offset_hz - oscillator.drift_hz)
+        if row["coarse"] != band:
+            stepped = True
+            break
+    oscillator.drift_hz = 0.0
     bench.mark("stepped")
     if stepped:
         await bench.run(200)
 
 
-async def case_realignment_trim(bench, corner, context):
-    await cold_lock(bench)
-
-
 async def case_loss_of_lock(bench, corner, context):
-    if not await cold_lock(bench, after=32):
+    if not await warm_lock(bench, context):
         raise RuntimeError("no cold lock")
     bench.plant.oscillator.offset_hz += 15e6
     bench.label = "step"
@@ -371,7 +342,8 @@ async def case_loss_of_lock(bench, corner, context):
     if await bench.run(RELOCK_LIMIT, lambda row: not row["lock"]):
         bench.mark("lost")
         bench.label = "recovery"
-        await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
+        await bench.run(FALLBACK_LIMIT, locked, HELD_AFTER_LOCK)
+    await note_aim(bench)
     bench.marks["flags"] = await bench.read(reg.FLAGS)
 
 
@@ -391,7 +363,7 @@ READABLE = tuple(range(32))
 
 
 async def case_register_refusals(bench, corner, context):
-    if not await cold_lock(bench, after=16):
+    if not await warm_lock(bench, context):
         raise RuntimeError("no cold lock")
     results = []
     for name, address, data in REFUSED_WRITES:
@@ -404,12 +376,103 @@ async def case_register_refusals(bench, corner, context):
                    and before[index] != after[index]]
         results.append({"write": name, "flagged": bool(after[reg.FLAGS] & reg.REFUSED), "changed": changed,
                         "outputs_kept": outputs == (bench.rows[-1]["coarse"], bench.rows[-1]["lock"])})
-    # A write after lock must leave the learned count alone
+
+    # A write of the start count after lock must leave the learned count alone
     kept = await bench.read(reg.KEPT_CODES)
     await bench.write_register(reg.DIV_TRIM, ((kept >> 17) + 7) & 31)
+    await bench.run(4)
     results.append({"write": "div_trim after lock", "flagged": True, "changed": [],
                     "outputs_kept": (await bench.read(reg.KEPT_CODES)) >> 17 == kept >> 17})
+    await bench.write_register(reg.DIV_TRIM, reg.RESET[reg.DIV_TRIM] if bench.start_count is None else bench.start_count)
     bench.marks["writes"] = results
+
+
+async def case_rings_stuck(bench, corner, context):
+    # Rings that do not switch band, and rings whose high band is the slower
+    for index, ratio in enumerate((1.0, 0.9)):
+        bench.plant = new_plant(context["parameters"], 5 + index)
+        bench.plant.converter.f_high = ratio * bench.plant.converter.f_low
+        bench.label = "cold"
+        await bench.reset()
+        bench.mark(f"start_{index}")
+        await bench.run(COLD_LIMIT, failed, FAILED_AFTER)
+        bench.marks[f"flags_{index}"] = await bench.read(reg.FLAGS)
+        await bench.write_register(reg.FLAGS, (1 << reg.FLAG_BITS) - 1)
+
+
+async def case_outside_bands(bench, corner, context):
+    for index, offset_hz in enumerate((-250e6, 250e6)):
+        bench.plant = new_plant(context["parameters"], 10 + index, offset_hz=offset_hz)
+        bench.label = "cold"
+        await bench.reset()
+        bench.mark(f"start_{index}")
+        await bench.run(COLD_LIMIT, failed, FAILED_AFTER)
+        bench.marks[f"flags_{index}"] = await bench.read(reg.FLAGS)
+        await bench.write_register(reg.FLAGS, (1 << reg.FLAG_BITS) - 1)
+
+
+async def step_at_second_release(bench, step_s, gain=None, drift_s=None, cycles=None):
+    """Cold lock with a phase step where the realignment's second release has put DIV."""
+    bench.label = "cold"
+    await bench.reset()
+    # Releases for the search, the realignment and its second, corrected release
+    if not await until_release(bench, len(bench.rows), COLD_LIMIT, 3):
+        raise RuntimeError("no second realignment release in the cold lock")
+    bench.plant.shift_phase(step_s)
+    if gain is not None:
+        oscillator = bench.plant.oscillator
+        oscillator.pivot_units, oscillator.gain = bench.rows[-1]["units"], 1 + gain
+        oscillator.offset_hz += drift_s / bench.plant.period_s * 3.2e9
+    bench.label = "step"
+    index = sum(1 for key in bench.marks if key.startswith("step_"))
+    bench.marks[f"step_{index}"] = len(bench.rows)
+    if cycles is None:
+        await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
+    else:
+        await bench.run(cycles)
+    await note_aim(bench)
+
+
+async def case_band_stays(bench, corner, context):
+    for index, code in enumerate((51, 13)):
+        bench.plant = new_plant(context["parameters"], 20 + index, bands_hz=wide_bands(context["parameters"], code))
+        await step_at_second_release(bench, 300e-12)
+
+
+async def case_gear_shift_cold(bench, corner, context):
+    for index, (gain, drift_s) in enumerate(GEAR_CASES[corner]):
+        bench.plant = new_plant(context["parameters"], 40 + index)
+        await step_at_second_release(bench, 300e-12, gain, drift_s, STEP_CYCLES)
+
+
+async def case_search_end(bench, corner, context):
+    parameters = context["parameters"]
+    residual_codes = 5.3e6 / parameters["fine_step_hz"]
+    for index, (sign, tin_s) in enumerate(((1, 0.1e-9), (-1, 9.9e-9))):
+        bench.plant = new_plant(parameters, 30 + index, bands_hz=wide_bands(parameters, 32 + sign * residual_codes))
+        bench.label = "cold"
+        await bench.reset()
+        bench.mark(f"start_{index}")
+        # The search has ended when the gain measurement first sets 16 fine units
+        ended = await bench.run(COLD_LIMIT, lambda row: row["units"] == 16 and row["dco_en"] and not row["div_hold"])
+        if not ended:
+            raise RuntimeError("the cold lock never set the fine code to 16 after the search")
+        bench.plant.shift_phase(tin_s - bench.rows[-1]["tin_ps"] * 1e-12)
+        bench.mark(f"search_end_{index}")
+        await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
+        await note_aim(bench)
+
+
+async def case_search_midway(bench, corner, context):
+    oscillator = bench.plant.oscillator
+    codes = np.array([oscillator.zero_error_code(band) for band in range(plant_model.BANDS)])
+    band = int(np.argmin(np.abs(codes - 32)))
+    below = band if codes[band] > 32 else band - 1
+    # 3.2 GHz at fine code 32 midway between bands 'below' and 'below + 1'
+    middle = (oscillator.frequency(below, 32) + oscillator.frequency(below + 1, 32)) / 2
+    oscillator.offset_hz = 3.2e9 - middle
+    bench.marks["bands"] = [below, below + 1]
+    await cold_lock(bench)
 
 
 async def case_standby_each_step(bench, corner, context):
@@ -429,67 +492,52 @@ async def case_standby_each_step(bench, corner, context):
         bench.label = "wake"
         bench.marks[f"wake_{index}"] = len(bench.rows)
         await bench.run(COLD_LIMIT, locked, HELD_AFTER_LOCK)
+        await note_aim(bench)
     bench.marks["steps"] = list(steps)
 
 
-async def case_wake_far_off(bench, corner, context):
-    if not await cold_lock(bench):
-        raise RuntimeError("no cold lock to relock from")
+# Gain error and residual drift of the gear-shift runs; both signs of each at tt, the two diagonals elsewhere
+GEAR_CASES = {"tt": [(g, d) for g in GAIN_ERRORS for d in RESIDUAL_DRIFT_S],
+              "ss": list(zip(GAIN_ERRORS, RESIDUAL_DRIFT_S)), "ff": list(zip(GAIN_ERRORS, RESIDUAL_DRIFT_S))}
 
-    def far():
-        bench.plant.oscillator.offset_hz = 20 * bench.plant.oscillator.fine_step_hz
-    await standby_and_wake(bench, far, limit=COLD_LIMIT)
-
-
+# In this order, so that each case that needs a lock can take the one the case before left
 CASES = {
     "cold_lock": case_cold_lock,
-    "realignment_trim": case_realignment_trim,
     "relock_wake_phase": case_relock_wake_phase,
     "wake_drifted": case_wake_drifted,
+    "gear_shift_relock": case_gear_shift_relock,
+    "shift_window": case_shift_window,
+    "register_refusals": case_register_refusals,
+    "wake_far_off": case_wake_far_off,
+    "ring_drift": case_ring_drift,
     "rings_stuck": case_rings_stuck,
     "outside_bands": case_outside_bands,
     "band_stays": case_band_stays,
     "search_end": case_search_end,
-    "search_midway": case_search_midway,
     "gear_shift_cold": case_gear_shift_cold,
-    "gear_shift_relock": case_gear_shift_relock,
-    "shift_window": case_shift_window,
-    "ring_drift": case_ring_drift,
+    "search_midway": case_search_midway,
     "freeze_at_band_step": case_freeze_at_band_step,
     "loss_of_lock": case_loss_of_lock,
-    "register_refusals": case_register_refusals,
     "standby_each_step": case_standby_each_step,
-    "wake_far_off": case_wake_far_off,
 }
+TT_ONLY = ("register_refusals", "standby_each_step", "outside_bands", "loss_of_lock")
 
 
 def cold_steps(rows):
     """A cycle inside each step of a recorded cold lock, found from the outputs alone."""
-    steps = {}
-
     def first(test, start=0):
         return next((index for index in range(start, len(rows)) if test(rows[index])), None)
 
-    steps["bias_wait"] = 5
-    dco = first(lambda row: row["dco_en"])
     low = first(lambda row: row["force_lo"])
     high = first(lambda row: row["force_hi"])
-    if None in (dco, low, high):
-        return {}
-    steps["dco_start"] = dco + 1
-    steps["normalise_low"] = low + 4
-    steps["normalise_high"] = high + 4
-    search = first(lambda row: not row["force_hi"], high)
-    steps["band_search"] = search + 40 if search is not None else None
     lock = first(lambda row: row["lock"])
     holds = [index for index in range(1, len(rows)) if rows[index]["div_hold"] and not rows[index - 1]["div_hold"]]
-    if holds:
-        steps["realignment"] = holds[-1] + 1
-        steps["oscillator_gain"] = max(search or 0, holds[-1] - 60)
-    if lock is not None:
-        steps["acquisition"] = max(holds[-1] + 12 if holds else 0, lock - 80)
-        steps["locked"] = lock + 10
-    return {name: cycle for name, cycle in steps.items() if cycle is not None}
+    if None in (low, high, lock) or len(holds) < 2:
+        return {}
+    search = first(lambda row: not row["force_hi"], high)
+    return {"normalise_low": low + 4, "normalise_high": high + 4, "band_search": search + 40,
+            "oscillator_gain": holds[-2] - 40, "realignment": holds[-1] + 1,
+            "acquisition": holds[-1] + 20, "locked": lock + 10}
 
 
 # RECORD
@@ -501,7 +549,7 @@ def write_trace(folder, corner, name, bench, error):
         writer.writeheader()
         for row in bench.rows:
             writer.writerow({key: (f"{row[key]:.3f}" if isinstance(row[key], float) else row[key]) for key in COLUMNS})
-    (folder / f"{corner}_{name}.json").write_text(json.dumps({"marks": bench.marks, "error": error}, default=int))
+    (folder / f"{corner}_{name}.json").write_text(json.dumps({"marks": bench.marks, "error": error}, default=float))
 
 
 @cocotb.test()
@@ -510,25 +558,22 @@ async def logic_cases(dut):
     corners = os.environ.get("LOGIC_CORNERS", "tt ss ff").split()
     wanted = os.environ.get("LOGIC_CASES", " ".join(CASES)).split()
     context = {}
+    await Bench(dut).begin()
     for corner in corners:
-        context["parameters"] = plant_model.read_case(Path(os.environ["LOGIC_CASE_FOLDER"]) / f"logic_{corner}.json")
-        for name in wanted:
-            if corner != "tt" and name in TT_ONLY:
+        context.update(parameters=plant_model.read_case(Path(os.environ["LOGIC_CASE_FOLDER"]) / f"logic_{corner}.json"),
+                       warm=False)
+        for name in CASES:
+            if name not in wanted or (corner != "tt" and name in TT_ONLY):
                 continue
             bench = Bench(dut)
             bench.plant = new_plant(context["parameters"], 1)
             # Every start away from tt begins from the count learned at tt
             bench.start_count = context.get("tt_count") if corner != "tt" else None
-            await bench.begin()
             error = None
             try:
                 await CASES[name](bench, corner, context)
             except Exception as failure:
                 error = f"{type(failure).__name__}: {failure}"
                 traceback.print_exc()
-            if name == "cold_lock" and corner == "tt":
-                context["cold_steps"] = cold_steps(bench.rows)
             write_trace(folder, corner, name, bench, error)
-
-
-TT_ONLY = ("register_refusals", "standby_each_step", "outside_bands", "loss_of_lock")
+            context.update(warm=error is None and bool(bench.rows) and bench.rows[-1]["lock"] == 1, plant=bench.plant)

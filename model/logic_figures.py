@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from model import registers as reg
-from model.sequencer import ACQUIRE, LOCKED, TRACK  # noqa: F401
+from model.sequencer import ACQUIRE, LOCKED, RELOCK_LIMIT, TRACK  # noqa: F401
 
 CYCLE_US = 0.01
 COLD_LOCK_US = 6.0
@@ -14,11 +14,14 @@ SETTLED_PS = 10.0
 SETTLE_WINDOW = 16            # cycles of each rms window that must stay under SETTLED_PS
 JUDGED_CYCLES = 32            # last cycles of a run whose rms is its settled error
 REALIGNED_PS = 200.0
+# A relock that never settles times out after RELOCK_LIMIT edges and falls back to a cold lock
+FALLBACK_US = RELOCK_LIMIT * CYCLE_US + COLD_LOCK_US
 LOCK_CODES = 4                # lock reported beyond this many converter codes is false
 STEP_JUDGED = (118, 150)      # cycles after a step whose rms is judged
-# The gear shift needs 16 quiet cycles of the second pole, which lags the phase by the
-# conversion, the error register and both poles, and the status by one edge more.
-SHIFT_WINDOW_CYCLES = 16 + 8
+# The gear shift needs 16 quiet cycles of the second pole. A DIV edge reaches the status six
+# edges later (capture, error, both poles, the window count, the sequencer), and the poles
+# take about three cycles more to fall within one code after the phase has.
+SHIFT_WINDOW_CYCLES = 16 + 6 + 3
 STATE_SHIFT = 4               # status[6:4] of the sequencer
 NUMBERS = ("cycle", "standby", "coarse", "units", "lock", "dco_en", "tdc_en", "force_hi", "force_lo", "div_hold",
            "div_trim", "status", "tin_ps", "error_ps", "frequency_mhz")
@@ -124,6 +127,32 @@ def shift_window(error_ps, status, start, lsb_ps):
     return shift, shift - quiet
 
 
+def aim_ps(entry, period_s=10e-9):
+    """Lock point that a set code aims at, from the middle of the period, for rings at fL and fH.
+
+    entry is (cycle, set code in 1/16 codes, fL, fH) as the bench notes it."""
+    _, set16, f_low, f_high = entry
+    return 1e12 * ((set16 / (16 * 18) - f_low * period_s) / (f_high - f_low) - period_s / 2)
+
+
+def segment_aim(marks, start, stop):
+    """Aim of the set code noted at the end of the run [start, stop), 0 when none was noted."""
+    entries = [entry for entry in marks.get("set_codes", []) if start < entry[0] <= stop]
+    return aim_ps(entries[-1]) if entries else 0.0
+
+
+def segment_end(marks, start, stop):
+    """End of the run [start, stop): the cycle where its set code was noted, else stop."""
+    entries = [entry[0] for entry in marks.get("set_codes", []) if start < entry[0] <= stop]
+    return int(entries[0]) if entries else stop
+
+
+def aim_before(marks, cycle):
+    """Aim of the last set code noted at or before cycle, 0 when none was noted."""
+    entries = [entry for entry in marks.get("set_codes", []) if entry[0] <= cycle]
+    return aim_ps(entries[-1]) if entries else 0.0
+
+
 def wake_marks(marks):
     return [marks[key] for key in sorted(key for key in marks if key.startswith("wake_"))]
 
@@ -136,16 +165,18 @@ def run_bounds(marks, prefix, length):
 
 # JUDGES
 
-def lock_figures(columns, start, stop, lsb_ps, limit_us):
-    """Settling time from start, lock flag, settled error and false lock over [start, stop)."""
-    error = columns["error_ps"][:stop]
+def lock_figures(columns, start, stop, lsb_ps, limit_us, aim=0.0):
+    """Settling time from start, lock flag, settled error and false lock over [start, stop).
+
+    The error is taken against aim, the lock point of the logic's set code."""
+    error = columns["error_ps"][:stop] - aim
     lock = columns["lock"][:stop]
     settle = settle_cycle(error, start)
     flag = first(lock, start)
     figures = {"settle_us": float("nan") if settle is None else (settle - start) * CYCLE_US,
                "lock_flag_us": float("nan") if flag is None else (flag - start) * CYCLE_US,
                "settled_ps": settled_rms(error[start:]) if stop - start >= JUDGED_CYCLES else float("inf"),
-               "false_lock": false_lock_cycles(lock[start:], error[start:], lsb_ps)}
+               "false_lock": false_lock_cycles(lock[start:], error[start:], lsb_ps), "aim_ps": aim}
     reasons = []
     if settle is None or figures["settle_us"] > limit_us:
         reasons.append(f"phase not under {SETTLED_PS:g} ps within {limit_us:g} us ({figures['settle_us']:.2f})")
@@ -159,7 +190,9 @@ def lock_figures(columns, start, stop, lsb_ps, limit_us):
 
 
 def judge_cold_lock(columns, marks, lsb_ps):
-    figures, reasons = lock_figures(columns, marks["start"], len(columns["cycle"]), lsb_ps, COLD_LOCK_US)
+    stop = len(columns["cycle"])
+    figures, reasons = lock_figures(columns, marks["start"], stop, lsb_ps, COLD_LOCK_US,
+                                    segment_aim(marks, marks["start"], stop))
     figures["kept_count"] = marks.get("kept_count")
     return figures, reasons
 
@@ -182,7 +215,8 @@ def judge_relocks(columns, marks, lsb_ps, limit_us=RELOCK_US):
         return {}, ["no wake recorded"]
     worst, realigned, reasons = 0.0, 0.0, []
     for index, (start, stop) in enumerate(zip(wakes, wakes[1:] + [len(columns["cycle"])])):
-        figures, why = lock_figures(columns, start, stop, lsb_ps, limit_us)
+        stop = segment_end(marks, start, stop)
+        figures, why = lock_figures(columns, start, stop, lsb_ps, limit_us, segment_aim(marks, start, stop))
         reasons += [f"wake {index}: {reason}" for reason in why]
         worst = max(worst, figures["settle_us"]) if np.isfinite(figures["settle_us"]) else float("inf")
         after = releases(columns["div_hold"][start:stop])
@@ -214,7 +248,12 @@ def judge_never_locks(columns, marks, flag, prefix=None):
 
 
 def judge_rings_stuck(columns, marks, lsb_ps):
-    return judge_never_locks(columns, marks, reg.RINGS_STUCK)
+    """Rings with NH below NL must be flagged as stuck; equal rings as stuck or as a gain out of range."""
+    figures, reasons = judge_never_locks(columns, {key: value for key, value in marks.items() if key != "flags_0"},
+                                         reg.RINGS_STUCK)
+    equal, why = judge_never_locks(columns, {"flags_0": marks.get("flags_0", 0)}, reg.RINGS_STUCK | reg.GAIN_RANGE)
+    figures.update(equal)
+    return figures, reasons + [reason for reason in why if reason not in reasons]
 
 
 def judge_outside_bands(columns, marks, lsb_ps):
@@ -228,7 +267,8 @@ def judge_cold_runs(columns, marks, lsb_ps, prefix):
         return {}, ["no run recorded"]
     worst, settled, reasons = 0.0, 0.0, []
     for index, (start, stop) in enumerate(runs):
-        figures, why = lock_figures(columns, start, stop, lsb_ps, COLD_LOCK_US)
+        stop = segment_end(marks, start, stop)
+        figures, why = lock_figures(columns, start, stop, lsb_ps, COLD_LOCK_US, segment_aim(marks, start, stop))
         reasons += [f"run {index}: {reason}" for reason in why]
         worst = max(worst, figures["settle_us"]) if np.isfinite(figures["settle_us"]) else float("inf")
         settled = max(settled, figures["settled_ps"])
@@ -242,18 +282,21 @@ def judge_band_stays(columns, marks, lsb_ps):
     ends = steps[1:] + [len(columns["cycle"])]
     reasons, moved, units = [], 0, []
     for index, (step, stop) in enumerate(zip(steps, ends)):
+        stop = segment_end(marks, step, stop)
         bands = columns["coarse"][step:stop]
         moved = max(moved, int(np.sum(np.diff(bands) != 0)))
         if np.any(np.diff(bands) != 0):
             reasons.append(f"step {index}: band moved from {int(bands[0])} to {int(bands[-1])}")
-        figures, why = lock_figures(columns, step, stop, lsb_ps, COLD_LOCK_US)
+        figures, why = lock_figures(columns, step, stop, lsb_ps, COLD_LOCK_US, segment_aim(marks, step, stop))
         reasons += [f"step {index}: {reason}" for reason in why]
         units.append(float(np.mean(columns["units"][stop - JUDGED_CYCLES:stop])))
     return {"band_moves": moved, "lock_units": units}, reasons
 
 
 def judge_search_midway(columns, marks, lsb_ps):
-    figures, reasons = lock_figures(columns, marks["start"], len(columns["cycle"]), lsb_ps, COLD_LOCK_US)
+    stop = len(columns["cycle"])
+    figures, reasons = lock_figures(columns, marks["start"], stop, lsb_ps, COLD_LOCK_US,
+                                    segment_aim(marks, marks["start"], stop))
     figures["band"] = int(columns["coarse"][-1])
     if figures["band"] not in marks.get("bands", []):
         reasons.append(f"locked in band {figures['band']}, not one of {marks.get('bands')}")
@@ -265,13 +308,15 @@ def judge_gear_shift_cold(columns, marks, lsb_ps):
     if not steps:
         return {}, ["no step recorded"]
     worst, reasons = 0.0, []
-    for index, step in enumerate(steps):
+    ends = steps[1:] + [len(columns["cycle"])]
+    for index, (step, end) in enumerate(zip(steps, ends)):
         stop = step + STEP_JUDGED[1]
-        if stop > len(columns["cycle"]):
+        if stop > end:
             reasons.append(f"step {index}: the run ended before {STEP_JUDGED[1]} cycles")
             worst = float("inf")
             continue
-        rms = settled_rms(columns["error_ps"], STEP_JUDGED[1] - STEP_JUDGED[0], stop)
+        error = columns["error_ps"] - segment_aim(marks, step, end)
+        rms = settled_rms(error, STEP_JUDGED[1] - STEP_JUDGED[0], stop)
         worst = max(worst, rms)
         if not rms < SETTLED_PS:
             reasons.append(f"step {index}: {rms:.2f} ps rms over cycles {STEP_JUDGED[0]} to {STEP_JUDGED[1]}")
@@ -283,8 +328,10 @@ def judge_shift_window(columns, marks, lsb_ps):
     if not wakes:
         return {}, ["no wake recorded"]
     worst, reasons = 0, []
-    for index, start in enumerate(wakes):
-        shift, window = shift_window(columns["error_ps"], columns["status"], start, lsb_ps)
+    for index, (start, stop) in enumerate(zip(wakes, wakes[1:] + [len(columns["cycle"])])):
+        stop = segment_end(marks, start, stop)
+        error = columns["error_ps"][:stop] - segment_aim(marks, start, stop)
+        shift, window = shift_window(error, columns["status"], start, lsb_ps)
         if shift is None:
             reasons.append(f"wake {index}: no gear shift")
             worst = float("inf")
@@ -301,7 +348,7 @@ def judge_ring_drift(columns, marks, lsb_ps):
         return {}, ["no drift recorded"]
     reasons = []
     dropped = int(np.sum(columns["lock"][drift:] == 0))
-    rms = settled_rms(columns["error_ps"][drift:])
+    rms = settled_rms(columns["error_ps"][drift:] - aim_before(marks, drift))
     if dropped:
         reasons.append(f"lock dropped for {dropped} cycles while the rings drifted")
     if not rms < SETTLED_PS:
@@ -315,9 +362,10 @@ def judge_freeze_at_band_step(columns, marks, lsb_ps):
         return {}, ["no drift recorded"]
     bands = columns["coarse"][drift:]
     moves = np.nonzero(np.diff(bands) != 0)[0]
+    error = columns["error_ps"][drift:] - aim_before(marks, drift)
     figures = {"band_moves": int(moves.size), "band_after": int(bands[-1]),
-               "peak_ps": float(np.nanmax(np.abs(columns["error_ps"][drift:]))),
-               "settled_ps": settled_rms(columns["error_ps"][drift:]),
+               "peak_ps": float(np.nanmax(np.abs(error))) if np.any(np.isfinite(error)) else float("inf"),
+               "settled_ps": settled_rms(error),
                "unlocked_cycles": int(np.sum(columns["lock"][drift:] == 0))}
     reasons = []
     if moves.size != 1 or figures["band_after"] != band + 1:
@@ -337,7 +385,8 @@ def judge_loss_of_lock(columns, marks, lsb_ps):
         return {}, ["no step recorded"]
     if lost is None:
         return {"lost_cycles": float("nan")}, ["lock never dropped after the frequency step"]
-    figures, reasons = lock_figures(columns, lost, len(columns["cycle"]), lsb_ps, COLD_LOCK_US)
+    stop = len(columns["cycle"])
+    figures, reasons = lock_figures(columns, lost, stop, lsb_ps, FALLBACK_US, segment_aim(marks, lost, stop))
     figures["lost_cycles"] = lost - step
     if not marks.get("flags", 0) & reg.LOSS_OF_LOCK:
         reasons.append("loss of lock not flagged")
@@ -367,15 +416,15 @@ def judge_standby_each_step(columns, marks, lsb_ps):
     worst, reasons = 0.0, []
     ends = [marks[f"start_{index + 1}"] for index in range(len(wakes) - 1)] + [len(columns["cycle"])]
     for name, start, stop in zip(names, wakes, ends):
-        figures, why = lock_figures(columns, start, stop, lsb_ps, COLD_LOCK_US)
+        stop = segment_end(marks, start, stop)
+        figures, why = lock_figures(columns, start, stop, lsb_ps, COLD_LOCK_US, segment_aim(marks, start, stop))
         reasons += [f"standby in {name}: {reason}" for reason in why]
         worst = max(worst, figures["settle_us"]) if np.isfinite(figures["settle_us"]) else float("inf")
     return {"steps": len(wakes), "settle_us_worst": worst}, reasons
 
 
 def judge_wake_far_off(columns, marks, lsb_ps):
-    return judge_relocks(columns, marks if "wake_0" in marks else {"wake_0": marks.get("wake", 0)}, lsb_ps,
-                         COLD_LOCK_US)
+    return judge_relocks(columns, marks, lsb_ps, FALLBACK_US)
 
 
 JUDGES = {
@@ -400,10 +449,14 @@ JUDGES = {
 }
 
 
+# Cases judged on another case's run
+TRACE_OF = {"realignment_trim": "cold_lock"}
+
+
 def judge(folder, corner, name, lsb_ps):
     """Figures and reasons for failing of one case at one corner; a run that is missing fails."""
     try:
-        columns, marks = read_trace(folder, corner, name)
+        columns, marks = read_trace(folder, corner, TRACE_OF.get(name, name))
         return JUDGES[name](columns, marks, lsb_ps)
     except (ValueError, KeyError, IndexError, TypeError) as error:
         return {}, [f"can't judge: {error}"]

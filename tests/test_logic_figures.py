@@ -129,9 +129,13 @@ def test_relocks_each_judged_from_its_wake():
 
 def test_calibration_that_cannot_succeed():
     data = columns(np.full(100, np.nan))
-    assert figures.judge_rings_stuck(data, {"flags": reg.RINGS_STUCK}, LSB)[1] == []
-    assert figures.judge_rings_stuck(data, {"flags": reg.OUTSIDE_BANDS}, LSB)[1] == ["flags: not flagged (0x8)"]
-    assert figures.judge_rings_stuck(data, {}, LSB)[1] == ["no flags read"]
+    stuck = {"flags_0": reg.GAIN_RANGE, "flags_1": reg.RINGS_STUCK}
+    assert figures.judge_rings_stuck(data, stuck, LSB)[1] == []
+    assert figures.judge_rings_stuck(data, dict(stuck, flags_1=reg.GAIN_RANGE), LSB)[1] == [
+        "flags_1: not flagged (0x4)"]
+    assert figures.judge_rings_stuck(data, dict(stuck, flags_0=reg.OUTSIDE_BANDS), LSB)[1] == [
+        "flags_0: not flagged (0x8)"]
+    assert figures.judge_rings_stuck(data, {}, LSB)[1] == ["no flags read", "flags_0: not flagged (0x0)"]
     data["lock"][50] = 1
     _, reasons = figures.judge_outside_bands(data, {"flags_0": reg.OUTSIDE_BANDS, "flags_1": reg.OUTSIDE_BANDS}, LSB)
     assert reasons == ["lock reported in 1 cycles"]
@@ -157,18 +161,16 @@ def test_gear_shift_runs_judged_over_cycles_118_to_150():
 
 def test_shift_window_limit():
     state = np.r_[np.full(60, figures.ACQUIRE), np.full(40, figures.TRACK)] << figures.STATE_SHIFT
-    data = columns(np.r_[np.full(36, 200.0), np.full(64, 5.0)], status=state)
+    data = columns(np.r_[np.full(35, 200.0), np.full(65, 5.0)], status=state)
     found, reasons = figures.judge_shift_window(data, {"wake_0": 0}, LSB)
-    assert found["window_cycles_worst"] == 24 and reasons == []
-    data["error_ps"][36] = 100.0
+    assert found["window_cycles_worst"] == 25 and reasons == []
+    data["error_ps"][35] = -100.0
     found, reasons = figures.judge_shift_window(data, {"wake_0": 0}, LSB)
-    assert found["window_cycles_worst"] == 23
-    data["error_ps"][35] = 100.0
-    data["error_ps"][36] = 5.0
-    data["error_ps"][34:36] = 100.0
-    data["status"][:] = np.r_[np.full(61, figures.ACQUIRE), np.full(39, figures.TRACK)] << figures.STATE_SHIFT
+    assert found["window_cycles_worst"] == 24
+    data["error_ps"][34:36] = 5.0
+    data["error_ps"][33] = 100.0
     assert figures.judge_shift_window(data, {"wake_0": 0}, LSB)[1] == [
-        "wake 0: the shift came 25 cycles after the phase settled within one code"]
+        "wake 0: the shift came 26 cycles after the phase settled within one code"]
 
 
 def test_band_step_must_be_one_band_up():
@@ -235,5 +237,34 @@ def test_every_case_has_a_judge_and_a_run():
     assert "async def case_" in path.read_text()
     names = {line.split("case_")[1].split("(")[0] for line in path.read_text().splitlines()
              if line.startswith("async def case_")}
-    assert names == set(figures.JUDGES)
+    assert names == set(figures.JUDGES) - set(figures.TRACE_OF)
+    assert set(figures.TRACE_OF.values()) <= names
     assert importlib.util.find_spec("cocotb") is not None
+
+
+def test_a_run_ends_where_its_set_code_was_noted():
+    marks = {"set_codes": [[50, 0, 0.7e9, 1.4e9], [120, 0, 0.7e9, 1.4e9]]}
+    assert figures.segment_end(marks, 0, 100) == 50
+    assert figures.segment_end(marks, 50, 100) == 100
+    assert figures.segment_end(marks, 60, 200) == 120
+
+
+def test_aim_of_a_set_code():
+    f_low, f_high = 0.7e9, 1.4e9
+    middle = 16 * 9 * (f_low + f_high) * 10e-9
+    assert figures.aim_ps((0, middle, f_low, f_high)) == pytest.approx(0.0, abs=1e-9)
+    assert figures.aim_ps((0, middle + 16 * 18 * (f_high - f_low) * 14e-12, f_low, f_high)) == pytest.approx(14.0)
+    marks = {"set_codes": [[100, middle, f_low, f_high], [300, middle - 16 * 18 * 0.7e9 * 20e-12, f_low, f_high]]}
+    assert figures.segment_aim(marks, 100, 300) == pytest.approx(-20.0)
+    assert figures.segment_aim(marks, 300, 400) == 0.0
+    assert figures.aim_before(marks, 299) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_relock_is_judged_against_the_lock_point_it_aims_at():
+    data = settling(200, 60, 80)
+    data["error_ps"][60:] += 14.0
+    f_low, f_high = 0.7e9, 1.4e9
+    set16 = 16 * 9 * (f_low + f_high) * 10e-9 + 16 * 18 * (f_high - f_low) * 14e-12
+    assert figures.judge_relocks(data, {"wake_0": 0}, LSB)[1]
+    found, reasons = figures.judge_relocks(data, {"wake_0": 0, "set_codes": [[200, set16, f_low, f_high]]}, LSB)
+    assert reasons == [] and found["relock_us_worst"] == pytest.approx(0.6)
