@@ -88,6 +88,9 @@ class Datapath:
         self.pole1 = self.pole2 = 0
         self.pole1_valid = self.pole2_valid = 0
 
+        # coefficient selects, registered an edge before the update
+        self.selected = {"use_poles": 0, "kp_terms": 0, "ki_terms": 0}
+
         # integrator, code and modulator
         self.integ = RESET_CODE << INTEG_SHIFT
         self.rail_high = self.rail_low = 0
@@ -109,12 +112,13 @@ class Datapath:
             if not 0 <= int(inputs[name]) < limit or int(inputs[name]) != inputs[name]:
                 raise ValueError(f"{name} = {inputs[name]} outside 0 to {limit - 1}")
         given = {name: int(value) for name, value in inputs.items()}
-        pi = self._pi(**given)
+        pi = self._pi(**{**given, **self.selected})
         poles = self._poles(given["load"])
         converter = self._converter(given["set_code"])
 
         self.captured = (given["d1"], given["c2"], given["p2"], given["t2"])
         self.listened = given["listen"]
+        self.selected = {name: given[name] for name in self.selected}
         for state in (pi, poles, converter):
             for name, value in state.items():
                 setattr(self, name, value)
@@ -149,6 +153,7 @@ class Datapath:
         return state
 
     # PI, CLAMPS, DELTA-SIGMA AND THERMOMETER
+    # use_poles and the coefficient fields are those registered on the edge before.
     @staticmethod
     def integrator_frozen(tracking, code_clamped):
         """In acquisition the integrator holds while an update clamps the code at a rail."""

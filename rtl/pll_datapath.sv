@@ -73,10 +73,31 @@ module pll_datapath (
         end
     end
 
+    // COEFFICIENT SELECTS
+    // The one-hot shift selects, the subtract bits and use_poles are decoded and registered
+    // on the edge before an update, so that no decode or fan-out of the coefficient fields
+    // sits in the PI stage. A new coefficient, gear or use_poles therefore acts one edge later.
+    logic        use_poles_q;
+    logic [38:0] kp_selects, ki_selects;
+
+    pll_term_selects kp_decode (
+        .clk, .rst_n, .terms(kp_terms), .use_poles, .selects(kp_selects)
+    );
+    pll_term_selects ki_decode (
+        .clk, .rst_n, .terms(ki_terms), .use_poles, .selects(ki_selects)
+    );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            use_poles_q <= 1'b0;
+        else
+            use_poles_q <= use_poles;
+    end
+
     // PI INPUT
     logic update;
 
-    assign update = run && (use_poles ? pole2_valid : error_valid);
+    assign update = run && (use_poles_q ? pole2_valid : error_valid);
 
     // PROPORTIONAL AND INTEGRAL SUMS
     // The integrator holds the code in units of 2^-20 fine units, and x is in 1/16 codes,
@@ -88,11 +109,11 @@ module pll_datapath (
     logic signed [31:0] proportional_sum, integral_sum;
 
     pll_shift_sum proportional (
-        .error, .pole2, .use_poles, .terms(kp_terms), .base({14'd0, integ[25:8]}), .total(proportional_sum)
+        .error, .pole2, .selects(kp_selects), .base({14'd0, integ[25:8]}), .total(proportional_sum)
     );
 
     pll_shift_sum integral (
-        .error, .pole2, .use_poles, .terms(ki_terms), .base({6'd0, integ}), .total(integral_sum)
+        .error, .pole2, .selects(ki_selects), .base({6'd0, integ}), .total(integral_sum)
     );
 
     // CODE CLAMP
@@ -180,20 +201,52 @@ module pll_datapath (
 
 endmodule
 
+// One-hot shift selects of a coefficient field, registered.
+module pll_term_selects (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [17:0] terms,        // three {enable, negative, power[3:0]}
+    input  logic        use_poles,    // x is pole2, else the error
+    output logic [38:0] selects       // per term: subtract, coarse error[3:0], coarse pole2[3:0], fine[3:0]
+);
+
+    // Each shift is taken in two one-hot steps: power[3:2] picks the source and a shift
+    // by 0, 4, 8 or 12, power[1:0] a further 0 to 3.
+    logic [38:0] decoded;
+
+    for (genvar t = 0; t < 3; t++) begin : term
+        logic [3:0] coarse_error, coarse_pole2, fine_select;
+
+        for (genvar k = 0; k < 4; k++) begin : selects
+            assign coarse_error[k] = terms[6*t+5] && !use_poles && terms[6*t+3:6*t+2] == 2'(k);
+            assign coarse_pole2[k] = terms[6*t+5] && use_poles && terms[6*t+3:6*t+2] == 2'(k);
+            assign fine_select[k]  = terms[6*t+1:6*t] == 2'(k);
+        end
+
+        assign decoded[13*t +: 13] = {terms[6*t+5] && !terms[6*t+4], coarse_error, coarse_pole2, fine_select};
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            selects <= '0;
+        else
+            selects <= decoded;
+    end
+
+endmodule
+
 // Base minus x times a coefficient of up to three signed powers of two, each selected one-hot.
 module pll_shift_sum (
     input  logic signed [15:0] error,
     input  logic signed [15:0] pole2,
-    input  logic               use_poles,   // x is pole2, else the error
-    input  logic        [17:0] terms,       // three {enable, negative, power[3:0]}
+    input  logic        [38:0] selects,     // from pll_term_selects
     input  logic        [31:0] base,
     output logic signed [31:0] total
 );
 
     // SHIFTED TERMS
-    // Each shift is taken in two one-hot steps: power[3:2] picks the source and a shift
-    // by 0, 4, 8 or 12, power[1:0] a further 0 to 3. A positive term is subtracted as its
-    // complement plus one, the one entering a free carry bit.
+    // A positive term is subtracted as its complement plus one, the one entering a free
+    // carry bit.
     logic [31:0] error_wide, pole2_wide;
     logic [95:0] operands;      // three 32-bit words
     logic [2:0]  subtract;
@@ -205,12 +258,7 @@ module pll_shift_sum (
         logic [3:0]  coarse_error, coarse_pole2, fine_select;
         logic [31:0] coarse, shifted;
 
-        assign subtract[t] = terms[6*t+5] && !terms[6*t+4];
-        for (genvar k = 0; k < 4; k++) begin : selects
-            assign coarse_error[k] = terms[6*t+5] && !use_poles && terms[6*t+3:6*t+2] == 2'(k);
-            assign coarse_pole2[k] = terms[6*t+5] && use_poles && terms[6*t+3:6*t+2] == 2'(k);
-            assign fine_select[k]  = terms[6*t+1:6*t] == 2'(k);
-        end
+        assign {subtract[t], coarse_error, coarse_pole2, fine_select} = selects[13*t +: 13];
 
         always_comb begin
             coarse = '0;
