@@ -12,6 +12,7 @@ INTEG_MAX = CODE_MAX << INTEG_SHIFT
 KP_SHIFT = 8                 # kp term 2^(power-8) fine units per code is 2^(power+8) integrator units per 1/16 code
 RESET_CODE = 32 << 6
 ERROR_BITS = 16
+RESET_RELEASE = 2            # edges after rst_n rises that the datapath stays in reset
 
 INPUTS = {"d1": 32, "c2": 8, "p2": 512, "t2": 2, "listen": 2, "set_code": 1 << 14, "use_poles": 2,
           "tracking": 2, "kp_terms": coefficients.FIELD_LIMIT, "ki_terms": coefficients.FIELD_LIMIT,
@@ -64,12 +65,15 @@ class Outputs:
 class Datapath:
     """Bit-exact mirror of rtl/pll_datapath.sv, one step() per REF rising edge.
 
-    step() takes the inputs as they stand before the edge and returns the registers after it."""
+    step() takes the inputs as they stand before the edge and returns the registers after it.
+    reset() stands for rst_n low, and the first RESET_RELEASE steps after it keep the reset state."""
 
     def __init__(self):
         self.reset()
 
     def reset(self):
+        self.releasing = RESET_RELEASE
+
         # capture
         self.captured = (0, 0, 0, 0)
         self.listened = 0
@@ -112,6 +116,9 @@ class Datapath:
             if not 0 <= int(inputs[name]) < limit or int(inputs[name]) != inputs[name]:
                 raise ValueError(f"{name} = {inputs[name]} outside 0 to {limit - 1}")
         given = {name: int(value) for name, value in inputs.items()}
+        if self.releasing:
+            self.releasing -= 1
+            return self.outputs()
         pi = self._pi(**{**given, **self.selected})
         poles = self._poles(given["load"])
         converter = self._converter(given["set_code"])

@@ -31,11 +31,19 @@ module pll_datapath (
     output logic        [63:0] fine
 );
 
+    // RESET RELEASE
+    // rst_n asserts the reset at once and is released through a two-flop synchroniser,
+    // so the datapath leaves reset on the second REF edge after rst_n rises. Each block
+    // has its own copy of the released reset, which keeps the recovery paths short.
+    logic [3:0] reset_n;      // converter, poles and kp selects, ki selects and integrator, code and fine
+
+    pll_reset_release #(.COPIES(4)) release_reset (.clk, .rst_n, .reset_n);
+
     // CONVERTER
     logic word_valid;
 
     pll_dcf converter (
-        .clk, .rst_n, .listen, .d1, .c2, .p2, .t2, .set_code,
+        .clk, .rst_n(reset_n[0]), .listen, .d1, .c2, .p2, .t2, .set_code,
         .dout, .error, .valid(word_valid), .flagged
     );
 
@@ -52,8 +60,8 @@ module pll_datapath (
     pll_half_even pole1_step (.a(pole1), .b(error), .half(pole1_half));
     pll_half_even pole2_step (.a(pole2), .b(pole1), .half(pole2_half));
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n[1]) begin
+        if (!reset_n[1]) begin
             pole1       <= 16'sd0;
             pole2       <= 16'sd0;
             pole1_valid <= 1'b0;
@@ -81,14 +89,14 @@ module pll_datapath (
     logic [38:0] kp_selects, ki_selects;
 
     pll_term_selects kp_decode (
-        .clk, .rst_n, .terms(kp_terms), .use_poles, .selects(kp_selects)
+        .clk, .rst_n(reset_n[1]), .terms(kp_terms), .use_poles, .selects(kp_selects)
     );
     pll_term_selects ki_decode (
-        .clk, .rst_n, .terms(ki_terms), .use_poles, .selects(ki_selects)
+        .clk, .rst_n(reset_n[2]), .terms(ki_terms), .use_poles, .selects(ki_selects)
     );
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge reset_n[1]) begin
+        if (!reset_n[1])
             use_poles_q <= 1'b0;
         else
             use_poles_q <= use_poles;
@@ -138,8 +146,8 @@ module pll_datapath (
 
     assign integ_code = integ[25:14];
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n[2]) begin
+        if (!reset_n[2]) begin
             integ           <= {12'd2048, 14'd0};
             integ_rail_high <= 1'b0;
             integ_rail_low  <= 1'b0;
@@ -180,8 +188,8 @@ module pll_datapath (
         assign fine_load[k]   = load_code[11:6] > 6'(k);
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n[3]) begin
+        if (!reset_n[3]) begin
             code    <= 12'd2048;
             residue <= 6'd0;
             fine    <= {32'd0, {32{1'b1}}};
@@ -196,6 +204,37 @@ module pll_datapath (
                 residue <= accumulated[5:0];
             if (modulate)
                 fine <= load ? fine_load : update ? fine_update : fine_hold;
+        end
+    end
+
+endmodule
+
+// Reset asserted with rst_n and released on the second clock edge after it, in several copies.
+module pll_reset_release #(
+    parameter int COPIES = 4
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    output logic [COPIES-1:0] reset_n
+);
+
+    logic first;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            first <= 1'b0;
+        else
+            first <= 1'b1;
+    end
+
+    // The copies are kept apart, because synthesis would otherwise merge them into one flop.
+    for (genvar c = 0; c < COPIES; c++) begin : copies
+        (* keep *)
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n)
+                reset_n[c] <= 1'b0;
+            else
+                reset_n[c] <= first;
         end
     end
 

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model import coefficients
-from model.datapath import CODE_MAX, INTEG_MAX, INTEG_SHIFT, RESET_CODE, Datapath, half_even, thermometer
+from model.datapath import (CODE_MAX, INTEG_MAX, INTEG_SHIFT, RESET_CODE, RESET_RELEASE, Datapath, half_even,
+                            thermometer)
 from tests.datapath_replay import Words, mirror, mismatches, simulate
 
 
@@ -98,6 +99,7 @@ def steady(words, dout, **controls):
 def test_directed_loads_holds_gears_and_rails(tmp_path):
     words = Words(np.random.default_rng(9))
     rows = [{"rst_n": 0, **steady(words, 189)}]
+    rows += [steady(words, 189, load=1, load_code=CODE_MAX) for _ in range(RESET_RELEASE)]   # held in reset
     rows += [steady(words, 189, load=1, load_code=CODE_MAX)]           # load at the high rail
     rows += [steady(words, 199) for _ in range(20)]                    # late divider pulls the code down
     rows += [steady(words, 199, run=0) for _ in range(5)]              # code and integrator hold
@@ -108,10 +110,12 @@ def test_directed_loads_holds_gears_and_rails(tmp_path):
     rows += [steady(words, 150, use_poles=1, tracking=1) for _ in range(40)]   # tracking, integrator to its rail
     rows += [steady(words, 189, load=1, load_code=0)]
     rows += [steady(words, 199) for _ in range(10)]                    # acquisition held at the low rail
-    model = mirror(rows)
-    found = mismatches(simulate(tmp_path, rows), model)
+    trace = mirror(rows)
+    found = mismatches(simulate(tmp_path, rows), trace)
     assert not found, f"{len(found)} mismatches, first: {found[:5]}"
 
+    assert all(out == trace[0] for out in trace[:RESET_RELEASE + 1])
+    model = trace[RESET_RELEASE:]
     assert model[0].code == RESET_CODE and model[0].fine == thermometer(32)
     assert model[1].code == CODE_MAX and model[1].integ_rail_high and model[1].units == 63
     assert [out.dout_valid for out in model[1:5]] == [0, 0, 0, 1]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import coefficients
-from model.datapath import CODE_MAX, INPUTS, Datapath
+from model.datapath import CODE_MAX, INPUTS, RESET_RELEASE, Datapath
 from tests.datapath_replay import Words, mirror, mismatches, simulate
 
 # PHASE-DOMAIN LOOP
@@ -29,6 +29,8 @@ def acquisition_inputs():
 def close_loop(datapath, step_ps, seed=0):
     """DIV - REF minus the lock point, in ps, with the codes of each cycle and its inputs.
 
+    The rows start with the edges of the reset release, which the loop does not see.
+
     A positive error is a late divider, which the converter reads as a longer TIN; a unit
     more slows the oscillator. The error wraps at +-5 ns as the detector does."""
     words = Words(np.random.default_rng(seed))
@@ -36,6 +38,11 @@ def close_loop(datapath, step_ps, seed=0):
     error = float(step_ps)
     rows, errors, codes = [], [], []
     datapath.reset()
+    for _ in range(RESET_RELEASE):
+        row = words.next(SET_CODE / 16 + error / LSB_PS)
+        row.update(inputs, load=0, load_code=0)
+        datapath.step(**row)
+        rows.append(row)
     for cycle in range(CYCLES):
         row = words.next(SET_CODE / 16 + error / LSB_PS)
         row.update(inputs, load=int(cycle == 0), load_code=round(LOCK_UNITS * 64))
