@@ -86,7 +86,7 @@ module pll_datapath (
     // on the edge before an update, so that no decode or fan-out of the coefficient fields
     // sits in the PI stage. A new coefficient, gear or use_poles therefore acts one edge later.
     logic        use_poles_q;
-    logic [38:0] kp_selects, ki_selects;
+    logic [155:0] kp_selects, ki_selects;    // four copies of 39
 
     pll_term_selects kp_decode (
         .clk, .rst_n(reset_n[1]), .terms(kp_terms), .use_poles, .selects(kp_selects)
@@ -116,20 +116,55 @@ module pll_datapath (
     logic [25:0]        integ;
     logic signed [31:0] proportional_sum, integral_sum;
 
+    logic [31:0] proportional_save, proportional_carry, integral_save, integral_carry;
+    logic        proportional_in, integral_in;
+
     pll_shift_sum proportional (
-        .error, .pole2, .selects(kp_selects), .base({14'd0, integ[25:8]}), .total(proportional_sum)
+        .error, .pole2, .selects(kp_selects), .base({14'd0, integ[25:8]}),
+        .sum(proportional_save), .carry(proportional_carry), .carry_in(proportional_in)
     );
 
     pll_shift_sum integral (
-        .error, .pole2, .selects(ki_selects), .base({6'd0, integ}), .total(integral_sum)
+        .error, .pole2, .selects(ki_selects), .base({6'd0, integ}),
+        .sum(integral_save), .carry(integral_carry), .carry_in(integral_in)
     );
+
+    pll_prefix_adder #(.WIDTH(32)) integral_adder (
+        .a(integral_save), .b(integral_carry), .carry_in(integral_in), .sum(integral_sum)
+    );
+
+    // The bits above the code are summed for both carries out of the code, and the clamp
+    // is detected on both results, so that only a select follows the code's carry.
+    logic        code_carry;
+    logic [13:0] above_plain, above_carried;
+    logic [18:0] below;
+
+    pll_prefix_adder #(.WIDTH(19)) code_adder (
+        .a({1'b0, proportional_save[17:0]}), .b({1'b0, proportional_carry[17:0]}), .carry_in(proportional_in),
+        .sum(below)
+    );
+    pll_prefix_adder #(.WIDTH(14)) above_adder (
+        .a(proportional_save[31:18]), .b(proportional_carry[31:18]), .carry_in(1'b0), .sum(above_plain)
+    );
+    pll_prefix_adder #(.WIDTH(14)) above_carried_adder (
+        .a(proportional_save[31:18]), .b(proportional_carry[31:18]), .carry_in(1'b1), .sum(above_carried)
+    );
+
+    assign code_carry       = below[18];
+    assign proportional_sum = {code_carry ? above_carried : above_plain, below[17:0]};
 
     // CODE CLAMP
     logic        code_low, code_high;
     logic [11:0] code_next;
 
-    assign code_low  = proportional_sum[31];
-    assign code_high = !proportional_sum[31] && |proportional_sum[30:18];
+    logic low_plain, low_carried, high_plain, high_carried;
+
+    assign low_plain    = above_plain[13];
+    assign low_carried  = above_carried[13];
+    assign high_plain   = !above_plain[13] && |above_plain[12:0];
+    assign high_carried = !above_carried[13] && |above_carried[12:0];
+    assign code_low     = code_carry ? low_carried : low_plain;
+    assign code_high    = code_carry ? high_carried : high_plain;
     assign code_next = code_low ? 12'd0 : code_high ? 12'd4095 : proportional_sum[17:6];
 
     // INTEGRATOR
@@ -240,13 +275,13 @@ module pll_reset_release #(
 
 endmodule
 
-// One-hot shift selects of a coefficient field, registered.
+// One-hot shift selects of a coefficient field, registered in four copies.
 module pll_term_selects (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic [17:0] terms,        // three {enable, negative, power[3:0]}
-    input  logic        use_poles,    // x is pole2, else the error
-    output logic [38:0] selects       // per term: subtract, coarse error[3:0], coarse pole2[3:0], fine[3:0]
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic [17:0]  terms,        // three {enable, negative, power[3:0]}
+    input  logic         use_poles,    // x is pole2, else the error
+    output logic [155:0] selects       // per copy and term: subtract, coarse error[3:0], coarse pole2[3:0], fine[3:0]
 );
 
     // Each shift is taken in two one-hot steps: power[3:2] picks the source and a shift
@@ -265,22 +300,29 @@ module pll_term_selects (
         assign decoded[13*t +: 13] = {terms[6*t+5] && !terms[6*t+4], coarse_error, coarse_pole2, fine_select};
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            selects <= '0;
-        else
-            selects <= decoded;
+    // Each copy drives one byte of the shifted words. The copies are kept apart, because
+    // synthesis would otherwise merge them and buffer the fan-out back into the PI stage.
+    for (genvar c = 0; c < 4; c++) begin : copies
+        (* keep *)
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n)
+                selects[39*c +: 39] <= '0;
+            else
+                selects[39*c +: 39] <= decoded;
+        end
     end
 
 endmodule
 
-// Base minus x times a coefficient of up to three signed powers of two, each selected one-hot.
+// Base minus x times a coefficient of up to three signed powers of two, each selected one-hot, in carry-save form.
 module pll_shift_sum (
     input  logic signed [15:0] error,
     input  logic signed [15:0] pole2,
-    input  logic        [38:0] selects,     // from pll_term_selects
+    input  logic       [155:0] selects,     // from pll_term_selects
     input  logic        [31:0] base,
-    output logic signed [31:0] total
+    output logic        [31:0] sum,         // base - x coefficient = sum + carry + carry_in
+    output logic        [31:0] carry,
+    output logic               carry_in
 );
 
     // SHIFTED TERMS
@@ -294,36 +336,46 @@ module pll_shift_sum (
     assign pole2_wide = 32'(pole2);
 
     for (genvar t = 0; t < 3; t++) begin : term
-        logic [3:0]  coarse_error, coarse_pole2, fine_select;
         logic [31:0] coarse, shifted;
 
-        assign {subtract[t], coarse_error, coarse_pole2, fine_select} = selects[13*t +: 13];
+        assign subtract[t] = selects[13*t + 12];
 
+        // Byte c of the word takes its selects from copy c.
         always_comb begin
-            coarse = '0;
-            for (int k = 0; k < 4; k++)
-                coarse = coarse | ({32{coarse_error[k]}} & (error_wide << (4 * k)))
-                                | ({32{coarse_pole2[k]}} & (pole2_wide << (4 * k)));
-            shifted = '0;
-            for (int k = 0; k < 4; k++)
-                shifted = shifted | ({32{fine_select[k]}} & (coarse << k));
+            for (int i = 0; i < 32; i++) begin
+                logic [12:0] copy;
+
+                copy = selects[39*(i/8) + 13*t +: 13];
+                coarse[i] = 1'b0;
+                for (int k = 0; k < 4; k++)
+                    coarse[i] = coarse[i] | (copy[8+k] && i >= 4*k && error_wide[i >= 4*k ? i-4*k : 0])
+                                          | (copy[4+k] && i >= 4*k && pole2_wide[i >= 4*k ? i-4*k : 0]);
+            end
+            for (int i = 0; i < 32; i++) begin
+                logic [12:0] copy;
+
+                copy = selects[39*(i/8) + 13*t +: 13];
+                shifted[i] = 1'b0;
+                for (int k = 0; k < 4; k++)
+                    shifted[i] = shifted[i] | (copy[k] && i >= k && coarse[i >= k ? i-k : 0]);
+                shifted[i] = shifted[i] ^ copy[12];
+            end
         end
 
-        assign operands[32*t +: 32] = shifted ^ {32{subtract[t]}};
+        assign operands[32*t +: 32] = shifted;
     end
 
-    // CARRY-SAVE AND PREFIX SUM
-    logic [31:0] sum1, carry1, sum2, carry2;
+    // CARRY-SAVE ROWS
+    logic [31:0] sum1, carry1;
 
     pll_carry_save #(.WIDTH(32)) row1 (
         .a(base), .b(operands[31:0]), .c(operands[63:32]), .carry_in(subtract[0]), .sum(sum1), .carry(carry1)
     );
     pll_carry_save #(.WIDTH(32)) row2 (
-        .a(sum1), .b(carry1), .c(operands[95:64]), .carry_in(subtract[1]), .sum(sum2), .carry(carry2)
+        .a(sum1), .b(carry1), .c(operands[95:64]), .carry_in(subtract[1]), .sum(sum), .carry(carry)
     );
-    pll_prefix_adder #(.WIDTH(32)) adder (
-        .a(sum2), .b(carry2), .carry_in(subtract[2]), .sum(total)
-    );
+
+    assign carry_in = subtract[2];
 
 endmodule
 
