@@ -150,6 +150,24 @@ module pll_datapath (
         .a(proportional_save[31:18]), .b(proportional_carry[31:18]), .carry_in(1'b1), .sum(above_carried)
     );
 
+    // The units are likewise summed for both carries out of the fraction, and both are
+    // decoded to the thermometer beside the fraction's carry.
+    logic       fraction_carry;
+    logic [5:0] units_plain, units_carried;
+    logic [12:0] fraction;
+
+    pll_prefix_adder #(.WIDTH(13)) fraction_adder (
+        .a({1'b0, proportional_save[11:0]}), .b({1'b0, proportional_carry[11:0]}), .carry_in(proportional_in),
+        .sum(fraction)
+    );
+    pll_prefix_adder #(.WIDTH(6)) units_adder (
+        .a(proportional_save[17:12]), .b(proportional_carry[17:12]), .carry_in(1'b0), .sum(units_plain)
+    );
+    pll_prefix_adder #(.WIDTH(6)) units_carried_adder (
+        .a(proportional_save[17:12]), .b(proportional_carry[17:12]), .carry_in(1'b1), .sum(units_carried)
+    );
+
+    assign fraction_carry   = fraction[12];
     assign code_carry       = below[18];
     assign proportional_sum = {code_carry ? above_carried : above_plain, below[17:0]};
 
@@ -202,7 +220,7 @@ module pll_datapath (
     // follows the PI sum. The integer part takes effect at once, the fraction one edge
     // later. The thermometer of an update is decoded from the unclamped units while the
     // clamp is detected, and the clamp then picks the rail's word.
-    logic [5:0]  residue, units_next;
+    logic [5:0]  residue;
     logic [6:0]  accumulated;
     logic        carry;
     logic [63:0] fine_update, fine_hold, fine_load;
@@ -211,13 +229,14 @@ module pll_datapath (
         .a({1'b0, residue}), .b({1'b0, code[5:0]}), .carry_in(1'b0), .sum(accumulated)
     );
 
-    assign carry      = accumulated[6];
-    assign units_next = proportional_sum[17:12];
+    assign carry = accumulated[6];
 
     for (genvar k = 0; k < 64; k++) begin : decode
-        logic unclamped;
+        logic unclamped, unclamped_plain, unclamped_carried;
 
-        assign unclamped      = units_next > 6'(k) || (units_next == 6'(k) && carry);
+        assign unclamped_plain   = units_plain > 6'(k) || (units_plain == 6'(k) && carry);
+        assign unclamped_carried = units_carried > 6'(k) || (units_carried == 6'(k) && carry);
+        assign unclamped         = fraction_carry ? unclamped_carried : unclamped_plain;
         assign fine_update[k] = code_high ? k < 63 || carry : code_low ? k == 0 && carry : unclamped;
         assign fine_hold[k]   = code[11:6] > 6'(k) || (code[11:6] == 6'(k) && carry);
         assign fine_load[k]   = load_code[11:6] > 6'(k);
