@@ -40,11 +40,12 @@ module pll_datapath (
     pll_reset_release #(.COPIES(4)) release_reset (.clk, .rst_n, .reset_n);
 
     // CONVERTER
-    logic word_valid;
+    logic signed [15:0] error_next;
+    logic               word_valid;
 
     pll_dcf converter (
         .clk, .rst_n(reset_n[0]), .listen, .d1, .c2, .p2, .t2, .set_code,
-        .dout, .error, .valid(word_valid), .flagged
+        .dout, .error, .error_next, .valid(word_valid), .flagged
     );
 
     assign dout_valid  = word_valid;
@@ -57,8 +58,12 @@ module pll_datapath (
     logic               pole1_valid;
     logic signed [16:0] pole1_half, pole2_half;
 
+    logic signed [15:0] pole2_next;
+
     pll_half_even pole1_step (.a(pole1), .b(error), .half(pole1_half));
     pll_half_even pole2_step (.a(pole2), .b(pole1), .half(pole2_half));
+
+    assign pole2_next = load ? 16'sd0 : pole1_valid ? pole2_half[15:0] : pole2;
 
     always_ff @(posedge clk or negedge reset_n[1]) begin
         if (!reset_n[1]) begin
@@ -76,30 +81,45 @@ module pll_datapath (
             pole2_valid <= pole1_valid;
             if (error_valid)
                 pole1 <= pole1_half[15:0];
-            if (pole1_valid)
-                pole2 <= pole2_half[15:0];
+            pole2 <= pole2_next;
         end
     end
 
-    // COEFFICIENT SELECTS
+    // COEFFICIENT SELECTS AND PI OPERAND
     // The one-hot shift selects, the subtract bits and use_poles are decoded and registered
     // on the edge before an update, so that no decode or fan-out of the coefficient fields
     // sits in the PI stage. A new coefficient, gear or use_poles therefore acts one edge later.
-    logic        use_poles_q;
-    logic [155:0] kp_selects, ki_selects;    // four copies of 39
+    // The operand x (pole2 or the error) is registered beside pole2 and the error, once a term.
+    logic                use_poles_q;
+    logic [107:0]        kp_selects, ki_selects;    // four copies of 27
+    logic signed [15:0]  x_next;
+    logic        [95:0]  x_words;                   // kp terms, then ki terms
 
     pll_term_selects kp_decode (
-        .clk, .rst_n(reset_n[1]), .terms(kp_terms), .use_poles, .selects(kp_selects)
+        .clk, .rst_n(reset_n[1]), .terms(kp_terms), .selects(kp_selects)
     );
     pll_term_selects ki_decode (
-        .clk, .rst_n(reset_n[2]), .terms(ki_terms), .use_poles, .selects(ki_selects)
+        .clk, .rst_n(reset_n[2]), .terms(ki_terms), .selects(ki_selects)
     );
+
+    assign x_next = use_poles ? pole2_next : error_next;
 
     always_ff @(posedge clk or negedge reset_n[1]) begin
         if (!reset_n[1])
             use_poles_q <= 1'b0;
         else
             use_poles_q <= use_poles;
+    end
+
+    // The copies are kept apart, because synthesis would otherwise merge them.
+    for (genvar t = 0; t < 6; t++) begin : operand
+        (* keep *)
+        always_ff @(posedge clk or negedge reset_n[t < 3 ? 1 : 2]) begin
+            if (!reset_n[t < 3 ? 1 : 2])
+                x_words[16*t +: 16] <= 16'd0;
+            else
+                x_words[16*t +: 16] <= x_next;
+        end
     end
 
     // PI INPUT
@@ -120,12 +140,12 @@ module pll_datapath (
     logic        proportional_in, integral_in;
 
     pll_shift_sum proportional (
-        .error, .pole2, .selects(kp_selects), .base({14'd0, integ[25:8]}),
+        .x(x_words[47:0]), .selects(kp_selects), .base({14'd0, integ[25:8]}),
         .sum(proportional_save), .carry(proportional_carry), .carry_in(proportional_in)
     );
 
     pll_shift_sum integral (
-        .error, .pole2, .selects(ki_selects), .base({6'd0, integ}),
+        .x(x_words[95:48]), .selects(ki_selects), .base({6'd0, integ}),
         .sum(integral_save), .carry(integral_carry), .carry_in(integral_in)
     );
 
@@ -299,24 +319,22 @@ module pll_term_selects (
     input  logic         clk,
     input  logic         rst_n,
     input  logic [17:0]  terms,        // three {enable, negative, power[3:0]}
-    input  logic         use_poles,    // x is pole2, else the error
-    output logic [155:0] selects       // per copy and term: subtract, coarse error[3:0], coarse pole2[3:0], fine[3:0]
+    output logic [107:0] selects       // per copy and term: subtract, coarse[3:0], fine[3:0]
 );
 
-    // Each shift is taken in two one-hot steps: power[3:2] picks the source and a shift
-    // by 0, 4, 8 or 12, power[1:0] a further 0 to 3.
-    logic [38:0] decoded;
+    // Each shift is taken in two one-hot steps: power[3:2] picks a shift by 0, 4, 8 or 12,
+    // power[1:0] a further 0 to 3.
+    logic [26:0] decoded;
 
     for (genvar t = 0; t < 3; t++) begin : term
-        logic [3:0] coarse_error, coarse_pole2, fine_select;
+        logic [3:0] coarse_select, fine_select;
 
         for (genvar k = 0; k < 4; k++) begin : selects
-            assign coarse_error[k] = terms[6*t+5] && !use_poles && terms[6*t+3:6*t+2] == 2'(k);
-            assign coarse_pole2[k] = terms[6*t+5] && use_poles && terms[6*t+3:6*t+2] == 2'(k);
-            assign fine_select[k]  = terms[6*t+1:6*t] == 2'(k);
+            assign coarse_select[k] = terms[6*t+5] && terms[6*t+3:6*t+2] == 2'(k);
+            assign fine_select[k]   = terms[6*t+1:6*t] == 2'(k);
         end
 
-        assign decoded[13*t +: 13] = {terms[6*t+5] && !terms[6*t+4], coarse_error, coarse_pole2, fine_select};
+        assign decoded[9*t +: 9] = {terms[6*t+5] && !terms[6*t+4], coarse_select, fine_select};
     end
 
     // Each copy drives one byte of the shifted words. The copies are kept apart, because
@@ -325,9 +343,9 @@ module pll_term_selects (
         (* keep *)
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n)
-                selects[39*c +: 39] <= '0;
+                selects[27*c +: 27] <= '0;
             else
-                selects[39*c +: 39] <= decoded;
+                selects[27*c +: 27] <= decoded;
         end
     end
 
@@ -335,49 +353,44 @@ endmodule
 
 // Base minus x times a coefficient of up to three signed powers of two, each selected one-hot, in carry-save form.
 module pll_shift_sum (
-    input  logic signed [15:0] error,
-    input  logic signed [15:0] pole2,
-    input  logic       [155:0] selects,     // from pll_term_selects
-    input  logic        [31:0] base,
-    output logic        [31:0] sum,         // base - x coefficient = sum + carry + carry_in
-    output logic        [31:0] carry,
-    output logic               carry_in
+    input  logic        [47:0]  x,           // one copy of x a term
+    input  logic        [107:0] selects,     // from pll_term_selects
+    input  logic        [31:0]  base,
+    output logic        [31:0]  sum,         // base - x coefficient = sum + carry + carry_in
+    output logic        [31:0]  carry,
+    output logic                carry_in
 );
 
     // SHIFTED TERMS
     // A positive term is subtracted as its complement plus one, the one entering a free
     // carry bit.
-    logic [31:0] error_wide, pole2_wide;
     logic [95:0] operands;      // three 32-bit words
     logic [2:0]  subtract;
 
-    assign error_wide = 32'(error);
-    assign pole2_wide = 32'(pole2);
-
     for (genvar t = 0; t < 3; t++) begin : term
-        logic [31:0] coarse, shifted;
+        logic [31:0] x_wide, coarse, shifted;
 
-        assign subtract[t] = selects[13*t + 12];
+        assign x_wide      = 32'(signed'(x[16*t +: 16]));
+        assign subtract[t] = selects[9*t + 8];
 
         // Byte c of the word takes its selects from copy c.
         always_comb begin
             for (int i = 0; i < 32; i++) begin
-                logic [12:0] copy;
+                logic [8:0] copy;
 
-                copy = selects[39*(i/8) + 13*t +: 13];
+                copy = selects[27*(i/8) + 9*t +: 9];
                 coarse[i] = 1'b0;
                 for (int k = 0; k < 4; k++)
-                    coarse[i] = coarse[i] | (copy[8+k] && i >= 4*k && error_wide[i >= 4*k ? i-4*k : 0])
-                                          | (copy[4+k] && i >= 4*k && pole2_wide[i >= 4*k ? i-4*k : 0]);
+                    coarse[i] = coarse[i] | (copy[4+k] && i >= 4*k && x_wide[i >= 4*k ? i-4*k : 0]);
             end
             for (int i = 0; i < 32; i++) begin
-                logic [12:0] copy;
+                logic [8:0] copy;
 
-                copy = selects[39*(i/8) + 13*t +: 13];
+                copy = selects[27*(i/8) + 9*t +: 9];
                 shifted[i] = 1'b0;
                 for (int k = 0; k < 4; k++)
                     shifted[i] = shifted[i] | (copy[k] && i >= k && coarse[i >= k ? i-k : 0]);
-                shifted[i] = shifted[i] ^ copy[12];
+                shifted[i] = shifted[i] ^ copy[8];
             end
         end
 

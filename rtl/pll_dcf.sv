@@ -10,6 +10,7 @@ module pll_dcf (
     input  logic        [13:0] set_code,      // 1/16 codes
     output logic        [9:0]  dout,          // DOUT modulo 1024
     output logic signed [15:0] error,         // 16 DOUT - set_code
+    output logic signed [15:0] error_next,    // what error takes on the coming edge
     output logic               valid,
     output logic               flagged        // stage-2 words disagree away from the counter's edge
 );
@@ -184,6 +185,7 @@ module pll_dcf (
 
     assign dout_full  = behind ? dout_behind : dout_ahead;
     assign error_full = behind ? error_behind : error_ahead;
+    assign error_next = listen_q && depth == 2'd2 ? error_full : error;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -213,7 +215,7 @@ module pll_dcf (
             end
             if (listen_q && depth == 2'd2) begin
                 dout  <= dout_full[9:0];
-                error <= error_full;
+                error <= error_next;
             end
         end
     end

@@ -9,7 +9,7 @@ module pll_dcf_tb;
     logic               t2;
     logic [13:0]        set_code = 14'd0;
     logic [9:0]         dout;
-    logic signed [15:0] error;
+    logic signed [15:0] error, error_next;
     logic               valid, flagged;
     logic [12:0]        word;
     integer             stimulus, status;
