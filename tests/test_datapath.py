@@ -147,3 +147,21 @@ def test_mirror_rejects_bad_inputs():
         datapath.step(**{name: value for name, value in good.items() if name != "modulate"})
     with pytest.raises(ValueError):
         datapath.step(**good, standby=0)
+
+
+def test_coefficients_and_gear_act_from_the_edge_before(tmp_path):
+    words = Words(np.random.default_rng(4))
+    base = [{"rst_n": 0, **steady(words, 189)}] + [steady(words, 199) for _ in range(20)]
+    change = 12
+    slower, faster, poles = ([dict(row) for row in base] for _ in range(3))
+    for row in faster[change:]:
+        row["kp_terms"] = coefficients.terms(8, "kp")
+    for row in poles[change:]:
+        row["use_poles"] = 1
+    reference = mirror(slower)
+    for rows in (faster, poles):
+        model = mirror(rows)
+        found = mismatches(simulate(tmp_path, rows), model)
+        assert not found, f"{len(found)} mismatches, first: {found[:5]}"
+        assert model[:change + 1] == reference[:change + 1]
+        assert model[change + 1].code != reference[change + 1].code
