@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model import coefficients
-from model.datapath import CODE_MAX, INTEG_MAX, INTEG_SHIFT, RESET_CODE, Datapath, half_even, thermometer
+from model.datapath import (CODE_MAX, INTEG_MAX, INTEG_SHIFT, RESET_CODE, RESET_RELEASE, Datapath, half_even,
+                            thermometer)
 from tests.datapath_replay import Words, mirror, mismatches, simulate
 
 
@@ -98,6 +99,7 @@ def steady(words, dout, **controls):
 def test_directed_loads_holds_gears_and_rails(tmp_path):
     words = Words(np.random.default_rng(9))
     rows = [{"rst_n": 0, **steady(words, 189)}]
+    rows += [steady(words, 189, load=1, load_code=CODE_MAX) for _ in range(RESET_RELEASE)]   # held in reset
     rows += [steady(words, 189, load=1, load_code=CODE_MAX)]           # load at the high rail
     rows += [steady(words, 199) for _ in range(20)]                    # late divider pulls the code down
     rows += [steady(words, 199, run=0) for _ in range(5)]              # code and integrator hold
@@ -108,10 +110,12 @@ def test_directed_loads_holds_gears_and_rails(tmp_path):
     rows += [steady(words, 150, use_poles=1, tracking=1) for _ in range(40)]   # tracking, integrator to its rail
     rows += [steady(words, 189, load=1, load_code=0)]
     rows += [steady(words, 199) for _ in range(10)]                    # acquisition held at the low rail
-    model = mirror(rows)
-    found = mismatches(simulate(tmp_path, rows), model)
+    trace = mirror(rows)
+    found = mismatches(simulate(tmp_path, rows), trace)
     assert not found, f"{len(found)} mismatches, first: {found[:5]}"
 
+    assert all(out == trace[0] for out in trace[:RESET_RELEASE + 1])
+    model = trace[RESET_RELEASE:]
     assert model[0].code == RESET_CODE and model[0].fine == thermometer(32)
     assert model[1].code == CODE_MAX and model[1].integ_rail_high and model[1].units == 63
     assert [out.dout_valid for out in model[1:5]] == [0, 0, 0, 1]
@@ -143,3 +147,21 @@ def test_mirror_rejects_bad_inputs():
         datapath.step(**{name: value for name, value in good.items() if name != "modulate"})
     with pytest.raises(ValueError):
         datapath.step(**good, standby=0)
+
+
+def test_coefficients_and_gear_act_from_the_edge_before(tmp_path):
+    words = Words(np.random.default_rng(4))
+    base = [{"rst_n": 0, **steady(words, 189)}] + [steady(words, 199) for _ in range(20)]
+    change = 12
+    slower, faster, poles = ([dict(row) for row in base] for _ in range(3))
+    for row in faster[change:]:
+        row["kp_terms"] = coefficients.terms(8, "kp")
+    for row in poles[change:]:
+        row["use_poles"] = 1
+    reference = mirror(slower)
+    for rows in (faster, poles):
+        model = mirror(rows)
+        found = mismatches(simulate(tmp_path, rows), model)
+        assert not found, f"{len(found)} mismatches, first: {found[:5]}"
+        assert model[:change + 1] == reference[:change + 1]
+        assert model[change + 1].code != reference[change + 1].code
