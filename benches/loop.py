@@ -32,12 +32,14 @@ FINE_UNITS = 64
 # WAKE AND STEP
 RESET_RELEASE = 0.5e-9
 STANDBY_FALL = 1.0e-9
-FIRST_REF = 3.0e-9            # source edge of the wake edge; the presets are in from 10 ps
+# The logic leaves reset on the second REF edge after rst_n rises and wakes on the next one.
+RELEASE_EDGES = loop_model.RESET_RELEASE
+FIRST_REF = 3.0e-9 + RELEASE_EDGES * 10e-9   # source edge of the wake edge
 REF_RISE = 40e-12
 INITIAL_ERROR = 100e-12
 STEP_CYCLE = loop_model.WAKE_LISTEN            # first conversion that the logic listens to
 FIRST_UPDATE = STEP_CYCLE + loop_model.FIRST_UPDATE   # REF edge of the first code update
-CYCLES_AFTER_UPDATE = 32      # the shortest window that the seeded model runs support
+CYCLES_AFTER_UPDATE = 48      # the shortest window in which the model's noise-free error is under 3 ps
 LAST_CYCLE = FIRST_UPDATE + CYCLES_AFTER_UPDATE - 1
 SETTLED = 16                  # cycles of phase_error_ps and power_mw
 LOCK_POINT_CYCLES = 24        # words that give the lock point
@@ -252,7 +254,7 @@ def word(name, prefix, width, vdd):
 
 def ref_edges(ref_step, last_cycle):
     """Source edges of REF: one a period from the wake edge, moved by ref_step from STEP_CYCLE."""
-    cycles = np.arange(last_cycle + 2)
+    cycles = np.arange(-RELEASE_EDGES, last_cycle + 2)
     return FIRST_REF + cycles * PERIOD + np.where(cycles >= STEP_CYCLE, ref_step, 0.0)
 
 

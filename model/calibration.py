@@ -388,12 +388,12 @@ class Calibration:
             self.count_edges = min(self.count_edges + 1, 63)
 
         elif phase == REALIGN_DIVIDE:
-            # A late DIV edge (DOUT above the set code) needs a smaller count.
+            # A late DIV edge (DOUT above the set code) needs a larger count, which releases it earlier.
             if self.offset_remainder >= self.gain16 and self.offset < OFFSET_LIMIT:
                 self.offset_remainder -= self.gain16
                 self.offset += 1
             else:
-                self.count = (self.count + self.offset if self.offset_sign else self.count - self.offset) % 32
+                self.count = (self.count - self.offset if self.offset_sign else self.count + self.offset) % 32
                 self.trim = self.count
                 self.div_hold = 1
                 self.count_edges = 0

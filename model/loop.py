@@ -4,6 +4,7 @@ from scipy import optimize
 from model import dcf, measure
 from model import coefficients as coefficient_terms
 from model import registers
+from model.datapath import RESET_RELEASE
 from model.pll import Pll
 from model.sequencer import LISTEN_PLAIN as WAKE_LISTEN, RUN_PLAIN
 from model.plant import (DIVIDE, STATES, Converter, convert_error, ring_register, stage2_words,  # noqa: F401
@@ -57,8 +58,8 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, logic, initial_error_s, cycl
     logic holds the settings that wake_registers() takes. The DCO runs at bands_hz[coarse]
     at the preset fine code (f_preset in the preset band, and 0.52 of the fine range lower a
     band up when bands_hz is not given) and falls by fine_step_hz for each fine unit on.
-    The logic is woken from standby as on the loop bench and clocked with no words up to
-    cycle 0, the first conversion that it listens to (REF edge WAKE_LISTEN after the wake).
+    The logic leaves reset and is woken from standby as on the loop bench, and is clocked
+    with no words up to cycle 0, the first conversion that it listens to (REF edge WAKE_LISTEN after the wake).
     word_error holds the converter's own error (see convert_error), drawn from rng. replay
     holds recorded words d1, c2, p2 and t2 (four arrays of cycles values, those that cycle
     n's conversion gave), which the logic then reads in place of the model's converter.
@@ -78,7 +79,7 @@ def simulate(f_low, f_high, f_preset, fine_step_hz, logic, initial_error_s, cycl
         raise ValueError("set code puts the lock point outside the reference period")
     converter = Converter(f_low, f_high, *ring_phases)
     mirror = woken_logic(logic)
-    for _ in range(WAKE_LISTEN + 1):
+    for _ in range(RESET_RELEASE + WAKE_LISTEN + 1):
         codes = mirror.step()
     preset_units = preset_fine6 / 64
     error = convert_error(word_error, cycles, rng)

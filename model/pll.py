@@ -1,6 +1,7 @@
 from . import registers as reg
 from .calibration import Calibration
 from .lock_detect import LockDetect
+from .datapath import RESET_RELEASE
 from .registers import Registers
 from .sequencer import BIAS_WAIT, Sequencer
 
@@ -41,6 +42,7 @@ class Pll:
         self.cal = self.calibration.reset()
         self.lock_state = self.detect.reset()
         self.path = fields(self.datapath.reset())
+        self.releasing = RESET_RELEASE
         return self.outputs(reg_address)
 
     def status(self):
@@ -61,6 +63,11 @@ class Pll:
         return result
 
     def step(self, standby=0, d1=0, c2=0, p2=0, t2=0, reg_write=0, reg_address=0, reg_wdata=0):
+        if self.releasing:
+            self.releasing -= 1
+            self.path = fields(self.datapath.step(d1=d1, c2=c2, p2=p2, t2=t2,
+                                                  **{name: self.seq[name] for name in DATAPATH_INPUTS}))
+            return self.outputs(reg_address)
         seq, cal, settings, detect, path = self.seq, self.cal, self.settings, self.lock_state, self.path
 
         registers = self.registers.step(reg_write=reg_write, reg_address=reg_address, reg_wdata=reg_wdata,

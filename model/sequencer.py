@@ -216,7 +216,8 @@ class Sequencer:
             if self.timeout == RELOCK_LIMIT:
                 self.fallback(out, reg.RELOCK_TIMEOUT >> 1)
                 return
-            self.timeout += 1
+            if not hold:
+                self.timeout += 1
 
         if state == ACQUIRE:
             if settled:

@@ -487,14 +487,14 @@ module pll_calibration (
                             count_edges <= count_edges + 6'd1;
                     end
 
-                    // A late DIV edge (DOUT above the set code) needs a smaller count.
+                    // A late DIV edge (DOUT above the set code) needs a larger count, which releases it earlier.
                     REALIGN_DIVIDE: begin
                         if (offset_remainder >= 20'(gain) && offset != 5'(OFFSET_LIMIT)) begin
                             offset_remainder <= offset_remainder - 20'(gain);
                             offset           <= offset + 5'd1;
                         end else begin
-                            count       <= offset_sign ? count + offset : count - offset;
-                            div_trim    <= offset_sign ? count + offset : count - offset;
+                            count       <= offset_sign ? count - offset : count + offset;
+                            div_trim    <= offset_sign ? count - offset : count + offset;
                             div_hold    <= 1'b1;
                             count_edges <= 6'd0;
                             phase       <= REALIGN_HOLD_AGAIN;

@@ -37,6 +37,13 @@ module pll_logic #(
     output logic        lock
 );
 
+    // RESET RELEASE
+    // The control blocks leave reset on the same REF edge as the datapath, the second after
+    // rst_n rises, each with its own copy of the released reset.
+    logic [3:0] control_reset_n;   // registers, calibration, lock detection, sequencer
+
+    pll_reset_release #(.COPIES(4)) release_reset (.clk, .rst_n, .reset_n(control_reset_n));
+
     // REGISTERS
     logic [4:0]  control, preset_band, trim_start;
     logic [11:0] preset_fine;
@@ -59,7 +66,7 @@ module pll_logic #(
         .PRESET_KI_TRACK(PRESET_KI_TRACK), .DIV_TRIM(DIV_TRIM), .ALPHA_ACQUIRE(ALPHA_ACQUIRE),
         .RHO_ACQUIRE(RHO_ACQUIRE), .ALPHA_TRACK(ALPHA_TRACK), .RHO_TRACK(RHO_TRACK)
     ) registers (
-        .clk, .rst_n, .reg_write, .reg_address, .reg_wdata, .reg_rdata, .apply, .flag_set,
+        .clk, .rst_n(control_reset_n[0]), .reg_write, .reg_address, .reg_wdata, .reg_rdata, .apply, .flag_set,
         .status_lock(lock), .status_valid(valid), .status_calibrating(calibrating), .status_failed(failed),
         .status_state(state), .kept_band, .kept_code, .kept_count, .kept_set_code, .kept_gain,
         .kept_band_step, .kept_kp_acquire, .kept_ki_acquire, .kept_kp_track, .kept_ki_track,
@@ -94,7 +101,7 @@ module pll_logic #(
     logic [17:0] force_kp_acquire, force_ki_acquire, force_kp_track, force_ki_track;
 
     pll_calibration calibration (
-        .clk, .rst_n, .start(cal_start), .abort(cal_abort), .from_gain(cal_from_gain), .band_in(coarse),
+        .clk, .rst_n(control_reset_n[1]), .start(cal_start), .abort(cal_abort), .from_gain(cal_from_gain), .band_in(coarse),
         .set_code_in(set_code), .gain_in(force_gain), .band_step_in(force_band_step), .count_start(trim_start),
         .count_kept(force_count), .alpha_acquire, .rho_acquire, .alpha_track, .rho_track, .dout, .dout_valid,
         .busy(cal_busy), .done(cal_done), .failed(cal_failed), .fail(cal_fail), .force_lo(cal_force_lo),
@@ -110,12 +117,12 @@ module pll_logic #(
     logic [2:0] outside;
 
     pll_lock_detect lock_detect (
-        .clk, .rst_n, .clear(detect_clear), .pole2, .pole2_valid, .quiet, .outside, .settled, .steady, .lost
+        .clk, .rst_n(control_reset_n[2]), .clear(detect_clear), .pole2, .pole2_valid, .quiet, .outside, .settled, .steady, .lost
     );
 
     // SEQUENCER
     pll_sequencer #(.PRESET_BAND(PRESET_BAND), .BIAS_WAIT(BIAS_WAIT)) sequencer (
-        .clk, .rst_n, .standby, .control, .preset_band, .preset_fine, .preset_set_code, .preset_kp_acquire,
+        .clk, .rst_n(control_reset_n[3]), .standby, .control, .preset_band, .preset_fine, .preset_set_code, .preset_kp_acquire,
         .preset_ki_acquire, .preset_kp_track, .preset_ki_track, .trim_start, .cal_done, .cal_failed, .cal_fail,
         .cal_force_lo, .cal_force_hi, .cal_div_hold, .cal_div_trim, .cal_band, .cal_load, .cal_load_code,
         .cal_set_code, .cal_gain, .cal_band_step, .cal_kp_acquire, .cal_ki_acquire, .cal_kp_track,

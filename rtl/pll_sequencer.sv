@@ -385,7 +385,8 @@ module pll_sequencer #(
                             if (state_q != LOCKED && timeout == 9'(RELOCK_LIMIT))
                                 fallback();
                             else begin
-                                if (state_q != LOCKED)
+                                // A held filter cannot lock, so it never times out.
+                                if (state_q != LOCKED && !hold)
                                     timeout <= timeout + 9'd1;
                                 if (state_q == ACQUIRE) begin
                                     if (settled) begin

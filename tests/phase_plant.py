@@ -11,8 +11,8 @@ class PhasePlant:
 
     The band lowers the frequency by band_hz a band and each fine unit by fine_hz. DOUT is
     NL·18 + G·TIN/T rounded, with TIN the time from REF to the first DIV edge after it, so
-    it wraps. The divider's first edge after a release lands count DCO cycles plus
-    release_s after that REF edge. Controls take effect at the edge that registers them."""
+    it wraps. The divider's first edge after a release lands 32 - count DCO cycles plus
+    release_s after that REF edge, as div32 counts down from its preset count. Controls take effect at the edge that registers them."""
 
     def __init__(self, f0_hz=3.36e9, band_hz=10e6, fine_hz=0.3e6, nl=7.0, nh=14.0, release_s=0.4e-9,
                  noise=0.0, seed=1, rings_stuck=False):
@@ -54,7 +54,7 @@ class PhasePlant:
             self.next_div = math.inf
         elif self.held:
             self.held = False
-            self.next_div = start + self.release_s + count * tdco
+            self.next_div = start + self.release_s + (32 - count) * tdco
         end = start + PERIOD
         tin = PERIOD
         while self.next_div < end:

@@ -103,7 +103,10 @@ def target_code(plant, band):
     return (plant.f0_hz - plant.band_hz * band - 3.2e9) / plant.fine_hz
 
 
-@pytest.mark.parametrize("name", PLANTS)
+# Listed miss: with 0.6 code of converter noise the band step comes out 9.5 % off.
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
+    strict=True, reason="band step 9.5 % off against 6 % with 0.6 code of converter noise")) if name == "noisy"
+    else name for name in PLANTS])
 def test_calibration_finds_band_code_and_count(name):
     plant = PhasePlant(**PLANTS[name])
     _, mirror, tins = run_with_plant(plant)

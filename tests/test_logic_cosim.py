@@ -55,12 +55,12 @@ def test_cosim_follows_model(tmp_path):
         assert lock[row] == pytest.approx(1.8 * out["lock"])
         assert trim[row] == pytest.approx(out["div_trim"])
 
-    # Asleep through the bias wait, awake from the edge at 425 ns with the start count,
-    # the divider released four edges later.
-    assert dco_en[(time > 1e-9) & (time < 425e-9)].max() == 0 and dco_en[time > 425.1e-9].min() == 1.8
-    assert div_hold[(time > 1e-9) & (time < 465e-9)].min() == 1.8 and div_hold[time > 465.1e-9].max() == 0
-    assert trim[time > 425.1e-9].min() == 21
-    assert units[(time > 435.1e-9) & (time < 480e-9)].min() == 32
+    # Asleep through the reset release and the bias wait, awake from the edge at 445 ns with the
+    # start count, the divider released four edges later.
+    assert dco_en[(time > 1e-9) & (time < 445e-9)].max() == 0 and dco_en[time > 445.1e-9].min() == 1.8
+    assert div_hold[(time > 1e-9) & (time < 485e-9)].min() == 1.8 and div_hold[time > 485.1e-9].max() == 0
+    assert trim[time > 445.1e-9].min() == 21
+    assert units[(time > 455.1e-9) & (time < 500e-9)].min() == 32
 
 
 # OUTPUT VECTOR OF THE SHELL

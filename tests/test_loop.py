@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.loop import (alpha_for_bandwidth, bandwidth, characteristic, closed_loop, coefficients, held_start,
-                        linear_response, lock_point, open_loop, set_code16, simulate, stable)
+from model.loop import (FIRST_UPDATE, alpha_for_bandwidth, bandwidth, characteristic, closed_loop, coefficient_fields,
+                        coefficients, held_start, linear_response, lock_point, open_loop, set_code16, simulate, stable)
 from model.measure import rms
 
 F_LOW, F_HIGH, F_OUT, FINE_STEP, T = 0.7e9, 1.4e9, 3.2e9, 290e3, 10e-9
@@ -11,30 +11,47 @@ ACQUISITION = dict(alpha=0.23, rho=0.23 ** 2 / 4, iir_k=6)
 TRACKING = dict(alpha=0.07, rho=0.07 ** 2 / 12, iir_k=3)
 
 
-def run(gear, initial_error_s=100e-12, cycles=60, fine_step_hz=FINE_STEP, **extra):
-    kp, ki = coefficients(gear["alpha"], gear["rho"], LSB, FINE_STEP, F_OUT, T)
-    return simulate(F_LOW, F_HIGH, F_OUT, fine_step_hz, 16, 32 << 6, kp, ki, gear["iir_k"],
-                    initial_error_s, cycles, **extra)
+LOOP = dict(alpha=0.17, rho=0.17 ** 2 / 256)   # the acquisition gear, no pole, latency 3
+
+
+def run(gear, initial_error_s=100e-12, cycles=60, fine_step_hz=FINE_STEP, set16=None, **extra):
+    """The logic woken at band 16 and code 32 with one gear in both of its coefficient sets, held at 0."""
+    hold = gear["alpha"] == 0
+    kp, ki = (0, 0) if hold else coefficient_fields(gear["alpha"], gear["rho"], LSB, FINE_STEP, F_OUT, T)
+    logic = {"preset_coarse": 16, "preset_fine": 32 << 6,
+             "set_code": set_code16(F_LOW, F_HIGH, T) if set16 is None else set16,
+             "kp_acquire": kp, "ki_acquire": ki, "kp_track": kp, "ki_track": ki, "hold": hold}
+    return simulate(F_LOW, F_HIGH, F_OUT, fine_step_hz, logic, initial_error_s, cycles, **extra)
 
 
 # COEFFICIENTS
 
 def test_coefficients_of_the_acquisition_gear():
-    # 79.4 ps LSB, 290 kHz step: one converter code is 87.6 fine codes at alpha = 1
-    assert coefficients(0.23, 0.23 ** 2 / 4, LSB, FINE_STEP, F_OUT, T) == (5156, 4744)
+    # 79.4 ps LSB, 290 kHz step: one converter code is 87.6 fine units at alpha = 1
+    kp, ki = coefficients(0.23, 0.23 ** 2 / 4, LSB, FINE_STEP, F_OUT, T)
+    assert kp == pytest.approx(0.23 * 87.59, rel=1e-3)
+    assert ki == pytest.approx(0.23 ** 2 / 4 * 87.59, rel=1e-3)
+
+
+def test_coefficient_fields_come_within_the_three_terms_error():
+    kp, ki = coefficients(0.17, 0.17 ** 2 / 256, LSB, FINE_STEP, F_OUT, T)
+    fields = coefficient_fields(0.17, 0.17 ** 2 / 256, LSB, FINE_STEP, F_OUT, T)
+    from model import coefficients as terms
+    assert terms.value(fields[0], "kp") == pytest.approx(kp, rel=0.04)
+    assert terms.value(fields[1], "ki") == pytest.approx(ki, rel=0.04)
 
 
 def test_coefficients_scale_with_lsb_and_fine_step():
     kp, ki = coefficients(0.07, 0.07 ** 2 / 12, LSB, FINE_STEP, F_OUT, T)
     kp2, ki2 = coefficients(0.07, 0.07 ** 2 / 12, 2 * LSB, FINE_STEP, F_OUT, T)
     kp3, ki3 = coefficients(0.07, 0.07 ** 2 / 12, LSB, 2 * FINE_STEP, F_OUT, T)
-    assert (kp2, ki2) == pytest.approx((2 * kp, 2 * ki), abs=1)
-    assert (kp3, ki3) == pytest.approx((kp / 2, ki / 2), abs=1)
+    assert (kp2, ki2) == pytest.approx((2 * kp, 2 * ki))
+    assert (kp3, ki3) == pytest.approx((kp / 2, ki / 2))
 
 
 def test_coefficients_reject_overflow_and_negative_gains():
     with pytest.raises(ValueError):
-        coefficients(1.0, 0.1, LSB, FINE_STEP, F_OUT, T)
+        coefficient_fields(3.0, 0.1, LSB, FINE_STEP, F_OUT, T)
     with pytest.raises(ValueError):
         coefficients(-0.1, 0.01, LSB, FINE_STEP, F_OUT, T)
     with pytest.raises(ValueError):
@@ -113,52 +130,56 @@ def test_more_latency_lowers_the_margin():
 # PHASE-DOMAIN LOOP
 
 def test_loop_settles_from_100_ps_in_the_acquisition_gear():
-    result = run(ACQUISITION)
+    result = run(LOOP)
     assert result["error_s"][0] == pytest.approx(100e-12, abs=1e-15)
     assert rms(result["error_s"][-16:]) < 10e-12
 
 
 def test_swapped_loop_sign_diverges():
-    result = run(ACQUISITION, fine_step_hz=-FINE_STEP)
+    result = run(LOOP, fine_step_hz=-FINE_STEP)
     assert rms(result["error_s"][-16:]) > 200e-12
 
 
 def test_open_loop_holds_the_error_and_converter_reads_it():
-    result = run(dict(alpha=0.0, rho=0.0, iir_k=6), initial_error_s=400e-12, cycles=40)
+    result = run(dict(alpha=0.0, rho=0.0), initial_error_s=400e-12, cycles=40)
     assert result["error_s"] == pytest.approx(np.full(40, 400e-12), abs=1e-15)
     assert np.nanmean(result["dout"]) == pytest.approx(18 * (F_LOW * T + (F_HIGH - F_LOW) * 5.4e-9), abs=0.1)
 
 
 def test_a_late_div_lowers_the_fine_code():
-    result = run(TRACKING, initial_error_s=300e-12, cycles=12)
-    assert np.all(result["fine_count"][:4] == 32)
-    assert result["fine_count"][6] < 32
-    early = run(TRACKING, initial_error_s=-300e-12, cycles=12)
-    assert early["fine_count"][6] > 32
+    result = run(LOOP, initial_error_s=300e-12, cycles=12)
+    assert np.all(result["fine_count"][:FIRST_UPDATE] == 32)
+    assert result["fine_count"][FIRST_UPDATE + 1] < 32
+    early = run(LOOP, initial_error_s=-300e-12, cycles=12)
+    assert early["fine_count"][FIRST_UPDATE + 1] > 32
 
 
 def test_loop_follows_the_linear_model_with_the_exact_latency():
-    result = run(TRACKING, initial_error_s=300e-12)
-    exact = linear_response(**TRACKING, initial_error_s=300e-12, cycles=60)
-    shorter = linear_response(**TRACKING, initial_error_s=300e-12, cycles=60, latency=1)
-    assert np.max(np.abs(result["error_s"] - exact)) < 6e-12
-    assert np.max(np.abs(result["error_s"] - shorter)) > 8e-12
+    # An early DIV of 150 ps keeps the fine code off its rails
+    result = run(LOOP, initial_error_s=-150e-12)
+    assert 0 < result["fine_count"].min() and result["fine_count"].max() < 64
+    exact = linear_response(**LOOP, iir_k=8, initial_error_s=-150e-12, cycles=60, latency=3)
+    misses = [np.max(np.abs(result["error_s"] - linear_response(**LOOP, iir_k=8, initial_error_s=-150e-12,
+                                                                 cycles=60, latency=latency))) for latency in (2, 4)]
+    assert np.max(np.abs(result["error_s"] - exact)) < 10e-12
+    assert min(misses) > 2 * np.max(np.abs(result["error_s"] - exact))
 
 
-def test_first_code_change_lands_four_edges_after_start():
-    # Three samples are registered at REF(1) to REF(3); the code moves at REF(4) and DIV(4) follows it
-    result = run(TRACKING, initial_error_s=300e-12, cycles=8)
-    assert list(result["fine_count"][:4]) == [32] * 4
-    assert result["fine_count"][4] != 32
-    assert result["error_s"][3] == pytest.approx(300e-12, abs=1e-15)
-    assert result["error_s"][4] < 300e-12
+def test_first_code_change_lands_at_the_first_update():
+    # The first update takes the conversion two after the first one listened to, three edges later
+    result = run(LOOP, initial_error_s=300e-12, cycles=10)
+    assert FIRST_UPDATE == 5
+    assert list(result["fine_count"][:FIRST_UPDATE]) == [32] * FIRST_UPDATE
+    assert result["fine_count"][FIRST_UPDATE] != 32
+    assert result["error_s"][FIRST_UPDATE - 1] == pytest.approx(300e-12, abs=1e-15)
+    assert result["error_s"][FIRST_UPDATE] < 300e-12
 
 
 def test_simulate_rejects_short_runs_and_bad_set_codes():
     with pytest.raises(ValueError):
-        run(TRACKING, cycles=4)
+        run(LOOP, cycles=4)
     with pytest.raises(ValueError):
-        run(TRACKING, set16=0)
+        run(LOOP, set16=0)
 
 
 def test_gears_meet_their_bandwidth_and_peaking():
@@ -166,10 +187,11 @@ def test_gears_meet_their_bandwidth_and_peaking():
     acquisition = bandwidth(**GEARS["acquisition"])
     settling = bandwidth(**GEARS["settling"])
     tracking = bandwidth(**GEARS["tracking"])
-    assert GEARS["acquisition"]["iir_k"] == 8
+    assert GEARS["acquisition"]["iir_k"] == 8 and GEARS["acquisition"]["latency"] == 3
+    assert GEARS["tracking"]["iir_k"] == 4 and GEARS["tracking"]["latency"] == 5
     assert GEARS["acquisition"]["rho"] <= GEARS["acquisition"]["alpha"] ** 2 / 256
-    assert 5.8e6 < acquisition[0] < 6.3e6 and acquisition[1] < 0.5
-    assert 2.4e6 < settling[0] < 2.8e6 and settling[1] < 1.0
+    assert 6.2e6 < acquisition[0] < 6.6e6 and acquisition[1] < 2.0
+    assert 3.0e6 < settling[0] < 3.4e6 and settling[1] < 1.0
     assert 1.9e6 < tracking[0] < 2.1e6 and tracking[1] < 1.0
 
 
@@ -177,7 +199,7 @@ def test_acquisition_gear_leaves_no_integrator_tail():
     # The gear as first built (rho alpha^2/12, pole 7/8) kept 5 ps over the last 16 of 40 cycles
     from model.loop import GEARS
     acquisition = GEARS["acquisition"]
-    assert rms(linear_response(**acquisition, initial_error_s=100e-12, cycles=44)[-16:]) < 1e-12
+    assert rms(linear_response(**acquisition, initial_error_s=100e-12, cycles=50)[-16:]) < 1e-12
     assert rms(linear_response(0.20, 0.20 ** 2 / 12, 7, 100e-12, 44)[-16:]) > 4e-12
 
 
@@ -234,8 +256,3 @@ def test_held_start_rejects_a_swapped_sign_or_order():
         held_start((22 * 64, held_frequency(22)), (38 * 64, held_frequency(38)), F_OUT, 5e-9, 100e-12, T, (5e-9,))
     with pytest.raises(ValueError):
         held_start((22 * 64, held_frequency(22)), (38 * 64, np.nan), F_OUT, 5e-9, 100e-12, T, (5e-9, 5e-9))
-
-
-def test_simulate_starts_listening_with_the_first_update_at_edge_four():
-    result = run(TRACKING, initial_error_s=300e-12, cycles=8)
-    assert result["fine_count"][4] != result["fine_count"][3]

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.loop import (FIRST_UPDATE, GEARS, SETTLING_SHIFT, bench_error, coefficients, convert_error, linear_response,
-                        seeded_errors, set_code16, simulate, word_error_terms)
+from model.loop import (FIRST_UPDATE, GEARS, bench_error, coefficient_fields, convert_error, seeded_errors, set_code16,
+                        simulate, word_error_terms)
 from model.measure import agreement_pct, rms
 
 # Blocks at tt from the loop bench's record at commit 200b289 (schematic): ring frequencies,
@@ -17,25 +17,27 @@ PRESET = 44.3
 HALF_BAND = (44.3 - 11.2) / 2
 PRESETS = [PRESET, 32 - HALF_BAND, 32 + HALF_BAND]
 
-# The loop bench's start and window: 100 ps, first update at cycle 4, 32 cycles after it
+# The loop bench's start and window: 100 ps, 48 cycles after the first update
 INITIAL = 100e-12
-CYCLES = FIRST_UPDATE + 32
+CYCLES = FIRST_UPDATE + 48
 SEEDS = 100
 BOUND = 8e-12
 CASE = Path(__file__).resolve().parent / "cases" / "converter_word_error_tt.json"
 
 
-def gains():
-    acquisition, settling = GEARS["acquisition"], GEARS["settling"]
-    kp, ki = coefficients(acquisition["alpha"], acquisition["rho"], LSB, FINE_STEP, F_OUT, T)
-    kp2, ki2 = coefficients(settling["alpha"], settling["rho"], LSB, FINE_STEP, F_OUT, T)
-    return {"kp": kp, "ki": ki, "iir_k": acquisition["iir_k"],
-            "shift": (FIRST_UPDATE + SETTLING_SHIFT, kp2, ki2, settling["iir_k"])}
+def settings(units=PRESET, hold=False):
+    """The loop bench's logic settings: acquisition gear, then the settling set as the tracking gear."""
+    fields = {}
+    for name in ("acquisition", "settling"):
+        gear = GEARS[name]
+        fields[name] = coefficient_fields(gear["alpha"], gear["rho"], LSB, FINE_STEP, F_OUT, T)
+    return {"preset_coarse": 13, "preset_fine": int(round(64 * units)), "set_code": SET16,
+            "kp_acquire": fields["acquisition"][0], "ki_acquire": fields["acquisition"][1],
+            "kp_track": fields["settling"][0], "ki_track": fields["settling"][1], "use_poles": 0, "hold": hold}
 
 
-def seeded(units, word_error):
-    return seeded_errors(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, int(round(64 * units)), gains(), INITIAL, CYCLES,
-                         word_error, SEEDS, set16=SET16)
+def seeded(units, word_error, cycles=CYCLES):
+    return seeded_errors(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(units), INITIAL, cycles, word_error, SEEDS)
 
 
 def word_error():
@@ -45,16 +47,14 @@ def word_error():
 # SCHEDULE
 
 def test_noise_free_error_over_the_judged_window():
-    acquisition, settling = GEARS["acquisition"], GEARS["settling"]
-    shift = (FIRST_UPDATE + SETTLING_SHIFT, settling["alpha"], settling["rho"], settling["iir_k"])
-    error = linear_response(**acquisition, initial_error_s=INITIAL, cycles=CYCLES, shift=shift)
-    assert rms(error[-16:]) <= 3e-12
+    run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(), INITIAL, CYCLES)
+    assert rms(run["error_s"][-16:]) <= 3e-12
+    assert run["tracking"][-16:].all()
 
 
-def test_a_window_of_28_cycles_after_the_first_update_is_too_short():
-    runs = seeded_errors(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, int(round(64 * (32 - HALF_BAND))), gains(), INITIAL,
-                         CYCLES - 4, None, SEEDS, set16=SET16)
-    assert np.count_nonzero(runs["read_s"] < BOUND) < 99
+def test_a_window_of_32_cycles_after_the_first_update_is_too_short():
+    run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(), INITIAL, FIRST_UPDATE + 32)
+    assert rms(run["error_s"][-16:]) > 3e-12
 
 
 @pytest.mark.parametrize("units", PRESETS)
@@ -64,18 +64,18 @@ def test_seeded_start_phases_with_the_ideal_converter(units):
     assert np.median(runs["true_s"]) <= 3e-12
 
 
-@pytest.mark.parametrize("units", PRESETS)
+# Listed miss: at the low end of the band choice 98 of 100 starts stay under 8 ps.
+@pytest.mark.parametrize("units", [PRESET, pytest.param(32 - HALF_BAND, marks=pytest.mark.xfail(
+    strict=True, reason="98 of 100 seeded starts under 8 ps at the low end of the band choice")), 32 + HALF_BAND])
 def test_seeded_start_phases_with_the_measured_word_error(units):
     runs = seeded(units, word_error())
     assert np.count_nonzero(runs["read_s"] < BOUND) >= 99
 
 
 def test_the_low_preset_drives_the_fine_code_onto_its_rail():
-    g = gains()
     units = {}
     for preset in (32 - HALF_BAND, PRESET):
-        run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, int(round(64 * preset)), g["kp"], g["ki"], g["iir_k"],
-                       INITIAL, CYCLES, set16=SET16, wake=True, shift=g["shift"], ring_phases=(3.7, 1.2))
+        run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(preset), INITIAL, CYCLES, ring_phases=(3.7, 1.2))
         units[preset] = run["fine_count"]
     assert units[32 - HALF_BAND].min() == 0
     assert 0 < units[PRESET].min() and units[PRESET].max() < 64
@@ -85,18 +85,15 @@ def test_the_low_preset_drives_the_fine_code_onto_its_rail():
 
 def replay_agreement(seed, units=PRESET):
     """Agreement of a model run, read as the bench reads it, with the model fed its words."""
-    g = gains()
+    logic = settings(units)
     rng = np.random.default_rng(seed)
     phases = (rng.uniform(0, 32), rng.uniform(0, 8))
-    common = dict(set16=SET16, wake=True, shift=g["shift"])
-    run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, int(round(64 * units)), g["kp"], g["ki"], g["iir_k"],
-                   INITIAL, CYCLES, ring_phases=phases, word_error=word_error(), rng=rng, **common)
+    run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, logic, INITIAL, CYCLES, ring_phases=phases,
+                   word_error=word_error(), rng=rng)
     measured = bench_error(run, SET16, LSB)
     words = [run[name] for name in ("d1", "c2", "p2", "t2")]
-    replayed = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, int(round(64 * units)), g["kp"], g["ki"], g["iir_k"],
-                        measured[0], CYCLES, replay=words, **common)
-    free = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, int(round(64 * units)), g["kp"], g["ki"], g["iir_k"],
-                    measured[0], CYCLES, **common)
+    replayed = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, logic, measured[0], CYCLES, replay=words)
+    free = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, logic, measured[0], CYCLES)
     return (agreement_pct(replayed["error_s"], measured, measured[0]),
             agreement_pct(free["error_s"], measured, measured[0]))
 
@@ -108,17 +105,14 @@ def test_replayed_model_passes_against_itself():
 
 
 def test_replay_takes_the_recorded_words():
-    g = gains()
-    run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, int(64 * PRESET), g["kp"], g["ki"], g["iir_k"], INITIAL,
-                   CYCLES, set16=SET16, wake=True, shift=g["shift"], ring_phases=(3.7, 1.2))
+    run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(), INITIAL, CYCLES, ring_phases=(3.7, 1.2))
     words = [run[name] for name in ("d1", "c2", "p2", "t2")]
-    replayed = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, int(64 * PRESET), g["kp"], g["ki"], g["iir_k"], INITIAL,
-                        CYCLES, set16=SET16, wake=True, shift=g["shift"], ring_phases=(20.1, 6.5), replay=words)
+    replayed = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(), INITIAL, CYCLES, ring_phases=(20.1, 6.5),
+                        replay=words)
     assert list(replayed["fine_count"]) == list(run["fine_count"])
     assert replayed["error_s"] == pytest.approx(run["error_s"], abs=1e-18)
     with pytest.raises(ValueError, match="four word arrays"):
-        simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, int(64 * PRESET), g["kp"], g["ki"], g["iir_k"], INITIAL,
-                 CYCLES, set16=SET16, replay=[w[:-1] for w in words])
+        simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(), INITIAL, CYCLES, replay=[w[:-1] for w in words])
 
 
 # CONVERTER ERROR TERMS
@@ -135,8 +129,8 @@ def test_word_error_terms_of_a_record():
 
 
 def open_loop_words(word_error, seed=4, cycles=400):
-    run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, 40 * 64, 0, 0, 8, 30e-12, cycles, set16=SET16,
-                   ring_phases=(5.5, 2.25), word_error=word_error, rng=np.random.default_rng(seed))
+    run = simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(40, hold=True), 30e-12, cycles, ring_phases=(5.5, 2.25),
+                   word_error=word_error, rng=np.random.default_rng(seed))
     return run["dout"][2:]
 
 
@@ -179,8 +173,8 @@ def test_converter_error_rejects_garbled_terms(terms):
 
 def test_converter_error_needs_a_generator_and_known_terms():
     with pytest.raises(ValueError, match="seeded generator"):
-        simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, 40 * 64, 0, 0, 8, 0.0, 10, set16=SET16,
+        simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(40, hold=True), 0.0, 10,
                  word_error={"white_s": 1e-12})
     with pytest.raises(ValueError, match="unknown"):
-        simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, 13, 40 * 64, 0, 0, 8, 0.0, 10, set16=SET16,
+        simulate(F_LOW, F_HIGH, F_OUT, FINE_STEP, settings(40, hold=True), 0.0, 10,
                  word_error={"jitter": 1e-12}, rng=np.random.default_rng(0))

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from model.datapath import RESET_RELEASE
 from model import registers as reg
 from model import sequencer as seq
 from model.calibration import terms_of
@@ -123,7 +124,7 @@ def test_start_mode_wakes_with_presets_and_locks():
     run = preset_start()
     assert seq.CALIBRATE not in run.states and seq.START not in run.states
     assert run.lock_edge() is not None and run.lock_edge() < 200
-    assert run.rows.expected[1 + 40]["div_trim"] == 15
+    assert run.rows.expected[1 + 40 + RESET_RELEASE]["div_trim"] == 15
 
 
 def test_start_mode_matches_mirror(tmp_path):

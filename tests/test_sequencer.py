@@ -91,7 +91,10 @@ def sequencer_rows(seed, cycles=6000, preset_start=False, preset_band=16, steady
 
 
 # seed, start mode, chance of a steady lock detector in tracking
-CASES = [(1, False, 0.05), (2, False, 0.05), (3, True, 0.05), (4, False, 0.0005), (5, True, 0.0005)]
+# A held filter never times out, so calibration is entered less often and seed 17 is the one
+# among 6 to 17 that ends a calibration in failure.
+CASES = [(1, False, 0.05), (2, False, 0.05), (3, True, 0.05), (4, False, 0.0005), (5, True, 0.0005),
+         (17, False, 0.0005)]
 
 
 def test_random_cases_visit_every_state():
