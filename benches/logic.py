@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import logic_figures, plant  # noqa: E402
 
-SOURCES = ["pll_logic.sv", "pll_dcf.sv", "pll_filter.sv", "pll_fine.sv", "pll_preset_reg.sv"]
-CASES = ("async", "defined", "words_x", "coefficients_x")
+SOURCES = ["pll_logic.sv", "pll_registers.sv", "pll_sequencer.sv", "pll_calibration.sv", "pll_lock_detect.sv",
+           "pll_datapath.sv", "pll_dcf.sv", "pll_prefix_adder.sv", "pll_carry_save.sv"]
+CASES = ("async", "defined", "words_x", "asleep_words_x", "write_data_x")
 CORNERS = ("tt", "ss", "ff")
 CASE_FOLDER = ROOT / "tests" / "cases"
 TT_ONLY = ("register_refusals", "standby_each_step", "outside_bands", "loss_of_lock")

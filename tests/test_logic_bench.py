@@ -27,7 +27,8 @@ def fake_icarus(log):
 
 def test_counts_of_each_case(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench.subprocess, "run", fake_icarus("reset_unknowns.log"))
-    assert logic_bench.reset_test(tmp_path) == {"async": 0, "defined": 1, "words_x": 4, "coefficients_x": 0}
+    assert logic_bench.reset_test(tmp_path) == {"async": 0, "defined": 1, "words_x": 4, "asleep_words_x": 0,
+                                                "write_data_x": 2}
     assert (tmp_path / "pll_logic_reset.log").read_text() == (CASES / "reset_unknowns.log").read_text()
 
 
@@ -76,7 +77,7 @@ def test_bench_counts_each_case_that_fails_and_prints_every_figure(tmp_path, mon
     found = figures_of(output.out)
     assert list(found) == ["unknown_outputs", "synth_slack_slow_ns", "synth_slack_fast_ns", "cases", "failures",
                            "cpu_min"]
-    assert found["unknown_outputs"] == "5" and found["synth_slack_slow_ns"] == "0.500"
+    assert found["unknown_outputs"] == "7" and found["synth_slack_slow_ns"] == "0.500"
     assert found["synth_slack_fast_ns"] == "1.250"
     assert found["cases"] == str(CASE_COUNT) and found["failures"] == str(CASE_COUNT - 1)
     assert float(found["cpu_min"]) >= 0
@@ -134,7 +135,7 @@ def test_bench_without_a_signoff_folder_works_in_a_temporary_one(monkeypatch, ca
     monkeypatch.setattr(logic_bench, "simulate", lambda workdir, **options: workdir / "traces")
     monkeypatch.setattr(logic_bench, "synthesis", lambda workdir: (["synth_slack_slow_ns = 0.100"], []))
     logic_bench.main()
-    assert figures_of(capsys.readouterr().out)["unknown_outputs"] == "5"
+    assert figures_of(capsys.readouterr().out)["unknown_outputs"] == "7"
     assert len(set(folders)) == 1 and not folders[0].exists()
 
 

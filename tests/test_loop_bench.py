@@ -140,26 +140,18 @@ def test_fine_setting_rejects_a_rising_step_a_far_band_or_garbled_runs():
 def test_logic_settings_from_known_blocks():
     blocks = {"fl_hz": 2.0e9, "fh_hz": 2.5e9, "fine_step_hz": 400e3, "coarse": 17, "fine": 31.3}
     logic = loop_bench.logic_settings(blocks)
-    # NL = 20 and NH = 25 a reference period, so the LSB is 10 ns / 90: 88.9 fine codes at alpha 1
+    # NL = 20 and NH = 25 a reference period, so the LSB is 10 ns / 90: 88.9 fine units at alpha 1
     assert logic["lsb_s"] * 1e12 == pytest.approx(111.111, rel=1e-5)
     assert logic["set_code"] == 16 * 9 * 45
-    assert logic["kp"] == round(256 * 0.17 * (10e-9 / 90) * 3.2e9 / (10e-9 * 400e3))
-    assert logic["kp"] == 3868
-    assert logic["ki"] == round(4096 * 0.17 ** 2 / 256 * 88.888889)
-    assert logic["ki"] == 41
-    assert logic["iir_k"] == 8
-    assert (logic["kp_track"], logic["ki_track"], logic["iir_k_track"]) == (2276, 303, 8)
-    assert logic["track_edge"] == loop_bench.FIRST_UPDATE + 6 == 16
+    values = loop_bench.gains(logic)
+    assert values["kp_acquire"] == pytest.approx(0.17 * 88.889, rel=0.04)
+    assert values["ki_acquire"] == pytest.approx(0.17 ** 2 / 256 * 88.889, rel=0.04)
+    assert values["kp_track"] == pytest.approx(0.10 * 88.889, rel=0.04)
+    assert values["ki_track"] == pytest.approx(0.10 ** 2 / 12 * 88.889, rel=0.04)
+    assert values["kp_acquire"] != values["kp_track"]
+    assert logic["use_poles"] == 0 and logic["count"] == loop_bench.DIVIDER_COUNT == 31
     assert logic["preset_coarse"] == 17
     assert logic["preset_fine"] == 2003
-
-
-def test_model_gains_shift_at_the_same_edge_as_the_logic():
-    logic = loop_bench.logic_settings({"fl_hz": 2.0e9, "fh_hz": 2.5e9, "fine_step_hz": 400e3, "coarse": 17,
-                                       "fine": 31.3})
-    gains = loop_bench.model_gains(logic)
-    assert (gains["kp"], gains["ki"], gains["iir_k"]) == (3868, 41, 8)
-    assert gains["shift"] == (16 - loop_bench.STEP_CYCLE, 2276, 303, 8)
 
 
 def test_logic_settings_reject_swapped_rings_and_missing_figures():
@@ -353,7 +345,7 @@ def corner_files(tmp_path, library_lines=1):
     return {"header": header, "netlist": netlist}
 
 
-def test_deck_follows_the_pll_ports_and_ties_the_divider_count_to_vss(tmp_path):
+def test_deck_follows_the_pll_ports_and_drives_the_divider_count_from_the_logic(tmp_path):
     subckt = []
     for line in (Path(__file__).resolve().parent.parent / "circuits" / "pll.spice").read_text().splitlines():
         if line.startswith(".subckt pll ") or (subckt and line.startswith("+")):
@@ -364,8 +356,9 @@ def test_deck_follows_the_pll_ports_and_ties_the_divider_count_to_vss(tmp_path):
     settings = {"vdd": VDD, **corner_files(tmp_path)}
     deck = loop_bench.deck(settings, loop_bench.ref_edges(0.0, 3), 4 * T)
     assert "xpll " + " ".join(subckt) + " pll" in deck
-    for bit in range(5):
-        assert f"\nvdiv_trim{bit} div_trim{bit} vss 0\n" in deck
+    # the logic's div_trim drives the divider's count, most significant bit first
+    assert "lock_d div_trim4_d div_trim3_d div_trim2_d div_trim1_d div_trim0_d]" in deck
+    assert "vdiv_trim" not in deck
 
 def test_trimmed_setup_keeps_only_the_cells_the_decks_use(tmp_path):
     settings = corner_files(tmp_path)
@@ -429,9 +422,9 @@ def test_model_share_counts_the_runs_under_the_bound(monkeypatch, read_ps, share
     assert found == pytest.approx(share, abs=1e-12)
     assert runs["read_s"] * 1e12 == pytest.approx(read_ps)
     (args, options), = asked
-    assert args[:6] == (BLOCKS["fl_hz"], BLOCKS["fh_hz"], 3.201e9, 301e3, logic["preset_coarse"], logic["preset_fine"])
+    assert args[:5] == (BLOCKS["fl_hz"], BLOCKS["fh_hz"], 3.201e9, 301e3, logic)
     cycles = loop_bench.LAST_CYCLE + 1 - loop_bench.STEP_CYCLE
-    assert args[7:] == (loop_bench.INITIAL_ERROR, cycles, {"white_s": 2e-12}, loop_bench.MODEL_SEEDS)
+    assert args[5:] == (loop_bench.INITIAL_ERROR, cycles, {"white_s": 2e-12}, loop_bench.MODEL_SEEDS)
     assert options["count"] == loop_bench.SETTLED and options["lock_count"] == loop_bench.LOCK_POINT_CYCLES
 
 
@@ -475,10 +468,8 @@ def loop_record(logic, bump=0.0):
     """A loop run's waveforms from the model at the bench's start, its words as the logic latched them,
     and DIV moved by bump in cycle BUMP_CYCLE alone."""
     length = loop_bench.LAST_CYCLE + 1 - loop_bench.STEP_CYCLE
-    gains = loop_bench.model_gains(logic)
-    run = loop_model.simulate(BLOCKS["fl_hz"], BLOCKS["fh_hz"], 3.2e9, HELD_STEP, logic["preset_coarse"], 40 * 64,
-                              gains["kp"], gains["ki"], gains["iir_k"], loop_bench.INITIAL_ERROR, length,
-                              set16=logic["set_code"], wake=True, shift=gains["shift"], ring_phases=(7.3, 2.9))
+    run = loop_model.simulate(BLOCKS["fl_hz"], BLOCKS["fh_hz"], 3.2e9, HELD_STEP, dict(logic, preset_fine=40 * 64),
+                              loop_bench.INITIAL_ERROR, length, ring_phases=(7.3, 2.9))
     count = loop_bench.LAST_CYCLE + 1
     delays = np.full(count, run["error_s"][0] + run["lock_point_s"])
     delays[loop_bench.STEP_CYCLE:] = run["error_s"] + run["lock_point_s"]
