@@ -1,9 +1,13 @@
 # PHASES
 IDLE, NORM_LOW, NORM_HIGH, NORM_CHECK, SEARCH, SEARCH_EDGE, SEARCH_CHOOSE, GAIN_LOW, GAIN_HIGH = range(9)
-SCALE, DIVIDE, NORMALISE, REALIGN_HOLD, REALIGN_WAIT, REALIGN_DIVIDE, REALIGN_HOLD_AGAIN, DONE, FAILED = range(9, 18)
+(SCALE, DIVIDE, REALIGN_HOLD, REALIGN_WAIT, REALIGN_SCALE, REALIGN_DIVIDE, REALIGN_HOLD_AGAIN, FINISH, DONE,
+ FAILED) = range(9, 19)
 
 # DRIFT ENGINE STAGES
 COLLECT, FINISH_SCALE, FINISH_SUBTRACT, READY = range(4)
+
+# ARITHMETIC ENGINE STATES
+ENGINE_IDLE, FIRST_PASS, SECOND_PASS, LAST_TERMS, ENGINE_DONE = range(5)
 
 NORM_WORDS = 16
 NORM_DROP = 5          # edges after a force change before words are summed
@@ -15,7 +19,11 @@ GAIN_MAX = 8191
 HOLD_EDGES = 2
 REALIGN_DROP = 4       # edges from the release request to the first word with a DIV edge
 QUOTIENT_BITS = 16
+LANE_STEPS = QUOTIENT_BITS + 1   # the first step takes the overflow bit
+OFFSET_STEPS = 6                 # overflow bit and five offset bits
 OFFSET_LIMIT = 31
+PRODUCT_STEPS = 6                # gear times 1365 = 0b10101010101 by shift and add
+GEARS = 4
 CODE_MID = 32 << 6
 CODE_LOW = 16 << 6
 CODE_HIGH = 48 << 6
@@ -65,6 +73,21 @@ def normalise_step(residue, terms, index):
     return residue, terms | (1 << 5 | negative << 4 | power) << 6 * index
 
 
+def lane_step(lane, denominator):
+    """One restoring step of a divider lane: remainder above the numerator bits still to come,
+    quotient bits shifting in from the bottom."""
+    low = lane & (1 << LANE_STEPS) - 1
+    shifted = (lane >> LANE_STEPS << 1 | low >> QUOTIENT_BITS) & (1 << 37) - 1
+    taken = int(shifted >= denominator)
+    if taken:
+        shifted -= denominator
+    return shifted << LANE_STEPS | (low << 1 | taken) & (1 << LANE_STEPS) - 1
+
+
+def lane_result(lane):
+    return 0xFFFF if lane >> QUOTIENT_BITS & 1 else lane & 0xFFFF
+
+
 def terms_of(quotient):
     """Three signed power-of-two terms of a quotient in units of a quarter of the smallest term."""
     residue, terms = quotient, 0
@@ -98,14 +121,17 @@ class Calibration:
         self.drift_high = 0
         self.coarse_step = 0
         self.drift16 = 0
-        self.drift48 = 0
         self.denominator = 0
-        self.numerators = [0] * 6
-        self.remainders = [0] * 6
+        self.engine = ENGINE_IDLE
+        self.lanes = [0] * 3
+        self.lane_step = 0
+        self.products = [0] * GEARS
+        self.product_step = 0
+        self.pending = 0
         self.quotients = [0] * 6
-        self.overflow = [0] * 6
-        self.iteration = 0
-        self.residues = [0] * 4
+        self.residue = 0
+        self.normalising = 0
+        self.coefficient = 0
         self.terms = [0] * 4
         self.term_index = 0
         self.preset = CODE_MID
@@ -116,8 +142,9 @@ class Calibration:
         self.load = 0
         self.load_code = CODE_MID
         self.offset_sign = 0
+        self.word_error = 0
         self.offset_remainder = 0
-        self.offset = 0
+        self.offset_bits = 0
         self.fail = 0
         # drift engine
         self.stage = COLLECT
@@ -200,8 +227,68 @@ class Calibration:
 
     def fail_with(self, flag):
         self.phase = FAILED
+        self.engine = ENGINE_IDLE
+        self.normalising = 0
         self.fail = flag
         self.div_hold = 1
+
+    def clear_products(self):
+        self.product_step = 0
+        self.products = [0] * GEARS
+
+    def product_step_next(self, gears):
+        if self.product_step < GEARS * PRODUCT_STEPS:
+            gear = self.product_step // PRODUCT_STEPS
+            self.products[gear] = (self.products[gear] << 2) + gears[gear]
+            self.product_step += 1
+
+    def take_residue(self, quotient, index):
+        self.residue = quotient
+        self.coefficient = index
+        self.term_index = 0
+        self.normalising = 1
+
+    def engine_step(self):
+        """Three divider lanes in two passes (preset and the acquisition gears, then the band step
+        and the tracking gears), and one normaliser taking the coefficients in turn."""
+        engine = self.engine
+        results = [lane_result(lane) for lane in self.lanes]
+        # The normaliser is idle at a turn, so it goes first and never sees the residue taken there.
+        if self.normalising:
+            index = self.term_index
+            self.residue, self.terms[self.coefficient] = normalise_step(
+                self.residue, self.terms[self.coefficient], index)
+            if index == 2:
+                if self.coefficient == 0:
+                    self.take_residue(self.pending, 1)
+                elif self.coefficient == 2:
+                    self.take_residue(results[2], 3)
+                else:
+                    self.normalising = 0
+                    if self.coefficient == 3:
+                        self.engine = ENGINE_DONE
+            else:
+                self.term_index += 1
+
+        if engine in (FIRST_PASS, SECOND_PASS):
+            if self.lane_step == LANE_STEPS:
+                self.lane_step = 0
+                if engine == FIRST_PASS:
+                    self.quotients[0], self.quotients[2], self.quotients[3] = results
+                    self.lanes = [self.coarse_step << 14, self.products[2] << 8, self.products[3] << 8]
+                    self.terms = [0] * 4
+                    self.pending = results[2]
+                    self.take_residue(results[1], 0)
+                    self.engine = SECOND_PASS
+                else:
+                    self.quotients[1], self.quotients[4], self.quotients[5] = results
+                    if not self.from_gain:
+                        self.band_step = min(results[0], BAND_STEP_MAX)
+                    self.take_residue(results[1], 2)
+                    self.engine = LAST_TERMS
+            else:
+                self.lanes = [lane_step(lane, self.denominator) for lane in self.lanes]
+                self.lane_step += 1
 
     def step(self, start=0, abort=0, from_gain=0, band_in=0, set_code_in=0, gain_in=0, band_step_in=0,
              count_start=0, count_kept=0, alpha_acquire=0, rho_acquire=0, alpha_track=0, rho_track=0,
@@ -209,11 +296,15 @@ class Calibration:
         self.load = 0
         if abort:
             self.phase = IDLE
+            self.engine = ENGINE_IDLE
+            self.normalising = 0
             self.div_hold = 1
             return self.outputs()
 
         if start:
             self.fail = 0
+            self.engine = ENGINE_IDLE
+            self.normalising = 0
             self.from_gain = from_gain
             self.band_step = band_step_in
             if from_gain:
@@ -222,6 +313,7 @@ class Calibration:
                 self.gain16 = gain_in
                 self.count = count_kept
                 self.enter_gain(CODE_LOW, GAIN_LOW)
+                self.clear_products()
             else:
                 self.count = count_start
                 self.phase = NORM_LOW
@@ -235,6 +327,12 @@ class Calibration:
             return self.outputs()
 
         phase = self.phase
+        # The engine runs ahead of the phase, so that a failing preset stops it.
+        turn = self.engine == FIRST_PASS and self.lane_step == LANE_STEPS
+        preset_quotient = lane_result(self.lanes[0])
+        engine_done = self.engine == ENGINE_DONE
+        self.engine_step()
+
         if phase in (NORM_LOW, NORM_HIGH):
             take = self.count_edges >= NORM_DROP and dout_valid
             if take:
@@ -270,6 +368,8 @@ class Calibration:
                 self.restart_drift()
 
         elif phase in (SEARCH, SEARCH_EDGE, GAIN_LOW, GAIN_HIGH):
+            if phase in (GAIN_LOW, GAIN_HIGH):
+                self.product_step_next((alpha_acquire, rho_acquire, alpha_track, rho_track))
             if self.stage != READY:
                 self.drift_step(dout, dout_valid)
             elif phase == SEARCH:
@@ -302,9 +402,8 @@ class Calibration:
                 self.drift16 = self.drift
                 self.enter_gain(CODE_HIGH, GAIN_HIGH)
             else:
-                self.drift48 = self.drift
+                self.denominator = self.drift - self.drift16
                 self.phase = SCALE
-                self.iteration = 0
 
         elif phase == SEARCH_CHOOSE:
             step = self.drift_high - self.drift_low
@@ -314,90 +413,77 @@ class Calibration:
                 self.coarse_step = step
                 self.band = self.found if abs(self.drift_low) <= abs(self.drift_high) else self.found + 1
                 self.enter_gain(CODE_LOW, GAIN_LOW)
+                self.clear_products()
 
         elif phase == SCALE:
-            gears = (alpha_acquire, rho_acquire, alpha_track, rho_track)
-            if self.iteration == 0:
-                self.denominator = self.drift48 - self.drift16
-                self.numerators = [abs(self.drift16) << 11, self.coarse_step << 14] + [
-                    gear + (gear << 2) for gear in gears]
-                self.iteration = 1
-            elif self.denominator <= 0:
+            if self.denominator <= 0:
                 self.fail_with(FAIL_OSCILLATOR)
             else:
-                self.numerators = self.numerators[:2] + [
-                    (five + (five << 4) + (five << 8)) << COEFFICIENT_SHIFT for five in self.numerators[2:]]
+                self.lanes = [abs(self.drift16) << 11, self.products[0] << 8, self.products[1] << 8]
+                self.lane_step = 0
+                self.engine = FIRST_PASS
                 self.phase = DIVIDE
-                self.iteration = 0
 
         elif phase == DIVIDE:
-            if self.iteration == 0:
-                self.remainders = [numerator >> QUOTIENT_BITS for numerator in self.numerators]
-                self.overflow = [int(remainder >= self.denominator) for remainder in self.remainders]
-                self.quotients = [0] * 6
-            else:
-                bit = QUOTIENT_BITS - self.iteration
-                for i in range(6):
-                    remainder = self.remainders[i] << 1 | self.numerators[i] >> bit & 1
-                    taken = remainder >= self.denominator
-                    self.remainders[i] = remainder - self.denominator if taken else remainder
-                    self.quotients[i] = self.quotients[i] << 1 | int(taken)
-            if self.iteration == QUOTIENT_BITS:
-                quotients = [0xFFFF if over else q for q, over in zip(self.quotients, self.overflow)]
-                preset = CODE_LOW - quotients[0] if self.drift16 >= 0 else CODE_LOW + quotients[0]
+            # The first pass's turn gives the preset, and the realignment starts while the second
+            # pass and the normaliser run.
+            if turn:
+                preset = CODE_LOW - preset_quotient if self.drift16 >= 0 else CODE_LOW + preset_quotient
                 if not 0 <= preset <= 4095:
                     self.fail_with(FAIL_BANDS)
                 else:
                     self.preset = preset
-                    if not self.from_gain:
-                        self.band_step = min(quotients[1], BAND_STEP_MAX)
-                    self.residues = quotients[2:]
-                    self.terms = [0] * 4
-                    self.term_index = 0
-                    self.phase = NORMALISE
-            else:
-                self.iteration += 1
-
-        elif phase == NORMALISE:
-            for i in range(4):
-                self.residues[i], self.terms[i] = normalise_step(self.residues[i], self.terms[i], self.term_index)
-            if self.term_index == 2:
-                self.phase = REALIGN_HOLD
-                self.load = 1
-                self.load_code = self.preset
-                self.div_hold = 1
-                self.count_edges = 0
-            else:
-                self.term_index += 1
+                    self.phase = REALIGN_HOLD
+                    self.load = 1
+                    self.load_code = preset
+                    self.div_hold = 1
+                    self.count_edges = 0
 
         elif phase in (REALIGN_HOLD, REALIGN_HOLD_AGAIN):
             if self.count_edges == HOLD_EDGES - 1:
                 self.div_hold = 0
                 self.count_edges = 0
-                self.phase = REALIGN_WAIT if phase == REALIGN_HOLD else DONE
+                if phase == REALIGN_HOLD:
+                    self.phase = REALIGN_WAIT
+                else:
+                    self.phase = DONE if engine_done else FINISH
             else:
                 self.count_edges += 1
 
         elif phase == REALIGN_WAIT:
             if self.count_edges >= REALIGN_DROP and dout_valid:
-                error = 16 * dout - self.set16
-                self.offset_sign = int(error < 0)
-                self.offset_remainder = 32 * abs(error) + (self.gain16 >> 1)
-                self.offset = 0
-                self.phase = REALIGN_DIVIDE
+                self.word_error = 16 * dout - self.set16
+                self.phase = REALIGN_SCALE
             self.count_edges = min(self.count_edges + 1, 63)
 
+        elif phase == REALIGN_SCALE:
+            self.offset_sign = int(self.word_error < 0)
+            self.offset_remainder = 32 * abs(self.word_error) + (self.gain16 >> 1)
+            self.offset_bits = 0
+            self.count_edges = 0
+            self.phase = REALIGN_DIVIDE
+
         elif phase == REALIGN_DIVIDE:
+            # Restoring division whose first bit tests for 32 or more, so the offset stops at 31.
             # A late DIV edge (DOUT above the set code) needs a smaller count.
-            if self.offset_remainder >= self.gain16 and self.offset < OFFSET_LIMIT:
-                self.offset_remainder -= self.gain16
-                self.offset += 1
-            else:
-                self.count = (self.count + self.offset if self.offset_sign else self.count - self.offset) % 32
+            if self.count_edges == OFFSET_STEPS:
+                offset = OFFSET_LIMIT if self.offset_bits >> 5 else self.offset_bits
+                self.count = (self.count + offset if self.offset_sign else self.count - offset) % 32
                 self.trim = self.count
                 self.div_hold = 1
                 self.count_edges = 0
                 self.phase = REALIGN_HOLD_AGAIN
+            else:
+                place = self.gain16 << OFFSET_STEPS - 1 - self.count_edges
+                taken = int(self.offset_remainder >= place)
+                if taken:
+                    self.offset_remainder -= place
+                self.offset_bits = self.offset_bits << 1 | taken
+                self.count_edges += 1
+
+        elif phase == FINISH:
+            if engine_done:
+                self.phase = DONE
 
         return self.outputs()
 

@@ -41,10 +41,12 @@ module pll_calibration (
 
     typedef enum logic [4:0] {
         IDLE, NORM_LOW, NORM_HIGH, NORM_CHECK, SEARCH, SEARCH_EDGE, SEARCH_CHOOSE, GAIN_LOW, GAIN_HIGH,
-        SCALE, DIVIDE, NORMALISE, REALIGN_HOLD, REALIGN_WAIT, REALIGN_DIVIDE, REALIGN_HOLD_AGAIN, DONE, FAILED
+        SCALE, DIVIDE, REALIGN_HOLD, REALIGN_WAIT, REALIGN_SCALE, REALIGN_DIVIDE, REALIGN_HOLD_AGAIN, FINISH,
+        DONE, FAILED
     } phase_t;
 
     typedef enum logic [1:0] {COLLECT, FINISH_SCALE, FINISH_SUBTRACT, READY} stage_t;
+    typedef enum logic [2:0] {ENGINE_IDLE, FIRST_PASS, SECOND_PASS, LAST_TERMS, ENGINE_DONE} engine_t;
 
     localparam int NORM_WORDS    = 16;
     localparam int NORM_DROP     = 5;
@@ -53,34 +55,40 @@ module pll_calibration (
     localparam int GAIN_MAX      = 8191;
     localparam int REALIGN_DROP  = 4;
     localparam int QUOTIENT_BITS = 16;
-    localparam int OFFSET_LIMIT  = 31;
+    localparam int LANE_STEPS    = QUOTIENT_BITS + 1;
+    localparam int LANE_BITS     = 54;
+    localparam int OFFSET_STEPS  = 6;
+    localparam int PRODUCT_STEPS = 6;
     localparam logic [11:0] CODE_MID  = 12'(32 << 6);
     localparam logic [11:0] CODE_LOW  = 12'(16 << 6);
     localparam logic [11:0] CODE_HIGH = 12'(48 << 6);
 
-    phase_t phase;
-    stage_t stage;
+    phase_t  phase;
+    stage_t  stage;
+    engine_t engine;
 
     logic [5:0]  count_edges;
     logic [4:0]  words;
-    logic [13:0] sum_low, sum_high;
+    logic        [14:0] sum_total;
+    logic signed [14:0] sum_difference;     // NH - NL so far
     logic [2:0]  bit_index;
     logic [4:0]  found;
     logic        have_low, have_high, gain_mode;
-    logic signed [33:0] drift, drift_low, drift_high, drift16, drift48;
+    logic signed [33:0] drift, drift_low, drift_high, drift16;
     logic        [34:0] coarse_step;
     logic signed [34:0] denominator;
-    logic        [51:0] numerator [6];
-    logic        [36:0] remainder [6];
-    logic        [15:0] quotient [6];
-    logic        [5:0]  overflow;
-    logic        [4:0]  iteration;
-    logic signed [17:0] residue [4];
+    logic        [LANE_BITS-1:0] lane [3];
+    logic        [4:0]  lane_step;
+    logic        [26:0] product [4];        // gear times 1365
+    logic        [4:0]  product_step;
+    logic        [15:0] pending;
+    logic        [16:0] residue_size;
+    logic               residue_negative, normalising;
+    logic        [1:0]  term_index, coefficient;
     logic        [17:0] terms [4];
-    logic        [1:0]  term_index;
     logic               offset_sign;
-    logic        [19:0] offset_remainder;
-    logic        [4:0]  offset;
+    logic signed [15:0] word_error;
+    logic        [21:0] offset_lane;
 
     assign busy     = phase != IDLE && phase != DONE && phase != FAILED;
     assign done     = phase == DONE;
@@ -140,83 +148,106 @@ module pll_calibration (
     assign low_size  = low_wide < 0 ? -low_wide : low_wide;
     assign high_size = high_wide < 0 ? -high_wide : high_wide;
 
-    // DIVIDERS
-    // Six restoring dividers run side by side, one quotient bit a cycle. The top of each
-    // numerator is preloaded, and a preload already at or above the denominator saturates.
-    logic        [36:0] shifted [6];
-    logic               subtract [6];
-    logic        [15:0] quotient_next [6];
-    logic        [15:0] result [6];
-    logic        [4:0]  bit_position;
-    logic signed [17:0] preset_wide;
-    logic        [34:0] magnitude16;
+    // GEAR PRODUCTS
+    // Each gear is multiplied by 1365 = 0b10101010101 in six shift-and-add steps while the
+    // oscillator gain is measured, one gear after the other.
+    logic [1:0]  product_gear;
+    logic [15:0] product_input;
+    logic        product_busy;
 
-    assign bit_position = 5'(QUOTIENT_BITS) - iteration;
+    assign product_gear  = 2'(product_step / 5'(PRODUCT_STEPS));
+    assign product_busy  = product_step < 5'(4 * PRODUCT_STEPS);
+    assign product_input = product_gear == 2'd0 ? alpha_acquire : product_gear == 2'd1 ? rho_acquire
+                         : product_gear == 2'd2 ? alpha_track : rho_track;
+
+    // DIVIDER LANES
+    // Three restoring dividers share the denominator and take the six quotients in two passes:
+    // the preset and both acquisition gears, then the band step and both tracking gears. A lane
+    // holds the remainder above the numerator bits still to come, which make room for the
+    // quotient bits. Its first step takes the overflow bit, which saturates the quotient.
+    logic [36:0] shifted [3];
+    logic [37:0] difference_lane [3];
+    logic        subtract [3];
+    logic [15:0] result [3];
+    logic [34:0] magnitude16;
     logic signed [34:0] drift16_wide;
 
     assign drift16_wide = drift16;
     assign magnitude16  = drift16_wide < 0 ? -drift16_wide : drift16_wide;
 
-    for (genvar i = 0; i < 6; i++) begin : dividers
-        assign shifted[i]       = {remainder[i][35:0], numerator[i][bit_position]};
-        assign subtract[i]      = shifted[i] >= 37'(denominator);
-        assign quotient_next[i] = {quotient[i][14:0], subtract[i]};
-        assign result[i]        = overflow[i] ? 16'hFFFF : quotient_next[i];
+    for (genvar i = 0; i < 3; i++) begin : lanes
+        assign shifted[i]         = {lane[i][52:17], lane[i][16]};
+        assign difference_lane[i] = {1'b0, shifted[i]} - {3'b0, denominator};
+        assign subtract[i]        = !difference_lane[i][37];
+        assign result[i]          = lane[i][16] ? 16'hFFFF : lane[i][15:0];
     end
 
-    assign preset_wide = drift16 >= 0 ? 18'(CODE_LOW) - 18'(result[0]) : 18'(CODE_LOW) + 18'(result[0]);
+    // PRESET
+    // The integrator preset is 16 fine codes less or more the zero-drift distance, which must
+    // stay within the code range.
+    logic        preset_ok;
+    logic [11:0] preset_next;
+
+    assign preset_ok   = drift16 >= 0 ? result[0] <= 16'(CODE_LOW) : result[0] <= 16'(4095 - CODE_LOW);
+    assign preset_next = drift16 >= 0 ? CODE_LOW - 12'(result[0]) : CODE_LOW + 12'(result[0]);
 
     // NORMALISER
-    // Each cycle takes from every residue the signed power of two nearest it, ties to the larger.
-    // A term of power p is 2^(p + 2) in the quotient's units.
-    logic [17:0] residue_next [4];
-    logic [17:0] terms_next [4];
+    // One residue at a time, in sign and magnitude. The nearest power of two to a magnitude
+    // with its leading one at t is 2^t or 2^(t + 1), so the new magnitude is the old one without
+    // its leading one, or 2^(t + 1) less the old one, which flips the sign. A term of power p is
+    // 2^(p + 2) in the quotient's units.
+    logic [16:0] smear, leading;
+    logic [4:0]  top;
+    logic        upper, none;
+    logic [3:0]  power;
+    logic [16:0] negated_size, size_next;
+    logic [5:0]  term_field;
 
-    for (genvar i = 0; i < 4; i++) begin : normalisers
-        logic [17:0] size;
-        logic [4:0]  top;
-        logic [3:0]  power;
-        logic        negative, none;
-
-        assign negative = residue[i] < 0;
-        assign size     = negative ? -residue[i] : residue[i];
-
-        always_comb begin
-            top = 5'd0;
-            for (int b = 1; b < 18; b++)
-                if (size[b])
-                    top = 5'(b);
-        end
-
-        assign none  = size < 18'd2;
-        assign power = size < 18'd4 ? 4'd0 : 4'(top + 5'(size[top - 5'd1]) - 5'd2);
-
-        assign residue_next[i] = none ? residue[i]
-                               : negative ? 18'(residue[i] + (18'd4 << power))
-                               : 18'(residue[i] - (18'd4 << power));
-        assign terms_next[i]   = none ? terms[i] : terms[i] | (18'({1'b1, negative, power}) << (6 * term_index));
+    always_comb begin
+        smear = residue_size;
+        for (int b = 15; b >= 0; b--)
+            smear[b] = smear[b] | smear[b + 1];
+        top = 5'd0;
+        for (int b = 1; b < 17; b++)
+            if (residue_size[b])
+                top = 5'(b);
     end
 
+    assign leading      = smear & ~(smear >> 1);
+    assign upper        = (residue_size & (leading >> 1)) != 17'd0 || residue_size[16:2] == 15'd0;
+    assign none         = residue_size[16:1] == 16'd0;
+    assign power        = residue_size[16:2] == 15'd0 ? 4'd0 : 4'(top + 5'(upper) - 5'd2);
+    assign negated_size = -residue_size;
+    assign size_next    = upper ? (residue_size[16:2] == 15'd0 ? 17'd4 - residue_size : negated_size & smear)
+                        : residue_size & ~leading;
+    assign term_field   = {1'b1, residue_negative, power};
+
     // REALIGNMENT OFFSET
-    logic signed [15:0] word_error;
-    logic        [14:0] word_size;
+    // The offset round((dout - set/16) * 32 / G), at most 31, by a restoring division whose
+    // first step tests for 32 or more.
+    logic [15:0] offset_shifted;
+    logic [16:0] offset_difference;
+    logic        offset_subtract;
+    logic [21:0] error_scaled;
+    logic [4:0]  offset;
 
-    assign word_error = 16'({dout, 4'd0}) - 16'(set_code);
-    logic signed [15:0] word_negated;
-
-    assign word_negated = -word_error;
-    assign word_size    = word_error < 0 ? word_negated[14:0] : word_error[14:0];
+    assign error_scaled      = {word_error[15], word_error, 5'd0};
+    assign offset            = offset_lane[5] ? 5'd31 : offset_lane[4:0];
+    assign offset_shifted    = {offset_lane[20:6], offset_lane[5]};
+    assign offset_difference = {1'b0, offset_shifted} - {3'b0, gain};
+    assign offset_subtract   = !offset_difference[16];
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase            <= IDLE;
             stage            <= COLLECT;
+            engine           <= ENGINE_IDLE;
             gain_mode        <= 1'b0;
             count_edges      <= 6'd0;
             words            <= 5'd0;
-            sum_low          <= 14'd0;
-            sum_high         <= 14'd0;
+            sum_total        <= '0;
+            sum_difference   <= '0;
             set_code         <= 14'd0;
             gain             <= 14'd0;
             band             <= 5'd16;
@@ -228,11 +259,15 @@ module pll_calibration (
             drift_high       <= '0;
             coarse_step      <= '0;
             drift16          <= '0;
-            drift48          <= '0;
             denominator      <= '0;
-            overflow         <= '0;
-            iteration        <= 5'd0;
+            lane_step        <= 5'd0;
+            product_step     <= 5'd0;
+            pending          <= 16'd0;
+            residue_size     <= 17'd0;
+            residue_negative <= 1'b0;
+            normalising      <= 1'b0;
             term_index       <= 2'd0;
+            coefficient      <= 2'd0;
             preset           <= CODE_MID;
             band_step        <= 12'd0;
             count            <= 5'd0;
@@ -241,8 +276,8 @@ module pll_calibration (
             load             <= 1'b0;
             load_code        <= CODE_MID;
             offset_sign      <= 1'b0;
-            offset_remainder <= 20'd0;
-            offset           <= 5'd0;
+            word_error       <= '0;
+            offset_lane      <= '0;
             fail             <= 4'd0;
             previous         <= 10'd0;
             difference       <= '0;
@@ -253,23 +288,24 @@ module pll_calibration (
             sum_b            <= '0;
             taken            <= 7'd0;
             drift            <= '0;
-            for (int i = 0; i < 6; i++) begin
-                numerator[i] <= '0;
-                remainder[i] <= '0;
-                quotient[i]  <= '0;
-            end
+            for (int i = 0; i < 3; i++)
+                lane[i] <= '0;
             for (int i = 0; i < 4; i++) begin
-                residue[i] <= '0;
+                product[i] <= '0;
                 terms[i]   <= '0;
             end
         end else begin
             load <= 1'b0;
 
             if (abort) begin
-                phase    <= IDLE;
-                div_hold <= 1'b1;
+                phase       <= IDLE;
+                engine      <= ENGINE_IDLE;
+                normalising <= 1'b0;
+                div_hold    <= 1'b1;
             end else if (start) begin
-                fail      <= 4'd0;
+                fail        <= 4'd0;
+                engine      <= ENGINE_IDLE;
+                normalising <= 1'b0;
                 gain_mode <= from_gain;
                 band_step <= band_step_in;
                 if (from_gain) begin
@@ -283,25 +319,29 @@ module pll_calibration (
                     load      <= 1'b1;
                     load_code <= CODE_LOW;
                     restart();
+                    clear_products();
                 end else begin
-                    count       <= count_start;
-                    div_trim    <= count_start;
-                    phase       <= NORM_LOW;
-                    div_hold    <= 1'b1;
-                    count_edges <= 6'd0;
-                    words       <= 5'd0;
-                    sum_low     <= 14'd0;
-                    sum_high    <= 14'd0;
-                    band        <= 5'd16;
+                    count          <= count_start;
+                    div_trim       <= count_start;
+                    phase          <= NORM_LOW;
+                    div_hold       <= 1'b1;
+                    count_edges    <= 6'd0;
+                    words          <= 5'd0;
+                    sum_total      <= '0;
+                    sum_difference <= '0;
+                    band           <= 5'd16;
                 end
             end else begin
+                engine_step();
+
                 case (phase)
                     NORM_LOW, NORM_HIGH: begin
                         if (count_edges >= 6'(NORM_DROP) && dout_valid) begin
+                            sum_total <= sum_total + 15'(dout);
                             if (phase == NORM_LOW)
-                                sum_low <= sum_low + 14'(dout);
+                                sum_difference <= sum_difference - 15'(dout);
                             else
-                                sum_high <= sum_high + 14'(dout);
+                                sum_difference <= sum_difference + 15'(dout);
                             words <= words + 5'd1;
                             if (words == 5'(NORM_WORDS - 1)) begin
                                 if (phase == NORM_LOW)
@@ -318,11 +358,11 @@ module pll_calibration (
                     end
 
                     NORM_CHECK: begin
-                        set_code <= 14'(({1'b0, sum_low} + {1'b0, sum_high}) >> 1);
-                        gain     <= sum_high - sum_low;
-                        if (sum_high <= sum_low)
+                        set_code <= 14'(sum_total >> 1);
+                        gain     <= 14'(sum_difference);
+                        if (sum_difference <= 0)
                             fail_with(4'b0001);
-                        else if (sum_high - sum_low < 14'(GAIN_MIN) || sum_high - sum_low > 14'(GAIN_MAX))
+                        else if (sum_difference < 15'(GAIN_MIN) || sum_difference > 15'(GAIN_MAX))
                             fail_with(4'b0010);
                         else begin
                             phase     <= SEARCH;
@@ -339,6 +379,8 @@ module pll_calibration (
                     end
 
                     SEARCH, SEARCH_EDGE, GAIN_LOW, GAIN_HIGH: begin
+                        if (phase == GAIN_LOW || phase == GAIN_HIGH)
+                            product_step_next();
                         if (stage != READY)
                             drift_step();
                         else if (phase == SEARCH) begin
@@ -379,9 +421,8 @@ module pll_calibration (
                             load_code <= CODE_HIGH;
                             restart();
                         end else begin
-                            drift48   <= drift;
-                            phase     <= SCALE;
-                            iteration <= 5'd0;
+                            denominator <= 35'(drift) - 35'(drift16);
+                            phase       <= SCALE;
                         end
                     end
 
@@ -396,72 +437,38 @@ module pll_calibration (
                             load        <= 1'b1;
                             load_code   <= CODE_LOW;
                             restart();
+                            clear_products();
                         end
                     end
 
                     SCALE: begin
-                        if (iteration == 5'd0) begin
-                            denominator  <= 35'(drift48) - 35'(drift16);
-                            numerator[0] <= 52'(magnitude16) << 11;
-                            numerator[1] <= 52'(coarse_step) << 14;
-                            numerator[2] <= 52'(alpha_acquire) + (52'(alpha_acquire) << 2);
-                            numerator[3] <= 52'(rho_acquire) + (52'(rho_acquire) << 2);
-                            numerator[4] <= 52'(alpha_track) + (52'(alpha_track) << 2);
-                            numerator[5] <= 52'(rho_track) + (52'(rho_track) << 2);
-                            iteration    <= 5'd1;
-                        end else if (denominator <= 0)
+                        if (denominator <= 0)
                             fail_with(4'b1000);
                         else begin
-                            // times 273 after the 5 above: 1365 = 64 (64^2 - 1) / 6 / 32
-                            for (int i = 2; i < 6; i++)
-                                numerator[i] <= (numerator[i] + (numerator[i] << 4) + (numerator[i] << 8)) << 8;
+                            lane[0]   <= LANE_BITS'(magnitude16) << 11;
+                            lane[1]   <= LANE_BITS'(product[0]) << 8;
+                            lane[2]   <= LANE_BITS'(product[1]) << 8;
+                            lane_step <= 5'd0;
+                            engine    <= FIRST_PASS;
                             phase     <= DIVIDE;
-                            iteration <= 5'd0;
                         end
                     end
 
+                    // The first pass's turn gives the preset, and the realignment starts while the
+                    // second pass and the normaliser run.
                     DIVIDE: begin
-                        for (int i = 0; i < 6; i++) begin
-                            if (iteration == 5'd0) begin
-                                remainder[i] <= 37'(numerator[i] >> QUOTIENT_BITS);
-                                overflow[i]  <= (numerator[i] >> QUOTIENT_BITS) >= 52'(denominator);
-                                quotient[i]  <= 16'd0;
-                            end else begin
-                                remainder[i] <= subtract[i] ? shifted[i] - 37'(denominator) : shifted[i];
-                                quotient[i]  <= quotient_next[i];
-                            end
-                        end
-                        if (iteration == 5'(QUOTIENT_BITS)) begin
-                            if (preset_wide < 0 || preset_wide > 18'sd4095)
+                        if (engine == FIRST_PASS && lane_step == 5'(LANE_STEPS)) begin
+                            if (!preset_ok)
                                 fail_with(4'b0100);
                             else begin
-                                preset <= 12'(preset_wide);
-                                if (!gain_mode)
-                                    band_step <= result[1] > 16'd4095 ? 12'd4095 : 12'(result[1]);
-                                for (int i = 0; i < 4; i++) begin
-                                    residue[i] <= 18'(result[i + 2]);
-                                    terms[i]   <= 18'd0;
-                                end
-                                term_index <= 2'd0;
-                                phase      <= NORMALISE;
+                                preset      <= preset_next;
+                                phase       <= REALIGN_HOLD;
+                                load        <= 1'b1;
+                                load_code   <= preset_next;
+                                div_hold    <= 1'b1;
+                                count_edges <= 6'd0;
                             end
-                        end else
-                            iteration <= iteration + 5'd1;
-                    end
-
-                    NORMALISE: begin
-                        for (int i = 0; i < 4; i++) begin
-                            residue[i] <= residue_next[i];
-                            terms[i]   <= terms_next[i];
                         end
-                        if (term_index == 2'd2) begin
-                            phase       <= REALIGN_HOLD;
-                            load        <= 1'b1;
-                            load_code   <= preset;
-                            div_hold    <= 1'b1;
-                            count_edges <= 6'd0;
-                        end else
-                            term_index <= term_index + 2'd1;
                     end
 
                     REALIGN_HOLD, REALIGN_HOLD_AGAIN: begin
@@ -470,35 +477,48 @@ module pll_calibration (
                             count_edges <= 6'd0;
                             if (phase == REALIGN_HOLD)
                                 phase <= REALIGN_WAIT;
-                            else
+                            else if (engine == ENGINE_DONE)
                                 phase <= DONE;
+                            else
+                                phase <= FINISH;
                         end else
                             count_edges <= count_edges + 6'd1;
                     end
 
                     REALIGN_WAIT: begin
                         if (count_edges >= 6'(REALIGN_DROP) && dout_valid) begin
-                            offset_sign      <= word_error < 0;
-                            offset_remainder <= (20'(word_size) << 5) + 20'(gain >> 1);
-                            offset           <= 5'd0;
-                            phase            <= REALIGN_DIVIDE;
+                            word_error <= 16'({dout, 4'd0}) - 16'(set_code);
+                            phase      <= REALIGN_SCALE;
                         end
                         if (count_edges != 6'd63)
                             count_edges <= count_edges + 6'd1;
                     end
 
+                    REALIGN_SCALE: begin
+                        offset_sign <= word_error < 0;
+                        offset_lane <= word_error < 0 ? 22'(gain >> 1) - error_scaled : 22'(gain >> 1) + error_scaled;
+                        count_edges <= 6'd0;
+                        phase       <= REALIGN_DIVIDE;
+                    end
+
                     // A late DIV edge (DOUT above the set code) needs a smaller count.
                     REALIGN_DIVIDE: begin
-                        if (offset_remainder >= 20'(gain) && offset != 5'(OFFSET_LIMIT)) begin
-                            offset_remainder <= offset_remainder - 20'(gain);
-                            offset           <= offset + 5'd1;
-                        end else begin
+                        if (count_edges == 6'(OFFSET_STEPS)) begin
                             count       <= offset_sign ? count + offset : count - offset;
                             div_trim    <= offset_sign ? count + offset : count - offset;
                             div_hold    <= 1'b1;
                             count_edges <= 6'd0;
                             phase       <= REALIGN_HOLD_AGAIN;
+                        end else begin
+                            offset_lane <= {offset_subtract ? offset_difference[15:0] : offset_shifted,
+                                            offset_lane[4:0], offset_subtract};
+                            count_edges <= count_edges + 6'd1;
                         end
+                    end
+
+                    FINISH: begin
+                        if (engine == ENGINE_DONE)
+                            phase <= DONE;
                     end
 
                     default: ;
@@ -508,9 +528,80 @@ module pll_calibration (
     end
 
     task automatic fail_with(input logic [3:0] flag);
-        phase    <= FAILED;
-        fail     <= flag;
-        div_hold <= 1'b1;
+        phase       <= FAILED;
+        engine      <= ENGINE_IDLE;
+        normalising <= 1'b0;
+        fail        <= flag;
+        div_hold    <= 1'b1;
+    endtask
+
+    task automatic clear_products();
+        product_step <= 5'd0;
+        for (int i = 0; i < 4; i++)
+            product[i] <= '0;
+    endtask
+
+    task automatic product_step_next();
+        if (product_busy) begin
+            product[product_gear] <= (product[product_gear] << 2) + 27'(product_input);
+            product_step          <= product_step + 5'd1;
+        end
+    endtask
+
+    task automatic take_residue(input logic [15:0] quotient, input logic [1:0] index);
+        residue_size     <= 17'(quotient);
+        residue_negative <= 1'b0;
+        coefficient      <= index;
+        term_index       <= 2'd0;
+        normalising      <= 1'b1;
+    endtask
+
+    // ARITHMETIC ENGINE
+    task automatic engine_step();
+        if (engine == FIRST_PASS || engine == SECOND_PASS) begin
+            if (lane_step == 5'(LANE_STEPS)) begin
+                lane_step <= 5'd0;
+                if (engine == FIRST_PASS) begin
+                    lane[0] <= LANE_BITS'(coarse_step) << 14;
+                    lane[1] <= LANE_BITS'(product[2]) << 8;
+                    lane[2] <= LANE_BITS'(product[3]) << 8;
+                    for (int i = 0; i < 4; i++)
+                        terms[i] <= 18'd0;
+                    pending <= result[2];
+                    take_residue(result[1], 2'd0);
+                    engine  <= SECOND_PASS;
+                end else begin
+                    if (!gain_mode)
+                        band_step <= result[0] > 16'd4095 ? 12'd4095 : 12'(result[0]);
+                    take_residue(result[1], 2'd2);
+                    engine <= LAST_TERMS;
+                end
+            end else begin
+                for (int i = 0; i < 3; i++)
+                    lane[i] <= {subtract[i] ? difference_lane[i][36:0] : shifted[i], lane[i][15:0], subtract[i]};
+                lane_step <= lane_step + 5'd1;
+            end
+        end
+
+        if (normalising) begin
+            if (!none) begin
+                residue_size          <= size_next;
+                residue_negative      <= residue_negative ^ upper;
+                terms[coefficient]    <= terms[coefficient] | (18'(term_field) << (6 * term_index));
+            end
+            if (term_index == 2'd2) begin
+                if (coefficient == 2'd0)
+                    take_residue(pending, 2'd1);
+                else if (coefficient == 2'd2)
+                    take_residue(result[2], 2'd3);
+                else begin
+                    normalising <= 1'b0;
+                    if (coefficient == 2'd3)
+                        engine <= ENGINE_DONE;
+                end
+            end else
+                term_index <= term_index + 2'd1;
+        end
     endtask
 
     task automatic restart();
