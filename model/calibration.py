@@ -402,7 +402,11 @@ class Calibration:
                 self.drift16 = self.drift
                 self.enter_gain(CODE_HIGH, GAIN_HIGH)
             else:
+                # The lanes load here and take their first step in SCALE, which checks the denominator.
                 self.denominator = self.drift - self.drift16
+                self.lanes = [abs(self.drift16) << 11, self.products[0] << 8, self.products[1] << 8]
+                self.lane_step = 0
+                self.engine = FIRST_PASS
                 self.phase = SCALE
 
         elif phase == SEARCH_CHOOSE:
@@ -419,9 +423,6 @@ class Calibration:
             if self.denominator <= 0:
                 self.fail_with(FAIL_OSCILLATOR)
             else:
-                self.lanes = [abs(self.drift16) << 11, self.products[0] << 8, self.products[1] << 8]
-                self.lane_step = 0
-                self.engine = FIRST_PASS
                 self.phase = DIVIDE
 
         elif phase == DIVIDE:

@@ -137,16 +137,25 @@ module pll_calibration (
     assign bit_next   = bit_index - 3'd1;
 
     // BAND CHOICE
-    logic signed [34:0] pair_step;
-    logic        [34:0] low_size, high_size;
-
+    // |low| <= |high| from the sum and the difference of the two drifts and their signs, so
+    // that no magnitude is formed ahead of a compare.
+    logic signed [34:0] pair_step, pair_sum;
     logic signed [34:0] low_wide, high_wide;
+    logic               low_nearer;
 
     assign low_wide  = drift_low;
     assign high_wide = drift_high;
     assign pair_step = high_wide - low_wide;
-    assign low_size  = low_wide < 0 ? -low_wide : low_wide;
-    assign high_size = high_wide < 0 ? -high_wide : high_wide;
+    assign pair_sum  = high_wide + low_wide;
+
+    always_comb begin
+        case ({drift_low[33], drift_high[33]})
+            2'b10:   low_nearer = pair_sum >= 0;
+            2'b00:   low_nearer = pair_step >= 0;
+            2'b11:   low_nearer = pair_step <= 0;
+            default: low_nearer = pair_sum <= 0;
+        endcase
+    end
 
     // GEAR PRODUCTS
     // Each gear is multiplied by 1365 = 0b10101010101 in six shift-and-add steps while the
@@ -421,7 +430,13 @@ module pll_calibration (
                             load_code <= CODE_HIGH;
                             restart();
                         end else begin
+                            // The lanes load here and take their first step in SCALE, which checks the denominator.
                             denominator <= 35'(drift) - 35'(drift16);
+                            lane[0]     <= LANE_BITS'(magnitude16) << 11;
+                            lane[1]     <= LANE_BITS'(product[0]) << 8;
+                            lane[2]     <= LANE_BITS'(product[1]) << 8;
+                            lane_step   <= 5'd0;
+                            engine      <= FIRST_PASS;
                             phase       <= SCALE;
                         end
                     end
@@ -431,7 +446,7 @@ module pll_calibration (
                             fail_with(4'b0100);
                         else begin
                             coarse_step <= 35'(pair_step);
-                            band        <= (low_size <= high_size) ? found : found + 5'd1;
+                            band        <= low_nearer ? found : found + 5'd1;
                             phase       <= GAIN_LOW;
                             div_hold    <= 1'b0;
                             load        <= 1'b1;
@@ -444,14 +459,8 @@ module pll_calibration (
                     SCALE: begin
                         if (denominator <= 0)
                             fail_with(4'b1000);
-                        else begin
-                            lane[0]   <= LANE_BITS'(magnitude16) << 11;
-                            lane[1]   <= LANE_BITS'(product[0]) << 8;
-                            lane[2]   <= LANE_BITS'(product[1]) << 8;
-                            lane_step <= 5'd0;
-                            engine    <= FIRST_PASS;
-                            phase     <= DIVIDE;
-                        end
+                        else
+                            phase <= DIVIDE;
                     end
 
                     // The first pass's turn gives the preset, and the realignment starts while the

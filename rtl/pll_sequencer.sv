@@ -129,7 +129,8 @@ module pll_sequencer #(
     logic        attempt, cold, refresh;
     logic [6:0]  rail_count, rail_count_next;
     logic        rail_high;
-    logic [11:0] sum_low, sum_high, sum_high_next;
+    logic        [12:0] sum_total, sum_total_next;
+    logic signed [12:0] sum_difference, sum_difference_next;   // high words less low words
 
     assign state       = state_q;
     assign calibrating = state_q == CALIBRATE;
@@ -151,7 +152,9 @@ module pll_sequencer #(
     assign code_up   = {1'b0, integ_code} + {1'b0, force_band_step};
 
     // WAKE REFRESH SUMS
-    assign sum_high_next = sum_high + 12'(dout);
+    // Kept as total and difference, so the last word needs one sum before the set code and gain.
+    assign sum_total_next      = sum_total + 13'(dout);
+    assign sum_difference_next = sum_difference + 13'(dout);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -164,8 +167,8 @@ module pll_sequencer #(
             refresh          <= 1'b0;
             rail_count       <= 7'd0;
             rail_high        <= 1'b0;
-            sum_low          <= 12'd0;
-            sum_high         <= 12'd0;
+            sum_total        <= 13'd0;
+            sum_difference   <= 13'd0;
             coarse           <= 5'(PRESET_BAND);
             set_code         <= 14'd0;
             force_gain       <= 14'd0;
@@ -283,8 +286,8 @@ module pll_sequencer #(
                                 load      <= 1'b1;
                                 refresh   <= wake_refresh;
                                 cold      <= 1'b0;
-                                sum_low   <= 12'd0;
-                                sum_high  <= 12'd0;
+                                sum_total      <= 13'd0;
+                                sum_difference <= 13'd0;
                                 tracking  <= 1'b0;
                                 use_poles <= 1'b0;
                                 integrate <= 1'b0;
@@ -354,15 +357,18 @@ module pll_sequencer #(
                         if (edge_next >= 4'(WAKE_DIV))
                             div_hold <= 1'b0;
                         if (refresh && dout_valid && edge_next >= 4'(REFRESH_LOW)
-                                && edge_next < 4'(REFRESH_LOW + REFRESH_WORDS))
-                            sum_low <= sum_low + 12'(dout);
+                                && edge_next < 4'(REFRESH_LOW + REFRESH_WORDS)) begin
+                            sum_total      <= sum_total_next;
+                            sum_difference <= sum_difference - 13'(dout);
+                        end
                         if (refresh && dout_valid && edge_next >= 4'(REFRESH_HIGH)
                                 && edge_next < 4'(REFRESH_HIGH + REFRESH_WORDS)) begin
-                            sum_high <= sum_high_next;
+                            sum_total      <= sum_total_next;
+                            sum_difference <= sum_difference_next;
                             if (edge_next == 4'(REFRESH_HIGH + REFRESH_WORDS - 1)) begin
-                                if (sum_high_next > sum_low) begin
-                                    set_code   <= 14'({1'b0, sum_low} + {1'b0, sum_high_next}) << 1;
-                                    force_gain <= 14'(sum_high_next - sum_low) << 2;
+                                if (sum_difference_next > 0) begin
+                                    set_code   <= 14'(sum_total_next) << 1;
+                                    force_gain <= 14'(12'(sum_difference_next)) << 2;
                                 end else
                                     flag_set <= 6'b000001;
                             end
