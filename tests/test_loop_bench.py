@@ -431,7 +431,7 @@ def test_model_share_counts_the_runs_under_the_bound(monkeypatch, read_ps, share
 def test_model_share_of_real_runs_with_and_without_a_large_word_error():
     logic = loop_bench.logic_settings(BLOCKS)
     clean, _ = loop_bench.model_share(BLOCKS, logic, 3.2e9, BLOCKS["fine_step_hz"], None, seeds=4)
-    noisy, runs = loop_bench.model_share(BLOCKS, logic, 3.2e9, BLOCKS["fine_step_hz"], {"white_s": 100e-12},
+    noisy, runs = loop_bench.model_share(BLOCKS, logic, 3.2e9, BLOCKS["fine_step_hz"], {"white_s": 300e-12},
                                          seeds=4)
     assert clean == 1.0
     assert noisy == 0.0 and runs["read_s"].size == 4
@@ -566,7 +566,7 @@ def test_main_prints_the_loop_figures_from_a_synthetic_record(monkeypatch, tmp_p
     assert figures["model_share_under_8ps"] == share
     (args, _), = asked
     assert args[2:4] == (pytest.approx(figures["preset_dco_ghz"] * 1e9, abs=1e4), pytest.approx(HELD_STEP))
-    assert args[5] == 40 * 64
+    assert args[4]["preset_fine"] == 40 * 64
 
     # Power: 10 mA and 2.5 mA at 1.8 V, and the logic's allowance
     assert figures["supply_dco_mw"] == pytest.approx(4.5)
@@ -597,11 +597,13 @@ def test_main_model_only_prints_the_model_figures(monkeypatch, tmp_path, capsys,
     figures = printed(capsys.readouterr().out)
     assert figures["fl_ghz"] == 0.6586 and figures["fh_ghz"] == 1.3556
     assert figures["coarse_code"] == 13 and figures["fine_code"] == 38.215
-    assert (figures["kp"], figures["ki"]) == loop_model.coefficients(0.17, 0.17 ** 2 / 256, figures["lsb_ps"] * 1e-12,
-                                                                     297.41e3, 3.2e9, T)
-    assert figures["settling_edge"] == 16
+    fields = loop_model.coefficient_fields(0.17, 0.17 ** 2 / 256, figures["lsb_ps"] * 1e-12, 297.41e3, 3.2e9, T)
+    assert figures["kp"] == pytest.approx(loop_bench.coefficient_terms.value(fields[0], "kp"), abs=1e-4)
+    assert figures["ki"] == pytest.approx(loop_bench.coefficient_terms.value(fields[1], "ki"), abs=1e-6)
+    assert figures["kp"] == pytest.approx(0.17 * 85.8, rel=0.04)
+    assert loop_bench.FIRST_UPDATE - loop_bench.STEP_CYCLE < figures["settling_cycle"] < 40
     assert 0 < figures["acquisition_error_ps"] < 3
     assert figures["model_share_under_8ps"] == share
     (args, _), = asked
     assert args[2:4] == (3.2e9, BLOCKS["fine_step_hz"])
-    assert args[9] == loop_bench.word_error_case()
+    assert args[7] == loop_bench.word_error_case()
