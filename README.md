@@ -32,10 +32,14 @@ The analog part is the `pll` subcircuit (`circuits/pll.spice`). Its logic is `pl
 
 | Logic pin | Direction | Description |
 | --- | --- | --- |
-| `clk`, `rst_n`, `standby` | in | REF, asynchronous reset, standby request |
-| `preset_coarse`, `preset_fine`, `set_code` | in | preset band, 6.6 fine code and the converter's set code in 1/16 codes |
-| `kp`, `ki`, `iir_k` | in | proportional and integral gains and the pole coefficient (8 passes the error through) |
-| `lock` | out | the filtered error has stayed within one code for 64 cycles |
+| `clk`, `rst_n`, `standby` | in | REF, asynchronous reset (released on the second REF edge after it), standby request |
+| `reg_write`, `reg_address`, `reg_wdata`, `reg_rdata` | in, in, in, out | register port, 32-bit data; the map is in `doc/registers.md` |
+| `div_trim` | out | the divider's count for the next release |
+| `lock` | out | the second pole's output has stayed within one code for 64 cycles in tracking |
+
+From reset the logic waits for the bias, normalises the converter, searches the band, measures
+the oscillator's gain, scales both gears' coefficients and learns the divider's count, then
+acquires, shifts gear and reports lock. Standby keeps every code, and a wake starts from them.
 
 ```
  REF 100 MHz --+---------------------------> logic clock
@@ -156,10 +160,12 @@ make          # builds the logic for simulation
 make check    # pytest, then `signoff run` on every configuration in signoff/
 ```
 
-pytest keeps two listed misses, expected failures that do not fail CI:
+pytest keeps four listed misses, expected failures that do not fail CI:
 
 | Test | Miss |
 | --- | --- |
+| `tests/test_calibration.py::test_calibration_finds_band_code_and_count[noisy]` | with 0.6 code of converter noise the band step comes out 9.5 % off against 6 % |
+| `tests/test_loop_seeded.py::test_seeded_start_phases_with_the_measured_word_error[15.45...]` | at the low end of the band choice 98 of 100 seeded starts stay under 8 ps against 99 |
 | `tests/test_loop.py::test_acquisition_gear_peaks_about_2_db` | at the converter's real timing the plan's first acquisition gear peaks by 7.1 dB (`doc/notes/acquisition-peaking.md`) |
 | `tests/test_tdc_bench.py::test_inband_noise_of_ideal_shaped_quantization` | over 256-sample records the in-band noise estimator reads 0.24 ps where ideal shaped quantization gives 0.032 ps, so the printed in-band noise is pessimistic (`doc/notes/tdc-inband-estimator.md`) |
 
@@ -182,7 +188,7 @@ These make targets run longer sweeps outside CI and record their results in `run
 
 The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library), Icarus Verilog,
 Yosys, OpenROAD with OpenROAD-flow-scripts, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
-NumPy, SciPy, Matplotlib and pytest, and `signoff`, the sign-off command. `.ci/run` installs
+NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`, the sign-off command. `.ci/run` installs
 the Python packages of `requirements.txt` into a virtual environment of its own in `build/venv`,
 because a system Python may refuse `pip install`, and puts it first on `PATH` for the benches. `signoff` judges every
 figure against the specification's limits in `signoff/pll.limits.toml` (an equal copy of the
@@ -194,9 +200,9 @@ built yet, are listed in `signoff/pending`, which CI prints.
 | Folder | Contents |
 | --- | --- |
 | `circuits/` | one SPICE subcircuit a block, and the parents `dco`, `tdc` and `pll` |
-| `rtl/` | the loop logic in SystemVerilog, and its co-simulation shell |
+| `rtl/` | the logic in SystemVerilog (registers, sequencer, calibration, lock detection, datapath) and its co-simulation shell |
 | `benches/` | the bench commands that `signoff` runs |
-| `model/` | measurement code, the converter's cancellation filter, the bit-exact logic mirror and the phase-domain loop model |
+| `model/` | measurement code, the converter's cancellation filter, the bit-exact mirrors of the logic's modules, the plant (converter, oscillator, divider) and the phase-domain loop model |
 | `flow/` | the OpenROAD flow script and constraints of the logic |
 | `tests/` | pytest, with `cases/` written here and `fixtures/` from elsewhere |
 | `doc/` | design review, notes on design failures, plots |
