@@ -42,8 +42,8 @@ export DONT_USE_CELLS += \
     sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__xnor3_2 sky130_fd_sc_hd__xnor3_4
 
 # FLOORPLAN AND REPAIR
-export CORE_UTILIZATION  = 35
-export PLACE_DENSITY     = 0.55
+export CORE_UTILIZATION  = 25
+export PLACE_DENSITY     = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
