@@ -26,22 +26,24 @@ in the project yet, and the case stands on the open-items list (``signoff/pendin
        integrator, acquisition alpha stays at or below 0.25 with rho = alpha^2/4, and the loop bench
        starts from 100 ps for 0.6 us.
      - Integrator freeze: RTL and its bit-exact mirror, compared in ``tests/``. Loop bench
-       (``loop``) for lock_typical. Model step cases from 300 ps and the band-keeping case of the
-       logic bench: not built yet.
+       (``loop``) for lock_typical. The logic bench's band-keeping case with the lock code at 13
+       and 51 units passes at tt, ss and ff; model step cases in ``tests/test_datapath_loop.py``.
    * - 2
      - Cold lock starts acquisition from the free-running phase left by the open-loop band search,
        anywhere in +-5 ns and up to 5.3 MHz off, and needs 8.3 us against 6 us.
      - high
      - Divider realignment after the band search, and an oscillator-gain measurement that presets
        the integrator. The budget is then 4.6 us.
-     - Not built yet (sequencer, model.cold_lock_us).
+     - Realignment and gain preset built; the logic bench's search ending at the window's edge fails
+       (the learned count is 600 to 800 ps off). model.cold_lock_us: not built yet.
    * - 3
      - On wake the first divider edge carries the logic flip-flop's clock-to-output and up to one
        DCO period, 300 to 500 ps in all, and relock takes 1.07 to 1.47 us against 1 us.
      - high
      - Integrator freeze, divider release retimed by the DCO and trimmed in whole DCO cycles, a
        16-cycle gear-shift window. The budget is then 0.81 us.
-     - Not built yet (standby, wake and model.relock_us).
+     - Wake built; the logic bench's wake-phase sweep fails on the learned count. model.relock_us:
+       not built yet.
    * - 4
      - The stage-2 counter and phase register were sampled as QE1 closed. The last ring edge can
        land just before, and the ripple counter needs about 150 ps, so 15 to 25 % of samples read
@@ -91,15 +93,15 @@ in the project yet, and the case stands on the open-items list (``signoff/pendin
      - high
      - Refresh NL and NH at every wake and periodically in lock by forcing TIN for single cycles
        while the filter holds. A drift case in the model.
-     - Not built yet (normalisation and standby).
+     - Normalisation and standby built (``tests/test_calibration.py``, ``tests/test_pll_logic.py``).
    * - 11
      - In tracking, drift asks for a fine code beyond 63 while the integrator sits just below its
        rail. The clamped sum freezes the integrator there, so the band-step rule never sees a rail.
      - high
      - In tracking, clamp the integrator at its own rail instead of freezing it on the clamped sum,
        and offset it by one coarse step at a band step.
-     - Not built yet (tracking gear and band step). The first loop freezes on the clamped sum in
-       the acquisition gear alone.
+     - Tracking clamp and band step built; the logic bench's band-step case passes at tt and ss and
+       fails at ff (open item ``case_freeze_at_band_step``).
    * - 12
      - The divider's hold alone cannot trim realignment in DCO cycles, so the assumed +-0.2 ns
        landing is not reached and relock overruns.
@@ -201,21 +203,24 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - high
      - Acquisition without poles at a latency of 2, tracking with its poles as pipeline stages at
        a latency of 4, a table decode, coefficients of at most three signed powers of two.
-     - Not built yet (the datapath of the logic). flow_slack_slow and flow_slack_fast stay open.
+     - Datapath rebuilt (three stages, shift terms, prefix adders); after synthesis the PI stage
+       misses by 0.15 ns at ss. flow_slack_slow and flow_slack_fast stay open.
    * - 22
      - With the integrator freeze removed from the Python mirror alone, every loop test still
        passed.
      - medium
      - Model and RTL tests of steps of 300 ps and +-4 ns in acquisition, with limits on settling
        and on cycles at a rail.
-     - Not built yet. The planted RTL fault ``integrator_not_frozen`` is caught.
+     - Acquisition steps of 300 ps and +-4 ns in ``tests/test_datapath_loop.py``, on the mirror and
+       replayed into the RTL. The planted RTL fault ``integrator_not_frozen`` is caught.
    * - 23
      - Presets loaded only through asynchronous set and clear at reset, the forcing outputs were
        tied low and ``lock`` never cleared, so a sequencer would have nothing to drive.
      - medium
      - Synchronous loads on every state that the sequencer sets, and the sequencer, calibration,
        lock detection and registers as modules with their own mirrors.
-     - Not built yet (sequencer).
+     - Synchronous loads, sequencer, calibration, lock detection and registers with their mirrors,
+       compared in ``tests/``; reset test in the ``logic`` bench.
    * - 24
      - One 256-sample record cannot decide the shaping row: the ideal converter at the measured
        fL and fH scores 33.6 +- 3.6 dB/decade over 60 seeds, and 29.0 with the bench's seed.
@@ -297,7 +302,8 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
        waited a median of 20 cycles and up to 231 for 16 quiet ones.
      - high
      - The window reads the second pole's output in both gears.
-     - Not built yet (gear shift).
+     - The shift reads the second pole's output; the logic bench's window case passes at every
+       corner (25 cycles with the pipeline).
    * - 34
      - With TIN low, QE1 lasts up to 2/fL, so the words arrive at least 4.8 ns after REF at ss.
      - medium
@@ -343,19 +349,20 @@ faults between its parts. Rows 16 to 43 continue the numbering of the table abov
      - high
      - The model is extended with the logic as far as its bench needs, and the bench reads three
        parameter sets from ``tests/cases/``, each naming the run that made it.
-     - Not built yet (logic bench).
+     - The logic bench reads its parameter sets from ``tests/cases/logic_*.json``.
    * - 41
      - Measuring NL and NH again at every wake over 16 forced cycles each way costs 0.32 us that
        the relock budget did not have.
      - high
      - Four forced cycles each way while the DCO starts.
-     - Not built yet (normalisation and wake).
+     - Wake refresh of 4 forced cycles each way built (``tests/test_pll_logic.py``).
    * - 42
      - A realignment count set for each corner would pass every bench while a real part relocks
        from 0.45 ns off.
      - high
      - The count is learned at cold lock and kept with the codes.
-     - Not built yet (realignment).
+     - The count is learned at cold lock and kept; it lands 600 to 800 ps off in the logic bench
+       (open item ``case_realignment_trim``).
    * - 43
      - CI passed or failed by load: a clean clone failed after 71 minutes where the landing had
        passed in 66, with oscillator runs stalled beside the mismatch samples, the loop, the
@@ -448,40 +455,43 @@ was read once more. Rows 44 to 60 continue the numbering.
      - high
      - Three registered stages, acquisition at latency 3 (alpha about 0.17, 6.4 MHz, 1.7 dB),
        tracking at 5, and an input delay of -max 6.0 and -min 0.15 ns on every converter word.
-     - Not built yet (logic datapath); ``flow_slack_slow`` and ``flow_slack_fast`` stay open.
+     - Three-stage datapath built, input delay 6.1 ns; ``flow_slack_slow`` and ``flow_slack_fast``
+       stay open.
    * - 50
      - The model clamped TIN to the reference period where the circuit wraps, so a band search
        that fails on silicon passes the bench whenever the oscillator is over 100 MHz off.
      - high
      - TIN in the model is the time to the first DIV edge after REF, and calibration sums
        per-cycle differences wrapped to +-5 ns.
-     - Not built yet (band search and logic bench).
+     - TIN wraps in the plant model; calibration sums wrapped differences (``tests/test_calibration.py``).
    * - 51
      - At the specification's 20 % overlap the lock code lands at 32 +- 26, and a band step by the
        nominal coarse step lands 5 MHz off.
      - medium
      - The coarse step is taken from the two drifts that bracket the search's last decision.
-     - Not built yet (band search).
+     - Built; the logic bench's searches at the band ends and midway pass.
    * - 52
      - The search drove the band register directly, so a standby mid-search kept a trial band,
        and a later write to the realignment count's start value replaced the learned one.
      - medium
      - Calibration in working registers committed together at lock, and the learned count in a
        read-only status register.
-     - Not built yet (calibration and registers).
+     - Working registers committed at lock; the logic bench's standby at each of 7 cold-lock steps
+       passes at every corner.
    * - 53
      - The relock timeline was 0.1 us short, and at latency 3 relock reaches about 0.92 us of
        1 us.
      - medium
      - DIV released at the fourth wake edge, with the converter refresh running beside it.
-     - Not built yet (normalisation and model.relock_us).
+     - Wake timeline built (first update from conversion 13 with the refresh); model.relock_us: not
+       built yet.
    * - 54
      - The flow took 65 to 95 CPU minutes against 30 in the plan, from the multipliers and the
        density that timing repair raised.
      - medium
      - The rebuilt datapath, a synthesis cell count printed by the logic bench, one addressed
        register port, and the flow's padding settings.
-     - Not built yet (logic datapath); the flow bench's CPU time is in the README.
+     - No multiplier remains; the logic bench prints the synthesis cell count (20,545).
    * - 55
      - The CI budget of 60 minutes cannot hold the loop on transistors (about 85,000 time points
        at 40 to 50 ms), and each run spent about a minute reading the whole standard-cell
@@ -558,7 +568,7 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
      - ``model.relock_us`` swept over the kept-code drift (wake drift, a supply step through the
        pushing, a temperature step), the tolerance stated in the datasheet, and a drift fit at
        the kept code or a small relock integral gain if the tolerance must grow.
-     - Not built yet (relock in the model, logic bench). Open item ``case_relock_drift``.
+     - The logic bench's drifted wake fails at every corner. Open item ``case_relock_drift``.
    * - 62
      - A band-search drift taken as an end-to-end sum errs by 6.7 codes rms over 16 cycles at ss.
        A band step 4 units off then peaks at 56 ps and takes 3.4 us to return under 10 ps, with
@@ -566,7 +576,7 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
      - high
      - Drift and coarse step from least-squares slopes (0.4 code rms over 32 cycles), measured
        across the band pair that is stepped.
-     - Not built yet (band search). Open item ``case_band_search_slope``.
+     - Least-squares drift over 32 cycles built. Open item ``case_band_search_slope``.
    * - 63
      - The three-stage datapath misses by 1.95 ns after synthesis at ss, which leaves the flow 3
        to 5 ns short, and its input delay of 6.0 ns is under the 6.08 ns recorded for the
@@ -575,7 +585,8 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
      - The delta-sigma carry from the previous fraction and a parallel-prefix sum first (about
        4 ns, no latency), an input delay of at least 6.1 ns, and a fourth stage with
        rho = alpha^2/24 only as a fallback.
-     - Not built yet (datapath). Open items ``case_datapath_closes``, flow_slack_slow and
+     - Carry from the previous fraction, prefix adders and a 6.1 ns input delay built; the PI stage
+       still misses by 0.15 ns at ss. Open items ``case_datapath_closes``, flow_slack_slow and
        flow_slack_fast.
    * - 64
      - At ss one converter code is 18.6 fine units after normalisation, so a start at either end
@@ -593,7 +604,8 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
      - A valid bit on the committed set, a relock time-out that falls back to the gain preset or
        to cold lock, loss of lock armed from the first update, and register writes through
        shadow registers applied at wake or at the gear shift.
-     - Not built yet (sequencer and registers). Open item ``case_wake_without_valid_set``.
+     - Valid bit, relock time-out and shadow registers built; the logic bench's wake 20 units off
+       falls back and locks at every corner.
    * - 66
      - A clean clone with one extra job beside it failed: the ``dco`` bench at tt outran its 20
        minutes in three runs (14 CPU minutes alone), because the benches started side by side
