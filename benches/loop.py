@@ -253,7 +253,8 @@ def word(name, prefix, width, vdd):
 
 
 def ref_edges(ref_step, last_cycle):
-    """Source edges of REF: one a period from the wake edge, moved by ref_step from STEP_CYCLE."""
+    """Source edges of REF: RELEASE_EDGES before the wake edge, then one a period up to the edge
+    after last_cycle, moved by ref_step from STEP_CYCLE. Edge k of the array is cycle k - RELEASE_EDGES."""
     cycles = np.arange(-RELEASE_EDGES, last_cycle + 2)
     return FIRST_REF + cycles * PERIOD + np.where(cycles >= STEP_CYCLE, ref_step, 0.0)
 
@@ -433,7 +434,7 @@ def held_run(settings, workdir, logic, name, code):
     """One run woken like the loop with the logic's gains at 0, so the code stays at code."""
     vdd = settings["vdd"]
     edges = ref_edges(0.0, HELD_LAST_CYCLE)
-    end = edges[HELD_LAST_CYCLE] + 0.7 * PERIOD
+    end = edges[RELEASE_EDGES + HELD_LAST_CYCLE] + 0.7 * PERIOD
     table, cost = run_deck(settings, workdir / f"held_{name}", dict(logic, preset_fine=code), edges, end, held=True)
     cycles = cycle_table(table, vdd, HELD_LAST_CYCLE + 1)
     write_cycles(workdir / f"held_{name}.csv", cycles)
@@ -598,7 +599,7 @@ def main():
 
     # WHOLE LOOP
     edges = ref_edges(ref_step, LAST_CYCLE)
-    end = edges[LAST_CYCLE] + 0.7 * PERIOD
+    end = edges[RELEASE_EDGES + LAST_CYCLE] + 0.7 * PERIOD
     table, cost = run_deck(settings, workdir / "loop", logic, edges, end)
     cycles = cycle_table(table, vdd, LAST_CYCLE + 1)
     words = np.full(cycles["ref"].size, np.nan)

@@ -607,3 +607,19 @@ def test_main_model_only_prints_the_model_figures(monkeypatch, tmp_path, capsys,
     (args, _), = asked
     assert args[2:4] == (3.2e9, BLOCKS["fine_step_hz"])
     assert args[7] == loop_bench.word_error_case()
+
+
+def test_held_run_ends_after_its_last_cycle_and_wakes_after_the_reset_release(monkeypatch, tmp_path):
+    asked = {}
+
+    def run_deck(settings, workdir, logic, edges, end, held=False):
+        asked.update(edges=edges, end=end, held=held)
+        raise SimulationError("stop after the deck's timing")
+    monkeypatch.setattr(loop_bench, "run_deck", run_deck)
+    with pytest.raises(SimulationError, match="stop"):
+        loop_bench.held_run({"vdd": VDD}, tmp_path, {"preset_fine": 2048}, "fewer", 2048)
+    assert asked["held"]
+    wake = loop_bench.FIRST_REF
+    assert list(asked["edges"][:loop_bench.RELEASE_EDGES + 1]) == pytest.approx(
+        [wake - T * k for k in range(loop_bench.RELEASE_EDGES, -1, -1)])
+    assert asked["end"] == pytest.approx(wake + loop_bench.HELD_LAST_CYCLE * T + 0.7 * T)

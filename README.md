@@ -58,10 +58,15 @@ acquires, shifts gear and reports lock. Standby keeps every code, and a wake sta
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and estimated
 wire loads, ngspice 45) unless it says model; nothing is drawn or extracted yet. "CI" is the
-clean-clone `.ci/run` of commit 8a8d938, run with one extra single-core job beside it. Its
-sign-off table, what each bench printed and each run's wall time are in `runs/ci/`, written by
-`make ci-record`. The run before it, of commit 357c3a2 with the same circuits and benches, gave
-the same figures to the last digit (`runs/ci_run_357c3a2.log`). The tables of earlier CI runs are `runs/signoff_ci_table_*.md`.
+clean-clone `.ci/run` of commit 8a8d938, run with one extra single-core job beside it, for every
+row but the logic's. The logic was then rebuilt, and the clean-clone CI run of commit 19404d1
+(`runs/ci/`, with `make lock` beside it as the extra job) failed in 2,212 s: the loop bench's
+held runs ended two REF cycles early, because the REF edges before the logic's reset release
+shifted the index of the bench's edge list, so lock_typical, power and model_agreement gave no
+value there. The next commit fixes that index with a test; it has not been through CI. Every
+other row in that run gave the figures below, and its sign-off table, what each bench printed
+and each run's wall time are in `runs/ci/`, written by `make ci-record`. The tables of earlier
+CI runs are `runs/signoff_ci_table_*.md`, and the log of commit 357c3a2 is `runs/ci_run_357c3a2.log`.
 Rows still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
@@ -100,7 +105,8 @@ Rows still open are listed in `signoff/pending`.
 | Power of the whole IP in lock, both supplies plus 2 mW for the logic | 27.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW | same |
 | Model against transistors over the step response | 2.46 % (free-running model 11.30 %) | | | at most 20 % | same |
 | Logic outputs unknown after reset | 0 | | | 0 | CI, `logic` bench (Icarus) |
-| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -17.50 ns, -0.826 ns | | | 0, at least 0 (unmet), at least 0 (unmet) | CI, `flow` bench (stock OpenROAD flow with padded placement and the design's own global-route layers, sky130hd, 5 % derate) |
+| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -0.947 ns, 0.095 ns | | | 0, at least 0 (unmet), at least 0 | CI of 19404d1, `flow` bench (stock OpenROAD flow at 25 % utilisation with padded placement and the design's own global-route layers, sky130hd, 5 % derate) |
+| Logic bench: failed checks of 46 (cocotb around the plant model at tt, ss and ff), slack after synthesis at ss and ff | 18, -33.5 ns, -9.3 ns | | | 0 (unmet), at least 0 (unmet) | CI of 19404d1, `logic` bench |
 
 ## The loop on transistors
 

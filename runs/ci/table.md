@@ -1,4 +1,4 @@
-Written by `signoff run signoff/pll.toml` (spec/table.md) in the clean-clone CI run of commit 8a8d938, recorded by `make ci-record`.
+Written by `signoff run signoff/pll.toml` (spec/table.md) in the clean-clone CI run of commit 19404d1, recorded by `make ci-record`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -13,20 +13,20 @@ Written by `signoff run signoff/pll.toml` (spec/table.md) in the clean-clone CI 
 | integrated jitter, stretch target | at most 1.5 |  | ps |  |  |  | not measured (stretch) |
 | reference spur from detector and oscillator benches with the oscillator gain | at most -40 |  | dBc |  |  |  | not measured |
 | worst quadrature error of the untrimmed 1.6 GHz phases over mismatch samples | at most 4 | 2 | ps | tt sample 15 | 0.422 | 2 | met on the schematic |
-| whole IP with the phase generator, transistors, in lock | at most 50 | 27.626 | mW | tt | 27.626 | 27.626 | met on the schematic |
+| whole IP with the phase generator, transistors, in lock | at most 50 |  | mW |  |  |  | not measured |
 | slope of the converter's quantization noise spectrum below 20 MHz, second order near 40 | at least 30 | 26.989 | dB/dec | tt | 26.989 | 26.989 | missed on the schematic |
 | in-band quantization noise over 2 MHz from a 1,024-sample transient | at most 0.3 |  | ps |  |  |  | not measured (stretch) |
-| settled phase error of the whole IP on transistors with its logic | at most 10 | 3.625 | ps | tt | 3.625 | 3.625 | met on the schematic |
+| settled phase error of the whole IP on transistors with its logic | at most 10 |  | ps |  |  |  | not measured |
 | settled phase error in tracking, behavioural oscillator and dividers fitted at the corner, transistor converter and logic | at most 10 |  | ps |  |  |  | not measured |
 | ten reference cycles on transistors started in lock: converter count against the simulated input | at most 2 |  | LSB |  |  |  | not measured |
 | ten reference cycles on transistors started in lock: the fine code corrects a phase offset in the right direction | at least 1 |  |  |  |  |  | not measured |
-| model against the whole-transistor loop on the phase-step response | at most 20 | 2.46 | % | tt | 2.46 | 2.46 | met on the schematic |
+| model against the whole-transistor loop on the phase-step response | at most 20 |  | % |  |  |  | not measured |
 | model against the settling run on the phase-step response | at most 20 |  | % |  |  |  | not measured |
-| failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
+| failed checks of the self-checking logic bench around the model | at most 0 | 18 |  | tt | 18 | 18 | missed |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the logic in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst slack at the slow corner with a 5 % derate | at least 0 | -17.495 | ns | tt | -17.495 | -17.495 | missed |
-| worst slack at the fast corner with a 5 % derate | at least 0 | -0.826 | ns | tt | -0.826 | -0.826 | missed |
+| worst slack at the slow corner with a 5 % derate | at least 0 | -0.947 | ns | tt | -0.947 | -0.947 | missed |
+| worst slack at the fast corner with a 5 % derate | at least 0 | 0.095 | ns | tt | 0.095 | 0.095 | met |
 | highest clock at which the buffer and div32 still divide by 32; the first TSPC stage must reach 4 GHz at ss | at least 4 | 4.75 | GHz | ss | 4.75 | 8 | met on the schematic |
 | magnitude of the oscillator's frequency change per volt of vdd_dco at band 16 and fine code 32, steeper side of a 50 mV step either way | at most 100 | 76.962 | MHz/V | ss | 35.585 | 76.962 | met on the schematic |
 | bias start-up from a supply ramp, within the 0.6 us that cold lock allows for bias and oscillator start | at most 500 | 374.9 | ns | ss | 307 | 374.9 | met on the schematic |
