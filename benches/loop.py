@@ -41,7 +41,7 @@ STEP_CYCLE = loop_model.WAKE_LISTEN            # first conversion that the logic
 FIRST_UPDATE = STEP_CYCLE + loop_model.FIRST_UPDATE   # REF edge of the first code update
 CYCLES_AFTER_UPDATE = 48      # the shortest window in which the model's noise-free error is under 3 ps
 LAST_CYCLE = FIRST_UPDATE + CYCLES_AFTER_UPDATE - 1
-SETTLED = 16                  # cycles of phase_error_ps and power_mw
+SETTLED = 16                  # cycles of phase_error_ps and supply_mw
 LOCK_POINT_CYCLES = 24        # words that give the lock point
 # The earliest release that div32 allows, so that the held runs see the first DIV edge in the
 # cycle before REF steps.
@@ -60,7 +60,6 @@ RELTOL = 1e-3
 OPTIONS = "klu"               # same waveforms as the default solver at a quarter less CPU
 PACKAGE_L = 1e-9
 PACKAGE_R = 0.2
-LOGIC_ALLOWANCE_MW = 2.0      # the logic runs in Icarus, so its budget is added to the transistors' supply
 
 
 # BLOCK MEASUREMENTS
@@ -640,8 +639,6 @@ def main():
     print(f"agreement_free_pct = {measure.agreement_pct(free[judged], error[judged], initial):.2f}")
     print(f"supply_dco_mw = {dco_w * 1e3:.3f}")
     print(f"supply_mw = {supply_w * 1e3:.3f}")
-    print(f"logic_allowance_mw = {LOGIC_ALLOWANCE_MW:.1f}")
-    print(f"power_mw = {supply_w * 1e3 + LOGIC_ALLOWANCE_MW:.3f}")
     print(f"cpu_min = {cpu_minutes(start):.2f}")
     return 0
 

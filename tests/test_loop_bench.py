@@ -568,10 +568,10 @@ def test_main_prints_the_loop_figures_from_a_synthetic_record(monkeypatch, tmp_p
     assert args[2:4] == (pytest.approx(figures["preset_dco_ghz"] * 1e9, abs=1e4), pytest.approx(HELD_STEP))
     assert args[4]["preset_fine"] == 40 * 64
 
-    # Power: 10 mA and 2.5 mA at 1.8 V, and the logic's allowance
+    # Power: 10 mA and 2.5 mA at 1.8 V; the logic runs in Icarus, so no whole-IP figure
     assert figures["supply_dco_mw"] == pytest.approx(4.5)
     assert figures["supply_mw"] == pytest.approx(22.5)
-    assert figures["power_mw"] == pytest.approx(24.5)
+    assert "power_mw" not in figures
     assert "cpu_min" in figures
     assert (tmp_path / "cycles.csv").read_text().splitlines()[0].endswith("error_ps,model_error_ps,model_free_error_ps")
 

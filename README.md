@@ -101,9 +101,9 @@ Rows still open are listed in `signoff/pending`.
 | Settling set from REF edge 16 (alpha 0.10, rho alpha^2/12, no pole), model | 2.6 MHz, 0.6 dB peaking | | | | same |
 | Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 (99 of 100 from the loop bench's own preset) | 99 of 100 | 100 of 100 | at least 99 at tt | CI, `model` bench at each corner and `loop` bench, with the word error of the converter bench on the present ring (`tests/cases/converter_word_error_tt.json`), and `tests/test_loop_seeded.py` |
 | Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | CI, `loop` bench |
-| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 3.63 ps (model replaying the recorded words 3.79 ps, model free-running 2.81 ps) | | | at most 10 ps | same |
-| Power of the whole IP in lock, both supplies plus 2 mW for the logic | 27.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW | same |
-| Model against transistors over the step response | 2.46 % (free-running model 11.30 %) | | | at most 20 % | same |
+| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 3.63 ps (model replaying the recorded words 3.79 ps, model free-running 2.81 ps) | | | at most 10 ps | CI of 8a8d938, `loop` bench, with the logic before its rebuild; the present logic has not yet been run on transistors (open) |
+| Power of both supplies in lock, transistors; the logic's power is not measured yet | 25.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW for the whole IP (open) | CI of 8a8d938, `loop` bench, with the logic before its rebuild; the present logic has not yet been run on transistors |
+| Model against transistors over the step response | 2.46 % (free-running model 11.30 %) | | | at most 20 % | CI of 8a8d938, `loop` bench, with the logic before its rebuild; the present logic has not yet been run on transistors (open) |
 | Logic outputs unknown after reset | 0 | | | 0 | CI, `logic` bench (Icarus) |
 | Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -0.947 ns, 0.095 ns | | | 0, at least 0 (unmet), at least 0 | CI of 19404d1, `flow` bench (stock OpenROAD flow at 25 % utilisation with padded placement and the design's own global-route layers, sky130hd, 5 % derate) |
 | Logic bench: failed checks of 46 (cocotb around the plant model at tt, ss and ff), slack after synthesis at ss and ff | 18, -33.5 ns, -9.3 ns | | | 0 (unmet), at least 0 (unmet) | CI of 19404d1, `logic` bench |
