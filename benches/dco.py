@@ -14,6 +14,7 @@ from model import measure, ngspice  # noqa: E402
 BANDS = 32
 UNITS = 64
 SETTLE_S = 1.5e-9
+SLOW_SETTLE_S = 6e-9      # for sessions in which a swing still moves after SETTLE_S
 WINDOW_S = 2e-9           # about 6 cycles
 STEP_S = 6e-12            # 50 steps a cycle at 3.33 GHz
 STANDBY_S = 2e-9
@@ -84,7 +85,7 @@ def circuit(settings, title, coarse, units, supply_offset_v=0.0, bias_inject_a=0
 PROBES = "v(p) v(n) i(vdco) i(vbias_sense)"
 
 
-def point_deck(settings, points, name):
+def point_deck(settings, points, name, settle_s=SETTLE_S):
     """One ngspice session for several held-code points, so the kit is parsed once.
 
     points are (label, coarse, units, supply_offset_v, bias_inject_a); each writes LABEL.txt."""
@@ -100,7 +101,7 @@ def point_deck(settings, points, name):
         lines += [f"alter vc{k} dc = {vdd if coarse >> k & 1 else 0}" for k in range(5)]
         lines += [f"alter vf{k} dc = {vdd if k < units else 0}" for k in range(UNITS)]
         lines += [f"alter vdco dc = {vdd + offset:.6g}", f"alter iinject dc = {inject:.6g}",
-                  f"tran {STEP_S} {SETTLE_S + WINDOW_S} 0 {STEP_S}", f"wrdata {label}.txt {PROBES}", "destroy all"]
+                  f"tran {STEP_S} {settle_s + WINDOW_S} 0 {STEP_S}", f"wrdata {label}.txt {PROBES}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -115,16 +116,20 @@ def wake_deck(settings, coarse, units, name, stop_s):
     return "\n".join(lines) + "\n"
 
 
-def point_result(wave, vdd):
+class SwingMoving(ngspice.SimulationError):
+    pass
+
+
+def point_result(wave, vdd, settle_s=SETTLE_S):
     """Frequency, differential swing and core supply current of one held-code run."""
-    keep = wave["time"] >= SETTLE_S
+    keep = wave["time"] >= settle_s
     time_s = wave["time"][keep]
     diff = wave["p"][keep] - wave["n"][keep]
     if diff.size < 2 or diff.max() < 0.1 or diff.min() > -0.1:
         raise ngspice.SimulationError("no oscillation")
     half = time_s < (time_s[0] + time_s[-1]) / 2
     if abs(np.ptp(diff[half]) / np.ptp(diff[~half]) - 1) > 0.05:
-        raise ngspice.SimulationError("swing still moving in the measurement window")
+        raise SwingMoving("swing still moving in the measurement window")
     if not (np.all(np.isfinite(wave["supply"][keep])) and np.all(np.isfinite(wave["bias"][keep]))):
         raise ngspice.SimulationError("a supply current sample is not finite")
     # The supply source reports the current it delivers as negative and the sense source
@@ -139,7 +144,7 @@ def point_result(wave, vdd):
     }
 
 
-def simulate_points(settings, workdir, points, name):
+def simulate_points(settings, workdir, points, name, settle_s=SETTLE_S):
     """Results by label; a point that fails maps to its error instead of a dict."""
     for _, coarse, units, _, _ in points:
         if not 0 <= coarse < BANDS or not 0 <= units <= UNITS:
@@ -147,22 +152,47 @@ def simulate_points(settings, workdir, points, name):
     workdir = Path(workdir)
     failure = None
     try:
-        ngspice.run(point_deck(settings, points, name), workdir, name)
+        ngspice.run(point_deck(settings, points, name, settle_s), workdir, name)
     except ngspice.SimulationError as error:
         failure = error
     results = {}
     for label, _, _, offset, _ in points:
         try:
             wave = ngspice.read_wrdata(workdir / f"{label}.txt", ["p", "n", "supply", "bias"])
-            results[label] = point_result(wave, settings["vdd"] + offset)
+            results[label] = point_result(wave, settings["vdd"] + offset, settle_s)
+        except SwingMoving as error:
+            results[label] = SwingMoving(f"{label}: {failure or error}")
         except (ngspice.SimulationError, ValueError) as error:
             results[label] = ngspice.SimulationError(f"{label}: {failure or error}")
     return results
 
 
+def settled_sessions(pool, settings, workdir, sessions):
+    """Results by label of every (points, name) session, all after the same settling time.
+
+    At ss and -40 C the kick pumps the tail gate, which relaxes through the standby transmission
+    gate over some 20 ns, so some swings still move in the window. Every session then runs again
+    with the longer settling time, because the frequency creeps by about 1 MHz meanwhile and the
+    band ends must be measured alike."""
+    def run(settle_s, suffix):
+        futures = [pool.submit(simulate_points, settings, workdir, points, name + suffix, settle_s)
+                   for points, name in sessions]
+        found = {}
+        for future in futures:
+            found.update(future.result())
+        return found
+
+    found = run(SETTLE_S, "")
+    if any(isinstance(result, SwingMoving) for result in found.values()):
+        return run(SLOW_SETTLE_S, "_slow")
+    return found
+
+
 def simulate(settings, workdir, coarse, units, name, supply_offset_v=0.0, bias_inject_a=0.0):
     """Frequency, differential swing and core supply power of one band and fine setting."""
-    result = simulate_points(settings, workdir, [(name, coarse, units, supply_offset_v, bias_inject_a)], name)[name]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        found = settled_sessions(pool, settings, workdir, [([(name, coarse, units, supply_offset_v, bias_inject_a)], name)])
+    result = found[name]
     if isinstance(result, Exception):
         raise result
     return result
@@ -258,11 +288,8 @@ def sweep(settings, workdir):
     split = len(everything) * 9 // 20
     with ThreadPoolExecutor(max_workers=2) as pool:
         woken = pool.submit(wake, settings, workdir)
-        sessions = [pool.submit(simulate_points, settings, workdir, everything[split:], "dco_points_b"),
-                    pool.submit(simulate_points, settings, workdir, everything[:split], "dco_points_a")]
-        found = {}
-        for session in sessions:
-            found.update(session.result())
+        found = settled_sessions(pool, settings, workdir,
+                                 [(everything[split:], "dco_points_b"), (everything[:split], "dco_points_a")])
         try:
             woken = woken.result()
         except (ngspice.SimulationError, ValueError) as error:
@@ -418,7 +445,8 @@ def nearest_band(results, target_hz=TARGET_HZ):
 def measured_bands(settings, workdir, bands, name):
     """Frequencies of the given bands at fine codes 0 and 64, in one session."""
     points = [(f"{name}_b{band}_u{units}", band, units, 0.0, 0.0) for band in bands for units in (0, UNITS)]
-    found = simulate_points(settings, workdir, points, name)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        found = settled_sessions(pool, settings, workdir, [(points, name)])
     errors = [str(result) for result in found.values() if isinstance(result, Exception)]
     if errors:
         raise ngspice.SimulationError("; ".join(errors))

@@ -486,13 +486,17 @@ class Oscillator:
     10 uA a band and 1 uA a unit, and 20 times the current injected into its bias; the frequency moves
     -40 MHz/V with the supply and -30 MHz/mA with that injected current. The differential swing is
     smallest at band 20 with no units on, 0.6 V. A wake from standby grows with a 5 ns time constant
-    from a 10 nA standby current, and its frequency starts off by settle_hz[band], decaying in 17 ns."""
+    from a 10 nA standby current, and its frequency starts off by settle_hz[band], decaying in 17 ns.
+    A held point of a band in slow_s starts with three times its swing, and the excess decays with
+    that band's time constant."""
 
     BIAS_A = 0.26e-3
 
-    def __init__(self, vdd=1.8, settle_hz=None):
+    def __init__(self, vdd=1.8, settle_hz=None, slow_s=None):
         self.vdd = vdd
         self.settle_hz = settle_hz or {}
+        self.slow_s = slow_s or {}
+        self.sessions = []
 
     def frequency(self, band, units, offset=0.0, inject=0.0):
         return 3.35e9 - 10e6 * band - 20e6 * units / 64 - 40e6 * offset - 30e9 * 20 * inject
@@ -508,7 +512,8 @@ class Oscillator:
         units = sum(state[f"vf{unit}"] > 0 for unit in range(64))
         offset, inject = state["vdco"] - self.vdd, state["iinject"]
         time = np.arange(0, stop + step / 2, step)
-        diff = self.swing(band, units) * np.sin(2 * np.pi * self.frequency(band, units, offset, inject) * time)
+        envelope = 1 + 2 * np.exp(-time / self.slow_s[band]) if band in self.slow_s else 1.0
+        diff = self.swing(band, units) * envelope * np.sin(2 * np.pi * self.frequency(band, units, offset, inject) * time)
         current = np.full(time.size, self.current(band, units, inject))
         return [time, 0.9 + diff / 2, 0.9 - diff / 2, -(current + self.BIAS_A), np.full(time.size, self.BIAS_A)]
 
@@ -536,6 +541,7 @@ class Oscillator:
             write_table(Path(workdir) / wrdata_name(deck), self.wake(state, stop))
             return ""
         stop = None
+        session = []
         for line in deck[deck.index(".control"):].splitlines():
             altered = re.fullmatch(r"alter (\S+) dc = (\S+)", line)
             if altered:
@@ -544,6 +550,8 @@ class Oscillator:
                 stop = float(line.split()[2])
             elif line.startswith("wrdata "):
                 write_table(Path(workdir) / line.split()[1], self.point(state, stop))
+                session.append((line.split()[1].removesuffix(".txt"), stop))
+        self.sessions.append(session)
         return ""
 
 
@@ -551,8 +559,9 @@ def figures_as_numbers(text):
     return {name: float(value) for name, value in printed(text).items()}
 
 
-def test_dco_bench_prints_its_figures(signoff_corner, monkeypatch, capsys):
-    oscillator = Oscillator()
+@pytest.mark.parametrize("slow_s", [{}, {0: 1e-9, 31: 1e-9}])
+def test_dco_bench_prints_its_figures(signoff_corner, monkeypatch, capsys, slow_s):
+    oscillator = Oscillator(slow_s=slow_s)
     monkeypatch.setattr(dco_bench.ngspice, "run", oscillator.run)
     monkeypatch.setattr(sys, "argv", ["dco.py"])
     fake_usage(dco_bench, monkeypatch, {0: 6.0, -1: 1194.0})
@@ -569,6 +578,48 @@ def test_dco_bench_prints_its_figures(signoff_corner, monkeypatch, capsys):
     assert figures["wake_ns"] == pytest.approx(5 * np.log(10), abs=0.1)
     table = dco_bench.read_bands(signoff_corner / "bands.csv")
     assert table[(14, 0)]["frequency"] == pytest.approx(3.21e9, rel=1e-5)
+
+
+SESSIONS = [([("slow", 3, 0, 0.0, 0.0), ("steady", 5, 10, 0.0, 0.0)], "first"),
+            ([("other", 7, 64, 0.0, 0.0)], "second")]
+
+
+def settled(tmp_path, oscillator):
+    with dco_bench.ThreadPoolExecutor(max_workers=1) as pool:
+        return dco_bench.settled_sessions(pool, {"vdd": 1.8, "header": "h", "netlist": "n"}, tmp_path, SESSIONS)
+
+
+def test_a_slow_point_runs_every_session_again_with_the_longer_settling_time(tmp_path, monkeypatch):
+    # Decaying in 1 ns, the swing's halves differ by 24 % in the first window and 0.3 % in the second.
+    oscillator = Oscillator(slow_s={3: 1e-9})
+    monkeypatch.setattr(dco_bench.ngspice, "run", oscillator.run)
+    found = settled(tmp_path, oscillator)
+    assert found["slow"]["frequency"] == pytest.approx(oscillator.frequency(3, 0), rel=1e-5)
+    assert found["slow"]["swing"] == pytest.approx(oscillator.swing(3, 0), rel=0.01)
+    assert found["steady"]["frequency"] == pytest.approx(oscillator.frequency(5, 10), rel=1e-5)
+    assert found["other"]["frequency"] == pytest.approx(oscillator.frequency(7, 64), rel=1e-5)
+    first = pytest.approx(dco_bench.SETTLE_S + dco_bench.WINDOW_S)
+    second = pytest.approx(dco_bench.SLOW_SETTLE_S + dco_bench.WINDOW_S)
+    assert oscillator.sessions == [[("slow", first), ("steady", first)], [("other", first)],
+                                   [("slow", second), ("steady", second)], [("other", second)]]
+
+
+def test_steady_sessions_run_once(tmp_path, monkeypatch):
+    oscillator = Oscillator()
+    monkeypatch.setattr(dco_bench.ngspice, "run", oscillator.run)
+    found = settled(tmp_path, oscillator)
+    assert found["slow"]["frequency"] == pytest.approx(oscillator.frequency(3, 0), rel=1e-5)
+    assert len(oscillator.sessions) == 2
+
+
+def test_a_point_still_moving_after_the_longer_settling_time_fails(tmp_path, monkeypatch):
+    oscillator = Oscillator(slow_s={3: 5e-9})
+    monkeypatch.setattr(dco_bench.ngspice, "run", oscillator.run)
+    found = settled(tmp_path, oscillator)
+    assert isinstance(found["slow"], dco_bench.ngspice.SimulationError)
+    assert "slow: swing still moving" in str(found["slow"])
+    assert isinstance(found["steady"], dict) and isinstance(found["other"], dict)
+    assert len(oscillator.sessions) == 4
 
 
 def test_point_refuses_a_nan_supply_sample():
