@@ -107,16 +107,23 @@ tdc-step: all
 	cat runs/tdc_step.log
 	grep -q '^exit status: 0$$' runs/tdc_step.log
 
+# Each corner at its own temperature, and ff at 105 C, where the top of the range is lowest.
+# Without --at, signoff sim also runs the 105 C row at every corner, two benches at once.
+TUNING_POINTS := tt:27 ss:105 ff:-40 ff:105
+DCO_RUN := $(SIM)/pll.sim.dco/spec/dco
 tuning:
 	mkdir -p build
 	commit="$(RECORD_COMMIT)"; \
-	for corner in tt ss ff; do \
-	  { echo "command: make tuning (signoff sim signoff/pll.toml dco --corner $$corner)"; echo "commit: $$commit"; } \
-	    > runs/dco_$$corner.log; \
-	  status=0; signoff sim signoff/pll.toml dco --corner $$corner > build/dco_$$corner.out 2>&1 || status=$$?; \
-	  tee -a runs/dco_$$corner.log < build/dco_$$corner.out; \
+	for point in $(TUNING_POINTS); do \
+	  corner=$${point%%:*}; temp=$${point#*:}; \
+	  name=$$corner$$(test "$$point" = ff:105 && echo _hot); \
+	  command="signoff sim signoff/pll.toml dco --corner $$corner --at temp=$$temp"; \
+	  { echo "command: make tuning ($$command)"; echo "commit: $$commit"; } > runs/dco_$$name.log; \
+	  status=0; $$command > build/dco_$$name.out 2>&1 || status=$$?; \
+	  tee -a runs/dco_$$name.log < build/dco_$$name.out; \
 	  test $$status -eq 0 || exit 1; \
-	  cp $(SIM)/pll.sim.dco/spec/dco/$$corner/bands.csv build/bands_$$corner.csv || exit 1; done
+	  test $$(ls -d $(DCO_RUN)/*/ | wc -l) -eq 1 || exit 1; \
+	  cp $(DCO_RUN)/*/bands.csv build/bands_$$name.csv || exit 1; done
 	$(PYTHON) -m model.plots tuning build doc/tuning_curves.png \
 	  "coarse bands at fine codes 0 and 64, schematic, make tuning"
 

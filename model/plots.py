@@ -44,12 +44,16 @@ def lock_transient(run_dir, output, label):
 
 def tuning_curves(folder, output, label):
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    for corner, style in (("tt", "-"), ("ss", "--"), ("ff", ":")):
-        bands = read_csv(Path(folder) / f"bands_{corner}.csv")
+    curves = (("tt", "tt", "-", "C0"), ("ss", "ss", "--", "C3"), ("ff", "ff", ":", "C2"),
+              ("ff_hot", "ff, 105 C", ":", "C1"))
+    for index, (name, label_text, style, color) in enumerate(curves):
+        bands = read_csv(Path(folder) / f"bands_{name}.csv")
+        # corners side by side within each code
+        offset = (index - 1.5) * 0.15
         for band in bands:
-            axis.plot([band["band"]] * 2, [band["f_units_on_hz"] / 1e9, band["f_units_off_hz"] / 1e9],
-                      style, color={"tt": "C0", "ss": "C3", "ff": "C2"}[corner], lw=2)
-        axis.plot([], [], style, color={"tt": "C0", "ss": "C3", "ff": "C2"}[corner], label=corner)
+            axis.plot([band["band"] + offset] * 2, [band["f_units_on_hz"] / 1e9, band["f_units_off_hz"] / 1e9],
+                      style, color=color, lw=2)
+        axis.plot([], [], style, color=color, label=label_text)
     axis.axhspan(3.12, 3.28, color="grey", alpha=0.15, label="3.12 to 3.28 GHz")
     axis.set_xlabel("coarse code")
     axis.set_ylabel("frequency (GHz), fine code 64 to 0")
