@@ -107,16 +107,16 @@ tdc-step: all
 	cat runs/tdc_step.log
 	grep -q '^exit status: 0$$' runs/tdc_step.log
 
-# Each corner at its own temperature, and ff at 105 C, where the top of the range is lowest.
+# Each corner at its own temperature, and ff at 105 C, where the top of the range is lowest
+# (corner:temperature:record).
 # Without --at, signoff sim also runs the 105 C row at every corner, two benches at once.
-TUNING_POINTS := tt:27 ss:105 ff:-40 ff:105
+TUNING_POINTS := tt:27:tt ss:105:ss ff:-40:ff ff:105:ff_hot
 DCO_RUN := $(SIM)/pll.sim.dco/spec/dco
 tuning:
 	mkdir -p build
 	commit="$(RECORD_COMMIT)"; \
 	for point in $(TUNING_POINTS); do \
-	  corner=$${point%%:*}; temp=$${point#*:}; \
-	  name=$$corner$$(test "$$point" = ff:105 && echo _hot); \
+	  corner=$${point%%:*}; rest=$${point#*:}; temp=$${rest%%:*}; name=$${rest#*:}; \
 	  command="signoff sim signoff/pll.toml dco --corner $$corner --at temp=$$temp"; \
 	  { echo "command: make tuning ($$command)"; echo "commit: $$commit"; } > runs/dco_$$name.log; \
 	  status=0; $$command > build/dco_$$name.out 2>&1 || status=$$?; \
