@@ -1,4 +1,4 @@
-# Crossing runs of the divider clock path
+# Crossing runs of the divider clock path and the oscillator range
 
 The div32 bench drives the DCO buffer and div32 from the oscillator itself (bias, coil, core, both banks, with the phase generator on the tank as in the IP). It checks that every DIV period holds 32 tank cycles at the top of the range (band 0, no fine units) and at the band nearest 3.2 GHz, then sweeps a sinusoidal stand-in of the smallest tank swing seen (through 300 Ohm a side) above the range for `toggle_max_ghz`. All figures are from the schematic.
 
@@ -80,3 +80,40 @@ dco_b13_u32,3.18763,0.5888,0.5886,1.3155,31.983 32.001
 ```
 
 The stand-in steps from 3.5 to 7.75 GHz all divided, and 8.0 GHz failed.
+
+## Oscillator range
+
+The dco bench (`python3 benches/dco.py`) ran through `signoff sim signoff/pll.toml dco` at the crossings that bind the range, each with `--corner` and `--at` as listed, in signoff's own setup. Every figure is from the schematic. The runs marked 246 fingers put the fixed tank capacitance of commit 9f268e0 back into the tree of the later commit named, and that tree had no other change. The tank amplitude is the differential peak over the measured window, read from the bench's own waveforms of band 0 and of band 16 with 32 units on.
+
+| Crossing | Fixed fingers | Commit | fmin | fmax | Overlap | Fine step | Pushing | Amplitude, band 0 and band 16 | cpu_min |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff, 1.89 V, 105 C, R and C low (`--corner ff --at temp=105`) | 246 | 9f268e0 | 3.0215 GHz | 3.2680 GHz | 59.6 % | 305.1 kHz | -83.6 MHz/V | | 3.19 |
+| same | 239 | 6037faf (`make tuning`, `runs/dco_ff_hot.log`) | 3.0483 GHz | 3.3023 GHz | 59.4 % | 304.2 kHz | -85.6 MHz/V | | 3.00 |
+| ff, 1.8 V, 105 C (`--at temp=105 --at vdd=1.8`) | 239 | be346c0 | 3.0576 GHz | 3.3102 GHz | 59.2 % | 299.9 kHz | -128.7 MHz/V | | 3.04 |
+| ff, 1.71 V, 105 C (`--at temp=105 --at vdd=1.71`) | 246 | be346c0 | 3.0428 GHz | 3.2875 GHz | 59.1 % | 294.7 kHz | -172.7 MHz/V | | 3.08 |
+| same | 239 | be346c0 | 3.0703 GHz | 3.3224 GHz | 59.0 % | 292.6 kHz | -176.4 MHz/V | | 3.11 |
+| ss, 1.71 V, -40 C, R and C high (`--corner ss --at temp=-40`) | 246 | be346c0 | 3.0330 GHz | 3.4201 GHz | 34.3 % | 280.8 kHz | -3.3 MHz/V | 0.806, 0.817 V | 9.24 |
+| same | 239 | be346c0 | 3.0602 GHz | 3.4594 GHz | 34.0 % | 278.0 kHz | +2.2 MHz/V | 0.823, 0.833 V | 9.75 |
+
+At ss and -40 C every session of the sweep needed its second run with 6 ns of settling. Before the bench ran its sessions again, it stopped there on 26 points with the swing still moving. At ff and 105 C the pushing exceeds 100 MHz/V below 1.89 V with either capacitance.
+
+```
+ff 1.89 V 105 C, 246 fingers, commit 9f268e0
+dco ff temp=105.0: fmin_ghz=3.0215, fmax_ghz=3.268, overlap_pct=59.612, fine_step_khz=305.13, fine_range_mhz=19.528, coarse_step_ratio=0.40423, coarse_step_ratio_max=0.40897, band_3g2=7, core_power_mw=6.8654, swing_v=0.94657, pushing_mhz_per_v=83.61, pushing_signed_mhz_per_v=-83.61, pushing_mhz_per_ma=-9.9201, tail_ma=3.6447, standby_nw=443, wake_ns=9.547, cpu_min=3.19
+row range_high_ff_hot, missed on the schematic: 3.26798 GHz (at least 3.28) at ff temp=105.0
+
+ff 1.8 V 105 C, 239 fingers, commit be346c0
+dco ff temp=105.0 vdd=1.8: fmin_ghz=3.0576, fmax_ghz=3.3102, overlap_pct=59.187, fine_step_khz=299.85, fine_range_mhz=19.19, coarse_step_ratio=0.40604, coarse_step_ratio_max=0.41258, band_3g2=12, core_power_mw=6.3191, swing_v=0.94808, pushing_mhz_per_v=128.7, pushing_signed_mhz_per_v=-128.7, pushing_mhz_per_ma=-1.6517, tail_ma=3.5073, standby_nw=391.44, wake_ns=9.757, cpu_min=3.04
+
+ff 1.71 V 105 C, 246 fingers, commit be346c0 with the fixed capacitance of 9f268e0
+dco ff temp=105.0 vdd=1.71: fmin_ghz=3.0428, fmax_ghz=3.2875, overlap_pct=59.119, fine_step_khz=294.68, fine_range_mhz=18.86, coarse_step_ratio=0.4074, coarse_step_ratio_max=0.41177, band_3g2=10, core_power_mw=5.769, swing_v=0.92166, pushing_mhz_per_v=172.69, pushing_signed_mhz_per_v=-172.69, pushing_mhz_per_ma=9.8103, tail_ma=3.3784, standby_nw=344.76, wake_ns=10.315, cpu_min=3.08
+
+ff 1.71 V 105 C, 239 fingers, commit be346c0
+dco ff temp=105.0 vdd=1.71: fmin_ghz=3.0703, fmax_ghz=3.3224, overlap_pct=59.014, fine_step_khz=292.57, fine_range_mhz=18.724, coarse_step_ratio=0.4086, coarse_step_ratio_max=0.41589, band_3g2=14, core_power_mw=5.7494, swing_v=0.93447, pushing_mhz_per_v=176.37, pushing_signed_mhz_per_v=-176.37, pushing_mhz_per_ma=10.09, tail_ma=3.359, standby_nw=344.76, wake_ns=10.207, cpu_min=3.11
+
+ss 1.71 V -40 C, 246 fingers, commit be346c0 with the fixed capacitance of 9f268e0
+dco ss temp=-40.0: fmin_ghz=3.033, fmax_ghz=3.4201, overlap_pct=34.313, fine_step_khz=280.77, fine_range_mhz=17.969, coarse_step_ratio=0.65822, coarse_step_ratio_max=0.66185, band_3g2=16, core_power_mw=3.3486, swing_v=0.79677, pushing_mhz_per_v=3.2802, pushing_signed_mhz_per_v=-3.2802, pushing_mhz_per_ma=-12.201, tail_ma=1.9476, standby_nw=1.1517, wake_ns=24.253, cpu_min=9.24
+
+ss 1.71 V -40 C, 239 fingers, commit be346c0
+dco ss temp=-40.0: fmin_ghz=3.0602, fmax_ghz=3.4594, overlap_pct=34.045, fine_step_khz=277.96, fine_range_mhz=17.789, coarse_step_ratio=0.66188, coarse_step_ratio_max=0.66526, band_3g2=19, core_power_mw=3.3581, swing_v=0.81392, pushing_mhz_per_v=2.2173, pushing_signed_mhz_per_v=2.2173, pushing_mhz_per_ma=-14.171, tail_ma=1.9526, standby_nw=1.1517, wake_ns=24.001, cpu_min=9.75
+```
