@@ -669,3 +669,9 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
        every start converges, with 0 of 521 state nodes differing. At ff every start still falls
        back, so ``standby_unique`` is open there (``doc/notes/standby-newton-fallback.md``).
        ``runs/ci/`` from the clean-clone run named in the README.
+   * - 73
+     - At ff, 1.89 V and 105 C the top of the range was 3.268 GHz, because the pairs add 118 fF
+       over -40 C.
+     - high
+     - Fixed capacitance of 239 fingers a side.
+     - Own row ``range_high_ff_hot``, 3.302 GHz.

@@ -71,12 +71,13 @@ Rows still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency, all units on | 3.032 GHz | 2.989 GHz | 3.070 GHz | at most 3.12 | CI, `dco` bench |
-| Highest frequency, all units off | 3.348 GHz | 3.356 GHz | 3.337 GHz | at least 3.28 | same |
-| Least overlap of adjacent bands | 48.0 % | 35.4 % | 58.5 % | at least 20 % | same |
-| Fine step at 3.2 GHz | 297.6 kHz | 281.8 kHz | 309.5 kHz | | same |
-| Supply pushing of vdd_dco (steeper side of +-50 mV) | -35.6 MHz/V | -77.0 MHz/V | -37.4 MHz/V | at most 100 (own row) | same |
-| Tail-current pushing | -27.4 MHz/mA | -16.2 MHz/mA | -32.5 MHz/mA | | same |
+| Lowest frequency, all units on | 3.058 GHz | 3.015 GHz | 3.097 GHz | at most 3.12 | `make tuning` at commit 6037faf, `runs/dco_*.log` |
+| Highest frequency, all units off | 3.384 GHz | 3.393 GHz | 3.374 GHz | at least 3.28 | same |
+| Highest frequency at ff, 1.89 V and 105 C, all units off | | | 3.302 GHz | at least 3.28 (own row) | same |
+| Least overlap of adjacent bands | 47.7 % | 35.2 % | 58.2 % | at least 20 % | same |
+| Fine step at 3.2 GHz, band | 296.8 kHz, 16 | 283.2 kHz, 14 | 307.0 kHz, 19 | | same |
+| Supply pushing of vdd_dco (steeper side of +-50 mV) | -36.0 MHz/V | -79.1 MHz/V | -38.3 MHz/V | at most 100 (own row) | same |
+| Tail-current pushing | -29.0 MHz/mA | -17.5 MHz/mA | -33.7 MHz/mA | | same |
 | Oscillator core power | 4.57 mW | 4.15 mW | 4.90 mW | | same |
 | Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 59.3, 64.4 kHz | | | one fine step | `make drift` at commit abc9498, `runs/dco_drift_tt.log` |
 | Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | CI, `div32` bench |
@@ -136,7 +137,7 @@ preset are listed in `doc/notes/loop-lock-history.md`.
 
 | Bench | Budget in the plan, CPU minutes | CPU minutes in CI | Wall minutes in CI | `minutes` |
 | --- | --- | --- | --- | --- |
-| dco | 8 a corner | 4.7, 4.2, 5.6 (tt, ss, ff) | 4 to 5 | 40 |
+| dco | 8 a corner | 4.7, 4.2, 5.6 (tt, ss, ff); ff at 105 C is new since and took 3.0 in `make tuning` | 4 to 5 | 40 |
 | bias | 7 a corner | 0.01 a corner | under 1 | 5 |
 | div32 | 7 a corner | 4.0, 3.3, 4.8 | 6 to 7 | 60 |
 | quadrature | 10 a corner | 0.5 to 0.7 a sample, 20 samples | 1 to 2 a sample | 10 |
@@ -180,7 +181,7 @@ These make targets run longer sweeps outside CI and record their results in `run
 | Target | Run | Record |
 | --- | --- | --- |
 | `make lock` | the loop bench at tt through `signoff sim`, and the lock transient plot `doc/lock_transient.png` | `runs/lock_tt.log` |
-| `make tuning` | the oscillator bench at tt, ss and ff, and `doc/tuning_curves.png` | `runs/dco_*.log` |
+| `make tuning` | the oscillator bench at tt, ss and ff, each at its own temperature, and at ff and 105 C, and `doc/tuning_curves.png` | `runs/dco_*.log` |
 | `make drift` | held-code oscillator runs woken from standby at bands 0 and 31, 600 ns each, after a search for the fine step at 3.2 GHz | `runs/dco_drift_tt.log` |
 | `make tdc-step` | the converter's white error referred to TIN at 25 ps and 10 ps steps on the same 32 samples | `runs/tdc_step.log` |
 | `make slips` | pytest on copies of the tree with each planted measurement slip of `tests/slips/` | `runs/slips.log` |
