@@ -28,6 +28,11 @@ WAKE_PHASES = (0.0, 0.25, 0.5, 0.75)
 GAIN_ERRORS = (0.17, -0.17)
 RESIDUAL_DRIFT_S = (0.25e-12, -0.25e-12)   # a cycle, left by the oscillator-gain preset
 FAILED_BIT = 1 << 3           # status: calibration failed
+WARMING_HZ = 10e6             # about 24 C of warming in standby, at -0.42 MHz/C
+BEYOND_UNITS = 4              # least distance of 3.2 GHz below code 0 of the kept band after the warming
+DRIFT_HZ = 14e6               # drift in lock, downwards
+DRIFT_RATE_HZ = 7e3           # a REF cycle, 0.7 MHz/us
+BEYOND_LIMIT = FALLBACK_LIMIT + COLD_LIMIT   # a relock's time-out, a gain step that fails and a cold lock
 
 
 class Unknown(Exception):
@@ -347,6 +352,42 @@ async def case_loss_of_lock(bench, corner, context):
     bench.marks["flags"] = await bench.read(reg.FLAGS)
 
 
+async def case_wake_beyond_band(bench, corner, context):
+    if not await cold_lock(bench):
+        raise RuntimeError("no cold lock")
+    oscillator = bench.plant.oscillator
+    bench.marks["band_before"] = band = bench.rows[-1]["coarse"]
+
+    # 10 MHz lower, or further where the kept band would still reach 3.2 GHz
+    def warm():
+        shift = max(WARMING_HZ, (oscillator.zero_error_code(band) + BEYOND_UNITS) * oscillator.fine_step_hz)
+        oscillator.offset_hz = -shift
+        bench.marks["shift_hz"] = shift
+    await standby_and_wake(bench, warm, limit=BEYOND_LIMIT)
+    bench.marks["moved"] = bench.marks["wake_0"]
+    bench.marks["reach_units"] = oscillator.zero_error_code(bench.rows[-1]["coarse"])
+
+
+async def case_drift_beyond_band(bench, corner, context):
+    if not await cold_lock(bench):
+        raise RuntimeError("no cold lock")
+    oscillator = bench.plant.oscillator
+    bench.marks["band_before"] = bench.rows[-1]["coarse"]
+    bench.label = "drift"
+    bench.mark("moved")
+    oscillator.drift_hz = -DRIFT_RATE_HZ
+    await bench.run(round(DRIFT_HZ / DRIFT_RATE_HZ))
+    oscillator.drift_hz = 0.0
+    bench.label = "recovery"
+    bench.mark("drift_end")
+    # A lock held through the ramp still carries the tracking gear's ramp error, about 50 ps at ss,
+    # which takes about 3 us to settle
+    await bench.run(2 * RELOCK_LIMIT)
+    await bench.run(BEYOND_LIMIT, locked, HELD_AFTER_LOCK)
+    await note_aim(bench)
+    bench.marks["reach_units"] = oscillator.zero_error_code(bench.rows[-1]["coarse"])
+
+
 REFUSED_WRITES = (
     ("preset_band above its field", reg.PRESET_BAND, 1 << 5),
     ("div_trim above its field", reg.DIV_TRIM, 32),
@@ -519,6 +560,8 @@ CASES = {
     "freeze_at_band_step": case_freeze_at_band_step,
     "loss_of_lock": case_loss_of_lock,
     "standby_each_step": case_standby_each_step,
+    "wake_beyond_band": case_wake_beyond_band,
+    "drift_beyond_band": case_drift_beyond_band,
 }
 TT_ONLY = ("register_refusals", "standby_each_step", "outside_bands", "loss_of_lock")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from model import registers as reg
-from model.sequencer import ACQUIRE, LOCKED, RELOCK_LIMIT, TRACK  # noqa: F401
+from model.sequencer import ACQUIRE, CALIBRATE, FAILED, LOCKED, RELOCK_LIMIT, TRACK  # noqa: F401
 
 CYCLE_US = 0.01
 COLD_LOCK_US = 6.0
@@ -23,6 +23,7 @@ STEP_JUDGED = (118, 150)      # cycles after a step whose rms is judged
 # take about three cycles more to fall within one code after the phase has.
 SHIFT_WINDOW_CYCLES = 16 + 6 + 3
 STATE_SHIFT = 4               # status[6:4] of the sequencer
+UNITS = 64
 NUMBERS = ("cycle", "standby", "coarse", "units", "lock", "dco_en", "tdc_en", "force_hi", "force_lo", "div_hold",
            "div_trim", "status", "tin_ps", "error_ps", "frequency_mhz")
 
@@ -393,6 +394,38 @@ def judge_loss_of_lock(columns, marks, lsb_ps):
     return figures, reasons
 
 
+def judge_beyond_band(columns, marks, lsb_ps):
+    """Lock regained on another band that reaches 3.2 GHz, with no cycle in the failed state.
+
+    The lock is timed from the cold calibration's first forced-low cycle when one ran, else from
+    the end of the move."""
+    moved, before = marks.get("moved"), marks.get("band_before")
+    if moved is None or before is None:
+        return {}, ["no move recorded"]
+    stop = len(columns["cycle"])
+    state = states(columns["status"])
+    cold = first((state == CALIBRATE) & (columns["force_lo"] > 0), moved)
+    if cold is None:
+        start, limit = marks.get("drift_end", moved), FALLBACK_US
+    else:
+        start, limit = cold, COLD_LOCK_US
+    figures, reasons = lock_figures(columns, start, stop, lsb_ps, limit, segment_aim(marks, moved, stop))
+    reach = marks.get("reach_units")
+    figures.update(band_before=int(before), band_after=int(columns["coarse"][-1]),
+                   reach_units=float("nan") if reach is None else float(reach),
+                   cold_start_us=float("nan") if cold is None else (cold - moved) * CYCLE_US,
+                   failed_cycles=int(np.sum(state == FAILED)))
+    if figures["failed_cycles"]:
+        reasons.append(f"{figures['failed_cycles']} cycles in the failed state")
+    if not columns["lock"][-1]:
+        reasons.append("not locked at the end")
+    if figures["band_after"] == figures["band_before"]:
+        reasons.append(f"still on band {figures['band_before']}")
+    if not 0 <= figures["reach_units"] <= UNITS:
+        reasons.append(f"band {figures['band_after']} reaches 3.2 GHz at {figures['reach_units']:.1f} units")
+    return figures, reasons
+
+
 def judge_register_refusals(columns, marks, lsb_ps):
     writes = marks.get("writes")
     if not writes:
@@ -446,6 +479,8 @@ JUDGES = {
     "register_refusals": judge_register_refusals,
     "standby_each_step": judge_standby_each_step,
     "wake_far_off": judge_wake_far_off,
+    "wake_beyond_band": judge_beyond_band,
+    "drift_beyond_band": judge_beyond_band,
 }
 
 

@@ -65,7 +65,7 @@ def figures_of(text):
     return dict(line.split(" = ") for line in text.splitlines())
 
 
-CASE_COUNT = 18 + 14 + 14
+CASE_COUNT = 20 + 16 + 16
 
 
 def test_bench_counts_each_case_that_fails_and_prints_every_figure(tmp_path, monkeypatch, capsys):

@@ -192,6 +192,47 @@ def test_loss_of_lock_needs_the_drop_the_flag_and_the_recovery():
     assert figures.judge_loss_of_lock(data, {"step": 0}, LSB)[1] == ["lock never dropped after the frequency step"]
 
 
+def beyond(cold=300, settle=700, band=13):
+    """Moved at 100, a cold calibration forcing TIN low from 'cold', quiet from 'settle', lock 50 later."""
+    data = settling(settle + 200, settle, settle + 50)
+    state = np.full(settle + 200, figures.ACQUIRE)
+    data["force_lo"] = np.zeros(settle + 200)
+    if cold is not None:
+        state[cold:cold + 200] = figures.CALIBRATE
+        data["force_lo"][cold:cold + 20] = 1
+    data["status"] = (state << figures.STATE_SHIFT).astype(float)
+    data["coarse"][settle:] = band
+    return data
+
+
+def test_a_move_beyond_the_band_locks_on_another_band_without_failing():
+    marks = {"moved": 100, "band_before": 14, "reach_units": 20.0}
+    found, reasons = figures.judge_beyond_band(beyond(), marks, LSB)
+    assert reasons == []
+    assert found["settle_us"] == pytest.approx(4.0) and found["cold_start_us"] == pytest.approx(2.0)
+    assert (found["band_before"], found["band_after"], found["failed_cycles"]) == (14, 13, 0)
+
+    data = beyond()
+    data["status"][500:520] = figures.FAILED << figures.STATE_SHIFT
+    assert figures.judge_beyond_band(data, marks, LSB)[1] == ["20 cycles in the failed state"]
+    assert figures.judge_beyond_band(beyond(band=14), marks, LSB)[1] == ["still on band 14"]
+    assert figures.judge_beyond_band(beyond(), dict(marks, reach_units=-4.0), LSB)[1] == [
+        "band 13 reaches 3.2 GHz at -4.0 units"]
+    data = beyond()
+    data["lock"][-1] = 0
+    assert figures.judge_beyond_band(data, marks, LSB)[1] == ["not locked at the end"]
+
+
+def test_a_move_beyond_the_band_is_timed_from_the_cold_calibration():
+    marks = {"moved": 100, "band_before": 14, "reach_units": 20.0}
+    found, reasons = figures.judge_beyond_band(beyond(cold=150, settle=800), marks, LSB)
+    assert found["settle_us"] == pytest.approx(6.5)
+    assert reasons == ["phase not under 10 ps within 6 us (6.50)"]
+    found, reasons = figures.judge_beyond_band(beyond(cold=None, settle=800), dict(marks, drift_end=300), LSB)
+    assert found["settle_us"] == pytest.approx(5.0) and np.isnan(found["cold_start_us"]) and reasons == []
+    assert figures.judge_beyond_band(beyond(), {"moved": 100}, LSB)[1] == ["no move recorded"]
+
+
 def test_register_writes_each_refused_alone():
     writes = [{"write": "a", "flagged": True, "changed": [], "outputs_kept": True},
               {"write": "b", "flagged": False, "changed": [3], "outputs_kept": False}]
