@@ -80,7 +80,8 @@ class Sequencer:
                    modulate=0)
 
     def fallback(self, out, flag):
-        """Calibration again after a time-out: the oscillator gain first, then a cold lock.
+        """Calibration again after a time-out: the oscillator gain first, then a cold lock, which
+        also follows at once when the gain step fails.
 
         The gain step needs a converter gain measured at an earlier cold lock."""
         from_gain = int(self.attempt == 0 and self.force["gain"] >= GAIN_MIN)
@@ -158,7 +159,12 @@ class Sequencer:
                        tdc_en=1, listen=1)
             self.force["band"] = cal["band"]
             if not self.out["cal_start"]:
-                if cal["failed"]:
+                if cal["failed"] and self.out["cal_from_gain"]:
+                    # Cold calibration after a failed gain step
+                    out["flag_set"] |= cal["fail"]
+                    out.update(cal_start=1, cal_from_gain=0)
+                    self.attempt = 0
+                elif cal["failed"]:
                     out["flag_set"] |= cal["fail"]
                     self.quiet(out)
                     self.state = FAILED

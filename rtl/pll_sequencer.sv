@@ -323,7 +323,13 @@ module pll_sequencer #(
                         coarse    <= cal_band;
                         // The first edge after a start still sees the calibration's earlier result.
                         if (!cal_start) begin
-                            if (cal_failed) begin
+                            if (cal_failed && cal_from_gain) begin
+                                // Cold calibration after a failed gain step
+                                flag_set      <= 6'(cal_fail);
+                                cal_start     <= 1'b1;
+                                cal_from_gain <= 1'b0;
+                                attempt       <= 1'b0;
+                            end else if (cal_failed) begin
                                 flag_set <= 6'(cal_fail);
                                 sleep();
                                 state_q <= FAILED;
@@ -476,8 +482,9 @@ module pll_sequencer #(
         modulate <= 1'b0;
     endtask
 
-    // Calibration again after a time-out: the oscillator gain first, then a cold lock.
-    // The gain step needs a converter gain measured at an earlier cold lock.
+    // Calibration again after a time-out: the oscillator gain first, then a cold lock, which
+    // also follows at once when the gain step fails. The gain step needs a converter gain
+    // measured at an earlier cold lock.
     task automatic fallback();
         logic from_gain;
         from_gain = !attempt && force_gain >= 14'(GAIN_MIN);

@@ -188,6 +188,37 @@ def test_calibration_that_cannot_succeed_never_locks(tmp_path, plant, flag):
     check_rtl(tmp_path, run)
 
 
+# WAKE BEYOND THE KEPT BAND
+
+def wake_moved(hz):
+    run, _ = cold_and_wake()
+    band = run.top.seq["coarse"]
+    run.run(10, standby=1)
+    run.plant.plant.f0_hz += hz
+    wake = run.edge
+    run.run(1500)
+    cold = [edge for edge in range(wake, run.edge)
+            if run.states[edge] == seq.CALIBRATE and run.rows.expected[1 + edge]["force_lo"]]
+    return run, band, cold[0] if cold else None
+
+
+def test_failed_gain_step_goes_on_to_a_cold_calibration(tmp_path):
+    # 12 MHz lower puts 3.2 GHz 6.7 units below code 0 of the kept band
+    run, band, cold = wake_moved(-12e6)
+    assert seq.FAILED not in run.states
+    assert run.flags() & reg.RELOCK_TIMEOUT and run.flags() & reg.OUTSIDE_BANDS
+    assert cold is not None and run.lock_edge(cold) - cold < 600
+    assert run.locks[-1] and run.top.seq["coarse"] == band - 1
+    check_rtl(tmp_path, run)
+
+
+def test_cold_calibration_that_fails_after_the_gain_step_ends_in_failed(tmp_path):
+    run, _, cold = wake_moved(440e6)
+    assert cold is not None and run.top.seq["state"] == seq.FAILED
+    assert not any(run.locks[cold:]) and run.top.seq["dco_en"] == 0
+    check_rtl(tmp_path, run)
+
+
 # LOSS OF LOCK AND BAND STEP
 
 def test_loss_of_lock_and_recovery(tmp_path):

@@ -110,3 +110,47 @@ def test_sequencer_matches_mirror(tmp_path, seed, preset_start, steady):
     misses = replay(tmp_path, "pll_sequencer", ["rtl/pll_sequencer.sv"], rows,
                     parameters={"PRESET_BAND": 5 + seed})
     assert not misses, f"{len(misses)} mismatches, first {misses[:5]}"
+
+
+# FALLBACK
+
+def test_failed_gain_step_goes_on_to_a_cold_calibration_in_the_mirror_and_the_rtl(tmp_path):
+    mirror = Sequencer()
+    values = {f"cal_{name}": 0 for name in CAL_FIELDS}
+    values.update({name: 0 for name in list(SETTINGS) + list(LOOP)}, standby=0,
+                  control=reg.WAKE_REFRESH | reg.USE_POLES)
+    rows = Rows(OUTPUTS)
+    rows.reset(values, mirror.reset())
+    outputs = []
+
+    def run(edges, until=None, **changes):
+        values.update(changes)
+        for _ in range(edges):
+            rows.edge(values, mirror_step(mirror, values))
+            outputs.append(dict(rows.expected[-1]))
+            if mirror.state == until:
+                return
+
+    # Cold lock, lost, and a relock that times out
+    run(seq.BIAS_WAIT + 1 + seq.START_CALIBRATION)
+    assert mirror.state == seq.CALIBRATE
+    run(2, cal_done=1, cal_gain=2016, cal_band=14)
+    run(8, seq.LOCKED, cal_done=0, settled=1, steady=1)
+    assert mirror.state == seq.LOCKED
+    run(1, lost=1)
+    run(seq.RELOCK_LIMIT + 1, seq.CALIBRATE, lost=0, settled=0, steady=0)
+    assert mirror.state == seq.CALIBRATE and outputs[-1]["cal_start"] and outputs[-1]["cal_from_gain"]
+
+    # The gain step fails: a cold calibration starts at once
+    run(2, cal_failed=1, cal_fail=0b0100)
+    assert mirror.state == seq.CALIBRATE
+    assert (outputs[-1]["cal_start"], outputs[-1]["cal_from_gain"], outputs[-1]["flag_set"]) == (1, 0, 0b0100)
+    assert outputs[-1]["dco_en"] == 1
+
+    # The cold calibration fails too
+    run(20, cal_failed=0, cal_fail=0)
+    run(1, cal_failed=1, cal_fail=0b0100)
+    assert mirror.state == seq.FAILED and outputs[-1]["dco_en"] == 0 and outputs[-1]["flag_set"] == 0b0100
+
+    misses = replay(tmp_path, "pll_sequencer", ["rtl/pll_sequencer.sv"], rows, parameters={"PRESET_BAND": 16})
+    assert not misses, f"{len(misses)} mismatches, first {misses[:5]}"
