@@ -42,3 +42,9 @@ A write is refused when the address is read-only or unmapped, when a bit is set 
 ## Kept set and start mode
 
 Calibration works in registers of its own. The sequencer takes its results at the end of a calibration and commits the whole set (band, integrator code, set code, gain, four coefficients, learned count, band step) with the valid bit when lock is declared. At a standby request in lock, the band and integrator code in force are kept. A standby in the middle of a calibration or of an acquisition keeps the last committed set, or none. A wake with a valid set relocks from it, and a wake without one runs a cold lock. With preset_start set, every start and wake commits the preset registers as the kept set instead, with a band step of 32 fine units, and never calibrates.
+
+## Time-out and failure
+
+An acquisition that has not declared lock 511 REF edges after a wake, a calibration or a loss of lock sets flag 6 and calibrates again. Edges with the filter held are not counted. When a converter gain is in force, this first keeps the band, set code and converter gain and measures only the oscillator gain, and otherwise it runs a cold calibration. After a gain step that succeeds the loop acquires again, and a second time-out runs a cold calibration with band search. A gain step that fails sets its own flag (flag 3 when its preset falls outside the band) and goes on to the cold calibration at once, so a flag of the failed step can stand while the loop is locked.
+
+State 7 (failed) is entered only when a cold calibration fails, whether it follows reset, a wake without a valid set or a time-out. The oscillator, converter and divider are then stopped, status bit 3 is set, the flags name the failed step and the kept set is left as it was. The state is left by a standby request, after which the wake relocks from the kept set when it is valid or runs a cold lock, and by reset.
