@@ -669,3 +669,9 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
        every start converges, with 0 of 521 state nodes differing. At ff every start still falls
        back, so ``standby_unique`` is open there (``doc/notes/standby-newton-fallback.md``).
        ``runs/ci/`` from the clean-clone run named in the README.
+   * - 71
+     - A wake or drift beyond the kept band fails the gain step, leaving the logic failed until
+       reset.
+     - high
+     - A failed gain step starts a cold calibration with band search.
+     - Logic bench cases ``wake_beyond_band`` and ``drift_beyond_band``, every corner.
