@@ -48,20 +48,14 @@ xcount2 vdd vss clock2 count_open dclk2 c2_0 c2_1 c2_2 t2 tdc_counter2
 xsample vdd vss dclk2 clock2 ring2_1 ring2_2 ring2_3 ring2_4 ring2_5 ring2_6 ring2_7 ring2_8 p2_0 p2_1 p2_2 p2_3 p2_4 p2_5 p2_6 p2_7 p2_8 tdc_sampler
 
 * RING LOAD MATCHING
-* Ring 2 carries the phase register, so ring 1 gets its load as caps and both run at the same frequency.
-* A register pin measured 1.6 fF at D and 3.0 fF at the clock (charge of a 0 to 1.8 V step at tt), and each
-* cap adds the register's own wire. The value is then trimmed against ring 2's periods inside the QE1
-* windows, which include its slower first periods after each restart.
-cload_ring1_1 ring1_1 vss 2.52f
-cload_ring1_2 ring1_2 vss 2.52f
-cload_ring1_3 ring1_3 vss 2.52f
-cload_ring1_4 ring1_4 vss 2.52f
-cload_ring1_5 ring1_5 vss 2.52f
-cload_ring1_6 ring1_6 vss 2.52f
-cload_ring1_7 ring1_7 vss 2.52f
-cload_ring1_8 ring1_8 vss 2.52f
-cload_clock1 clock1 vss 35.6f
-cload_clock2 clock2 vss 6f
+* Ring 1 carries a copy of ring 2's phase register, so both rings run at the same frequency. Its clock is
+* held high, as ring 2's register clock is through most of each window, so the copy never switches.
+xdummy vdd vss vdd clock1 ring1_1 ring1_2 ring1_3 ring1_4 ring1_5 ring1_6 ring1_7 ring1_8
++ dummy_0 dummy_1 dummy_2 dummy_3 dummy_4 dummy_5 dummy_6 dummy_7 dummy_8 tdc_sampler
+* Ring 2's register clock falls late in each window and then loads ring 2 more, so two drains of off
+* devices make up the difference, trimmed against ring 2's periods inside the QE1 windows.
+xmtrim4 ring1_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, its drain trims ring 1's load
+xmtrim5 ring1_5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, next to node 4 so a rising and a falling edge share the trim
 
 * WIRES
 cw_tin tin vss 8f
