@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 import resource
 import sys
@@ -886,6 +887,40 @@ def print_figures(figures):
         print(f"{key} = {value:.6g}")
 
 
+# WORD-ERROR CASE
+# The model's converter error terms, as tests/cases/converter_word_error_tt.json holds them, by key of
+# the case and name of the figure that the bench prints.
+CASE_FIGURES = {"white_error_ps": "white_error_ps", "first_order_lsb": "first_order_lsb", "slips": "word_slips",
+                "samples": "samples", "word_error_lsb": "word_error_lsb", "ideal_lsb": "ideal_word_error_lsb",
+                "lsb_ps": "lsb_ps"}
+CASE_COUNTS = ("slips", "samples")
+CASE_NOTE = ("first_order_lsb is the rms of the first-order part as it appears in DOUT, b(n) - b(n-1); "
+             "the slips are conversions whose stage-1 or stage-2 word lies outside its tolerance against "
+             "its ring's own phase")
+
+
+def word_error_case(log, run):
+    """Word-error case for the model from the figures that a converter bench run printed."""
+    values = ngspice.measures(log)
+    missing = [name for name in CASE_FIGURES.values() if name not in values]
+    if missing:
+        raise ValueError("converter bench output lacks " + ", ".join(missing))
+    case = {key: values[name] for key, name in CASE_FIGURES.items()}
+    if not all(np.isfinite(value) and value >= 0 for value in case.values()):
+        raise ValueError("a word-error figure is negative or not finite")
+    for key in CASE_COUNTS:
+        if case[key] != int(case[key]):
+            raise ValueError(f"{key} {case[key]} is not a whole count")
+        case[key] = int(case[key])
+    if case["samples"] == 0:
+        raise ValueError("no samples")
+    if not run.strip():
+        raise ValueError("the case must name its run")
+    case.update(run=run, note=CASE_NOTE,
+                generator="python3 benches/tdc.py --word-error-case COMMAND_LOG RUN, from the bench's printed figures")
+    return case
+
+
 # STEP CHECK
 def step_check(settings):
     """White error referred to TIN of one record at the bench step and at the fine step.
@@ -937,8 +972,11 @@ def side_runs(settings, sweep_tin, late_tin):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments[:1] == ["--word-error-case"] and len(arguments) == 3:
+        print(json.dumps(word_error_case(Path(arguments[1]).read_text(), arguments[2]), indent=2))
+        return 0
     if arguments not in ([], ["--step-check"]):
-        raise ValueError("usage: tdc.py [--step-check]")
+        raise ValueError("usage: tdc.py [--step-check | --word-error-case COMMAND_LOG RUN]")
     settings = ngspice.corner()
     if arguments:
         return step_check(settings)

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -9,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import tdc  # noqa: E402
 import tdc_match  # noqa: E402
 from model.dcf import STATES, ring_phase  # noqa: E402
+from model.plant import word_error_terms  # noqa: E402
 
 F_LOW, F_HIGH = 0.665e9, 1.369e9
 CASES = Path(__file__).resolve().parent / "cases"
@@ -306,3 +308,53 @@ def test_mismatch_bench_prints_the_gain_error_of_a_synthetic_record(corner, monk
     assert figures["stage2_gain_error_pct"] == pytest.approx(abs(ratio - 1) * 100, abs=0.03)
     assert figures["windows"] == tdc_match.WINDOWS + 1
     assert figures["cpu_min"] == pytest.approx(3.0)
+
+
+# WORD-ERROR CASE
+def bench_log(white_ps, first_lsb, slips, samples=512, word_lsb=0.4, ideal_lsb=1.2, lsb_ps=78.5):
+    return "\n".join([
+        "tdc tt: shaping_db_per_decade=26.5, records=2",
+        f"samples = {samples}", "stage2_gain_error_pct = 0.25", f"word_error_lsb = {word_lsb}",
+        f"ideal_word_error_lsb = {ideal_lsb}", f"white_error_ps = {white_ps}", "white_error_lsb = 0.02",
+        f"first_order_lsb = {first_lsb}", f"word_slips = {slips}", f"lsb_ps = {lsb_ps}", "cpu_min = 40"])
+
+
+@pytest.mark.parametrize("white_ps, first_lsb, slips", [(1.88, 0.128, 12), (3.5, 0.06, 3)])
+def test_word_error_case_takes_the_printed_figures(white_ps, first_lsb, slips):
+    case = tdc.word_error_case(bench_log(white_ps, first_lsb, slips), "converter bench at tt")
+    assert case["white_error_ps"] == white_ps
+    assert case["first_order_lsb"] == first_lsb
+    assert case["slips"] == slips and isinstance(case["slips"], int)
+    assert case["samples"] == 512
+    assert case["word_error_lsb"] == 0.4 and case["ideal_lsb"] == 1.2 and case["lsb_ps"] == 78.5
+    assert case["run"] == "converter bench at tt"
+    terms = word_error_terms(case)
+    assert terms["white_s"] == pytest.approx(white_ps * 1e-12)
+    assert terms["slip_rate"] == pytest.approx(slips / 512)
+
+
+def test_word_error_case_writes_what_the_model_reads(tmp_path, capsys):
+    log = tmp_path / "command.log"
+    log.write_text(bench_log(1.9, 0.12, 10))
+    assert tdc.main(["--word-error-case", str(log), "a run"]) == 0
+    case = json.loads(capsys.readouterr().out)
+    assert case["slips"] == 10 and case["white_error_ps"] == 1.9
+
+
+@pytest.mark.parametrize("log", [
+    bench_log(1.9, 0.12, 10).replace("word_slips = 10", ""),
+    bench_log(1.9, 0.12, 10).replace("white_error_ps = 1.9", "white_error_ps = nan"),
+    bench_log(1.9, 0.12, 10).replace("first_order_lsb = 0.12", "first_order_lsb = garbled"),
+    bench_log(1.9, 0.12, 10.5),
+    bench_log(1.9, 0.12, 10, samples=0),
+    bench_log(-1.9, 0.12, 10),
+    "",
+])
+def test_word_error_case_refuses_a_missing_or_garbled_figure(log):
+    with pytest.raises(ValueError):
+        tdc.word_error_case(log, "a run")
+
+
+def test_word_error_case_must_name_its_run():
+    with pytest.raises(ValueError):
+        tdc.word_error_case(bench_log(1.9, 0.12, 10), " ")
