@@ -57,6 +57,12 @@ xdummy vdd vss vdd clock1 ring1_1 ring1_2 ring1_3 ring1_4 ring1_5 ring1_6 ring1_
 xmtrim4 ring1_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, its drain trims ring 1's load
 xmtrim5 ring1_5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, next to node 4 so a rising and a falling edge share the trim
 
+* CLOCK LOADS
+* Each clock's load sets where QE1, DCLK1 and the counters' edges fall after its phase-0 edge, and the
+* converter's timing rests on 35.6 fF on clock1 and 6 fF on clock2.
+xcload1 clock1 vss sky130_fd_pr__cap_mim_m3_1 w=3.88 l=3.88 mf=1 ; about 32.5 fF, with the copy's phase-0 pin the 35.6 fF of clock1
+xcload2 clock2 vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 mf=1 ; about 6 fF
+
 * WIRES
 cw_tin tin vss 8f
 cw_sw1 sw1 vss 4f
