@@ -64,9 +64,7 @@ def test_seeded_start_phases_with_the_ideal_converter(units):
     assert np.median(runs["true_s"]) <= 3e-12
 
 
-# Listed miss: at the low end of the band choice 98 of 100 starts stay under 8 ps.
-@pytest.mark.parametrize("units", [PRESET, pytest.param(32 - HALF_BAND, marks=pytest.mark.xfail(
-    strict=True, reason="98 of 100 seeded starts under 8 ps at the low end of the band choice")), 32 + HALF_BAND])
+@pytest.mark.parametrize("units", PRESETS)
 def test_seeded_start_phases_with_the_measured_word_error(units):
     runs = seeded(units, word_error())
     assert np.count_nonzero(runs["read_s"] < BOUND) >= 99
