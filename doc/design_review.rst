@@ -669,3 +669,9 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
        every start converges, with 0 of 521 state nodes differing. At ff every start still falls
        back, so ``standby_unique`` is open there (``doc/notes/standby-newton-fallback.md``).
        ``runs/ci/`` from the clean-clone run named in the README.
+   * - 74
+     - Ring 1's load copy and clock loads were ideal capacitors.
+     - medium
+     - A second phase register on ring 1, its clock held high, two off-device drains as trim,
+       and MIM capacitors on both clocks.
+     - ``tdc`` and ``tdc_match`` benches (``runs/tdc_tt.log``, ``runs/tdc_match_tt.log``).

@@ -87,16 +87,16 @@ Rows still open are listed in `signoff/pending`.
 | Quadrature error, worst of 20 mismatch samples | 2.00 ps | | | at most 4 ps | CI, `quadrature` bench |
 | Phase generator power (CML /2 and four buffers into 30 fF) | 17.1 to 17.8 mW over the samples | | | | same |
 | Converter time LSB, fL, fH | 78.6 ps, 0.657, 1.364 GHz | 96.2 ps, 0.513, 1.091 GHz | 62.7 ps, 0.857, 1.744 GHz | | CI, `tdc` bench (tt) and `model` bench |
-| Converter shaping slope, two seeded 256-sample records | 26.99 dB/decade (ideal at the same fL, fH and seeds: 34.48, spread 2.13) | | | at least 30 (unmet) | CI, `tdc` bench |
-| Converter in-band quantization noise, by an estimator that reads high (listed miss below) | 0.84 ps (ideal 0.08 ps) | | | | same |
-| Converter words against the ideal converter on the same input and ring phases | 0.373 LSB rms: white 1.90 ps referred to TIN, first-order 0.120 LSB, 10 slips of one state | | | | same |
-| Stage-2 gain error, hold error | 0.220 %, 0.0033 period rms | | | | same |
+| Converter shaping slope, two seeded 256-sample records | 31.72 dB/decade (ideal at the same fL, fH and seeds: 34.48, spread 2.13) | | | at least 30 | `tdc` bench at commit e526737 outside CI (`runs/tdc_tt.log`) |
+| Converter in-band quantization noise, by an estimator that reads high (listed miss below) | 0.47 ps (ideal 0.08 ps) | | | | same |
+| Converter words against the ideal converter on the same input and ring phases | 0.437 LSB rms: white 1.98 ps referred to TIN, first-order 0.115 LSB, 16 slips | | | | same |
+| Stage-2 gain error, hold error | 0.117 %, 0.0033 period rms | | | | same |
 | Peak of each ring's band-control input (TIN, and TIN gated by QE1) | 1.842, 1.846 V | | | at most 1.95 V (own rows) | same |
 | Converter samples flagged by the stage-2 decode | 0 of 512 | | | 0 (own row) | same |
-| DCLK1 setup and hold margins | 74, 243 ps | 79, 1341 ps | | | same |
-| Latest stage-2 word after REF (tt over the records, ss with TIN low) | 4.07 ns | 6.05 ns | | | same |
-| Stage-2 gain error under mismatch, worst of 10 | 0.863 % | | | at most 0.5 % (own row, unmet) | CI, `tdc_match` bench |
-| Converter power | 1.93 mW | | | | CI, `tdc` bench |
+| DCLK1 setup and hold margins | 74, 244 ps | 78, 1342 ps | | | same |
+| Latest stage-2 word after REF (tt over the records, ss with TIN low) | 3.55 ns | 6.07 ns | | | same |
+| Stage-2 gain error under mismatch, worst of 10 | 0.815 % | | | at most 0.5 % (own row, unmet) | `tdc_match` bench at commit e526737 outside CI (`runs/tdc_match_tt.log`) |
+| Converter power | 1.93 mW | | | | `tdc` bench at commit e526737 outside CI |
 | Acquisition gear (alpha 0.17, rho alpha^2/256, no pole), model | 6.0 MHz, 0.04 dB peaking | | | | `model.loop.bandwidth` of `model.loop.GEARS`, `doc/notes/loop-gear-schedule.md` |
 | Settling set from REF edge 16 (alpha 0.10, rho alpha^2/12, no pole), model | 2.6 MHz, 0.6 dB peaking | | | | same |
 | Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 (99 of 100 from the loop bench's own preset) | 99 of 100 | 100 of 100 | at least 99 at tt | CI, `model` bench at each corner and `loop` bench, with the word error of the converter bench on the present ring (`tests/cases/converter_word_error_tt.json`), and `tests/test_loop_seeded.py` |
@@ -166,12 +166,11 @@ make          # builds the logic for simulation
 make check    # pytest, then `signoff run` on every configuration in signoff/
 ```
 
-pytest keeps four listed misses, expected failures that do not fail CI:
+pytest keeps three listed misses, expected failures that do not fail CI:
 
 | Test | Miss |
 | --- | --- |
 | `tests/test_calibration.py::test_calibration_finds_band_code_and_count[noisy]` | with 0.6 code of converter noise the band step comes out 9.5 % off against 6 % |
-| `tests/test_loop_seeded.py::test_seeded_start_phases_with_the_measured_word_error[15.45...]` | at the low end of the band choice 98 of 100 seeded starts stay under 8 ps against 99 |
 | `tests/test_loop.py::test_acquisition_gear_peaks_about_2_db` | at the converter's real timing the plan's first acquisition gear peaks by 7.1 dB (`doc/notes/acquisition-peaking.md`) |
 | `tests/test_tdc_bench.py::test_inband_noise_of_ideal_shaped_quantization` | over 256-sample records the in-band noise estimator reads 0.24 ps where ideal shaped quantization gives 0.032 ps, so the printed in-band noise is pessimistic (`doc/notes/tdc-inband-estimator.md`) |
 
