@@ -681,3 +681,9 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
      - high
      - Fixed capacitance of 239 fingers a side.
      - Own row ``range_high_ff_hot``, 3.302 GHz.
+   * - 74
+     - Ring 1's load copy and clock loads were ideal capacitors.
+     - medium
+     - A second phase register on ring 1, its clock held high, two off-device drains as trim,
+       and MIM capacitors on both clocks.
+     - ``tdc`` and ``tdc_match`` benches (``runs/tdc_tt.log``, ``runs/tdc_match_tt.log``).
