@@ -7,16 +7,29 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import div32 as div32_bench  # noqa: E402
 from model import ngspice  # noqa: E402
 from model.measure import crossings, frequency  # noqa: E402
 
 BAND = 16                 # coarse code near the middle of the range
 UNITS = 32                # fine units on
-STEP_S = 2e-12            # about 150 steps a DCO cycle
+STEP_S = 5e-12            # about 60 steps a DCO cycle
+KICK = 0.067              # starts the tank near its final swing without amperes in the coil
+PROBE_S = 3e-9            # first run, for the tail's start-up step
 SETTLE_S = 10e-9          # oscillator start and the AC-coupled bias of divider and buffers
 WINDOW_S = 5e-9           # about eight output periods
 CLOCK_CM = 1.25           # bias of the divider's clock nodes
 PHASES = ("ck0", "ck90", "ck180", "ck270")
+
+# The feedback divider is held through the settling and then released with count 31, whose first
+# DIV edge is the earliest. The run ends after its first whole DIV period at 3.0 GHz or faster,
+# on a whole 100 ps: ngspice stopped with a time step too small at an end of 24.333 ns.
+RELEASE_S = SETTLE_S
+COUNT = 31
+FIRST_CYCLES = 10         # longest release to first DIV edge for count 31, tank cycles
+CHECKED = 1               # whole DIV periods judged
+STOP_S = np.ceil((RELEASE_S + (FIRST_CYCLES + CHECKED * div32_bench.RATIO + 1) / 3.0e9) / 1e-10) * 1e-10
 
 
 def deck(settings, name):
@@ -25,6 +38,7 @@ def deck(settings, name):
     fine_pins = " ".join(f"f{k}" for k in range(64))
     codes = [f"vc{k} c{k} 0 {vdd if BAND >> k & 1 else 0}" for k in range(5)]
     codes += [f"vf{k} f{k} 0 {vdd if k < UNITS else 0}" for k in range(64)]
+    trims = " ".join(f"trim{bit}" for bit in range(div32_bench.TRIM_BITS))
     return ngspice.deck_head("* quadrature bench", settings, includes=["dco"]) + f"""
 * SUPPLIES AND BIAS
 vdco vdco 0 {vdd}
@@ -38,9 +52,18 @@ cl_tdc nb_tdc 0 0.3p
 ven en 0 {vdd}
 {chr(10).join(codes)}
 xdco vdco 0 en nb_dco {coarse_pins} {fine_pins} p n dco
-* dco_buffer input, the other load on the tank
-cl_p p 0 8f
-cl_n n 0 8f
+
+* FEEDBACK DIVIDER
+vclock vclock 0 {vdd}
+vlogic vlogic 0 {vdd}
+vhold hold_source 0 pwl(0 {vdd} {RELEASE_S:.4e} {vdd} {RELEASE_S + 40e-12:.4e} 0)
+rhold hold_source hold_in 1k
+xholddrv hold_in 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_1
+{div32_bench.trim_sources(settings, COUNT)}xbuffer vclock 0 p n en clk dco_buffer
+xcounter vclock 0 clk hold {trims} div div32
+cw_clk clk 0 5f
+xload div 0 0 0 vlogic vlogic load_q sky130_fd_sc_hd__dfxtp_1
+cw_div div 0 10f
 
 * PHASE GENERATOR
 xdivider vdiv 0 p n nb_cml en ip in qp qn cml_div2
@@ -55,17 +78,38 @@ cl270 ck270 0 30f
 
 * Kick the tank and the divider: without mismatch both would start balanced and stay there.
 * The divider's clock nodes get the same kick, so its coupling capacitors start without offset.
-.ic v(p)={vdd / 2 + 0.6:.3f} v(n)={vdd / 2 - 0.6:.3f} v(ip)={vdd:.3f} v(in)={vdd - 0.5:.3f}
-.ic v(xdivider.ckp)={CLOCK_CM + 0.6:.3f} v(xdivider.ckn)={CLOCK_CM - 0.6:.3f}
+.ic v(p)={vdd / 2 + KICK:.3f} v(n)={vdd / 2 - KICK:.3f} v(ip)={vdd:.3f} v(in)={vdd - 0.5:.3f}
+.ic v(xdivider.ckp)={CLOCK_CM + KICK:.3f} v(xdivider.ckn)={CLOCK_CM - KICK:.3f}
+
+* The start-up couples a step of some 35 mV onto the tail gate, and at ss and -40 C its
+* transmission gate barely conducts, so the tank swing then takes about 100 ns to settle. A
+* short first run measures the step on the gate and on the bias filter, and the measured run
+* starts both that far below nb_dco, the level that they settle to.
+.param gate_start=0 filter_start=0
+.ic v(xdco.xcore.gate)={{gate_start}} v(xdco.xcore.nbf)={{filter_start}}
 .options method=trap
-.tran {STEP_S} {SETTLE_S + WINDOW_S} 0 {STEP_S}
 .control
 set num_threads=1
-run
+op
+let level = v(nb_dco)
+set level = $&level
+alterparam gate_start = $level
+alterparam filter_start = $level
+reset
+tran {STEP_S} {PROBE_S} 0 {STEP_S}
+meas tran gate_step avg v(xdco.xcore.gate) from={PROBE_S - 1e-9} to={PROBE_S}
+meas tran filter_step avg v(xdco.xcore.nbf) from={PROBE_S - 1e-9} to={PROBE_S}
+let gate_start = 2 * $level - gate_step
+let filter_start = 2 * $level - filter_step
+alterparam gate_start = $&gate_start
+alterparam filter_start = $&filter_start
+reset
+tran {STEP_S} {STOP_S:.4e} 0 {STEP_S}
 meas tran divider_a avg i(vdiv) from={SETTLE_S} to={SETTLE_S + WINDOW_S}
 meas tran buffers_a avg i(vbuf) from={SETTLE_S} to={SETTLE_S + WINDOW_S}
+meas tran clock_a avg i(vclock) from={RELEASE_S:.4e} to={STOP_S:.4e}
 set wr_singlescale
-wrdata {name}.dat v(p) v(n) v(ck0) v(ck90) v(ck180) v(ck270)
+wrdata {name}.dat v(p) v(n) v(ck0) v(ck90) v(ck180) v(ck270) v(clk) v(div)
 .endc
 .end
 """
@@ -106,6 +150,34 @@ def quadrature(time_s, waves, vdd):
     return max(errors, key=abs), period, duty
 
 
+def division(tank_rises, div_rises, release_s, checked=CHECKED, first_cycles=FIRST_CYCLES):
+    """Whether div32 divides after its release: the first DIV rising edge within first_cycles tank
+    cycles, then checked whole periods of 32 tank cycles each.
+
+    Returns (fails, first, periods): fails is 1 or 0, first is the tank cycles from the release to
+    the first DIV edge (nan without one), periods the tank cycles of each whole DIV period found."""
+    tank_rises = np.asarray(tank_rises, dtype=float)
+    div_rises = np.asarray(div_rises, dtype=float)
+    if tank_rises.size < 2 or np.any(np.diff(tank_rises) <= 0) or not np.all(np.isfinite(tank_rises)):
+        raise ValueError("the tank needs two or more ascending rising edges")
+    if not np.isfinite(release_s) or not tank_rises[0] <= release_s < tank_rises[-1]:
+        raise ValueError("the tank record does not span the release")
+    div_rises = div_rises[(div_rises > release_s) & (div_rises <= tank_rises[-1])]
+    if div_rises.size == 0:
+        return 1, float("nan"), np.array([])
+    index = np.arange(tank_rises.size, dtype=float)
+    first = float(np.interp(div_rises[0], tank_rises, index) - np.interp(release_s, tank_rises, index))
+    periods = div32_bench.cycles_per_period(tank_rises, div_rises) if div_rises.size >= 2 else np.array([])
+    good = first <= first_cycles and periods.size >= checked and div32_bench.divides(periods[:checked])
+    return int(not good), first, periods
+
+
+def write_record(path, first, periods):
+    lines = ["release_to_div_cycles,div_period_cycles", f"{first:.3f},"]
+    lines += [f",{cycles:.3f}" for cycles in periods]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def supply_mw(current_a, vdd):
     """Power drawn from a supply whose source reads current_a; a delivering source reads negative."""
     if current_a is None or not np.isfinite(current_a):
@@ -119,22 +191,31 @@ def main():
     name = "quadrature"
     log = ngspice.run(deck(settings, name), settings["dir"], name)
     values = ngspice.measures(log)
-    wave = ngspice.read_wrdata(settings["dir"] / f"{name}.dat", ["p", "n"] + list(PHASES))
-    keep = wave["time"] >= SETTLE_S
+    wave = ngspice.read_wrdata(settings["dir"] / f"{name}.dat", ["p", "n"] + list(PHASES) + ["clk", "div"])
+    tank_rises = crossings(wave["time"], wave["p"] - wave["n"], 0.0, "rise")
+    if np.count_nonzero(tank_rises > SETTLE_S) < 3:
+        raise ngspice.SimulationError("the oscillator does not run")
+
+    # Feedback divider, recorded before it is judged
+    div_rises = crossings(wave["time"], wave["div"], settings["vdd"] / 2, "rise")
+    fails, first, periods = division(tank_rises, div_rises, RELEASE_S)
+    write_record(settings["dir"] / "division.csv", first, periods)
+
+    keep = (wave["time"] >= SETTLE_S) & (wave["time"] <= SETTLE_S + WINDOW_S)
     time_s = wave["time"][keep]
     waves = {key: value[keep] for key, value in wave.items()}
-    tank = crossings(time_s, waves["p"] - waves["n"], 0.0, "rise")
-    if tank.size < 3:
-        raise ngspice.SimulationError("the oscillator does not run")
     error, period, duty = quadrature(time_s, waves, settings["vdd"])
-    for key in ("divider_a", "buffers_a"):
+    for key in ("divider_a", "buffers_a", "clock_a"):
         if key not in values:
             raise ngspice.SimulationError(f"no supply measure {key}")
     divider_mw = supply_mw(values["divider_a"], settings["vdd"])
     buffers_mw = supply_mw(values["buffers_a"], settings["vdd"])
+    clock_mw = supply_mw(values["clock_a"], settings["vdd"])
+    clock_swing = np.ptp(wave["clk"][wave["time"] >= SETTLE_S])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"dco_ghz = {frequency(time_s, waves['p'] - waves['n'], 0.0) / 1e9:.4f}")
+    print(f"tank_swing_v = {np.ptp(waves['p'] - waves['n']) / 2:.4f}")
     print(f"output_ghz = {1e-9 / period:.4f}")
     print(f"error_ps = {abs(error) * 1e12:.3f}")
     print(f"error_signed_ps = {error * 1e12:.3f}")
@@ -142,6 +223,13 @@ def main():
     print(f"divider_mw = {divider_mw:.3f}")
     print(f"buffers_mw = {buffers_mw:.3f}")
     print(f"power_mw = {divider_mw + buffers_mw:.3f}")
+    print(f"div_fails = {fails:d}")
+    if np.isfinite(first):
+        print(f"div_first_cycles = {first:.2f}")
+    if periods.size:
+        print(f"div_ratio = {div32_bench.worst_ratio(periods):.3f}")
+    print(f"clock_swing_v = {clock_swing:.3f}")
+    print(f"clock_mw = {clock_mw:.3f}")
     print(f"cpu_min = {(time.process_time() - begin + usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 

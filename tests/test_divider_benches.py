@@ -316,6 +316,42 @@ def test_quadrature_needs_edges_on_every_phase():
     assert quadrature_bench.supply_mw(-2e-3, VDD) == pytest.approx(3.6)
 
 
+# QUADRATURE BENCH: FEEDBACK DIVIDER
+TANK = 1e-9 + np.arange(80) / 3.2e9
+RELEASE = TANK[2] + 0.3 / 3.2e9
+
+
+@pytest.mark.parametrize("first", [0.5, 6.5, 9.9])
+def test_division_reads_the_first_edge_and_a_period_of_32(first):
+    div = RELEASE + (first + np.array([0, 32])) / 3.2e9
+    fails, measured, periods = quadrature_bench.division(TANK, div, RELEASE)
+    assert fails == 0
+    assert measured == pytest.approx(first, abs=1e-6)
+    assert periods == pytest.approx([32.0])
+
+
+@pytest.mark.parametrize("div_cycles", [[6.5, 22.5], [6.5, 39.5], [6.5, 70.5], [12.5, 44.5], [6.5], []])
+def test_division_fails_on_a_wrong_period_a_late_first_edge_or_a_missing_edge(div_cycles):
+    div = RELEASE + np.array(div_cycles, dtype=float) / 3.2e9
+    fails, first, periods = quadrature_bench.division(TANK, div, RELEASE)
+    assert fails == 1
+    assert np.isnan(first) == (not div_cycles)
+
+
+def test_division_ignores_div_edges_before_the_release_and_after_the_record():
+    div = RELEASE + np.array([-20.0, -4.0, 6.5, 38.5, 200.0]) / 3.2e9
+    fails, first, periods = quadrature_bench.division(TANK, div, RELEASE)
+    assert (fails, round(first, 6)) == (0, 6.5)
+    assert periods == pytest.approx([32.0])
+
+
+@pytest.mark.parametrize("tank, release", [(TANK[::-1], RELEASE), (TANK[:1], RELEASE), (TANK, TANK[0] - 1e-9),
+                                           (TANK, float("nan")), (np.where(TANK > 2e-9, np.nan, TANK), RELEASE)])
+def test_division_refuses_a_garbled_tank_or_release(tank, release):
+    with pytest.raises(ValueError):
+        quadrature_bench.division(tank, RELEASE + np.array([6.5, 38.5]) / 3.2e9, release)
+
+
 # STANDBY
 def test_standby_current_adds_both_domains_with_the_source_sign():
     values = {"i(vsupply_dco)": -250e-6, "i(vsupply)": -12e-6}
@@ -382,29 +418,36 @@ def test_release_figures_refuse_missing_releases(delays):
 
 
 # QUADRATURE BENCH OUTPUT
-def quadrature_record(late_ps=(0, 3, 0, 0), duty_pct=(50, 46, 50, 50)):
-    """Tank at 3.2 GHz and the four phases at 1.6 GHz over the bench's whole run."""
+def quadrature_record(late_ps=(0, 3, 0, 0), duty_pct=(50, 46, 50, 50), div_cycles=(6.5, 38.5)):
+    """Tank at 3.2 GHz, the four phases at 1.6 GHz, the buffer's clock and DIV edges div_cycles tank
+    cycles after the divider's release, over the bench's whole run."""
     period = 1 / 1.6e9
-    stop = quadrature_bench.SETTLE_S + quadrature_bench.WINDOW_S
+    stop = quadrature_bench.STOP_S
     time = np.arange(0, stop, 0.25e-12)
     tank = 0.6 * np.sin(2 * np.pi * 3.2e9 * time)
     columns = [time, 0.9 + tank / 2, 0.9 - tank / 2]
     for index in range(4):
         rises = 0.1e-9 + index * period / 4 + late_ps[index] * 1e-12 + np.arange(int(stop / period)) * period
         columns.append(square(time, rises, rises + duty_pct[index] / 100 * period))
+    clock = 20e-12 + np.arange(int(stop * 3.2e9)) / 3.2e9
+    columns.append(square(time, clock, clock + 0.5 / 3.2e9))
+    div = quadrature_bench.RELEASE_S + np.asarray(div_cycles) / 3.2e9
+    columns.append(square(time, div, div + 8 / 3.2e9))
     return columns
 
 
-def quadrature_run(log):
+def quadrature_run(log, **record):
     def run(deck, workdir, name):
         assert "xdivider vdiv 0 p n nb_cml en ip in qp qn cml_div2" in deck
-        write_table(Path(workdir) / wrdata_name(deck), quadrature_record())
+        assert "xbuffer vclock 0 p n en clk dco_buffer" in deck
+        write_table(Path(workdir) / wrdata_name(deck), quadrature_record(**record))
         return log
     return run
 
 
 MEASURES = """divider_a           =  -2.500000e-03 from=  1.000000e-08 to=  1.500000e-08
 buffers_a           =  -7.000000e-03 from=  1.000000e-08 to=  1.500000e-08
+clock_a             =  -5.000000e-04 from=  1.000000e-08 to=  2.440000e-08
 """
 
 
@@ -413,14 +456,28 @@ def test_quadrature_bench_prints_its_figures(signoff_corner, monkeypatch, capsys
     fake_usage(quadrature_bench, monkeypatch, {-1: 84.0}, process_s=(10.0, 16.0))
     quadrature_bench.main()
     figures = printed(capsys.readouterr().out)
-    assert figures == {"dco_ghz": "3.2000", "output_ghz": "1.6000", "error_ps": "3.000", "error_signed_ps": "3.000",
-                       "duty_pct": "46.00", "divider_mw": "4.500", "buffers_mw": "12.600", "power_mw": "17.100",
-                       "cpu_min": "1.50"}
+    assert figures == {"dco_ghz": "3.2000", "tank_swing_v": "0.6000", "output_ghz": "1.6000", "error_ps": "3.000",
+                       "error_signed_ps": "3.000", "duty_pct": "46.00", "divider_mw": "4.500", "buffers_mw": "12.600",
+                       "power_mw": "17.100", "div_fails": "0", "div_first_cycles": "6.50", "div_ratio": "32.000",
+                       "clock_swing_v": "1.800", "clock_mw": "0.900", "cpu_min": "1.50"}
+    assert (signoff_corner / "division.csv").read_text().splitlines()[1:] == ["6.500,", ",32.000"]
 
 
-def test_quadrature_bench_needs_both_supply_measures(signoff_corner, monkeypatch):
-    monkeypatch.setattr(quadrature_bench.ngspice, "run", quadrature_run(MEASURES.splitlines()[0]))
-    with pytest.raises(quadrature_bench.ngspice.SimulationError, match="buffers_a"):
+@pytest.mark.parametrize("div_cycles, first, ratio", [((6.5, 22.5), "6.50", "16.000"), ((14.5,), "14.50", None)])
+def test_quadrature_bench_prints_a_failed_division_with_the_phases(signoff_corner, monkeypatch, capsys,
+                                                                    div_cycles, first, ratio):
+    monkeypatch.setattr(quadrature_bench.ngspice, "run", quadrature_run(MEASURES, div_cycles=div_cycles))
+    quadrature_bench.main()
+    figures = printed(capsys.readouterr().out)
+    assert (figures["div_fails"], figures["div_first_cycles"], figures.get("div_ratio")) == ("1", first, ratio)
+    assert figures["error_ps"] == "3.000"
+
+
+@pytest.mark.parametrize("missing", ["buffers_a", "clock_a"])
+def test_quadrature_bench_needs_every_supply_measure(signoff_corner, monkeypatch, missing):
+    log = "\n".join(line for line in MEASURES.splitlines() if not line.startswith(missing))
+    monkeypatch.setattr(quadrature_bench.ngspice, "run", quadrature_run(log))
+    with pytest.raises(quadrature_bench.ngspice.SimulationError, match=missing):
         quadrature_bench.main()
 
 
