@@ -6,14 +6,16 @@ xmi_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * AC COUPLING
 * Both tank nodes see the same capacitor and inverter, so the load stays balanced.
-xcp p ap sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1       $ 53 fF, about 8 times the inverter input
+xcp p ap sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1       $ 53 fF, about 5 times the first stage input
 xcn n an sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1       $ matches xcp
 
 * SELF-BIASED FIRST STAGE
 * The feedback resistor holds each inverter at its own trip point, so the tank common mode does not matter.
 * Every nfet of the chain is low-threshold. At ss, -40 C and 1.71 V the two standard thresholds add up
 * to nearly the supply, so a standard inverter at its trip point has almost no gain and the chain
-* stopped at 2.5 GHz. One device type throughout keeps every stage's trip point equal.
+* stopped at 2.5 GHz. One device type throughout keeps the trip points of the directly coupled stages
+* equal. The first stage alone has low-threshold pfets as well, because it sets its own trip point
+* and must amplify the least tank swing that mismatch leaves at ss and -40 C, about 0.23 V a side.
 * In standby the feedback opens and the input is pulled to vss, so each inverter rests with its
 * output high and draws no current. The switches sit off the signal path.
 xrp ap fp vss sky130_fd_pr__res_xhigh_po_0p35 l=10 mult=1   $ about 70 kOhm, high-pass corner well below 1 GHz
@@ -22,10 +24,10 @@ xsfp fp bp en enb vdd vss dco_buffer_switch
 xsfn fn bn en enb vdd vss dco_buffer_switch
 xmop ap enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standby pull-down, minimum load on ap
 xmon an enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches xmop
-xm1p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ gain at 3.4 GHz from a 1 V tank swing at ss and -40 C
-xm2p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62      $ twice the nfet for a mid-supply trip point
-xm1n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ matches xm1p
-xm2n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62      $ matches xm2p
+xm1p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38       $ divides at 3.43 GHz from 0.15 V a side at ss and -40 C
+xm2p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35 ad=1.102 as=1.102 pd=8.18 ps=8.18       $ shortest lvt pfet, twice the nfet
+xm1n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38       $ matches xm1p
+xm2n bn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35 ad=1.102 as=1.102 pd=8.18 ps=8.18       $ matches xm2p
 
 * SECOND STAGE
 * Also coupled through a capacitor and self-biased: at ss the first stage's small swing would
