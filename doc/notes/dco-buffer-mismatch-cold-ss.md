@@ -47,4 +47,4 @@ The quadrature error at ss, 1.71 V and -40 C misses 4 ps with either buffer: 5.2
 
 The quadrature bench used to start the tank with a 0.6 V kick and judge it from 10 ns. The kick puts about 4 V across the tank in the first nanosecond and couples a step onto the tail gate of the core. At ss and -40 C the gate's transmission gate barely conducts at mid-supply, so the step then decays with a time constant of about 30 ns. The swing at 10 to 15 ns was 1.17 V against 0.695 V when settled (after about 100 ns, without mismatch), so the bench judged both the divider clock and the quadrature error at a much larger swing than the locked IP has. At tt the same start left the swing 3 % high.
 
-The bench now starts the tank with a kick of 0.067 V, runs 3 ns to measure the step on the tail gate and on the bias filter, and starts the measured run with both that far below nb_dco, the level that they settle to. In a hand run without mismatch with the starting levels set this way, the swing at ss and -40 C was within 3 % of its settled value from 6 ns, approaching it from below. With 5 ps steps instead of 2 ps, the quadrature error of one mismatch sample at ss and -40 C moved by 0.003 ps (hand runs of the bench deck in signoff's ngspice setup).
+The bench now starts the tank with a kick of 0.067 V, runs 3 ns to measure the step on the tail gate and on the bias filter, and starts the measured run with both that far below nb_dco, the level that they settle to. In a hand run without mismatch with the starting levels set this way, the swing at ss and -40 C was within 3 % of its settled value from 6 ns, approaching it from below. With 5 ps steps instead of 2 ps, the quadrature error moved by 0.003 ps in one mismatch sample at ss and -40 C and by 0.006 ps in the worst sample at tt (3.245 against 3.239 ps), in hand runs of the bench deck in signoff's ngspice setup. A sample now costs 0.5 to 0.7 CPU minutes, about what the shorter run with 2 ps steps cost.
