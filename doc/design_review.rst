@@ -675,6 +675,13 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
      - high
      - A failed gain step starts a cold calibration with band search.
      - Logic bench cases ``wake_beyond_band`` and ``drift_beyond_band``, every corner.
+   * - 72
+     - Under mismatch at ss, 1.71 V and -40 C div32 stopped in 4 of 20 samples, because the
+       smallest tank swings left the DCO buffer's standard-pfet first stage too little gain.
+     - high
+     - Low-threshold pfets and 1.5 times the width in the first stage, which divides from 0.15 V a
+       side.
+     - Own rows ``divider_clock_cold`` (0 of 20) and ``quadrature_cold`` (7.59 ps, open).
    * - 73
      - At ff, 1.89 V and 105 C the top of the range was 3.268 GHz, because the pairs add 118 fF
        over -40 C.

@@ -117,3 +117,7 @@ dco ss temp=-40.0: fmin_ghz=3.033, fmax_ghz=3.4201, overlap_pct=34.313, fine_ste
 ss 1.71 V -40 C, 239 fingers, commit be346c0
 dco ss temp=-40.0: fmin_ghz=3.0602, fmax_ghz=3.4594, overlap_pct=34.045, fine_step_khz=277.96, fine_range_mhz=17.789, coarse_step_ratio=0.66188, coarse_step_ratio_max=0.66526, band_3g2=19, core_power_mw=3.3581, swing_v=0.81392, pushing_mhz_per_v=2.2173, pushing_signed_mhz_per_v=2.2173, pushing_mhz_per_ma=-14.171, tail_ma=1.9526, standby_nw=1.1517, wake_ns=24.001, cpu_min=9.75
 ```
+
+## Divider clock under mismatch at ss, -40 C, 1.71 V
+
+The quadrature bench drives the real DCO buffer and div32 from the tank, with the phase generator on it, and the own rows `divider_clock_cold` and `quadrature_cold` run it over 20 fixed-seed mismatch samples at that crossing. Its records are `runs/quadrature_ss_cold_before.log` (div32 did not divide in 4 samples) and `runs/quadrature_ss_cold.log` (every sample divides, quadrature error 7.59 ps worst).
