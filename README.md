@@ -71,13 +71,13 @@ Rows still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency, all units on | 3.058 GHz | 3.015 GHz | 3.097 GHz | at most 3.12 | `make tuning` at commit 6037faf, `runs/dco_*.log` |
-| Highest frequency, all units off | 3.384 GHz | 3.393 GHz | 3.374 GHz | at least 3.28 | same |
-| Highest frequency at ff, 1.89 V and 105 C, all units off | | | 3.302 GHz | at least 3.28 (own row) | same |
-| Least overlap of adjacent bands | 47.7 % | 35.2 % | 58.2 % | at least 20 % | same |
-| Fine step at 3.2 GHz, band | 296.8 kHz, 16 | 283.2 kHz, 14 | 307.0 kHz, 19 | | same |
-| Supply pushing of vdd_dco (steeper side of +-50 mV) | -36.0 MHz/V | -79.1 MHz/V | -38.3 MHz/V | at most 100 (own row) | same |
-| Tail-current pushing | -29.0 MHz/mA | -17.5 MHz/mA | -33.7 MHz/mA | | same |
+| Lowest frequency, all units on | 3.055 GHz | 3.012 GHz | 3.094 GHz | at most 3.12 | `make tuning` at commit d059d29, `runs/dco_*.log` |
+| Highest frequency, all units off | 3.380 GHz | 3.389 GHz | 3.370 GHz | at least 3.28 | same |
+| Highest frequency at ff, 1.89 V and 105 C, all units off | | | 3.299 GHz | at least 3.28 (own row) | same |
+| Least overlap of adjacent bands | 47.8 % | 35.3 % | 58.1 % | at least 20 % | same |
+| Fine step at 3.2 GHz, band | 296.1 kHz, 16 | 282.1 kHz, 14 | 308.9 kHz, 18 | | same |
+| Supply pushing of vdd_dco (steeper side of +-50 mV) | -36.1 MHz/V | -79.0 MHz/V | -38.3 MHz/V | at most 100 (own row) | same |
+| Tail-current pushing | -28.5 MHz/mA | -17.0 MHz/mA | -33.1 MHz/mA | | same |
 | Oscillator core power | 4.57 mW | 4.15 mW | 4.90 mW | | same |
 | Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 59.3, 64.4 kHz | | | one fine step | `make drift` at commit abc9498, `runs/dco_drift_tt.log` |
 | Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | CI, `div32` bench |
