@@ -80,13 +80,15 @@ Rows still open are listed in `signoff/pending`.
 | Tail-current pushing | -29.0 MHz/mA | -17.5 MHz/mA | -33.7 MHz/mA | | same |
 | Oscillator core power | 4.57 mW | 4.15 mW | 4.90 mW | | same |
 | Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 59.3, 64.4 kHz | | | one fine step | `make drift` at commit abc9498, `runs/dco_drift_tt.log` |
-| Highest clock that div32 still divides, driven by the oscillator's swing | 6.0 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | CI, `div32` bench |
-| DCO buffer and div32 power | 1.32 mW | 1.16 mW | 1.48 mW | | same |
+| Highest clock that div32 still divides, driven by the oscillator's swing | 6.5 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | `signoff sim` of the `div32` bench at commit 52f5656, `runs/div32_corners.log` |
+| DCO buffer and div32 power | 1.52 mW | 1.32 mW | 1.79 mW | | same |
+| Samples in which div32, clocked from the tank by the DCO buffer, does not divide, of 20 mismatch samples at ss, 1.71 V and -40 C | | 0 | | 0 (own row) | `signoff sim` of the `quadrature` bench at commit 52f5656, `runs/quadrature_ss_cold.log` |
 | Standby current of the whole IP | 262 uA | 267 uA | 498 uA | | CI, `standby` bench |
 | State nodes whose standby level depends on the starting point, in standby and at the wake start | 0 of 521 | 0 of 521 | undecided: all 4 starts fall back to gmin stepping | 0 (own row, open at ff) | same, `doc/notes/standby-newton-fallback.md` |
 | Bias start-up from a supply ramp | 339 ns | 375 ns | 307 ns | at most 500 ns (own row) | CI, `bias` bench |
-| Quadrature error, worst of 20 mismatch samples | 2.00 ps | | | at most 4 ps | CI, `quadrature` bench |
-| Phase generator power (CML /2 and four buffers into 30 fF) | 17.1 to 17.8 mW over the samples | | | | same |
+| Quadrature error, worst of 20 mismatch samples, tank loaded by the DCO buffer and div32 | 3.25 ps | | | at most 4 ps | `signoff sim` of the `quadrature` bench at commit 52f5656, `runs/quadrature_tt.log` |
+| Quadrature error at ss, 1.71 V and -40 C, worst of 20 mismatch samples | | 7.59 ps (7 samples above 4 ps) | | at most 4 ps (own row, unmet) | same at that crossing, `runs/quadrature_ss_cold.log` |
+| Phase generator power (CML /2 and four buffers into 30 fF) | 17.2 to 17.8 mW over the samples | 12.9 to 13.2 mW at 1.71 V and -40 C | | | `runs/quadrature_tt.log`, `runs/quadrature_ss_cold.log` |
 | Converter time LSB, fL, fH | 78.6 ps, 0.657, 1.364 GHz | 96.2 ps, 0.513, 1.091 GHz | 62.7 ps, 0.857, 1.744 GHz | | CI, `tdc` bench (tt) and `model` bench |
 | Converter shaping slope, two seeded 256-sample records | 31.72 dB/decade (ideal at the same fL, fH and seeds: 34.48, spread 2.13) | | | at least 30 | `tdc` bench at commit e526737 outside CI (`runs/tdc_tt.log`) |
 | Converter in-band quantization noise, by an estimator that reads high (listed miss below) | 0.47 ps (ideal 0.08 ps) | | | | same |
@@ -140,7 +142,7 @@ preset are listed in `doc/notes/loop-lock-history.md`.
 | dco | 8 a corner | 4.7, 4.2, 5.6 (tt, ss, ff); ff at 105 C is new since and took 3.0 in `make tuning` | 4 to 5 | 40 |
 | bias | 7 a corner | 0.01 a corner | under 1 | 5 |
 | div32 | 7 a corner | 4.0, 3.3, 4.8 | 6 to 7 | 60 |
-| quadrature | 10 a corner | 0.5 to 0.7 a sample, 20 samples | 1 to 2 a sample | 10 |
+| quadrature | 10 a corner | 0.5 to 0.7 a sample, 20 samples (bench of 8a8d938); 0.5 to 0.7 at tt and 0.5 to 1.1 at ss and -40 C since, 20 samples each, in `signoff sim` beside other jobs | 1 to 2 a sample | 10 |
 | standby | | 1.1, 1.0, 7.8 | 1 to 5 | 40 |
 | tdc | 150 in all, 75 wall | 38.1 | 18 | 130 |
 | tdc_match | 15 | 0.4 to 0.5 a sample, 10 samples | 1 a sample | 10 |

@@ -120,4 +120,11 @@ dco ss temp=-40.0: fmin_ghz=3.0602, fmax_ghz=3.4594, overlap_pct=34.045, fine_st
 
 ## Divider clock under mismatch at ss, -40 C, 1.71 V
 
-The quadrature bench drives the real DCO buffer and div32 from the tank, with the phase generator on it, and the own rows `divider_clock_cold` and `quadrature_cold` run it over 20 fixed-seed mismatch samples at that crossing. Its records are `runs/quadrature_ss_cold_before.log` (div32 did not divide in 4 samples) and `runs/quadrature_ss_cold.log` (every sample divides, quadrature error 7.59 ps worst).
+The quadrature bench drives the DCO buffer and div32 from the tank at band 16 with 32 fine units, with the phase generator on the tank as in the IP, and releases div32 with count 31 at 10 ns. `div_fails` is 1 where the first DIV edge does not come within 10 tank cycles of the release or the next DIV period does not hold 32 cycles. Each set ran as `signoff sim signoff/pll.toml quadrature --corner ss --at temp=-40 --samples 20 -j 2` in signoff's own setup, and every sample's printed figures are in the log named. All figures are from the schematic.
+
+| DCO buffer | Commit | div32 fails | Tank swing, V differential peak | First DIV edge, cycles | Quadrature error, worst | Samples above 4 ps | Buffer and div32 power | cpu_min a sample | Log |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| standard pfets in the first stage | 8bc0bae | 4 of 20 (samples 1, 3, 6, 13) | 0.474 to 0.839 | 7.13 to 8.24 where it divides | 5.267 ps | 5 | 0.29 to 1.11 mW | 0.49 to 0.60 | `runs/quadrature_ss_cold_before.log` |
+| low-threshold pfets in the first stage | 52f5656 | 0 of 20 | 0.470 to 0.835 | 7.06 to 7.33 | 7.587 ps | 7 | 1.17 to 1.21 mW | 0.52 to 1.05 | `runs/quadrature_ss_cold.log` |
+
+The two quadrature figures come from different draws of the phase generator's mismatch, because the buffer's low-threshold pfets draw theirs differently and shift the draws of every device after them in the deck (`doc/notes/dco-buffer-mismatch-cold-ss.md`). The same bench at tt over 20 samples gave 2.253 ps worst with the earlier buffer and 3.245 ps with the present one, and div32 divided in every sample at tt, at 27 C and at -40 C (`runs/quadrature_tt_before.log`, `runs/quadrature_tt.log`).
