@@ -677,17 +677,16 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
      - Logic bench cases ``wake_beyond_band`` and ``drift_beyond_band``, every corner.
    * - 72
      - Under mismatch at ss, 1.71 V and -40 C div32 stopped in 4 of 20 samples, because the
-       smallest tank swings left the DCO buffer's standard-pfet first stage too little gain.
+       smallest tank swings left the DCO buffer's first stage too little gain.
      - high
-     - Low-threshold pfets and 1.5 times the width in the first stage, which divides from 0.15 V a
-       side.
+     - Low-threshold pfets in the first stage, which divides from 0.15 V a side.
      - Own rows ``divider_clock_cold`` (0 of 20) and ``quadrature_cold`` (7.59 ps, open).
    * - 73
      - At ff, 1.89 V and 105 C the top of the range was 3.268 GHz, because the pairs add 118 fF
        over -40 C.
      - high
      - Fixed capacitance of 239 fingers a side.
-     - Own row ``range_high_ff_hot``, 3.302 GHz.
+     - Own row ``range_high_ff_hot``, 3.299 GHz.
    * - 74
      - Ring 1's load copy and clock loads were ideal capacitors.
      - medium

@@ -23,7 +23,7 @@ The earlier crossing run of the div32 bench missed this, because it had no misma
 
 The first stage takes low-threshold pfets (3.8/0.35 um, the shortest that device allows) and a 1.9 um nfet. On the same stand-in it divides from 0.15 V a side. The second stage keeps its standard pfets, because low-threshold pfets there too lost division at 4.5 GHz at ss and 105 C (table below).
 
-The same 20 samples at commit 52f5656 then divided in every sample, with the first DIV edge after 7.06 to 7.33 cycles. The tank swings were 0.470 to 0.835 V, slightly lower than before because the first stage loads the tank with about 9.6 fF a side instead of 4.1 fF (ac run at tt, 3.2 GHz). The buffer and div32 take 1.51 to 1.55 mW at tt in the quadrature bench, against 1.38 to 1.39 mW before. The larger load moves the oscillator range down by about 4 MHz at every corner, and the top at ff, 1.89 V and 105 C falls from 3.3023 to 3.2985 GHz (`runs/dco_corners.log` against `runs/dco_ff_hot.log`). The div32 bench at tt, ss and ff gives 1.518, 1.321 and 1.785 mW and divides up to 6.5, 4.75 and 8 GHz (`runs/div32_corners.log`), and the standby current is unchanged (`runs/standby_corners.log`).
+The same 20 samples at commit 52f5656 then divided in every sample, with the first DIV edge after 7.06 to 7.33 cycles. The tank swings were 0.470 to 0.835 V, slightly lower than before because the first stage loads the tank with about 9.6 fF a side instead of 4.1 fF (ac run at tt, 3.2 GHz). The buffer and div32 take 1.51 to 1.55 mW at tt in the quadrature bench, against 1.38 to 1.39 mW before. The larger load moves the oscillator range down by about 4 MHz at every corner, and the top at ff, 1.89 V and 105 C falls from 3.3023 GHz (`make tuning` at commit 6037faf) to 3.2985 GHz (`runs/dco_corners.log`, and `make tuning` at commit d059d29 in `runs/dco_ff_hot.log`). The div32 bench at tt, ss and ff gives 1.518, 1.321 and 1.785 mW and divides up to 6.5, 4.75 and 8 GHz (`runs/div32_corners.log`), and the standby current is unchanged (`runs/standby_corners.log`).
 
 Variants tried on the stand-in at ss and -40 C, without mismatch:
 
