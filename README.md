@@ -103,10 +103,10 @@ Rows still open are listed in `signoff/pending`.
 | Acquisition gear (alpha 0.17, rho alpha^2/256, no pole), model | 6.0 MHz, 0.04 dB peaking | | | | `model.loop.bandwidth` of `model.loop.GEARS`, `doc/notes/loop-gear-schedule.md` |
 | Settling set from REF edge 16 (alpha 0.10, rho alpha^2/12, no pole), model | 2.6 MHz, 0.6 dB peaking | | | | same |
 | Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 (99 of 100 from the loop bench's own preset) | 99 of 100 | 100 of 100 | at least 99 at tt | CI, `model` bench at each corner and `loop` bench, with the word error of the converter bench on the present ring (`tests/cases/converter_word_error_tt.json`), and `tests/test_loop_seeded.py` |
-| Sign of the fine path in the whole IP | +1 (3.2042 GHz with 8 units fewer than the first preset, 3.1994 GHz with 8 more) | | | +1 | CI, `loop` bench |
-| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 32 cycles after the first update | 3.63 ps (model replaying the recorded words 3.79 ps, model free-running 2.81 ps) | | | at most 10 ps | CI of 8a8d938, `loop` bench, with the logic before its rebuild; the present logic has not yet been run on transistors (open) |
-| Power of both supplies in lock, transistors; the logic's power is not measured yet | 25.6 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW for the whole IP (open) | CI of 8a8d938, `loop` bench, with the logic before its rebuild; the present logic has not yet been run on transistors |
-| Model against transistors over the step response | 2.46 % (free-running model 11.30 %) | | | at most 20 % | CI of 8a8d938, `loop` bench, with the logic before its rebuild; the present logic has not yet been run on transistors (open) |
+| Sign of the fine path in the whole IP | +1 (3.20442 GHz with 8 units fewer than the first preset, 3.19966 GHz with 8 more) | | | +1 | `make lock` at commit d059d29, `runs/lock_tt.log` |
+| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 48 cycles after the first update | 10.9 ps from a 498.7 ps step, where 100 ps was aimed at (model replaying the recorded words 27.4 ps, model free-running 1.9 ps) | | | at most 10 ps (open) | `make lock` at commit d059d29, `runs/lock_tt.log`, present logic; the step's error is in `doc/notes/loop-step-across-dco-edge.md`. 3.63 ps from a 189.5 ps step, 32 cycles, with the logic before its rebuild in the CI of 8a8d938 |
+| Power of both supplies in lock, transistors; the logic's power is not measured yet | 25.8 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW for the whole IP (open) | `make lock` at commit d059d29, `runs/lock_tt.log`, present logic in Icarus |
+| Model against transistors over the step response | 4.24 % (free-running model 5.02 %) | | | at most 20 % | `make lock` at commit d059d29, `runs/lock_tt.log`, present logic |
 | Logic outputs unknown after reset | 0 | | | 0 | CI, `logic` bench (Icarus) |
 | Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -0.947 ns, 0.095 ns | | | 0, at least 0 (unmet), at least 0 | CI of 19404d1, `flow` bench (stock OpenROAD flow at 25 % utilisation with padded placement and the design's own global-route layers, sky130hd, 5 % derate) |
 | Logic bench: failed checks of 46 (cocotb around the plant model at tt, ss and ff), slack after synthesis at ss and ff | 18, -33.5 ns, -9.3 ns | | | 0 (unmet), at least 0 (unmet) | CI of 19404d1, `logic` bench |
@@ -121,19 +121,20 @@ with the IP in standby, and the logic then wakes the DCO, the converter and the 
 successive REF edges. Two runs with the codes held through the logic's own outputs, at the preset
 less and plus 8 fine units, give the sign of the fine path and the divider's edges after the
 wake. The loop run then steps REF for a 100 ps phase error. It runs the acquisition gear from the
-wake and the settling set from REF edge 16, and ends 32 cycles after the first code update. Every
+wake and the settling set from REF edge 16, and ends 48 cycles after the first code update. Every
 cycle (REF and DIV edges, codes, converter words, the model's error) is written to `cycles.csv`
 before any figure is judged. The gear schedule and the window were chosen on the phase-domain
 model over 100 seeded ring start phases with the converter's measured word error
 (`doc/notes/loop-gear-schedule.md`).
 
 `make lock` runs the bench through `signoff sim`, in the sign-off tool's own ngspice setup, and
-records `runs/lock_tt.log` and `doc/lock_transient.png`. Its last record is of commit 56e9add,
-before the band NAND of the converter ring was changed, where it gave the same figures as CI to
-the last digit. In the CI runs of commits 357c3a2 and 8a8d938 the held runs took 10,275 and 10,314
-time points and the loop run 72,658, at 19.2 and 18.0 ms a point. `doc/lock_transient.png` is
-plotted by `python3 -m model.plots lock` from the `cycles.csv` of the run of 357c3a2. The runs before this gear and
-preset are listed in `doc/notes/loop-lock-history.md`.
+records `runs/lock_tt.log` and `doc/lock_transient.png`. Its last record is of commit d059d29, the
+first whole-loop run of the present logic, which missed the 10 ps row because its REF step came
+out one DCO period too large (`doc/notes/loop-step-across-dco-edge.md`), so the recipe stopped
+before the plot. `doc/lock_transient.png` was then plotted from that run's `cycles.csv` by
+`python3 -m model.plots lock`. The held runs took 13,662 and 13,683 time points and the loop run
+104,956, at 27.8 ms a point and 60.7 CPU minutes in all. The runs before this gear and preset are
+listed in `doc/notes/loop-lock-history.md`.
 
 ### CPU time of the benches
 
