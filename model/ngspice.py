@@ -23,8 +23,11 @@ def corner():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run under signoff: " + ", ".join(missing) + " unset")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if os.environ.get("SIGNOFF_LOW_PASSIVES", "0") not in ("", "0"):
+        header = low_passives_header(header, Path(os.environ["SIGNOFF_DIR"]))
     return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "header": header,
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "name": os.environ["SIGNOFF_CORNER"],
@@ -32,6 +35,30 @@ def corner():
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "seed": os.environ.get("SIGNOFF_SEED") or "",
     }
+
+
+# The kit's passive corners are parameter and model files of their own, which a corner's
+# section of sky130.lib.spice includes by name.
+PASSIVE_FILES = (
+    (re.compile(r"parameters_res_(?:nom|high|low)(?![A-Za-z])"), "parameters_res_low"),
+    (re.compile(r"parameters_cap_(?:nom|high|low)(?![A-Za-z])"), "parameters_cap_low"),
+    (re.compile(r"res_(?:typical|high|low)__cap_(?:typical|high|low)(?![A-Za-z])"), "res_low__cap_low"),
+)
+
+
+def low_passives_header(header, workdir):
+    """A copy of the corner header with the kit's low resistors and caps, for the crossing of
+    passives against transistors, which no corner of the specification holds."""
+    text = Path(header).read_text()
+    for pattern, low in PASSIVE_FILES:
+        if not pattern.search(text):
+            raise SimulationError(f"{header} names no {low.replace('_low', '')} corner to replace")
+        text = pattern.sub(low, text)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / "header_low_passives.spice"
+    path.write_text(text)
+    return path
 
 
 def background():

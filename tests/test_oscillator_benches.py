@@ -682,3 +682,38 @@ def test_fine_step_search_widens_to_the_band_that_the_sweep_finds(monkeypatch):
     assert abs(guess - band) >= 2
     assert sessions[0] == [0, 31] and len(sessions) > 2
 
+
+
+# LOW PASSIVES
+SS_HEADER = """* ss low_passives=1
+.include continuous/parameters_fet_ss.spice
+.include continuous/parameters_res_high.spice
+.include continuous/parameters_cap_high.spice
+.include corners/ss.spice
+.include rescap/res_high__cap_high.spice
+.include rescap/res_high__cap_high__lin.spice
+.temp 105
+.param low_passives=1
+"""
+
+
+def test_low_passives_swap_every_passive_file(signoff_corner, monkeypatch):
+    (signoff_corner.parent / "header.spice").write_text(SS_HEADER)
+    monkeypatch.setenv("SIGNOFF_LOW_PASSIVES", "1")
+    header = dco_bench.ngspice.corner()["header"].read_text()
+    assert "parameters_res_low.spice" in header and "parameters_cap_low.spice" in header
+    assert "rescap/res_low__cap_low.spice" in header and "rescap/res_low__cap_low__lin.spice" in header
+    assert "high" not in header
+    assert "parameters_fet_ss.spice" in header and ".temp 105" in header
+
+
+def test_low_passives_off_keep_the_corner_header(signoff_corner, monkeypatch):
+    (signoff_corner.parent / "header.spice").write_text(SS_HEADER)
+    monkeypatch.setenv("SIGNOFF_LOW_PASSIVES", "0")
+    assert dco_bench.ngspice.corner()["header"] == signoff_corner.parent / "header.spice"
+
+
+def test_low_passives_refuse_a_header_without_passive_files(signoff_corner, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_LOW_PASSIVES", "1")
+    with pytest.raises(dco_bench.ngspice.SimulationError, match="names no"):
+        dco_bench.ngspice.corner()
