@@ -137,11 +137,23 @@ def point_result(wave, vdd, settle_s=SETTLE_S):
     # step is not uniform.
     core = -np.trapezoid(wave["supply"][keep] + wave["bias"][keep], time_s) / (time_s[-1] - time_s[0])
     return {
-        "frequency": measure.frequency(time_s, diff, 0.0, skip=1),
+        "frequency": trapezoidal_frequency(time_s, measure.frequency(time_s, diff, 0.0, skip=1)),
         "swing": (diff.max() - diff.min()) / 2,
         "power": core * vdd,
         "current": core,
     }
+
+
+def trapezoidal_frequency(time_s, frequency_hz):
+    """A tank's frequency with the trapezoidal rule's period error taken out.
+
+    A step h advances a resonance of angular frequency w by 2 atan(w h / 2) instead of w h, so a run
+    of steps reads w (1 - w^2 sum(h^3) / (12 sum(h))) to second order, 0.12 % low at 6 ps and 3.2 GHz."""
+    steps = np.diff(np.asarray(time_s, dtype=float))
+    if steps.size < 1 or np.any(steps <= 0):
+        raise ValueError("the time points must rise")
+    omega = 2 * np.pi * frequency_hz
+    return frequency_hz / (1 - omega**2 * np.sum(steps**3) / (12 * np.sum(steps)))
 
 
 def simulate_points(settings, workdir, points, name, settle_s=SETTLE_S):

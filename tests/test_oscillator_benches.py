@@ -127,8 +127,36 @@ def test_missing_band_table_fails(tmp_path):
 # HELD-CODE POINT
 
 
+def trapezoidal(frequency, step):
+    """The frequency at which the trapezoidal rule at a fixed step runs a resonance of this frequency."""
+    omega_h = 2 * np.pi * frequency * step
+    return frequency * 2 * np.arctan(omega_h / 2) / omega_h
+
+
+def trapezoidal_resonance(frequency, steps):
+    """Samples of a lossless LC resonance, integrated by the trapezoidal rule over the given steps."""
+    omega = 2 * np.pi * frequency
+    state, states = np.array([0.0, 1.0]), []
+    system = np.array([[0.0, omega], [-omega, 0.0]])
+    for step in steps:
+        states.append(state[0])
+        left = np.eye(2) - step / 2 * system
+        state = np.linalg.solve(left, (np.eye(2) + step / 2 * system) @ state)
+    states.append(state[0])
+    return np.concatenate([[0.0], np.cumsum(steps)]), np.array(states)
+
+
+@pytest.mark.parametrize("steps", [np.full(1000, 6e-12), np.tile([2e-12, 6e-12, 6e-12, 4e-12], 300)])
+def test_trapezoidal_period_error_taken_out(steps):
+    time_s, wave = trapezoidal_resonance(3.12e9, steps)
+    read = dco_bench.measure.frequency(time_s, wave, 0.0, skip=1)
+    assert 3.12e9 * (1 - 2e-3) < read < 3.12e9 * (1 - 5e-4)
+    assert dco_bench.trapezoidal_frequency(time_s, read) == pytest.approx(3.12e9, rel=2e-6)
+
+
 def held_wave(frequency=3.2e9, amplitude=0.5, supply_a=-3.7e-3, bias_a=0.26e-3, stop=dco_bench.SETTLE_S + dco_bench.WINDOW_S):
     time_s = np.arange(0, stop, 2e-12)
+    frequency = trapezoidal(frequency, 2e-12)
     return {"time": time_s, "p": 1.0 + amplitude * np.sin(2 * np.pi * frequency * time_s),
             "n": 1.0 - amplitude * np.sin(2 * np.pi * frequency * time_s),
             "supply": np.full_like(time_s, supply_a), "bias": np.full_like(time_s, bias_a)}
@@ -513,7 +541,8 @@ class Oscillator:
         offset, inject = state["vdco"] - self.vdd, state["iinject"]
         time = np.arange(0, stop + step / 2, step)
         envelope = 1 + 2 * np.exp(-time / self.slow_s[band]) if band in self.slow_s else 1.0
-        diff = self.swing(band, units) * envelope * np.sin(2 * np.pi * self.frequency(band, units, offset, inject) * time)
+        frequency = trapezoidal(self.frequency(band, units, offset, inject), step)
+        diff = self.swing(band, units) * envelope * np.sin(2 * np.pi * frequency * time)
         current = np.full(time.size, self.current(band, units, inject))
         return [time, 0.9 + diff / 2, 0.9 - diff / 2, -(current + self.BIAS_A), np.full(time.size, self.BIAS_A)]
 
