@@ -107,25 +107,28 @@ tdc-step: all
 	cat runs/tdc_step.log
 	grep -q '^exit status: 0$$' runs/tdc_step.log
 
-# Each corner at its own temperature, and ff at 105 C, where the top of the range is lowest
-# (corner:temperature:record).
-# Without --at, signoff sim also runs the 105 C row at every corner, two benches at once.
-TUNING_POINTS := tt:27:tt ss:105:ss ff:-40:ff ff:105:ff_hot
+# Each corner at its own temperature, ff at 105 C, where the top of the range is lowest, and ss
+# with the kit's low resistors and caps, where the bottom is highest (corner:conditions:record).
+# Without --at temp, signoff sim also runs the 105 C row at every corner, two benches at once.
+# signoff sim fails a point where any row misses there, so every point runs and is recorded first.
+TUNING_POINTS := tt:temp=27:tt ss:temp=105:ss ff:temp=-40:ff ff:temp=105:ff_hot ss:temp=105,low_passives=1:ss_low_passives
 DCO_RUN := $(SIM)/pll.sim.dco/spec/dco
 tuning:
 	mkdir -p build
-	commit="$(RECORD_COMMIT)"; \
+	commit="$(RECORD_COMMIT)"; failed=0; \
 	for point in $(TUNING_POINTS); do \
-	  corner=$${point%%:*}; rest=$${point#*:}; temp=$${rest%%:*}; name=$${rest#*:}; \
-	  command="signoff sim signoff/pll.toml dco --corner $$corner --at temp=$$temp"; \
+	  corner=$${point%%:*}; rest=$${point#*:}; at=$${rest%%:*}; name=$${rest#*:}; \
+	  command="signoff sim signoff/pll.toml dco --corner $$corner --at $${at//,/ --at }"; \
 	  { echo "command: make tuning ($$command)"; echo "commit: $$commit"; } > runs/dco_$$name.log; \
 	  status=0; $$command > build/dco_$$name.out 2>&1 || status=$$?; \
 	  tee -a runs/dco_$$name.log < build/dco_$$name.out; \
-	  test $$status -eq 0 || exit 1; \
+	  echo "exit status: $$status" | tee -a runs/dco_$$name.log; \
+	  test $$status -eq 0 || failed=1; \
 	  test $$(ls -d $(DCO_RUN)/*/ | wc -l) -eq 1 || exit 1; \
-	  cp $(DCO_RUN)/*/bands.csv build/bands_$$name.csv || exit 1; done
+	  cp $(DCO_RUN)/*/bands.csv build/bands_$$name.csv || exit 1; done; \
 	$(PYTHON) -m model.plots tuning build doc/tuning_curves.png \
-	  "coarse bands at fine codes 0 and 64, schematic, make tuning"
+	  "coarse bands at fine codes 0 and 64, schematic, make tuning"; \
+	exit $$failed
 
 clean:
 	rm -rf build

@@ -49,7 +49,8 @@ xmoff gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * so the tail and the wide PMOS pair keep the swing's trough above most of that. The
 * layout must tap the wells closely, because they return the charge.
 * The PMOS pair's capacitance is about 30 % larger at 105 C than at -40 C, so the top of
-* the range is lowest at ff and 105 C and the bottom highest at ff and -40 C.
-xmfa1 vss p vss vss sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=239 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; with the coil, leaves equal margins at the top at ff and 105 C and the bottom at ff and -40 C
-xmfa2 vss n vss vss sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=239 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xmfa1
+* the range is lowest at ff and 105 C. The bottom is highest at ss with the kit's low
+* resistors and caps, where the coarse bank's MIM capacitors are smallest.
+xmfa1 vss p vss vss sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=242 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; with the coil, leaves about equal margins at those two ends
+xmfa2 vss n vss vss sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=242 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xmfa1
 .ends dco_core

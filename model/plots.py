@@ -45,11 +45,11 @@ def lock_transient(run_dir, output, label):
 def tuning_curves(folder, output, label):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     curves = (("tt", "tt", "-", "C0"), ("ss", "ss", "--", "C3"), ("ff", "ff", ":", "C2"),
-              ("ff_hot", "ff, 105 C", ":", "C1"))
+              ("ff_hot", "ff, 105 C", ":", "C1"), ("ss_low_passives", "ss, low R and C", "-.", "C4"))
     for index, (name, label_text, style, color) in enumerate(curves):
         bands = read_csv(Path(folder) / f"bands_{name}.csv")
         # corners side by side within each code
-        offset = (index - 1.5) * 0.15
+        offset = (index - 2) * 0.12
         for band in bands:
             axis.plot([band["band"] + offset] * 2, [band["f_units_on_hz"] / 1e9, band["f_units_off_hz"] / 1e9],
                       style, color=color, lw=2)
