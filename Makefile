@@ -109,9 +109,10 @@ tdc-step: all
 
 # Each corner at its own temperature, ff at 105 C, where the top of the range is lowest, and ss
 # with the kit's low resistors and caps, where the bottom is highest (corner:conditions:record).
-# Without --at temp, signoff sim also runs the 105 C row at every corner, two benches at once.
+# Without --at temp and low_passives, signoff sim also runs the rows at 105 C and with low
+# resistors and caps at every corner, several benches at once.
 # signoff sim fails a point where any row misses there, so every point runs and is recorded first.
-TUNING_POINTS := tt:temp=27:tt ss:temp=105:ss ff:temp=-40:ff ff:temp=105:ff_hot ss:temp=105,low_passives=1:ss_low_passives
+TUNING_POINTS := tt:temp=27,low_passives=0:tt ss:temp=105,low_passives=0:ss ff:temp=-40,low_passives=0:ff ff:temp=105,low_passives=0:ff_hot ss:temp=105,low_passives=1:ss_low_passives
 DCO_RUN := $(SIM)/pll.sim.dco/spec/dco
 tuning:
 	mkdir -p build
