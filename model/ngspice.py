@@ -24,7 +24,7 @@ def corner():
     if missing:
         raise SimulationError("not run under signoff: " + ", ".join(missing) + " unset")
     header = Path(os.environ["SIGNOFF_HEADER"])
-    if os.environ.get("SIGNOFF_LOW_PASSIVES", "0") not in ("", "0"):
+    if float(os.environ.get("SIGNOFF_LOW_PASSIVES") or 0):
         header = low_passives_header(header, Path(os.environ["SIGNOFF_DIR"]))
     return {
         "header": header,

@@ -728,7 +728,7 @@ SS_HEADER = """* ss low_passives=1
 
 def test_low_passives_swap_every_passive_file(signoff_corner, monkeypatch):
     (signoff_corner.parent / "header.spice").write_text(SS_HEADER)
-    monkeypatch.setenv("SIGNOFF_LOW_PASSIVES", "1")
+    monkeypatch.setenv("SIGNOFF_LOW_PASSIVES", "1.0")
     header = dco_bench.ngspice.corner()["header"].read_text()
     assert "parameters_res_low.spice" in header and "parameters_cap_low.spice" in header
     assert "rescap/res_low__cap_low.spice" in header and "rescap/res_low__cap_low__lin.spice" in header
@@ -736,9 +736,10 @@ def test_low_passives_swap_every_passive_file(signoff_corner, monkeypatch):
     assert "parameters_fet_ss.spice" in header and ".temp 105" in header
 
 
-def test_low_passives_off_keep_the_corner_header(signoff_corner, monkeypatch):
+@pytest.mark.parametrize("value", ["0", "0.0", ""])
+def test_low_passives_off_keep_the_corner_header(signoff_corner, monkeypatch, value):
     (signoff_corner.parent / "header.spice").write_text(SS_HEADER)
-    monkeypatch.setenv("SIGNOFF_LOW_PASSIVES", "0")
+    monkeypatch.setenv("SIGNOFF_LOW_PASSIVES", value)
     assert dco_bench.ngspice.corner()["header"] == signoff_corner.parent / "header.spice"
 
 
