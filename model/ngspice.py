@@ -24,8 +24,11 @@ def corner():
     if missing:
         raise SimulationError("not run under signoff: " + ", ".join(missing) + " unset")
     header = Path(os.environ["SIGNOFF_HEADER"])
-    if float(os.environ.get("SIGNOFF_LOW_PASSIVES") or 0):
-        header = low_passives_header(header, Path(os.environ["SIGNOFF_DIR"]))
+    levels = [level for level in ("low", "high") if float(os.environ.get(f"SIGNOFF_{level.upper()}_PASSIVES") or 0)]
+    if len(levels) > 1:
+        raise SimulationError("low_passives and high_passives are both set")
+    if levels:
+        header = passives_header(header, Path(os.environ["SIGNOFF_DIR"]), levels[0])
     return {
         "header": header,
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
@@ -40,23 +43,25 @@ def corner():
 # The kit's passive corners are parameter and model files of their own, which a corner's
 # section of sky130.lib.spice includes by name.
 PASSIVE_FILES = (
-    (re.compile(r"parameters_res_(?:nom|high|low)(?![A-Za-z])"), "parameters_res_low"),
-    (re.compile(r"parameters_cap_(?:nom|high|low)(?![A-Za-z])"), "parameters_cap_low"),
-    (re.compile(r"res_(?:typical|high|low)__cap_(?:typical|high|low)(?![A-Za-z])"), "res_low__cap_low"),
+    (re.compile(r"parameters_res_(?:nom|high|low)(?![A-Za-z])"), "parameters_res_{}"),
+    (re.compile(r"parameters_cap_(?:nom|high|low)(?![A-Za-z])"), "parameters_cap_{}"),
+    (re.compile(r"res_(?:typical|high|low)__cap_(?:typical|high|low)(?![A-Za-z])"), "res_{0}__cap_{0}"),
 )
 
 
-def low_passives_header(header, workdir):
-    """A copy of the corner header with the kit's low resistors and caps, for the crossing of
-    passives against transistors, which no corner of the specification holds."""
+def passives_header(header, workdir, level):
+    """A copy of the corner header with the kit's low or high resistors and caps, for the
+    crossings of passives against transistors, which no corner of the specification holds."""
+    if level not in ("low", "high"):
+        raise ValueError(f"no passive corner {level!r}")
     text = Path(header).read_text()
-    for pattern, low in PASSIVE_FILES:
+    for pattern, name in PASSIVE_FILES:
         if not pattern.search(text):
-            raise SimulationError(f"{header} names no {low.replace('_low', '')} corner to replace")
-        text = pattern.sub(low, text)
+            raise SimulationError(f"{header} names no {name.format('*')} corner to replace")
+        text = pattern.sub(name.format(level), text)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / "header_low_passives.spice"
+    path = workdir / f"header_{level}_passives.spice"
     path.write_text(text)
     return path
 

@@ -747,3 +747,19 @@ def test_low_passives_refuse_a_header_without_passive_files(signoff_corner, monk
     monkeypatch.setenv("SIGNOFF_LOW_PASSIVES", "1")
     with pytest.raises(dco_bench.ngspice.SimulationError, match="names no"):
         dco_bench.ngspice.corner()
+
+
+def test_high_passives_swap_every_passive_file(signoff_corner, monkeypatch):
+    (signoff_corner.parent / "header.spice").write_text(SS_HEADER.replace("high", "low"))
+    monkeypatch.setenv("SIGNOFF_HIGH_PASSIVES", "1.0")
+    header = dco_bench.ngspice.corner()["header"].read_text()
+    assert "parameters_res_high.spice" in header and "rescap/res_high__cap_high__lin.spice" in header
+    assert "low" not in header.replace("low_passives", "")
+
+
+def test_low_and_high_passives_at_once_are_refused(signoff_corner, monkeypatch):
+    (signoff_corner.parent / "header.spice").write_text(SS_HEADER)
+    monkeypatch.setenv("SIGNOFF_LOW_PASSIVES", "1")
+    monkeypatch.setenv("SIGNOFF_HIGH_PASSIVES", "1")
+    with pytest.raises(dco_bench.ngspice.SimulationError, match="both"):
+        dco_bench.ngspice.corner()
