@@ -685,11 +685,17 @@ fixed with the cases below. Rows 61 to 70 continue the numbering.
      - At ff, 1.89 V and 105 C the top of the range was 3.268 GHz, because the pairs add 118 fF
        over -40 C.
      - high
-     - Fixed capacitance of 239 fingers a side.
-     - Own row ``range_high_ff_hot``, 3.299 GHz.
+     - Fewer fixed fingers (242 a side since row 75).
+     - Own row ``range_high_ff_hot``, 3.288 GHz.
    * - 74
      - Ring 1's load copy and clock loads were ideal capacitors.
      - medium
      - A second phase register on ring 1, its clock held high, two off-device drains as trim,
        and MIM capacitors on both clocks.
      - ``tdc`` and ``tdc_match`` benches (``runs/tdc_tt.log``, ``runs/tdc_match_tt.log``).
+   * - 75
+     - At ss, 1.71 V and 105 C with low resistors and caps the bottom was 3.123 GHz, read
+       3.6 MHz low by the bench's step.
+     - high
+     - Period error taken out, 242 fixed fingers a side.
+     - Own row ``range_low_ss_low_passives``, 3.110 GHz.

@@ -71,24 +71,25 @@ Rows still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency, all units on | 3.055 GHz | 3.012 GHz | 3.094 GHz | at most 3.12 | `make tuning` at commit d059d29, `runs/dco_*.log` |
-| Highest frequency, all units off | 3.380 GHz | 3.389 GHz | 3.370 GHz | at least 3.28 | same |
-| Highest frequency at ff, 1.89 V and 105 C, all units off | | | 3.299 GHz | at least 3.28 (own row) | same |
-| Least overlap of adjacent bands | 47.8 % | 35.3 % | 58.1 % | at least 20 % | same |
-| Fine step at 3.2 GHz, band | 296.1 kHz, 16 | 282.1 kHz, 14 | 308.9 kHz, 18 | | same |
-| Supply pushing of vdd_dco (steeper side of +-50 mV) | -36.1 MHz/V | -79.0 MHz/V | -38.3 MHz/V | at most 100 (own row) | same |
-| Tail-current pushing | -28.5 MHz/mA | -17.0 MHz/mA | -33.1 MHz/mA | | same |
+| Lowest frequency, all units on | 3.047 GHz | 3.004 GHz | 3.086 GHz | at most 3.12 | `make tuning` at commit 68055c5, `runs/dco_*.log` |
+| Highest frequency, all units off | 3.369 GHz | 3.378 GHz | 3.358 GHz | at least 3.28 | same |
+| Highest frequency at ff, 1.89 V and 105 C, all units off | | | 3.288 GHz | at least 3.28 (own row) | same |
+| Lowest frequency at ss, 1.71 V and 105 C with low resistors and caps, all units on | | 3.110 GHz | | at most 3.12 (own row) | same |
+| Least overlap of adjacent bands | 47.9 % | 35.4 % | 58.4 % | at least 20 % | same |
+| Fine step at 3.2 GHz, band | 297.1 kHz, 15 | 283.2 kHz, 13 | 309.5 kHz, 17 | | same |
+| Supply pushing of vdd_dco (steeper side of +-50 mV) | -35.5 MHz/V | -77.4 MHz/V | -38.5 MHz/V | at most 100 (own row) | same |
+| Tail-current pushing | -28.0 MHz/mA | -16.6 MHz/mA | -33.0 MHz/mA | | same |
 | Oscillator core power | 4.57 mW | 4.15 mW | 4.90 mW | | same |
 | Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 59.3, 64.4 kHz | | | one fine step | `make drift` at commit abc9498, `runs/dco_drift_tt.log` |
 | Highest clock that div32 still divides, driven by the oscillator's swing | 6.5 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | `signoff sim` of the `div32` bench at commit 52f5656, `runs/div32_corners.log` |
 | DCO buffer and div32 power | 1.52 mW | 1.32 mW | 1.79 mW | | same |
-| Samples in which div32, clocked from the tank by the DCO buffer, does not divide, of 20 mismatch samples at ss, 1.71 V and -40 C | | 0 | | 0 (own row) | `signoff sim` of the `quadrature` bench at commit 52f5656, `runs/quadrature_ss_cold.log` |
+| Samples in which div32, clocked from the tank by the DCO buffer, does not divide, of 20 mismatch samples at ss, 1.71 V and -40 C | | 0 | | 0 (own row) | `signoff sim` of the `quadrature` bench at commit 79dfb89, `runs/quadrature_ss_cold.log` |
 | Standby current of the whole IP | 262 uA | 267 uA | 498 uA | | CI, `standby` bench |
 | State nodes whose standby level depends on the starting point, in standby and at the wake start | 0 of 521 | 0 of 521 | undecided: all 4 starts fall back to gmin stepping | 0 (own row, open at ff) | same, `doc/notes/standby-newton-fallback.md` |
 | Bias start-up from a supply ramp | 339 ns | 375 ns | 307 ns | at most 500 ns (own row) | CI, `bias` bench |
 | Quadrature error, worst of 20 mismatch samples, tank loaded by the DCO buffer and div32 | 3.25 ps | | | at most 4 ps | `signoff sim` of the `quadrature` bench at commit 52f5656, `runs/quadrature_tt.log` |
-| Quadrature error at ss, 1.71 V and -40 C, worst of 20 mismatch samples | | 7.59 ps (7 samples above 4 ps) | | at most 4 ps (own row, unmet) | same at that crossing, `runs/quadrature_ss_cold.log` |
-| Phase generator power (CML /2 and four buffers into 30 fF) | 17.2 to 17.8 mW over the samples | 12.9 to 13.2 mW at 1.71 V and -40 C | | | `runs/quadrature_tt.log`, `runs/quadrature_ss_cold.log` |
+| Quadrature error at ss, 1.71 V and -40 C, worst of 20 mismatch samples | | 7.60 ps (7 samples above 4 ps) | | at most 4 ps (own row, unmet) | `signoff sim` of the `quadrature` bench at commit 79dfb89, `runs/quadrature_ss_cold.log` |
+| Phase generator power (CML /2 and four buffers into 30 fF) | 17.2 to 17.8 mW over the samples | 12.7 to 13.5 mW at 1.71 V and -40 C | | | `runs/quadrature_tt.log`, `runs/quadrature_ss_cold.log` |
 | Converter time LSB, fL, fH | 78.6 ps, 0.657, 1.364 GHz | 96.2 ps, 0.513, 1.091 GHz | 62.7 ps, 0.857, 1.744 GHz | | CI, `tdc` bench (tt) and `model` bench |
 | Converter shaping slope, two seeded 256-sample records | 31.72 dB/decade (ideal at the same fL, fH and seeds: 34.48, spread 2.13) | | | at least 30 | `tdc` bench at commit e526737 outside CI (`runs/tdc_tt.log`) |
 | Converter in-band quantization noise, by an estimator that reads high (listed miss below) | 0.47 ps (ideal 0.08 ps) | | | | same |
@@ -140,7 +141,7 @@ listed in `doc/notes/loop-lock-history.md`.
 
 | Bench | Budget in the plan, CPU minutes | CPU minutes in CI | Wall minutes in CI | `minutes` |
 | --- | --- | --- | --- | --- |
-| dco | 8 a corner | 4.7, 4.2, 5.6 (tt, ss, ff); ff at 105 C is new since and took 3.0 in `make tuning` | 4 to 5 | 40 |
+| dco | 8 a corner | 4.7, 4.2, 5.6 (tt, ss, ff); ff at 105 C and ss with low resistors and caps are new since and took 3.3 and 3.2 in `make tuning` at commit 68055c5 | 4 to 5 | 40 |
 | bias | 7 a corner | 0.01 a corner | under 1 | 5 |
 | div32 | 7 a corner | 4.0, 3.3, 4.8 | 6 to 7 | 60 |
 | quadrature | 10 a corner | 0.5 to 0.7 a sample, 20 samples (bench of 8a8d938); 0.5 to 0.7 at tt and 0.5 to 1.1 at ss and -40 C since, 20 samples each, in `signoff sim` beside other jobs | 1 to 2 a sample | 10 |
@@ -183,7 +184,7 @@ These make targets run longer sweeps outside CI and record their results in `run
 | Target | Run | Record |
 | --- | --- | --- |
 | `make lock` | the loop bench at tt through `signoff sim`, and the lock transient plot `doc/lock_transient.png` | `runs/lock_tt.log` |
-| `make tuning` | the oscillator bench at tt, ss and ff, each at its own temperature, and at ff and 105 C, and `doc/tuning_curves.png` | `runs/dco_*.log` |
+| `make tuning` | the oscillator bench at tt, ss and ff, each at its own temperature, at ff and 105 C, and at ss with the kit's low resistors and caps, and `doc/tuning_curves.png`; it fails where any row misses at a point, after recording every point | `runs/dco_*.log` |
 | `make drift` | held-code oscillator runs woken from standby at bands 0 and 31, 600 ns each, after a search for the fine step at 3.2 GHz | `runs/dco_drift_tt.log` |
 | `make tdc-step` | the converter's white error referred to TIN at 25 ps and 10 ps steps on the same 32 samples | `runs/tdc_step.log` |
 | `make slips` | pytest on copies of the tree with each planted measurement slip of `tests/slips/` | `runs/slips.log` |

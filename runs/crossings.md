@@ -118,6 +118,49 @@ ss 1.71 V -40 C, 239 fingers, commit be346c0
 dco ss temp=-40.0: fmin_ghz=3.0602, fmax_ghz=3.4594, overlap_pct=34.045, fine_step_khz=277.96, fine_range_mhz=17.789, coarse_step_ratio=0.66188, coarse_step_ratio_max=0.66526, band_3g2=19, core_power_mw=3.3581, swing_v=0.81392, pushing_mhz_per_v=2.2173, pushing_signed_mhz_per_v=2.2173, pushing_mhz_per_ma=-14.171, tail_ma=1.9526, standby_nw=1.1517, wake_ns=24.001, cpu_min=9.75
 ```
 
+## Oscillator range with the passives against the transistors
+
+From commit 5c3e7d5 the dco bench takes the trapezoidal rule's period error out of every frequency that it prints. The runs above read about 0.12 % low (3.6 MHz at 3.12 GHz, 3.9 MHz at 3.3 GHz at the 6 ps step). With 239 fingers, band 31 with all units on at ss, 1.71 V and 105 C with low resistors and caps gave 3122.61, 3122.58 and 3122.57 MHz at 6, 3 and 1.5 ps steps once corrected (the bench's point functions on signoff's header of that crossing, commit 5c3e7d5 with the step changed by hand). The conditions `low_passives = 1` and `high_passives = 1` swap the kit's passive corner in signoff's header for low or high resistors and caps. The runs with 242 fingers come from `make tuning` at commit 68055c5 (`runs/dco_*.log`) and from `signoff sim` at commit 79dfb89, whose tree differs from 68055c5 only in reading a condition of 0.0 as set, which none of these runs passed. The ff run with high passives is from commit c5f790c.
+
+| Crossing | Fixed fingers | Commit | fmin | fmax | Overlap | Fine step | Pushing | Tail current | cpu_min |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, 1.71 V, 105 C, R and C low (`--corner ss --at low_passives=1`) | 239 | 5c3e7d5 | 3.1226 GHz | 3.3906 GHz | 53.6 % | 258.6 kHz | -166.5 MHz/V | 3.09 mA | 3.31 |
+| same (`make tuning`) | 242 | 68055c5 | 3.1104 GHz | 3.3750 GHz | 53.7 % | 260.5 kHz | -165.5 MHz/V | 3.10 mA | 3.16 |
+| ff, 1.89 V, 105 C, R and C low (`make tuning`) | 242 | 68055c5 | 3.0371 GHz | 3.2880 GHz | 59.6 % | 305.0 kHz | -83.3 MHz/V | 3.64 mA | 3.27 |
+| ff, 1.8 V, 105 C (`--at temp=105 --at vdd=1.8`) | 242 | 79dfb89 | 3.0462 GHz | 3.2958 GHz | 59.3 % | 298.2 kHz | -125.4 MHz/V | 3.52 mA | 4.95 |
+| ff, 1.71 V, 105 C (`--at temp=105 --at vdd=1.71`) | 242 | 79dfb89 | 3.0587 GHz | 3.3078 GHz | 59.1 % | 294.2 kHz | -175.1 MHz/V | 3.37 mA | 4.92 |
+| ss, 1.71 V, -40 C, R and C high (`--corner ss --at temp=-40`) | 242 | 79dfb89 | 3.0491 GHz | 3.4435 GHz | 34.3 % | 278.8 kHz | -1.2 MHz/V | 1.96 mA | 11.46 |
+| ss, 1.71 V, -40 C, R and C low (`--at temp=-40 --at low_passives=1`) | 242 | 79dfb89 | 3.1292 GHz | 3.4065 GHz | 45.4 % | 228.2 kHz | -90.8 MHz/V | 2.93 mA | 5.10 |
+| ff, 1.89 V, -40 C, R and C high (`--at temp=-40 --at high_passives=1`) | 242 | c5f790c | 3.0048 GHz | 3.3695 GHz | 45.4 % | 329.7 kHz | -27.4 MHz/V | 1.66 mA | 12.34 |
+
+Both ends hold at every corner and at the crossings of passives against transistors at each corner's own temperature and supply. Two figures miss there and are listed: the pushing at ss with low resistors and caps, where the low bias resistor raises the tail current by a quarter, and the bottom at ss and -40 C with low resistors and caps, a crossing of three ranges at once, which no count of fixed fingers meets together with the top at ff and 105 C (8.0 MHz to spare there, 9.2 MHz wanted at the bottom, each finger 4.9 and 4.0 MHz). At ff and -40 C with high resistors and caps the least swing over the sweep is 0.49 V differential peak, the smallest of any run here, with a tail of 1.66 mA.
+
+```
+ss 1.71 V 105 C, R and C low, 239 fingers, commit 5c3e7d5
+dco ss low_passives=1.0 temp=105: fmin_ghz=3.1226, fmax_ghz=3.3906, overlap_pct=53.616, fine_step_khz=258.62, fine_range_mhz=16.552, coarse_step_ratio=0.46573, coarse_step_ratio_max=0.46884, band_3g2=22, core_power_mw=5.2755, swing_v=1.1167, pushing_mhz_per_v=166.47, pushing_signed_mhz_per_v=-166.47, pushing_mhz_per_ma=13.95, tail_ma=3.0947, standby_nw=13.034, wake_ns=10.525, cpu_min=3.26
+
+ss 1.71 V 105 C, R and C low, 242 fingers, commit 68055c5
+dco ss low_passives=1.0 temp=105.0: fmin_ghz=3.1104, fmax_ghz=3.375, overlap_pct=53.684, fine_step_khz=260.47, fine_range_mhz=16.67, coarse_step_ratio=0.46478, coarse_step_ratio_max=0.46713, band_3g2=20, core_power_mw=5.287, swing_v=1.1117, pushing_mhz_per_v=165.52, pushing_signed_mhz_per_v=-165.52, pushing_mhz_per_ma=13.75, tail_ma=3.0993, standby_nw=13.034, wake_ns=10.723, cpu_min=3.16
+
+ff 1.89 V 105 C, 242 fingers, commit 68055c5
+dco ff low_passives=0.0 temp=105.0: fmin_ghz=3.0371, fmax_ghz=3.288, overlap_pct=59.557, fine_step_khz=305.01, fine_range_mhz=19.521, coarse_step_ratio=0.4047, coarse_step_ratio_max=0.40895, band_3g2=9, core_power_mw=6.8581, swing_v=0.95135, pushing_mhz_per_v=83.272, pushing_signed_mhz_per_v=-83.272, pushing_mhz_per_ma=-9.9347, tail_ma=3.6372, standby_nw=443, wake_ns=9.505, cpu_min=3.27
+
+ff 1.8 V 105 C, 242 fingers, commit 79dfb89
+dco ff temp=105.0 vdd=1.8: fmin_ghz=3.0462, fmax_ghz=3.2958, overlap_pct=59.323, fine_step_khz=298.24, fine_range_mhz=19.087, coarse_step_ratio=0.40568, coarse_step_ratio_max=0.41129, band_3g2=11, core_power_mw=6.3232, swing_v=0.94016, pushing_mhz_per_v=125.42, pushing_signed_mhz_per_v=-125.42, pushing_mhz_per_ma=-1.9444, tail_ma=3.5201, standby_nw=391.44, wake_ns=9.811, cpu_min=4.95
+
+ff 1.71 V 105 C, 242 fingers, commit 79dfb89
+dco ff temp=105.0 vdd=1.71: fmin_ghz=3.0587, fmax_ghz=3.3078, overlap_pct=59.061, fine_step_khz=294.23, fine_range_mhz=18.831, coarse_step_ratio=0.40805, coarse_step_ratio_max=0.41521, band_3g2=12, core_power_mw=5.7606, swing_v=0.92615, pushing_mhz_per_v=175.05, pushing_signed_mhz_per_v=-175.05, pushing_mhz_per_ma=9.4929, tail_ma=3.369, standby_nw=344.76, wake_ns=10.267, cpu_min=4.92
+
+ss 1.71 V -40 C, R and C high, 242 fingers, commit 79dfb89
+dco ss temp=-40.0: fmin_ghz=3.0491, fmax_ghz=3.4435, overlap_pct=34.281, fine_step_khz=278.83, fine_range_mhz=17.845, coarse_step_ratio=0.65935, coarse_step_ratio_max=0.66241, band_3g2=18, core_power_mw=3.3432, swing_v=0.80265, pushing_mhz_per_v=1.1704, pushing_signed_mhz_per_v=-1.1704, pushing_mhz_per_ma=-12.742, tail_ma=1.961, standby_nw=1.1517, wake_ns=24.289, cpu_min=11.46
+
+ss 1.71 V -40 C, R and C low, 242 fingers, commit 79dfb89
+dco ss low_passives=1 temp=-40.0: fmin_ghz=3.1292, fmax_ghz=3.4065, overlap_pct=45.377, fine_step_khz=228.16, fine_range_mhz=14.602, coarse_step_ratio=0.54503, coarse_step_ratio_max=0.55041, band_3g2=23, core_power_mw=5.0239, swing_v=1.198, pushing_mhz_per_v=90.769, pushing_signed_mhz_per_v=-90.769, pushing_mhz_per_ma=-40.528, tail_ma=2.929, standby_nw=1.1514, wake_ns=28.783, cpu_min=5.1
+
+ff 1.89 V -40 C, R and C high, 242 fingers, commit c5f790c
+dco ff high_passives=1.0 low_passives=0.0 temp=-40.0: fmin_ghz=3.0048, fmax_ghz=3.3695, overlap_pct=45.396, fine_step_khz=329.67, fine_range_mhz=21.099, coarse_step_ratio=0.54285, coarse_step_ratio_max=0.55142, band_3g2=13, core_power_mw=3.1439, swing_v=0.49177, pushing_mhz_per_v=27.39, pushing_signed_mhz_per_v=-27.39, pushing_mhz_per_ma=-3.6564, tail_ma=1.6573, standby_nw=1.6697, wake_ns=14.275, cpu_min=12.34
+```
+
 ## Divider clock under mismatch at ss, -40 C, 1.71 V
 
 The quadrature bench drives the DCO buffer and div32 from the tank at band 16 with 32 fine units, with the phase generator on the tank as in the IP, and releases div32 with count 31 at 10 ns. `div_fails` is 1 where the first DIV edge does not come within 10 tank cycles of the release or the next DIV period does not hold 32 cycles. Each set ran as `signoff sim signoff/pll.toml quadrature --corner ss --at temp=-40 --samples 20 -j 2` in signoff's own setup, and every sample's printed figures are in the log named. All figures are from the schematic.

@@ -24,7 +24,7 @@ The fixed capacitance had been sized at the ff corner, which is cold, so nothing
 
 ## Fix
 
-The fixed capacitance is 239 fingers a side instead of 246. The whole range moves up by about 1 %, and the top at ff and 105 °C and the bottom at ff and -40 °C now lie about 22 MHz outside 3.12 to 3.28 GHz. The dco bench gave the figures below on the schematic. The first four rows are `make tuning` at commit 6037faf, and the others `signoff sim` at commit be346c0 (`runs/crossings.md`). The DCO buffer's larger first stage then loaded the tank a little more, and `make tuning` at commit d059d29 (`runs/dco_*.log`) gives 3.2985 GHz at the top at ff and 105 °C and 3.0943 GHz at the bottom at ff and -40 °C.
+The fixed capacitance is 239 fingers a side instead of 246. The whole range moves up by about 1 %, and the top at ff and 105 °C and the bottom at ff and -40 °C now lie about 22 MHz outside 3.12 to 3.28 GHz. The dco bench gave the figures below on the schematic. The first four rows are `make tuning` at commit 6037faf, and the others `signoff sim` at commit be346c0 (`runs/crossings.md`). The DCO buffer's larger first stage then loaded the tank a little more, and `make tuning` at commit d059d29 (`runs/dco_*.log`) gives 3.2985 GHz at the top at ff and 105 °C and 3.0943 GHz at the bottom at ff and -40 °C. The fixed capacitance has since gone to 242 fingers a side, because the bottom is highest at ss with low resistors and caps (Bottom of the oscillator range at ss with low resistors and caps), and the figures in this note were read before the bench took out the trapezoidal period error, about 0.12 % low.
 
 | Run | fmin | fmax | Overlap | Fine step | Band for 3.2 GHz |
 | --- | --- | --- | --- | --- | --- |

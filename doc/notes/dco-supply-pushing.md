@@ -26,7 +26,7 @@ The thick-oxide device is flat within 2 % above about 0.5 V at tt, but at ss its
 
 ## Fix
 
-- The fixed capacitance is 246 fingers a side of pfet_g5v0d10v5 (w = 5, l = 0.5) in accumulation.
+- The fixed capacitance is pfet_g5v0d10v5 (w = 5, l = 0.5) in accumulation, 246 fingers a side at first and 242 now (oscillator notes, Bottom of the oscillator range at ss with low resistors and caps).
 - The tail mirror is 26 units instead of 44 and the PMOS pair 110 µm instead of 80 µm. The smaller swing and the higher common mode keep the trough at 0.57 to 0.65 V at ss, above most of the knee.
 
 Pushing of the 32-unit tail at ss was −117 MHz/V, of 28 units −91, and of 26 units with the wider pair −66 (central difference). The bench prints the steeper of the two one-sided slopes. For the final core, `make tuning` (`runs/dco_tt.log`, `runs/dco_ss.log`, `runs/dco_ff.log`, schematic) gave:
