@@ -58,15 +58,10 @@ acquires, shifts gear and reports lock. Standby keeps every code, and a wake sta
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and estimated
 wire loads, ngspice 45) unless it says model; nothing is drawn or extracted yet. "CI" is the
-clean-clone `.ci/run` of commit 8a8d938, run with one extra single-core job beside it, for every
-row but the logic's. The logic was then rebuilt, and the clean-clone CI run of commit 19404d1
-(`runs/ci/`, with `make lock` beside it as the extra job) failed in 2,212 s: the loop bench's
-held runs ended two REF cycles early, because the REF edges before the logic's reset release
-shifted the index of the bench's edge list, so lock_typical, power and model_agreement gave no
-value there. The next commit fixes that index with a test; it has not been through CI. Every
-other row in that run gave the figures below, and its sign-off table, what each bench printed
-and each run's wall time are in `runs/ci/`, written by `make ci-record`. The tables of earlier
-CI runs are `runs/signoff_ci_table_*.md`, and the log of commit 357c3a2 is `runs/ci_run_357c3a2.log`.
+clean-clone `.ci/run` of commit 4fe3837, which passed with SIGNOFF OPEN in 3,322 s with nothing
+else on the machine. Its sign-off table, what each bench printed, each run's wall and CPU time
+and the CI log are in `runs/ci/`, written by `make ci-record`. The tables of earlier CI runs are
+`runs/signoff_ci_table_*.md`, and the log of commit 357c3a2 is `runs/ci_run_357c3a2.log`.
 Rows still open are listed in `signoff/pending`.
 
 | Figure | tt | ss (1.71 V, 105 C) | ff (1.89 V, -40 C) | Limit | Run |
@@ -81,13 +76,13 @@ Rows still open are listed in `signoff/pending`.
 | Tail-current pushing | -28.0 MHz/mA | -16.6 MHz/mA | -33.0 MHz/mA | | same |
 | Oscillator core power | 4.57 mW | 4.15 mW | 4.90 mW | | same |
 | Held-code frequency from 40 ns after wake against its settled value, bands 0 and 31 | 59.3, 64.4 kHz | | | one fine step | `make drift` at commit abc9498, `runs/dco_drift_tt.log` |
-| Highest clock that div32 still divides, driven by the oscillator's swing | 6.5 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | `signoff sim` of the `div32` bench at commit 52f5656, `runs/div32_corners.log` |
+| Highest clock that div32 still divides, driven by the oscillator's swing | 6.5 GHz | 4.75 GHz | 8.0 GHz | at least 4 GHz (own row) | CI, `div32` bench (the same at commit 52f5656 with 239 fixed fingers, `runs/div32_corners.log`) |
 | DCO buffer and div32 power | 1.52 mW | 1.32 mW | 1.79 mW | | same |
 | Samples in which div32, clocked from the tank by the DCO buffer, does not divide, of 20 mismatch samples at ss, 1.71 V and -40 C | | 0 | | 0 (own row) | `signoff sim` of the `quadrature` bench at commit 79dfb89, `runs/quadrature_ss_cold.log` |
-| Standby current of the whole IP | 262 uA | 267 uA | 498 uA | | CI, `standby` bench |
+| Standby current of the whole IP | 262 uA | 267 uA | 535 uA | | CI, `standby` bench |
 | State nodes whose standby level depends on the starting point, in standby and at the wake start | 0 of 521 | 0 of 521 | undecided: all 4 starts fall back to gmin stepping | 0 (own row, open at ff) | same, `doc/notes/standby-newton-fallback.md` |
 | Bias start-up from a supply ramp | 339 ns | 375 ns | 307 ns | at most 500 ns (own row) | CI, `bias` bench |
-| Quadrature error, worst of 20 mismatch samples, tank loaded by the DCO buffer and div32 | 3.25 ps | | | at most 4 ps | `signoff sim` of the `quadrature` bench at commit 52f5656, `runs/quadrature_tt.log` |
+| Quadrature error, worst of 20 mismatch samples, tank loaded by the DCO buffer and div32 | 3.26 ps | | | at most 4 ps | CI, `quadrature` bench (3.25 ps at commit 52f5656 with 239 fixed fingers, `runs/quadrature_tt.log`) |
 | Quadrature error at ss, 1.71 V and -40 C, worst of 20 mismatch samples | | 7.60 ps (7 samples above 4 ps) | | at most 4 ps (own row, unmet) | `signoff sim` of the `quadrature` bench at commit 79dfb89, `runs/quadrature_ss_cold.log` |
 | Phase generator power (CML /2 and four buffers into 30 fF) | 17.2 to 17.8 mW over the samples | 12.7 to 13.5 mW at 1.71 V and -40 C | | | `runs/quadrature_tt.log`, `runs/quadrature_ss_cold.log` |
 | Converter time LSB, fL, fH | 78.6 ps, 0.657, 1.364 GHz | 96.2 ps, 0.513, 1.091 GHz | 62.7 ps, 0.857, 1.744 GHz | | CI, `tdc` bench (tt) and `model` bench |
@@ -103,14 +98,14 @@ Rows still open are listed in `signoff/pending`.
 | Converter power | 1.93 mW | | | | `tdc` bench at commit e526737 outside CI |
 | Acquisition gear (alpha 0.17, rho alpha^2/256, no pole), model | 6.0 MHz, 0.04 dB peaking | | | | `model.loop.bandwidth` of `model.loop.GEARS`, `doc/notes/loop-gear-schedule.md` |
 | Settling set from REF edge 16 (alpha 0.10, rho alpha^2/12, no pole), model | 2.6 MHz, 0.6 dB peaking | | | | same |
-| Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 (99 of 100 from the loop bench's own preset) | 99 of 100 | 100 of 100 | at least 99 at tt | CI, `model` bench at each corner and `loop` bench, with the word error of the converter bench on the present ring (`tests/cases/converter_word_error_tt.json`), and `tests/test_loop_seeded.py` |
-| Sign of the fine path in the whole IP | +1 (3.20442 GHz with 8 units fewer than the first preset, 3.19966 GHz with 8 more) | | | +1 | `make lock` at commit d059d29, `runs/lock_tt.log` |
-| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 48 cycles after the first update | 10.9 ps from a 498.7 ps step, where 100 ps was aimed at (model replaying the recorded words 27.4 ps, model free-running 1.9 ps) | | | at most 10 ps (open) | `make lock` at commit d059d29, `runs/lock_tt.log`, present logic; the step's error is in `doc/notes/loop-step-across-dco-edge.md`. 3.63 ps from a 189.5 ps step, 32 cycles, with the logic before its rebuild in the CI of 8a8d938 |
-| Power of both supplies in lock, transistors; the logic's power is not measured yet | 25.8 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW for the whole IP (open) | `make lock` at commit d059d29, `runs/lock_tt.log`, present logic in Icarus |
-| Model against transistors over the step response | 4.24 % (free-running model 5.02 %) | | | at most 20 % | `make lock` at commit d059d29, `runs/lock_tt.log`, present logic |
+| Loop starts of 100 seeded ring phases under 8 ps at the bench's start, model with the word error measured at tt | 100 of 100 (100 of 100 from the loop bench's own preset) | 100 of 100 | 100 of 100 | at least 99 at tt | CI, `model` bench at each corner and `loop` bench, with the word error of the converter bench on the present ring (`tests/cases/converter_word_error_tt.json`), and `tests/test_loop_seeded.py` |
+| Sign of the fine path in the whole IP | +1 (3.20042 GHz with 8 units fewer than the first preset, 3.19566 GHz with 8 more) | | | +1 | CI, `loop` bench |
+| Settled phase error of the whole IP on transistors with its logic, rms of the last 16 of 48 cycles after the first update | 6.6 ps from a 186.6 ps step, where 100 ps was aimed at (model replaying the recorded words 10.3 ps, model free-running 2.4 ps) | | | at most 10 ps | CI, `loop` bench. `make lock` at commit d059d29 (`runs/lock_tt.log`) gave 10.9 ps from a 498.7 ps step, one DCO period too large (`doc/notes/loop-step-across-dco-edge.md`) |
+| Power of both supplies in lock, transistors; the logic's power is not measured yet | 25.8 mW (4.9 mW of it on vdd_dco) | | | at most 50 mW for the whole IP (open) | CI, `loop` bench, logic in Icarus |
+| Model against transistors over the step response | 9.88 % (free-running model 33.3 %) | | | at most 20 % | CI, `loop` bench. `make lock` at commit d059d29 gave 4.24 % |
 | Logic outputs unknown after reset | 0 | | | 0 | CI, `logic` bench (Icarus) |
-| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -0.947 ns, 0.095 ns | | | 0, at least 0 (unmet), at least 0 | CI of 19404d1, `flow` bench (stock OpenROAD flow at 25 % utilisation with padded placement and the design's own global-route layers, sky130hd, 5 % derate) |
-| Logic bench: failed checks of 46 (cocotb around the plant model at tt, ss and ff), slack after synthesis at ss and ff | 18, -33.5 ns, -9.3 ns | | | 0 (unmet), at least 0 (unmet) | CI of 19404d1, `logic` bench |
+| Logic routing violations, slack at ss_100C_1v60 and ff_n40C_1v95 | 0, -1.836 ns, 0.086 ns | | | 0, at least 0 (unmet), at least 0 | CI, `flow` bench (stock OpenROAD flow at 25 % utilisation with padded placement and the design's own global-route layers, sky130hd, 5 % derate) |
+| Logic bench: failed checks of 52 (cocotb around the plant model at tt, ss and ff), slack after synthesis at ss and ff | 21, -33.5 ns, -9.3 ns | | | 0 (unmet), at least 0 (unmet) | CI, `logic` bench |
 
 ## The loop on transistors
 
@@ -141,28 +136,27 @@ listed in `doc/notes/loop-lock-history.md`.
 
 | Bench | Budget in the plan, CPU minutes | CPU minutes in CI | Wall minutes in CI | `minutes` |
 | --- | --- | --- | --- | --- |
-| dco | 8 a corner | 4.7, 4.2, 5.6 (tt, ss, ff); ff at 105 C and ss with low resistors and caps are new since and took 3.3 and 3.2 in `make tuning` at commit 68055c5 | 4 to 5 | 40 |
+| dco | 8 a corner | 4.5, 4.2, 5.2 (tt, ss, ff), 4.9 at ff and 105 C, 4.0 at ss with low resistors and caps | 3 to 5 | 40 |
 | bias | 7 a corner | 0.01 a corner | under 1 | 5 |
-| div32 | 7 a corner | 4.0, 3.3, 4.8 | 6 to 7 | 60 |
-| quadrature | 10 a corner | 0.5 to 0.7 a sample, 20 samples (bench of 8a8d938); 0.5 to 0.7 at tt and 0.5 to 1.1 at ss and -40 C since, 20 samples each, in `signoff sim` beside other jobs | 1 to 2 a sample | 10 |
-| standby | | 1.1, 1.0, 7.8 | 1 to 5 | 40 |
-| tdc | 150 in all, 75 wall | 38.1 | 18 | 130 |
+| div32 | 7 a corner | 6.3, 5.2, 7.2 | 9 to 11 | 60 |
+| quadrature | 10 a corner | 0.6 to 0.9 a sample at tt and 0.6 to 1.3 at ss and -40 C, 20 samples each | 1 to 2 a sample | 10 |
+| standby | | 1.3, 1.1, 11.6 | 1 to 8 | 40 |
+| tdc | 150 in all, 75 wall | 47.2 | 23 | 130 |
 | tdc_match | 15 | 0.4 to 0.5 a sample, 10 samples | 1 a sample | 10 |
 | model | 5 a corner | 0.7, 0.7, 0.9 | 1 | 15 |
-| loop | 60 on its own core | 28.7 | 26 | 140 |
-| flow | 30 (15 wall) | 22.6 | 18 | 90 |
+| logic | 2 | 6.1 | 6 | 15 |
+| loop | 60 on its own core | 52.4 | 47 | 140 |
+| flow | 30 (15 wall) | 52.5 | 37 | 90 |
 
-The figures above are from `runs/ci/times.csv` of the clean-clone CI run of commit 8a8d938, which
-took 31.2 minutes (1,872 s) with one extra single-core job beside it from start to end. The run
-of commit 357c3a2 before it took 32.8 minutes (1,965 s) under the same load. Each
-bench off CI's longest path runs niced, so the loop and converter benches keep a core each
-whatever else the machine runs. The loop bench started 3 minutes into the sign-off run and its
-loop run 8.8 minutes after `.ci/run` began. The loop run then took 23 minutes and set CI's
-length. Every `minutes` is at least twice the bench's wall time in CI, and those of `tdc` and
-`loop` lie past CI's own 120 minutes, which would end a stalled run first. The run of commit
-56e9add took 79.6 minutes in an earlier session, where the loop run cost 44.9 ms a point (39.6 by
-`make lock` alone) against 18.0 in this run, so these times depend on the machine as much as on
-the benches.
+The figures above are from `runs/ci/times.csv` of the clean-clone CI run of commit 4fe3837, which
+took 55.4 minutes (3,322 s) with nothing else on the machine. The earlier runs of commits 357c3a2
+and 8a8d938, before the logic was rebuilt, took 32.8 and 31.2 minutes with one extra single-core
+job beside them. Each bench off CI's longest path runs niced, so the loop and converter benches
+keep a core each whatever else the machine runs. The loop bench started 3 minutes into the
+sign-off run and took 47 minutes, 23.5 ms a loop point, and set CI's length. The logic bench
+and the flow take 6.1 and 52.5 CPU minutes against the plan's 2 and 30. Every `minutes` is at
+least twice the bench's wall time in CI, and those of `tdc` and `loop` lie past CI's own 120
+minutes, which would end a stalled run first.
 
 ## Use
 

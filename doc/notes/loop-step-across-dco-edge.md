@@ -32,5 +32,8 @@ error in the window (cycles 43 to 58 run from +6 to -21 ps).
 Not made yet. A third held run at the preset gives its release edge, its delay and its
 frequency directly, and the bench already makes one where the preset lies outside the two held
 codes. It should make it also where the two held delays differ by more than half a DCO period.
-The lock_typical row stays open with the 10.9 ps of this run until the loop bench runs with the
-fix.
+With 242 fixed tank fingers the clean-clone CI run of commit 4fe3837 left 186.6 ps of initial
+error, close to the 189.5 ps of the CI run of commit 8a8d938, and settled to 6.6 ps
+(`runs/ci/loop_tt.log`), so the lock_typical row is met. We did not check which DCO edges its held
+runs released on. The bench still makes no third held run where the held delays
+straddle a DCO edge, so a change to the tank or the divider can bring the large step back.
