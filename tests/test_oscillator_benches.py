@@ -712,7 +712,6 @@ def test_fine_step_search_widens_to_the_band_that_the_sweep_finds(monkeypatch):
     assert sessions[0] == [0, 31] and len(sessions) > 2
 
 
-
 # LOW PASSIVES
 SS_HEADER = """* ss low_passives=1
 .include continuous/parameters_fet_ss.spice
